@@ -1,0 +1,1 @@
+"""Measurement and bench post-processing for the cobquad clock generator."""
