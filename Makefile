@@ -1,0 +1,44 @@
+# cobquad: benches, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BUILD := build/signoff
+PLOTS := doc/plots
+
+.PHONY: setup test signoff pending loop vco plots clean
+
+# python packages the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+
+# unit tests, then every configuration whole, then the open items
+test: setup
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+# transistor loop at typical, with its lock plot
+loop: setup
+	$(SIGNOFF) sim signoff/cobquad.toml loop --corner tt
+	$(PYTHON) -m cobquad.plots lock $(BUILD)/cobquad.sim.loop/spec/loop/tt/lock.csv $(PLOTS)/lock.png
+
+# tuning curves at typical, with their plot
+vco: setup
+	$(SIGNOFF) sim signoff/cobquad.toml vco --corner tt
+	$(PYTHON) -m cobquad.plots tuning $(BUILD)/cobquad.sim.vco/spec/vco/tt/tuning.csv $(PLOTS)/tuning.png
+
+plots: loop vco
+
+clean:
+	rm -rf build
