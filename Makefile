@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build/signoff
 PLOTS := doc/plots
 
-.PHONY: setup test signoff pending loop vco plots clean
+.PHONY: setup test signoff pending loop loop-behavioural vco plots clean
 
 # python packages the benches and tests import
 setup:
@@ -42,3 +42,7 @@ plots: loop vco
 
 clean:
 	rm -rf build
+
+# the same loop on behavioural oscillator, divider, pulser, detector and PFD
+loop-behavioural: setup
+	$(PYTHON) benches/loop.py --corner tt --folder build/loop-behavioural --behavioural qvco divider pulser sspd pfd_dz

@@ -21,6 +21,8 @@ STEP_DEGREES = 60.0
 CYCLES = 40
 JUDGED = 10
 SETTLE = 24e-9
+PROBES = 3
+PROBE_PPM = 50.0
 TIME_STEP = 5e-12
 
 
@@ -55,6 +57,8 @@ Xtap_i vdd 0 ip in tap_i_p tap_i_n ib_tap_i vswing tap_buf
 Xtap_q vdd 0 qp qn tap_q_p tap_q_n ib_tap_q vswing tap_buf
 Xload_i clk_i_p clk_i_n vload 0 serializer_load
 Xload_q clk_q_p clk_q_n vload 0 serializer_load
+* start-up kick on the I tank
+Ikick 0 ip pulse(0 200u 0.1n 20p 20p 0.2n 1)
 * sampler and divider inputs
 Csample_p tap_i_p 0 50f
 Csample_n tap_i_n 0 50f
@@ -128,7 +132,7 @@ def tune(setting):
 SAVED = [
     "v(xdut.tap_i_p)", "v(xdut.tap_i_n)", "v(clk_i_p)", "v(clk_i_n)",
     "v(xdut.sample)", "v(ref_ck)", "v(xdut.div32)", "v(xdut.up)", "v(xdut.dn)",
-    "v(xdut.vtune)", "i(vdd)",
+    "v(xdut.vtune)", "v(xdut.vc)", "i(vdd)",
 ]
 
 
@@ -169,7 +173,7 @@ Cactivity activity 0 5f
 Cqed qed_out 0 5f
 * start near lock, with a kick on the I tank
 .ic v(xdut.vc)={vtune} v(xdut.vtune)={vtune} v(xdut.ip)={common + 0.1} v(xdut.in)={common - 0.1}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -187,6 +191,16 @@ def run_loop(setting, tune_result, first_edge, release, stop, tag):
     data = f"{tag}.txt"
     decks.run(loop_deck(setting, tune_result, first_edge, release, stop, data), tag, setting.folder)
     return waveform.read_wrdata(setting.folder / data, SAVED)
+
+
+def loaded_offset(setting, probe, probe_edge):
+    """Relative frequency error of the output clock over the 4 ns before the probe edge."""
+    time = probe["time"]
+    rises = waveform.crossings(time, probe["v(clk_i_p)"] - probe["v(clk_i_n)"], 0.0, "rise")
+    rises = rises[(rises > probe_edge - 4e-9) & (rises < probe_edge)]
+    if len(rises) < 8:
+        raise decks.SimulationError("the loaded oscillator does not run before the first edge")
+    return (len(rises) - 1) / (rises[-1] - rises[0]) / TARGET_HZ - 1
 
 
 def first_edge_for_step(setting, probe, probe_edge, sign):
@@ -234,6 +248,7 @@ def measure(setting, table, first_edge):
     sample_falls = sample_falls[sample_falls > first_edge]
     output = table["v(clk_i_p)"] - table["v(clk_i_n)"]
     output_rises = waveform.crossings(time, output, 0.0, "rise")
+    sample_falls = sample_falls[sample_falls < output_rises[-1]]
 
     # period and sampled phase judged on the output pair, which the sampler's
     # kickback on the tap does not reach
@@ -305,13 +320,21 @@ def main():
     print(f"gain_code = {tune_result['gain_code']}")
     print(f"tuning_error_ppm = {tune_result['tuning_error_ppm']:.1f}")
 
-    # probe run up to one reference edge, then the run itself
+    # probe runs up to one reference edge: the loaded oscillator's frequency
+    # moves the tuning voltage, then the last probe sets the step
     probe_edge = SETTLE + 6e-9
-    probe = run_loop(setting, tune_result, probe_edge, SETTLE, probe_edge + 2e-9, "probe")
+    for attempt in range(PROBES):
+        probe = run_loop(setting, tune_result, probe_edge, SETTLE, probe_edge + 2e-9, f"probe_{attempt}")
+        offset = loaded_offset(setting, probe, probe_edge)
+        print(f"probe {attempt}: vtune {tune_result['vtune']:.4f} V, loaded oscillator {offset * 1e6:+.0f} ppm")
+        if abs(offset) < PROBE_PPM * 1e-6:
+            break
+        tune_result["vtune"] -= offset * TARGET_HZ / tune_result["kvco"]
+    print(f"loaded_offset_ppm = {offset * 1e6:.1f}")
     first_edge, release, lock_phase, sample_delay = first_edge_for_step(
         setting, probe, probe_edge, sign)
     print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")
-    stop = first_edge + CYCLES * REFERENCE_PERIOD + 0.5e-9
+    stop = first_edge + CYCLES * REFERENCE_PERIOD + 1.0e-9
     table = run_loop(setting, tune_result, first_edge, release, stop, "loop")
 
     figures = measure(setting, table, first_edge)

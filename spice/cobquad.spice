@@ -27,8 +27,9 @@ Xpulser vdd vss ref_ck ib_pulser sample sample_b pump_en pulser
 Xsspd vdd vss tap_i_p tap_i_n sample sample_b pump_en gain0 gain1 sample_en ib_sspd vc sspd
 
 * frequency loop
+* the oscillator's gain is negative, so UP (reference leading) sinks from vc
 Xpfd vdd vss ref_ck div32 div16 bypass guard clear up dn flag activity pfd_dz
-Xfll vdd vss up dn fll_en ib_fll vc fll_cp
+Xfll vdd vss dn up fll_en ib_fll vc fll_cp
 
 * filter
 Xlpf vdd vss vc vtune hold_low hold_mid hold_high vpre_low vpre_mid vpre_high lpf
