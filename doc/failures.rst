@@ -44,3 +44,33 @@ Divider bench took 6 CPU minutes
 Divider post-processing rejected a valid run
    It waited 10 ns after the reset before counting, which left too few div64
    periods in a 330 ns run. Counting starts 2 ns after the reset.
+
+Bias and quadrature detector
+----------------------------
+
+Bias current 4% off between hand runs and signoff's
+   signoff's ngspice runs in ``hsa`` compatibility mode. Hand runs now use a
+   ``.spiceinit`` with ``set ngbehavior=hsa``, and the beta multiplier was
+   resized there.
+
+gm x R1 moved by 2.4% over corners
+   The beta multiplier's resistor was a wider res_high_po strip than R1, so
+   its head resistance scaled differently. It is now two of R1's own units in
+   parallel, which holds gm x R1 within 0.3%.
+
+Comparator input pair in triode
+   The pfet mirror at L = 1 um needed 1.39 V of gate drive. The pfets are now
+   L = 0.5 um and the Gilbert cell's output common mode is 1.05 V.
+
+Detector ports skewed by 12 deg
+   The lower pair's current lags in the switching pair's shared source node. A
+   1.9 k res_high_po in series with the switching gates evens the two ports.
+
+Dummy gates balanced the lines too little
+   Dummies on port B's nodes sat behind the 1 k switch. Each line now has one
+   switched dummy, on only while that line feeds port B.
+
+Detector offset under mismatch
+   Switching devices of W = 3 um at 380 uA gave 7 deg rms a pass. W = 6 um at
+   190 uA with 200 fF coupling gives 4.8 deg rms (six seeds at tt), still above
+   the 3 deg target; the two-pass mean is 0.18 deg rms.
