@@ -74,3 +74,60 @@ Detector offset under mismatch
    Switching devices of W = 3 um at 380 uA gave 7 deg rms a pass. W = 6 um at
    190 uA with 200 fF coupling gives 4.8 deg rms (six seeds at tt), still above
    the 3 deg target; the two-pass mean is 0.18 deg rms.
+
+Closing the loop
+----------------
+
+Frequency pump fired before the first reference edge
+   With the behavioural blocks, the divider ran for 25 ns before the reference
+   started, so DN stayed high past 180 deg and the dead zone let it through.
+   vtune fell 50 mV and the loop started 3000 ppm off. The loop bench now holds
+   the divider in reset until just before the first reference edge, timed from
+   a probe run so that div32's first rise meets the buffered reference.
+
+Behavioural tap buffer limited the tap
+   A stand-in tap buffer with a gain of 7 turned the tap into a square wave,
+   whose steep crossing raised the detector's gain about fourfold and made the
+   loop ring. The stand-in now has a gain near 1, like the transistor buffer.
+
+Kickback on the tap moved the period judgement
+   Judged on the tap, whose crossing the sampler disturbs, the period of a
+   locked behavioural loop read 1100 ppm off. Period and sampled phase are
+   now judged on the I output pair.
+
+Loaded oscillator 1600 ppm off its tuning curve
+   The tuning deck loads the taps with capacitors, the loop with the sampler,
+   divider and detector, and the oscillator's frequency moved by 1600 ppm
+   between them. The loop bench now measures the loaded frequency in probe
+   runs of the whole chip before the first reference edge and moves vtune by
+   the measured gain, up to three times, until it is within 50 ppm.
+
+Reference path, sampler and filter
+----------------------------------
+
+The sampler would not simulate
+   BSIM4 reported Pclm and Vsat "not positive" on narrow multi-finger devices.
+   ngspice picks the model bin from the total width while the model evaluates
+   the finger width, which lies outside that bin. Narrow devices are single
+   fingers.
+
+Detector charge stuck at its negative limit
+   The effective sampling instant lies about 60 ps before ``sample``'s 50%
+   fall, so the assumed zero crossing sat on the sine's trough. The spur bench
+   finds the lock point by a phase sweep.
+
+Ripple never became periodic at tt and ss
+   The varactors' gate bias (35 k and 1.6 pF) settles for about 70 ns after
+   start-up and moved vc by 11 mV. The spur bench runs a pump-on and a
+   pump-off copy and takes their difference.
+
+Spur bench took 8.3 CPU minutes
+   It held 17 detector instances. One detector now steps through the cases,
+   2.2 to 2.9 minutes.
+
+Pump offset toward the ends of the window
+   The pump's output conductance (about 24 uS) gives +14 uA at 0.3 V and
+   -14 uA at 1.5 V with equal inputs at tt. Longer mirrors in regular pfets
+   went into triode at ff, -40 C, and low-threshold ones lost the settling
+   inside the pulse (gain 1.69 uA/rad, spur -67.7 dBc), so both were
+   reverted. The offset stays open, listed with the loop's window.

@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+"""Reference spur from the locked ripple on vtune and the oscillator gain.
+
+Runs four decks at the corner signoff gives: the oscillator at two tuning
+voltages, a phase sweep of the detector, the detector around its lock point,
+and the detector, pump and filter held at lock with the oscillator on vtune.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cobquad import decks, spur_bench, waveform  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OSCILLATOR_HZ = 4.0e9
+# locked point: the reset band, with vtune mid-window where the band search leaves it
+BAND = 8
+VTUNE_LOCK = 0.9
+VTUNE_STEP = 0.1
+# tap buffer's output: 0.5 V peak differential, common mode 0.2 V below vdd
+TAP_PEAK = 0.25
+TAP_BELOW_VDD = 0.2
+TAP_RESISTANCE = 200
+TIME_STEP = 5e-12
+# reference source, and its 50% point that the sine's phase refers to
+SOURCE_DELAY = 2e-9
+SOURCE_MIDPOINT = SOURCE_DELAY + 0.15e-9
+SWEEP_DEGREES = [45.0 * k for k in range(8)]
+GAIN_STEP = 10.0
+GAIN_CODE = 2
+RIPPLE_CYCLES = 6
+RIPPLE_WINDOW = 3
+RELEASE_CYCLES = 2
+BIAS_PORTS = ("ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q ib_div "
+              "ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid vpre_high")
+
+
+class Setting:
+    """Paths and corner from signoff's environment."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_VDD") if name not in os.environ]
+        if missing:
+            raise decks.SimulationError(f"run under signoff: {', '.join(missing)} not set")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise decks.SimulationError(f"{path}: no such file")
+        self.cells = self.netlist.read_text()
+
+    def has_cell(self, name):
+        return f".subckt {name} " in self.cells.lower()
+
+    def preamble(self, title):
+        return "\n".join([
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'spice' / 'qvco.spice'}",
+            ".options method=trap",
+            "* receiving diode of an unused bias output",
+            ".subckt spur_receiver pin vss",
+            "XMd pin pin vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+            "Cw pin vss 20f",
+            ".ends spur_receiver",
+        ])
+
+
+def bias_block(name, used):
+    """Bias cell with every output it does not feed ending in a receiver diode."""
+    ports = BIAS_PORTS.split()
+    nets = [used.get(port, f"{name}_{port}") for port in ports]
+    lines = [f"X{name} vdd 0 {' '.join(nets)} bias"]
+    for port, net in zip(ports, nets):
+        if port not in used and port.startswith("ib_"):
+            lines.append(f"X{name}_{port} {net} 0 spur_receiver")
+    return "\n".join(lines)
+
+
+def common_subcircuits(setting):
+    vdd = setting.vdd
+    common = vdd - TAP_BELOW_VDD
+    tap = (f"{common:.4f} + {{sign}}{TAP_PEAK}*sin(2*pi*{OSCILLATOR_HZ}*(time - {SOURCE_MIDPOINT})"
+           " + v(phase))")
+    return f"""
+* reference through 50 ohm and the pad, buffer, pulser and detector, fed by the
+* tap's sine through the tap buffer's output resistance; v(phase) is the sine's
+* phase in radians at the reference source's midpoint
+.subckt spur_detector vdd out gain0 gain1 en ib_pulser ib_sspd phase
+Vsource source 0 pulse(0 1.8 {SOURCE_DELAY} 0.3n 0.3n 3.7n 8n)
+Rsource source pad 50
+Cpad pad 0 0.5p
+Xref_buf vdd 0 pad ref ref_buf
+* PFD flip-flop clock, window counter and wire
+Cref_load ref 0 15f
+Xpulser vdd 0 ref ib_pulser sample sample_b pump_en pulser
+Btap_p tap_source_p 0 V = {tap.format(sign="")}
+Btap_n tap_source_n 0 V = {tap.format(sign="-")}
+Rtap_p tap_source_p tap_p {TAP_RESISTANCE}
+Rtap_n tap_source_n tap_n {TAP_RESISTANCE}
+Xsspd vdd 0 tap_p tap_n sample sample_b pump_en gain0 gain1 en ib_sspd out sspd
+.ends spur_detector
+"""
+
+
+def oscillator_block(setting, prefix, vtune):
+    """qvco at the band, trim at the centre, with its buffers and their loads."""
+    vdd = setting.vdd
+    phase_buffers = setting.has_cell("phase_buf")
+    used = {"ib_vco_i": f"{prefix}_ib_i", "ib_vco_q": f"{prefix}_ib_q",
+            "vswing": f"{prefix}_vswing"}
+    for tank in ("i", "q"):
+        used[f"ib_tap_{tank}"] = f"{prefix}_ib_tap_{tank}"
+        if phase_buffers:
+            used[f"ib_phase_{tank}"] = f"{prefix}_ib_phase_{tank}"
+    lines = [bias_block(f"{prefix}_bias", used)]
+    codes = " ".join(f"{prefix}_b{k}" for k in range(4))
+    trims = " ".join(f"{prefix}_t{k}" for k in range(5))
+    lines.append(f"X{prefix} vdd 0 {vtune} {codes} {trims} {prefix}_ib_i {prefix}_ib_q "
+                 f"{prefix}_ip {prefix}_in {prefix}_qp {prefix}_qn qvco")
+    for k in range(4):
+        lines.append(f"V{prefix}_b{k} {prefix}_b{k} 0 {vdd if (BAND >> k) & 1 else 0}")
+    for k in range(5):
+        lines.append(f"V{prefix}_t{k} {prefix}_t{k} 0 {vdd if k == 4 else 0}")
+    for tank in ("i", "q"):
+        p, n = f"{prefix}_{tank}p", f"{prefix}_{tank}n"
+        tap = f"{prefix}_tap_{tank}"
+        lines.append(f"X{tap} vdd 0 {p} {n} {tap}_p {tap}_n {prefix}_ib_tap_{tank} "
+                     f"{prefix}_vswing tap_buf")
+        lines.append(f"* sampler or divider input\nC{tap}_p {tap}_p 0 40f\nC{tap}_n {tap}_n 0 40f")
+        phase = f"{prefix}_phase_{tank}"
+        if phase_buffers:
+            lines.append(f"X{phase} vdd 0 {p} {n} {phase}_p {phase}_n {prefix}_ib_phase_{tank} "
+                         f"{prefix}_vswing phase_buf")
+            lines.append(f"* serializer input and wire\nC{phase}_p {phase}_p 0 60f\n"
+                         f"C{phase}_n {phase}_n 0 60f")
+        else:
+            lines.append(f"* phase buffer input, until phase_buf is a cell of this bench\n"
+                         f"C{phase}_p {p} 0 30f\nC{phase}_n {n} 0 30f")
+    lines.append(f"* start-up kick\nI{prefix}_kick {prefix}_in {prefix}_ip "
+                 f"pulse(0 2m 0.25n 20p 20p 40p 1)")
+    return "\n".join(lines)
+
+
+def gain_levels(code, vdd):
+    return f"{vdd if code & 1 else 0}", f"{vdd if code & 2 else 0}"
+
+
+# oscillator gain
+
+def oscillator_deck(setting):
+    low, high = VTUNE_LOCK - VTUNE_STEP, VTUNE_LOCK + VTUNE_STEP
+    return f"""{setting.preamble(f"spur: oscillator at band {BAND}, vtune {low:.2f} and {high:.2f} V")}
+Vdd vdd 0 {setting.vdd}
+Vtune_low tune_low 0 {low}
+Vtune_high tune_high 0 {high}
+{oscillator_block(setting, "low", "tune_low")}
+{oscillator_block(setting, "high", "tune_high")}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {TIME_STEP} 14n 0 {TIME_STEP}
+let low = v(low_ip) - v(low_in)
+let high = v(high_ip) - v(high_in)
+wrdata oscillator.txt low high
+.endc
+.end
+"""
+
+
+def measure_oscillator(setting):
+    log = decks.run(oscillator_deck(setting), "oscillator", setting.folder)
+    table = waveform.read_wrdata(setting.folder / "oscillator.txt", ["low", "high"])
+    f_low = spur_bench.oscillator_frequency(table["time"], table["low"], 8e-9)
+    f_high = spur_bench.oscillator_frequency(table["time"], table["high"], 8e-9)
+    kvco = spur_bench.oscillator_gain(VTUNE_LOCK - VTUNE_STEP, f_low, VTUNE_LOCK + VTUNE_STEP, f_high)
+    return kvco, f_low, f_high, log
+
+
+# detector charge per cycle
+
+def stepped(values, name):
+    """PWL source that holds values[k] through reference cycle k.
+
+    Each value is set 5 ns before its cycle's reference edge: the sampler
+    holds then, and the pump pulse of the cycle before has ended.
+    """
+    points = [f"0 {values[0]:.6g}"]
+    for cycle in range(1, len(values)):
+        change = SOURCE_DELAY + cycle * 8e-9 - 5e-9
+        points.append(f"{change:.4e} {values[cycle - 1]:.6g} {change + 10e-12:.4e} {values[cycle]:.6g}")
+    return f"V{name} {name} 0 pwl({' '.join(points)})"
+
+
+def detector_deck(setting, cases, title):
+    """One detector through the cases (phase, code), one reference cycle each.
+
+    Cycles run case 0 twice, then case 0, case 1, ..., case N-1, and case 0
+    again: the first two let the bias and the pump settle, and the last
+    repeats the third to show that no cycle carries charge into the next.
+    """
+    vdd = setting.vdd
+    schedule = [cases[0], cases[0]] + list(cases) + [cases[0]]
+    phases = [math.radians(phase) for phase, _ in schedule]
+    gain0 = [vdd if code & 1 else 0.0 for _, code in schedule]
+    gain1 = [vdd if code & 2 else 0.0 for _, code in schedule]
+    stop = SOURCE_DELAY + (len(schedule) - 1) * 8e-9 + 7e-9
+    measures = []
+    for cycle in range(len(schedule)):
+        start = SOURCE_DELAY + cycle * 8e-9 - 1e-9
+        measures.append(f"meas tran q_{cycle} integ i(Vout) from={max(start, 0):.4e} "
+                        f"to={start + 8e-9:.4e}")
+    first = SOURCE_DELAY + 2 * 8e-9
+    for name, node, edge in (("reference_edge", "pad", "rise"), ("sample_edge", "sample", "fall"),
+                             ("pump_rise", "pump_en", "rise"), ("pump_fall", "pump_en", "fall")):
+        measures.append(f"meas tran {name} when v(xdet.{node})={vdd / 2:.4f} {edge}=1 "
+                        f"from={first - 1e-9:.4e}")
+    used = {"ib_sspd": "ib_sspd", "ib_pulser": "ib_pulser"}
+    return f"""{setting.preamble(f"spur: {title}")}
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+{common_subcircuits(setting)}
+{bias_block("bias", used)}
+{stepped(phases, "phase")}
+{stepped(gain0, "gain0")}
+{stepped(gain1, "gain1")}
+Xdet vdd out gain0 gain1 en ib_pulser ib_sspd phase spur_detector
+* pump into the locked tuning voltage
+Vout out 0 {VTUNE_LOCK}
+.control
+set num_threads=1
+tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}
+{chr(10).join(measures)}
+.endc
+.end
+"""
+
+
+def run_detectors(setting, cases, tag, title):
+    log = decks.run(detector_deck(setting, cases, title), tag, setting.folder)
+    charges = spur_bench.sequence_charges(log, len(cases))
+    timing = {name: decks.read_measure(log, name)
+              for name in ("reference_edge", "sample_edge", "pump_rise", "pump_fall")}
+    return charges, timing
+
+
+# ripple at lock
+
+def filter_block(setting, suffix, phase, enable):
+    """Bias, detector at the phase, filter and oscillator on vtune, all named by suffix."""
+    vdd = setting.vdd
+    g0, g1 = gain_levels(GAIN_CODE, vdd)
+    release = SOURCE_DELAY + RELEASE_CYCLES * 8e-9 - 2e-9
+    x = suffix
+    used = {"ib_sspd": f"ib_sspd_{x}", "ib_pulser": f"ib_pulser_{x}", "vpre_low": f"vpre_low_{x}",
+            "vpre_mid": f"vpre_mid_{x}", "vpre_high": f"vpre_high_{x}"}
+    return f"""{bias_block(f"bias_{x}", used)}
+Ven_{x} en_{x} 0 {vdd if enable else 0}
+Vg0_{x} g0_{x} 0 {g0}
+Vg1_{x} g1_{x} 0 {g1}
+Vphase_{x} phase_{x} 0 {math.radians(phase):.6f}
+Xdet_{x} vdd vc_{x} g0_{x} g1_{x} en_{x} ib_pulser_{x} ib_sspd_{x} phase_{x} spur_detector
+* presets released
+Vhold_{x} hold_{x} 0 0
+Xlpf_{x} vdd 0 vc_{x} vtune_{x} hold_{x} hold_{x} hold_{x} vpre_low_{x} vpre_mid_{x} vpre_high_{x} lpf
+* oscillator on vtune: its varactors are the filter's last capacitor
+{oscillator_block(setting, f"osc_{x}", f"vtune_{x}")}
+* start-up hold, a fixture: keeps vc at the locked voltage while the bias and
+* the oscillator start, and opens {RELEASE_CYCLES} reference cycles in
+Vlock_{x} vlock_{x} 0 {VTUNE_LOCK}
+Vrelease_{x} release_{x} 0 pwl(0 1 {release:.4e} 1 {release + 10e-12:.4e} 0)
+Shold_{x} vc_{x} vlock_{x} release_{x} 0 start_hold
+.ic v(xlpf_{x}.zero)={VTUNE_LOCK} v(vc_{x})={VTUNE_LOCK} v(vtune_{x})={VTUNE_LOCK}
+"""
+
+
+def ripple_deck(setting, phase):
+    """Two copies from the same start, the pump on in one and off in the other.
+
+    The oscillator's gate bias settles over some 70 ns after start-up and
+    moves vtune by several mV meanwhile; the difference of the copies keeps
+    only what the pump does.
+    """
+    stop = SOURCE_DELAY + RIPPLE_CYCLES * 8e-9
+    return f"""{setting.preamble("spur: detector, pump and filter held at lock")}
+Vdd vdd 0 {setting.vdd}
+{common_subcircuits(setting)}
+.model start_hold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
+* pump on
+{filter_block(setting, "on", phase, True)}
+* pump off
+{filter_block(setting, "off", phase, False)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vtune_on) v(vtune_off) v(vc_on) v(vc_off)
+tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}
+wrdata ripple.txt v(vtune_on) v(vtune_off) v(vc_on) v(vc_off)
+.endc
+.end
+"""
+
+
+def main():
+    setting = Setting()
+
+    # oscillator gain; the loop locks where more phase lowers the frequency
+    kvco, f_low, f_high, _ = measure_oscillator(setting)
+    slope = -1 if kvco > 0 else 1
+    print(f"f_low_ghz = {f_low / 1e9:.4f}")
+    print(f"f_high_ghz = {f_high / 1e9:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+
+    # coarse lock point
+    cases = [(phase, GAIN_CODE) for phase in SWEEP_DEGREES]
+    charges, timing = run_detectors(setting, cases, "sweep", "phase sweep at gain code 2")
+    coarse = spur_bench.lock_phase(SWEEP_DEGREES, charges, slope)
+
+    # lock point and gain at every code
+    cases = [(coarse - GAIN_STEP, GAIN_CODE), (coarse, GAIN_CODE), (coarse + GAIN_STEP, GAIN_CODE)]
+    charges, timing = run_detectors(setting, cases, "gain", "lock point and gain")
+    fit = np.polyfit([-GAIN_STEP, 0.0, GAIN_STEP], charges, 1)
+    if fit[0] * slope <= 0.0:
+        raise spur_bench.SpurError("the detector's slope at the lock point has the wrong sign")
+    lock = float(np.mod(coarse - fit[1] / fit[0], 360.0))
+    gain = spur_bench.detector_gain(charges[2], charges[0], GAIN_STEP)
+
+    sample_delay = timing["sample_edge"] - timing["reference_edge"]
+    crossing = spur_bench.crossing_delay(
+        timing["reference_edge"], timing["sample_edge"],
+        SOURCE_MIDPOINT + 2 * 8e-9, lock, slope, OSCILLATOR_HZ)
+    print(f"lock_phase_deg = {lock:.2f}")
+    print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")
+    print(f"lock_crossing_ps = {crossing * 1e12:.1f}")
+    print(f"pump_start_ps = {(timing['pump_rise'] - timing['reference_edge']) * 1e12:.1f}")
+    print(f"pump_width_ps = {(timing['pump_fall'] - timing['pump_rise']) * 1e12:.1f}")
+    print(f"gain_ua_per_rad = {abs(gain) * 1e6:.3f}")
+
+    # ripple at lock
+    decks.run(ripple_deck(setting, lock), "ripple", setting.folder)
+    names = ["v(vtune_on)", "v(vtune_off)"]
+    table = waveform.read_wrdata(setting.folder / "ripple.txt", names)
+    stop = SOURCE_DELAY + RIPPLE_CYCLES * 8e-9
+    ripple, drift = spur_bench.periodic_ripple(
+        table["time"], table[names[0]] - table[names[1]], spur_bench.REFERENCE_HZ, stop,
+        RIPPLE_WINDOW)
+    spur = spur_bench.spur_dbc(kvco, ripple)
+    print(f"ripple_uv = {ripple * 1e6:.3f}")
+    print(f"vtune_drift_uv_per_cycle = {drift * 1e6:.3f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"cpu_minutes = {decks.cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (decks.SimulationError, waveform.WaveformError) as error:
+        print(f"spur bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,55 @@
+* Third-order loop filter with preset switches
+
+.subckt lpf vdd vss vc vtune hold_low hold_mid hold_high vpre_low vpre_mid vpre_high
+
+* R1 6.8 k
+XR1 vc zero vss sky130_fd_pr__res_high_po_0p35 l=5.87
+* C1 40 pF, four 10 pF plates
+XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 mult=4
+* C2 0.5 pF
+XC2 vc vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* R3 1 k, two 2 k strips in parallel: one strip this short is mostly head resistance
+XR3a vc vtune vss sky130_fd_pr__res_high_po_0p35 l=1.04
+XR3b vc vtune vss sky130_fd_pr__res_high_po_0p35 l=1.04
+* C3 0.2 pF, the varactors add about 1.2 pF
+XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* hold inverters, minimum size
+XMnl hold_low_b hold_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpl hold_low_b hold_low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnm hold_mid_b hold_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpm hold_mid_b hold_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnh hold_high_b hold_high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMph hold_high_b hold_high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preset transmission gates
+* L = 0.5 um cuts the off-state leakage at ss, 125 C, which the pump would
+* have to cancel with a charge packet every cycle (a reference spur)
+XMnsl vc hold_low vpre_low vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpsl vc hold_low_b vpre_low vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnsm vc hold_mid vpre_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpsm vc hold_mid_b vpre_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnsh vc hold_high vpre_high vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpsh vc hold_high_b vpre_high vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* each gate is about 1.5 k on, small beside R1 and the 50 k ladder
+
+* wire loads
+Cwvc vc vss 10f
+Cwvtune vtune vss 10f
+Cwlow vpre_low vss 5f
+Cwmid vpre_mid vss 5f
+Cwhigh vpre_high vss 5f
+
+.ends lpf
