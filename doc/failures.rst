@@ -131,3 +131,52 @@ Pump offset toward the ends of the window
    went into triode at ff, -40 C, and low-threshold ones lost the settling
    inside the pulse (gain 1.69 uA/rad, spur -67.7 dBc), so both were
    reverted. The offset stays open, listed with the loop's window.
+
+Oscillator
+----------
+
+``mult`` does nothing on the kit's MIM capacitor
+   The kit reads ``mult`` only in its mismatch terms; ``m`` multiplies. A test
+   gave 206 fF where 824 fF was meant, and the loop filter's C1 (four plates)
+   was 10 pF in place of 40 pF until it was changed to ``m=4``.
+
+pfet pair too weak
+   At W = 40 um it could not carry the tail current, so the tail sat at 0.05 V,
+   the oscillator drew 2.7 mA in place of 6 mA and band 15 barely started. The
+   pfets are 200 um.
+
+Tuning edge at the top of the window
+   Varactor gates biased at 0.3 V put the inversion edge near 1.2 V, and 0.3 to
+   0.9 V moved the frequency by only 15 MHz. The gates are held at 0 V through
+   a resistor.
+
+Both quadrature modes lasted
+   With plain parallel coupling, Q leading ran at 4.013 GHz and Q lagging at
+   4.096 GHz (band 8, 0.9 V), each held for 30 ns from its kick. An RC lag of
+   about 65 deg (1 k and 72 fF with the gate) on each coupling gate leaves Q
+   lagging I as the only stable mode: a start with Q leading pulls over within
+   about 40 ns.
+
+No start-up at ss
+   The stack could not carry 3 mA from 1.71 V (tail at 66 mV, 33 mVppd swing
+   in band 15 at 1.5 V). The pairs are nfet_01v8_lvt at 40 um with 200 um
+   pfets and 6 um tail units; the least swing at ss is now 1.79 Vppd.
+
+ngspice control traps in the tuning bench
+   ``wrdata band_$band.txt`` reads a variable named ``band.txt``; ``if $x eq
+   word`` does not compare strings; ``alter V dc=`` does not override a PWL
+   source in a transient. The bench uses names without extensions, numeric
+   loop variables and ``alter @Vtune[pwl]``.
+
+Trim steps too small
+   Minimum-size trim units gave 0.14 deg a step. Units of 0.65 x 0.3 um give
+   0.51 deg, -8.2 to +7.7 deg over the code.
+
+Frequency walked 30 MHz in the loop
+   The varactor gates' DC level shifts while the swing builds, and with 35 k and
+   the 1.6 pF coupling capacitor it settled over about 300 ns. The first
+   transistor loop saw the oscillator drift 26 MHz while the sampling loop
+   could hold about 3 MHz, and it slipped cycles throughout. A 300 ns run of the
+   loaded oscillator settled within 40 ns with 4 k (0.01 MHz left at 70 ns) and
+   still moved 31 MHz with 35 k. The gate resistors are 4 k, which costs the
+   tank about 5% of its Q.

@@ -4,8 +4,8 @@
 
 * R1 6.8 k
 XR1 vc zero vss sky130_fd_pr__res_high_po_0p35 l=5.87
-* C1 40 pF, four 10 pF plates
-XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 mult=4
+* C1 40 pF, four 10 pF plates; the kit's MIM reads m, and mult only scales its mismatch
+XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 m=4
 * C2 0.5 pF
 XC2 vc vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * R3 1 k, two 2 k strips in parallel: one strip this short is mostly head resistance
