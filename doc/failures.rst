@@ -180,3 +180,41 @@ Frequency walked 30 MHz in the loop
    loaded oscillator settled within 40 ns with 4 k (0.01 MHz left at 70 ns) and
    still moved 31 MHz with 35 k. The gate resistors are 4 k, which costs the
    tank about 5% of its Q.
+
+Dead-zone PFD and frequency pump
+--------------------------------
+
+Pump stopped on a bad model bin
+   ngspice stopped with "Dsub is negative" for nfets of 2 um fingers at
+   L = 1 um. The fingers are 4 um.
+
+DN side opened at 199.5 deg
+   A 0.5 ns delay on the DN sample's clock put the threshold at the top of the
+   185 to 200 deg window at tt. Delay cells of 0.21 ns after the inverter give
+   190.9 deg.
+
+DN side of the flag tripped at 74 deg
+   div16's fall came before DN-not-UP's own flop and gate delay. A 0.36 ns
+   delay cell in the DN flag's clock moves it to 89.9 deg.
+
+Phase read 6.8 deg low
+   The reference buffer's delay shifted the sweep. The stimulus takes
+   0.15 ns off the source edges, and the bench measures the phase error at
+   the PFD's pins.
+
+Directions split at the wrong cycle
+   The post split the sweep at half its cycles, but the two directions hold 62
+   and 58, so at ff the forward direction ended at 199 deg. Masks now come
+   from the sweep's schedule, with a test that each direction turns at
+   +/-210 deg.
+
+Early opening read 182 deg in the tests
+   The sweep had no fine points below 180 deg. Fine points start at 172 deg,
+   and the synthetic pump in the tests passes 3 deg short of its threshold.
+
+Pump switch edges and idle current
+   The idle node moves between 0.83 and 1.00 V, and the source and sink
+   nodes jump to 1.52 and 0.18 V while both gates are briefly off (about 15 fC
+   an edge). Make-before-break drive would cure it and is not done. The pump
+   draws 0.53 mA idle with en high, against 0.15 mA planned, from the steered
+   200 uA and the 250 uA class-A sink. In lock no pulse reaches it.

@@ -1,0 +1,163 @@
+* Frequency-loop charge pump, 200 uA, idle branches held at the output
+
+.subckt fll_cp vdd vss up dn en ib out
+
+* enable
+XMen_bn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum inverter, drives four gates
+XMen_bp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+* twice the nfet for equal edges
+
+* bias input, 25 uA
+XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L = 1 um keeps the 1:8 copy within a few % over the output range
+XMgate_n gn en ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pass half of the gate switch
+XMgate_p gn en_b ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pass half, covers ib up to 1.3 V
+XMoff_n gn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* grounds the mirror gates when off
+
+* pfet mirror reference, 25 uA
+XMref_n gp gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same as Mib, 1:1
+XMref_p gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.2 ps=31.7
+* 0.2 V overdrive leaves the source saturated at 1.5 V out
+XMoff_p gp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+* lifts the pfet gates when off
+
+* pump currents, 200 uA each
+XMsource node_up gp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32
++ ad=23.2 as=24.6 pd=169 ps=180
+* 8 x Mref_p
+XMsink node_dn gn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8
++ ad=4.64 as=5.8 pd=34.3 ps=42.9
+* 8 x Mib
+
+* switch drive
+XMup_nand_pa up_off up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NAND with en, pull-up
+XMup_nand_pb up_off en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second pull-up
+XMup_nand_na up_off up up_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two-high stack, twice minimum
+XMup_nand_nb up_stack en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two-high stack
+XMup_inv_n up_on up_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives two switch gates
+XMup_inv_p up_on up_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twice the nfet
+XMdn_nand_pa dn_off dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NAND with en, pull-up
+XMdn_nand_pb dn_off en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second pull-up
+XMdn_nand_na dn_off dn dn_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two-high stack, twice minimum
+XMdn_nand_nb dn_stack en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two-high stack
+XMdn_inv_n dn_on dn_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives two switch gates
+XMdn_inv_p dn_on dn_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twice the nfet
+
+* steering switches, transmission gates for 0.3 to 1.5 V
+XMup_out_n out up_on node_up vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* about 150 ohm at 200 uA with the pfet
+XMup_out_p out up_off node_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.2
+* pfet half, twice the nfet
+XMup_idle_n idle up_off node_up vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* same as the output switch
+XMup_idle_p idle up_on node_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.2
+* same as the output switch
+XMdn_out_n out dn_on node_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* about 150 ohm at 200 uA with the pfet
+XMdn_out_p out dn_off node_dn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.2
+* pfet half, twice the nfet
+XMdn_idle_n idle dn_off node_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* same as the output switch
+XMdn_idle_p idle dn_on node_dn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.2
+* same as the output switch
+
+* amplifier, nfet input pair, works from 0.7 V up
+XMtail_n tail_n gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 25 uA, 1:1 with Mib
+XMin_n_idle load_n idle tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* long for offset, weak inversion for gm
+XMin_n_out amp out tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* same as Min_n_idle
+XMload_p_diode load_n load_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.2
+* mirror load
+XMload_p amp load_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.2
+* same as Mload_p_diode
+
+* amplifier, pfet input pair, works up to 1.0 V
+XMtail_p tail_p gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.2 ps=31.7
+* 25 uA, 1:1 with Mref_p
+XMin_p_idle load_p idle tail_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=4
++ ad=1.74 as=2.61 pd=13.2 ps=19.7
+* long for offset
+XMin_p_out amp out tail_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=4
++ ad=1.74 as=2.61 pd=13.2 ps=19.7
+* same as Min_p_idle
+XMload_n_diode load_p load_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load
+XMload_n amp load_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as Mload_n_diode
+* both pairs' currents sum at amp, so one pair alone covers either end of 0.3 to 1.5 V
+
+* output stage, sinks up to 250 uA when DN leaves the source's current idle
+XMdrive idle amp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8
++ ad=3.48 as=4.35 pd=26.3 ps=32.9
+* sources up to 450 uA when UP leaves the sink idle
+XMstage_sink idle gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10
++ ad=5.8 as=6.96 pd=42.9 ps=51.5
+* 10 x Mib, 250 uA
+XCmiller amp idle sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 0.5 pF puts the unity gain near 30 MHz, well below the output pole
+XCidle idle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF holds the idle node while the amplifier answers a switch
+
+* wire loads
+Cw_out out vss 10f
+Cw_idle idle vss 10f
+Cw_gn gn vss 5f
+Cw_gp gp vss 5f
+
+.ends fll_cp
