@@ -21,7 +21,7 @@ STEP_DEGREES = 60.0
 CYCLES = 40
 JUDGED = 10
 SETTLE = 32e-9
-PROBES = 3
+PROBES = 4
 PROBE_PPM = 50.0
 TIME_STEP = 5e-12
 
@@ -132,7 +132,8 @@ def tune(setting):
 SAVED = [
     "v(xdut.tap_i_p)", "v(xdut.tap_i_n)", "v(clk_i_p)", "v(clk_i_n)",
     "v(xdut.sample)", "v(ref_ck)", "v(xdut.div32)", "v(xdut.up)", "v(xdut.dn)",
-    "v(xdut.vtune)", "v(xdut.vc)", "i(vdd)",
+    "v(xdut.vtune)", "v(xdut.vc)", "v(xdut.xlpf.zero)", "v(xdut.xsspd.hp)",
+    "v(xdut.xsspd.hn)", "i(vdd)",
 ]
 
 
@@ -172,7 +173,8 @@ Cflag flag 0 5f
 Cactivity activity 0 5f
 Cqed qed_out 0 5f
 * start near lock, with a kick on the I tank
-.ic v(xdut.vc)={vtune} v(xdut.vtune)={vtune} v(xdut.ip)={common + 0.1} v(xdut.in)={common - 0.1}
+.ic v(xdut.xlpf.zero)={vtune} v(xdut.vc)={vtune} v(xdut.vtune)={vtune}
+.ic v(xdut.ip)={common + 0.1} v(xdut.in)={common - 0.1}
 .options method=trap klu
 .control
 set num_threads=1
@@ -193,14 +195,19 @@ def run_loop(setting, tune_result, first_edge, release, stop, tag):
     return waveform.read_wrdata(setting.folder / data, SAVED)
 
 
-def loaded_offset(setting, probe, probe_edge):
-    """Relative frequency error of the output clock over the 4 ns before the probe edge."""
+def probe_state(probe, probe_edge):
+    """Frequency error of the output clock, and vc against C1, over the 4 ns
+    before the probe edge."""
     time = probe["time"]
     rises = waveform.crossings(time, probe["v(clk_i_p)"] - probe["v(clk_i_n)"], 0.0, "rise")
     rises = rises[(rises > probe_edge - 4e-9) & (rises < probe_edge)]
     if len(rises) < 8:
         raise decks.SimulationError("the loaded oscillator does not run before the first edge")
-    return (len(rises) - 1) / (rises[-1] - rises[0]) / TARGET_HZ - 1
+    window = (time > probe_edge - 4e-9) & (time < probe_edge)
+    offset = (len(rises) - 1) / (rises[-1] - rises[0]) / TARGET_HZ - 1
+    vc = float(np.mean(probe["v(xdut.vc)"][window]))
+    capacitor = float(np.mean(probe["v(xdut.xlpf.zero)"][window]))
+    return offset, vc, capacitor
 
 
 def first_edge_for_step(setting, probe, probe_edge, sign):
@@ -214,8 +221,21 @@ def first_edge_for_step(setting, probe, probe_edge, sign):
     reference_rises = reference_rises[reference_rises > probe_edge]
     if not len(sample_falls) or not len(reference_rises):
         raise decks.SimulationError("the probe run shows no sampling edge")
-    sample_delay = sample_falls[0] - probe_edge
     reference_delay = reference_rises[0] - probe_edge
+
+    # effective sampling instant: where the tap equals the voltage held after
+    # the sampler opens, which lies some 60 ps before sample's midpoint
+    tap = probe["v(xdut.tap_i_p)"] - probe["v(xdut.tap_i_n)"]
+    held = np.interp(sample_falls[0] + 100e-12, time,
+                     probe["v(xdut.xsspd.hp)"] - probe["v(xdut.xsspd.hn)"])
+    near = (time > sample_falls[0] - 125e-12) & (time < sample_falls[0] + 25e-12)
+    matches = np.concatenate([
+        waveform.crossings(time[near], tap[near], held, "rise"),
+        waveform.crossings(time[near], tap[near], held, "fall"),
+    ])
+    if not len(matches):
+        raise decks.SimulationError("the held voltage is not met on the tap near the sampling edge")
+    sample_delay = matches[np.argmin(np.abs(matches - sample_falls[0]))] - probe_edge
 
     # ripple delay from the divider's release to div32's first rise
     divided = waveform.crossings(time, probe["v(xdut.div32)"], vdd / 2, "rise")
@@ -225,7 +245,6 @@ def first_edge_for_step(setting, probe, probe_edge, sign):
     ripple = divided[0] - SETTLE
 
     # lock phase: falling crossing of the tap for a rising gain, rising for a falling one
-    tap = probe["v(xdut.tap_i_p)"] - probe["v(xdut.tap_i_n)"]
     tap_rises = waveform.crossings(time, tap, 0.0, "rise")
     lock_phase = 180.0 if sign > 0 else 0.0
     period = 1.0 / TARGET_HZ
@@ -320,17 +339,21 @@ def main():
     print(f"gain_code = {tune_result['gain_code']}")
     print(f"tuning_error_ppm = {tune_result['tuning_error_ppm']:.1f}")
 
-    # probe runs up to one reference edge: the loaded oscillator's frequency
-    # moves the tuning voltage, then the last probe sets the step
+    # probe runs up to one reference edge. In lock vc settles onto C1, so C1
+    # moves to where the loaded oscillator runs at 4 GHz, judged at vc = C1
     probe_edge = SETTLE + 6e-9
     for attempt in range(PROBES):
         probe = run_loop(setting, tune_result, probe_edge, SETTLE, probe_edge + 2e-9, f"probe_{attempt}")
-        offset = loaded_offset(setting, probe, probe_edge)
-        print(f"probe {attempt}: vtune {tune_result['vtune']:.4f} V, loaded oscillator {offset * 1e6:+.0f} ppm")
-        if abs(offset) < PROBE_PPM * 1e-6:
+        offset, vc, capacitor = probe_state(probe, probe_edge)
+        settled = offset + (capacitor - vc) * tune_result["kvco"] / TARGET_HZ
+        print(f"probe {attempt}: C1 at {tune_result['vtune']:.4f} V, vc {vc:.4f} V, "
+              f"C1 {capacitor:.4f} V, loaded oscillator {offset * 1e6:+.0f} ppm, "
+              f"{settled * 1e6:+.0f} ppm at vc = C1")
+        if abs(settled) < PROBE_PPM * 1e-6:
             break
-        tune_result["vtune"] -= offset * TARGET_HZ / tune_result["kvco"]
-    print(f"loaded_offset_ppm = {offset * 1e6:.1f}")
+        tune_result["vtune"] -= settled * TARGET_HZ / tune_result["kvco"]
+    print(f"loaded_offset_ppm = {settled * 1e6:.1f}")
+    print(f"filter_unrest_mv = {(vc - capacitor) * 1e3:.2f}")
     first_edge, release, lock_phase, sample_delay = first_edge_for_step(
         setting, probe, probe_edge, sign)
     print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")

@@ -128,9 +128,12 @@ Second review
        -90 deg from I. The loop locks in either mode and the serializer sends
        its bits in the wrong order.
      - Breaks the outputs' phase order
-     - See the oscillator's notes in ``doc/failures.rst`` for what the
-       ``vco`` bench found.
-     - See ``signoff/pending``
+     - An RC lag of about 65 deg on each coupling gate (1 k with 72 fF and the
+       gate) leaves Q lagging I as the only stable mode. Before it, Q leading
+       ran at 4.013 GHz and Q lagging at 4.096 GHz, each for 30 ns.
+     - ``vco`` bench starts from both kicks and prints Q's lag with its sign
+       (``q_lag_q_first_deg``, ``q_lag_i_first_deg``), +90.2 deg both ways at
+       tt, ss and ff
    * - 3
      - A 90-degree flag sampled a quarter period before the divided clock's
        fall on the UP side trips only at 270 deg, so step 3 can end, and lock
@@ -138,7 +141,9 @@ Second review
      - Breaks the hand-over to the sampling loop
      - UP-not-DN is sampled on div16's fall a quarter period after the
        divided clock falls, DN-not-UP a quarter period before it.
-     - ``pfd`` bench prints where the flag trips on each side
+     - ``pfd`` bench prints where the flag trips on each side, and the rows
+       ``flag_up`` and ``flag_dn`` of the project's configuration hold each
+       side between 70 and 110 deg
    * - 4
      - Starting step 3 at 0 deg with the oscillator 2% low, the phase peaks
        near 65 deg, the flag never sets, and the step ends after 32 cycles with
