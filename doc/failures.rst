@@ -218,3 +218,8 @@ Pump switch edges and idle current
    an edge). Make-before-break drive would cure it and is not done. The pump
    draws 0.53 mA idle with en high, against 0.15 mA planned, from the steered
    200 uA and the 250 uA class-A sink. In lock no pulse reaches it.
+
+Loop bench timed out in CI
+   With every bench at every corner running at once on eight cores, the tt loop
+   took more than its 30 minutes of wall time and voided the lock rows. Its
+   limit is now 60 minutes; its CPU time is printed as ``cpu_minutes``.
