@@ -23,6 +23,8 @@ JUDGED = 10
 SETTLE = 32e-9
 PROBES = 4
 PROBE_PPM = 50.0
+PROBE_VOLTS = 1e-3
+EARLY = 12e-9
 TIME_STEP = 5e-12
 
 
@@ -142,6 +144,7 @@ def loop_deck(setting, tune_result, first_edge, release, stop, data):
     gain = tune_result["gain_code"]
     common = tune_result["tank_common"]
     vtune = tune_result["vtune"]
+    precharge = tune_result["precharge"]
     logic = levels(
         band_bits(tune_result["band"]) + [0, 0, 0, 0, 1, gain & 1, gain >> 1, 0, 0, 0, 1, 1, 0, 1, 0, 0],
         ["b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "gain0", "gain1",
@@ -172,8 +175,9 @@ Cdiv64 div64 0 10f
 Cflag flag 0 5f
 Cactivity activity 0 5f
 Cqed qed_out 0 5f
-* start near lock, with a kick on the I tank
-.ic v(xdut.xlpf.zero)={vtune} v(xdut.vc)={vtune} v(xdut.vtune)={vtune}
+* start near lock, with a kick on the I tank; vc and vtune start above C1 by
+* the charge that the varactors draw while the swing builds
+.ic v(xdut.xlpf.zero)={vtune} v(xdut.vc)={vtune + precharge} v(xdut.vtune)={vtune + precharge}
 .ic v(xdut.ip)={common + 0.1} v(xdut.in)={common - 0.1}
 .options method=trap klu
 .control
@@ -196,18 +200,29 @@ def run_loop(setting, tune_result, first_edge, release, stop, tag):
 
 
 def probe_state(probe, probe_edge):
-    """Frequency error of the output clock, and vc against C1, over the 4 ns
-    before the probe edge."""
+    """Frequency error of the output clock over the 4 ns before the probe
+    edge, vc and C1 there, and the start-up step of vc against C1."""
     time = probe["time"]
     rises = waveform.crossings(time, probe["v(clk_i_p)"] - probe["v(clk_i_n)"], 0.0, "rise")
     rises = rises[(rises > probe_edge - 4e-9) & (rises < probe_edge)]
     if len(rises) < 8:
         raise decks.SimulationError("the loaded oscillator does not run before the first edge")
-    window = (time > probe_edge - 4e-9) & (time < probe_edge)
     offset = (len(rises) - 1) / (rises[-1] - rises[0]) / TARGET_HZ - 1
-    vc = float(np.mean(probe["v(xdut.vc)"][window]))
-    capacitor = float(np.mean(probe["v(xdut.xlpf.zero)"][window]))
-    return offset, vc, capacitor
+
+    # vc - C1 early and late: an exponential through both gives its start
+    unrest = probe["v(xdut.vc)"] - probe["v(xdut.xlpf.zero)"]
+    early_window = (time > EARLY - 1e-9) & (time < EARLY + 1e-9)
+    late_window = (time > probe_edge - 4e-9) & (time < probe_edge)
+    early = float(np.mean(unrest[early_window]))
+    late = float(np.mean(unrest[late_window]))
+    vc = float(np.mean(probe["v(xdut.vc)"][late_window]))
+    capacitor = float(np.mean(probe["v(xdut.xlpf.zero)"][late_window]))
+    if early * late > 0 and abs(early) > abs(late):
+        decay = (probe_edge - 2e-9 - EARLY) / math.log(early / late)
+        start = early * math.exp(EARLY / decay)
+    else:
+        start = late
+    return offset, vc, capacitor, start
 
 
 def first_edge_for_step(setting, probe, probe_edge, sign):
@@ -340,18 +355,21 @@ def main():
     print(f"tuning_error_ppm = {tune_result['tuning_error_ppm']:.1f}")
 
     # probe runs up to one reference edge. In lock vc settles onto C1, so C1
-    # moves to where the loaded oscillator runs at 4 GHz, judged at vc = C1
+    # moves to where the loaded oscillator runs at 4 GHz, judged at vc = C1,
+    # and vc starts high by the step that the varactors take from it
     probe_edge = SETTLE + 6e-9
+    tune_result["precharge"] = 0.0
     for attempt in range(PROBES):
         probe = run_loop(setting, tune_result, probe_edge, SETTLE, probe_edge + 2e-9, f"probe_{attempt}")
-        offset, vc, capacitor = probe_state(probe, probe_edge)
+        offset, vc, capacitor, start = probe_state(probe, probe_edge)
         settled = offset + (capacitor - vc) * tune_result["kvco"] / TARGET_HZ
-        print(f"probe {attempt}: C1 at {tune_result['vtune']:.4f} V, vc {vc:.4f} V, "
-              f"C1 {capacitor:.4f} V, loaded oscillator {offset * 1e6:+.0f} ppm, "
-              f"{settled * 1e6:+.0f} ppm at vc = C1")
-        if abs(settled) < PROBE_PPM * 1e-6:
+        print(f"probe {attempt}: C1 at {tune_result['vtune']:.4f} V, precharge "
+              f"{tune_result['precharge'] * 1e3:.1f} mV, vc {vc:.4f} V, C1 {capacitor:.4f} V, "
+              f"loaded oscillator {offset * 1e6:+.0f} ppm, {settled * 1e6:+.0f} ppm at vc = C1")
+        if abs(settled) < PROBE_PPM * 1e-6 and abs(vc - capacitor) < PROBE_VOLTS:
             break
         tune_result["vtune"] -= settled * TARGET_HZ / tune_result["kvco"]
+        tune_result["precharge"] -= start
     print(f"loaded_offset_ppm = {settled * 1e6:.1f}")
     print(f"filter_unrest_mv = {(vc - capacitor) * 1e3:.2f}")
     first_edge, release, lock_phase, sample_delay = first_edge_for_step(

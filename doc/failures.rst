@@ -223,3 +223,12 @@ Loop bench timed out in CI
    With every bench at every corner running at once on eight cores, the tt loop
    took more than its 30 minutes of wall time and voided the lock rows. Its
    limit is now 60 minutes; its CPU time is printed as ``cpu_minutes``.
+
+vc started below C1 and the loop chased it
+   The varactors draw charge from vtune while the swing builds, so vc and vtune
+   fall some 40 mV at start-up and climb back through R1 for about 100 ns. The
+   loop saw a frequency ramp of up to 1600 ppm and failed to settle in 40
+   cycles at any corner. The probe runs now fit the step from vc - C1 at 12 ns
+   and at the probe edge, start vc and vtune above C1 by it, and move C1 to
+   where the oscillator runs at 4 GHz with vc at rest on C1. tt and ss then
+   lock; ff still rings.

@@ -43,18 +43,17 @@ in `build/signoff/cobquad/spec/table.md`.
 | Wrong divided periods | 0 | 0 | 0 | 0 | `divider` |
 | Dead zone (deg) | at least 180 | 190.9 | 196.2 | 189.2 | `pfd` |
 | Reference spur (dBc) | at most -40 | -78.9 | -81.0 | -77.4 | `spur` |
-| Loop locked on transistors | 1 | 0 | 0 | 0 | `loop` |
+| Loop locked on transistors | 1 | 1 | 1 | 0 | `loop` |
 | Frequency-pump pulses in the run | 0 | 0 | 0 | 0 | `loop` |
 | Analog power (mW) | | 25.5 | 23.9 | 29.1 | `loop` |
 
 The divider and PFD figures come from runs on their final cells; the
 oscillator, spur and loop figures from runs after the last oscillator and
-filter changes. The loop at tt took 23.5 CPU minutes in all (tuning, probes and the
-40-cycle run). The loop captures its 60 deg step at every corner and no
-frequency-pump pulse passes the dead zone, but it has not settled to within
-5 deg and 200 ppm over its last 10 cycles by the end of the run (14, 6.7 and
-16.7 deg at tt, ss and ff), so lock is not yet shown and both lock rows stay
-open. Power, bandwidth, margin, lock time, jitter, I/Q error, duty
+filter changes. The loop at tt took 27.7 CPU minutes in all (tuning, probes and the
+40-cycle run). The loop locks at tt and ss (3.1 and 3.3 deg, 95 and 75 ppm
+over its last 10 cycles) and no frequency-pump pulse passes the dead zone at
+any corner. At ff it captures but has not settled by the end of the run
+(23.3 deg, 522 ppm), so the every-corner lock row stays open. Power, bandwidth, margin, lock time, jitter, I/Q error, duty
 cycle, the model's agreement and the logic's rows are not measured yet; each
 stands in `signoff/pending`.
 
