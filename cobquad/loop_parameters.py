@@ -1,0 +1,88 @@
+"""Block figures that the loop model runs on, measured at one corner.
+
+The model bench measures them on transistors at its corner and writes them
+as JSON beside its run; the files under cobquad/parameters/ are copies of
+such runs for the logic bench, which has no corner of its own.
+"""
+
+import json
+from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
+
+PARAMETER_FOLDER = Path(__file__).resolve().parent / "parameters"
+GAIN_SCALES = (0.64, 0.82, 1.0, 1.18)
+
+
+@dataclass
+class LoopParameters:
+    corner: str
+
+    # oscillator: settled tuning curves, {band: [[vtune V, frequency Hz], ...]}
+    tuning_curves: dict
+    # time constant of the frequency's response to a vtune step
+    tuning_time_constant_s: float
+    # varactors' capacitance on vtune, beside C3
+    varactor_capacitance_f: float
+
+    # sampling detector and pump: peak current of the sine characteristic
+    # at the middle gain code (gain code 2), and its static offset at lock
+    detector_gain_a_per_rad: float
+    detector_offset_a: float
+    pump_width_s: float
+    # reference edge at the pad to the effective sampling instant
+    sample_delay_s: float
+
+    # frequency pump and dead-zone PFD
+    fll_source_a: float
+    fll_sink_a: float
+    dead_zone_up_deg: float
+    dead_zone_dn_deg: float
+    passed_charge_up_c: float       # charge one UP pulse passes just past its threshold
+    passed_charge_dn_c: float       # charge one DN pulse passes just past its threshold
+    flag_up_deg: float
+    flag_dn_deg: float
+
+    # filter as built
+    r1_ohm: float
+    c1_f: float
+    c2_f: float
+    r3_ohm: float
+    c3_f: float
+    preset_v: tuple                 # low, mid, high
+    window_v: tuple                 # usable tuning window, low and high
+
+    # quadrature: error at the centre trim code and the step a code
+    iq_raw_deg: float = 0.0
+    iq_trim_step_deg: float = 0.5
+    iq_detector_offset_deg: float = 0.0
+
+    # where the figures came from
+    source: str = "schematic"
+    run: str = ""
+    extra: dict = field(default_factory=dict)
+
+    def gain_scale(self, code):
+        return GAIN_SCALES[code]
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1, sort_keys=True)
+
+    @classmethod
+    def from_json(cls, text):
+        data = json.loads(text)
+        names = {item.name for item in fields(cls)}
+        unknown = set(data) - names
+        if unknown:
+            raise ValueError(f"unknown loop parameters: {sorted(unknown)}")
+        data["tuning_curves"] = {int(band): curve for band, curve in data["tuning_curves"].items()}
+        data["preset_v"] = tuple(data["preset_v"])
+        data["window_v"] = tuple(data["window_v"])
+        return cls(**data)
+
+    @classmethod
+    def for_corner(cls, corner):
+        """The recorded parameters of one corner, for benches without a corner."""
+        path = PARAMETER_FOLDER / f"{corner}.json"
+        if not path.exists():
+            raise FileNotFoundError(f"no recorded loop parameters for corner {corner} ({path})")
+        return cls.from_json(path.read_text())
