@@ -56,6 +56,13 @@ class LoopParameters:
     iq_trim_step_deg: float = 0.5
     iq_detector_offset_deg: float = 0.0
 
+    # sampling instant to the start of the pump pulse, and the PFD's reset
+    # delay, which is how long a guarded pass lasts
+    pump_delay_s: float = 0.0
+    pfd_reset_delay_s: float = 0.5e-9
+    # vc beyond which the pumps deliver no current, low and high
+    pump_compliance_v: tuple = (0.2, 1.6)
+
     # where the figures came from
     source: str = "schematic"
     run: str = ""

@@ -1,0 +1,96 @@
+"""The loop's response to a phase step, on transistors against the model."""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+
+from cobquad.acquisition import AcquisitionModel, sequencer_pins
+from cobquad.loop_model import DIVISION, REFERENCE_HZ, ModelError
+
+LEAST_CYCLES = 4
+SETTLE_CYCLES = 400
+SETTLED_RAD = 1e-4
+
+
+class StepError(ModelError):
+    """Responses that cannot be compared, or a loop that does not settle."""
+
+
+def _response(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise StepError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise StepError(f"{name} must be one value a cycle")
+    if array.size < LEAST_CYCLES:
+        raise StepError(f"{name} has {array.size} cycles, needs {LEAST_CYCLES}")
+    if not np.all(np.isfinite(array)):
+        raise StepError(f"{name} has missing cycles (NaN or infinite)")
+    return array
+
+
+def model_error_pct(transistor, model, step):
+    """RMS difference of two step responses, as a percentage of the step.
+
+    Each response is the phase error at every reference cycle from the
+    first moved edge on, in the unit of `step`. The figure is the root mean
+    square of their difference over those cycles, divided by |step|.
+    """
+    a = _response(transistor, "transistor response")
+    b = _response(model, "model response")
+    if a.size != b.size:
+        raise StepError(f"responses cover {a.size} and {b.size} cycles")
+    try:
+        step = float(step)
+    except (TypeError, ValueError):
+        raise StepError(f"step is not a number: {step!r}") from None
+    if not math.isfinite(step) or step == 0.0:
+        raise StepError(f"step must be finite and non-zero, got {step!r}")
+    return 100.0 * math.sqrt(float(np.mean((a - b) ** 2))) / abs(step)
+
+
+def step_response(parameters, band, vtune, gain_code, step_s, cycles=40,
+                  reference_hz=REFERENCE_HZ, settle_cycles=SETTLE_CYCLES, seed=1):
+    """The time-stepped model's phase error, in seconds, at each reference edge after a step.
+
+    The loop runs locked (dead zone and guard on, sampling pump on) from
+    every capacitor at vtune until its sampled phase stands still. Every
+    reference edge from the next one on then moves step_s later. Value k is
+    the output's timing error at edge k against the settled one, so value
+    0 equals step_s and the loop pulls the error back to zero.
+    """
+    if not isinstance(cycles, int) or cycles < LEAST_CYCLES:
+        raise StepError(f"cycles must be a whole number of at least {LEAST_CYCLES}")
+    step_s = float(step_s)
+    if not math.isfinite(step_s) or step_s == 0.0:
+        raise StepError(f"step must be finite and non-zero, got {step_s!r}")
+    period = 1.0 / reference_hz
+    output_hz = DIVISION * reference_hz
+    if abs(step_s) * output_hz >= 0.5:
+        raise StepError("a step of half an output cycle or more has no defined error")
+
+    model = AcquisitionModel(parameters, reference_hz, seed)
+    pins = sequencer_pins(band, gain_code, 4)
+    model.pins = replace(model.pins, gain=gain_code)
+    model.start_at(vtune, divided_lag_deg=0.0, sampled_phase_rad=0.0, band=band)
+    model.record(output_hz)
+    for _ in range(settle_cycles):
+        out = model.advance(pins, period)
+        if out.activity:
+            raise StepError("the dead zone passed a pulse while the loop settled")
+    last = [sample.phase_rad for sample in model.samples[-20:]]
+    if len(last) < 20 or max(last) - min(last) > SETTLED_RAD:
+        raise StepError(f"the loop has not settled in {settle_cycles} reference cycles")
+    settled = last[-1]
+
+    first = len(model.samples)
+    model.set_reference(reference_hz, phase_step=step_s)
+    while len(model.samples) < first + cycles:
+        model.advance(pins, period)
+    errors = []
+    for sample in model.samples[first:first + cycles]:
+        turn = (sample.phase_rad - settled + math.pi) % (2 * math.pi) - math.pi
+        errors.append(turn / (2 * math.pi * output_hz))
+    return np.array(errors)

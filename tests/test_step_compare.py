@@ -1,0 +1,114 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cobquad.acquisition import searched_band, voltage_for
+from cobquad.loop_model import LinearLoop
+from cobquad.loop_parameters import LoopParameters
+from cobquad.step_compare import StepError, model_error_pct, step_response
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP = 41.7e-12
+RESPONSE = STEP * np.array([1.0, 0.8, 0.4, 0.0, -0.2, -0.1, 0.0, 0.0])
+
+
+def operating_point(corner="tt"):
+    parameters = LoopParameters.from_json((CASES / f"model_{corner}.json").read_text())
+    band = searched_band(parameters)
+    return parameters, band, voltage_for(parameters, band, 4e9), parameters.extra["gain_code"]
+
+
+# the metric
+
+def test_equal_responses_agree():
+    assert model_error_pct(RESPONSE, RESPONSE, STEP) == 0.0
+
+
+def test_known_answer():
+    # one cycle of four off by the whole step: sqrt(1/4) = 50%
+    assert model_error_pct([1.0, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0], 1.0) == pytest.approx(50.0)
+    assert model_error_pct([1.0, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0], -2.0) == pytest.approx(25.0)
+
+
+def test_factor_of_two():
+    rms = math.sqrt(np.mean(RESPONSE ** 2))
+    assert model_error_pct(RESPONSE, 2 * RESPONSE, STEP) == pytest.approx(100 * rms / STEP)
+    assert model_error_pct(RESPONSE, 2 * RESPONSE, STEP) > 20.0
+
+
+def test_sign_flip():
+    rms = math.sqrt(np.mean(RESPONSE ** 2))
+    assert model_error_pct(RESPONSE, -RESPONSE, STEP) == pytest.approx(200 * rms / STEP)
+
+
+def test_either_order():
+    other = RESPONSE * 1.1
+    assert model_error_pct(RESPONSE, other, STEP) == model_error_pct(other, RESPONSE, STEP)
+
+
+@pytest.mark.parametrize("transistor, model, step", [
+    (RESPONSE, RESPONSE[:-1], STEP),                       # unequal lengths
+    (RESPONSE[:3], RESPONSE[:3], STEP),                    # too few cycles
+    (np.r_[RESPONSE[:-1], np.nan], RESPONSE, STEP),        # a missing cycle
+    (RESPONSE, RESPONSE, 0.0),
+    (RESPONSE, RESPONSE, float("nan")),
+    (RESPONSE, RESPONSE, "x"),
+    ([[1.0, 2.0], [3.0, 4.0]], [[1.0, 2.0], [3.0, 4.0]], STEP),
+    (["a"] * 8, RESPONSE, STEP),
+])
+def test_bad_responses_fail(transistor, model, step):
+    with pytest.raises(StepError):
+        model_error_pct(transistor, model, step)
+
+
+# the model's own response
+
+def test_step_response_starts_at_the_step_and_returns():
+    parameters, band, vtune, gain = operating_point()
+    response = step_response(parameters, band, vtune, gain, STEP, cycles=40)
+    assert response.size == 40
+    assert response[0] == pytest.approx(STEP, rel=1e-3)
+    # a loop with about 40 deg of margin overshoots by a quarter of the step
+    assert -0.35 * STEP < response.min() < -0.15 * STEP
+    assert abs(response[-1]) < 0.1 * STEP
+
+
+def test_small_steps_scale_and_keep_their_sign():
+    parameters, band, vtune, gain = operating_point()
+    small = step_response(parameters, band, vtune, gain, 1e-12, cycles=20)
+    double = step_response(parameters, band, vtune, gain, 2e-12, cycles=20)
+    negative = step_response(parameters, band, vtune, gain, -1e-12, cycles=20)
+    assert model_error_pct(small, double / 2, 1e-12) < 0.5
+    assert model_error_pct(small, -negative, 1e-12) < 0.5
+
+
+def test_stepped_and_linear_models_agree():
+    # the linear model's error response 1 / (s (1 + G)) at each reference edge
+    parameters, band, vtune, gain = operating_point()
+    loop = LinearLoop(parameters, band, vtune, gain)
+    grid = np.concatenate([np.linspace(1.0, 1e5, 5000)[:-1], np.logspace(5, 10, 100000)])
+    omega = 2 * np.pi * grid
+    error = np.real(1.0 / (1j * omega * (1.0 + loop.open_loop(omega / (2 * np.pi)))))
+    times = np.arange(24) * 8e-9 + 1e-15
+    linear = [2 / np.pi * np.trapezoid(error * np.cos(omega * t), omega) for t in times]
+    stepped = step_response(parameters, band, vtune, gain, 1e-12, cycles=24) / 1e-12
+    assert linear[0] == pytest.approx(1.0, abs=0.01)
+    assert model_error_pct(linear, stepped, 1.0) < 10.0
+
+
+def test_bad_step_fails():
+    parameters, band, vtune, gain = operating_point()
+    for step in (0.0, float("inf"), 200e-12):
+        with pytest.raises(StepError):
+            step_response(parameters, band, vtune, gain, step)
+    with pytest.raises(StepError):
+        step_response(parameters, band, vtune, gain, STEP, cycles=2)
+
+
+def test_unsettled_loop_fails():
+    # 30 mV off the lock point the loop cannot settle in 20 cycles
+    parameters, band, vtune, gain = operating_point()
+    with pytest.raises(StepError):
+        step_response(parameters, band, vtune + 0.03, gain, STEP, settle_cycles=20)
