@@ -355,11 +355,17 @@ class AcquisitionModel:
         )
 
     def quadrature_output(self, pins):
-        """Comparator of the quadrature detector; swap flips the offset's sign, not the error's."""
+        """Comparator of the quadrature detector.
+
+        Exchanging the ports and inverting one reverses the cell's reading of
+        the error but not its own offset, so the comparator flips polarity
+        and nulls on the other side of the true error, as the qed cell does.
+        """
         p = self.parameters
         error = p.iq_raw_deg + (pins.trim - 16) * p.iq_trim_step_deg
-        offset = -p.iq_detector_offset_deg if pins.swap else p.iq_detector_offset_deg
-        return error + offset > 0.0
+        if pins.swap:
+            error = -error
+        return error + p.iq_detector_offset_deg > 0.0
 
     def _apply(self, pins, outputs):
         holds = [level for level, on in zip(self.parameters.preset_v,

@@ -120,11 +120,12 @@ def test_reference_step_and_absence():
 def test_quadrature_comparator():
     parameters = case(iq_raw_deg=3.0, iq_trim_step_deg=0.5, iq_detector_offset_deg=2.0)
     model = AcquisitionModel(parameters)
-    # error 3 + (trim - 16) 0.5, offset +2 in one pass and -2 with the ports exchanged
+    # error 3 + (trim - 16) 0.5 and offset +2; exchanging the ports reverses the
+    # error's reading and with it the comparator's polarity, as the qed bench shows
     assert model.advance(LogicOutputs(trim=5), 8e-9).qed_out is False               # -0.5
     assert model.advance(LogicOutputs(trim=7), 8e-9).qed_out is True                # +0.5
-    assert model.advance(LogicOutputs(trim=13, swap=True), 8e-9).qed_out is False   # -0.5
-    assert model.advance(LogicOutputs(trim=15, swap=True), 8e-9).qed_out is True    # +0.5
+    assert model.advance(LogicOutputs(trim=13, swap=True), 8e-9).qed_out is True    # +0.5
+    assert model.advance(LogicOutputs(trim=15, swap=True), 8e-9).qed_out is False   # -0.5
     # the passes flip at 6 and 14, and their mean, 10, is where the error is zero
     assert 3.0 + (10 - 16) * 0.5 == 0.0
 

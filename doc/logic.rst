@@ -1,0 +1,332 @@
+Sequencer logic
+===============
+
+The logic in ``rtl/`` (top ``cobquad_logic``) brings the loop up from reset,
+watches lock and holds the host registers. It follows the rules of the
+start-up sequencer page. Three clock domains meet in it. The sequencer runs on
+div64 (62.5 MHz at lock, 56 to 70 MHz while bands are searched), a small
+window counter runs on ref_ck, and the registers run on reg_clk (up to
+50 MHz). Each domain leaves reset on its own clock two edges after rst_n
+rises. Single levels cross through two flops, and words cross through a toggle
+handshake that holds the word until the far side acknowledges it.
+
+The TSPC dividers' reset (``div_reset``) is rst_n inverted and nothing more.
+div64 is made by those dividers and clocks the sequencer's own reset release,
+so no logic state may hold them in reset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Dir
+     - Description
+   * - ``rst_n``
+     - in
+     - asynchronous reset, released synchronously in each domain
+   * - ``ref_ck``
+     - in
+     - buffered reference, clocks the window counter
+   * - ``div64``
+     - in
+     - logic clock from the divider
+   * - ``flag``, ``activity``, ``qed_out``
+     - in
+     - 90-degree flag, PFD activity latch, quadrature detector's comparator
+   * - ``reg_clk``, ``reg_we``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``
+     - in
+     - register writes, sampled on the rising edge of reg_clk
+   * - ``reg_rdata[7:0]``
+     - out
+     - read data, combinational on reg_addr
+   * - ``band[3:0]``, ``trim[4:0]``, ``gain[1:0]``
+     - out
+     - b3..b0, t4..t0 and gain1..gain0 of the cobquad cell
+   * - ``hold_low``, ``hold_mid``, ``hold_high``
+     - out
+     - vc held at the 0.6, 0.9 or 1.2 V preset
+   * - ``fll_en``, ``sample_en``, ``bypass``, ``guard``, ``clear``, ``swap``
+     - out
+     - pump enables, PFD bypass and guard, latch clear, detector port exchange
+   * - ``div_reset``
+     - out
+     - asynchronous reset of the TSPC dividers
+   * - ``lock``, ``lol``, ``ref_fail``
+     - out
+     - lock, sticky loss of lock, reference out of reach
+
+Every cell pin comes from a flop, decoded from the sequencer's state, so the
+pins of one step change together on one div64 edge.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 64
+
+   * - Address
+     - Register
+     - Reset
+     - Bits
+   * - 0
+     - CTRL
+     - 0x01
+     - 0 run, 1 manual (use BAND, TRIM and GAIN as written), 2 lol_clear
+       (acts once, reads 0)
+   * - 1
+     - BAND
+     - 8
+     - 3:0 band, read as the band in use
+   * - 2
+     - TRIM
+     - 16
+     - 4:0 trim, read as the trim in use
+   * - 3
+     - STATUS
+     - 0x00
+     - 0 lock, 1 lol, 2 ref_fail, 3 trim at a limit, 6:4 sequencer step
+   * - 4
+     - COUNT
+     - 0x00
+     - last 512-cycle band-search count less 256, signed, held at -128 and
+       +127 (0 is on target, one count is 0.4%)
+   * - 5
+     - GAIN
+     - 2
+     - 1:0 sampling-pump gain, read as the gain in use
+
+Written values reach the sequencer about 100 ns after the write, and the
+status seen by a read is at most about 200 ns old. With run set at reset, the
+sequencer starts on its own. Clearing run returns it to step 0 with the reset
+levels on the pins, and setting it again restarts from step 1.
+
+Steps
+-----
+
+Lengths are in reference cycles. The logic counts div64 cycles, two
+reference cycles each at lock, and samples the flag and the latch once a
+logic cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 44 32
+
+   * - Step
+     - Name
+     - Pins
+     - Ends
+   * - 0
+     - Stopped
+     - band 8, trim 16, gain 2, hold_mid, bypass, clear
+     - run set
+   * - 1
+     - Bias
+     - as step 0
+     - after 4096 logic cycles
+   * - 2
+     - Band search
+     - trial band, hold_mid (hold_low and hold_high for the gain counts),
+       bypass, clear
+     - gain code chosen and the 0.9 V preset settled
+   * - 3
+     - Frequency loop
+     - band and gain chosen, fll_en, bypass, clear
+     - 100 cycles, then the flag clear for 32 more
+   * - 4
+     - Sampling loop
+     - band and gain chosen, trim 16, fll_en, sample_en, guard
+     - lock, after 64 cycles with the latch and the flag clear
+   * - 5
+     - I/Q trim and lock
+     - as step 4, trim searched, swap in the second pass
+     - stays
+
+In step 4 the pins are exactly those that the transistor loop bench holds:
+every hold, bypass, clear, swap and div_reset low, fll_en, sample_en and guard
+high, trim 16.
+
+The band search is a binary search from band 8 with the tuning voltage held at
+0.9 V. Each trial waits 64 logic cycles and then counts div64 cycles over 512
+reference cycles. A trial keeps its bit when the count reaches 256, so the
+search ends on the highest band whose oscillator still runs at or above 32
+times the reference, and the loop then raises vtune a little. When no trial
+keeps its bit, band 0 is counted once more. The chosen band is then counted
+over 2048 reference cycles at 0.6 V and at 1.2 V. The difference of the two
+counts is 32 times the frequency change over the reference frequency, so at
+125 MHz a gain of 220 MHz/V gives 33.8 counts. The gain code is the one whose
+scale (0.64, 0.82, 1.0, 1.18) brings the measured gain nearest 220 MHz/V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Count difference
+     - 0 to 31
+     - 32 to 37
+     - 38 to 46
+     - 47 and more
+   * - Gain code
+     - 3
+     - 2
+     - 1
+     - 0
+
+Step 5 searches the trim code bit by bit from the top, 32 logic cycles a
+trial. With swap low the comparator reads high when Q lags I by more than
+90 deg, and with swap high it reads the other way, so the first pass keeps a
+bit on a low reading and the second on a high one. The trim in use is the
+mean of the two codes, rounded up. When either pass ends at 0 or 31 the trim
+is kept all the same and STATUS bit 3 is set.
+
+In manual mode the band, trim and gain pins follow the registers. The band
+search and the trim search are skipped (an outstanding count is abandoned),
+and the loop closes on the written codes. Clearing manual while the loop runs
+starts a band search.
+
+Loss of lock and failures
+-------------------------
+
+From step 4 on, a latch event clears the latch with ``clear`` high for two
+logic cycles, and the latch is ignored for six logic cycles while the clear
+passes the synchroniser. The
+lock qualifier counts logic cycles with both the latch and the flag clear and
+restarts on either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Event
+     - Response
+   * - Latch event in step 4
+     - qualifier restarts
+   * - Latch event in step 5
+     - lock drops, lol set, lock again after 32 clean cycles, still in step 5
+   * - Second latch event within 1024 cycles of the first
+     - return to step 3
+   * - Step 3 longer than 2048 cycles, step 4 longer than 1024, or no
+       requalification within 1024
+     - return to step 3
+   * - Third return to step 3
+     - band search again; the count clears after 1024 cycles of lock without
+       an event
+   * - Reference window still open after twice its length
+     - ref_fail set, pumps off, band search once the reference returns
+   * - Band search ends at band 15 with the count above 256, or at band 0
+       below it
+     - ref_fail set, band search again
+
+A reference-activity monitor keeps a 512-cycle window running whenever the
+band search does not use the counter, so a stopped reference is seen in every
+step, within about 8 us. lol is set whenever lock falls while run is set, and
+stays set until a write of lol_clear. ref_fail clears when a band search ends
+in reach or when lock is declared.
+
+Verification
+------------
+
+``benches/logic.py`` is the ``logic`` bench. It runs the cocotb bench in
+``tests/logic/`` on Icarus, then the reset test, and prints ``failures`` and
+``reset_unknowns``. It exits non-zero when a simulation or a tool cannot run.
+
+The cocotb bench steps ``cobquad.acquisition.AcquisitionModel`` at the
+recorded parameters of a corner through the pins of ``cobquad.pins``. Every
+16 ns it reads the logic's pins, advances the model, drives ref_ck and div64
+at the edge times that the model returns, and sets flag, activity and qed_out
+to the model's levels at the end of the step. Each case reports named checks.
+A check that fails, a check that never reports and a case that crashes each
+count as one failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Case
+     - What it checks
+   * - ``startup_tt``, ``_ss``, ``_ff``
+     - steps in order, 4096-cycle bias wait, band and gain against those
+       that the corner's tuning curves give, step 3 at least 100 cycles,
+       step 4 pins exact, lock qualified over at least 64 cycles, div64 at
+       half the reference, trim against the detector's figures, no lol or
+       ref_fail, lock held
+   * - ``reference_121_875``, ``_128_125``
+     - the same at the ends of the reference range (tt)
+   * - ``latch_events``
+     - continues ``startup_tt``: a PFD upset sets lol, holds lock low for at
+       least 32 cycles and requalifies in step 5; lol_clear; an upset 1281
+       cycles later requalifies again; one 379 cycles after that returns to
+       step 3 and relocks without a band search
+   * - ``reference_step``
+     - continues: the reference stepped to 126.25 MHz returns to step 3 and
+       relocks at the new frequency
+   * - ``reference_stopped``
+     - continues: the reference stopped in lock drops lock, sets lol and
+       ref_fail, ends in step 2 with the pumps off; when it returns the loop
+       relocks and ref_fail clears
+   * - ``reference_135``
+     - 135 MHz from reset: ref_fail set, no lock, the search repeats
+   * - ``reference_absent``
+     - no reference from reset: ref_fail within 12 us, step 2 reached, pumps
+       off, preset held
+   * - ``calibration_fails``
+     - comparator stuck high and flag held clear: step 3 ends at 132 to 136
+       cycles, the trim search ends with trim 16 and the limit bit, and the
+       loop stays locked in step 5
+   * - ``registers``
+     - reset values, writes during the search reach no pin, reads return the
+       codes in use, COUNT, manual mode (search abandoned, written codes, no
+       trim search), STATUS, stop and restart
+
+The reset test (``tests/logic/reset_test.sv``) holds 54 copies of the logic,
+one for each mix of ref_ck, div64 and reg_clk running, stopped low or stopped
+high, with every other input at 0 or at 1. Each copy reports the output bits,
+reg_rdata at all eight addresses included, that are X or Z at any sample from
+50 ns into reset until 2 us after its release. The bench runs it on the RTL
+and on the generic gates that Yosys synthesises from it (``simcells.v``).
+
+The planted fault ``tests/faults/lock_qualifier_not_cleared.patch`` stops the
+latch from restarting the qualifier. ``latch_events`` then sees lock return
+one logic cycle after the upset.
+
+Results
+-------
+
+Whole runs of ``python3 benches/logic.py`` took 1.4 to 1.8 CPU minutes.
+They ran on a copy of the tree in which the loop model's test parameter sets
+(built from the first loop's schematic figures, not from a model-bench run)
+stood in for the recorded corner parameters, which do not exist yet. The
+figures come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Checks
+     - 116
+   * - Failures
+     - 5, the ``trim`` check of each start-up case
+   * - Unknown outputs after reset, RTL and gates
+     - 0 and 0
+   * - Lock at tt, from reset
+     - 125.2 us
+   * - Requalification after an upset (tt)
+     - 0.42 us, lock low for 42 reference cycles
+   * - Relock after a 126.25 MHz step (tt)
+     - 2.85 us
+   * - ref_fail after a stop in lock, and with no reference
+     - 6.6 us and 8.5 us
+
+The five misses share one cause. The model's comparator keeps its polarity
+when swap is set, while the detector cell inverts it (the ``qed`` bench at tt
+reads 0 at 85 deg and 1 at 95 deg with swap low, and 1 and 0 with swap high).
+The logic follows the cell, so against the model its second pass runs to a
+limit and the trim ends at 0.
+
+Yosys (``read_slang``, then ``synth``) gives 1405 generic cells, 317 of them
+flops, and no latch. The front end gives no warning, and the one note from
+ABC (a network it was handed is combinational) is usual for ``synth``. The
+OpenROAD flow has not been run.

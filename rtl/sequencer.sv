@@ -1,0 +1,504 @@
+// Start-up sequencer and lock monitor, clocked by div64. After the bias wait
+// it binary-searches the band against the reference, sets the sampling pump's
+// gain from the chosen band's counts at the 0.6 and 1.2 V presets, closes the
+// frequency loop, then the sampling loop, and trims I/Q in two passes. In
+// lock it watches the PFD's activity latch and returns to the frequency loop
+// on a second latch event, on a failed requalification or on a step timeout.
+module sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        run,
+  input  logic        manual,
+  input  logic [3:0]  manual_band,
+  input  logic [4:0]  manual_trim,
+  input  logic [1:0]  manual_gain,
+  input  logic        lol_clear,
+  input  logic        flag,
+  input  logic        activity,
+  input  logic        qed,
+  output logic        window_start,
+  output logic        window_long,
+  output logic        window_monitor,
+  input  logic        window_busy,
+  input  logic        window_done,
+  input  logic [11:0] window_count,
+  input  logic        window_late,
+  output logic [3:0]  band,
+  output logic [4:0]  trim,
+  output logic [1:0]  gain,
+  output logic        hold_low,
+  output logic        hold_mid,
+  output logic        hold_high,
+  output logic        fll_en,
+  output logic        sample_en,
+  output logic        bypass,
+  output logic        guard,
+  output logic        clear,
+  output logic        swap,
+  output logic        lock,
+  output logic        lol,
+  output logic        ref_fail,
+  output logic        trim_limit,
+  output logic [2:0]  step,
+  output logic [7:0]  count_byte
+);
+
+  // lengths in logic cycles, two reference cycles each at lock
+  localparam logic [12:0] BiasCycles        = 13'd4096;
+  localparam logic [12:0] SettleCycles      = 13'd64;
+  localparam logic [12:0] Step3Minimum      = 13'd50;
+  localparam logic [4:0]  FlagClearCycles   = 5'd16;
+  localparam logic [12:0] Step3Timeout      = 13'd1024;
+  localparam logic [5:0]  QualifyCycles     = 6'd32;
+  localparam logic [5:0]  RequalifyCycles   = 6'd16;
+  localparam logic [12:0] Step4Timeout      = 13'd512;
+  localparam logic [9:0]  RequalifyTimeout  = 10'd512;
+  localparam logic [9:0]  EventWindow       = 10'd512;
+  localparam logic [9:0]  CalmCycles        = 10'd512;
+  localparam logic [12:0] TrimSettleCycles  = 13'd32;
+  localparam logic [1:0]  ClearCycles       = 2'd2;
+  localparam logic [2:0]  BlankCycles       = 3'd6;
+  localparam logic [11:0] TargetCount       = 12'd256;
+
+  // comparator level that keeps a trial bit: high means Q lags I by more
+  // than 90 deg with swap low, and by less with swap high
+  localparam logic KeepFirstPass  = 1'b0;
+  localparam logic KeepSecondPass = 1'b1;
+
+  // band-search stages
+  localparam logic [2:0] StageZero = 3'd4;
+  localparam logic [2:0] StageLow  = 3'd5;
+  localparam logic [2:0] StageHigh = 3'd6;
+  localparam logic [2:0] StageMid  = 3'd7;
+
+  typedef enum logic [2:0] {
+    Idle, Bias, BandSettle, BandCount, Frequency, Sampling, Trim, Locked
+  } state_t;
+
+  state_t      state;
+  logic [12:0] timer;
+  logic [2:0]  stage;
+  logic [3:0]  band_code;
+  logic [1:0]  gain_code;
+  logic [11:0] count_low;
+  logic [4:0]  clean;
+  logic [5:0]  qualify;
+  logic [9:0]  requalify;
+  logic [9:0]  event_timer;
+  logic [9:0]  calm;
+  logic [1:0]  failures;
+  logic [2:0]  blank;
+  logic [1:0]  clear_count;
+  logic        manual_before;
+  logic        lock_state;
+  logic        lock_before;
+  logic        ref_fail_state;
+  logic        lol_state;
+  logic        trim_pass;
+  logic [2:0]  trim_stage;
+  logic [4:0]  trim_code;
+  logic [4:0]  trim_first;
+  logic [4:0]  trim_value;
+  logic        trim_at_limit;
+  logic [7:0]  count_last;
+
+  // search signals
+  logic [3:0]  band_bit;
+  logic [3:0]  band_trial;
+  logic [3:0]  band_next;
+  logic        count_reached;
+  logic [4:0]  trim_bit;
+  logic [4:0]  trim_trial;
+  logic [4:0]  trim_next;
+  logic        trim_keep;
+  logic [5:0]  trim_sum;
+
+  assign band_bit   = stage < StageZero ? (4'b1000 >> stage[1:0]) : 4'b0000;
+  assign band_trial = band_code | band_bit;
+  assign count_reached = window_count >= TargetCount;
+  assign band_next  = count_reached ? band_trial : band_code;
+
+  assign trim_bit   = 5'b10000 >> trim_stage;
+  assign trim_trial = trim_code | trim_bit;
+  assign trim_keep  = trim_pass ? (qed == KeepSecondPass) : (qed == KeepFirstPass);
+  assign trim_next  = trim_keep ? trim_trial : trim_code;
+  assign trim_sum   = {1'b0, trim_first} + {1'b0, trim_next} + 6'd1;
+
+  // gain code whose scale brings |Kvco| x scale nearest 220 MHz/V. Counts over
+  // 2048 reference cycles are 32 f / f_ref, so 220 MHz/V across the 0.6 V
+  // between the presets is 33.8 counts at 125 MHz. The nearest scale changes
+  // at a difference of 31.0, 37.1 and 46.3 counts.
+  function automatic logic [1:0] gain_for(input logic [11:0] low, input logic [11:0] high);
+    logic [11:0] delta;
+    delta = low >= high ? low - high : high - low;
+    if (delta <= 12'd31) return 2'd3;
+    if (delta <= 12'd37) return 2'd2;
+    if (delta <= 12'd46) return 2'd1;
+    return 2'd0;
+  endfunction
+
+  // last 512-cycle count less the target, as a saturated signed byte
+  function automatic logic [7:0] count_to_byte(input logic [11:0] count);
+    if (count < 12'd128) return 8'h80;
+    if (count > 12'd383) return 8'h7f;
+    return 8'(count - TargetCount);
+  endfunction
+
+  // latch events and failures
+  logic searching;
+  logic loop_closed;
+  logic in_lock_steps;
+  logic activity_event;
+  logic failure;
+
+  assign searching      = state == BandSettle || state == BandCount;
+  assign in_lock_steps  = state == Sampling || state == Trim || state == Locked;
+  assign loop_closed    = state == Frequency || in_lock_steps;
+  assign activity_event = in_lock_steps && activity && blank == '0;
+
+  always_comb begin
+    failure = 1'b0;
+    case (state)
+      Frequency: failure = clean != FlagClearCycles && timer == Step3Timeout - 13'd1;
+      Sampling:  failure = qualify != QualifyCycles && timer == Step4Timeout - 13'd1;
+      Trim, Locked: begin
+        if (activity_event) failure = event_timer != '0;
+        else failure = !lock_state && qualify < RequalifyCycles
+                       && requalify == RequalifyTimeout - 10'd1;
+      end
+      default: failure = 1'b0;
+    endcase
+  end
+
+  // lock qualifier: cycles in a row with the latch and the flag clear
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) qualify <= '0;
+    else if (!in_lock_steps) qualify <= '0;
+    else if (activity || flag) qualify <= '0;
+    else if (qualify != QualifyCycles) qualify <= qualify + 6'd1;
+  end
+
+  // steps
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= Idle;
+      timer          <= '0;
+      stage          <= '0;
+      band_code      <= 4'd8;
+      gain_code      <= 2'd2;
+      count_low      <= '0;
+      clean          <= '0;
+      requalify      <= '0;
+      event_timer    <= '0;
+      calm           <= '0;
+      failures       <= '0;
+      blank          <= '0;
+      clear_count    <= '0;
+      manual_before  <= 1'b0;
+      lock_state     <= 1'b0;
+      ref_fail_state <= 1'b0;
+      trim_pass      <= 1'b0;
+      trim_stage     <= '0;
+      trim_code      <= '0;
+      trim_first     <= '0;
+      trim_value     <= 5'd16;
+      trim_at_limit  <= 1'b0;
+      count_last     <= '0;
+    end else begin
+      manual_before <= manual;
+      if (clear_count != '0) clear_count <= clear_count - 2'd1;
+      if (blank != '0) blank <= blank - 3'd1;
+      if (event_timer != '0) event_timer <= event_timer - 10'd1;
+      if (state != Trim && state != Locked) trim_value <= 5'd16;
+
+      case (state)
+        Idle: begin
+          if (run) begin
+            state <= Bias;
+            timer <= '0;
+          end
+        end
+
+        Bias: begin
+          timer <= timer + 13'd1;
+          if (timer == BiasCycles - 13'd1) begin
+            state     <= BandSettle;
+            timer     <= '0;
+            stage     <= manual ? StageMid : 3'd0;
+            band_code <= '0;
+          end
+        end
+
+        BandSettle: begin
+          if (timer != SettleCycles) timer <= timer + 13'd1;
+          if (manual && stage != StageMid) begin
+            stage <= StageMid;
+            timer <= '0;
+          end else if (timer == SettleCycles) begin
+            if (stage == StageMid) begin
+              state <= Frequency;
+              timer <= '0;
+              clean <= '0;
+            end else if (!window_busy) begin
+              state <= BandCount;
+            end
+          end
+        end
+
+        BandCount: begin
+          if (manual) begin
+            // the outstanding window closes on its own; the monitor waits for it
+            state <= BandSettle;
+            stage <= StageMid;
+            timer <= '0;
+          end else if (window_done) begin
+            state <= BandSettle;
+            timer <= '0;
+            if (stage < StageZero) begin
+              count_last <= count_to_byte(window_count);
+              band_code  <= band_next;
+              if (stage != 3'd3) begin
+                stage <= stage + 3'd1;
+              end else if (band_next == 4'd15 && window_count > TargetCount) begin
+                // slowest band still fast: reference below reach
+                ref_fail_state <= 1'b1;
+                stage          <= '0;
+                band_code      <= '0;
+              end else begin
+                stage <= band_next == 4'd0 ? StageZero : StageLow;
+              end
+            end else if (stage == StageZero) begin
+              count_last <= count_to_byte(window_count);
+              if (count_reached) begin
+                stage <= StageLow;
+              end else begin
+                // fastest band still slow: reference above reach
+                ref_fail_state <= 1'b1;
+                stage          <= '0;
+              end
+            end else if (stage == StageLow) begin
+              count_low <= window_count;
+              stage     <= StageHigh;
+            end else begin
+              gain_code      <= gain_for(count_low, window_count);
+              ref_fail_state <= 1'b0;
+              stage          <= StageMid;
+            end
+          end
+        end
+
+        Frequency: begin
+          timer <= timer + 13'd1;
+          // the flag's clear run counts only after the minimum length
+          if (flag || timer < Step3Minimum) clean <= '0;
+          else if (clean != FlagClearCycles) clean <= clean + 5'd1;
+          if (clean == FlagClearCycles) begin
+            state <= Sampling;
+            timer <= '0;
+          end
+        end
+
+        Sampling: begin
+          timer <= timer + 13'd1;
+          if (activity_event) begin
+            clear_count <= ClearCycles;
+            blank       <= BlankCycles;
+          end
+          if (qualify == QualifyCycles) begin
+            lock_state     <= 1'b1;
+            ref_fail_state <= 1'b0;
+            state          <= Trim;
+            timer          <= '0;
+            requalify      <= '0;
+            event_timer    <= '0;
+            calm           <= '0;
+            trim_pass      <= 1'b0;
+            trim_stage     <= '0;
+            trim_code      <= '0;
+            trim_at_limit  <= 1'b0;
+          end
+        end
+
+        Trim, Locked: begin
+          // two-pass trim search
+          if (state == Trim) begin
+            timer <= timer + 13'd1;
+            if (manual) begin
+              state <= Locked;
+            end else if (timer == TrimSettleCycles - 13'd1) begin
+              timer <= '0;
+              if (trim_stage != 3'd4) begin
+                trim_code  <= trim_next;
+                trim_stage <= trim_stage + 3'd1;
+              end else if (!trim_pass) begin
+                trim_first <= trim_next;
+                trim_pass  <= 1'b1;
+                trim_stage <= '0;
+                trim_code  <= '0;
+              end else begin
+                trim_value    <= trim_sum[5:1];
+                trim_at_limit <= trim_first == 5'd0 || trim_first == 5'd31
+                                 || trim_next == 5'd0 || trim_next == 5'd31;
+                trim_pass     <= 1'b0;
+                state         <= Locked;
+              end
+            end
+          end
+
+          // lock monitor
+          if (activity_event) begin
+            clear_count <= ClearCycles;
+            blank       <= BlankCycles;
+            lock_state  <= 1'b0;
+            requalify   <= '0;
+            calm        <= '0;
+            event_timer <= EventWindow - 10'd1;
+          end else if (!lock_state) begin
+            if (qualify >= RequalifyCycles) lock_state <= 1'b1;
+            else requalify <= requalify + 10'd1;
+          end else if (calm != CalmCycles) begin
+            calm <= calm + 10'd1;
+          end else begin
+            failures <= '0;
+          end
+        end
+
+        default: state <= Idle;
+      endcase
+
+      // failed step or return: the frequency loop again, or the band search on the third
+      if (failure) begin
+        lock_state <= 1'b0;
+        trim_pass  <= 1'b0;
+        timer      <= '0;
+        clean      <= '0;
+        if (failures == 2'd2) begin
+          failures  <= '0;
+          state     <= BandSettle;
+          stage     <= manual ? StageMid : 3'd0;
+          band_code <= '0;
+        end else begin
+          failures <= failures + 2'd1;
+          state    <= Frequency;
+        end
+      end
+
+      // manual released after the search was skipped: search now
+      if (manual_before && !manual
+          && (loop_closed || (state == BandSettle && stage == StageMid))) begin
+        lock_state <= 1'b0;
+        trim_pass  <= 1'b0;
+        state      <= BandSettle;
+        stage      <= '0;
+        band_code  <= '0;
+        timer      <= '0;
+      end
+
+      // reference late: flag it and search again once it returns
+      if (window_late) begin
+        ref_fail_state <= 1'b1;
+        if (state != Idle && state != Bias) begin
+          lock_state <= 1'b0;
+          trim_pass  <= 1'b0;
+          state      <= BandSettle;
+          stage      <= manual ? StageMid : 3'd0;
+          band_code  <= '0;
+          timer      <= '0;
+        end
+      end
+
+      if (!run) begin
+        lock_state <= 1'b0;
+        trim_pass  <= 1'b0;
+        state      <= Idle;
+        timer      <= '0;
+      end
+    end
+  end
+
+  // sticky loss of lock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lock_before <= 1'b0;
+      lol_state   <= 1'b0;
+    end else begin
+      lock_before <= lock_state;
+      if (lock_before && !lock_state && run) lol_state <= 1'b1;
+      else if (lol_clear) lol_state <= 1'b0;
+    end
+  end
+
+  // window engine
+  assign window_start   = state == BandSettle && timer == SettleCycles && stage != StageMid
+                          && !manual && !window_busy;
+  assign window_long    = stage == StageLow || stage == StageHigh;
+  assign window_monitor = !(state == BandSettle || state == BandCount);
+
+  // registered pins, decoded from the state so that they change together
+  logic [3:0] band_d;
+  logic [4:0] trim_d;
+  logic [2:0] step_d;
+
+  always_comb begin
+    if (manual) band_d = manual_band;
+    else if (searching) band_d = band_trial;
+    else if (loop_closed) band_d = band_code;
+    else band_d = 4'd8;
+
+    if (manual) trim_d = manual_trim;
+    else if (state == Trim) trim_d = trim_trial;
+    else trim_d = trim_value;
+
+    case (state)
+      Idle:                 step_d = 3'd0;
+      Bias:                 step_d = 3'd1;
+      BandSettle, BandCount: step_d = 3'd2;
+      Frequency:            step_d = 3'd3;
+      Sampling:             step_d = 3'd4;
+      default:              step_d = 3'd5;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band       <= 4'd8;
+      trim       <= 5'd16;
+      gain       <= 2'd2;
+      hold_low   <= 1'b0;
+      hold_mid   <= 1'b1;
+      hold_high  <= 1'b0;
+      fll_en     <= 1'b0;
+      sample_en  <= 1'b0;
+      bypass     <= 1'b1;
+      guard      <= 1'b0;
+      clear      <= 1'b1;
+      swap       <= 1'b0;
+      lock       <= 1'b0;
+      lol        <= 1'b0;
+      ref_fail   <= 1'b0;
+      trim_limit <= 1'b0;
+      step       <= 3'd0;
+      count_byte <= '0;
+    end else begin
+      band       <= band_d;
+      trim       <= trim_d;
+      gain       <= manual ? manual_gain : gain_code;
+      hold_low   <= !loop_closed && searching && stage == StageLow;
+      hold_mid   <= !loop_closed && !(searching && (stage == StageLow || stage == StageHigh));
+      hold_high  <= !loop_closed && searching && stage == StageHigh;
+      fll_en     <= loop_closed;
+      sample_en  <= in_lock_steps;
+      bypass     <= !in_lock_steps;
+      guard      <= in_lock_steps;
+      clear      <= !in_lock_steps || clear_count != '0;
+      swap       <= state == Trim && trim_pass;
+      lock       <= lock_state;
+      lol        <= lol_state;
+      ref_fail   <= ref_fail_state;
+      trim_limit <= trim_at_limit;
+      step       <= step_d;
+      count_byte <= count_last;
+    end
+  end
+
+endmodule

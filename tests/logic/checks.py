@@ -1,0 +1,268 @@
+"""Measurements on what the logic bench records, and the tally of its checks."""
+
+import bisect
+import json
+import math
+import re
+from dataclasses import dataclass
+
+from cobquad.pins import LogicOutputs
+
+TARGET_COUNT = 256
+GAIN_SCALES = (0.64, 0.82, 1.0, 1.18)
+KVCO_TARGET = 220e6
+PRESETS_V = (0.6, 0.9, 1.2)
+
+
+class BenchError(Exception):
+    """A record or a tally that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Sample:
+    """Pins and status after one bench step."""
+
+    time: float
+    step: int
+    lock: bool
+    lol: bool
+    ref_fail: bool
+    trim_limit: bool
+    pins: LogicOutputs
+
+
+# observed word of the bench top, least significant bit first
+OBSERVED_FIELDS = (
+    ("div_reset", 1), ("swap", 1), ("clear", 1), ("guard", 1), ("bypass", 1),
+    ("sample_en", 1), ("fll_en", 1), ("hold_high", 1), ("hold_mid", 1), ("hold_low", 1),
+    ("gain", 2), ("trim", 5), ("band", 4),
+    ("step", 3), ("trim_limit", 1), ("ref_fail", 1), ("lol", 1), ("lock", 1),
+)
+OBSERVED_WIDTH = sum(width for _, width in OBSERVED_FIELDS)
+
+
+def decode(time, word):
+    """Sample from the bench top's observed word."""
+    if not isinstance(word, int) or word < 0 or word >> OBSERVED_WIDTH:
+        raise BenchError(f"observed word {word!r} is not a {OBSERVED_WIDTH}-bit value")
+    values = {}
+    for name, width in OBSERVED_FIELDS:
+        values[name] = word & ((1 << width) - 1)
+        word >>= width
+    pins = LogicOutputs(**{
+        name: (values[name] if width > 1 else bool(values[name]))
+        for name, width in OBSERVED_FIELDS[:13]
+    })
+    return Sample(time, values["step"], bool(values["lock"]), bool(values["lol"]),
+                  bool(values["ref_fail"]), bool(values["trim_limit"]), pins)
+
+
+def spans(samples, key=lambda sample: sample.step):
+    """Runs of equal key: (value, first time, time of the first sample after the run)."""
+    runs = []
+    for sample in samples:
+        value = key(sample)
+        if runs and runs[-1][0] == value:
+            runs[-1][2] = sample.time
+            continue
+        if runs:
+            runs[-1][2] = sample.time
+        runs.append([value, sample.time, sample.time])
+    return [tuple(run) for run in runs]
+
+
+def sequence(samples, key=lambda sample: sample.step):
+    return [run[0] for run in spans(samples, key)]
+
+
+def first_span(samples, value, key=lambda sample: sample.step):
+    """First and end time of the first run of a value, or None."""
+    for run_value, start, end in spans(samples, key):
+        if run_value == value:
+            return start, end
+    return None
+
+
+def first_time(samples, predicate, after=-math.inf):
+    """Time of the first sample after `after` that meets the predicate, or None."""
+    for sample in samples:
+        if sample.time > after and predicate(sample):
+            return sample.time
+    return None
+
+
+def edges_between(edges, start, end):
+    """Number of edges in [start, end)."""
+    return bisect.bisect_left(edges, end) - bisect.bisect_left(edges, start)
+
+
+def mean_frequency(edges):
+    """Mean rate of a list of edge times."""
+    if len(edges) < 2:
+        raise BenchError("fewer than two edges")
+    span = edges[-1] - edges[0]
+    if span <= 0:
+        raise BenchError("edges not in order")
+    return (len(edges) - 1) / span
+
+
+def rate_ratio(edges, reference_edges, start):
+    """Rate of one edge list against another's, both from start on."""
+    return (mean_frequency([edge for edge in edges if edge >= start])
+            / mean_frequency([edge for edge in reference_edges if edge >= start]))
+
+
+def locked_levels(pins, band, gain):
+    """Whether the pins are those that the transistor loop bench holds in lock."""
+    return (pins.band == band and pins.gain == gain and pins.trim == 16
+            and not (pins.hold_low or pins.hold_mid or pins.hold_high)
+            and pins.fll_en and pins.sample_en and not pins.bypass and pins.guard
+            and not pins.clear and not pins.swap and not pins.div_reset)
+
+
+def curve_frequency(curve, volts):
+    """Frequency of a settled tuning curve [[V, Hz], ...] at a voltage, linear between points."""
+    points = sorted(curve)
+    if len(points) < 2:
+        raise BenchError("tuning curve with fewer than two points")
+    xs = [point[0] for point in points]
+    if not xs[0] <= volts <= xs[-1]:
+        raise BenchError(f"{volts} V outside the tuning curve")
+    index = min(bisect.bisect_right(xs, volts) - 1, len(xs) - 2)
+    (x0, y0), (x1, y1) = points[index], points[index + 1]
+    return y0 + (volts - x0) * (y1 - y0) / (x1 - x0)
+
+
+def band_count(curves, band, reference_hz, volts=PRESETS_V[1], window=512):
+    """Exact div64 count of one band over a reference window."""
+    return curve_frequency(curves[band], volts) / 64 * window / reference_hz
+
+
+def expected_bands(curves, reference_hz):
+    """Bands that the search may choose, each count read as the integer below or above it.
+
+    The search keeps the highest band whose count reaches the target, so a band
+    qualifies when its count can read 256 or more and the next band's can read
+    less.
+    """
+    if sorted(curves) != list(range(16)):
+        raise BenchError("tuning curves must cover bands 0 to 15")
+    counts = [band_count(curves, band, reference_hz) for band in range(16)]
+    chosen = set()
+    for band in range(16):
+        reaches = math.ceil(counts[band]) >= TARGET_COUNT
+        next_short = band == 15 or math.floor(counts[band + 1]) < TARGET_COUNT
+        if reaches and next_short:
+            chosen.add(band)
+    return chosen
+
+
+def nearest_gain(kvco_hz_per_v):
+    """Gain code whose scale brings |Kvco| x scale nearest 220 MHz/V."""
+    return min(range(4), key=lambda code: abs(abs(kvco_hz_per_v) * GAIN_SCALES[code] - KVCO_TARGET))
+
+
+def expected_gains(curves, band, reference_hz):
+    """Gain codes that the counts at 0.6 and 1.2 V may give, within two counts of their difference."""
+    low = band_count(curves, band, reference_hz, PRESETS_V[0], 2048)
+    high = band_count(curves, band, reference_hz, PRESETS_V[2], 2048)
+    delta = abs(low - high)
+    codes = set()
+    for counts in range(max(math.floor(delta) - 2, 0), math.ceil(delta) + 3):
+        if abs(counts - delta) <= 2:
+            codes.add(nearest_gain(counts * reference_hz / 32 / (PRESETS_V[2] - PRESETS_V[0])))
+    return codes
+
+
+def expected_trims(iq_raw_deg, step_deg, offset_deg):
+    """(trim, at a limit) pairs that the two-pass search may end with.
+
+    The first pass nulls the error plus the detector's offset, the second the
+    error less it. Each pass keeps the highest code below its null, or the one
+    below that when the null falls on a code.
+    """
+    if step_deg <= 0:
+        raise BenchError("trim step must be positive")
+    first = 16 - (iq_raw_deg + offset_deg) / step_deg
+    second = 16 - (iq_raw_deg - offset_deg) / step_deg
+    outcomes = set()
+    for a in (math.floor(first) - 1, math.floor(first)):
+        for b in (math.floor(second) - 1, math.floor(second)):
+            a_code, b_code = min(max(a, 0), 31), min(max(b, 0), 31)
+            at_limit = a_code in (0, 31) or b_code in (0, 31)
+            outcomes.add(((a_code + b_code + 1) // 2, at_limit))
+    return outcomes
+
+
+class Checks:
+    """Named pass or fail results of one case, written one JSON line each."""
+
+    def __init__(self, case, path, log=print):
+        self.case = case
+        self.path = path
+        self.log = log
+        self.results = []
+
+    def check(self, name, passed, detail=""):
+        passed = bool(passed)
+        record = {"check": f"{self.case}.{name}", "passed": passed, "detail": str(detail)}
+        self.results.append(record)
+        with open(self.path, "a") as handle:
+            handle.write(json.dumps(record) + "\n")
+        self.log(f"check {record['check']}: {'pass' if passed else 'FAIL'} {detail}")
+        return passed
+
+
+def tally(lines, expected):
+    """Failed checks from the result lines: failures, checks that never ran, and their names.
+
+    Every expected check must appear; a check that did not run counts as failed.
+    """
+    if not expected:
+        raise BenchError("no expected checks")
+    seen = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        try:
+            record = json.loads(line)
+            name, passed = record["check"], record["passed"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise BenchError(f"result line {number} cannot be read: {line!r}") from error
+        if not isinstance(passed, bool) or not isinstance(name, str):
+            raise BenchError(f"result line {number} cannot be read: {line!r}")
+        seen[name] = seen.get(name, True) and passed
+    failed = sorted(name for name, passed in seen.items() if not passed)
+    missing = sorted(set(expected) - set(seen))
+    unexpected = sorted(set(seen) - set(expected))
+    return failed, missing, unexpected
+
+
+RESET_LINE = re.compile(r"reset_case ref (\d) div (\d) reg (\d) inputs (\d) unknowns = (\d+)")
+RESET_TOTAL = re.compile(r"reset_cases = (\d+)")
+
+
+def reset_unknowns(text):
+    """Unknown output bits summed over the reset test's cases; each case must report once."""
+    counts = {}
+    declared = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("reset_case "):
+            match = RESET_LINE.fullmatch(line)
+            if not match:
+                raise BenchError(f"reset test line cannot be read: {line!r}")
+            case = match.groups()[:4]
+            if case in counts:
+                raise BenchError(f"reset case {case} reported twice")
+            counts[case] = int(match[5])
+        elif line.startswith("reset_cases"):
+            match = RESET_TOTAL.fullmatch(line)
+            if not match:
+                raise BenchError(f"reset test line cannot be read: {line!r}")
+            declared = int(match[1])
+    if declared is None:
+        raise BenchError("the reset test did not finish")
+    if declared == 0 or len(counts) != declared:
+        raise BenchError(f"{len(counts)} reset cases reported, {declared} run")
+    return sum(counts.values())

@@ -1,0 +1,367 @@
+"""Self-checking cases of cobquad_logic around the loop model."""
+
+import cocotb
+
+import harness
+from checks import (
+    band_count, edges_between, expected_bands, expected_gains, expected_trims, first_span,
+    first_time, locked_levels, rate_ratio, sequence,
+)
+from harness import Bench, Forced
+
+LOCK_LIMIT_S = 300e-6
+TRIM_SEARCH_S = 12e-6
+CONTROL, BAND, TRIM, STATUS, COUNT, GAIN = range(6)
+
+
+def span_of(bench, step):
+    return first_span(bench.samples, step)
+
+
+def reference_cycles(bench, start, end):
+    return edges_between(bench.ref_rises, start, end)
+
+
+def frequency_ratio(bench, duration):
+    return rate_ratio(bench.div64_rises, bench.ref_rises, bench.now - duration)
+
+
+async def reach_lock(bench, trim=True):
+    """Runs to lock, and through the trim search; time of lock, or None."""
+    locked = await bench.run_until(lambda sample: sample.lock, LOCK_LIMIT_S)
+    bench.check("lock", locked is not None,
+                f"at {locked * 1e6:.2f} us" if locked else f"none in {LOCK_LIMIT_S * 1e6:.0f} us")
+    if locked is not None and trim:
+        await bench.run(TRIM_SEARCH_S)
+    return locked
+
+
+def judge_startup(bench, parameters, reference_hz, locked):
+    samples = bench.samples
+    last = bench.last
+    order = sequence(samples)
+    bench.check("steps_in_order", order == [0, 1, 2, 3, 4, 5], f"steps {order}")
+
+    bias = span_of(bench, 1)
+    cycles = edges_between(bench.div64_rises, *bias) if bias else 0
+    bench.check("bias_wait", abs(cycles - 4096) <= 2, f"{cycles} div64 cycles")
+
+    bands = expected_bands(parameters.tuning_curves, reference_hz)
+    bench.check("band", last.pins.band in bands, f"band {last.pins.band}, expected {sorted(bands)}")
+    gains = expected_gains(parameters.tuning_curves, last.pins.band, reference_hz)
+    bench.check("gain", last.pins.gain in gains, f"gain {last.pins.gain}, expected {sorted(gains)}")
+
+    frequency = span_of(bench, 3)
+    cycles = reference_cycles(bench, *frequency) if frequency else 0
+    bench.check("step3_minimum", cycles >= 100, f"{cycles} reference cycles")
+
+    sampling = [sample for sample in samples if sample.step == 4]
+    wrong = [sample.time for sample in sampling
+             if not locked_levels(sample.pins, last.pins.band, last.pins.gain)]
+    bench.check("step4_levels", sampling and not wrong,
+                f"{len(sampling)} samples, {len(wrong)} off"
+                + (f", first at {wrong[0] * 1e6:.3f} us" if wrong else ""))
+    qualify = span_of(bench, 4)
+    cycles = reference_cycles(bench, *qualify) if qualify else 0
+    bench.check("step4_qualifier", cycles >= 64, f"{cycles} reference cycles")
+
+    ratio = frequency_ratio(bench, 4e-6) if locked else 0.0
+    bench.check("locked_frequency", abs(ratio / 0.5 - 1) < 200e-6,
+                f"div64 at {ratio:.6f} of the reference")
+
+    outcomes = expected_trims(parameters.iq_raw_deg, parameters.iq_trim_step_deg,
+                              parameters.iq_detector_offset_deg)
+    found = (last.pins.trim, last.trim_limit)
+    bench.check("trim", last.step == 5 and found in outcomes,
+                f"trim {found[0]}, at limit {found[1]}, expected {sorted(outcomes)}")
+    bench.check("no_flags", not last.lol and not last.ref_fail,
+                f"lol {last.lol}, ref_fail {last.ref_fail}")
+    dropped = first_time(samples, lambda sample: not sample.lock, after=locked) if locked else None
+    bench.check("lock_held", locked is not None and dropped is None,
+                f"lock dropped at {dropped * 1e6:.2f} us" if dropped else "")
+
+
+async def startup(dut, case, corner, reference_hz):
+    loop, parameters = harness.make_loop(corner, reference_hz)
+    bench = Bench(dut, loop, case, reference_hz)
+    await bench.start()
+    locked = await reach_lock(bench)
+    if locked is not None:
+        await bench.run(5e-6)
+    judge_startup(bench, parameters, reference_hz, locked)
+    return bench, parameters
+
+
+@cocotb.test()
+async def startup_tt(dut):
+    """Start-up at tt, then latch events, a reference step and a stopped reference in the same run."""
+    bench, parameters = await startup(dut, "startup_tt", "tt", 125e6)
+    bench.switch("latch_events")
+    await latch_events(bench)
+    await bench.run(10e-6)
+    bench.switch("reference_step")
+    await reference_step(bench)
+    await bench.run(10e-6)
+    bench.switch("reference_stopped")
+    await reference_stopped(bench)
+
+
+@cocotb.test()
+async def startup_ss(dut):
+    await startup(dut, "startup_ss", "ss", 125e6)
+
+
+@cocotb.test()
+async def startup_ff(dut):
+    await startup(dut, "startup_ff", "ff", 125e6)
+
+
+@cocotb.test()
+async def reference_121_875(dut):
+    await startup(dut, "reference_121_875", "tt", 121.875e6)
+
+
+@cocotb.test()
+async def reference_128_125(dut):
+    await startup(dut, "reference_128_125", "tt", 128.125e6)
+
+
+@cocotb.test()
+async def reference_135(dut):
+    loop, parameters = harness.make_loop("tt", 135e6)
+    bench = Bench(dut, loop, "reference_135", 135e6)
+    await bench.start()
+    await bench.run(110e-6)
+    samples = bench.samples
+    failed = first_time(samples, lambda sample: sample.ref_fail)
+    bench.check("ref_fail", failed is not None and bench.last.ref_fail,
+                f"set at {failed * 1e6:.1f} us" if failed else "never set")
+    bench.check("no_lock", not any(sample.lock for sample in samples))
+    highest = max(sample.step for sample in samples)
+    bench.check("stays_in_search", highest == 2 and bench.last.step == 2, f"highest step {highest}")
+    again = first_time(samples, lambda sample: sample.pins.band == 8 and sample.step == 2,
+                       after=failed) if failed else None
+    bench.check("searches_again", again is not None,
+                f"first trial again at {again * 1e6:.1f} us" if again else "")
+    bench.check("pumps_off", not any(sample.pins.fll_en or sample.pins.sample_en for sample in samples))
+    status = await bench.access(bench.read, STATUS)
+    bench.check("status_register", status & 0x04 and not status & 0x01 and (status >> 4) & 7 == 2,
+                f"STATUS {status:#04x}")
+
+
+@cocotb.test()
+async def reference_absent(dut):
+    loop, parameters = harness.make_loop("tt", 125e6)
+    bench = Bench(dut, loop, "reference_absent", 125e6)
+    bench.set_reference(None)
+    await bench.start()
+    await bench.run(75e-6)
+    samples = bench.samples
+    failed = first_time(samples, lambda sample: sample.ref_fail)
+    bench.check("ref_fail_in_time", failed is not None and failed < 12e-6 and bench.last.ref_fail,
+                f"set at {failed * 1e6:.2f} us" if failed else "never set")
+    bench.check("no_lock", not any(sample.lock for sample in samples))
+    bench.check("reaches_search", bench.last.step == 2, f"step {bench.last.step} at the end")
+    bench.check("stays_in_search", max(sample.step for sample in samples) <= 2)
+    bench.check("pumps_off", not any(sample.pins.fll_en or sample.pins.sample_en for sample in samples))
+    bench.check("preset_held", all(sample.pins.hold_mid and not sample.pins.hold_low
+                                   and not sample.pins.hold_high for sample in samples))
+
+
+async def align_after_reference(bench, delay=1e-9):
+    """Steps so that the next action falls just after a reference edge."""
+    await bench.step()
+    last = bench.ref_rises[-1]
+    period = 1.0 / bench.reference_hz
+    target = last + period + delay
+    while target <= bench.now:
+        target += period
+    await bench.step(target - bench.now)
+
+
+async def reference_stopped(bench):
+    locked = bench.last.lock
+    bench.check("lock", locked)
+    stop = bench.now
+    bench.set_reference(None)
+    await bench.run(30e-6)
+    after = [sample for sample in bench.samples if sample.time > stop]
+    dropped = first_time(after, lambda sample: not sample.lock)
+    bench.check("lock_dropped", locked and dropped is not None and dropped - stop < 1e-6,
+                f"{(dropped - stop) * 1e6:.2f} us after the stop" if dropped else "")
+    bench.check("lol", bench.last.lol)
+    failed = first_time(after, lambda sample: sample.ref_fail)
+    bench.check("ref_fail", failed is not None and failed - stop < 20e-6,
+                f"{(failed - stop) * 1e6:.2f} us after the stop" if failed else "never set")
+    bench.check("back_to_search", bench.last.step == 2, f"step {bench.last.step}")
+    bench.check("pumps_off", not bench.last.pins.fll_en and not bench.last.pins.sample_en)
+    bench.check("preset_held", bench.last.pins.hold_mid)
+    restart = bench.now
+    bench.set_reference(125e6)
+    relocked = await bench.run_until(lambda sample: sample.lock, LOCK_LIMIT_S)
+    bench.check("relock", relocked is not None,
+                f"{(relocked - restart) * 1e6:.1f} us after the reference returned" if relocked else "")
+    bench.check("ref_fail_cleared", not bench.last.ref_fail)
+
+
+async def upset_in_lock(bench):
+    await align_after_reference(bench)
+    moment = bench.now
+    bench.upset()
+    await bench.run(3e-6)
+    return moment
+
+
+async def latch_events(bench):
+    bench.check("lock", bench.last.lock)
+
+    # one upset: lol, requalify inside step 5
+    first = await upset_in_lock(bench)
+    after = [sample for sample in bench.samples if sample.time > first]
+    lol = first_time(after, lambda sample: sample.lol)
+    bench.check("upset_sets_lol", lol is not None and lol - first < 1e-6,
+                f"{(lol - first) * 1e9:.0f} ns after the upset" if lol else "lol not set")
+    dropped = first_time(after, lambda sample: not sample.lock)
+    back = first_time(after, lambda sample: sample.lock, after=dropped) if dropped else None
+    cycles = reference_cycles(bench, dropped, back) if back else 0
+    bench.check("lock_low_32_cycles", dropped is not None and cycles >= 32,
+                f"lock low for {cycles} reference cycles")
+    bench.check("requalified", back is not None and back - first < 2e-6,
+                f"{(back - first) * 1e6:.2f} us after the upset" if back else "no requalification")
+    bench.check("stays_in_step5", all(sample.step == 5 for sample in after))
+    await bench.run(5e-6)
+    bench.check("lol_sticky", bench.last.lol)
+    await bench.access(bench.write, CONTROL, 0x05)
+    bench.check("lol_cleared", not bench.last.lol and bench.last.lock)
+
+    # an upset more than 1024 cycles after the last: requalify again
+    await bench.run(2e-6)
+    second = await upset_in_lock(bench)
+    after = [sample for sample in bench.samples if sample.time > second]
+    bench.check("late_upset_requalified",
+                any(not sample.lock for sample in after) and after[-1].lock
+                and all(sample.step == 5 for sample in after),
+                f"{reference_cycles(bench, first, second)} reference cycles after the first")
+
+    # another within 1024 cycles: back to step 3
+    third = await upset_in_lock(bench)
+    relocked = await bench.run_until(lambda sample: sample.lock, 50e-6)
+    after = [sample for sample in bench.samples if sample.time > third]
+    steps = sequence(after)
+    bench.check("second_event_returns", 3 in steps,
+                f"steps {steps}, {reference_cycles(bench, second, third)} reference cycles apart")
+    bench.check("no_band_search", 2 not in steps)
+    bench.check("relock", relocked is not None,
+                f"{(relocked - third) * 1e6:.2f} us after the upset" if relocked else "")
+
+
+async def reference_step(bench):
+    bench.check("lock", bench.last.lock)
+    moved = bench.now
+    bench.set_reference(126.25e6)
+    await bench.run(30e-6)
+    after = [sample for sample in bench.samples if sample.time > moved]
+    steps = sequence(after)
+    bench.check("lol", bench.last.lol)
+    bench.check("returned_to_step3", 3 in steps, f"steps {steps}")
+    bench.check("no_band_search", 2 not in steps)
+    returned = first_time(after, lambda sample: sample.step == 3)
+    relocked = first_time(after, lambda sample: sample.lock, after=returned) if returned else None
+    bench.check("relock", relocked is not None and bench.last.lock,
+                f"{(relocked - moved) * 1e6:.2f} us after the step" if relocked else "")
+    ratio = frequency_ratio(bench, 4e-6) if relocked else 0.0
+    bench.check("locked_frequency", abs(ratio / 0.5 - 1) < 200e-6,
+                f"div64 at {ratio:.6f} of the reference")
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    loop, parameters = harness.make_loop("tt", 125e6)
+    bench = Bench(dut, Forced(loop, flag=False, qed_out=True), "calibration_fails", 125e6)
+    await bench.start()
+    locked = await reach_lock(bench)
+    await bench.run(5e-6)
+    frequency = span_of(bench, 3)
+    cycles = reference_cycles(bench, *frequency) if frequency else 0
+    bench.check("step3_minimum_binds", 132 <= cycles <= 136, f"{cycles} reference cycles")
+    last = bench.last
+    bench.check("trim_at_limit", last.trim_limit)
+    bench.check("trim_mean", last.pins.trim == 16, f"trim {last.pins.trim}")
+    bench.check("no_hang", locked and last.step == 5 and last.lock and not last.pins.swap,
+                f"step {last.step}, lock {last.lock}")
+    status = await bench.access(bench.read, STATUS)
+    bench.check("status_register", status == 0x59, f"STATUS {status:#04x}")
+
+
+@cocotb.test()
+async def registers(dut):
+    loop, parameters = harness.make_loop("tt", 125e6)
+    bench = Bench(dut, loop, "registers", 125e6)
+    await bench.start()
+    await bench.run(1e-6)
+    values = [await bench.access(bench.read, address) for address in (CONTROL, BAND, TRIM, GAIN)]
+    bench.check("reset_values", values == [0x01, 8, 16, 2], f"CTRL, BAND, TRIM, GAIN {values}")
+
+    # writes during the search reach no pin
+    await bench.run_until(lambda sample: sample.step == 2, 80e-6)
+    await bench.run(6e-6)
+    before = bench.last.pins
+    await bench.access(bench.write, BAND, 3)
+    await bench.access(bench.write, TRIM, 5)
+    await bench.access(bench.write, GAIN, 1)
+    await bench.run(1e-6)
+    now = bench.last.pins
+    bench.check("writes_ignored_in_search",
+                now.trim == 16 and now.gain == before.gain and now.band == before.band,
+                f"band {before.band} to {now.band}, trim {now.trim}, gain {now.gain}")
+    values = [await bench.access(bench.read, address) for address in (BAND, TRIM, GAIN)]
+    pins = bench.last.pins
+    bench.check("reads_in_use", values == [pins.band, pins.trim, pins.gain],
+                f"BAND, TRIM, GAIN {values} against pins {[pins.band, pins.trim, pins.gain]}")
+
+    # COUNT once the band is chosen: the last window was the last trial
+    await bench.run_until(lambda sample: sample.pins.hold_low, 60e-6)
+    await bench.run(0.5e-6)
+    searched = [sample for sample in bench.samples if sample.step == 2 and sample.pins.hold_mid]
+    trial = searched[-1].pins.band
+    count = await bench.access(bench.read, COUNT)
+    signed = count - 256 if count > 127 else count
+    exact = band_count(parameters.tuning_curves, trial, 125e6) - 256
+    bench.check("count_register", abs(signed - exact) <= 1.5,
+                f"COUNT {signed} after band {trial}, {exact:.2f} expected")
+
+    # manual mode: the written codes, no search
+    band = min(expected_bands(parameters.tuning_curves, 125e6))
+    gain = min(expected_gains(parameters.tuning_curves, band, 125e6))
+    await bench.access(bench.write, BAND, band)
+    await bench.access(bench.write, TRIM, 20)
+    await bench.access(bench.write, GAIN, gain)
+    manual = bench.now
+    await bench.access(bench.write, CONTROL, 0x03)
+    entered = await bench.run_until(lambda sample: sample.step == 3, 10e-6)
+    bench.check("manual_skips_search", entered is not None,
+                f"step 3 {(entered - manual) * 1e6:.2f} us after the write" if entered else "")
+    locked = await bench.run_until(lambda sample: sample.lock, 30e-6)
+    bench.check("manual_lock", locked is not None)
+    await bench.run(TRIM_SEARCH_S)
+    pins = bench.last.pins
+    bench.check("manual_codes", (pins.band, pins.trim, pins.gain) == (band, 20, gain),
+                f"band, trim, gain {(pins.band, pins.trim, pins.gain)}")
+    after = [sample for sample in bench.samples if sample.time > manual]
+    bench.check("no_trim_search", not any(sample.pins.swap for sample in after)
+                and all(sample.pins.trim == 20 for sample in after if sample.step >= 3))
+    status = await bench.access(bench.read, STATUS)
+    bench.check("status_register", status == 0x51, f"STATUS {status:#04x}")
+
+    # stop and start again
+    await bench.access(bench.write, CONTROL, 0x00)
+    await bench.run(1e-6)
+    last = bench.last
+    bench.check("stop_goes_idle",
+                last.step == 0 and not last.lock and last.pins.band == 8 and last.pins.hold_mid
+                and not last.pins.fll_en and not last.pins.sample_en and last.pins.bypass,
+                f"step {last.step}, band {last.pins.band}")
+    bench.check("stop_sets_no_lol", not last.lol)
+    await bench.access(bench.write, CONTROL, 0x01)
+    await bench.run(1e-6)
+    bench.check("restart", bench.last.step == 1, f"step {bench.last.step}")

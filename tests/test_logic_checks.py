@@ -1,0 +1,296 @@
+import dataclasses
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+from checks import (  # noqa: E402
+    OBSERVED_WIDTH, BenchError, Checks, Sample, band_count, curve_frequency, decode,
+    edges_between, expected_bands, expected_gains, expected_trims, first_span, first_time,
+    locked_levels, mean_frequency, nearest_gain, rate_ratio, reset_unknowns, sequence, spans,
+    tally,
+)
+from cobquad.pins import LogicOutputs  # noqa: E402
+
+
+def sample(time, step, lock=False):
+    return Sample(time, step, lock, False, False, False, LogicOutputs())
+
+
+# observed word
+
+def test_decode_reads_each_end_of_the_word():
+    low = decode(0.0, 1)
+    assert low.pins.div_reset and not low.lock
+    assert not any([low.pins.swap, low.pins.clear, low.pins.guard, low.pins.bypass])
+    high = decode(0.0, 1 << (OBSERVED_WIDTH - 1))
+    assert high.lock and not high.pins.div_reset and not high.lol
+
+
+def test_decode_fields():
+    # band 6, trim 16, gain 1, guard, sample_en, fll_en, step 4, ref_fail
+    word = (6 << 17) | (16 << 12) | (1 << 10) | (1 << 6) | (1 << 5) | (1 << 3)
+    word |= (4 << 21) | (1 << 25)
+    result = decode(1e-6, word)
+    assert (result.pins.band, result.pins.trim, result.pins.gain) == (6, 16, 1)
+    assert result.pins.fll_en and result.pins.sample_en and result.pins.guard
+    assert not result.pins.bypass and not result.pins.hold_mid
+    assert result.step == 4 and result.ref_fail and not result.trim_limit
+    assert result.time == 1e-6
+
+
+@pytest.mark.parametrize("word", [-1, 1 << OBSERVED_WIDTH, "12", None, 1.0])
+def test_decode_rejects_a_garbled_word(word):
+    with pytest.raises(BenchError):
+        decode(0.0, word)
+
+
+# runs and edges
+
+def test_spans_and_sequence():
+    samples = [sample(0, 1), sample(1, 1), sample(2, 3), sample(3, 3), sample(4, 5)]
+    assert spans(samples) == [(1, 0, 2), (3, 2, 4), (5, 4, 4)]
+    assert sequence(samples) == [1, 3, 5]
+
+
+def test_first_span_of_a_step():
+    samples = [sample(0, 1), sample(1, 3), sample(2, 3), sample(3, 4), sample(4, 3)]
+    assert first_span(samples, 3) == (1, 3)
+    assert first_span(samples, 4) == (3, 4)
+    assert first_span(samples, 2) is None
+
+
+def test_first_time_after():
+    samples = [sample(0, 1, True), sample(1, 1, False), sample(2, 1, True)]
+    assert first_time(samples, lambda s: s.lock) == 0
+    assert first_time(samples, lambda s: s.lock, after=0) == 2
+    assert first_time(samples, lambda s: s.step == 4) is None
+
+
+def test_edges_between_counts_from_start_to_before_end():
+    edges = [0.0, 8e-9, 16e-9, 24e-9]
+    assert edges_between(edges, 0.0, 24e-9) == 3
+    assert edges_between(edges, 1e-9, 25e-9) == 3
+    assert edges_between(edges, 30e-9, 40e-9) == 0
+
+
+def test_mean_frequency_known_and_doubled():
+    edges = [index * 8e-9 for index in range(101)]
+    assert mean_frequency(edges) == pytest.approx(125e6, rel=1e-9)
+    assert mean_frequency(edges[::2]) == pytest.approx(62.5e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [2e-9, 1e-9], [1e-9, 1e-9]])
+def test_mean_frequency_rejects_too_few_or_unordered_edges(edges):
+    with pytest.raises(BenchError):
+        mean_frequency(edges)
+
+
+def test_rate_ratio_from_start():
+    reference = [index * 8e-9 for index in range(200)]
+    halved = reference[::2]
+    assert rate_ratio(halved, reference, 0.0) == pytest.approx(0.5, rel=1e-9)
+    assert rate_ratio(reference, halved, 0.0) == pytest.approx(2.0, rel=1e-9)
+    # a slower stretch before start is left out
+    early = [index * 20e-9 for index in range(10)]
+    late = [200e-9 + index * 16e-9 for index in range(50)]
+    assert rate_ratio(early + late, reference, 200e-9) == pytest.approx(0.5, rel=1e-9)
+    with pytest.raises(BenchError):
+        rate_ratio(halved, reference, 2e-6)
+
+
+LOCKED = LogicOutputs(band=6, trim=16, gain=1, hold_mid=False, fll_en=True, sample_en=True,
+                      bypass=False, guard=True, clear=False)
+
+
+def test_locked_levels_exact():
+    assert locked_levels(LOCKED, 6, 1)
+    assert not locked_levels(LOCKED, 7, 1)
+    assert not locked_levels(LOCKED, 6, 0)
+
+
+@pytest.mark.parametrize("change", [
+    {"trim": 15}, {"hold_low": True}, {"hold_mid": True}, {"hold_high": True}, {"fll_en": False},
+    {"sample_en": False}, {"bypass": True}, {"guard": False}, {"clear": True}, {"swap": True},
+    {"div_reset": True},
+])
+def test_locked_levels_any_pin_off(change):
+    assert not locked_levels(dataclasses.replace(LOCKED, **change), 6, 1)
+
+
+# band, gain and trim that the search may choose
+
+def flat_curves(frequencies):
+    return {band: [[0.3, f], [0.9, f], [1.5, f]] for band, f in enumerate(frequencies)}
+
+
+def test_curve_frequency_interpolates_and_rejects_outside():
+    curve = [[0.6, 4.1e9], [1.2, 3.9e9]]
+    assert curve_frequency(curve, 0.9) == pytest.approx(4.0e9)
+    assert curve_frequency(list(reversed(curve)), 0.6) == pytest.approx(4.1e9)
+    with pytest.raises(BenchError):
+        curve_frequency(curve, 1.3)
+    with pytest.raises(BenchError):
+        curve_frequency([[0.9, 4e9]], 0.9)
+
+
+def test_band_count_is_256_at_four_gigahertz():
+    curves = flat_curves([4.0e9] * 16)
+    assert band_count(curves, 3, 125e6) == pytest.approx(256.0)
+    assert band_count(curves, 3, 62.5e6) == pytest.approx(512.0)
+    assert band_count(curves, 3, 125e6, window=2048) == pytest.approx(1024.0)
+
+
+def test_expected_bands_highest_band_reaching_the_target():
+    # 40 MHz steps down from 4.30 GHz: band 7 is 4.02 GHz (257.3), band 8 3.98 (254.7)
+    curves = flat_curves([4.30e9 - 40e6 * band for band in range(16)])
+    assert expected_bands(curves, 125e6) == {7}
+    # at 128.125 MHz the target is 4.1 GHz: band 5 is 4.10 GHz exactly, band 6 4.06
+    assert expected_bands(curves, 128.125e6) == {5}
+
+
+def test_expected_bands_allows_both_readings_of_a_count_near_the_target():
+    frequencies = [4.30e9 - 40e6 * band for band in range(16)]
+    frequencies[8] = 4.0e9 - 1e6            # 255.94: may read 256
+    assert expected_bands(flat_curves(frequencies), 125e6) == {7, 8}
+
+
+def test_expected_bands_needs_every_band():
+    curves = flat_curves([4.0e9] * 16)
+    del curves[15]
+    with pytest.raises(BenchError):
+        expected_bands(curves, 125e6)
+
+
+@pytest.mark.parametrize("kvco, code", [(344e6, 0), (268e6, 1), (220e6, 2), (186.4e6, 3)])
+def test_nearest_gain_either_sign(kvco, code):
+    assert nearest_gain(kvco) == code
+    assert nearest_gain(-kvco) == code
+
+
+def linear_curves(kvco):
+    return {band: [[0.6, 4.0e9 - kvco * 0.3], [1.2, 4.0e9 + kvco * 0.3]] for band in range(16)}
+
+
+@pytest.mark.parametrize("kvco, code", [(-344e6, 0), (-268e6, 1), (-220e6, 2), (-186e6, 3)])
+def test_expected_gains_from_the_counts_at_the_presets(kvco, code):
+    gains = expected_gains(linear_curves(kvco), 4, 125e6)
+    assert code in gains
+    assert len(gains) <= 2
+
+
+def test_expected_gains_halved_gain_moves_the_code():
+    assert expected_gains(linear_curves(-344e6), 4, 125e6).isdisjoint(
+        expected_gains(linear_curves(-172e6), 4, 125e6))
+
+
+def test_expected_trims_centred():
+    assert expected_trims(0.0, 0.5, 0.0) == {(15, False), (16, False)}
+
+
+def test_expected_trims_offset_cancels_and_error_moves():
+    # passes null at codes 12 and 20, mean 16
+    assert {trim for trim, _ in expected_trims(0.0, 0.5, 2.0)} == {15, 16}
+    # 2 deg of error moves the mean by 4 codes; twice the step moves it by 2
+    assert {trim for trim, _ in expected_trims(2.0, 0.5, 2.0)} == {11, 12}
+    assert {trim for trim, _ in expected_trims(2.0, 1.0, 2.0)} == {13, 14}
+    assert {trim for trim, _ in expected_trims(-2.0, 0.5, 2.0)} == {19, 20}
+
+
+def test_expected_trims_flags_a_pass_at_a_limit():
+    outcomes = expected_trims(0.0, 0.5, 10.0)
+    assert all(at_limit for _, at_limit in outcomes)
+    with pytest.raises(BenchError):
+        expected_trims(0.0, 0.0, 0.0)
+
+
+# tally of checks
+
+def test_checks_write_one_line_each(tmp_path):
+    path = tmp_path / "checks.jsonl"
+    logged = []
+    checks = Checks("case", path, log=logged.append)
+    assert checks.check("first", True, "fine") is True
+    assert checks.check("second", 0) is False
+    records = [json.loads(line) for line in path.read_text().splitlines()]
+    assert records == [
+        {"check": "case.first", "passed": True, "detail": "fine"},
+        {"check": "case.second", "passed": False, "detail": ""},
+    ]
+    assert "FAIL" in logged[1]
+
+
+def line(name, passed):
+    return json.dumps({"check": name, "passed": passed, "detail": ""})
+
+
+def test_tally_failed_missing_and_unexpected():
+    lines = [line("a.one", True), line("a.two", False), line("b.other", True), ""]
+    failed, missing, unexpected = tally(lines, ["a.one", "a.two", "a.three"])
+    assert failed == ["a.two"]
+    assert missing == ["a.three"]
+    assert unexpected == ["b.other"]
+
+
+def test_tally_a_check_failing_once_fails():
+    for lines in ([line("a", True), line("a", False)], [line("a", False), line("a", True)]):
+        assert tally(lines, ["a"])[0] == ["a"]
+
+
+@pytest.mark.parametrize("bad", [
+    "not json", json.dumps({"check": "a"}), json.dumps({"passed": True}),
+    json.dumps({"check": "a", "passed": "yes"}), json.dumps(["a", True]),
+])
+def test_tally_rejects_a_garbled_line(bad):
+    with pytest.raises(BenchError):
+        tally([line("a", True), bad], ["a"])
+
+
+def test_tally_needs_expected_checks():
+    with pytest.raises(BenchError):
+        tally([line("a", True)], [])
+
+
+# reset test
+
+def reset_text(counts):
+    lines = [f"reset_case ref {index % 3} div {index // 3 % 3} reg {index // 9 % 3} "
+             f"inputs {index // 27} unknowns = {count}" for index, count in enumerate(counts)]
+    return "\n".join(lines + [f"reset_cases = {len(counts)}"])
+
+
+def test_reset_unknowns_sums_the_cases():
+    assert reset_unknowns(reset_text([0] * 54)) == 0
+    assert reset_unknowns(reset_text([0] * 53 + [3])) == 3
+    assert reset_unknowns(reset_text([2] + [0] * 53)) == 2
+
+
+@pytest.mark.parametrize("text", [
+    reset_text([0] * 54).replace("reset_cases = 54", ""),
+    reset_text([0] * 53) .replace("reset_cases = 53", "reset_cases = 54"),
+    reset_text([0] * 54).replace("unknowns = 0", "unknowns = x", 1),
+    reset_text([0] * 54).replace("reset_cases = 54", "reset_cases = many"),
+    reset_text([0, 0]).replace("ref 1", "ref 0"),
+    "",
+])
+def test_reset_unknowns_rejects_missing_or_garbled_output(text):
+    with pytest.raises(BenchError):
+        reset_unknowns(text)
+
+
+def test_reset_test_counts_known_unknowns(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    binary = tmp_path / "known.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
+                    str(ROOT / "tests" / "cases" / "logic_reset_known.sv"),
+                    str(ROOT / "tests" / "logic" / "reset_test.sv")], check=True)
+    output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
+                            text=True).stdout
+    assert reset_unknowns(output) == 1035
