@@ -321,3 +321,47 @@ def worst(values, kind):
         raise WaveformError(f"values must be a sequence, got {values!r}") from None
     array = _vector(items, "values", minimum=1)
     return float(array.max() if kind == "max" else array.min())
+
+
+def edge_spur(edge_times, reference_hz):
+    """Reference spur of a clock from its rising crossings.
+
+    The crossings are fitted by a mean period and a slow quadratic drift.
+    The residual time error's component at reference_hz, of peak amplitude
+    A, is a phase modulation of index 2 pi f A at the clock's frequency f,
+    whose sideband is 20 log10(pi f A) dBc. Also returns the peak-to-peak
+    of the residual averaged cycle by cycle over the reference period.
+    Takes the crossings over a whole number of reference periods, at least
+    two, from the first.
+    """
+    edges = require_increasing(edge_times, "edge_times", minimum=16)
+    reference_hz = require_number(reference_hz, "reference_hz")
+    if reference_hz <= 0.0:
+        raise WaveformError(f"reference_hz must be positive, got {reference_hz}")
+    periods = int(np.floor((edges[-1] - edges[0]) * reference_hz + 1e-6))
+    if periods < 2:
+        raise WaveformError(
+            f"crossings span {(edges[-1] - edges[0]) * reference_hz:.2f} reference periods, need 2"
+        )
+    mean_period = (edges[-1] - edges[0]) / (edges.size - 1)
+    ratio = int(round(1.0 / (mean_period * reference_hz)))
+    if ratio < 8:
+        raise WaveformError(f"{ratio} crossings a reference period, need at least 8")
+    count = periods * ratio
+    edges = edges[:count]
+
+    # residual after the mean period and a slow drift
+    index = np.arange(count, dtype=float)
+    fit = np.polyval(np.polyfit(index, edges, 2), index)
+    residual = edges - fit
+
+    # one Fourier bin at the reference frequency
+    frequency = 1.0 / mean_period
+    component = 2.0 * np.abs(np.mean(residual * np.exp(-2j * np.pi * index / ratio)))
+    # below an attosecond the pattern is rounding, and the spur would read minus infinity
+    if component < 1e-18:
+        raise WaveformError("no time error at the reference frequency")
+    spur = 20.0 * math.log10(math.pi * frequency * component)
+
+    pattern = residual.reshape(periods, ratio).mean(axis=0)
+    return spur, float(pattern.max() - pattern.min())

@@ -10,6 +10,7 @@ from cobquad.waveform import (
     charge,
     count_pulses,
     crossings,
+    edge_spur,
     fm_spur_dbc,
     mean_periods,
     phase_at,
@@ -411,3 +412,51 @@ def test_worst_both_orders(values):
 def test_worst_bad_input(values, kind, message):
     with pytest.raises(WaveformError, match=message):
         worst(values, kind)
+
+
+# reference spur from edge times
+
+def modulated_edges(amplitude, harmonic=1, periods=10, drift=0.0, ratio=32):
+    index = np.arange(periods * ratio)
+    period = 8e-9 / ratio
+    return (index * period + drift * index ** 2
+            + amplitude * np.sin(2 * np.pi * harmonic * index / ratio + 0.3))
+
+
+def test_edge_spur_known():
+    # 50 fs peak at 4 GHz: index pi * 4e9 * 50e-15, -64.04 dBc
+    spur, peak_to_peak = edge_spur(modulated_edges(50e-15), 125e6)
+    assert spur == pytest.approx(20 * np.log10(np.pi * 4e9 * 50e-15), abs=0.2)
+    assert peak_to_peak == pytest.approx(100e-15, rel=0.05)
+
+
+def test_edge_spur_doubles():
+    small, _ = edge_spur(modulated_edges(50e-15), 125e6)
+    large, _ = edge_spur(modulated_edges(100e-15), 125e6)
+    assert large - small == pytest.approx(6.02, abs=0.1)
+
+
+def test_edge_spur_ignores_harmonic_and_drift():
+    # a pattern at twice the reference and a slow drift leave the fundamental alone
+    clean, _ = edge_spur(modulated_edges(50e-15), 125e6)
+    edges = modulated_edges(50e-15, drift=1e-18) + modulated_edges(80e-15, harmonic=2) \
+        - modulated_edges(0.0)
+    spur, _ = edge_spur(edges, 125e6)
+    assert spur == pytest.approx(clean, abs=0.3)
+
+
+def test_edge_spur_no_modulation():
+    with pytest.raises(WaveformError, match="no time error"):
+        edge_spur(modulated_edges(0.0), 125e6)
+
+
+@pytest.mark.parametrize("edges, reference, message", [
+    (modulated_edges(50e-15, periods=1), 125e6, "need 2"),
+    (modulated_edges(50e-15)[::8], 125e6, "need at least 8"),
+    (modulated_edges(50e-15)[::-1], 125e6, "does not increase"),
+    (modulated_edges(50e-15), -125e6, "positive"),
+    (np.array([0.0, np.nan] + [1e-9] * 20), 125e6, "NaN"),
+])
+def test_edge_spur_bad_input(edges, reference, message):
+    with pytest.raises(WaveformError, match=message):
+        edge_spur(edges, reference)
