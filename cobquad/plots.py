@@ -13,6 +13,7 @@ from cobquad.waveform import WaveformError, require_increasing
 
 TUNING_COLUMNS = ("band", "vtune_v", "freq_ghz")
 LOCK_COLUMNS = ("cycle", "time_ns", "phase_error_deg", "period_error_ppm", "vtune_v")
+NOISE_SUFFIX = "_dbc_hz"
 SIZE_INCHES = (6.4, 4.2)
 DPI = 100
 
@@ -105,13 +106,84 @@ def plot_lock(csv_path, png_path):
     return figure
 
 
+def read_spectrum(csv_path):
+    """Read a phase noise table: frequency_hz, then columns named NAME_dbc_hz.
+
+    Lines that start with '#' are comments. Returns the frequencies and a
+    dict of each column's values, in the file's order.
+    """
+    path = Path(csv_path)
+    if not path.exists():
+        raise WaveformError(f"{path}: no such file")
+    if not path.is_file():
+        raise WaveformError(f"{path}: not a regular file")
+    rows = [row for row in csv.reader(line for line in path.read_text().splitlines()
+                                      if line.strip() and not line.lstrip().startswith("#"))]
+    if not rows:
+        raise WaveformError(f"{path}: empty file")
+    header = [field.strip().lower() for field in rows[0]]
+    if header[0] != "frequency_hz":
+        raise WaveformError(f"{path}: first column must be frequency_hz, is {header[0]}")
+    names = header[1:]
+    if "total" + NOISE_SUFFIX not in names:
+        raise WaveformError(f"{path}: no column total{NOISE_SUFFIX}")
+    odd = [name for name in names if not name.endswith(NOISE_SUFFIX) or name == NOISE_SUFFIX]
+    if odd:
+        raise WaveformError(f"{path}: columns must end in {NOISE_SUFFIX}: {', '.join(odd)}")
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: a column appears more than once")
+    values = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header):
+            raise WaveformError(f"{path}: row {number}: {len(row)} fields, header has {len(header)}")
+        try:
+            values.append([float(field) for field in row])
+        except ValueError:
+            raise WaveformError(f"{path}: row {number}: not numeric: {','.join(row)[:60]!r}") from None
+    if len(values) < 2:
+        raise WaveformError(f"{path}: {len(values)} data rows, needs at least 2")
+    table = np.array(values)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: NaN or infinite value")
+    frequencies = require_increasing(table[:, 0], f"{path}: frequency_hz")
+    if frequencies[0] <= 0.0:
+        raise WaveformError(f"{path}: frequencies must be positive")
+    return frequencies, {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+def plot_phase_noise(csv_path, png_path):
+    """Plot the output's phase noise estimate, in total and by source; return the figure."""
+    frequencies, columns = read_spectrum(csv_path)
+
+    figure = Figure(figsize=SIZE_INCHES, dpi=DPI, layout="constrained")
+    axes = figure.add_subplot()
+    sources = [name for name in columns if name not in ("total" + NOISE_SUFFIX,)]
+    for position, name in enumerate(sources):
+        label = name[:-len(NOISE_SUFFIX)].replace("_", " ")
+        if name == "free_running" + NOISE_SUFFIX:
+            axes.semilogx(frequencies, columns[name], color="grey", linestyle="--", linewidth=1.0,
+                          label=label)
+            continue
+        colour = colormaps["tab10"](position % 10)
+        axes.semilogx(frequencies, columns[name], color=colour, linewidth=1.0, label=label)
+    axes.semilogx(frequencies, columns["total" + NOISE_SUFFIX], color="black", linewidth=2.0,
+                  label="total")
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Phase noise estimate at the 4 GHz output, by source", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5), frameon=False)
+    figure.savefig(png_path, dpi=DPI)
+    return figure
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cobquad.plots", description=__doc__)
-    parser.add_argument("kind", choices=("tuning", "lock"), help="figure to draw")
+    parser.add_argument("kind", choices=("tuning", "lock", "phase-noise"), help="figure to draw")
     parser.add_argument("csv_path", help="input table")
     parser.add_argument("png_path", help="output image")
     arguments = parser.parse_args(argv)
-    plot = plot_tuning if arguments.kind == "tuning" else plot_lock
+    plot = {"tuning": plot_tuning, "lock": plot_lock, "phase-noise": plot_phase_noise}[arguments.kind]
     try:
         plot(arguments.csv_path, arguments.png_path)
     except WaveformError as error:

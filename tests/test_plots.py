@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cobquad.plots import main, plot_lock, plot_tuning
+from cobquad.plots import main, plot_lock, plot_phase_noise, plot_tuning
 from cobquad.waveform import WaveformError
 
 ROOT = Path(__file__).parent.parent
@@ -122,3 +122,61 @@ def test_module_command(tmp_path):
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     assert png_size(png)[0] > 0
+
+
+def phase_noise_csv(path, points=25):
+    # a 1/f^2 oscillator high-passed above 4 MHz and a flat floor, in dBc/Hz
+    frequency = np.geomspace(10e3, 40e6, points)
+    oscillator = -120.0 - 20 * np.log10(frequency / 1e6) - 10 * np.log10(1 + (4e6 / frequency) ** 4)
+    floor = np.full(points, -130.0)
+    total = 10 * np.log10(10 ** (oscillator / 10) + 10 ** (floor / 10))
+    lines = ["# phase noise estimate, written by the test", "frequency_hz,total_dbc_hz,"
+             "free_running_dbc_hz,oscillator_dbc_hz,reference_dbc_hz"]
+    lines += [f"{f:.6g},{t:.4f},{-120.0 - 20 * np.log10(f / 1e6):.4f},{o:.4f},{r:.4f}"
+              for f, t, o, r in zip(frequency, total, oscillator, floor)]
+    path.write_text("\n".join(lines) + "\n")
+    return path, frequency, total
+
+
+def test_plot_phase_noise(tmp_path):
+    csv_path, frequency, total = phase_noise_csv(tmp_path / "phase_noise.csv")
+    png = tmp_path / "phase_noise.png"
+    figure = plot_phase_noise(csv_path, png)
+    width, height = png_size(png)
+    assert 600 <= width <= 700 and 380 <= height <= 460
+    axes = figure.axes[0]
+    assert axes.get_xscale() == "log"
+    lines = axes.get_lines()
+    assert [line.get_label() for line in lines] == ["free running", "oscillator", "reference", "total"]
+    x, y = lines[-1].get_data()
+    np.testing.assert_allclose(x, frequency, rtol=1e-5)
+    np.testing.assert_allclose(y, total, atol=1e-3)
+    # the floor is the reference column, not the oscillator's
+    assert np.all(lines[2].get_data()[1] == -130.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("frequency_hz,oscillator_dbc_hz\n1e4,-100\n1e5,-110\n", "no column total_dbc_hz"),
+    ("offset_hz,total_dbc_hz\n1e4,-100\n1e5,-110\n", "first column must be frequency_hz"),
+    ("frequency_hz,total_dbc_hz,oscillator\n1e4,-100,-1\n1e5,-110,-1\n", "must end in _dbc_hz"),
+    ("frequency_hz,total_dbc_hz\n1e4,-100\n1e5,loud\n", "not numeric"),
+    ("frequency_hz,total_dbc_hz\n1e5,-100\n1e4,-110\n", "does not increase"),
+    ("frequency_hz,total_dbc_hz\n0,-100\n1e4,-110\n", "positive"),
+    ("frequency_hz,total_dbc_hz\n1e4,-100\n1e5,nan\n", "NaN"),
+    ("frequency_hz,total_dbc_hz\n1e4,-100\n", "data rows"),
+    ("# only a comment\n", "empty"),
+    ("frequency_hz,total_dbc_hz,total_dbc_hz\n1e4,-1,-1\n1e5,-1,-1\n", "more than once"),
+    ("frequency_hz,total_dbc_hz\n1e4,-100\n1e5,-110,-3\n", "fields"),
+])
+def test_plot_phase_noise_bad_input(tmp_path, text, message):
+    with pytest.raises(WaveformError, match=message):
+        plot_phase_noise(write(tmp_path / "phase_noise.csv", text), tmp_path / "phase_noise.png")
+    assert not (tmp_path / "phase_noise.png").exists()
+
+
+def test_phase_noise_command(tmp_path, capsys):
+    csv_path, _, _ = phase_noise_csv(tmp_path / "phase_noise.csv")
+    assert main(["phase-noise", str(csv_path), str(tmp_path / "p.png")]) == 0
+    assert png_size(tmp_path / "p.png")[0] > 0
+    assert main(["phase-noise", str(tmp_path / "absent.csv"), str(tmp_path / "q.png")]) == 1
+    assert "no such file" in capsys.readouterr().err
