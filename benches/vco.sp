@@ -1,10 +1,19 @@
-vco tuning curves, swing and gain of every band
+vco tuning curves, swing, gain and tuning step response of every band
 
 .include ../spice/qvco.spice
 .include serializer_load.spice
 .param vdd=1.8
-.param bit0=0 bit1=0 bit2=0 bit3=0
+.param bit1=0 bit2=0 bit3=0
 .param kick_q=0.3125n
+
+* Staircase timing: the first level, each later level, and the odd band's
+* first level after bit 0 switches on. The varactor gates settle with about
+* 0.6 ns, and with every time here doubled (step_scale=2) no band's level
+* moved by more than 0.5 MHz at tt.
+.param step_scale=1
+.param first={10n*step_scale} hold={4n*step_scale} switch={5n*step_scale}
+.param bit0_on={first+5*hold} down={bit0_on+switch} pair_end={down+5*hold}
+.csparam pair_end={pair_end}
 
 * unused bias outputs end in a diode as in their blocks
 .subckt receiver pin vss
@@ -35,7 +44,6 @@ Xr_qed ib_qed 0 receiver
 
 * oscillator, trim at code 16
 Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_i ib_q ip in qp qn qvco
-Vb0 b0 0 {vdd*bit0}
 Vb1 b1 0 {vdd*bit1}
 Vb2 b2 0 {vdd*bit2}
 Vb3 b3 0 {vdd*bit3}
@@ -45,9 +53,23 @@ Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 {vdd}
 
-* vtune staircase 0.3, 0.6, 0.9, 1.2, 1.5 V, 5 ns a step after an 8 ns start
-Vtune vtune 0 pwl(0 0.3 8n 0.3 8.2n 0.6 13n 0.6 13.2n 0.9 18n 0.9 18.2n 1.2
-+ 23n 1.2 23.2n 1.5 28n 1.5)
+* Each run tunes an even band up the staircase 0.3, 0.6, 0.9, 1.0, 1.2,
+* 1.5 V, then switches bit 0 on and tunes the next band back down. A bank
+* bit settles within 3 ns when it switches on, but its plates take tens of ns
+* to rise when it switches off, so no run switches one off. The step from 0.9
+* to 1.0 V in band 8 gives the tuning step response.
+Vb0 b0 0 pwl(0 0 {bit0_on} 0 {bit0_on+50p} {vdd})
+Vtune vtune 0 pwl(0 0.3 {first} 0.3 {first+0.2n} 0.6
++ {first+hold} 0.6 {first+hold+0.2n} 0.9
++ {first+2*hold} 0.9 {first+2*hold+0.2n} 1.0
++ {first+3*hold} 1.0 {first+3*hold+0.2n} 1.2
++ {first+4*hold} 1.2 {first+4*hold+0.2n} 1.5
++ {down} 1.5 {down+0.2n} 1.2
++ {down+hold} 1.2 {down+hold+0.2n} 1.0
++ {down+2*hold} 1.0 {down+2*hold+0.2n} 0.9
++ {down+3*hold} 0.9 {down+3*hold+0.2n} 0.6
++ {down+4*hold} 0.6 {down+4*hold+0.2n} 0.3
++ {pair_end} 0.3)
 
 * outputs: a phase buffer on each tank into its serializer input pair
 Xphase_i vdd 0 ip in clk_i_p clk_i_n ib_phase_i vswing phase_buf
@@ -65,7 +87,7 @@ Cdiv_p div_p 0 10f
 Cdiv_n div_n 0 10f
 
 * start kicks of about 0.3 V: I first, then Q a quarter period later, which
-* starts the wanted mode (Q lagging I); the mode runs also kick Q first
+* starts the wanted mode (Q lagging I); the mode run kicks Q first
 Ikick_i in ip pulse(0 8m 0.25n 20p 20p 40p 1)
 Ikick_q qn qp pulse(0 8m {kick_q} 20p 20p 40p 1)
 
@@ -75,46 +97,41 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* tuning curve of each band
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let code = $band
-  let b0 = code - 2*floor(code/2)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b3 = floor(code/8)
-  alterparam bit0 = $&b0
+* tuning curves, bands 2k and 2k+1 in run k
+foreach pair 0 1 2 3 4 5 6 7
+  let code = $pair
+  let b1 = code - 2*floor(code/2)
+  let b2 = floor(code/2) - 2*floor(code/4)
+  let b3 = floor(code/4)
   alterparam bit1 = $&b1
   alterparam bit2 = $&b2
   alterparam bit3 = $&b3
   reset
-  tran 5p 28n 0 5p
+  tran 5p $&pair_end 0 5p
   let vi = v(ip) - v(in)
   let vq = v(qp) - v(qn)
   let itune = i(Vtune)
   let outi = v(clk_i_p) - v(clk_i_n)
   let outq = v(clk_q_p) - v(clk_q_n)
   let tapi = v(tap_i_p) - v(tap_i_n)
-  wrdata band_$band vi vq v(vtune) itune outi outq tapi
+  wrdata pair_$pair vi vq v(vtune) v(b0) itune outi outq tapi
   destroy all
 end
 
-* quadrature mode from two opposite kicks, band 8 at 0.9 V: run 0 kicks Q a
-* quarter period before I, run 1 a quarter period after
-alterparam bit0 = 0
+* quadrature mode with Q kicked a quarter period before I, band 8 at 0.9 V:
+* it must pull over to Q lagging I, which took about 30 ns at tt
 alterparam bit1 = 0
 alterparam bit2 = 0
 alterparam bit3 = 1
-foreach kick 0 1
-  let delay = 0.1875n + 0.125n*$kick
-  alterparam kick_q = $&delay
-  reset
-  alter @Vtune[pwl] = [ 0 0.9 1n 0.9 ]
-  tran 5p 40n 0 5p
-  let vi = v(ip) - v(in)
-  let vq = v(qp) - v(qn)
-  wrdata mode_$kick vi vq
-  destroy all
-end
+alterparam kick_q = 0.1875n
+reset
+alter @Vb0[pwl] = [ 0 0 1 0 ]
+alter @Vtune[pwl] = [ 0 0.9 1n 0.9 ]
+tran 5p 45n 0 5p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+wrdata mode vi vq
+destroy all
 .endc
 
 .end

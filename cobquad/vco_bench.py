@@ -1,31 +1,35 @@
-"""Post-processing of the vco bench: tuning curves, overlap, gain, swing, mode.
-
-The deck writes one table a band (band_0 to band_15: time, vi, vq, v(vtune),
-itune, and outi, outq and tapi at the phase and tap buffer outputs) and one
-a starting kick (mode_0, Q kicked a quarter period before I; mode_1, after).
-"""
+"""Post-processing of the vco bench."""
 
 import csv
+import math
 import os
 import sys
 
 import numpy as np
 
-BANDS = 16
+from cobquad import band_search
 
-# vtune staircase of the deck: level, end of its step (s)
-STEPS = [(0.3, 8e-9), (0.6, 13e-9), (0.9, 18e-9), (1.2, 23e-9), (1.5, 28e-9)]
-# measure over the last 3 ns of each step, clear of the next edge
-WINDOW = 3e-9
+BANDS = 16
+PAIRS = BANDS // 2
+LEVELS = (0.3, 0.6, 0.9, 1.0, 1.2, 1.5)
+
+# frequency over the last 1.5 ns of each level, clear of the next edge
+WINDOW = 1.5e-9
 GUARD = 0.05e-9
-# mid-window gain from the 0.6 and 1.2 V points
-GAIN_LOW, GAIN_HIGH = 0.6, 1.2
-# vtune charge from just before the 0.6 to 0.9 V edge to just before 1.2 to 1.5 V
-CHARGE_START, CHARGE_END, CHARGE_SWING = 12.9e-9, 22.9e-9, 0.6
-# mode runs: phase taken over their last 5 ns
-MODE_WINDOW = 5e-9
 # fewest rising crossings for a frequency
-MIN_CROSSINGS = 6
+MIN_CROSSINGS = 5
+# vtune and bit 0 count as held while they move less than this a sample
+STEADY_V = 1e-6
+BIT_THRESHOLD = 0.85
+# mid-window gain from the 0.6 and 1.2 V levels
+GAIN_LOW, GAIN_HIGH = 0.6, 1.2
+# mode run: phase taken over its last 5 ns
+MODE_WINDOW = 5e-9
+# tuning step response: band 8 from 0.9 to 1.0 V, fitted from one cycle after the ramp
+STEP_BAND, STEP_FROM, STEP_TO = 8, 0.9, 1.0
+STEP_SKIP = 0.3e-9
+# a settling part smaller than this share of the step has no time constant
+LEAST_SLOW_SHARE = 0.02
 
 
 class BenchError(Exception):
@@ -59,6 +63,12 @@ def read_table(path):
     return {name.lower(): data[:, i] for i, name in enumerate(header)}
 
 
+def column(table, name):
+    if name not in table:
+        raise BenchError(f"column {name} missing")
+    return table[name]
+
+
 def rising_crossings(time, wave):
     """Times where wave crosses zero upwards, interpolated."""
     below = wave[:-1] < 0
@@ -85,36 +95,66 @@ def peak_to_peak(time, wave, start, end):
     return float(np.max(wave[inside]) - np.min(wave[inside]))
 
 
-def band_points(table):
-    """Frequency (Hz) and least tank and output swings (V) at each step."""
-    time = table["time"]
+def plateaus(table):
+    """Stretches where vtune and bit 0 are held: (level, bit 0, start, end)."""
+    time = column(table, "time")
+    vtune = column(table, "v(vtune)")
+    bit = column(table, "v(b0)")
+    moving = (np.abs(np.diff(vtune)) > STEADY_V) | (np.abs(np.diff(bit)) > BIT_THRESHOLD / 100)
+    held = np.ones(time.size, dtype=bool)
+    held[1:] &= ~moving
+    held[:-1] &= ~moving
+    found = []
+    start = None
+    for i in range(time.size + 1):
+        if i < time.size and held[i]:
+            if start is None:
+                start = i
+        elif start is not None:
+            if i - start > 1:
+                found.append((round(float(vtune[start]), 3), int(bit[start] > BIT_THRESHOLD),
+                              float(time[start]), float(time[i - 1])))
+            start = None
+    return found
+
+
+def pair_points(table, pair):
+    """Settled frequency and least swings at each level of both bands of a run."""
     for name in ("vi", "vq", "itune"):
-        if name not in table:
-            raise BenchError(f"column {name} missing")
+        column(table, name)
+    held = plateaus(table)
+    expected = [(level, 0) for level in LEVELS] + [(level, 1) for level in reversed(LEVELS)]
+    if [(level, bit) for level, bit, _, _ in held] != expected:
+        found = ", ".join(f"{level} V bit {bit}" for level, bit, _, _ in held)
+        raise BenchError(f"run {pair}: levels {found or 'none'}, not the staircase up and down")
+    time = table["time"]
     points = []
-    for level, end in STEPS:
-        start, stop = end - WINDOW, end - GUARD
-        if time[-1] < stop:
-            raise BenchError(f"run ends at {time[-1]:.3g} s, before the {level} V step")
-        freq = frequency(time, table["vi"], start, stop)
-        tank = min(peak_to_peak(time, table[c], start, stop) for c in ("vi", "vq"))
-        outputs = [peak_to_peak(time, table[c], start, stop) for c in ("outi", "outq") if c in table]
-        tap = peak_to_peak(time, table["tapi"], start, stop) if "tapi" in table else None
-        points.append({"vtune": level, "freq": freq, "tank": tank,
+    for level, bit, start, end in held:
+        if end - start < WINDOW + GUARD:
+            raise BenchError(f"run {pair}: {level} V held {end - start:.3g} s, shorter than the window")
+        first, last = end - GUARD - WINDOW, end - GUARD
+        tank = min(peak_to_peak(time, table[c], first, last) for c in ("vi", "vq"))
+        outputs = [peak_to_peak(time, table[c], first, last) for c in ("outi", "outq") if c in table]
+        tap = peak_to_peak(time, table["tapi"], first, last) if "tapi" in table else None
+        points.append({"band": 2 * pair + bit, "vtune": level, "start": start, "end": end,
+                       "freq": frequency(time, table["vi"], first, last), "tank": tank,
                        "output": min(outputs) if outputs else None, "tap": tap})
     return points
 
 
-def vtune_capacitance(table):
-    """Large-signal vtune load from the charge that the staircase draws."""
-    time, current = table["time"], table["itune"]
-    inside = (time >= CHARGE_START) & (time <= CHARGE_END)
+def vtune_capacitance(table, start, end):
+    """Large-signal vtune load from the charge drawn between two held levels."""
+    time, current, vtune = table["time"], table["itune"], table["v(vtune)"]
+    inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 2:
         raise BenchError("no samples for the vtune charge")
     t, i = time[inside], current[inside]
+    swing = float(vtune[inside][-1] - vtune[inside][0])
+    if abs(swing) < 0.1:
+        raise BenchError(f"vtune moved {swing:.3g} V, too little for a charge")
     # the source's current is positive into its + node, so a charging load reads negative
     charge = -float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
-    return charge / CHARGE_SWING
+    return charge / swing
 
 
 def overlap_percent(low_a, high_a, low_b, high_b):
@@ -143,15 +183,15 @@ def gain(points):
     return (by_level[GAIN_HIGH] - by_level[GAIN_LOW]) / (GAIN_HIGH - GAIN_LOW)
 
 
-def quadrature_lag(table):
-    """Phase by which Q lags I at the end of a run, degrees in (-180, 180]."""
+def quadrature_lag(table, start=None, end=None):
+    """Phase by which Q lags I, degrees in (-180, 180], by default over the last 5 ns."""
     time = table["time"]
-    end = time[-1]
-    start = end - MODE_WINDOW
-    freq = frequency(time, table["vi"], start, end)
+    end = time[-1] if end is None else end
+    start = end - MODE_WINDOW if start is None else start
+    freq = frequency(time, column(table, "vi"), start, end)
     cross_i = rising_crossings(time, table["vi"])
     cross_i = cross_i[(cross_i >= start) & (cross_i <= end)]
-    cross_q = rising_crossings(time, table["vq"])
+    cross_q = rising_crossings(time, column(table, "vq"))
     lags = []
     for t_i in cross_i[:-1]:
         later = cross_q[cross_q >= t_i]
@@ -163,50 +203,147 @@ def quadrature_lag(table):
     return lag - 360.0 if lag > 180.0 else lag
 
 
+def exponential_fit(time, value, tau):
+    """Least-squares settled value and amplitude of value = final + amplitude exp(-time/tau)."""
+    basis = np.column_stack([np.ones_like(time), np.exp(-time / tau)])
+    solution = np.linalg.lstsq(basis, value, rcond=None)[0]
+    error = float(np.sum((basis @ solution - value) ** 2))
+    return solution[0], solution[1], error
+
+
+def step_response(table, step_start, step_end, stop):
+    """Time constant of the frequency after a vtune step, the share of the step reached
+    at once, and the step's size.
+
+    The step's ramp runs from step_start to step_end, and the fit runs to stop.
+    """
+    time = column(table, "time")
+    cross = rising_crossings(time, column(table, "vi"))
+    before = frequency(time, table["vi"], step_start - WINDOW, step_start)
+    # two cycles a point, which takes out any ripple at half the frequency
+    middle = cross[1:-1]
+    cycle = 2.0 / (cross[2:] - cross[:-2])
+    # only points whose two cycles lie wholly between the ramp and stop
+    after = (cross[:-2] > step_end + STEP_SKIP) & (cross[2:] < stop)
+    if np.count_nonzero(after) < 8:
+        raise BenchError(f"{np.count_nonzero(after)} cycles after the step, too few to fit")
+    # time from the middle of the ramp
+    t, f = middle[after] - 0.5 * (step_start + step_end), cycle[after]
+    spans = (cross[2:] - cross[:-2])[after]
+    span = t[-1] - t[0]
+    # coarse search over the time constant, then golden section in its logarithm
+    candidates = np.geomspace(span / 1000, span, 61)
+    errors = [exponential_fit(t, f, tau)[2] for tau in candidates]
+    best = int(np.argmin(errors))
+    low = math.log(candidates[max(best - 1, 0)])
+    high = math.log(candidates[min(best + 1, len(candidates) - 1)])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a = high - ratio * (high - low)
+        b = low + ratio * (high - low)
+        if exponential_fit(t, f, math.exp(a))[2] < exponential_fit(t, f, math.exp(b))[2]:
+            high = b
+        else:
+            low = a
+    tau = math.exp(0.5 * (low + high))
+    final, amplitude, _ = exponential_fit(t, f, tau)
+    # each point is the mean over its two cycles, which scales an exponential up
+    half = 0.5 * float(np.median(spans)) / tau
+    amplitude *= half / math.sinh(half)
+    change = final - before
+    # judge the slow part by what the fitted points show of it, not by its extrapolation
+    if abs(change) == 0 or abs(amplitude) * math.exp(-t[0] / tau) < LEAST_SLOW_SHARE * abs(change):
+        raise BenchError("the frequency does not settle after the step: no time constant")
+    immediate = (final + amplitude - before) / change
+    return tau, immediate, change
+
+
+def level_name(level):
+    """0.3 V as v0p3, 1.0 V as v1p0."""
+    text = f"{level:.2f}".rstrip("0")
+    return "v" + (text + "0" if text.endswith(".") else text).replace(".", "p")
+
+
 def analyse(folder):
-    """Every figure of the bench from the tables in folder."""
-    points, ranges = [], []
-    figures = {}
+    """Every figure of the bench from the tables in folder, and the rows of tuning.csv."""
+    points = []
     capacitance = []
-    rows = []
+    lags = []
+    for pair in range(PAIRS):
+        table = read_table(os.path.join(folder, f"pair_{pair}"))
+        pair_data = pair_points(table, pair)
+        points += pair_data
+        ends = {(p["band"], p["vtune"]): p["end"] for p in pair_data}
+        capacitance.append(vtune_capacitance(table, ends[(2 * pair, 0.6)], ends[(2 * pair, 1.2)]))
+        capacitance.append(vtune_capacitance(table, ends[(2 * pair + 1, 1.2)], ends[(2 * pair + 1, 0.6)]))
+        # every run starts with I kicked first, and ends held at 0.3 V
+        last = pair_data[-1]
+        lags.append(quadrature_lag(table, last["end"] - WINDOW, last["end"]))
+        if pair == STEP_BAND // 2:
+            before = next(p for p in pair_data if (p["band"], p["vtune"]) == (STEP_BAND, STEP_FROM))
+            after = next(p for p in pair_data if (p["band"], p["vtune"]) == (STEP_BAND, STEP_TO))
+            step = step_response(table, before["end"], after["start"], after["end"])
+
+    figures = {}
+    curves, ranges, rows = {}, [], []
     for band in range(BANDS):
-        table = read_table(os.path.join(folder, f"band_{band}"))
-        band_data = band_points(table)
-        freqs = [p["freq"] for p in band_data]
-        ranges.append((min(freqs), max(freqs)))
-        points.append(band_data)
+        band_data = sorted((p for p in points if p["band"] == band), key=lambda p: p["vtune"])
+        levels = np.array([p["vtune"] for p in band_data])
+        freqs = np.array([p["freq"] for p in band_data])
+        try:
+            slopes = band_search.level_slopes(levels, freqs)
+        except band_search.SearchError as error:
+            raise BenchError(f"band {band}: {error}") from None
+        curves[band] = (levels, freqs)
+        ranges.append((float(freqs.min()), float(freqs.max())))
         figures[f"kvco_b{band}_mhz_per_v"] = gain(band_data) / 1e6
-        capacitance.append(vtune_capacitance(table))
-        rows += [(band, p["vtune"], p["freq"] / 1e9) for p in band_data]
+        for level, freq, slope in zip(levels, freqs, slopes):
+            figures[f"freq_b{band}_{level_name(level)}_ghz"] = freq / 1e9
+            figures[f"slope_b{band}_{level_name(level)}_mhz_per_v"] = slope / 1e6
+            rows.append((band, level, freq / 1e9, slope / 1e6))
+
     figures["fmin_ghz"] = min(r[0] for r in ranges) / 1e9
     figures["fmax_ghz"] = max(r[1] for r in ranges) / 1e9
     share, band = least_overlap(ranges)
     figures["overlap_pct"] = share
     figures["overlap_band"] = band
     figures["band_range_min_mhz"] = min(r[1] - r[0] for r in ranges) / 1e6
-    steps = [ranges[b][0] + ranges[b][1] for b in range(BANDS)]
-    figures["band_step_max_mhz"] = max(abs(steps[b] - steps[b + 1]) / 2 for b in range(BANDS - 1)) / 1e6
-    figures["tank_swing_mvppd"] = min(p["tank"] for band_data in points for p in band_data) * 1e3
-    outputs = [p["output"] for band_data in points for p in band_data]
+    centres = [ranges[b][0] + ranges[b][1] for b in range(BANDS)]
+    figures["band_step_max_mhz"] = max(abs(centres[b] - centres[b + 1]) / 2 for b in range(BANDS - 1)) / 1e6
+    figures["tank_swing_mvppd"] = min(p["tank"] for p in points) * 1e3
+    outputs = [p["output"] for p in points]
     if all(o is not None for o in outputs):
         figures["swing_mvppd"] = min(outputs) * 1e3
-    taps = [p["tap"] for band_data in points for p in band_data]
+    taps = [p["tap"] for p in points]
     if all(t is not None for t in taps):
         # differential peak at the sampler, half the peak-to-peak
         figures["tap_peak_mv"] = min(taps) * 1e3 / 2
     figures["vtune_cap_pf"] = max(capacitance) * 1e12
-    for kick, name in ((0, "q_first"), (1, "i_first")):
-        lag = quadrature_lag(read_table(os.path.join(folder, f"mode_{kick}")))
-        figures[f"q_lag_{name}_deg"] = lag
+
+    tau, immediate, change = step
+    figures["tuning_time_constant_ns"] = tau * 1e9
+    figures["tuning_immediate_pct"] = immediate * 100
+    figures["tuning_step_mhz"] = change / 1e6
+    figures["q_lag_q_first_deg"] = quadrature_lag(read_table(os.path.join(folder, "mode")))
+    # the run furthest from quadrature
+    figures["q_lag_i_first_deg"] = max(lags, key=lambda lag: abs(lag - 90.0))
+
+    try:
+        figures.update(band_search.window_figures(band_search.lock_points(curves)))
+        # every reference in the range, not only its ends and middle
+        sweep = band_search.lock_points(curves, references=band_search.SWEEP_HZ)
+        figures.update(band_search.sweep_figures(sweep))
+    except band_search.SearchError as error:
+        raise BenchError(f"band search: {error}") from None
     return figures, rows
 
 
 def write_tuning(folder, rows):
     with open(os.path.join(folder, "tuning.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vtune_v", "freq_ghz"])
-        for band, level, freq in rows:
-            writer.writerow([band, f"{level:.2f}", f"{freq:.5f}"])
+        writer.writerow(["band", "vtune_v", "freq_ghz", "slope_mhz_per_v"])
+        for band, level, freq, slope in rows:
+            writer.writerow([band, f"{level:.2f}", f"{freq:.5f}", f"{slope:.1f}"])
 
 
 def main():

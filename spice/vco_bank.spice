@@ -5,17 +5,19 @@
 * Each bit puts a MIM pair in series with an nfet switch across the tank.
 * Off, the switch nodes are held at vdd so their junctions add the least
 * capacitance; on, they are held at vss. The holding devices are long and
-* weak so they add no loss. A unit moves the tank by about 43 MHz near
-* 4.3 GHz and 31 MHz near 3.75 GHz.
+* weak so they add no loss. A unit moves the tank by about 55 MHz near
+* 4.35 GHz and 36 MHz near 3.66 GHz (0.9 V, tt). With 44 fF units band 15
+* still ran at 3.975 GHz at ff at 0.9 V, above the search's reach for a
+* 121.875 MHz reference, so the units are 52 fF.
 
-* bit 0, 1 unit of 44 fF a side
-* 44 fF unit plates
-XCp0 p a0 sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=1
+* bit 0, 1 unit of 52 fF a side
+* 52 fF unit plates
+XCp0 p a0 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 m=1
 * same as XCp0
-XCn0 n c0 sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=1
-* 8 um a unit: 100 ohm on, a branch Q near 20, twice the coil's
-XMs0 a0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
-+ ad=1.16 as=1.16 pd=9.16 ps=9.16
+XCn0 n c0 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 m=1
+* 9.6 um a unit: 84 ohm on, a branch Q near 20, twice the coil's
+XMs0 a0 b0 c0 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4
++ ad=1.39 as=1.39 pd=10.76 ps=10.76
 * weak hold to vss when on
 XMda0 a0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -29,14 +31,14 @@ XMua0 a0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XMuc0 c0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit 1, 2 units of 44 fF a side
-* 44 fF unit plates
-XCp1 p a1 sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=2
+* bit 1, 2 units of 52 fF a side
+* 52 fF unit plates
+XCp1 p a1 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 m=2
 * same as XCp1
-XCn1 n c1 sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=2
-* 8 um a unit: 100 ohm on, a branch Q near 20, twice the coil's
-XMs1 a1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8
-+ ad=2.32 as=2.32 pd=18.3 ps=18.3
+XCn1 n c1 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 m=2
+* 9.6 um a unit: 84 ohm on, a branch Q near 20, twice the coil's
+XMs1 a1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=8
++ ad=2.78 as=2.78 pd=21.5 ps=21.5
 * weak hold to vss when on
 XMda1 a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -50,14 +52,14 @@ XMua1 a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XMuc1 c1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit 2, 4 units of 44 fF a side
-* 44 fF unit plates
-XCp2 p a2 sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=4
+* bit 2, 4 units of 52 fF a side
+* 52 fF unit plates
+XCp2 p a2 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 m=4
 * same as XCp2
-XCn2 n c2 sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=4
-* 8 um a unit: 100 ohm on, a branch Q near 20, twice the coil's
-XMs2 a2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16
-+ ad=4.64 as=4.64 pd=36.6 ps=36.6
+XCn2 n c2 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 m=4
+* 9.6 um a unit: 84 ohm on, a branch Q near 20, twice the coil's
+XMs2 a2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=38.4 l=0.15 nf=16
++ ad=5.57 as=5.57 pd=43.0 ps=43.0
 * weak hold to vss when on
 XMda2 a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -71,14 +73,14 @@ XMua2 a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XMuc2 c2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit 3, 8 units of 44 fF a side
-* 44 fF unit plates
-XCp3 p a3 sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=8
+* bit 3, 8 units of 52 fF a side
+* 52 fF unit plates
+XCp3 p a3 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 m=8
 * same as XCp3
-XCn3 n c3 sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54 m=8
-* 8 um a unit: 100 ohm on, a branch Q near 20, twice the coil's
-XMs3 a3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32
-+ ad=9.28 as=9.28 pd=73.3 ps=73.3
+XCn3 n c3 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 m=8
+* 9.6 um a unit: 84 ohm on, a branch Q near 20, twice the coil's
+XMs3 a3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=76.8 l=0.15 nf=32
++ ad=11.14 as=11.14 pd=86.1 ps=86.1
 * weak hold to vss when on
 XMda3 a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42

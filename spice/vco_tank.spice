@@ -7,11 +7,27 @@
 * voltage near 0.15 V at ss, 125 C
 XMb ib ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3
 + ad=1.74 as=1.74 pd=12.6 ps=12.6
+* Copy the reference four times over into a four-unit diode that drives the
+* tail gates. Fed by 25 uA alone, their 2 pF settled with a 5.5 ns time
+* constant, and the charge that start-up couples into them moved the
+* frequency by up to 30 MHz for 25 ns (band 0, tt). Fed by 100 uA they
+* settle in about 1.5 ns.
+XMr pgate ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3
++ ad=1.74 as=1.74 pd=12.6 ps=12.6
+* pfet mirror 1:4, L = 0.5 um for matching
+XPd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* same unit as XPd, four times
+XPo ibt pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 m=4
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* four units at 100 uA, so each tail unit carries 25 uA as before
+XMb2 ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=4
++ ad=1.74 as=1.74 pd=12.6 ps=12.6
 * switching tail, 88 units for 2.2 mA; L = 0.3 um for output resistance
-XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=88
+XMt tail ibt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=88
 + ad=1.74 as=1.74 pd=12.6 ps=12.6
 * coupling tail, 32 units for 0.8 mA
-XMtc tailc ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=32
+XMtc tailc ibt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 m=32
 + ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * cross-coupled pairs
@@ -51,26 +67,34 @@ XCc2 cng vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * varactors
 * Channel and n-well sit on vtune and the gates are AC-coupled and held at
 * 0 V, so the inversion edge falls mid-window whatever the tank's common mode.
-* Frequency falls as vtune rises.
-* 1.6 pF, five times the varactor so the coupling keeps most of its range
-XCvp p gp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* Frequency falls as vtune rises. The edge follows the pfet's threshold: the
+* curves are steepest near 0.9 V at tt, 0.7 V at ss (125 C) and 1.0 V at ff
+* (-40 C).
+* 0.8 pF against the varactor's 0.2 to 0.67 pF. A smaller coupling MIM keeps
+* less of the varactor's range, but the gate resistor can then be larger for
+* the same time constant, so the tank is loaded less.
+XCvp p gp sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 * same as XCvp
-XCvn n gn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* sets 200 MHz of range in band 15; L = 0.5 um for channel Q
+XCvn n gn sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+* about 150 MHz of range in band 15 (tt); L = 0.5 um for channel Q
 XMvp vtune gp vtune vtune sky130_fd_pr__pfet_01v8 w=172 l=0.5 nf=86
 + ad=24.9 as=25.2 pd=197 ps=199
 * same as XMvp
 XMvn vtune gn vtune vtune sky130_fd_pr__pfet_01v8 w=172 l=0.5 nf=86
 + ad=24.9 as=25.2 pd=197 ps=199
-* gate bias, 4 k: the gates' DC shifts as the swing builds, and 4 k with the
-* coupling MIM lets it settle in about 10 ns (35 k took 300 ns and walked the
-* frequency 30 MHz); its loss costs the tank about 5% of its Q
-XRgp gp vss vss sky130_fd_pr__res_high_po_0p35 l=3.4
+* Gate bias, 485 ohm. With the coupling MIM and the varactor the gates settle
+* a vtune step with a 0.6 ns time constant (tt), where 4 k took 9 ns and put
+* a 20 MHz pole in the phase loop. The loss lowers the tank swing by about 8%
+* (band 8, tt), and the resistor's noise power density on the varactor is 9
+* times lower than 4 k's.
+XRgp gp vss vss sky130_fd_pr__res_high_po_1p41 l=0.9
 * same as XRgp
-XRgn gn vss vss sky130_fd_pr__res_high_po_0p35 l=3.4
+XRgn gn vss vss sky130_fd_pr__res_high_po_1p41 l=0.9
 
-* fixed tank capacitance, 0.38 pF differential, sets band 0 near 4.3 GHz
-XCf p n sky130_fd_pr__cap_mim_m3_1 w=13.69 l=13.69
+* Fixed tank capacitance, 0.37 pF differential. With the bank it puts band 0
+* at 4.13 GHz at ss and band 15 at 3.89 GHz at ff at the 0.9 V search level,
+* so the band search reaches both ends of the reference range.
+XCf p n sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 
 * n-well of both varactors to substrate, estimated
 Cwell vtune vss 70f
@@ -78,6 +102,8 @@ Cwell vtune vss 70f
 * wire loads
 Cwp p vss 8f
 Cwn n vss 8f
+Cwpg pgate vss 2f
+Cwbt ibt vss 6f
 Cwt tail vss 5f
 Cwtc tailc vss 4f
 Cwgp gp vss 3f
