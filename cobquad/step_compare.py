@@ -94,3 +94,42 @@ def step_response(parameters, band, vtune, gain_code, step_s, cycles=40,
         turn = (sample.phase_rad - settled + math.pi) % (2 * math.pi) - math.pi
         errors.append(turn / (2 * math.pi * output_hz))
     return np.array(errors)
+
+
+def run_response(parameters, band, vtune, gain_code, initial_s, step_s, settle_cycles,
+                 step_cycles, reference_hz=REFERENCE_HZ, seed=1):
+    """The model's phase error, in seconds, at every reference edge of a run
+    started off lock in phase.
+
+    The loop starts locked (dead zone and guard on, sampling pump on) with
+    every capacitor at vtune and the output's timing error initial_s at the
+    first edge. After settle_cycles edges every later edge moves step_s
+    later, for step_cycles more. Value k is the timing error at edge k
+    against the lock point, so value 0 is initial_s; this is the record a
+    transistor run of the same plan gives.
+    """
+    for name, value in (("settle_cycles", settle_cycles), ("step_cycles", step_cycles)):
+        if not isinstance(value, int) or value < 1:
+            raise StepError(f"{name} must be a whole number of at least 1")
+    step_s, initial_s = float(step_s), float(initial_s)
+    if not math.isfinite(step_s) or step_s == 0.0:
+        raise StepError(f"step must be finite and non-zero, got {step_s!r}")
+    period = 1.0 / reference_hz
+    output_hz = DIVISION * reference_hz
+    for name, value in (("step", step_s), ("initial error", initial_s)):
+        if not math.isfinite(value) or abs(value) * output_hz >= 0.5:
+            raise StepError(f"{name} of half an output cycle or more has no defined error")
+
+    model = AcquisitionModel(parameters, reference_hz, seed)
+    pins = sequencer_pins(band, gain_code, 4)
+    model.pins = replace(model.pins, gain=gain_code)
+    model.start_at(vtune, divided_lag_deg=0.0,
+                   sampled_phase_rad=2 * math.pi * output_hz * initial_s, band=band)
+    model.record(output_hz)
+    while len(model.samples) < settle_cycles:
+        model.advance(pins, period)
+    model.set_reference(reference_hz, phase_step=step_s)
+    while len(model.samples) < settle_cycles + step_cycles:
+        model.advance(pins, period)
+    return np.array([sample.phase_rad / (2 * math.pi * output_hz)
+                     for sample in model.samples[:settle_cycles + step_cycles]])

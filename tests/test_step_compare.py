@@ -7,7 +7,7 @@ import pytest
 from cobquad.acquisition import searched_band, voltage_for
 from cobquad.loop_model import LinearLoop
 from cobquad.loop_parameters import LoopParameters
-from cobquad.step_compare import StepError, model_error_pct, step_response
+from cobquad.step_compare import StepError, model_error_pct, run_response, step_response
 
 CASES = Path(__file__).resolve().parent / "cases"
 STEP = 41.7e-12
@@ -112,3 +112,31 @@ def test_unsettled_loop_fails():
     parameters, band, vtune, gain = operating_point()
     with pytest.raises(StepError):
         step_response(parameters, band, vtune + 0.03, gain, STEP, settle_cycles=20)
+
+
+# a run started off lock, as the transistor bench makes it
+
+def test_run_response_starts_at_its_initial_error():
+    parameters, band, vtune, gain = operating_point()
+    response = run_response(parameters, band, vtune, gain, 10e-12, STEP, 8, 32)
+    assert response.size == 40
+    assert response[0] == pytest.approx(10e-12, rel=1e-3)
+    # the step lands on whatever error is left at the eighth edge
+    assert response[8] - response[7] == pytest.approx(STEP, rel=0.2)
+    assert abs(response[-1]) < 0.1 * STEP
+
+
+def test_run_response_settled_start_is_the_step_response():
+    parameters, band, vtune, gain = operating_point()
+    settled = step_response(parameters, band, vtune, gain, STEP, cycles=32)
+    run = run_response(parameters, band, vtune, gain, 0.0, STEP, 8, 32)
+    assert np.max(np.abs(run[:8])) < 0.02 * STEP
+    assert model_error_pct(run[8:], settled, STEP) < 2.0
+
+
+def test_run_response_bad_input_fails():
+    parameters, band, vtune, gain = operating_point()
+    for initial, step, settle, after in ((0.0, 0.0, 8, 32), (200e-12, STEP, 8, 32),
+                                         (0.0, STEP, 0, 32), (0.0, STEP, 8, 2.5)):
+        with pytest.raises(StepError):
+            run_response(parameters, band, vtune, gain, initial, step, settle, after)
