@@ -19,12 +19,13 @@ from cobquad.loop_parameters import GAIN_SCALES
 from cobquad.pins import AnalogOutputs, LogicOutputs
 
 TABLE_STEP_V = 1e-3
-PLANNED_GAIN_HZ_PER_V = 220e6
+PLANNED_GAIN_HZ_PER_V = 265e6
 PHASE_TOLERANCE = 1e-9          # oscillator cycles, for edges found on the phase
 SETTLED_V = 1e-9                # a held filter this close to its preset is at rest
 
 # sequencer, in reference cycles
-STEP3_LEAST = 100
+STEP3_RESET = 4
+STEP3_LEAST = 116
 STEP3_CLEAR = 32
 STEP3_TIMEOUT = 2048
 STEP4_CLEAR = 64
@@ -761,11 +762,17 @@ class _Sequencer:
         return self.model.advance(pins, self.period)
 
     def frequency_loop(self):
-        """Step 3: at least STEP3_LEAST cycles, ending once the flag is clear for STEP3_CLEAR."""
+        """Step 3: at least STEP3_LEAST cycles, ending once the flag has been clear for the last
+        STEP3_CLEAR.
+
+        Its first STEP3_RESET cycles keep the dead zone, the guard and the latch clear on,
+        so a PFD state beyond 180 deg left by the band search is reset before the plain loop.
+        """
         pins = sequencer_pins(self.band, self.gain, 3)
+        opening = replace(pins, bypass=False, guard=True, clear=True)
         clear = 0
         for cycle in range(1, STEP3_TIMEOUT + 1):
-            out = self.cycle(pins)
+            out = self.cycle(opening if cycle <= STEP3_RESET else pins)
             clear = clear + 1 if not out.flag else 0
             if cycle >= STEP3_LEAST and clear >= STEP3_CLEAR:
                 return True

@@ -209,8 +209,8 @@ def test_absent_reference_opens_the_dn_side():
 def test_locks_from_two_percent(error):
     result = lock_time(case(), error, 0.0, gain_code=0)
     assert 0.8e-6 < result.settled_s < 2e-6
-    # step 3 lasts 100 cycles and step 4 qualifies over 64
-    assert result.flag_s == pytest.approx(164 * PERIOD, abs=2 * PERIOD)
+    # step 3 lasts 116 cycles and step 4 qualifies over 64
+    assert result.flag_s == pytest.approx(180 * PERIOD, abs=2 * PERIOD)
 
 
 def test_locked_phase_sits_at_the_lock_point():
