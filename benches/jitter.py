@@ -14,14 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cobquad import decks, jitter, spur_bench, waveform  # noqa: E402
 from cobquad.loop_model import LinearLoop, ModelError  # noqa: E402
-from cobquad.loop_parameters import GAIN_SCALES, LoopParameters  # noqa: E402
+from cobquad.loop_parameters import LoopParameters, gain_code_for  # noqa: E402
 
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
 DIVISION = 32
 TARGET_HZ = DIVISION * REFERENCE_HZ
-KVCO_NOMINAL = 220e6
 F_LOW, F_HIGH = 10e3, 40e6
 GRID = np.geomspace(F_LOW, F_HIGH, 49)
 NOTE = "estimate, schematic"
@@ -296,7 +295,7 @@ def tune(setting):
     if not roots:
         raise decks.SimulationError(f"band {code} does not reach 4 GHz from {STEP_LOW} to {STEP_HIGH} V")
     kvco = (high - low) / (STEP_HIGH - STEP_LOW)
-    gain_code = int(np.argmin([abs(abs(kvco) * scale - KVCO_NOMINAL) for scale in GAIN_SCALES]))
+    gain_code = gain_code_for(kvco)
     return {"band": code, "vtune": float(roots[0]), "kvco": kvco, "gain_code": gain_code,
             "curve": {STEP_LOW: low, 0.9: curve[code], STEP_HIGH: high}, "lag": lag}
 

@@ -15,11 +15,10 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from cobquad.loop_model import DETECTOR_PERIOD_S, DIVISION, REFERENCE_HZ, ModelError, tuning_curve
-from cobquad.loop_parameters import GAIN_SCALES
+from cobquad.loop_parameters import gain_code_for
 from cobquad.pins import AnalogOutputs, LogicOutputs
 
 TABLE_STEP_V = 1e-3
-PLANNED_GAIN_HZ_PER_V = 265e6
 PHASE_TOLERANCE = 1e-9          # oscillator cycles, for edges found on the phase
 SETTLED_V = 1e-9                # a held filter this close to its preset is at rest
 
@@ -686,15 +685,11 @@ def searched_band(parameters, reference_hz=REFERENCE_HZ):
 
 
 def chosen_gain_code(parameters, band):
-    """Gain code whose scale brings the band's mean gain from 0.6 to 1.2 V nearest 220 MHz/V.
-
-    220 MHz/V is the oscillator gain the loop filter was sized for.
-    """
+    """Gain code whose scale brings the band's mean gain from 0.6 to 1.2 V nearest the
+    oscillator gain that the loop filter was sized for."""
     curve = _Curve(parameters, band)
     low, high = 0.6, 1.2
-    gain = abs(curve.frequency(high) - curve.frequency(low)) / (high - low)
-    return min(range(len(GAIN_SCALES)),
-               key=lambda code: abs(gain * GAIN_SCALES[code] - PLANNED_GAIN_HZ_PER_V))
+    return gain_code_for((curve.frequency(high) - curve.frequency(low)) / (high - low))
 
 
 def voltage_for(parameters, band, frequency_hz):

@@ -11,6 +11,14 @@ from pathlib import Path
 
 PARAMETER_FOLDER = Path(__file__).resolve().parent / "parameters"
 GAIN_SCALES = (0.64, 0.82, 1.0, 1.18)
+# the gain code brings the band's measured |Kvco| times its scale nearest this
+GAIN_TARGET_HZ_PER_V = 265e6
+
+
+def gain_code_for(kvco_hz_per_v):
+    """The sampling pump's gain code that the sequencer chooses for a band's gain."""
+    return min(range(len(GAIN_SCALES)),
+               key=lambda code: abs(abs(kvco_hz_per_v) * GAIN_SCALES[code] - GAIN_TARGET_HZ_PER_V))
 
 
 @dataclass
