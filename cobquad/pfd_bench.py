@@ -6,9 +6,9 @@ the running charge into the 0.9 V source at fll_cp's output. Each cycle's
 phase error is measured from the edges, not taken from the stimulus, so the
 reference buffer's delay and the divider's timing are part of the figure.
 
-`python3 -m cobquad.pfd_bench --stimulus` prints the reference PWL that the
-deck holds; without it the module reads $SIGNOFF_DIR/pfd_sweep.txt and
-prints the figures.
+`python3 -m cobquad.pfd_bench --stimulus` prints the reference PWL, the
+probe's constants and the stop time that the deck holds; without it the
+module reads $SIGNOFF_DIR/pfd_sweep.txt and prints the figures.
 """
 
 import os
@@ -23,40 +23,51 @@ PERIOD = 8e-9
 DATA_FILE = "pfd_sweep.txt"
 COLUMNS = ("v(ref_ck)", "v(div32)", "v(flag)", "charge")
 
-# a cycle passes charge above 5 fC, 25 ps of the 200 uA pump
+# a cycle passes charge above 5 fC; cycles held in the dead zone move under 0.5 fC
 PASS_CHARGE = 5e-15
 # phase error may move at most this much from one cycle to the next
-MOST_STEP_DEG = 90.0
+MOST_STEP_DEG = 100.0
+# a measured cycle may sit at most this far from its planned point
+MOST_MISS_DEG = 3.0
 
-# stimulus: divided-clock rise of cycle 0, reference edge time and ramp
-FIRST_DIVIDED_RISE = 2.84e-9
+# reference edge ramp, and the stimulus delay before the probe corrects it
 EDGE = 0.3e-9
-# reference buffer's delay at tt, taken off the source's edges
-BUFFER_DELAY = 0.15e-9
-WARM_CYCLES = 4
-WARM_DEG = -20.0
+NOMINAL_DELAY = 2.69e-9
+# cycle whose edges the probe measures
+PROBE_CYCLE = 0
+
+# warm-up: one cycle on the DN side, the one that the probe measures
+WARM_UP = (-120.0,)
+END_DEG = 210.0
+# each direction's magnitudes on one side, far to near, the two interleaved:
+# 2 deg apart together from 185 to 201 deg and from 86 to 94 deg, with
+# single points at 176, 110 and 69 deg outside the fine steps; 176 stays
+# below 180 deg within the largest miss
+EDGE_POINTS = ((199.0, 195.0, 191.0, 187.0, 176.0),
+               (201.0, 197.0, 193.0, 189.0, 185.0))
+FLAG_POINTS = ((94.0, 90.0, 86.0, 69.0),
+               (110.0, 92.0, 88.0))
 
 
-def side_points(parity):
-    """One side's magnitudes, far to near; the two directions' fine steps interleave."""
-    fine_edge = [210.0] + [float(x) for x in range(206 - parity, 171, -2)]
-    fine_flag = [float(x) for x in range(112 - 2 * parity, 75, -4)]
-    return fine_edge + [140.0] + fine_flag + [30.0]
+def side_points(direction):
+    """One direction's magnitudes on one side, far to near."""
+    return list(EDGE_POINTS[direction]) + list(FLAG_POINTS[direction])
 
 
 def sweep_parts():
-    """Phase errors in degrees: warm-up and lead-in, then the two measured directions.
+    """Phase errors in degrees: the warm-up, then the two measured directions.
 
-    Warm-up near -20 deg, a lead-in to -210 deg, then -210 to +210 deg and
-    back. The two directions' fine steps interleave, so together they
-    resolve 1 deg from 172 to 206 deg and 2 deg from 76 to 112 deg.
+    Forward runs from -210 to +210 deg and backward from there back to
+    -210 deg, each through 0 deg. The two directions' points interleave, so
+    together they resolve 2 deg around the dead-zone edge and the flag.
     """
-    start = [WARM_DEG] * WARM_CYCLES + [-90.0, -150.0]
-    forward_near = side_points(0)
-    forward = [-x for x in forward_near] + list(reversed(forward_near))
-    backward_near = side_points(1)
-    backward = list(backward_near) + [-x for x in reversed(backward_near)]
-    return start, forward, backward
+    forward_side = side_points(0)
+    forward = ([-END_DEG] + [-x for x in forward_side] + [0.0]
+               + list(reversed(forward_side)) + [END_DEG])
+    backward_side = side_points(1)
+    backward = (backward_side + [0.0] + [-x for x in reversed(backward_side)]
+                + [-END_DEG])
+    return list(WARM_UP), forward, backward
 
 
 def schedule():
@@ -77,12 +88,24 @@ def direction_masks(count):
     return first, second
 
 
-def stimulus_lines(errors=None, first_rise=FIRST_DIVIDED_RISE):
-    """PWL points of the reference source: rise at -E of each cycle, 50% duty."""
+def reference_rises(errors):
+    """Rise of each reference edge, in the stimulus's own time: cycle 0's divided rise at 0."""
+    errors = np.asarray(errors, float)
+    return PERIOD * np.arange(errors.size) - errors / 360.0 * PERIOD
+
+
+def stimulus_lines(errors=None):
+    """PWL points of the reference source, rise at -E of each cycle, 50% duty.
+
+    Returns the lines and the stop time, one period past the last divided
+    rise at the nominal delay.
+    """
     errors = schedule() if errors is None else errors
+    rises = reference_rises(errors)
+    if rises[0] - EDGE / 2 <= 0.0:
+        raise WaveformError("the first reference edge starts before the stimulus")
     points = [(0.0, "0")]
-    for k, error in enumerate(errors):
-        rise = first_rise + k * PERIOD - error / 360.0 * PERIOD - BUFFER_DELAY
+    for rise in rises:
         fall = rise + PERIOD / 2
         points += [(rise - EDGE / 2, "0"), (rise + EDGE / 2, "{vdd}"),
                    (fall - EDGE / 2, "{vdd}"), (fall + EDGE / 2, "0")]
@@ -90,8 +113,21 @@ def stimulus_lines(errors=None, first_rise=FIRST_DIVIDED_RISE):
     for start in range(0, len(points), 4):
         chunk = " ".join(f"{t * 1e9:.4f}n {v}" for t, v in points[start:start + 4])
         lines.append("+ " + chunk)
-    stop = first_rise + len(errors) * PERIOD + PERIOD / 2
+    stop = NOMINAL_DELAY + len(errors) * PERIOD
     return lines, stop
+
+
+def probe_offset(errors=None):
+    """Time from the probed cycle's reference edge to its divided rise, as planned."""
+    errors = schedule() if errors is None else errors
+    return errors[PROBE_CYCLE] / 360.0 * PERIOD
+
+
+def probe_stop(errors=None):
+    """End of the probe run, 1 ns past the probed cycle's later edge at the nominal delay."""
+    errors = schedule() if errors is None else errors
+    rise = NOMINAL_DELAY + reference_rises(errors)[PROBE_CYCLE]
+    return max(rise, NOMINAL_DELAY + PROBE_CYCLE * PERIOD) + 1e-9
 
 
 def cycle_errors(ref_rise, div_rise, start_deg):
@@ -117,6 +153,15 @@ def cycle_errors(ref_rise, div_rise, start_deg):
         anchors.append(div_rise[index])
         previous = error
     return np.array(errors), np.array(anchors)
+
+
+def check_plan(errors, planned):
+    """Raise when a measured cycle sits far from its planned point."""
+    miss = np.abs(np.asarray(errors) - np.asarray(planned))
+    worst = int(np.argmax(miss))
+    if miss[worst] > MOST_MISS_DEG:
+        raise WaveformError(
+            f"cycle {worst} measured {errors[worst]:.1f} deg against {planned[worst]:.1f} planned")
 
 
 def cycle_charges(time, charge, errors, anchors):
@@ -172,10 +217,12 @@ def figures(data, vdd):
     time = data["time"]
     ref_rise = crossings(time, data["v(ref_ck)"], vdd / 2, "rise")
     div_rise = crossings(time, data["v(div32)"], vdd / 2, "rise")
-    count = len(schedule())
+    planned = schedule()
+    count = len(planned)
     if ref_rise.size != count:
         raise WaveformError(f"{ref_rise.size} reference edges, the sweep has {count}")
-    errors, anchors = cycle_errors(ref_rise, div_rise, WARM_DEG)
+    errors, anchors = cycle_errors(ref_rise, div_rise, planned[0])
+    check_plan(errors, planned)
     charges = cycle_charges(time, data["charge"], errors, anchors)
     flags = cycle_flags(time, data["v(flag)"], anchors, vdd)
 
@@ -201,6 +248,8 @@ def main(argv):
     if argv[1:] == ["--stimulus"]:
         lines, stop = stimulus_lines()
         print("\n".join(lines))
+        print(f"* probe: cycle {PROBE_CYCLE}, reference {-probe_offset() * 1e9:.4f}n "
+              f"after the divided rise, stop {probe_stop() * 1e9:.3f}n")
         print(f"* stop {stop * 1e9:.3f}n")
         return 0
     folder = os.environ.get("SIGNOFF_DIR")

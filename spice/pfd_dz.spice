@@ -61,10 +61,14 @@ Xflag_up_clock div16 div vss vss vdd vdd flag_up_clock sky130_fd_sc_hd__nor2_1
 * rises only at div16's fall while div32 is low
 Xflag_dn_clock div16 div vss vss vdd vdd flag_dn_clock sky130_fd_sc_hd__nor2b_1
 * rises only at div16's fall while div32 is high
-Xflag_up_ff flag_up_clock up_only vdd vss vss vdd vdd flag_up sky130_fd_sc_hd__dfrtp_1
+Xflag_up_delay flag_up_clock vss vss vdd vdd flag_up_late sky130_fd_sc_hd__clkdlybuf4s50_1
+* 0.38 ns at tt covers UP-not-DN's delay behind its reference edge, so UP trips near 90 deg;
+* it slows with the flops to 0.51 ns at ss, where a dlygate4sd3 fell to 0.31 ns
+* (schematic runs of the pfd deck, 2026-12-20)
+Xflag_up_ff flag_up_late up_only vdd vss vss vdd vdd flag_up sky130_fd_sc_hd__dfrtp_1
 * each sample holds for one divided period
-Xflag_dn_delay flag_dn_clock vss vss vdd vdd flag_dn_late sky130_fd_sc_hd__dlygate4sd3_1
-* 0.36 ns covers the delay of DN-not-UP behind its div32 edge, so DN trips near 90 deg
+Xflag_dn_delay flag_dn_clock vss vss vdd vdd flag_dn_late sky130_fd_sc_hd__clkdlybuf4s50_1
+* same as the UP side, covers DN-not-UP's delay behind its div32 edge
 Xflag_dn_ff flag_dn_late dn_only vdd vss vss vdd vdd flag_dn sky130_fd_sc_hd__dfrtp_1
 * same flop as the UP side
 Xflag_or flag_up flag_dn vss vss vdd vdd flag sky130_fd_sc_hd__or2_1
