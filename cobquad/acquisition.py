@@ -158,7 +158,7 @@ class AcquisitionModel:
     8 ns of charge per radian, spread over pump_width_s.
     """
 
-    def __init__(self, parameters, reference_hz=REFERENCE_HZ, seed=1):
+    def __init__(self, parameters, reference_hz=REFERENCE_HZ, seed=1, band=None):
         self.parameters = parameters
         self.random = random.Random(seed)
         self._check(parameters)
@@ -168,7 +168,8 @@ class AcquisitionModel:
             raise AcquisitionError(f"reference frequency must be positive, got {reference_hz!r}")
         self.reference_period = 1.0 / float(reference_hz)
         self.next_reference = 0.5 * self.reference_period
-        self.pins = LogicOutputs()
+        # the reset band unless another is named, for a set that holds only that band's curve
+        self.pins = LogicOutputs() if band is None else LogicOutputs(band=band)
         self.curves = {}
         self.curve = self._curve(self.pins.band)
         self.samples = []

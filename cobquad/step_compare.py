@@ -120,7 +120,7 @@ def run_response(parameters, band, vtune, gain_code, initial_s, step_s, settle_c
         if not math.isfinite(value) or abs(value) * output_hz >= 0.5:
             raise StepError(f"{name} of half an output cycle or more has no defined error")
 
-    model = AcquisitionModel(parameters, reference_hz, seed)
+    model = AcquisitionModel(parameters, reference_hz, seed, band=band)
     pins = sequencer_pins(band, gain_code, 4)
     model.pins = replace(model.pins, gain=gain_code)
     model.start_at(vtune, divided_lag_deg=0.0,
