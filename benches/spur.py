@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Reference spur from the locked ripple on vtune and the oscillator gain.
 
-Runs four decks at the corner signoff gives: the oscillator at two tuning
+Runs five decks at the corner signoff gives: the oscillator at two tuning
 voltages, a phase sweep of the detector, the detector around its lock point,
-and the detector, pump and filter held at lock with the oscillator on vtune.
+the pump's offset against the tuning voltage with equal inputs, and the
+detector, pump and filter held at lock with the oscillator on vtune.
 """
 
 import math
@@ -37,6 +38,8 @@ GAIN_CODE = 2
 RIPPLE_CYCLES = 6
 RIPPLE_WINDOW = 3
 RELEASE_CYCLES = 2
+# tuning voltages for the offset: the window's ends, 50 mV inside them and the lock point
+OFFSET_LEVELS = [0.3, 0.35, 0.9, 1.35, 1.5]
 BIAS_PORTS = ("ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q ib_div "
               "ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid vpre_high")
 
@@ -88,15 +91,23 @@ def bias_block(name, used):
 
 
 def common_subcircuits(setting):
+    return "\n".join([
+        "* reference through 50 ohm and the pad, buffer, pulser and detector, fed by the",
+        "* tap's sine through the tap buffer's output resistance; v(phase) is the sine's",
+        "* phase in radians at the reference source's midpoint",
+        detector_subcircuit(setting, "spur_detector", TAP_PEAK),
+        "* the same with the tap held at its common mode, for the pump's offset",
+        detector_subcircuit(setting, "spur_detector_flat", 0.0),
+    ])
+
+
+def detector_subcircuit(setting, name, peak):
     vdd = setting.vdd
     common = vdd - TAP_BELOW_VDD
-    tap = (f"{common:.4f} + {{sign}}{TAP_PEAK}*sin(2*pi*{OSCILLATOR_HZ}*(time - {SOURCE_MIDPOINT})"
+    tap = (f"{common:.4f} + {{sign}}{peak}*sin(2*pi*{OSCILLATOR_HZ}*(time - {SOURCE_MIDPOINT})"
            " + v(phase))")
     return f"""
-* reference through 50 ohm and the pad, buffer, pulser and detector, fed by the
-* tap's sine through the tap buffer's output resistance; v(phase) is the sine's
-* phase in radians at the reference source's midpoint
-.subckt spur_detector vdd out gain0 gain1 en ib_pulser ib_sspd phase
+.subckt {name} vdd out gain0 gain1 en ib_pulser ib_sspd phase
 Vsource source 0 pulse(0 1.8 {SOURCE_DELAY} 0.3n 0.3n 3.7n 8n)
 Rsource source pad 50
 Cpad pad 0 0.5p
@@ -109,7 +120,7 @@ Btap_n tap_source_n 0 V = {tap.format(sign="-")}
 Rtap_p tap_source_p tap_p {TAP_RESISTANCE}
 Rtap_n tap_source_n tap_n {TAP_RESISTANCE}
 Xsspd vdd 0 tap_p tap_n sample sample_b pump_en gain0 gain1 en ib_sspd out sspd
-.ends spur_detector
+.ends {name}
 """
 
 
@@ -190,15 +201,16 @@ def measure_oscillator(setting):
 
 # detector charge per cycle
 
-def stepped(values, name):
+def stepped(values, name, lead=5e-9):
     """PWL source that holds values[k] through reference cycle k.
 
-    Each value is set 5 ns before its cycle's reference edge: the sampler
-    holds then, and the pump pulse of the cycle before has ended.
+    Each value is set `lead` before its cycle's reference edge. The default of
+    5 ns falls where the sampler holds and the pump pulse of the cycle before
+    has ended.
     """
     points = [f"0 {values[0]:.6g}"]
     for cycle in range(1, len(values)):
-        change = SOURCE_DELAY + cycle * 8e-9 - 5e-9
+        change = SOURCE_DELAY + cycle * 8e-9 - lead
         points.append(f"{change:.4e} {values[cycle - 1]:.6g} {change + 10e-12:.4e} {values[cycle]:.6g}")
     return f"V{name} {name} 0 pwl({' '.join(points)})"
 
@@ -226,6 +238,11 @@ def detector_deck(setting, cases, title):
                              ("pump_rise", "pump_en", "rise"), ("pump_fall", "pump_en", "fall")):
         measures.append(f"meas tran {name} when v(xdet.{node})={vdd / 2:.4f} {edge}=1 "
                         f"from={first - 1e-9:.4e}")
+    # supply of the reference path, sampler and pump over the third case's cycle
+    start = SOURCE_DELAY + 4 * 8e-9 - 1e-9
+    for name, source in (("supply", "Vsupply"), ("feed_sspd", "Vfeed_sspd"),
+                         ("feed_pulser", "Vfeed_pulser")):
+        measures.append(f"meas tran {name} avg i({source}) from={start:.4e} to={start + 8e-9:.4e}")
     used = {"ib_sspd": "ib_sspd", "ib_pulser": "ib_pulser"}
     return f"""{setting.preamble(f"spur: {title}")}
 Vdd vdd 0 {vdd}
@@ -235,7 +252,11 @@ Ven en 0 {vdd}
 {stepped(phases, "phase")}
 {stepped(gain0, "gain0")}
 {stepped(gain1, "gain1")}
-Xdet vdd out gain0 gain1 en ib_pulser ib_sspd phase spur_detector
+* current sensors: the detector's supply and its two bias feeds
+Vsupply vdd vdd_det 0
+Vfeed_sspd ib_sspd ib_sspd_det 0
+Vfeed_pulser ib_pulser ib_pulser_det 0
+Xdet vdd_det out gain0 gain1 en ib_pulser_det ib_sspd_det phase spur_detector
 * pump into the locked tuning voltage
 Vout out 0 {VTUNE_LOCK}
 .control
@@ -251,8 +272,65 @@ def run_detectors(setting, cases, tag, title):
     log = decks.run(detector_deck(setting, cases, title), tag, setting.folder)
     charges = spur_bench.sequence_charges(log, len(cases))
     timing = {name: decks.read_measure(log, name)
-              for name in ("reference_edge", "sample_edge", "pump_rise", "pump_fall")}
+              for name in ("reference_edge", "sample_edge", "pump_rise", "pump_fall",
+                           "supply", "feed_sspd", "feed_pulser")}
     return charges, timing
+
+
+# pump offset against the tuning voltage
+
+def offset_deck(setting):
+    """The detector with equal inputs, pumping into each of OFFSET_LEVELS.
+
+    Each level holds for two cycles and only the second counts: the step to it
+    comes 5 ns into the first, after that cycle's pump pulse, so the charge
+    that the step puts on out falls in the cycle that is left out. The run
+    opens and closes with the locked voltage to show that the pump settled.
+    """
+    vdd = setting.vdd
+    values = [VTUNE_LOCK, VTUNE_LOCK]
+    previous = VTUNE_LOCK
+    for level in OFFSET_LEVELS + [VTUNE_LOCK]:
+        values += [previous, level]
+        previous = level
+    stop = SOURCE_DELAY + (len(values) - 1) * 8e-9 + 7e-9
+    measures = []
+    for cycle in range(len(values)):
+        start = SOURCE_DELAY + cycle * 8e-9 - 1e-9
+        measures.append(f"meas tran q_{cycle} integ i(Vout) from={max(start, 0):.4e} "
+                        f"to={start + 8e-9:.4e}")
+    first = SOURCE_DELAY + 8e-9
+    for name, edge in (("pump_rise", "rise"), ("pump_fall", "fall")):
+        measures.append(f"meas tran {name} when v(xdet.pump_en)={vdd / 2:.4f} {edge}=1 "
+                        f"from={first - 1e-9:.4e}")
+    g0, g1 = gain_levels(GAIN_CODE, vdd)
+    used = {"ib_sspd": "ib_sspd", "ib_pulser": "ib_pulser"}
+    return f"""{setting.preamble("spur: pump offset with equal inputs")}
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vgain0 gain0 0 {g0}
+Vgain1 gain1 0 {g1}
+Vphase phase 0 0
+{common_subcircuits(setting)}
+{bias_block("bias", used)}
+Xdet vdd out gain0 gain1 en ib_pulser ib_sspd phase spur_detector_flat
+* the tuning voltage steps after the pump pulse of the cycle that is left out
+{stepped(values, "out", lead=3e-9)}
+.control
+set num_threads=1
+tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}
+{chr(10).join(measures)}
+.endc
+.end
+"""
+
+
+def measure_offsets(setting):
+    log = decks.run(offset_deck(setting), "offset", setting.folder)
+    cycles = 2 + 2 * (len(OFFSET_LEVELS) + 1)
+    charges = spur_bench.level_charges(log, cycles)
+    width = decks.read_measure(log, "pump_fall") - decks.read_measure(log, "pump_rise")
+    return [spur_bench.pulse_current(charge, width) for charge in charges], width
 
 
 # ripple at lock
@@ -347,6 +425,13 @@ def main():
     print(f"pump_start_ps = {(timing['pump_rise'] - timing['reference_edge']) * 1e12:.1f}")
     print(f"pump_width_ps = {(timing['pump_fall'] - timing['pump_rise']) * 1e12:.1f}")
     print(f"gain_ua_per_rad = {abs(gain) * 1e6:.3f}")
+    print(f"supply_ua = {timing['supply'] * 1e6:.1f}")
+    print(f"bias_feed_ua = {(timing['feed_sspd'] + timing['feed_pulser']) * 1e6:.1f}")
+
+    # offset with equal inputs, as current during the pulse; positive sources into vtune
+    offsets, _ = measure_offsets(setting)
+    for level, offset in zip(OFFSET_LEVELS, offsets):
+        print(f"offset_ua_at_{level:.2f}".replace(".", "v") + f" = {offset * 1e6:.2f}")
 
     # ripple at lock
     decks.run(ripple_deck(setting, lock), "ripple", setting.folder)

@@ -1,4 +1,4 @@
-"""Figures of the spur bench: oscillator gain, lock phase, detector gain, ripple and spur.
+"""Figures of the spur bench: oscillator gain, lock phase, detector gain, pump offset, ripple and spur.
 
 Every function raises SpurError (a WaveformError) on input it cannot measure.
 Phases are in degrees of the oscillator, charges in coulombs per reference cycle.
@@ -163,6 +163,41 @@ def sequence_charges(log, count, tolerance=0.05, floor=0.5e-15):
     if abs(first - repeat) > max(tolerance * abs(first), floor):
         raise SpurError(f"case 0 gives {first:.4g} C, then {repeat:.4g} C when repeated")
     return values[2:-1]
+
+
+def level_charges(log, cycles, tolerance=0.05, floor=0.5e-15):
+    """Charge per cycle at each level of an offset run, from its measures q_CYCLE.
+
+    The run's cycles hold each level twice, after two opening cycles at the
+    locked voltage and before a closing pair at it: cycles 0 and 1 lock,
+    2 and 3 the first level, and so on, the last two lock again. Only the
+    second cycle of each pair counts, since the step to the next level lands
+    in the first. The closing cycle must repeat cycle 1 within `tolerance` or
+    `floor` coulombs, or the pump has not settled. Returns one charge a level.
+    """
+    cycles = waveform.require_whole(cycles, "cycles", minimum=6)
+    if cycles % 2:
+        raise SpurError(f"an offset run has an even number of cycles, not {cycles}")
+    values = []
+    for cycle in range(cycles):
+        name = f"q_{cycle}"
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        if not match:
+            raise SpurError(f"measure {name} missing from the log")
+        values.append(float(match.group(1)))
+    first, repeat = values[1], values[-1]
+    if abs(first - repeat) > max(tolerance * abs(first), floor):
+        raise SpurError(f"the locked voltage gives {first:.4g} C, then {repeat:.4g} C at the end")
+    return values[3:-2:2]
+
+
+def pulse_current(charge, width):
+    """Mean current in A during a pump pulse of `width` seconds that moves `charge`."""
+    charge = waveform.require_number(charge, "charge")
+    width = waveform.require_number(width, "width")
+    if width <= 0.0:
+        raise SpurError(f"pump pulse width not positive: {width}")
+    return charge / width
 
 
 def crossing_delay(reference_edge, sample_edge, source_time, lock_deg, slope_sign, frequency):

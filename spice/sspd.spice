@@ -1,95 +1,160 @@
-* Sub-sampling phase detector: sampler and gated transconductor pump
+* Sub-sampling phase detector: sampler, degenerated transconductor and steered pump
 
 .subckt sspd vdd vss inp inn sample sample_b pump_en gain0 gain1 en ib out
 
-* sampling gates; the pfet carries the 1.6 V common mode, the nfet the low swing;
-* the pfet is 6 um for 300 ohm on
-XMsnp hp sample inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMspp hp sample_b inp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-+ ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMsnn hn sample inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMspn hn sample_b inn vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-+ ad=1.74 as=1.74 pd=12.6 ps=12.6
-* hold side dummies, half size on inverse clocks, take the channel charge
-XMdnhp hp sample_b hp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdphp hp sample hp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMdnhn hn sample_b hn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdphn hn sample hn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-* input side dummies cancel the kick into the tank
-XMdnip inp sample_b inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdpip inp sample inp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMdnin inn sample_b inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdpin inn sample inn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-* sampling capacitors, 10 fF: with the gates and junctions about 36 fF a side,
-* a 30 ps tracking time constant behind the 200 ohm tap
-XCsp hp vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCsn hn vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-
-* bias: copy of the beta multiplier's 5/1 unit at 25 uA
-XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1
-+ ad=1.45 as=1.45 pd=10.6 ps=10.6
-* tail, 10 uA, and its enable
-XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMten common en tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair at the unit's current density, so gm follows 1/R of the beta multiplier
-XM1 d1 hp common vss sky130_fd_pr__nfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 d2 hn common vss sky130_fd_pr__nfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* pfet diodes, 8.76 units each; legs of 7, 2 and 4 units give the gain codes
-* L = 0.15 um settles the mirror nodes within the 1 ns pulse. Hazard: the ratio
-* moves with vout, some 14 uA of offset at 0.3 and 1.5 V against 3 uA at 0.9 V.
-XMp1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6792 l=0.15
-+ ad=1.07 as=1.07 pd=7.94 ps=7.94
-XMp2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6792 l=0.15
-+ ad=1.07 as=1.07 pd=7.94 ps=7.94
-* d2 copied to the nfet diode, same unit length
-XMp2c nd d2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6792 l=0.15
-+ ad=1.07 as=1.07 pd=7.94 ps=7.94
-XMnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=3.6792 l=0.15
-+ ad=1.07 as=1.07 pd=7.94 ps=7.94
-
-* output legs of 7, 2 and 4 units, switched at their sources
-* so the drains never swing and share no charge with out
-XMspbase spbase on_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15
-+ ad=2.03 as=2.03 pd=14.6 ps=14.6
-XMopbase out d1 spbase vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15
-+ ad=0.853 as=0.853 pd=6.46 ps=6.46
-XMonbase out nd snbase vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15
-+ ad=0.853 as=0.853 pd=6.46 ps=6.46
-XMsnbase snbase on vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15
-+ ad=1.01 as=1.01 pd=7.58 ps=7.58
-XMspg0 spg0 on0_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMopg0 out d1 spg0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMong0 out nd sng0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMsng0 sng0 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMspg1 spg1 on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+* sampling switches, pfets alone: an nfet would see 0.2 V of drive at the tap's
+* common mode; 8 um holds the sampled slope within 1% over corners
+XMsp hp sample_b inp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsn hn sample_b inn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half-size dummies on the inverse clock take each side's channel charge
+XMdhp hp sample hp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMopg1 out d1 spg1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMong1 out nd sng1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
-+ ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMsng1 sng1 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XMdhn hn sample hn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdip inp sample inp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdin inn sample inn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* no hold capacitor: the pair's gates hold the sample, and the tap sees the least load
+
+* bias: 25 uA into the local unit, and a tail of the same size
+XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMten common en tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* on = pump_en and en, minimum gates sized to drive the leg switches in 30 ps
+* pair, 5/0.5 at 12.5 uA: the beta multiplier's width bin at about a quarter of
+* its current density, where gm x R1 holds within 1% over corners
+XM1 d1 hp s1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2 d2 hn s2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* degeneration, two of R1's units a side: gm x 13.6 k near 2.7 leaves the
+* transconductance mostly to R1's material, and linear over +/-10 deg
+XRs1a s1 s1m vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XRs1b s1m common vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XRs2a s2 s2m vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XRs2b s2m common vss sky130_fd_pr__res_high_po_0p35 l=5.87
+
+* cascode gates: each replica stacks a unit over a long device, which holds the
+* mirrors' drains 0.1 to 0.25 V from their rails; about 5 uA a branch
+XMbi vcp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbpt ybp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1.4 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMbpc vcp vcp ybp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMbs vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1.4 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMbnc vcn vcn ybn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMbnt ybn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* pfet diodes of ten 0.84/0.35 low-threshold units: Vsg near 0.45 V leaves the
+* pair 0.6 V; every mirror device is such a unit (0.84/0.15 on the nfet side),
+* cascoded, so legs copy the diode at its own drain voltage and the codes keep 7:9:11:13
+* each branch carries an always-on switch like a leg's, 0.21 um a unit
+XMp1 xp1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=10
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsd1 yp1 vss xp1 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMcp1 d1 vcp yp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=10
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMp2 xp2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=10
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsd2 yp2 vss xp2 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMcp2 d2 vcp yp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=10
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+* d2 copied at full current, so nd settles inside the pulse's 1.3 ns lead
+XMp2c xpc d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=10
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsdc ypc vss xpc vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMcp2c nd vcp ypc vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=10
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMcnd nd vcn ynd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=10
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsnd ynd vdd xnd vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
++ ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMnd xnd nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=10
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* output legs of 7, 2 and 4 units: a mirror's current always flows, switched
+* between the cascode to out and a replica cascode to the far rail, so the mirror
+* drain stays put and only the cascode's source moves when a leg turns on;
+* nfet cascodes at 0.15 um leave the least charge on that source, so the
+* pulse keeps its shape and vtune its ripple
+* base leg
+XMopbase xpbase d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=7
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsabase ypbase on_b xpbase vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15
++ ad=0.426 as=0.426 pd=3.52 ps=3.52
+XMcpbase out vcp ypbase vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=7
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsbbase yqbase on xpbase vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15
++ ad=0.426 as=0.426 pd=3.52 ps=3.52
+XMcqbase vss vcp yqbase vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=7
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMonbase xnbase nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=7
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMnabase ynbase on xnbase vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15
++ ad=0.426 as=0.426 pd=3.52 ps=3.52
+XMcnbase out vcn ynbase vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=7
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMnbbase yrbase on_b xnbase vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15
++ ad=0.426 as=0.426 pd=3.52 ps=3.52
+XMcrbase vdd vcn yrbase vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=7
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+* gain leg 0
+XMopg0 xpg0 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=2
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsag0 ypg0 on0_b xpg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcpg0 out vcp ypg0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=2
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsbg0 yqg0 on0 xpg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcqg0 vss vcp yqg0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=2
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMong0 xng0 nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMnag0 yng0 on0 xng0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcng0 out vcn yng0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMnbg0 yrg0 on0_b xng0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcrg0 vdd vcn yrg0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+* gain leg 1
+XMopg1 xpg1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsag1 ypg1 on1_b xpg1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMcpg1 out vcp ypg1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsbg1 yqg1 on1 xpg1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMcqg1 vss vcp yqg1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMong1 xng1 nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMnag1 yng1 on1 xng1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMcng1 out vcn yng1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMnbg1 yrg1 on1_b xng1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMcrg1 vdd vcn yrg1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* on = pump_en and en; the output inverter drives the four switch gates of its leg
 XMa1 on_b pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMa2 on_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

@@ -186,3 +186,50 @@ def test_spur_of_the_limit_ripple_is_minus_40_dbc():
 def test_spur_without_ripple_raises():
     with pytest.raises(spur_bench.waveform.WaveformError):
         spur_bench.spur_dbc(220e6, 0.0)
+
+
+# offset run
+
+def offset_log(charges):
+    return "\n".join(f"q_{k} = {q:.4e} from= 0 to= 0" for k, q in enumerate(charges))
+
+
+# lock pair, four level pairs (the first of each carries the step), closing lock pair
+OFFSET_CYCLES = [4e-15, 1.0e-15, 9e-15, 3.0e-15, -9e-15, -2.0e-15, 9e-15, 5.0e-15,
+                 9e-15, -7.0e-15, 9e-15, 1.02e-15]
+
+
+def test_level_charges_keeps_the_second_cycle_of_each_level():
+    charges = spur_bench.level_charges(offset_log(OFFSET_CYCLES), 12)
+    assert charges == pytest.approx([3.0e-15, -2.0e-15, 5.0e-15, -7.0e-15])
+
+
+def test_level_charges_whose_closing_cycle_differs_raises():
+    cycles = OFFSET_CYCLES[:-1] + [2.0e-15]
+    with pytest.raises(SpurError):
+        spur_bench.level_charges(offset_log(cycles), 12)
+
+
+def test_level_charges_with_a_missing_or_garbled_measure_raises():
+    with pytest.raises(SpurError):
+        spur_bench.level_charges(offset_log(OFFSET_CYCLES), 14)
+    with pytest.raises(SpurError):
+        spur_bench.level_charges(offset_log(OFFSET_CYCLES).replace("q_5 =", "q_5 : failed"), 12)
+    with pytest.raises(SpurError):
+        spur_bench.level_charges(offset_log(OFFSET_CYCLES[:-1]), 11)
+
+
+def test_pulse_current_of_3_fc_in_1_ns_is_3_ua_with_its_sign():
+    assert spur_bench.pulse_current(3e-15, 1e-9) == pytest.approx(3e-6, rel=1e-9)
+    assert spur_bench.pulse_current(-3e-15, 0.5e-9) == pytest.approx(-6e-6, rel=1e-9)
+
+
+def test_pulse_current_rejects_a_bad_width_or_charge():
+    with pytest.raises(SpurError):
+        spur_bench.pulse_current(3e-15, 0.0)
+    with pytest.raises(SpurError):
+        spur_bench.pulse_current(3e-15, -1e-9)
+    with pytest.raises(spur_bench.waveform.WaveformError):
+        spur_bench.pulse_current("x", 1e-9)
+    with pytest.raises(spur_bench.waveform.WaveformError):
+        spur_bench.pulse_current(float("nan"), 1e-9)
