@@ -2,7 +2,6 @@
 """cobquad closed loop on transistors, from preset codes and a phase step."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -10,22 +9,32 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cobquad import decks, lock, waveform  # noqa: E402
+from cobquad import block_measure, decks, lock, waveform  # noqa: E402
+from cobquad.acquisition import voltage_for  # noqa: E402
+from cobquad.loop_parameters import LoopParameters, gain_code_for  # noqa: E402
+from cobquad.step_compare import StepError, fitted_run_response, model_error_pct  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
 DIVISION = 32
 TARGET_HZ = DIVISION / REFERENCE_PERIOD
-GAIN_SCALES = (0.64, 0.82, 1.0, 1.18)
-KVCO_NOMINAL = 220e6
 STEP_DEGREES = 60.0
-CYCLES = 40
+STEP_TIME = STEP_DEGREES / 360.0 / TARGET_HZ
+SETTLE_CYCLES = 8
+STEP_CYCLES = 32
 JUDGED = 10
-SETTLE = 32e-9
-PROBES = 4
-PROBE_PPM = 50.0
-PROBE_VOLTS = 1e-3
-EARLY = 12e-9
-TIME_STEP = 5e-12
+# earliest first edge: the varactors' draw on vtune at start-up has relaxed into C1
+START = 48e-9
+PROBE_EDGE = START + 4e-9
+PROBE_CYCLES = 2
+# the divider's release before the first edge that puts div32's rise near it
+PROBE_LEAD = 0.7e-9
+EDGE = 0.3e-9
+# the model's tuning curve around the lock point, V
+LOCAL_LEVELS = (-0.1, -0.05, 0.0, 0.05, 0.1)
+# 25 steps a cycle: a run at 5 ps gave the same phase response within 0.5 deg
+# for half the CPU time; the trapezoidal rule lowers every frequency by 0.33%
+# at this step, in the tuning runs as in the loop, and the loop absorbs it
+TIME_STEP = 10e-12
 
 
 def levels(bits, names, vdd):
@@ -41,7 +50,7 @@ def band_bits(code):
 
 # oscillator alone with its buffers
 
-def oscillator_deck(setting, band, vtune, data):
+def oscillator_deck(setting, band, vtune, data, time_step=TIME_STEP):
     vdd = setting.vdd
     return f"""cobquad oscillator at band {band}, vtune {vtune:.4f} V
 {setting.preamble(parents=("qvco",))}
@@ -74,17 +83,17 @@ set wr_vecnames
 set numdgt=12
 op
 echo "tank_common = $&v(ip)"
-tran {TIME_STEP} 14n 0 {TIME_STEP}
+tran {time_step} 14n 0 {time_step}
 wrdata {data} v(ip) v(in)
 .endc
 .end
 """
 
 
-def oscillator_frequency(setting, band, vtune, tag):
+def oscillator_frequency(setting, band, vtune, tag, time_step=TIME_STEP):
     """Frequency of the I tank over the last 4 ns, and the tank's common mode."""
     data = f"{tag}.txt"
-    log = decks.run(oscillator_deck(setting, band, vtune, data), tag, setting.folder)
+    log = decks.run(oscillator_deck(setting, band, vtune, data, time_step), tag, setting.folder)
     common = decks.read_echo(log, "tank_common")
     table = waveform.read_wrdata(setting.folder / data, ["v(ip)", "v(in)"])
     rises = waveform.crossings(table["time"], table["v(ip)"] - table["v(in)"], 0.0, "rise")
@@ -95,19 +104,19 @@ def oscillator_frequency(setting, band, vtune, tag):
     return frequency, common
 
 
-def tune(setting):
+def tune(setting, time_step=TIME_STEP):
     """Band search at 0.9 V, gain code from 0.6 and 1.2 V, then vtune for 4 GHz."""
     code = 0
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        frequency, _ = oscillator_frequency(setting, trial, 0.9, f"band_{trial}")
+        frequency, _ = oscillator_frequency(setting, trial, 0.9, f"band_{trial}", time_step)
         print(f"band search: band {trial} at 0.9 V gives {frequency / 1e9:.4f} GHz")
         if frequency > TARGET_HZ:
             code = trial
-    low, common = oscillator_frequency(setting, code, 0.6, "gain_low")
-    high, _ = oscillator_frequency(setting, code, 1.2, "gain_high")
+    low, common = oscillator_frequency(setting, code, 0.6, "gain_low", time_step)
+    high, _ = oscillator_frequency(setting, code, 1.2, "gain_high", time_step)
     kvco = (high - low) / 0.6
-    gain_code = int(np.argmin([abs(abs(kvco) * scale - KVCO_NOMINAL) for scale in GAIN_SCALES]))
+    gain_code = gain_code_for(kvco)
 
     # secant on vtune, limited to the window
     points = [(0.6, low), (1.2, high)]
@@ -118,14 +127,14 @@ def tune(setting):
             raise decks.SimulationError("flat tuning curve")
         vtune = v2 + (TARGET_HZ - f2) * (v2 - v1) / (f2 - f1)
         vtune = min(max(vtune, 0.3), 1.5)
-        frequency, _ = oscillator_frequency(setting, code, vtune, f"tune_{attempt}")
+        frequency, _ = oscillator_frequency(setting, code, vtune, f"tune_{attempt}", time_step)
         points.append((vtune, frequency))
         if abs(frequency / TARGET_HZ - 1) < 20e-6:
             break
     error_ppm = (points[-1][1] / TARGET_HZ - 1) * 1e6
     return {
         "band": code, "vtune": vtune, "kvco": kvco, "gain_code": gain_code,
-        "tank_common": common, "tuning_error_ppm": error_ppm,
+        "tank_common": common, "tuning_error_ppm": error_ppm, "points": points,
     }
 
 
@@ -135,32 +144,44 @@ SAVED = [
     "v(xdut.tap_i_p)", "v(xdut.tap_i_n)", "v(clk_i_p)", "v(clk_i_n)",
     "v(xdut.sample)", "v(ref_ck)", "v(xdut.div32)", "v(xdut.up)", "v(xdut.dn)",
     "v(xdut.vtune)", "v(xdut.vc)", "v(xdut.xlpf.zero)", "v(xdut.xsspd.hp)",
-    "v(xdut.xsspd.hn)", "i(vdd)",
+    "v(xdut.xsspd.hn)", "v(xdut.ip)", "v(xdut.in)", "i(vdd)",
 ]
 
 
-def loop_deck(setting, tune_result, first_edge, release, stop, data):
+def reference_source(edges, vdd):
+    """PWL of a 50% square wave whose rising edges cross mid-level at `edges`."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        rise = edge - EDGE / 2
+        fall = rise + REFERENCE_PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    body = " ".join(f"{time * 1e9:.5f}n {level:g}" for time, level in points)
+    return f"Vsource ref_source 0 pwl({body})"
+
+
+def loop_deck(setting, tune_result, edges, release, stop, data, sampling=True,
+              time_step=TIME_STEP):
     vdd = setting.vdd
     gain = tune_result["gain_code"]
     common = tune_result["tank_common"]
     vtune = tune_result["vtune"]
-    precharge = tune_result["precharge"]
     logic = levels(
-        band_bits(tune_result["band"]) + [0, 0, 0, 0, 1, gain & 1, gain >> 1, 0, 0, 0, 1, 1, 0, 1, 0, 0],
+        band_bits(tune_result["band"])
+        + [0, 0, 0, 0, 1, gain & 1, gain >> 1, 0, 0, 0, 1, int(sampling), 0, 1, 0, 0],
         ["b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "gain0", "gain1",
          "hold_low", "hold_mid", "hold_high", "fll_en", "sample_en", "bypass", "guard",
          "clear", "swap"],
         vdd,
     )
-    return f"""cobquad closed loop, first reference edge at {first_edge * 1e9:.4f} ns
+    return f"""cobquad closed loop, first reference edge at {edges[0] * 1e9:.4f} ns
 {setting.preamble()}
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 * reference through 50 ohm and the pad, 0.3 ns edges
-Vsource ref_source 0 pulse(0 {vdd} {first_edge - 0.15e-9} 0.3n 0.3n 3.7n 8n)
+{reference_source(edges, vdd)}
 Rsource ref_source ref 50
 Cpad ref 0 0.5p
-* logic outputs held at their locked levels
+* logic outputs held at the levels of step 4
 {logic}
 * divider held in reset until just before the first reference edge
 Vreset div_reset 0 pulse({vdd} 0 {release} 0.1n 0.1n 1 2)
@@ -175,9 +196,8 @@ Cdiv64 div64 0 10f
 Cflag flag 0 5f
 Cactivity activity 0 5f
 Cqed qed_out 0 5f
-* start near lock, with a kick on the I tank; vc and vtune start above C1 by
-* the charge that the varactors draw while the swing builds
-.ic v(xdut.xlpf.zero)={vtune} v(xdut.vc)={vtune + precharge} v(xdut.vtune)={vtune + precharge}
+* start near lock, with a kick on the I tank
+.ic v(xdut.xlpf.zero)={vtune} v(xdut.vc)={vtune} v(xdut.vtune)={vtune}
 .ic v(xdut.ip)={common + 0.1} v(xdut.in)={common - 0.1}
 .options method=trap klu
 .control
@@ -186,48 +206,51 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save {" ".join(SAVED)}
-tran {TIME_STEP} {stop} 0 {TIME_STEP}
+tran {time_step} {stop} 0 {time_step}
 wrdata {data} {" ".join(SAVED)}
 .endc
 .end
 """
 
 
-def run_loop(setting, tune_result, first_edge, release, stop, tag):
+def run_loop(setting, tune_result, edges, release, stop, tag, sampling=True,
+             time_step=TIME_STEP):
     data = f"{tag}.txt"
-    decks.run(loop_deck(setting, tune_result, first_edge, release, stop, data), tag, setting.folder)
+    deck = loop_deck(setting, tune_result, edges, release, stop, data, sampling, time_step)
+    decks.run(deck, tag, setting.folder)
     return waveform.read_wrdata(setting.folder / data, SAVED)
 
 
-def probe_state(probe, probe_edge):
-    """Frequency error of the output clock over the 4 ns before the probe
-    edge, vc and C1 there, and the start-up step of vc against C1."""
+def output_rises(table):
+    return waveform.crossings(table["time"], table["v(clk_i_p)"] - table["v(clk_i_n)"], 0.0, "rise")
+
+
+def probe_state(probe):
+    """Frequency error of the output with the sampler running and its pump
+    off, and vc and C1 over the same cycles."""
     time = probe["time"]
-    rises = waveform.crossings(time, probe["v(clk_i_p)"] - probe["v(clk_i_n)"], 0.0, "rise")
-    rises = rises[(rises > probe_edge - 4e-9) & (rises < probe_edge)]
-    if len(rises) < 8:
-        raise decks.SimulationError("the loaded oscillator does not run before the first edge")
+    rises = output_rises(probe)
+    rises = rises[rises > PROBE_EDGE + REFERENCE_PERIOD]
+    if len(rises) < DIVISION:
+        raise decks.SimulationError("the loaded oscillator does not run after the first edge")
     offset = (len(rises) - 1) / (rises[-1] - rises[0]) / TARGET_HZ - 1
-
-    # vc - C1 early and late: an exponential through both gives its start
-    unrest = probe["v(xdut.vc)"] - probe["v(xdut.xlpf.zero)"]
-    early_window = (time > EARLY - 1e-9) & (time < EARLY + 1e-9)
-    late_window = (time > probe_edge - 4e-9) & (time < probe_edge)
-    early = float(np.mean(unrest[early_window]))
-    late = float(np.mean(unrest[late_window]))
-    vc = float(np.mean(probe["v(xdut.vc)"][late_window]))
-    capacitor = float(np.mean(probe["v(xdut.xlpf.zero)"][late_window]))
-    if early * late > 0 and abs(early) > abs(late):
-        decay = (probe_edge - 2e-9 - EARLY) / math.log(early / late)
-        start = early * math.exp(EARLY / decay)
-    else:
-        start = late
-    return offset, vc, capacitor, start
+    measured = (time > rises[0]) & (time < rises[-1])
+    vc = float(np.mean(probe["v(xdut.vc)"][measured]))
+    capacitor = float(np.mean(probe["v(xdut.xlpf.zero)"][measured]))
+    tank = probe["v(xdut.ip)"][measured] - probe["v(xdut.in)"][measured]
+    common = 0.5 * (probe["v(xdut.ip)"][measured] + probe["v(xdut.in)"][measured])
+    return offset, vc, capacitor, 0.5 * float(np.max(tank) - np.min(tank)), float(np.mean(common))
 
 
-def first_edge_for_step(setting, probe, probe_edge, sign):
-    """Reference edge that puts the sampled phase STEP_DEGREES past lock, and the
-    divider release that brings div32's first rise onto the buffered reference."""
+def first_edge_near_lock(setting, probe, probe_release, sign, correction):
+    """Reference edge that samples the tap near its lock crossing, and the
+    divider release that brings div32's first rise onto the buffered reference.
+
+    The loop run starts with C1 moved by the probe's frequency correction,
+    so its oscillator runs that much faster from the start and every tap
+    crossing comes earlier in proportion to its time.
+    """
+    probe_edge = PROBE_EDGE
     time = probe["time"]
     vdd = setting.vdd
     sample_falls = waveform.crossings(time, probe["v(xdut.sample)"], vdd / 2, "fall")
@@ -254,10 +277,10 @@ def first_edge_for_step(setting, probe, probe_edge, sign):
 
     # ripple delay from the divider's release to div32's first rise
     divided = waveform.crossings(time, probe["v(xdut.div32)"], vdd / 2, "rise")
-    divided = divided[divided > SETTLE]
+    divided = divided[divided > probe_release]
     if not len(divided):
         raise decks.SimulationError("div32 does not start after its release")
-    ripple = divided[0] - SETTLE
+    ripple = divided[0] - probe_release
 
     # lock phase: falling crossing of the tap for a rising gain, rising for a falling one
     tap_rises = waveform.crossings(time, tap, 0.0, "rise")
@@ -265,36 +288,46 @@ def first_edge_for_step(setting, probe, probe_edge, sign):
     period = 1.0 / TARGET_HZ
     best = None
     for shift in np.linspace(0.0, period, 101):
-        edge = SETTLE + 2e-9 + shift
+        edge = START + shift
         phase = waveform.phase_at(np.array([edge + sample_delay]), tap_rises)[0]
-        miss = abs(waveform.wrap_degrees(phase - lock_phase - STEP_DEGREES))
+        miss = abs(waveform.wrap_degrees(phase - lock_phase))
         if best is None or miss < best[0]:
             best = (miss, edge)
-    first_edge = best[1]
+    first_edge = best[1] / (1.0 + correction)
     release = first_edge + reference_delay - ripple
-    return first_edge, release, lock_phase, sample_delay
+    return first_edge, release, sample_delay
 
 
-def measure(setting, table, first_edge):
+def reference_edges(first_edge):
+    """Edges of the run: settling cycles, then every later edge moved by the step."""
+    count = SETTLE_CYCLES + STEP_CYCLES + 1
+    edges = first_edge + REFERENCE_PERIOD * np.arange(count)
+    edges[SETTLE_CYCLES:] += STEP_TIME
+    return edges
+
+
+def measure(setting, table, edges):
     time = table["time"]
     vdd = setting.vdd
     sample_falls = waveform.crossings(time, table["v(xdut.sample)"], vdd / 2, "fall")
-    sample_falls = sample_falls[sample_falls > first_edge]
-    output = table["v(clk_i_p)"] - table["v(clk_i_n)"]
-    output_rises = waveform.crossings(time, output, 0.0, "rise")
-    sample_falls = sample_falls[sample_falls < output_rises[-1]]
+    sample_falls = sample_falls[sample_falls > edges[0] - 1e-9]
+    rises = output_rises(table)
+    sample_falls = sample_falls[sample_falls < rises[-1]]
+    if len(sample_falls) != len(edges):
+        raise decks.SimulationError(
+            f"{len(sample_falls)} sampling edges for {len(edges)} reference edges")
 
     # period and sampled phase judged on the output pair, which the sampler's
     # kickback on the tap does not reach
-    periods = waveform.mean_periods(output_rises, sample_falls)
-    verdict = lock.judge_lock(sample_falls, output_rises, 1.0 / TARGET_HZ, cycles=JUDGED)
+    periods = waveform.mean_periods(rises, sample_falls)
+    verdict = lock.judge_lock(sample_falls, rises, 1.0 / TARGET_HZ, cycles=JUDGED)
     judged_start = sample_falls[-JUDGED - 1]
     end = sample_falls[-1]
 
     # frequency pump pulses after the first reference edge
     pulses = (
-        waveform.count_pulses(time, table["v(xdut.up)"], vdd / 2, first_edge, time[-1])
-        + waveform.count_pulses(time, table["v(xdut.dn)"], vdd / 2, first_edge, time[-1])
+        waveform.count_pulses(time, table["v(xdut.up)"], vdd / 2, edges[0], time[-1])
+        + waveform.count_pulses(time, table["v(xdut.dn)"], vdd / 2, edges[0], time[-1])
     )
     supply = -table["i(vdd)"]
     power = waveform.average_power(time, supply, vdd, judged_start, end)
@@ -308,15 +341,24 @@ def measure(setting, table, first_edge):
         nearest = divided[np.argmin(np.abs(divided - edge))]
         divided_phase.append(360.0 * (edge - nearest) / REFERENCE_PERIOD)
 
+    # phase error of each sample against the final lock phase, which is the
+    # lock phase before the step too: the loop brings the moved samples back
+    phases = waveform.phase_at(sample_falls, rises)
+    error = waveform.wrap_degrees(phases - verdict.phase_lock_deg)
+    before = error[:SETTLE_CYCLES]
+    response = error[SETTLE_CYCLES:]
+
+    # spur from the output's own crossings over the judged cycles
+    judged_rises = rises[(rises >= judged_start) & (rises <= end)]
+    spur, time_error = waveform.edge_spur(judged_rises, 1.0 / REFERENCE_PERIOD)
+
     # per-cycle record for the plot
     vtune = np.interp(sample_falls, time, table["v(xdut.vtune)"])
-    phases = waveform.phase_at(sample_falls, output_rises)
-    error = waveform.wrap_degrees(phases - verdict.phase_lock_deg)
     period_ppm = (np.asarray(periods) * TARGET_HZ - 1) * 1e6
     rows = ["cycle,time_ns,phase_error_deg,period_error_ppm,vtune_v"]
     for index in range(len(sample_falls) - 1):
         rows.append(
-            f"{index},{sample_falls[index] * 1e9:.4f},{error[index]:.3f},"
+            f"{index - SETTLE_CYCLES},{sample_falls[index] * 1e9:.4f},{error[index]:.3f},"
             f"{period_ppm[index]:.1f},{vtune[index]:.5f}"
         )
     (setting.folder / "lock.csv").write_text("\n".join(rows) + "\n")
@@ -328,10 +370,84 @@ def measure(setting, table, first_edge):
         "phase_error_max_deg": verdict.worst_phase_error_deg,
         "period_error_max_ppm": verdict.worst_period_error_ppm,
         "lock_phase_deg": verdict.phase_lock_deg,
-        "initial_phase_error_deg": float(error[0]),
+        "settled_phase_error_deg": float(np.max(np.abs(before[-3:]))),
+        "step_deg": float(response[0] - before[-1]),
         "divided_phase_deg": float(np.mean(divided_phase)),
         "divided_phase_max_deg": float(np.max(np.abs(divided_phase))),
-    }
+        "lock_vtune_v": float(np.mean(vtune[-JUDGED:])),
+        "loop_spur_dbc": spur,
+        "loop_time_error_fs": time_error * 1e15,
+    }, error
+
+
+def model_parameters(setting, tune_result, tank_peak, tank_common, sign, lock_vtune):
+    """Loop parameters for the model's run, from this bench's own runs at its corner.
+
+    The band's settled curve around the lock point, the frequency's lag
+    behind vtune and the varactors' load come from one staircase of the
+    oscillator; the filter, detector and frequency pump are measured here
+    too. The frequency loop is silent in a locked run (fll_pulses counts it
+    on transistors), so the model's PFD opens at the dead zone's bound and
+    passes what the guard lets through, one reset delay of the pump.
+
+    The curve is taken around the transistor loop's own lock point and
+    moved to meet 4 GHz there: the sampler's load and the loop's time step
+    shift the oscillator's frequency, and only the slope counts.
+    """
+    band, centre = tune_result["band"], round(lock_vtune, 3)
+    levels = [round(centre + offset, 3) for offset in LOCAL_LEVELS]
+    _, _, curves, steps = block_measure.tuning_run(
+        setting, block_measure.staircase(band, levels), len(levels), "local_curve")
+    lag, capacitance = steps[len(steps) // 2]
+    volts, hertz = np.array(curves[band]).T
+    shift = TARGET_HZ - float(np.interp(lock_vtune, volts, hertz))
+    filters = block_measure.measure_filter(setting)
+    pump = block_measure.measure_pump(setting)
+    detector = block_measure.measure_detector(
+        setting, tank_peak, tank_common, tune_result["vtune"], sign,
+        codes=(tune_result["gain_code"],))
+    return LoopParameters(
+        corner=setting.corner,
+        tuning_curves={band: [[float(v), float(f + shift)] for v, f in zip(volts, hertz)]},
+        tuning_time_constant_s=lag,
+        varactor_capacitance_f=capacitance,
+        detector_gain_a_per_rad=detector["gain_a_per_rad"],
+        detector_offset_a=detector["offset_a"],
+        pump_width_s=detector["pump_width_s"],
+        sample_delay_s=detector["sample_delay_s"],
+        fll_source_a=pump["source_a"],
+        fll_sink_a=pump["sink_a"],
+        dead_zone_up_deg=180.0,
+        dead_zone_dn_deg=180.0,
+        passed_charge_up_c=pump["source_a"] * pump["reset_delay_s"],
+        passed_charge_dn_c=pump["sink_a"] * pump["reset_delay_s"],
+        flag_up_deg=90.0,
+        flag_dn_deg=90.0,
+        r1_ohm=filters["r1_ohm"],
+        c1_f=filters["c1_f"],
+        c2_f=filters["c2_f"],
+        r3_ohm=filters["r3_ohm"],
+        c3_f=filters["c3_f"],
+        preset_v=tuple(filters["preset_v"]),
+        window_v=(0.3, 1.5),
+        pump_delay_s=detector["pump_start_s"] - detector["sample_delay_s"],
+        pfd_reset_delay_s=pump["reset_delay_s"],
+        source="schematic",
+        run=f"python3 benches/loop.py at {setting.corner}",
+    )
+
+
+def compare_with_model(parameters, tune_result, lock_vtune, error_deg):
+    """The model's run on the same edges, from the start that best matches the
+    transistor run before the step; returns its error in degrees at every
+    edge, model_error_pct over the cycles from the step on, and the start."""
+    seconds = 1.0 / (360.0 * TARGET_HZ)
+    model, start, offset = fitted_run_response(
+        parameters, tune_result["band"], lock_vtune, tune_result["gain_code"],
+        error_deg[:SETTLE_CYCLES] * seconds, STEP_TIME, len(error_deg) - SETTLE_CYCLES)
+    model = model / seconds
+    error = model_error_pct(error_deg[SETTLE_CYCLES:], model[SETTLE_CYCLES:], STEP_DEGREES)
+    return model, error, start / seconds, offset
 
 
 def main():
@@ -343,10 +459,14 @@ def main():
         help="cells to replace by their behavioural views (qvco divider pulser sspd pfd_dz),"
         " or paths of other views",
     )
+    parser.add_argument(
+        "--time-step", type=float, default=TIME_STEP,
+        help="largest time step of every run, s",
+    )
     arguments = parser.parse_args()
     setting = decks.Setting(arguments.corner, arguments.folder, arguments.behavioural)
 
-    tune_result = tune(setting)
+    tune_result = tune(setting, arguments.time_step)
     sign = 1 if tune_result["kvco"] > 0 else -1
     print(f"band = {tune_result['band']}")
     print(f"vtune_v = {tune_result['vtune']:.4f}")
@@ -354,31 +474,49 @@ def main():
     print(f"gain_code = {tune_result['gain_code']}")
     print(f"tuning_error_ppm = {tune_result['tuning_error_ppm']:.1f}")
 
-    # probe runs up to one reference edge. In lock vc settles onto C1, so C1
-    # moves to where the loaded oscillator runs at 4 GHz, judged at vc = C1,
-    # and vc starts high by the step that the varactors take from it
-    probe_edge = SETTLE + 6e-9
-    tune_result["precharge"] = 0.0
-    for attempt in range(PROBES):
-        probe = run_loop(setting, tune_result, probe_edge, SETTLE, probe_edge + 2e-9, f"probe_{attempt}")
-        offset, vc, capacitor, start = probe_state(probe, probe_edge)
-        settled = offset + (capacitor - vc) * tune_result["kvco"] / TARGET_HZ
-        print(f"probe {attempt}: C1 at {tune_result['vtune']:.4f} V, precharge "
-              f"{tune_result['precharge'] * 1e3:.1f} mV, vc {vc:.4f} V, C1 {capacitor:.4f} V, "
-              f"loaded oscillator {offset * 1e6:+.0f} ppm, {settled * 1e6:+.0f} ppm at vc = C1")
-        if abs(settled) < PROBE_PPM * 1e-6 and abs(vc - capacitor) < PROBE_VOLTS:
-            break
-        tune_result["vtune"] -= settled * TARGET_HZ / tune_result["kvco"]
-        tune_result["precharge"] -= start
+    # probe run with the reference on and the sampling pump off, as the loop
+    # stands when step 4 begins: C1 then moves to where the loaded oscillator
+    # runs at 4 GHz with the sampler switching and vc at rest on C1
+    probe_edges = PROBE_EDGE + REFERENCE_PERIOD * np.arange(PROBE_CYCLES + 1)
+    probe_stop = probe_edges[-1] + 1e-9
+    probe_release = PROBE_EDGE - PROBE_LEAD
+    probe = run_loop(setting, tune_result, probe_edges, probe_release, probe_stop, "probe",
+                     sampling=False, time_step=arguments.time_step)
+    offset, vc, capacitor, tank_peak, tank_common = probe_state(probe)
+    settled = offset + (capacitor - vc) * tune_result["kvco"] / TARGET_HZ
     print(f"loaded_offset_ppm = {settled * 1e6:.1f}")
     print(f"filter_unrest_mv = {(vc - capacitor) * 1e3:.2f}")
-    first_edge, release, lock_phase, sample_delay = first_edge_for_step(
-        setting, probe, probe_edge, sign)
+    tune_result["vtune"] -= settled * TARGET_HZ / tune_result["kvco"]
+    print(f"c1_start_v = {tune_result['vtune']:.4f}")
+    first_edge, release, sample_delay = first_edge_near_lock(
+        setting, probe, probe_release, sign, -settled)
     print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")
-    stop = first_edge + CYCLES * REFERENCE_PERIOD + 1.0e-9
-    table = run_loop(setting, tune_result, first_edge, release, stop, "loop")
 
-    figures = measure(setting, table, first_edge)
+    edges = reference_edges(first_edge)
+    stop = edges[-1] + 1.0e-9
+    table = run_loop(setting, tune_result, edges, release, stop, "loop",
+                     time_step=arguments.time_step)
+
+    figures, error_deg = measure(setting, table, edges)
+
+    # the model on the same plan, from block figures measured here
+    lock_vtune = figures["lock_vtune_v"]
+    parameters = model_parameters(setting, tune_result, tank_peak, tank_common, sign, lock_vtune)
+    (setting.folder / "loop_parameters.json").write_text(parameters.to_json() + "\n")
+    try:
+        model, figures["model_error_pct"], start, offset = compare_with_model(
+            parameters, tune_result, lock_vtune, error_deg)
+    except StepError as error:
+        raise decks.SimulationError(f"model comparison: {error}") from None
+    figures["model_start_deg"] = start
+    figures["model_start_offset_mv"] = offset * 1e3
+    figures["model_step_peak_deg"] = float(np.max(model[SETTLE_CYCLES:]))
+    figures["detector_gain_ua_per_rad"] = parameters.detector_gain_a_per_rad * 1e6
+    rows = (setting.folder / "lock.csv").read_text().splitlines()
+    rows = [rows[0] + ",model_error_deg"] + [
+        f"{row},{value:.3f}" for row, value in zip(rows[1:], model)]
+    (setting.folder / "lock.csv").write_text("\n".join(rows) + "\n")
+
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_minutes = {decks.cpu_minutes():.2f}")

@@ -97,13 +97,13 @@ def step_response(parameters, band, vtune, gain_code, step_s, cycles=40,
 
 
 def run_response(parameters, band, vtune, gain_code, initial_s, step_s, settle_cycles,
-                 step_cycles, reference_hz=REFERENCE_HZ, seed=1):
+                 step_cycles, reference_hz=REFERENCE_HZ, seed=1, initial_v=0.0):
     """The model's phase error, in seconds, at every reference edge of a run
     started off lock in phase.
 
     The loop starts locked (dead zone and guard on, sampling pump on) with
-    every capacitor at vtune and the output's timing error initial_s at the
-    first edge. After settle_cycles edges every later edge moves step_s
+    every capacitor at vtune + initial_v and the output's timing error
+    initial_s at the first edge. After settle_cycles edges every later edge moves step_s
     later, for step_cycles more. Value k is the timing error at edge k
     against the lock point, so value 0 is initial_s; this is the record a
     transistor run of the same plan gives.
@@ -123,7 +123,7 @@ def run_response(parameters, band, vtune, gain_code, initial_s, step_s, settle_c
     model = AcquisitionModel(parameters, reference_hz, seed, band=band)
     pins = sequencer_pins(band, gain_code, 4)
     model.pins = replace(model.pins, gain=gain_code)
-    model.start_at(vtune, divided_lag_deg=0.0,
+    model.start_at(vtune + float(initial_v), divided_lag_deg=0.0,
                    sampled_phase_rad=2 * math.pi * output_hz * initial_s, band=band)
     model.record(output_hz)
     while len(model.samples) < settle_cycles:
@@ -133,3 +133,30 @@ def run_response(parameters, band, vtune, gain_code, initial_s, step_s, settle_c
         model.advance(pins, period)
     return np.array([sample.phase_rad / (2 * math.pi * output_hz)
                      for sample in model.samples[:settle_cycles + step_cycles]])
+
+
+def fitted_run_response(parameters, band, vtune, gain_code, before_s, step_s, step_cycles,
+                        reference_hz=REFERENCE_HZ):
+    """The model's run from the start that best matches a measured record before the step.
+
+    before_s holds the measured timing error at each edge before the step.
+    The start's timing error and its filter voltage (a frequency error)
+    are fitted to it by least squares; the model then runs on through the
+    step, so what follows the step is the model's own prediction. Returns
+    the whole record, the start's error and its voltage offset.
+    """
+    from scipy.optimize import least_squares
+
+    before = _response(before_s, "record before the step")
+    settle = before.size
+
+    def run(start):
+        return run_response(parameters, band, vtune, gain_code, start[0] * 1e-12, step_s,
+                            settle, step_cycles, reference_hz, initial_v=start[1] * 1e-3)
+
+    def residual(start):
+        return (run(start)[:settle] - before) * 1e12
+
+    guess = np.array([before[0] * 1e12, 0.0])
+    result = least_squares(residual, guess, x_scale=[1.0, 1.0], diff_step=1e-3, max_nfev=60)
+    return run(result.x), result.x[0] * 1e-12, result.x[1] * 1e-3

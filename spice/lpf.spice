@@ -2,17 +2,34 @@
 
 .subckt lpf vdd vss vc vtune hold_low hold_mid hold_high vpre_low vpre_mid vpre_high
 
-* R1 6.8 k
-XR1 vc zero vss sky130_fd_pr__res_high_po_0p35 l=5.87
-* C1 40 pF, four 10 pF plates; the kit's MIM reads m, and mult only scales its mismatch
-XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 m=4
-* C2 0.5 pF
-XC2 vc vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* R1 4.08 k, three ranks of five 6.8 k units in parallel
+* The units are the bias's own R1 strips, so the detector's gm x R1 keeps tracking.
+* Each unit is written out: m on the kit's resistor had no effect in a check.
+XR1a1 vc r1a vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1a2 vc r1a vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1a3 vc r1a vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1a4 vc r1a vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1a5 vc r1a vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1b1 r1a r1b vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1b2 r1a r1b vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1b3 r1a r1b vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1b4 r1a r1b vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1b5 r1a r1b vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1c1 r1b zero vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1c2 r1b zero vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1c3 r1b zero vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1c4 r1b zero vss sky130_fd_pr__res_high_po_0p35 l=5.87
+XR1c5 r1b zero vss sky130_fd_pr__res_high_po_0p35 l=5.87
+* C1 48 pF, four 12 pF plates; the kit's MIM reads m, and mult only scales its mismatch
+XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3 m=4
+* R1 C1 of 196 ns puts the zero at 0.8 MHz, a third of the 2.4 MHz crossover
+* C2 0.25 pF, small beside the varactors' 1.7 pF, which set the pole
+XC2 vc vss sky130_fd_pr__cap_mim_m3_1 w=11.05 l=11.05
 * R3 1 k, two 2 k strips in parallel: one strip this short is mostly head resistance
 XR3a vc vtune vss sky130_fd_pr__res_high_po_0p35 l=1.04
 XR3b vc vtune vss sky130_fd_pr__res_high_po_0p35 l=1.04
-* C3 0.2 pF, the varactors add about 1.2 pF
-XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* C3 0.1 pF; with the varactors R3 puts the third pole near 90 MHz
+XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * hold inverters, minimum size
 XMnl hold_low_b hold_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

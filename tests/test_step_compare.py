@@ -7,7 +7,9 @@ import pytest
 from cobquad.acquisition import searched_band, voltage_for
 from cobquad.loop_model import LinearLoop
 from cobquad.loop_parameters import LoopParameters
-from cobquad.step_compare import StepError, model_error_pct, run_response, step_response
+from cobquad.step_compare import (
+    StepError, fitted_run_response, model_error_pct, run_response, step_response,
+)
 
 CASES = Path(__file__).resolve().parent / "cases"
 STEP = 41.7e-12
@@ -140,3 +142,29 @@ def test_run_response_bad_input_fails():
                                          (0.0, STEP, 0, 32), (0.0, STEP, 8, 2.5)):
         with pytest.raises(StepError):
             run_response(parameters, band, vtune, gain, initial, step, settle, after)
+
+
+# the start fitted to the record before the step
+
+def test_fitted_start_recovers_a_known_run():
+    parameters, band, vtune, gain = operating_point()
+    known = run_response(parameters, band, vtune, gain, 12e-12, STEP, 8, 24, initial_v=-3e-3)
+    fitted, start, offset = fitted_run_response(parameters, band, vtune, gain, known[:8], STEP, 24)
+    assert start == pytest.approx(12e-12, abs=0.3e-12)
+    assert offset == pytest.approx(-3e-3, abs=0.3e-3)
+    assert model_error_pct(known[8:], fitted[8:], STEP) < 1.0
+
+
+def test_fitted_start_keeps_the_step_a_prediction():
+    # a record whose step is twice as large after the same start reads far off
+    parameters, band, vtune, gain = operating_point()
+    double = run_response(parameters, band, vtune, gain, 5e-12, 2 * STEP, 8, 24)
+    fitted, _, _ = fitted_run_response(parameters, band, vtune, gain, double[:8], STEP, 24)
+    assert model_error_pct(double[8:], fitted[8:], STEP) > 20.0
+
+
+def test_fitted_start_needs_a_record():
+    parameters, band, vtune, gain = operating_point()
+    for before in ([1e-12, 2e-12], [1e-12, float("nan"), 1e-12, 1e-12]):
+        with pytest.raises(StepError):
+            fitted_run_response(parameters, band, vtune, gain, before, STEP, 24)
