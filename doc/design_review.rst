@@ -154,3 +154,153 @@ Second review
        the final divided phase is near 0 deg.
      - Logic and model not built yet; the rule is in the sequencer's
        description and the case is listed
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed after it landed: a whole CI run on a
+clean clone, and the loop's waveforms read cycle by cycle. Runs named below
+are ``signoff sim`` runs of 2026-12-20 on the schematic unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - 1
+     - CI was not repeatable. The pfd bench passed its 30-minute limit at
+       every corner, and the loop took 40 to 45 CPU minutes a corner inside
+       the whole run against 27.7 alone.
+     - Fails CI at random
+     - The pfd bench sweeps 40 cycles at 20 ps, placed by a short probe
+       (126 cycles at 10 ps before). The loop bench runs one probe in place
+       of four, starts at 48 ns, and steps at 10 ps: a tt run at 5 ps gave
+       the same phase response within 0.5 deg and the same verdict at twice
+       the CPU time. Device bypass was tried and dropped (vc moved 11 mV in
+       30 ns against the plain run), and looser tolerances saved nothing.
+     - pfd 3.6 to 7.0 CPU minutes a corner; loop 23.1 (tt) and 23.6 (ff)
+       CPU minutes a corner on a loaded machine; CI's figures in the README
+   * - 2
+     - The phase step was not a step: 30.4 deg at tt, 2.0 at ss, 8.5 at ff.
+     - No basis for lock at ss or for the model comparison
+     - The loop runs 8 cycles, then every later reference edge moves
+       41.7 ps through the same 50 ohm source. The model runs the same edges
+       from the start that best fits the 8 cycles before the step, so what
+       follows the step is its own prediction.
+     - ``loop`` at tt, ss, ff: steps of 58.0, 59.9 and 59.2 deg;
+       ``model_error_pct`` 7.4 (tt) and 3.8 (ss), replayed on those runs
+   * - 3
+     - ff did not lock. The oscillator ran 1100 ppm away once the sampler
+       toggled, and the probe let the frequency pump fire because the divider
+       was released 5 ns before the reference.
+     - Fails ``lock_corners``
+     - The probe runs with the reference on and the sampling pump off, the
+       divider released just before the first edge, after the start-up draw
+       on vtune has relaxed. The detector's gain x R1 now holds within 2.9%
+       over corners (it spread 1.55 to 1), and the filter was retargeted with
+       the model.
+     - ``loop`` at ff: locked, 1.18 deg and 27 ppm over the last 10 cycles
+   * - 4
+     - The tuning curves were not settled (9 ns gate bias against 5 ns steps).
+     - Biased the oscillator gain
+     - Gate bias of 0.8 pF and 485 ohm (0.6 ns) and a local tail mirror;
+       4 ns levels.
+     - ``vco`` at tt with every step doubled: no level moved more than
+       0.5 MHz
+   * - 5
+     - The usable tuning window was narrower than planned.
+     - Can leave the loop without gain
+     - The band search on measured curves checks every reference end.
+     - ``vco`` prints ``window_ok`` = 1 at tt, ss, ff for the three
+       references; over the whole range a third of references at ss lock
+       where the slope falls to 62 MHz/V, listed
+   * - 6
+     - The spur bench left out the sampler's kickback.
+     - Row figure optimistic
+     - The loop bench prints ``loop_spur_dbc`` from the output's own
+       crossings over its last 10 cycles.
+     - ``loop`` at tt: -61.9 dBc (-63.4 at 5 ps and -64.3 at 10 ps on the
+       earlier cells); ff -61.9 dBc; the row's figure is -87.7 to -90.5 dBc
+
+Review of the retargeted loop
+-----------------------------
+
+The retargeted phase and frequency loops (filter, detector gain, gain code
+target, varactor bias, frequency pump, step 3's rules, the loop bench's time
+step) were reviewed by one reviewer who had only the specification and the
+plan with a list of the changes. The reviewer worked the cases in a scratch
+model of their own and ran no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 1
+     - The lowest local gain at lock (190 MHz/V at ss) with the largest scale
+       reaches only 0.85 of the 265 MHz/V target: about 3.0 MHz of bandwidth.
+     - Bandwidth row
+     - Open. The model bench on measured ss figures gives 4.45 MHz with the
+       chosen code. The wider fault is at ff: the gain measured at 0.6 and
+       1.2 V is the same as tt's (267 against 266 MHz/V) while the local
+       slope at lock is 320, so ff takes tt's code and reaches 8.2 MHz.
+       The gain must be measured around the lock point.
+     - ``model`` at tt, ss, ff
+   * - 2
+     - Tracking of the detector's gain x R1 within 5% had no mechanism.
+     - Bandwidth row
+     - Fixed in the detector (2.9% on the spur bench). The tap amplitude
+       still adds 12% at ff on the model bench's own run.
+     - ``spur`` and ``model`` at every corner
+   * - 3
+     - Halving the gate coupling capacitor cuts the oscillator gain and the
+       tank's Q.
+     - Bandwidth row, jitter margin
+     - Measured: the slopes quoted were taken with the change in place
+       (-204 to -322 MHz/V at tt). The jitter estimate stays 0.44 to
+       0.59 ps.
+     - ``vco``, ``jitter``
+   * - 4
+     - A 2% start below the 0.9 V preset is off the curve where the gain is
+       low.
+     - Evidence for the lock row
+     - The model bench starts from 2% or just inside the band's reach, and
+       prints the start it used.
+     - ``model``
+   * - 5
+     - A hand-over near 180 deg of the detector can stall: 2.14 us at ss.
+     - Lock row
+     - Open, listed; the model's lock runs take eight start phases.
+     - ``model``
+   * - 6
+     - The loop bench would end on the overshoot.
+     - Lock rows
+     - Not seen on transistors: the error stays within 1.2 deg over the last
+       10 cycles at tt and ff. The model's fitted start covers the phase that
+       the run starts from.
+     - ``loop``
+   * - 7
+     - Bandwidth up to 5.2 MHz and margin down to 48.5 deg miss the plan's
+       own budgets.
+     - Margin
+     - The specification's limits hold in the model at tt and ss; the
+       budgets follow the measured runs.
+     - ``model``
+   * - 8
+     - The step-3 loop is underdamped at ff (0.50 to 0.69).
+     - Margin
+     - Open, listed.
+     - ``model``, ``logic``
+   * - 9
+     - The local tail mirror's current was quoted wrongly.
+     - Cosmetic
+     - The loop bench measures the analog power: 25.8 mW at tt.
+     - ``loop``

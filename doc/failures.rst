@@ -130,7 +130,16 @@ Pump offset toward the ends of the window
    -14 uA at 1.5 V with equal inputs at tt. Longer mirrors in regular pfets
    went into triode at ff, -40 C, and low-threshold ones lost the settling
    inside the pulse (gain 1.69 uA/rad, spur -67.7 dBc), so both were
-   reverted. The offset stays open, listed with the loop's window.
+   reverted. The cascoded legs of the detector's rework later brought it to
+   +3.7 uA at 0.3 V and -2.3 uA at 1.5 V at tt.
+
+Detector gain followed the corner, not R1
+   gain x R1 was 15.2, 20.1 and 23.6 V/rad at ss, tt and ff. Slow sampling
+   edges lost 18 to 28% of the sampled slope, the 1/1 pair did not track the
+   bias unit, short pfet mirrors copied 1.5 to 3.5 times the current for
+   0.4 V more drain voltage, and the pump started before the mirrors settled.
+   Faster edges, a degenerated 5/0.5 pair, cascoded always-on legs and a pulse
+   1.3 ns after the sample hold it within 2.9% (spur runs at tt, ss, ff).
 
 Oscillator
 ----------
@@ -178,8 +187,30 @@ Frequency walked 30 MHz in the loop
    transistor loop saw the oscillator drift 26 MHz while the sampling loop
    could hold about 3 MHz, and it slipped cycles throughout. A 300 ns run of the
    loaded oscillator settled within 40 ns with 4 k (0.01 MHz left at 70 ns) and
-   still moved 31 MHz with 35 k. The gate resistors are 4 k, which costs the
+   still moved 31 MHz with 35 k. The gate resistors became 4 k, which costs the
    tank about 5% of its Q.
+
+Tuning curves not settled
+   The varactor gates sat behind 4.35 k and 1.9 pF (9 ns), so 5 ns steps
+   left the frequency still moving. The coupling MIM is now 0.8 pF and the
+   gate resistor 485 ohm, which settles in 0.6 ns. With 4 ns levels, doubling
+   every step moved no level by more than 0.5 MHz at tt.
+
+Start-up drift through the tail mirror
+   25 uA into about 2 pF of tail gates settled with a 5.5 ns time constant,
+   and the charge that start-up couples into that node moved the frequency by
+   up to 30 MHz for 25 ns. A local 1:4 mirror feeding a four-unit diode now
+   settles it in about 1.5 ns.
+
+Band search out of reach at ff
+   With 44 fF bank units, band 15 ran at 3.975 GHz at the search level at ff,
+   which counts 260 against a 121.875 MHz reference and reads as out of reach.
+   52 fF units and a 0.37 pF fixed capacitor put band 15 at 3.886 GHz at ff and
+   band 0 at 4.127 GHz at ss.
+
+Quadrature mode run too short
+   After the tank changes a start with Q first held the wrong mode for about
+   15 ns, so a 28 ns run read 137.6 deg. The run is now 45 ns.
 
 Dead-zone PFD and frequency pump
 --------------------------------
@@ -195,7 +226,15 @@ DN side opened at 199.5 deg
 
 DN side of the flag tripped at 74 deg
    div16's fall came before DN-not-UP's own flop and gate delay. A 0.36 ns
-   delay cell in the DN flag's clock moves it to 89.9 deg.
+   delay cell in the DN flag's clock moved it to 89.9 deg at tt.
+
+UP side of the flag tripped at 112.7 deg at ss
+   The UP flag sampled on div16's fall with no delay, ahead of the flop and
+   gate delay behind the reference edge. A dlygate4sd3 like the DN side's
+   left ss at 98.5 deg and the DN side at 78.6 deg, because that cell is
+   faster at ss than at tt into a flop clock. Both flag clocks now pass a
+   clkdlybuf4s50 (0.38, 0.51 and 0.29 ns at tt, ss, ff), and each side trips
+   at 88.6 to 91.3 deg at every corner.
 
 Phase read 6.8 deg low
    The reference buffer's delay shifted the sweep. The stimulus takes
@@ -203,21 +242,30 @@ Phase read 6.8 deg low
    the PFD's pins.
 
 Directions split at the wrong cycle
-   The post split the sweep at half its cycles, but the two directions hold 62
-   and 58, so at ff the forward direction ended at 199 deg. Masks now come
-   from the sweep's schedule, with a test that each direction turns at
-   +/-210 deg.
+   The post split the sweep at half its cycles, but the two directions held 62
+   and 58, so at ff the forward direction ended at 199 deg. Masks come from
+   the sweep's schedule, with a test that each direction turns at +/-210 deg.
 
 Early opening read 182 deg in the tests
-   The sweep had no fine points below 180 deg. Fine points start at 172 deg,
-   and the synthetic pump in the tests passes 3 deg short of its threshold.
+   The first sweep had no fine points below 180 deg. The sweep now holds a
+   point at 176 deg, which stays below 180 deg with the largest miss the
+   post allows.
+
+pfd bench took 13 to 17 CPU minutes
+   It swept 126 reference cycles at 10 ps. It now sweeps 40, fine only
+   around the dead-zone edge and the flag, with the two directions
+   interleaved to 2 deg. A short probe places the reference against the
+   corner's divider and buffer delays first, and the step is 20 ps: halving
+   it moved no threshold by more than 0.7 deg at tt.
 
 Pump switch edges and idle current
    The idle node moves between 0.83 and 1.00 V, and the source and sink
    nodes jump to 1.52 and 0.18 V while both gates are briefly off (about 15 fC
    an edge). Make-before-break drive would cure it and is not done. The pump
    draws 0.53 mA idle with en high, against 0.15 mA planned, from the steered
-   200 uA and the 250 uA class-A sink. In lock no pulse reaches it.
+   200 uA and the 250 uA class-A sink. In lock no pulse reaches it. The
+   retargeted pump (325 uA) replaces the class-A sink by a 100 uA standing
+   sink and a sink switched on with DN.
 
 Loop bench timed out in CI
    With every bench at every corner running at once on eight cores, the tt loop
@@ -231,4 +279,30 @@ vc started below C1 and the loop chased it
    cycles at any corner. The probe runs now fit the step from vc - C1 at 12 ns
    and at the probe edge, start vc and vtune above C1 by it, and move C1 to
    where the oscillator runs at 4 GHz with vc at rest on C1. tt and ss then
-   lock; ff still rings.
+   locked; ff did not.
+
+The probe let the frequency pump fire
+   The probe released the divider at a fixed time, 5 ns before its first
+   reference edge, so DN-not-UP passed the dead zone and pumped vc up 55 mV,
+   which read as 4300 ppm of frequency error. The probe now releases the
+   divider just before its first edge, as the loop run does.
+
+The start-up draw could not be cancelled by a precharge
+   The varactors' draw on vtune lasts about 15 ns and relaxes through R1 for
+   another 30 ns, so a precharge fitted from two points left vtune 24 mV below
+   C1 at the first edge and the loop started 1900 ppm off. The run now starts
+   every filter node at C1 and places its first edge at 48 ns, when the draw
+   has relaxed (0.1 to 0.3 mV of unrest at tt, ss and ff).
+
+Device bypass moved the loop
+   ``.options bypass=1`` cut 27% of the loop's load time, but in a 30 ns run
+   it moved vc by 11 mV and the output edges by 28 ps against the plain run,
+   so it was dropped. Looser vntol and abstol saved no iterations.
+
+The model ran fast against the transistors
+   Started from the same first error, the model settled its pre-step error
+   several times faster than the transistor run, which began with a
+   frequency error the model did not have, and the comparison read 31%. The
+   model's start (its timing error and a filter offset) is now fitted to the
+   8 cycles before the step, and what follows the step is its prediction:
+   7.4% at tt and 3.8% at ss on the same runs.

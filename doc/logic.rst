@@ -134,8 +134,9 @@ logic cycle.
      - gain code chosen and the 0.9 V preset settled
    * - 3
      - Frequency loop
-     - band and gain chosen, fll_en, bypass, clear
-     - 100 cycles, then the flag clear for 32 more
+     - band and gain chosen, fll_en, guard and clear for the first 4 cycles,
+       bypass after them
+     - at least 116 cycles, on the first with the flag clear for the last 32
    * - 4
      - Sampling loop
      - band and gain chosen, trim 16, fll_en, sample_en, guard
@@ -144,6 +145,16 @@ logic cycle.
      - I/Q trim and lock
      - as step 4, trim searched, swap in the second pass
      - stays
+
+Step 3 opens with the dead zone, the guard and the latch clear on for 2 logic
+cycles (4 reference cycles), which resets a PFD state beyond 180 deg left by
+the band search. It then runs the PFD as a plain loop, with bypass high and
+guard and clear low. It lasts at least 58 logic cycles (116 reference cycles)
+and ends on the first cycle from then on whose flag sample completes 16 clear
+samples in a row (32 reference cycles). The run may begin before the 58th
+cycle. The flag reaches the sequencer through two flops, so when the clear run
+rather than the least length ends the step, the logic ends it two to three
+logic cycles later than the model, which reads the flag without delay.
 
 In step 4 the pins are exactly those that the transistor loop bench holds:
 every hold, bypass, clear, swap and div_reset low, fll_en, sample_en and guard
@@ -157,17 +168,17 @@ times the reference, and the loop then raises vtune a little. When no trial
 keeps its bit, band 0 is counted once more. The chosen band is then counted
 over 2048 reference cycles at 0.6 V and at 1.2 V. The difference of the two
 counts is 32 times the frequency change over the reference frequency, so at
-125 MHz a gain of 220 MHz/V gives 33.8 counts. The gain code is the one whose
-scale (0.64, 0.82, 1.0, 1.18) brings the measured gain nearest 220 MHz/V:
+125 MHz a gain of 265 MHz/V gives 40.7 counts. The gain code is the one whose
+scale (0.64, 0.82, 1.0, 1.18) brings the measured gain nearest 265 MHz/V:
 
 .. list-table::
    :header-rows: 1
 
    * - Count difference
-     - 0 to 31
-     - 32 to 37
-     - 38 to 46
-     - 47 and more
+     - 0 to 37
+     - 38 to 44
+     - 45 to 55
+     - 56 and more
    * - Gain code
      - 3
      - 2
@@ -236,8 +247,11 @@ The cocotb bench steps ``cobquad.acquisition.AcquisitionModel`` at the
 recorded parameters of a corner through the pins of ``cobquad.pins``. Every
 16 ns it reads the logic's pins, advances the model, drives ref_ck and div64
 at the edge times that the model returns, and sets flag, activity and qed_out
-to the model's levels at the end of the step. Each case reports named checks.
-A check that fails, a check that never reports and a case that crashes each
+to the model's levels at the end of the step. The bench top records when the
+logic's pins last changed, so step lengths are timed on div64's own edges.
+Whenever the logic enters step 3 the bench copies the model as it stands and
+runs the model's own step 3 on the copy. Each case reports named checks. A
+check that fails, a check that never reports and a case that crashes each
 count as one failure.
 
 .. list-table::
@@ -248,8 +262,9 @@ count as one failure.
      - What it checks
    * - ``startup_tt``, ``_ss``, ``_ff``
      - steps in order, 4096-cycle bias wait, band and gain against those
-       that the corner's tuning curves give, step 3 at least 100 cycles,
-       step 4 pins exact, lock qualified over at least 64 cycles, div64 at
+       that the corner's tuning curves give, step 3's pins and its opening of
+       4 reference cycles, step 3's length within one logic cycle of the
+       model's from the same state, step 4 pins exact, lock qualified over at least 64 cycles, div64 at
        half the reference, trim against the detector's figures, no lol or
        ref_fail, lock held
    * - ``reference_121_875``, ``_128_125``
@@ -258,22 +273,27 @@ count as one failure.
      - continues ``startup_tt``: a PFD upset sets lol, holds lock low for at
        least 32 cycles and requalifies in step 5; lol_clear; an upset 1281
        cycles later requalifies again; one 379 cycles after that returns to
-       step 3 and relocks without a band search
+       step 3 and relocks without a band search; step 3's opening and length
    * - ``reference_step``
      - continues: the reference stepped to 126.25 MHz returns to step 3 and
-       relocks at the new frequency
+       relocks at the new frequency; step 3's opening and length
    * - ``reference_stopped``
      - continues: the reference stopped in lock drops lock, sets lol and
        ref_fail, ends in step 2 with the pumps off; when it returns the loop
        relocks and ref_fail clears
-   * - ``reference_135``
-     - 135 MHz from reset: ref_fail set, no lock, the search repeats
+   * - ``reference_135``, ``_145``
+     - the reference above reach from reset (tt): ref_fail set, no lock, the
+       search repeats
    * - ``reference_absent``
      - no reference from reset: ref_fail within 12 us, step 2 reached, pumps
        off, preset held
+   * - ``step3_flag_binds``
+     - flag held set over the first 100 reference cycles of step 3 (tt): the
+       model's step 3 ends on the clear run at 132 cycles, and the logic's
+       opening and length are checked against it
    * - ``calibration_fails``
-     - comparator stuck high and flag held clear: step 3 ends at 132 to 136
-       cycles, the trim search ends with trim 16 and the limit bit, and the
+     - comparator stuck high and flag held clear: step 3 lasts 58 logic
+       cycles, within one of 116 reference cycles, the trim search ends with trim 16 and the limit bit, and the
        loop stays locked in step 5
    * - ``registers``
      - reset values, writes during the search reach no pin, reads return the

@@ -1,11 +1,11 @@
 Start-up sequencer
 ==================
 
-The sequencer is not built yet. This page holds the rules it must follow, so
-the logic, its bench and the model start from the same description. Until it
-exists, the transistor loop holds the logic's outputs at the levels of the
-locked state (dead zone on, guard on, sampling pump on, band and gain from the
-tuning measurement).
+This page holds the rules of the start-up sequencer. The logic in ``rtl/``
+and the loop model follow the same rules, and the logic's bench checks one
+against the other. The transistor loop holds the logic's outputs at the levels
+of the locked state (dead zone on, guard on, sampling pump on, band and gain
+from the tuning measurement).
 
 The logic runs on div64 (62.5 MHz). At reset the bias is on, the band is 8,
 the tuning voltage is held at the 0.9 V preset and both pumps are off.
@@ -25,13 +25,19 @@ the tuning voltage is held at the 0.9 V preset and both pumps are off.
      - Binary search over 16 bands at the 0.9 V preset, counting logic cycles
        in a window of 512 reference cycles (256 counts at 4 GHz, 0.4% a
        count). The chosen band is then counted at 0.6 and 1.2 V over 2048
-       reference cycles each, and the difference sets the 2-bit pump gain.
+       reference cycles each. The 2-bit pump gain takes the scale (0.64, 0.82,
+       1.0 or 1.18) that brings the band's gain measured this way nearest
+       265 MHz/V.
    * - 3
      - Frequency loop
-     - Releases the preset and runs the PFD as a plain loop (dead zone
-       bypassed). It lasts at least 100 reference cycles, and ends once the
-       90-degree flag has then stayed clear for 32 cycles, so that C1 holds
-       the whole frequency correction before the hand-over.
+     - Releases the preset. For the first 4 reference cycles the dead zone,
+       the guard and the latch clear are on, which resets a PFD state beyond
+       180 deg left by the band search. Then the PFD runs as a plain loop,
+       with the dead zone bypassed and the guard and the clear off. The step
+       lasts at least 116 reference cycles. It ends at the first cycle from
+       the 116th on at which the 90-degree flag has been clear for the last
+       32 cycles, a run that may begin before the 116th. C1 then holds the
+       whole frequency correction before the hand-over.
    * - 4
      - Sampling loop
      - Turns the dead zone and the guard on and enables the sampling pump.

@@ -1,7 +1,9 @@
 // Start-up sequencer and lock monitor, clocked by div64. After the bias wait
 // it binary-searches the band against the reference, sets the sampling pump's
 // gain from the chosen band's counts at the 0.6 and 1.2 V presets, closes the
-// frequency loop, then the sampling loop, and trims I/Q in two passes. In
+// frequency loop, then the sampling loop, and trims I/Q in two passes. The
+// frequency loop opens with the dead zone, guard and latch clear on, which
+// resets a PFD state beyond 180 deg, and then runs as a plain PFD loop. In
 // lock it watches the PFD's activity latch and returns to the frequency loop
 // on a second latch event, on a failed requalification or on a step timeout.
 module sequencer (
@@ -43,10 +45,15 @@ module sequencer (
   output logic [7:0]  count_byte
 );
 
-  // lengths in logic cycles, two reference cycles each at lock
+  // lengths in logic cycles, two reference cycles each at lock. Step 3's
+  // opening of 4 reference cycles is 2 logic cycles, its least length of 116
+  // is 58 and the flag's clear run of 32 is 16 samples, one a logic cycle.
+  // Before lock the band's frequency error stretches or shrinks these by up
+  // to 1.5%.
   localparam logic [12:0] BiasCycles        = 13'd4096;
   localparam logic [12:0] SettleCycles      = 13'd64;
-  localparam logic [12:0] Step3Minimum      = 13'd50;
+  localparam logic [12:0] Step3Opening      = 13'd2;
+  localparam logic [12:0] Step3Minimum      = 13'd58;
   localparam logic [4:0]  FlagClearCycles   = 5'd16;
   localparam logic [12:0] Step3Timeout      = 13'd1024;
   localparam logic [5:0]  QualifyCycles     = 6'd32;
@@ -124,16 +131,16 @@ module sequencer (
   assign trim_next  = trim_keep ? trim_trial : trim_code;
   assign trim_sum   = {1'b0, trim_first} + {1'b0, trim_next} + 6'd1;
 
-  // gain code whose scale brings |Kvco| x scale nearest 220 MHz/V. Counts over
-  // 2048 reference cycles are 32 f / f_ref, so 220 MHz/V across the 0.6 V
-  // between the presets is 33.8 counts at 125 MHz. The nearest scale changes
-  // at a difference of 31.0, 37.1 and 46.3 counts.
+  // gain code whose scale brings |Kvco| x scale nearest 265 MHz/V. Counts over
+  // 2048 reference cycles are 32 f / f_ref, so 265 MHz/V across the 0.6 V
+  // between the presets is 40.7 counts at 125 MHz. The nearest scale changes
+  // at a difference of 37.3, 44.7 and 55.8 counts.
   function automatic logic [1:0] gain_for(input logic [11:0] low, input logic [11:0] high);
     logic [11:0] delta;
     delta = low >= high ? low - high : high - low;
-    if (delta <= 12'd31) return 2'd3;
-    if (delta <= 12'd37) return 2'd2;
-    if (delta <= 12'd46) return 2'd1;
+    if (delta <= 12'd37) return 2'd3;
+    if (delta <= 12'd44) return 2'd2;
+    if (delta <= 12'd55) return 2'd1;
     return 2'd0;
   endfunction
 
@@ -149,6 +156,9 @@ module sequencer (
   logic loop_closed;
   logic in_lock_steps;
   logic activity_event;
+  logic opening;
+  logic [4:0] clean_next;
+  logic step3_done;
   logic failure;
 
   assign searching      = state == BandSettle || state == BandCount;
@@ -156,10 +166,16 @@ module sequencer (
   assign loop_closed    = state == Frequency || in_lock_steps;
   assign activity_event = in_lock_steps && activity && blank == '0;
 
+  // step 3: the flag's clear run includes this cycle's sample and may begin
+  // before the least length
+  assign opening    = state == Frequency && timer < Step3Opening;
+  assign clean_next = flag ? '0 : clean == FlagClearCycles ? clean : clean + 5'd1;
+  assign step3_done = timer >= Step3Minimum - 13'd1 && clean_next == FlagClearCycles;
+
   always_comb begin
     failure = 1'b0;
     case (state)
-      Frequency: failure = clean != FlagClearCycles && timer == Step3Timeout - 13'd1;
+      Frequency: failure = !step3_done && timer == Step3Timeout - 13'd1;
       Sampling:  failure = qualify != QualifyCycles && timer == Step4Timeout - 13'd1;
       Trim, Locked: begin
         if (activity_event) failure = event_timer != '0;
@@ -289,10 +305,8 @@ module sequencer (
 
         Frequency: begin
           timer <= timer + 13'd1;
-          // the flag's clear run counts only after the minimum length
-          if (flag || timer < Step3Minimum) clean <= '0;
-          else if (clean != FlagClearCycles) clean <= clean + 5'd1;
-          if (clean == FlagClearCycles) begin
+          clean <= clean_next;
+          if (step3_done) begin
             state <= Sampling;
             timer <= '0;
           end
@@ -488,9 +502,9 @@ module sequencer (
       hold_high  <= !loop_closed && searching && stage == StageHigh;
       fll_en     <= loop_closed;
       sample_en  <= in_lock_steps;
-      bypass     <= !in_lock_steps;
-      guard      <= in_lock_steps;
-      clear      <= !in_lock_steps || clear_count != '0;
+      bypass     <= !in_lock_steps && !opening;
+      guard      <= in_lock_steps || opening;
+      clear      <= !loop_closed || opening || clear_count != '0;
       swap       <= state == Trim && trim_pass;
       lock       <= lock_state;
       lol        <= lol_state;

@@ -11,16 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from checks import (  # noqa: E402
-    OBSERVED_WIDTH, BenchError, Checks, Sample, band_count, curve_frequency, decode,
-    edges_between, expected_bands, expected_gains, expected_trims, first_span, first_time,
-    locked_levels, mean_frequency, nearest_gain, rate_ratio, reset_unknowns, sequence, spans,
-    tally,
+    OBSERVED_WIDTH, BenchError, Checks, Sample, band_count, curve_frequency,
+    cycles_between_changes, decode, edges_between, expected_bands, expected_gains,
+    expected_trims, first_span, first_time, locked_levels, mean_frequency, model_step3_cycles,
+    rate_ratio, reset_unknowns, sequence, spans, step3_levels, step3_timing, tally,
 )
-from cobquad.pins import LogicOutputs  # noqa: E402
+from cobquad.pins import AnalogOutputs, LogicOutputs  # noqa: E402
 
 
-def sample(time, step, lock=False):
-    return Sample(time, step, lock, False, False, False, LogicOutputs())
+def sample(time, step, lock=False, pins=LogicOutputs(), changed=None):
+    return Sample(time, step, lock, False, False, False, pins, changed)
 
 
 # observed word
@@ -80,6 +80,15 @@ def test_edges_between_counts_from_start_to_before_end():
     assert edges_between(edges, 30e-9, 40e-9) == 0
 
 
+def test_cycles_between_changes_on_the_clock_edges():
+    edges = [index * 16e-9 for index in range(100)]
+    # changes half a picosecond before or after the 2nd and the 60th edge
+    assert cycles_between_changes(edges, 32e-9 - 0.5e-12, 960e-9 + 0.5e-12) == 58
+    assert cycles_between_changes(edges, 32e-9 + 0.5e-12, 960e-9 - 0.5e-12) == 58
+    assert cycles_between_changes(edges, 960e-9, 32e-9) == -58
+    assert cycles_between_changes(edges, 32e-9, 48e-9) == 1
+
+
 def test_mean_frequency_known_and_doubled():
     edges = [index * 8e-9 for index in range(101)]
     assert mean_frequency(edges) == pytest.approx(125e6, rel=1e-9)
@@ -122,6 +131,116 @@ def test_locked_levels_exact():
 ])
 def test_locked_levels_any_pin_off(change):
     assert not locked_levels(dataclasses.replace(LOCKED, **change), 6, 1)
+
+
+# step 3
+
+OPENING = LogicOutputs(band=6, gain=1, hold_mid=False, fll_en=True, sample_en=False,
+                       bypass=False, guard=True, clear=True)
+PLAIN = LogicOutputs(band=6, gain=1, hold_mid=False, fll_en=True, sample_en=False,
+                     bypass=True, guard=False, clear=False)
+
+
+def test_step3_levels_opening_and_plain():
+    assert step3_levels(OPENING, 6, 1, True) and not step3_levels(OPENING, 6, 1, False)
+    assert step3_levels(PLAIN, 6, 1, False) and not step3_levels(PLAIN, 6, 1, True)
+    assert not step3_levels(PLAIN, 7, 1, False)
+    assert not step3_levels(PLAIN, 6, 2, False)
+
+
+@pytest.mark.parametrize("change", [
+    {"hold_low": True}, {"hold_mid": True}, {"hold_high": True}, {"fll_en": False},
+    {"sample_en": True}, {"bypass": False}, {"guard": True}, {"clear": True}, {"swap": True},
+    {"div_reset": True},
+])
+def test_step3_levels_any_pin_off(change):
+    assert not step3_levels(dataclasses.replace(PLAIN, **change), 6, 1, False)
+
+
+@pytest.mark.parametrize("change", [{"bypass": True}, {"guard": False}, {"clear": False},
+                                    {"sample_en": True}, {"hold_mid": True}])
+def test_step3_levels_opening_pin_off(change):
+    assert not step3_levels(dataclasses.replace(OPENING, **change), 6, 1, True)
+
+
+def step3_record(first, second, changes=(0.98e-6, 1.012e-6, 1.908e-6)):
+    """Step 2, then step 3 in two level runs, then step 4; samples every 16 ns."""
+    records = [sample(0.976e-6, 2, pins=LogicOutputs(band=6, gain=1), changed=0.5e-6)]
+    time = 0.992e-6
+    while time < 1.92e-6:
+        if time < changes[1]:
+            records.append(sample(time, 3, pins=first, changed=changes[0]))
+        else:
+            records.append(sample(time, 3, pins=second, changed=changes[1]))
+        time += 16e-9
+    records.append(sample(time, 4, pins=LOCKED, changed=changes[2]))
+    return records
+
+
+def test_step3_timing_from_the_logic_changes():
+    timing = step3_timing(step3_record(OPENING, PLAIN), 1)
+    assert timing.runs == ["opening", "plain"]
+    assert timing.opening_s == pytest.approx(32e-9)
+    assert timing.length_s == pytest.approx(928e-9)
+
+
+def test_step3_timing_runs_in_the_wrong_order_or_without_an_opening():
+    timing = step3_timing(step3_record(PLAIN, OPENING), 1)
+    assert timing.runs == ["plain", "opening"] and timing.opening_s is None
+    timing = step3_timing(step3_record(PLAIN, PLAIN), 1)
+    assert timing.runs == ["plain"] and timing.opening_s is None
+    changed = dataclasses.replace(PLAIN, guard=True)
+    assert step3_timing(step3_record(OPENING, changed), 1).runs == ["opening", "other"]
+
+
+def test_step3_timing_rejects_a_broken_record():
+    records = step3_record(OPENING, PLAIN)
+    with pytest.raises(BenchError):
+        step3_timing(records, 0)
+    with pytest.raises(BenchError):
+        step3_timing(records[:-1], 1)
+    records[-1] = dataclasses.replace(records[-1], changed=None)
+    with pytest.raises(BenchError):
+        step3_timing(records, 1)
+
+
+class ScriptedLoop:
+    """A loop whose flag is set in the listed reference cycles of step 3."""
+
+    def __init__(self, flagged):
+        self.flagged = flagged
+        self.reference_period = 8e-9
+        self.time = 1e-6
+        self.cycles = 0
+        self.pins = []
+
+    def advance(self, pins, duration):
+        self.cycles += 1
+        self.time += duration
+        self.pins.append(pins)
+        return AnalogOutputs((), (), (), self.cycles in self.flagged, False, False)
+
+
+@pytest.mark.parametrize("flagged, cycles", [
+    (set(), 116), ({90}, 122), (set(range(1, 101)), 132), ({116}, 148), ({84}, 116),
+    ({85}, 117),
+])
+def test_model_step3_cycles(flagged, cycles):
+    loop = ScriptedLoop(flagged)
+    assert model_step3_cycles(loop, 6, 1) == cycles
+    assert loop.cycles == cycles
+
+
+def test_model_step3_opens_for_four_cycles():
+    loop = ScriptedLoop(set())
+    model_step3_cycles(loop, 6, 1)
+    assert [not pins.bypass and pins.guard and pins.clear for pins in loop.pins[:5]] == \
+        [True, True, True, True, False]
+    assert all(step3_levels(pins, 6, 1, False) for pins in loop.pins[4:])
+
+
+def test_model_step3_cycles_at_the_timeout():
+    assert model_step3_cycles(ScriptedLoop(set(range(1, 5000))), 6, 1) is None
 
 
 # band, gain and trim that the search may choose
@@ -168,26 +287,29 @@ def test_expected_bands_needs_every_band():
         expected_bands(curves, 125e6)
 
 
-@pytest.mark.parametrize("kvco, code", [(344e6, 0), (268e6, 1), (220e6, 2), (186.4e6, 3)])
-def test_nearest_gain_either_sign(kvco, code):
-    assert nearest_gain(kvco) == code
-    assert nearest_gain(-kvco) == code
-
-
 def linear_curves(kvco):
     return {band: [[0.6, 4.0e9 - kvco * 0.3], [1.2, 4.0e9 + kvco * 0.3]] for band in range(16)}
 
 
-@pytest.mark.parametrize("kvco, code", [(-344e6, 0), (-268e6, 1), (-220e6, 2), (-186e6, 3)])
+# 265 MHz/V over the scales 0.64, 0.82, 1.0, 1.18: nearest scale changes at 243, 291, 363 MHz/V
+@pytest.mark.parametrize("kvco, code", [(-414e6, 0), (-323e6, 1), (-265e6, 2), (-215e6, 3)])
 def test_expected_gains_from_the_counts_at_the_presets(kvco, code):
-    gains = expected_gains(linear_curves(kvco), 4, 125e6)
-    assert code in gains
-    assert len(gains) <= 2
+    for curves in (linear_curves(kvco), linear_curves(-kvco)):
+        gains = expected_gains(curves, 4, 125e6)
+        assert code in gains
+        assert len(gains) <= 2
+
+
+def test_expected_gains_aim_at_265_not_220():
+    # 230 MHz/V: 1.18 gives 271 MHz/V and 1.0 gives 230; toward 220 it would be code 2
+    assert expected_gains(linear_curves(-230e6), 4, 125e6) == {3}
+    # 290 MHz/V reads 44.5 counts, on the 44.7-count edge between codes 2 and 1
+    assert expected_gains(linear_curves(-290e6), 4, 125e6) == {1, 2}
 
 
 def test_expected_gains_halved_gain_moves_the_code():
-    assert expected_gains(linear_curves(-344e6), 4, 125e6).isdisjoint(
-        expected_gains(linear_curves(-172e6), 4, 125e6))
+    assert expected_gains(linear_curves(-414e6), 4, 125e6).isdisjoint(
+        expected_gains(linear_curves(-207e6), 4, 125e6))
 
 
 def test_expected_trims_centred():

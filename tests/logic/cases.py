@@ -1,14 +1,15 @@
 """Cases of the logic bench and the checks that each must report."""
 
 STARTUP = (
-    "lock", "steps_in_order", "bias_wait", "band", "gain", "step3_minimum", "step4_levels",
-    "step4_qualifier", "locked_frequency", "trim", "no_flags", "lock_held",
+    "lock", "steps_in_order", "bias_wait", "band", "gain", "step3_opening", "step3_length",
+    "step4_levels", "step4_qualifier", "locked_frequency", "trim", "no_flags", "lock_held",
 )
 
 # cocotb tests; startup_tt goes on through the latch, reference-step and stopped-reference cases
 TESTS = (
     "startup_tt", "startup_ss", "startup_ff", "reference_121_875", "reference_128_125",
-    "reference_135", "reference_absent", "calibration_fails", "registers",
+    "reference_135", "reference_145", "reference_absent", "step3_flag_binds", "calibration_fails",
+    "registers",
 )
 
 CASES = {
@@ -18,6 +19,9 @@ CASES = {
     "reference_121_875": STARTUP,
     "reference_128_125": STARTUP,
     "reference_135": (
+        "ref_fail", "no_lock", "stays_in_search", "searches_again", "pumps_off", "status_register",
+    ),
+    "reference_145": (
         "ref_fail", "no_lock", "stays_in_search", "searches_again", "pumps_off", "status_register",
     ),
     "reference_absent": (
@@ -31,11 +35,13 @@ CASES = {
     "latch_events": (
         "lock", "upset_sets_lol", "lock_low_32_cycles", "requalified", "stays_in_step5",
         "lol_sticky", "lol_cleared", "late_upset_requalified", "second_event_returns",
-        "no_band_search", "relock",
+        "no_band_search", "relock", "step3_opening", "step3_length",
     ),
     "reference_step": (
         "lock", "lol", "returned_to_step3", "no_band_search", "relock", "locked_frequency",
+        "step3_opening", "step3_length",
     ),
+    "step3_flag_binds": ("lock", "step3_opening", "step3_length", "model_clear_run_binds"),
     "calibration_fails": (
         "lock", "step3_minimum_binds", "trim_at_limit", "trim_mean", "no_hang", "status_register",
     ),

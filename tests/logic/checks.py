@@ -5,12 +5,13 @@ import json
 import math
 import re
 from dataclasses import dataclass
+from typing import Optional
 
+from cobquad.acquisition import _Sequencer
+from cobquad.loop_parameters import gain_code_for
 from cobquad.pins import LogicOutputs
 
 TARGET_COUNT = 256
-GAIN_SCALES = (0.64, 0.82, 1.0, 1.18)
-KVCO_TARGET = 220e6
 PRESETS_V = (0.6, 0.9, 1.2)
 
 
@@ -29,6 +30,7 @@ class Sample:
     ref_fail: bool
     trim_limit: bool
     pins: LogicOutputs
+    changed: Optional[float] = None     # when the logic last changed any of the above
 
 
 # observed word of the bench top, least significant bit first
@@ -96,6 +98,16 @@ def edges_between(edges, start, end):
     return bisect.bisect_left(edges, end) - bisect.bisect_left(edges, start)
 
 
+def cycles_between_changes(edges, start, end):
+    """Clock cycles between two changes of the logic, each made on one of the clock's edges.
+
+    A change time comes from the simulator's picosecond grid, so it may lie
+    up to half a picosecond either side of its edge.
+    """
+    guard = 1e-12
+    return edges_between(edges, start - guard, end - guard)
+
+
 def mean_frequency(edges):
     """Mean rate of a list of edge times."""
     if len(edges) < 2:
@@ -118,6 +130,79 @@ def locked_levels(pins, band, gain):
             and not (pins.hold_low or pins.hold_mid or pins.hold_high)
             and pins.fll_en and pins.sample_en and not pins.bypass and pins.guard
             and not pins.clear and not pins.swap and not pins.div_reset)
+
+
+def step3_levels(pins, band, gain, opening):
+    """Whether the pins are those of step 3, in its opening or in the plain PFD loop after it.
+
+    The opening has the dead zone, the guard and the latch clear on; the plain
+    loop has the dead zone bypassed and both off. Both release the presets and
+    run the frequency pump alone.
+    """
+    return (pins.band == band and pins.gain == gain
+            and not (pins.hold_low or pins.hold_mid or pins.hold_high)
+            and pins.fll_en and not pins.sample_en and pins.bypass != opening
+            and pins.guard == opening and pins.clear == opening
+            and not pins.swap and not pins.div_reset)
+
+
+@dataclass(frozen=True)
+class StepThree:
+    """One step 3 as the logic ran it: its level runs, and its opening and length in seconds."""
+
+    runs: list
+    opening_s: Optional[float]
+    length_s: float
+
+
+def step3_timing(samples, start):
+    """The step 3 that begins at samples[start], timed on the logic's own changes.
+
+    The runs name the samples' levels in order ("opening", "plain" or
+    "other"); the opening time is None unless they are exactly an opening and
+    then the plain loop.
+    """
+    first = samples[start]
+    if first.step != 3:
+        raise BenchError(f"the sample at {first.time:.4g} s is in step {first.step}, not 3")
+    band, gain = first.pins.band, first.pins.gain
+
+    def kind(sample):
+        if step3_levels(sample.pins, band, gain, True):
+            return "opening"
+        if step3_levels(sample.pins, band, gain, False):
+            return "plain"
+        return "other"
+
+    run = []
+    end = None
+    for sample in samples[start:]:
+        if sample.step != 3:
+            end = sample
+            break
+        run.append(sample)
+    if end is None:
+        raise BenchError("step 3 does not end in the record")
+    for sample in run + [end]:
+        if sample.changed is None:
+            raise BenchError(f"the sample at {sample.time:.4g} s has no change time")
+    runs = sequence(run, kind)
+    opening = None
+    if runs == ["opening", "plain"]:
+        plain = next(sample for sample in run if kind(sample) == "plain")
+        opening = plain.changed - first.changed
+    return StepThree(runs, opening, end.changed - first.changed)
+
+
+def model_step3_cycles(model, band, gain):
+    """Length of step 3 in reference cycles by the model's own rule, from the model's state.
+
+    The model runs on; None when its step 3 reaches the timeout.
+    """
+    start, period = model.time, model.reference_period
+    if not _Sequencer(model, band, gain).frequency_loop():
+        return None
+    return round((model.time - start) / period)
 
 
 def curve_frequency(curve, volts):
@@ -157,11 +242,6 @@ def expected_bands(curves, reference_hz):
     return chosen
 
 
-def nearest_gain(kvco_hz_per_v):
-    """Gain code whose scale brings |Kvco| x scale nearest 220 MHz/V."""
-    return min(range(4), key=lambda code: abs(abs(kvco_hz_per_v) * GAIN_SCALES[code] - KVCO_TARGET))
-
-
 def expected_gains(curves, band, reference_hz):
     """Gain codes that the counts at 0.6 and 1.2 V may give, within two counts of their difference."""
     low = band_count(curves, band, reference_hz, PRESETS_V[0], 2048)
@@ -170,7 +250,7 @@ def expected_gains(curves, band, reference_hz):
     codes = set()
     for counts in range(max(math.floor(delta) - 2, 0), math.ceil(delta) + 3):
         if abs(counts - delta) <= 2:
-            codes.add(nearest_gain(counts * reference_hz / 32 / (PRESETS_V[2] - PRESETS_V[0])))
+            codes.add(gain_code_for(counts * reference_hz / 32 / (PRESETS_V[2] - PRESETS_V[0])))
     return codes
 
 

@@ -1,5 +1,6 @@
 """Steps a loop model against cobquad_logic under cocotb and records what the logic does."""
 
+import copy
 import dataclasses
 import heapq
 import os
@@ -25,16 +26,24 @@ def make_loop(corner, reference_hz):
 
 
 class Forced:
-    """A loop whose flag or comparator level is held by the bench."""
+    """A loop whose flag or comparator level is held by the bench.
+
+    flag_until holds the flag set in every step that ends before that time.
+    """
 
     def __init__(self, loop, flag=None, qed_out=None):
         self.loop = loop
         self.flag = flag
         self.qed_out = qed_out
+        self.flag_until = None
 
     @property
     def time(self):
         return self.loop.time
+
+    @property
+    def reference_period(self):
+        return self.loop.reference_period
 
     def set_reference(self, frequency_hz, phase_step=0.0):
         self.loop.set_reference(frequency_hz, phase_step)
@@ -47,6 +56,8 @@ class Forced:
         changes = {}
         if self.flag is not None:
             changes["flag"] = self.flag
+        if self.flag_until is not None and self.loop.time < self.flag_until:
+            changes["flag"] = True
         if self.qed_out is not None:
             changes["qed_out"] = self.qed_out
         return dataclasses.replace(result, **changes)
@@ -74,6 +85,8 @@ class Bench:
         self.toggle = 0
         self.word = None
         self.decoded = None
+        self.entries = []
+        self.on_step3 = None
 
     def switch(self, case):
         """Reports later checks under another case, for cases that continue a run."""
@@ -92,6 +105,9 @@ class Bench:
 
     def simulator_ps(self, time):
         return self.origin_ps + round(time * 1e12)
+
+    def loop_time(self, nanoseconds):
+        return (nanoseconds * 1e3 - self.origin_ps) * 1e-12
 
     # model actions, taken between two steps
     def set_reference(self, frequency_hz, phase_step=0.0):
@@ -134,8 +150,14 @@ class Bench:
         word = self.dut.observed.value.to_unsigned()
         if word != self.word:
             self.word = word
-            self.decoded = decode(0.0, word)
+            changed = self.loop_time(float(self.dut.changed_at.value))
+            self.decoded = dataclasses.replace(decode(0.0, word), changed=changed)
         sample = dataclasses.replace(self.decoded, time=self.loop.time)
+        # the loop as step 3 finds it, for the model's own step 3 from the same state
+        if sample.step == 3 and (not self.samples or self.samples[-1].step != 3):
+            if self.on_step3:
+                self.on_step3(sample)
+            self.entries.append((sample, copy.deepcopy(self.loop)))
         self.samples.append(sample)
         before = self.loop.time
         result = self.loop.advance(sample.pins, duration)

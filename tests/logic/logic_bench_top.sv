@@ -46,4 +46,9 @@ module logic_bench_top (
                      band, trim, gain, hold_low, hold_mid, hold_high, fll_en, sample_en,
                      bypass, guard, clear, swap, div_reset};
 
+  // time of the observed word's last change, in ns
+  realtime changed_at = 0.0;
+
+  always @(observed) changed_at = $realtime;
+
 endmodule

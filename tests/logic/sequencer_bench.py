@@ -1,16 +1,23 @@
 """Self-checking cases of cobquad_logic around the loop model."""
 
+import math
+
 import cocotb
 
 import harness
 from checks import (
-    band_count, edges_between, expected_bands, expected_gains, expected_trims, first_span,
-    first_time, locked_levels, rate_ratio, sequence,
+    BenchError, band_count, cycles_between_changes, edges_between, expected_bands,
+    expected_gains, expected_trims, first_span, first_time, locked_levels, model_step3_cycles,
+    rate_ratio, sequence, step3_timing,
 )
+from cobquad.acquisition import STEP3_CLEAR, STEP3_LEAST, STEP3_RESET
 from harness import Bench, Forced
 
 LOCK_LIMIT_S = 300e-6
 TRIM_SEARCH_S = 12e-6
+# one logic cycle, in reference cycles
+STEP3_TOLERANCE = 2
+FLAG_HELD = 100
 CONTROL, BAND, TRIM, STATUS, COUNT, GAIN = range(6)
 
 
@@ -24,6 +31,38 @@ def reference_cycles(bench, start, end):
 
 def frequency_ratio(bench, duration):
     return rate_ratio(bench.div64_rises, bench.ref_rises, bench.now - duration)
+
+
+def judge_step3(bench, after=-math.inf):
+    """Every step 3 that began after `after`: its opening, and its length against the model's.
+
+    The model's step 3 runs from a copy of the loop as the logic's step 3 found it.
+    """
+    entries = [(sample, model) for sample, model in bench.entries if sample.time > after]
+    index = {sample.time: number for number, sample in enumerate(bench.samples)}
+    openings, lengths, found = [], [], []
+    opening_ok = length_ok = bool(entries)
+    for sample, model in entries:
+        period = model.reference_period
+        try:
+            timing = step3_timing(bench.samples, index[sample.time])
+        except BenchError as error:
+            opening_ok = length_ok = False
+            openings.append(str(error))
+            continue
+        cycles = model_step3_cycles(model, sample.pins.band, sample.pins.gain)
+        found.append(cycles)
+        length = timing.length_s / period
+        opening = timing.opening_s / period if timing.opening_s is not None else None
+        opening_ok &= opening is not None and abs(opening - STEP3_RESET) <= 0.5
+        length_ok &= cycles is not None and abs(length - cycles) <= STEP3_TOLERANCE
+        openings.append(f"{opening:.2f}" if opening is not None else "/".join(timing.runs))
+        lengths.append(f"{length:.2f} against {cycles}")
+    bench.check("step3_opening", opening_ok,
+                f"opening of {', '.join(openings) or 'no step 3'} reference cycles")
+    bench.check("step3_length", length_ok,
+                f"{'; '.join(lengths) or 'no step 3'} reference cycles in the model")
+    return found
 
 
 async def reach_lock(bench, trim=True):
@@ -51,9 +90,7 @@ def judge_startup(bench, parameters, reference_hz, locked):
     gains = expected_gains(parameters.tuning_curves, last.pins.band, reference_hz)
     bench.check("gain", last.pins.gain in gains, f"gain {last.pins.gain}, expected {sorted(gains)}")
 
-    frequency = span_of(bench, 3)
-    cycles = reference_cycles(bench, *frequency) if frequency else 0
-    bench.check("step3_minimum", cycles >= 100, f"{cycles} reference cycles")
+    judge_step3(bench)
 
     sampling = [sample for sample in samples if sample.step == 4]
     wrong = [sample.time for sample in sampling
@@ -126,10 +163,9 @@ async def reference_128_125(dut):
     await startup(dut, "reference_128_125", "tt", 128.125e6)
 
 
-@cocotb.test()
-async def reference_135(dut):
-    loop, parameters = harness.make_loop("tt", 135e6)
-    bench = Bench(dut, loop, "reference_135", 135e6)
+async def out_of_reach(dut, case, reference_hz):
+    loop, parameters = harness.make_loop("tt", reference_hz)
+    bench = Bench(dut, loop, case, reference_hz)
     await bench.start()
     await bench.run(110e-6)
     samples = bench.samples
@@ -147,6 +183,17 @@ async def reference_135(dut):
     status = await bench.access(bench.read, STATUS)
     bench.check("status_register", status & 0x04 and not status & 0x01 and (status >> 4) & 7 == 2,
                 f"STATUS {status:#04x}")
+
+
+@cocotb.test()
+async def reference_135(dut):
+    await out_of_reach(dut, "reference_135", 135e6)
+
+
+@cocotb.test()
+async def reference_145(dut):
+    """Above the fastest band of the recorded tt curves at the 0.9 V preset."""
+    await out_of_reach(dut, "reference_145", 145e6)
 
 
 @cocotb.test()
@@ -253,6 +300,7 @@ async def latch_events(bench):
     bench.check("no_band_search", 2 not in steps)
     bench.check("relock", relocked is not None,
                 f"{(relocked - third) * 1e6:.2f} us after the upset" if relocked else "")
+    judge_step3(bench, third)
 
 
 async def reference_step(bench):
@@ -272,6 +320,28 @@ async def reference_step(bench):
     ratio = frequency_ratio(bench, 4e-6) if relocked else 0.0
     bench.check("locked_frequency", abs(ratio / 0.5 - 1) < 200e-6,
                 f"div64 at {ratio:.6f} of the reference")
+    judge_step3(bench, moved)
+
+
+@cocotb.test()
+async def step3_flag_binds(dut):
+    """The flag held set over the first FLAG_HELD reference cycles of the first step 3."""
+    loop, parameters = harness.make_loop("tt", 125e6)
+    forced = Forced(loop)
+    bench = Bench(dut, forced, "step3_flag_binds", 125e6)
+
+    # FLAG_HELD reference cycles are whole bench steps, so the flag the model's own step 3
+    # sees drops at the bench step at which the logic's does
+    def hold_flag(sample):
+        if not bench.entries:
+            forced.flag_until = sample.time + FLAG_HELD / 125e6 + 1e-9
+
+    bench.on_step3 = hold_flag
+    await bench.start()
+    await reach_lock(bench, trim=False)
+    found = judge_step3(bench)
+    bench.check("model_clear_run_binds", found[:1] == [FLAG_HELD + STEP3_CLEAR],
+                f"model's step 3 of {found} reference cycles")
 
 
 @cocotb.test()
@@ -281,9 +351,17 @@ async def calibration_fails(dut):
     await bench.start()
     locked = await reach_lock(bench)
     await bench.run(5e-6)
-    frequency = span_of(bench, 3)
-    cycles = reference_cycles(bench, *frequency) if frequency else 0
-    bench.check("step3_minimum_binds", 132 <= cycles <= 136, f"{cycles} reference cycles")
+    # the flag held clear: the least length alone ends step 3, in exactly half as many logic cycles
+    cycles, logic = 0.0, 0
+    if bench.entries:
+        sample, model = bench.entries[0]
+        timing = step3_timing(bench.samples, bench.samples.index(sample))
+        cycles = timing.length_s / model.reference_period
+        logic = cycles_between_changes(bench.div64_rises, sample.changed,
+                                       sample.changed + timing.length_s)
+    bench.check("step3_minimum_binds",
+                abs(cycles - STEP3_LEAST) <= STEP3_TOLERANCE and 2 * logic == STEP3_LEAST,
+                f"{cycles:.2f} reference cycles, {logic} logic cycles")
     last = bench.last
     bench.check("trim_at_limit", last.trim_limit)
     bench.check("trim_mean", last.pins.trim == 16, f"trim {last.pins.trim}")

@@ -1,0 +1,646 @@
+"""Block measurements for the loop model, on signals with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from cobquad import block_measure as bm
+from cobquad.decks import SimulationError
+from cobquad.loop_parameters import gain_code_for
+from cobquad.waveform import WaveformError
+
+VDD = 1.8
+
+
+# deck pieces
+
+def test_bias_block_ends_unused_currents_in_receivers():
+    text = bm.bias_block("b", {"ib_sspd": "mine", "vpre_mid": "mid"})
+    first = text.splitlines()[0].split()
+    assert first[0] == "Xb" and first[-1] == "bias"
+    assert first[3 + bm.BIAS_PORTS.index("ib_sspd")] == "mine"
+    assert first[3 + bm.BIAS_PORTS.index("vpre_mid")] == "mid"
+    receivers = [line for line in text.splitlines()[1:]]
+    # every current output but the used one, and no voltage output
+    assert len(receivers) == 10
+    assert "Xb_ib_fll b_ib_fll 0 bias_receiver" in receivers
+    assert not any("vswing" in line or "vpre" in line for line in receivers)
+
+
+def test_segment_edges_sit_off_the_time_step_grid():
+    segments = [bm.Segment(8, 0.3, 20e-9), bm.Segment(8, 0.45, 5e-9), bm.Segment(9, 0.45, 2.5e-9)]
+    starts, stop = bm.segment_starts(segments)
+    assert starts[0] == 0.0
+    assert starts[1] == pytest.approx(20e-9 + bm.EDGE_OFFSET, abs=1e-18)
+    assert starts[2] == pytest.approx(25e-9 + bm.EDGE_OFFSET, abs=1e-18)
+    assert stop == pytest.approx(27.5e-9 + bm.EDGE_OFFSET, abs=1e-18)
+    for start in starts[1:]:
+        steps = start / bm.TIME_STEP
+        assert abs(steps - round(steps)) > 0.1
+
+
+def test_schedule_sources_follow_band_and_vtune():
+    segments = [bm.Segment(8, 0.3, 20e-9), bm.Segment(9, 0.45, 5e-9)]
+    text, starts, stop = bm.schedule_sources(segments, VDD)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert set(lines) == {"Vtune", "Vb0", "Vb1", "Vb2", "Vb3"}
+    # band 8 to 9 raises b0 only; b3 stays high
+    b0 = [float(x) for x in lines["Vb0"].split("pwl(")[1].rstrip(")").split()]
+    assert b0[1::2] == [0.0, 0.0, VDD, VDD]
+    b3 = [float(x) for x in lines["Vb3"].split("pwl(")[1].rstrip(")").split()]
+    assert b3[1::2] == [VDD, VDD]
+    tune = [float(x) for x in lines["Vtune"].split("pwl(")[1].rstrip(")").split()]
+    assert tune[1::2] == [0.3, 0.3, 0.45, 0.45]
+    assert tune[2] == pytest.approx(starts[1], rel=1e-6)
+
+
+# oscillator cycles and settling
+
+def test_cycle_means_of_a_ramp():
+    t = np.linspace(0.0, 1.0, 1001)
+    means = bm.cycle_means(t, 2.0 * t, [0.0, 0.5, 1.0])
+    assert means == pytest.approx([0.5, 1.5])
+
+
+def test_cycle_means_rejects_edges_outside():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(WaveformError):
+        bm.cycle_means(t, t, [0.5, 1.5])
+
+
+def tank(frequency=4.0e9, stop=20e-9, step=2e-12):
+    t = np.arange(0.0, stop, step)
+    return t, np.sin(2 * np.pi * frequency * t + 0.4)
+
+
+def test_oscillator_cycles_of_a_known_sine():
+    t, v = tank(3.95e9)
+    gate = 0.01 + 0.0 * t
+    middle, frequency, gate_mean = bm.oscillator_cycles(t, v, gate)
+    assert frequency == pytest.approx(3.95e9, rel=1e-4)
+    assert gate_mean == pytest.approx(0.01, rel=1e-9)
+    assert np.all(np.diff(middle) == pytest.approx(1 / 3.95e9, rel=1e-3))
+
+
+def test_oscillator_cycles_of_a_dead_oscillator_raises():
+    t = np.arange(0.0, 5e-9, 5e-12)
+    with pytest.raises(WaveformError):
+        bm.oscillator_cycles(t, 1e-3 * np.ones_like(t), np.zeros_like(t))
+
+
+def settling(f0=3.88e9, slope=320e6, tau=9e-9, jump=0.03, cycles=40):
+    middle = 40e-9 + np.arange(cycles) / 4e9
+    gate = jump * np.exp(-(middle - 40e-9) / tau)
+    return middle, f0 + slope * gate, gate
+
+
+def settled_curve(v):
+    # falls faster as vtune rises, as the oscillator's curves do
+    return 4.1e9 - 300e6 * (v - 0.9) - 150e6 * (v - 0.9) ** 2
+
+
+def hold(band, vtune, gate, curve=settled_curve, decay=0.0):
+    # a hold whose gates sit at `gate` runs at the settled frequency of vtune - gate;
+    # its cycles read the gates decaying by `decay` over the window
+    times = np.linspace(0.0, 2e-9, 8)
+    gates = gate * (1.0 + decay / 2 - decay * times / 2e-9)
+    frequencies = np.array([curve(vtune - g) for g in gates])
+    return bm.Hold(band, vtune, 0.0, 1.0, float(np.mean(frequencies)), float(np.mean(gates)),
+                   float(gates[-1]), (times, frequencies, gates))
+
+
+def test_settle_reads_each_hold_at_zero_gate_level():
+    levels = bm.TUNING_LEVELS
+    gates = [0.02 + 0.005 * k for k in range(len(levels))]
+    holds = [hold(6, v, g) for v, g in zip(levels, gates)]
+    curves = bm.settle(holds)
+    assert list(curves) == [6]
+    for (v, f), level in zip(curves[6], levels):
+        assert v == level
+        assert f == pytest.approx(settled_curve(level), abs=0.2e6)
+
+
+def test_settle_with_gates_below_zero_and_bands_apart():
+    levels = (0.6, 0.9, 1.2)
+    holds = [hold(8, v, -0.06) for v in levels] + [hold(3, v, 0.03) for v in levels]
+    curves = bm.settle(holds)
+    for band in (8, 3):
+        assert [f for _, f in curves[band]] == pytest.approx(
+            [settled_curve(v) for v in levels], abs=0.5e6)
+
+
+def test_settle_shifts_a_lone_point_by_the_fallback_gain():
+    curves = bm.settle([hold(5, 0.9, 0.01)], fallback=300e6)
+    assert curves[5][0][1] == pytest.approx(settled_curve(0.89) - 300e6 * 0.01, abs=1.0)
+    assert curves[5][0][1] == pytest.approx(settled_curve(0.9), abs=0.1e6)
+    uncorrected = bm.settle([hold(5, 0.9, 0.01)], fallback=0.0)
+    assert uncorrected[5][0][1] == pytest.approx(settled_curve(0.89), abs=1.0)
+
+
+def test_settle_accepts_gates_that_decay_and_rejects_a_frequency_that_moves():
+    levels = (0.6, 0.9, 1.2)
+    holds = [hold(6, v, 0.03, decay=0.8) for v in levels]
+    curves = bm.settle(holds)
+    assert [f for _, f in curves[6]] == pytest.approx([settled_curve(v) for v in levels],
+                                                       abs=0.5e6)
+    moving = hold(6, 1.2, 0.03)
+    frequencies = moving.cycles[1] + np.linspace(0.0, 5e6, 8)
+    holds[2] = bm.Hold(6, 1.2, 0.0, 1.0, float(np.mean(frequencies)), moving.mean_gate,
+                       moving.gate_end, (moving.cycles[0], frequencies, moving.cycles[2]))
+    with pytest.raises(WaveformError):
+        bm.settle(holds)
+
+
+def test_extended_frequency_runs_straight_past_the_ends():
+    curve = [[v, 4.0e9 - 300e6 * v] for v in (0.3, 0.6, 0.9)]
+    assert bm.extended_frequency(curve, 0.6) == pytest.approx(3.82e9)
+    assert bm.extended_frequency(curve, 0.2) == pytest.approx(3.94e9)
+    assert bm.extended_frequency(curve, 1.0) == pytest.approx(3.70e9)
+
+
+def stepped_crossings(before, after, delay_share, tau, edge=20e-9, stop=40e-9):
+    """Rising crossings of an oscillator whose frequency steps at edge: a share at
+    once and the rest with time constant tau."""
+    t = np.arange(0.0, stop, 0.1e-12)
+    late = np.clip(t - edge, 0.0, None)
+    slow = delay_share * (after - before)
+    phase = before * t + (after - before) * late - slow * tau * (1.0 - np.exp(-late / tau))
+    return np.interp(np.arange(1.0, np.floor(phase[-1])), phase, t)
+
+
+@pytest.mark.parametrize("before, after", [(4.0e9, 3.95e9), (3.95e9, 4.0e9)])
+def test_step_delay_is_the_step_response_first_moment(before, after):
+    rises = stepped_crossings(before, after, 0.2, 2e-9)
+    assert bm.step_delay(rises, 20e-9, 39e-9, before, after) == pytest.approx(0.4e-9, rel=2e-3)
+    immediate = stepped_crossings(before, after, 0.0, 2e-9)
+    assert bm.step_delay(immediate, 20e-9, 39e-9, before, after) == pytest.approx(0.0, abs=2e-12)
+
+
+def test_step_delay_rejects_no_step_and_a_window_outside():
+    rises = stepped_crossings(4.0e9, 3.95e9, 0.2, 2e-9)
+    with pytest.raises(WaveformError):
+        bm.step_delay(rises, 20e-9, 39e-9, 4.0e9, 4.0e9)
+    with pytest.raises(WaveformError):
+        bm.step_delay(rises, 20e-9, 45e-9, 4.0e9, 3.95e9)
+
+
+def test_step_capacitance_from_a_known_charge():
+    # 1.7 pF charged by 0.15 V, of which the gates still hold 0.015 V
+    t = np.linspace(0.0, 5e-9, 501)
+    charge = 1.7e-12 * (0.15 - 0.015)
+    current = -np.full_like(t, charge / 5e-9)
+    assert bm.step_capacitance(t, current, 0.0, 5e-9, 0.15, 0.015) == pytest.approx(1.7e-12)
+    assert bm.step_capacitance(t, -current, 0.0, 5e-9, -0.15, -0.015) == pytest.approx(1.7e-12)
+    with pytest.raises(WaveformError):
+        bm.step_capacitance(t, current, 0.0, 5e-9, 0.15, 0.14)
+
+
+# band search, gain code and lock point
+
+TABLE = {band: 4.25e9 - 36e6 * band for band in range(16)}
+
+
+def table_measure(asked=None, table=TABLE):
+    def measure(bands):
+        if asked is not None:
+            asked.append(list(bands))
+        return {band: table[band] for band in bands}
+    return measure
+
+
+@pytest.mark.parametrize("target", [3.70e9, 3.90e9, 4.0e9, 4.1e9, 4.26e9, 4.03e9])
+def test_search_keeps_the_highest_band_above_the_target(target):
+    [(code, trials)], _ = bm.search_steps([target], table_measure())
+    above = [band for band, frequency in TABLE.items() if frequency > target]
+    assert code == (max(above) if above else 0)
+    assert [band for band, _ in trials][0] == 8
+    assert len(trials) == 4
+
+
+def test_search_trials_follow_the_decisions():
+    [(code, trials)], _ = bm.search_steps([4.0e9], table_measure())
+    assert code == 6
+    assert [band for band, _ in trials] == [8, 4, 6, 7]
+    assert trials[1] == (4, TABLE[4])
+
+
+def test_search_steps_try_each_step_once_for_every_search():
+    asked = []
+    targets = [4.0e9, 3.9e9, 4.1e9]
+    searches, frequencies = bm.search_steps(targets, table_measure(asked))
+    for target, search in zip(targets, searches):
+        assert search == bm.search_steps([target], table_measure())[0][0]
+    # step 1 tries band 8 once; no band is asked for twice
+    assert asked[0] == [8]
+    flat = [band for step in asked for band in step]
+    assert len(flat) == len(set(flat))
+    assert set(frequencies) == set(flat)
+
+
+def test_search_steps_fail_on_a_band_left_out():
+    with pytest.raises(WaveformError):
+        bm.search_steps([4.0e9], lambda bands: {})
+
+
+def quadratic_curve(levels=bm.TUNING_LEVELS):
+    # f = 4.1 GHz - 300 MHz/V (v - 0.9) - 100 MHz/V^2 (v - 0.9)^2
+    return [[v, 4.1e9 - 300e6 * (v - 0.9) - 100e6 * (v - 0.9) ** 2] for v in levels]
+
+
+def test_frequency_and_slope_of_a_quadratic_curve():
+    curve = quadratic_curve()
+    assert bm.frequency_at(curve, 1.0) == pytest.approx(4.1e9 - 30e6 - 1e6, rel=1e-12)
+    assert bm.slope_at(curve, 1.0) == pytest.approx(-300e6 - 20e6, rel=1e-9)
+    assert bm.slope_at(curve, 0.5) == pytest.approx(-300e6 + 80e6, rel=1e-9)
+
+
+def test_vtune_for_a_target_on_a_falling_and_a_rising_curve():
+    curve = quadratic_curve()
+    target = 4.1e9 - 300e6 * 0.2 - 100e6 * 0.04
+    assert bm.vtune_for(curve, target) == pytest.approx(1.1, abs=1e-6)
+    rising = [[v, 8.2e9 - f] for v, f in curve]
+    assert bm.vtune_for(rising, 8.2e9 - target) == pytest.approx(1.1, abs=1e-6)
+    assert bm.vtune_for(list(reversed(curve)), target) == pytest.approx(1.1, abs=1e-6)
+
+
+def test_vtune_for_rejects_an_unreachable_target_and_a_folded_curve():
+    curve = quadratic_curve()
+    with pytest.raises(WaveformError):
+        bm.vtune_for(curve, 4.5e9)
+    folded = [[0.3, 4.0e9], [0.6, 4.1e9], [0.9, 4.0e9]]
+    with pytest.raises(WaveformError):
+        bm.vtune_for(folded, 4.05e9)
+    # a fold away from the target does not matter
+    hump = [[0.3, 4.107e9], [0.45, 4.118e9], [0.6, 4.111e9], [0.75, 4.083e9], [0.9, 4.039e9],
+            [1.05, 3.990e9], [1.2, 3.951e9]]
+    vtune = bm.vtune_for(hump, 4.0e9)
+    assert 0.9 < vtune < 1.05
+    assert bm.frequency_at(hump, vtune) == pytest.approx(4.0e9, rel=1e-9)
+    with pytest.raises(WaveformError):
+        bm.vtune_for([[0.9, 4.0e9]], 4.0e9)
+    with pytest.raises(WaveformError):
+        bm.frequency_at([[0.3, "x"], [0.6, 4e9]], 0.4)
+
+
+def test_choose_reads_lock_point_and_gain_code_from_the_curve():
+    curve = quadratic_curve()
+    choice = bm.choose(125e6, curve, 6, [(8, 3.9e9)])
+    assert bm.frequency_at(curve, choice.vtune) == pytest.approx(4.0e9, rel=1e-9)
+    # 0.6 to 1.2 V: the quadratic term cancels, -300 MHz/V
+    assert choice.preset_kvco_hz_per_v == pytest.approx(-300e6, rel=1e-9)
+    assert choice.gain_code == gain_code_for(-300e6)
+    steep = bm.choose(125e6, [[v, 2 * f - 4.1e9] for v, f in curve], 6, [])
+    assert steep.preset_kvco_hz_per_v == pytest.approx(-600e6, rel=1e-9)
+    assert steep.gain_code == gain_code_for(-600e6) != choice.gain_code
+
+
+def test_end_estimate_keeps_clear_of_the_presets():
+    assert bm.end_estimate(4.0e9, 4.0e9) == pytest.approx(0.975)
+    assert bm.end_estimate(4.0e9, 3.94e9) == pytest.approx(1.1)
+    assert bm.end_estimate(4.0e9, 3.0e9) == pytest.approx(1.45)
+
+
+def test_end_segments_climb_from_a_cold_start():
+    segments = bm.end_segments(10, 0.975)
+    assert [(s.band, s.vtune) for s in segments] == [(10, 0.6), (10, 0.9), (10, 0.975), (10, 1.2)]
+    assert segments[0].hold == bm.COLD_START
+    assert all(s.hold == bm.LEVEL_HOLD for s in segments[1:])
+
+
+def test_oscillator_deck_gives_each_schedule_its_own_oscillator():
+    class Deck:
+        vdd = VDD
+
+        def preamble(self, parents=()):
+            return "* preamble"
+
+    text = bm.oscillator_deck(Deck(), [[bm.Segment(8, 0.9, 12e-9)],
+                                      bm.end_segments(3, 0.8)], "x.txt")
+    assert text.count(" qvco\n") == 2
+    assert "Vo0_tune o0_vtune 0 pwl(" in text and "Vo1_tune o1_vtune 0 pwl(" in text
+    assert "wrdata x.txt o0_tank o0_common o0_gate o0_itune o1_tank o1_common o1_gate o1_itune" in text
+    # the longer schedule sets the run's length
+    _, stop = bm.segment_starts(bm.end_segments(3, 0.8))
+    assert f"tran {bm.TIME_STEP} {stop:.7e} 0 {bm.TIME_STEP}" in text
+
+
+# sampling detector
+
+def test_detector_schedule_and_case_charges():
+    assert bm.detector_schedule(["a", "b", "c"]) == ["a", "a", "a", "b", "c", "a"]
+    charges = [5e-15, 1e-15, 2e-15, -3e-15, 4e-15, 2.02e-15]
+    assert list(bm.case_charges(charges, 3)) == [2e-15, -3e-15, 4e-15]
+
+
+def test_case_charges_rejects_a_pump_with_memory_and_a_short_run():
+    with pytest.raises(WaveformError):
+        bm.case_charges([1e-15, 1e-15, 20e-15, -3e-15, 4e-15, 10e-15], 3)
+    with pytest.raises(WaveformError):
+        bm.case_charges([1e-15, 1e-15, 2e-15, -3e-15, 2e-15], 3)
+
+
+def test_stepped_source_changes_before_each_edge():
+    line = bm.stepped_source("phase", [0.0, 0.0, 1.5])
+    values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == [0.0, 0.0, 0.0, 0.0, 1.5]
+    change = bm.SOURCE_DELAY + 2 * bm.REFERENCE_PERIOD - 5e-9 + bm.EDGE_OFFSET
+    assert times[3] == pytest.approx(change, rel=1e-6)
+
+
+def test_cycle_charges_of_known_pulses():
+    t = np.arange(0.0, 40e-9, 10e-12)
+    edges = np.array([2e-9, 10e-9, 18e-9])
+    current = np.zeros_like(t)
+    for edge, amplitude in zip(edges, (10e-6, -20e-6, 5e-6)):
+        current[(t >= edge + 0.5e-9) & (t < edge + 1.5e-9)] = amplitude
+    charges = bm.cycle_charges(t, current, edges)
+    assert charges == pytest.approx([10e-15, -20e-15, 5e-15], rel=2e-2)
+
+
+def characteristic_charges(offset, peak, lock_deg, slope, phases=bm.SWEEP_DEGREES):
+    # offset + peak sin(x - x0) has its rising zero at x0 + asin(-offset/peak)
+    return [offset + slope * peak * math.sin(math.radians(p - lock_deg)) for p in phases]
+
+
+@pytest.mark.parametrize("slope", [1, -1])
+def test_characteristic_of_a_sine_with_offset(slope):
+    charges = characteristic_charges(-0.3e-15, 2.0e-15, 300.0, slope)
+    offset, peak, lock = bm.characteristic(bm.SWEEP_DEGREES, charges, slope)
+    assert offset == pytest.approx(-0.3e-15, rel=1e-9)
+    assert peak == pytest.approx(2.0e-15, rel=1e-9)
+    shift = math.degrees(math.asin(0.3 / 2.0))
+    assert lock == pytest.approx((300.0 + slope * shift) % 360.0, abs=1e-6)
+    # the other slope lies half a cycle away, less the shift twice
+    _, _, other = bm.characteristic(bm.SWEEP_DEGREES, charges, -slope)
+    assert (other - lock) % 360.0 == pytest.approx((180.0 - 2 * slope * shift) % 360.0, abs=1e-6)
+
+
+def test_characteristic_rejects_garbled_sweeps():
+    charges = characteristic_charges(0.0, 2e-15, 10.0, 1)
+    with pytest.raises(WaveformError):
+        bm.characteristic([0.0, 90.0, 200.0, 270.0], charges, 1)
+    with pytest.raises(WaveformError):
+        bm.characteristic(bm.SWEEP_DEGREES, charges[:-1], 1)
+    with pytest.raises(WaveformError):
+        bm.characteristic(bm.SWEEP_DEGREES, [3e-15, 3.5e-15, 3e-15, 2.5e-15], 1)
+    with pytest.raises(WaveformError):
+        bm.characteristic(bm.SWEEP_DEGREES, charges, 0)
+
+
+def test_held_match_finds_the_instant_the_hold_keeps():
+    t = np.arange(0.0, 2e-9, 1e-12)
+    tap = np.sin(2 * np.pi * 4e9 * t)
+    fall = 1.0e-9
+    # the sampler holds the tap's value 60 ps before its opening edge
+    held = np.where(t < fall, tap, np.sin(2 * np.pi * 4e9 * (fall - 60e-12)))
+    assert bm.held_match(t, tap, held, fall) == pytest.approx(fall - 60e-12, abs=1e-12)
+    with pytest.raises(WaveformError):
+        bm.held_match(t, tap, np.full_like(t, 3.0), fall)
+
+
+# frequency pump
+
+def square(t, spans):
+    v = np.zeros_like(t)
+    for start, end in spans:
+        v[(t >= start) & (t < end)] = VDD
+    return v
+
+
+def test_pulses_and_their_mean_current():
+    t = np.arange(0.0, 30e-9, 5e-12)
+    spans = [(2e-9, 5.5e-9), (10e-9, 13.5e-9)]
+    found = bm.pulses(t, square(t, spans), VDD / 2)
+    assert len(found) == 2
+    assert found[0][0] == pytest.approx(2e-9, abs=5e-12)
+    assert found[1][1] == pytest.approx(13.5e-9, abs=5e-12)
+    current = np.where(square(t, spans) > 0, 200e-6, 0.0)
+    # a spike at each pulse's start lies outside the window
+    current[(t >= 2e-9) & (t < 2.2e-9)] = 1e-3
+    assert bm.pulse_current(t, current, found) == pytest.approx(200e-6, rel=1e-6)
+
+
+def test_pulse_current_rejects_short_and_missing_pulses():
+    t = np.arange(0.0, 10e-9, 5e-12)
+    with pytest.raises(WaveformError):
+        bm.pulse_current(t, np.zeros_like(t), [(2e-9, 3e-9)])
+    with pytest.raises(WaveformError):
+        bm.pulse_current(t, np.zeros_like(t), [])
+
+
+# filter
+
+def zero_branch(frequency, r1=6.8e3, c1=40e-12, c2=0.52e-12):
+    s = 2j * np.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+def test_fit_zero_branch_recovers_the_filter():
+    frequency = np.geomspace(1e3, 1e8, 101)
+    r1, c1, c2 = bm.fit_zero_branch(frequency, zero_branch(frequency))
+    assert r1 == pytest.approx(6.8e3, rel=1e-3)
+    assert c1 == pytest.approx(40e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.52e-12, rel=1e-2)
+    r1, c1, c2 = bm.fit_zero_branch(frequency, zero_branch(frequency, 13.6e3, 20e-12, 1e-12))
+    assert r1 == pytest.approx(13.6e3, rel=1e-3)
+    assert c1 == pytest.approx(20e-12, rel=1e-3)
+    assert c2 == pytest.approx(1e-12, rel=1e-2)
+
+
+def test_fit_zero_branch_rejects_another_network():
+    frequency = np.geomspace(1e3, 1e8, 101)
+    with pytest.raises(WaveformError):
+        bm.fit_zero_branch(frequency, np.full(frequency.shape, 1e-3 + 0j))
+    with pytest.raises(WaveformError):
+        bm.fit_zero_branch(frequency, zero_branch(frequency)[:-1])
+
+
+def test_fit_shunt_of_a_resistor_beside_a_capacitor():
+    frequency = np.geomspace(1e3, 1e8, 51)
+    admittance = 1e-3 + 2j * np.pi * frequency * 0.21e-12
+    conductance, capacitance = bm.fit_shunt(frequency, admittance)
+    assert conductance == pytest.approx(1e-3, rel=1e-9)
+    assert capacitance == pytest.approx(0.21e-12, rel=1e-9)
+    with pytest.raises(WaveformError):
+        bm.fit_shunt(frequency, -admittance)
+
+
+def test_read_sweep_reads_and_rejects(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" frequency  a  b\n 1e3 1 2\n 1e4 3 4\n")
+    table = bm.read_sweep(good, ["a", "b"])
+    assert list(table["frequency"]) == [1e3, 1e4]
+    assert list(table["b"]) == [2.0, 4.0]
+    with pytest.raises(WaveformError):
+        bm.read_sweep(tmp_path / "missing.txt", ["a"])
+    with pytest.raises(WaveformError):
+        bm.read_sweep(good, ["c"])
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" frequency  a\n 1e3 x\n 1e4 3\n")
+    with pytest.raises(WaveformError):
+        bm.read_sweep(bad, ["a"])
+    timed = tmp_path / "timed.txt"
+    timed.write_text(" time  a\n 0 1\n 1 2\n")
+    with pytest.raises(WaveformError):
+        bm.read_sweep(timed, ["a"])
+
+
+# pfd deck
+
+class FakeSetting:
+    def preamble(self, parents=()):
+        return "* models and cells\n* parents " + " ".join(parents)
+
+
+def test_pfd_deck_text_puts_the_preamble_in_place_of_the_includes():
+    deck = "title\n.include ../spice/divider.spice\n.include ../spice/pfd_dz.spice\nVdd vdd 0 1.8\n"
+    text = bm.pfd_deck_text(FakeSetting(), deck)
+    assert ".include" not in text
+    assert text.count("* models and cells") == 1
+    assert "* parents divider" in text
+    assert text.startswith("title\n* models and cells")
+    assert text.rstrip().endswith("Vdd vdd 0 1.8")
+
+
+def test_pfd_deck_text_without_an_include_fails():
+    with pytest.raises(SimulationError):
+        bm.pfd_deck_text(FakeSetting(), "title\nVdd vdd 0 1.8\n")
+
+
+def test_read_holds_of_a_stepped_tank():
+    segments = [bm.Segment(8, 0.3, 20e-9), bm.Segment(8, 0.45, 5e-9), bm.Segment(9, 0.45, 2.5e-9)]
+    starts, stop = bm.segment_starts(segments)
+    frequencies = (4.10e9, 4.05e9, 4.00e9)
+    gates = (0.02, 0.03, 0.01)
+    t = np.arange(0.0, stop, 2e-12)
+    index = np.searchsorted(starts, t, side="right") - 1
+    phase = np.cumsum(np.array(frequencies)[index]) * 2e-12
+    table = {"time": t, "tank": np.sin(2 * np.pi * phase + 0.3),
+             "gate": np.array(gates)[index]}
+    holds = bm.read_holds(table, segments)
+    assert [h.band for h in holds] == [8, 8, 9]
+    assert [h.mean_frequency for h in holds] == pytest.approx(frequencies, rel=2e-4)
+    assert [h.mean_gate for h in holds] == pytest.approx(gates, rel=1e-6)
+    assert holds[1].start == pytest.approx(starts[1])
+
+
+def test_read_holds_rejects_a_hold_too_short_to_read():
+    segments = [bm.Segment(8, 0.3, 20e-9), bm.Segment(8, 0.45, 1.6e-9)]
+    _, stop = bm.segment_starts(segments)
+    t = np.arange(0.0, stop, 2e-12)
+    table = {"time": t, "tank": np.sin(2 * np.pi * 4e9 * t), "gate": np.zeros_like(t)}
+    with pytest.raises(WaveformError):
+        bm.read_holds(table, segments)
+
+
+# recorded parameter sets
+
+def parameters_json(corner="tt"):
+    from cobquad.loop_parameters import LoopParameters
+
+    values = dict(corner=corner, tuning_curves={7: [[0.6, 4.1e9], [1.2, 3.95e9]]},
+                  tuning_time_constant_s=0.25e-9, varactor_capacitance_f=1.9e-12,
+                  detector_gain_a_per_rad=2.7e-6, detector_offset_a=-0.3e-6, pump_width_s=1e-9,
+                  sample_delay_s=0.28e-9, fll_source_a=196e-6, fll_sink_a=203e-6,
+                  dead_zone_up_deg=193.0, dead_zone_dn_deg=191.0, passed_charge_up_c=0.8e-12,
+                  passed_charge_dn_c=0.1e-12, flag_up_deg=106.0, flag_dn_deg=90.0, r1_ohm=6.8e3,
+                  c1_f=40e-12, c2_f=0.52e-12, r3_ohm=1e3, c3_f=0.21e-12, preset_v=(0.6, 0.9, 1.2),
+                  window_v=(0.3, 1.5), run="bench run")
+    return LoopParameters(**values).to_json()
+
+
+def test_record_merges_every_band_and_names_its_run(tmp_path):
+    from cobquad.loop_parameters import LoopParameters
+
+    run = tmp_path / "loop_parameters.json"
+    run.write_text(parameters_json())
+    curves = {band: [[0.3, 4.3e9 - 30e6 * band], [1.5, 4.0e9 - 30e6 * band]] for band in range(16)}
+    text = bm.record(run, curves, "tt", "make model-parameters", "2026-12-20")
+    recorded = LoopParameters.from_json(text)
+    assert sorted(recorded.tuning_curves) == list(range(16))
+    assert recorded.tuning_curves[5] == [[0.3, 4.15e9], [1.5, 3.85e9]]
+    assert recorded.extra["bench_tuning_curves"] == {"7": [[0.6, 4.1e9], [1.2, 3.95e9]]}
+    assert recorded.run == "make model-parameters, 2026-12-20"
+    assert recorded.source == "schematic"
+    assert recorded.detector_gain_a_per_rad == 2.7e-6
+
+
+def test_record_rejects_a_missing_band_and_another_corner(tmp_path):
+    run = tmp_path / "loop_parameters.json"
+    run.write_text(parameters_json())
+    curves = {band: [[0.3, 4.3e9], [1.5, 4.0e9]] for band in range(15)}
+    with pytest.raises(SimulationError):
+        bm.record(run, curves, "tt", "make model-parameters", "2026-12-20")
+    curves[15] = [[0.3, 4.3e9], [1.5, 4.0e9]]
+    with pytest.raises(SimulationError):
+        bm.record(run, curves, "ss", "make model-parameters", "2026-12-20")
+    with pytest.raises(SimulationError):
+        bm.record(tmp_path / "missing.json", curves, "tt", "make model-parameters", "2026-12-20")
+
+
+def tuning_with(band, frequency):
+    return bm.Tuning({band: frequency}, [], {}, 0.2e-9, 1.9e-12, 1.1, 1.1, {},
+                     {125e6: (band, [])})
+
+
+@pytest.mark.parametrize("band, frequency, failed", [
+    (0, 3.98e9, True), (0, 4.02e9, False), (15, 4.02e9, True), (15, 3.98e9, False),
+    (7, 3.98e9, False), (7, 4.02e9, False),
+])
+def test_reference_fail_only_on_an_outer_band_on_the_wrong_side(band, frequency, failed):
+    assert tuning_with(band, frequency).reference_fail(125e6) == failed
+
+
+# the model bench's worst cases
+
+def model_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class Times:
+    def __init__(self, settled, flag):
+        self.settled_s, self.flag_s = settled, flag
+
+
+def test_worst_times_takes_the_worst_in_either_order_and_counts_a_miss_as_the_run():
+    from cobquad.acquisition import AcquisitionError
+
+    bench = model_bench()
+    results = {"a": Times(1.2e-6, 1.5e-6), "b": Times(1.9e-6, 1.3e-6)}
+    for order in (["a", "b"], ["b", "a"]):
+        assert bench.worst_times(lambda case: results[case], order, 65e-6) == (1.9e-6, 1.5e-6, {})
+
+    def run(case):
+        if case == "c":
+            raise AcquisitionError("phase not settled")
+        return results[case]
+
+    settled, flag, failures = bench.worst_times(run, ["a", "c", "b"], 65e-6)
+    assert (settled, flag) == (65e-6, 65e-6)
+    assert failures == {"c": "phase not settled"}
+
+
+def test_lock_errors_keep_inside_the_band_reach():
+    from cobquad.loop_parameters import LoopParameters
+
+    bench = model_bench()
+    parameters = LoopParameters.from_json(parameters_json())
+    # band 7 runs 4.1 GHz at 0.6 V and 3.95 GHz at 1.2 V, 0.3 to 1.5 V by the curve's ends
+    parameters.window_v = (0.6, 1.2)
+    above, below = bench.lock_errors(parameters, 7, 125e6)
+    assert above == pytest.approx(0.02)
+    assert below == pytest.approx(0.99 * (3.95 / 4.0 - 1.0))
+    from cobquad.loop_model import ModelError
+
+    parameters.window_v = (0.6, 0.9)
+    with pytest.raises(ModelError):
+        bench.lock_errors(parameters, 7, 121e6)
