@@ -14,9 +14,10 @@ BENCH = ROOT / "tests" / "logic"
 sys.path[:0] = [str(BENCH), str(ROOT)]
 
 from cases import TESTS, expected_checks  # noqa: E402
-from checks import BenchError, reset_unknowns, tally  # noqa: E402
+from checks import BenchError, judge, listed_misses, reset_unknowns, tally  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+OPEN_ITEMS = ROOT / "signoff" / "pending"
 TOP = "cobquad_logic"
 
 
@@ -114,20 +115,27 @@ def main():
             raise LogicBenchError(f"{tool} is not on PATH")
 
     check_model()
+    if not OPEN_ITEMS.exists():
+        raise LogicBenchError(f"no open-item list at {OPEN_ITEMS}")
+    listed = listed_misses(OPEN_ITEMS.read_text())
     (failed, missing, unexpected), crashed = closed_loop(folder)
+    counted, still, stale = judge(failed, missing, unexpected, listed, expected_checks())
     for name in failed:
-        print(f"failed check: {name}")
+        print(f"failed check: {name}" + (f" (listed: {listed[name]})" if name in listed else ""))
     for name in missing:
         print(f"check that did not report: {name}")
     for name in unexpected:
         print(f"check outside the case list: {name}")
+    for name in stale:
+        print(f"listed check that passed: {name}; remove its open item")
     print(f"crashed cases: {crashed}")
     rtl, gates = reset_test(folder)
     print(f"reset_unknowns_rtl = {rtl}")
     print(f"reset_unknowns_gates = {gates}")
 
     print(f"checks = {len(expected_checks())}")
-    print(f"failures = {len(failed) + len(missing) + len(unexpected) + crashed}")
+    print(f"listed_misses = {len(still)}")
+    print(f"failures = {len(counted) + len(stale) + crashed}")
     print(f"reset_unknowns = {rtl + gates}")
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = sum(item.ru_utime + item.ru_stime for item in usage)

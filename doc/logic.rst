@@ -153,8 +153,8 @@ guard and clear low. It lasts at least 58 logic cycles (116 reference cycles)
 and ends on the first cycle from then on whose flag sample completes 16 clear
 samples in a row (32 reference cycles). The run may begin before the 58th
 cycle. The flag reaches the sequencer through two flops, so when the clear run
-rather than the least length ends the step, the logic ends it two to three
-logic cycles later than the model, which reads the flag without delay.
+rather than the least length ends the step, the logic ends it two logic cycles
+(4 reference cycles) after the cycle on which the rule's run completes.
 
 In step 4 the pins are exactly those that the transistor loop bench holds:
 every hold, bypass, clear, swap and div_reset low, fll_en, sample_en and guard
@@ -250,9 +250,15 @@ at the edge times that the model returns, and sets flag, activity and qed_out
 to the model's levels at the end of the step. The bench top records when the
 logic's pins last changed, so step lengths are timed on div64's own edges.
 Whenever the logic enters step 3 the bench copies the model as it stands and
-runs the model's own step 3 on the copy. Each case reports named checks. A
+runs the model's own step 3 on the copy. The bench also records each level it
+drives onto the flag pin, and from those and the div64 edges finds the rise on
+which the logic's own rule ends step 3. Each case reports named checks. A
 check that fails, a check that never reports and a case that crashes each
-count as one failure.
+count as one failure. A failing check that stands in the open items
+(``signoff/pending``) under ``logic-case-CASE.CHECK`` with its reason is
+printed as a listed miss and counted in ``listed_misses`` instead; a listed
+check that passes, or that no case names, counts as a failure, so the list
+cannot go stale.
 
 .. list-table::
    :header-rows: 1
@@ -263,10 +269,9 @@ count as one failure.
    * - ``startup_tt``, ``_ss``, ``_ff``
      - steps in order, 4096-cycle bias wait, band and gain against those
        that the corner's tuning curves give, step 3's pins and its opening of
-       4 reference cycles, step 3's length within one logic cycle of the
-       model's from the same state, step 4 pins exact, lock qualified over at least 64 cycles, div64 at
-       half the reference, trim against the detector's figures, no lol or
-       ref_fail, lock held
+       4 reference cycles, step 3's length (below), step 4 pins exact, lock
+       qualified over at least 64 cycles, div64 at half the reference, trim
+       against the detector's figures, no lol or ref_fail, lock held
    * - ``reference_121_875``, ``_128_125``
      - the same at the ends of the reference range (tt)
    * - ``latch_events``
@@ -281,9 +286,18 @@ count as one failure.
      - continues: the reference stopped in lock drops lock, sets lol and
        ref_fail, ends in step 2 with the pumps off; when it returns the loop
        relocks and ref_fail clears
-   * - ``reference_135``, ``_145``
-     - the reference above reach from reset (tt): ref_fail set, no lock, the
-       search repeats
+   * - ``reference_135`` (ss), ``_145`` (tt)
+     - from reset, a reference that the corner's curves put above band 0 at
+       the 0.9 V preset (checked first): ref_fail set, no lock, the search
+       repeats
+   * - ``reference_135_tt``
+     - the same at tt, where band 0 reaches 135.8 MHz: the loop locks and no
+       ref_fail is raised. Four checks fail and are listed misses: with no
+       time base but the bands' reach, a reference between 128.125 MHz and
+       the top band's reach is not flagged
+   * - ``reference_110``
+     - the same below band 15 at tt: the search ends at band 15 with the count
+       above 256
    * - ``reference_absent``
      - no reference from reset: ref_fail within 12 us, step 2 reached, pumps
        off, preset held
@@ -300,6 +314,24 @@ count as one failure.
        codes in use, COUNT, manual mode (search abandoned, written codes, no
        trim search), STATUS, stop and restart
 
+Step 3's length passes when the logic ends the step exactly on the div64
+rise that its rule gives from the flag levels it was driven with (58 cycles
+at least, 16 clear samples behind the two flops, the pins one rise after the
+state), and it agrees with the model from the same state:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - What ends the logic's step 3
+     - Against the model's step 3
+   * - least length
+     - length within one logic cycle (2 reference cycles)
+   * - flag's clear run
+     - ends no earlier than the model and at most 10 reference cycles later:
+       one bench step for the flag's drive, one sample, two flops and the pin
+       register
+
 The reset test (``tests/logic/reset_test.sv``) holds 54 copies of the logic,
 one for each mix of ref_ck, div64 and reg_clk running, stopped low or stopped
 high, with every other input at 0 or at 1. Each copy reports the output bits,
@@ -314,11 +346,9 @@ one logic cycle after the upset.
 Results
 -------
 
-Whole runs of ``python3 benches/logic.py`` took 1.4 to 1.8 CPU minutes.
-They ran on a copy of the tree in which the loop model's test parameter sets
-(built from the first loop's schematic figures, not from a model-bench run)
-stood in for the recorded corner parameters, which do not exist yet. The
-figures come from the model.
+A whole run, ``signoff sim signoff/cobquad.toml logic --corner tt``, took
+1.2 to 1.6 CPU minutes on the recorded corner parameters (``cobquad/parameters``).
+The figures come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -326,27 +356,31 @@ figures come from the model.
    * - Figure
      - Value
    * - Checks
-     - 116
+     - 151
    * - Failures
-     - 5, the ``trim`` check of each start-up case
+     - 0
+   * - Listed misses
+     - 4, all of ``reference_135_tt``
    * - Unknown outputs after reset, RTL and gates
      - 0 and 0
    * - Lock at tt, from reset
-     - 125.2 us
+     - 125.0 us
    * - Requalification after an upset (tt)
      - 0.42 us, lock low for 42 reference cycles
+   * - Relock after a second upset within 1024 cycles (tt)
+     - 3.01 us
    * - Relock after a 126.25 MHz step (tt)
-     - 2.85 us
+     - 2.78 us
    * - ref_fail after a stop in lock, and with no reference
-     - 6.6 us and 8.5 us
+     - 6.61 us and 8.53 us
+   * - Step 3 with the flag held set 100 cycles, logic against model
+     - 138.1 against 132 reference cycles, ending 6.0 after the model's
+       end, on the logic's rule
+   * - Planted fault (``lock_qualifier_not_cleared``)
+     - 1 failure, ``latch_events.lock_low_32_cycles``: lock low for 2
+       reference cycles
 
-The five misses share one cause. The model's comparator keeps its polarity
-when swap is set, while the detector cell inverts it (the ``qed`` bench at tt
-reads 0 at 85 deg and 1 at 95 deg with swap low, and 1 and 0 with swap high).
-The logic follows the cell, so against the model its second pass runs to a
-limit and the trim ends at 0.
-
-Yosys (``read_slang``, then ``synth``) gives 1405 generic cells, 317 of them
+Yosys (``read_slang``, then ``synth``) gives 1453 generic cells, 318 of them
 flops, and no latch. The front end gives no warning, and the one note from
 ABC (a network it was handed is combinational) is usual for ``synth``. The
 OpenROAD flow has not been run.

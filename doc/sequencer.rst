@@ -36,8 +36,10 @@ the tuning voltage is held at the 0.9 V preset and both pumps are off.
        with the dead zone bypassed and the guard and the clear off. The step
        lasts at least 116 reference cycles. It ends at the first cycle from
        the 116th on at which the 90-degree flag has been clear for the last
-       32 cycles, a run that may begin before the 116th. C1 then holds the
-       whole frequency correction before the hand-over.
+       32 cycles, a run that may begin before the 116th. The logic reads the
+       flag through two flops, so when the run ends the step it ends 4
+       reference cycles after that cycle. C1 then holds the whole frequency
+       correction before the hand-over.
    * - 4
      - Sampling loop
      - Turns the dead zone and the guard on and enables the sampling pump.
@@ -65,3 +67,25 @@ Every step has a timeout that counts as a failure. A reference-activity
 monitor runs in every step and sets ``ref_fail`` when the reference window
 does not close within twice its length, or when the band search ends at the
 first or last band with the count still on the wrong side.
+
+The oscillator is the chip's only time base, so ``ref_fail`` marks a
+reference beyond the bands' reach, not one outside the specification's range
+of 121.875 to 128.125 MHz. At the 0.9 V preset the recorded tuning curves
+reach the references below. A reference outside the specification's range
+but inside these ends is searched like any other and raises no ``ref_fail``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 15 (slowest)
+     - Band 0 (fastest)
+   * - tt
+     - 114.5 MHz
+     - 135.8 MHz
+   * - ss
+     - 107.9 MHz
+     - 128.9 MHz
+   * - ff
+     - 121.4 MHz
+     - 142.6 MHz

@@ -11,10 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from checks import (  # noqa: E402
-    OBSERVED_WIDTH, BenchError, Checks, Sample, band_count, curve_frequency,
+    OBSERVED_WIDTH, BenchError, Checks, Sample, band_count, beyond_reach, curve_frequency,
     cycles_between_changes, decode, edges_between, expected_bands, expected_gains,
-    expected_trims, first_span, first_time, locked_levels, mean_frequency, model_step3_cycles,
-    rate_ratio, reset_unknowns, sequence, spans, step3_levels, step3_timing, tally,
+    expected_trims, first_span, first_time, flag_level, judge, listed_misses, locked_levels,
+    logic_step3_end,
+    mean_frequency, model_step3_cycles, rate_ratio, reset_unknowns, sequence, spans,
+    step3_levels, step3_timing, tally,
 )
 from cobquad.pins import AnalogOutputs, LogicOutputs  # noqa: E402
 
@@ -243,6 +245,62 @@ def test_model_step3_cycles_at_the_timeout():
     assert model_step3_cycles(ScriptedLoop(set(range(1, 5000))), 6, 1) is None
 
 
+# the logic's own step-3 end at its pins
+
+# div64 rises every 16 ns from 0.5 ns; step 3's pins change on rise 10
+RISES = [0.5e-9 + 16e-9 * index for index in range(200)]
+ENTERED = RISES[10]
+
+
+def test_flag_level_just_before_a_time():
+    changes = [(0.0, False), (100e-9, True), (200e-9, False)]
+    assert flag_level(changes, 50e-9) is False
+    assert flag_level(changes, 100e-9) is False
+    assert flag_level(changes, 150e-9) is True
+    assert flag_level(changes, 250e-9) is False
+    with pytest.raises(BenchError):
+        flag_level(changes, 0.0)
+    with pytest.raises(BenchError):
+        flag_level([], 1e-9)
+
+
+def test_logic_step3_end_at_the_least_length_with_the_flag_clear():
+    rule = logic_step3_end(RISES, [(0.0, False)], ENTERED)
+    assert rule.end == RISES[10 + 58] and not rule.run_bound
+
+
+def test_logic_step3_end_sixteen_samples_behind_two_flops():
+    # the flag falls between rises 79 and 80: first clear sample at rise 80, seen at 82,
+    # the sixteenth seen at 97, pins one rise later
+    fall = RISES[79] + 8e-9
+    rule = logic_step3_end(RISES, [(0.0, True), (fall, False)], ENTERED)
+    assert rule.end == RISES[98] and rule.run_bound
+    # one flop fewer ends a rise earlier, a longer run a rise later
+    assert logic_step3_end(RISES, [(0.0, True), (fall, False)], ENTERED, flops=1).end == RISES[97]
+    assert logic_step3_end(RISES, [(0.0, True), (fall, False)], ENTERED, run=17).end == RISES[99]
+
+
+def test_logic_step3_end_run_may_begin_before_the_least_length():
+    # clear from rise 40: the run is complete well before rise 68
+    changes = [(0.0, True), (RISES[39] + 8e-9, False)]
+    rule = logic_step3_end(RISES, changes, ENTERED)
+    assert rule.end == RISES[68] and not rule.run_bound
+    # a flag sample set late restarts the run
+    changes += [(RISES[60] + 8e-9, True), (RISES[61] + 8e-9, False)]
+    assert logic_step3_end(RISES, changes, ENTERED).end == RISES[80]
+
+
+def test_logic_step3_end_rejects_a_broken_record():
+    with pytest.raises(BenchError):
+        logic_step3_end(RISES, [(0.0, False)], ENTERED + 3e-9)
+    with pytest.raises(BenchError):
+        logic_step3_end(RISES[:60], [(0.0, False)], ENTERED)
+    with pytest.raises(BenchError):
+        logic_step3_end(RISES, [(1e-6, False)], ENTERED)
+    with pytest.raises(BenchError):
+        logic_step3_end(RISES, [(0.0, False)], RISES[1])
+
+
 # band, gain and trim that the search may choose
 
 def flat_curves(frequencies):
@@ -285,6 +343,22 @@ def test_expected_bands_needs_every_band():
     del curves[15]
     with pytest.raises(BenchError):
         expected_bands(curves, 125e6)
+
+
+def test_beyond_reach_above_below_and_inside():
+    # 40 MHz steps down from 4.30 GHz to 3.70 GHz at band 15
+    curves = flat_curves([4.30e9 - 40e6 * band for band in range(16)])
+    assert beyond_reach(curves, 125e6) is None
+    assert beyond_reach(curves, 134e6) is None           # band 0 counts 256.7
+    assert beyond_reach(curves, 135e6) == "above"        # 254.8 reads at most 255
+    assert beyond_reach(curves, 114e6) == "below"        # band 15 counts 259.6
+    assert beyond_reach(curves, 116e6) is None           # 255.2 may read 256
+    frequencies = [4.30e9 - 40e6 * band for band in range(16)]
+    frequencies[0] = 4.32e9 - 1e6                        # 255.94 at 135 MHz may read 256
+    assert beyond_reach(flat_curves(frequencies), 135e6) is None
+    del curves[15]
+    with pytest.raises(BenchError):
+        beyond_reach(curves, 145e6)
 
 
 def linear_curves(kvco):
@@ -416,3 +490,46 @@ def test_reset_test_counts_known_unknowns(tmp_path):
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
                             text=True).stdout
     assert reset_unknowns(output) == 1035
+
+
+# listed misses from the open items
+def test_listed_misses_reads_only_its_own_keys():
+    text = ("cobquad:spec:power   waits for the logic's power\n"
+            "logic-case-reference_135_tt.ref_fail   band 0 reaches 135.8 MHz at tt\n"
+            "\n"
+            "datasheet   not written yet\n")
+    assert listed_misses(text) == {"reference_135_tt.ref_fail": "band 0 reaches 135.8 MHz at tt"}
+
+
+@pytest.mark.parametrize("text", [
+    "logic-case-reference_135_tt.ref_fail\n",
+    "logic-case-   no check named\n",
+    "logic-case-a.b   one\nlogic-case-a.b   two\n",
+])
+def test_listed_misses_refuses_garbled_rows(text):
+    with pytest.raises(BenchError):
+        listed_misses(text)
+
+
+def test_judge_excuses_only_listed_failures():
+    expected = ["a.one", "a.two", "b.one"]
+    counted, still, stale = judge(["a.one", "b.one"], [], [], {"a.one": "known"}, expected)
+    assert counted == ["b.one"] and still == ["a.one"] and stale == []
+
+
+def test_judge_counts_missing_and_unexpected_even_if_listed_elsewhere():
+    expected = ["a.one", "a.two"]
+    counted, still, stale = judge([], ["a.two"], ["c.one"], {}, expected)
+    assert counted == ["a.two", "c.one"] and still == [] and stale == []
+
+
+@pytest.mark.parametrize("failed", [[], ["a.two"]])
+def test_judge_reports_a_listed_check_that_passes(failed):
+    counted, still, stale = judge(failed, [], [], {"a.one": "known"}, ["a.one", "a.two"])
+    assert stale == ["a.one"] and still == []
+    assert counted == failed
+
+
+def test_judge_refuses_a_listed_check_no_case_names():
+    with pytest.raises(BenchError):
+        judge([], [], [], {"z.nine": "known"}, ["a.one"])

@@ -5,11 +5,17 @@ STARTUP = (
     "step4_levels", "step4_qualifier", "locked_frequency", "trim", "no_flags", "lock_held",
 )
 
+OUT_OF_REACH = (
+    "beyond_reach", "ref_fail", "no_lock", "stays_in_search", "searches_again", "pumps_off",
+    "status_register",
+)
+
 # cocotb tests; startup_tt goes on through the latch, reference-step and stopped-reference cases
 TESTS = (
     "startup_tt", "startup_ss", "startup_ff", "reference_121_875", "reference_128_125",
-    "reference_135", "reference_145", "reference_absent", "step3_flag_binds", "calibration_fails",
-    "registers",
+    "reference_135", "reference_135_tt", "reference_145", "reference_110", "reference_absent",
+    "step3_flag_binds",
+    "calibration_fails", "registers",
 )
 
 CASES = {
@@ -18,12 +24,10 @@ CASES = {
     "startup_ff": STARTUP,
     "reference_121_875": STARTUP,
     "reference_128_125": STARTUP,
-    "reference_135": (
-        "ref_fail", "no_lock", "stays_in_search", "searches_again", "pumps_off", "status_register",
-    ),
-    "reference_145": (
-        "ref_fail", "no_lock", "stays_in_search", "searches_again", "pumps_off", "status_register",
-    ),
+    "reference_135": OUT_OF_REACH,
+    "reference_135_tt": OUT_OF_REACH,
+    "reference_145": OUT_OF_REACH,
+    "reference_110": OUT_OF_REACH,
     "reference_absent": (
         "ref_fail_in_time", "no_lock", "reaches_search", "stays_in_search", "pumps_off",
         "preset_held",

@@ -194,6 +194,54 @@ def step3_timing(samples, start):
     return StepThree(runs, opening, end.changed - first.changed)
 
 
+# the logic's step 3, in logic cycles: least length, flag samples in the clear run, and the
+# flops between the flag pin and the sequencer
+LOGIC_STEP3_LEAST = 58
+LOGIC_STEP3_RUN = 16
+FLAG_FLOPS = 2
+
+
+@dataclass(frozen=True)
+class LogicStepThree:
+    """Where the logic's rule at its pins ends a step 3."""
+
+    end: float                  # div64 rise at which the pins leave step 3
+    run_bound: bool             # the flag's clear run, not the least length, set the end
+
+
+def flag_level(changes, time):
+    """Level of the flag pin just before `time`, from its (time, level) changes in order."""
+    if not changes or changes[0][0] >= time:
+        raise BenchError(f"no flag level recorded before {time:.4g} s")
+    return changes[bisect.bisect_left([when for when, _ in changes], time) - 1][1]
+
+
+def logic_step3_end(rises, flag_changes, entered, least=LOGIC_STEP3_LEAST,
+                    run=LOGIC_STEP3_RUN, flops=FLAG_FLOPS):
+    """The div64 rise at which the logic ends a step 3 whose pins changed at `entered`.
+
+    The state changes one rise before the pins. At the k-th rise in the step
+    the sequencer sees the flag pin as sampled `flops` rises earlier; the step
+    ends at the first k from `least` on whose sample completes `run` clear
+    samples since the state changed, and the pins follow one rise later.
+    """
+    guard = 1e-12
+    start = bisect.bisect_left(rises, entered - guard)
+    if start >= len(rises) or abs(rises[start] - entered) > guard:
+        raise BenchError(f"step 3 entered at {entered:.4g} s, off every div64 rise")
+    state = start - 1
+    if state - flops + 1 < 0:
+        raise BenchError("too few div64 rises before step 3")
+    clear = 0
+    k = 1
+    while state + k + 1 < len(rises):
+        clear = clear + 1 if not flag_level(flag_changes, rises[state + k - flops]) else 0
+        if k >= least and clear >= run:
+            return LogicStepThree(rises[state + k + 1], k > least)
+        k += 1
+    raise BenchError("the record ends before the logic's step 3 would")
+
+
 def model_step3_cycles(model, band, gain):
     """Length of step 3 in reference cycles by the model's own rule, from the model's state.
 
@@ -240,6 +288,22 @@ def expected_bands(curves, reference_hz):
         if reaches and next_short:
             chosen.add(band)
     return chosen
+
+
+def beyond_reach(curves, reference_hz):
+    """"above" or "below" when every reading of the search's counts puts the reference out of
+    the bands' reach at the middle preset, else None.
+
+    Above: band 0, the fastest, counts under the target even read as the integer above.
+    Below: band 15, the slowest, counts over it even read as the integer below.
+    """
+    if sorted(curves) != list(range(16)):
+        raise BenchError("tuning curves must cover bands 0 to 15")
+    if math.ceil(band_count(curves, 0, reference_hz)) < TARGET_COUNT:
+        return "above"
+    if math.floor(band_count(curves, 15, reference_hz)) > TARGET_COUNT:
+        return "below"
+    return None
 
 
 def expected_gains(curves, band, reference_hz):
@@ -316,6 +380,44 @@ def tally(lines, expected):
     missing = sorted(set(expected) - set(seen))
     unexpected = sorted(set(seen) - set(expected))
     return failed, missing, unexpected
+
+
+LISTED_PREFIX = "logic-case-"
+
+
+def listed_misses(text):
+    """Checks listed in the open items as known misses: {check: reason}.
+
+    Rows whose key starts with LISTED_PREFIX name one check each; every such
+    row needs a reason.
+    """
+    listed = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split(None, 1)
+        if not fields or not fields[0].startswith(LISTED_PREFIX):
+            continue
+        name = fields[0][len(LISTED_PREFIX):]
+        if not name or len(fields) < 2 or not fields[1].strip():
+            raise BenchError(f"open item on line {number} names no check or gives no reason")
+        if name in listed:
+            raise BenchError(f"open item on line {number} lists {name} twice")
+        listed[name] = fields[1].strip()
+    return listed
+
+
+def judge(failed, missing, unexpected, listed, expected):
+    """Failures that count, listed misses that still fail, and listed checks that now pass.
+
+    A listed check only excuses its own failure; one that passes, or that no
+    case names, counts as a failure so that the list cannot go stale.
+    """
+    unknown = sorted(set(listed) - set(expected))
+    if unknown:
+        raise BenchError(f"listed checks that no case names: {', '.join(unknown)}")
+    counted = [name for name in failed if name not in listed]
+    still = [name for name in failed if name in listed]
+    stale = sorted(set(listed) - set(failed))
+    return counted + list(missing) + list(unexpected), still, stale
 
 
 RESET_LINE = re.compile(r"reset_case ref (\d) div (\d) reg (\d) inputs (\d) unknowns = (\d+)")

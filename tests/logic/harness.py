@@ -87,6 +87,7 @@ class Bench:
         self.decoded = None
         self.entries = []
         self.on_step3 = None
+        self.flag_changes = []
 
     def switch(self, case):
         """Reports later checks under another case, for cases that continue a run."""
@@ -142,6 +143,8 @@ class Bench:
         if self.levels.get(name) != value:
             getattr(self.dut, name).value = value
             self.levels[name] = value
+            if name == "flag":
+                self.flag_changes.append((self.loop.time, bool(value)))
 
     async def step(self, duration=STEP_S):
         for action in self.actions:

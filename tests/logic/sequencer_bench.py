@@ -6,9 +6,9 @@ import cocotb
 
 import harness
 from checks import (
-    BenchError, band_count, cycles_between_changes, edges_between, expected_bands,
-    expected_gains, expected_trims, first_span, first_time, locked_levels, model_step3_cycles,
-    rate_ratio, sequence, step3_timing,
+    BenchError, band_count, beyond_reach, cycles_between_changes, edges_between, expected_bands,
+    expected_gains, expected_trims, first_span, first_time, locked_levels, logic_step3_end,
+    model_step3_cycles, rate_ratio, sequence, step3_timing,
 )
 from cobquad.acquisition import STEP3_CLEAR, STEP3_LEAST, STEP3_RESET
 from harness import Bench, Forced
@@ -17,6 +17,9 @@ LOCK_LIMIT_S = 300e-6
 TRIM_SEARCH_S = 12e-6
 # one logic cycle, in reference cycles
 STEP3_TOLERANCE = 2
+# a flag fall reaches the logic's pins after at most one bench step, one sample, two
+# synchroniser flops and the pin register: five logic cycles
+FLAG_DELAY = 10
 FLAG_HELD = 100
 CONTROL, BAND, TRIM, STATUS, COUNT, GAIN = range(6)
 
@@ -36,7 +39,12 @@ def frequency_ratio(bench, duration):
 def judge_step3(bench, after=-math.inf):
     """Every step 3 that began after `after`: its opening, and its length against the model's.
 
-    The model's step 3 runs from a copy of the loop as the logic's step 3 found it.
+    The model's step 3 runs from a copy of the loop as the logic's step 3 found it. The
+    logic must end on the div64 rise that its rule gives from the flag levels it was driven
+    with. Where its least length ends the step, its length is the model's within one logic
+    cycle. Where the flag's clear run ends it, the logic reads the flag through two flops
+    and the bench drives it once a step, so the logic ends no earlier than the model and
+    at most FLAG_DELAY reference cycles later.
     """
     entries = [(sample, model) for sample, model in bench.entries if sample.time > after]
     index = {sample.time: number for number, sample in enumerate(bench.samples)}
@@ -46,18 +54,29 @@ def judge_step3(bench, after=-math.inf):
         period = model.reference_period
         try:
             timing = step3_timing(bench.samples, index[sample.time])
+            rule = logic_step3_end(bench.div64_rises, bench.flag_changes, sample.changed)
         except BenchError as error:
             opening_ok = length_ok = False
             openings.append(str(error))
             continue
         cycles = model_step3_cycles(model, sample.pins.band, sample.pins.gain)
         found.append(cycles)
+        end = sample.changed + timing.length_s
         length = timing.length_s / period
         opening = timing.opening_s / period if timing.opening_s is not None else None
         opening_ok &= opening is not None and abs(opening - STEP3_RESET) <= 0.5
-        length_ok &= cycles is not None and abs(length - cycles) <= STEP3_TOLERANCE
+        on_rule = abs(end - rule.end) <= 2e-12
+        late = (end - (sample.time + cycles * period)) / period if cycles is not None else None
+        if cycles is None:
+            length_ok = False
+        elif rule.run_bound:
+            length_ok &= on_rule and 0 <= late <= FLAG_DELAY
+        else:
+            length_ok &= on_rule and abs(length - cycles) <= STEP3_TOLERANCE
         openings.append(f"{opening:.2f}" if opening is not None else "/".join(timing.runs))
-        lengths.append(f"{length:.2f} against {cycles}")
+        bound = f"clear run, ends {late:.2f} after the model" if rule.run_bound else "least length"
+        lengths.append(f"{length:.2f} against {cycles} ({'on' if on_rule else 'off'} the "
+                       f"logic's rule, {bound})")
     bench.check("step3_opening", opening_ok,
                 f"opening of {', '.join(openings) or 'no step 3'} reference cycles")
     bench.check("step3_length", length_ok,
@@ -163,9 +182,14 @@ async def reference_128_125(dut):
     await startup(dut, "reference_128_125", "tt", 128.125e6)
 
 
-async def out_of_reach(dut, case, reference_hz):
-    loop, parameters = harness.make_loop("tt", reference_hz)
+async def out_of_reach(dut, case, corner, reference_hz, side):
+    loop, parameters = harness.make_loop(corner, reference_hz)
     bench = Bench(dut, loop, case, reference_hz)
+    reach = beyond_reach(parameters.tuning_curves, reference_hz)
+    bench.check("beyond_reach", reach == side,
+                f"band 0 counts {band_count(parameters.tuning_curves, 0, reference_hz):.1f}, "
+                f"band 15 {band_count(parameters.tuning_curves, 15, reference_hz):.1f} "
+                f"at the 0.9 V preset ({corner})")
     await bench.start()
     await bench.run(110e-6)
     samples = bench.samples
@@ -187,13 +211,26 @@ async def out_of_reach(dut, case, reference_hz):
 
 @cocotb.test()
 async def reference_135(dut):
-    await out_of_reach(dut, "reference_135", 135e6)
+    """Above band 0 of the recorded ss curves at the 0.9 V preset; band 0 reaches it at tt."""
+    await out_of_reach(dut, "reference_135", "ss", 135e6, "above")
+
+
+@cocotb.test()
+async def reference_135_tt(dut):
+    """The 135 MHz case at tt, where band 0 still reaches it at the 0.9 V preset."""
+    await out_of_reach(dut, "reference_135_tt", "tt", 135e6, "above")
 
 
 @cocotb.test()
 async def reference_145(dut):
     """Above the fastest band of the recorded tt curves at the 0.9 V preset."""
-    await out_of_reach(dut, "reference_145", 145e6)
+    await out_of_reach(dut, "reference_145", "tt", 145e6, "above")
+
+
+@cocotb.test()
+async def reference_110(dut):
+    """Below the slowest band of the recorded tt curves at the 0.9 V preset."""
+    await out_of_reach(dut, "reference_110", "tt", 110e6, "below")
 
 
 @cocotb.test()
