@@ -32,13 +32,17 @@ RUN = 12e-9
 STEP_LOW, STEP_HIGH = 0.6, 1.2
 
 # kicks: two kicked copies beside one unkicked, ten kicks each
+# Fit rising and falling crossings, so kicks 1.5 ns apart keep eight settled crossings.
+# At 100 steps a cycle rj moved by -1.3% at tt, -0.3% at ss and -7.8% at ff against
+# 200 steps and kicks 2 ns apart; other spacings and steps moved it by up to 14%.
+# Kicks before 5 ns land on the start-up's swing.
 KICKS_A_COPY = 10
 KICK_START = 5e-9
-KICK_SPACING = 2e-9
+KICK_SPACING = 1.5e-9
 KICK_SKIP = 0.5e-9
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 5e-12
-STEPS_A_CYCLE = 200
+STEPS_A_CYCLE = 100
 
 # .noise at bias points of the cycle
 SNAPSHOTS = 16
@@ -574,11 +578,14 @@ wrdata kicks.txt {saved}
     names = [f"v({copy}{node})" for copy in ("r", "a", "b") for node in ("ip", "in")]
     table = waveform.read_wrdata(setting.folder / "kicks.txt", names)
     reference = rising(table, "v(rip)", "v(rin)", 1e-9)
+    reference_both = jitter.zero_crossings(table["time"], table["v(rip)"] - table["v(rin)"], 1e-9)
     times, shifts, constants = [], [], []
     for copy in ("a", "b"):
         centres = starts[copy] + KICK_WIDTH / 2
-        kicked = rising(table, f"v({copy}ip)", f"v({copy}in)", 1e-9)
-        found, taus = jitter.kick_phase_shifts(centres, kicked, reference, KICK_SKIP)
+        kicked = jitter.zero_crossings(table["time"], table[f"v({copy}ip)"] - table[f"v({copy}in)"],
+                                       1e-9)
+        found, taus = jitter.kick_phase_shifts(centres, kicked, reference_both, KICK_SKIP,
+                                               crossings_a_cycle=2)
         times.append(centres)
         shifts.append(found)
         constants.append(taus)

@@ -1201,10 +1201,14 @@ def measure_filter(setting, level=0.9):
 
 PFD_DECK = ROOT / "benches" / "pfd.sp"
 INCLUDE = re.compile(r"^\.include\s+\S*?spice/(\w+)\.spice\s*$", re.IGNORECASE | re.MULTILINE)
+SWEEP_RUN = re.compile(r"^(tran\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 
 
-def pfd_deck_text(setting, deck_text):
-    """The pfd bench's deck with its cell includes replaced by the setting's preamble."""
+def pfd_deck_text(setting, deck_text, stop=None):
+    """The pfd bench's deck with its cell includes replaced by the setting's preamble.
+
+    With stop, the deck's last transient (the sweep) ends there.
+    """
     names = INCLUDE.findall(deck_text)
     if not names:
         raise failure("the pfd deck includes no cell from spice/")
@@ -1218,16 +1222,131 @@ def pfd_deck_text(setting, deck_text):
             return setting.preamble(parents=parents)
         return ""
 
-    return INCLUDE.sub(replace, deck_text)
+    text = INCLUDE.sub(replace, deck_text)
+    if stop is not None:
+        runs = list(SWEEP_RUN.finditer(text))
+        if not runs:
+            raise failure("the pfd deck has no transient run")
+        last = runs[-1]
+        text = (text[:last.start()] + f"{last.group(1)}{stop * 1e9:.3f}n{last.group(3)}"
+                + text[last.end():])
+    return text
+
+
+# Drive the divider's div4 node from a clock at a quarter of 4 GHz: its CML stage,
+# converter and first TSPC stage cost half the sweep's time. The PFD still sees the
+# divider's own TSPC stages, and the probe places the reference against their edges.
+DIVIDER_CLOCK_NODE = "div4"
+DIVIDER_CLOCK_START = 2.3e-9 + EDGE_OFFSET
+DIVIDER_CLOCK_PERIOD = 4.0 / (DIVISION * REFERENCE_HZ)
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\w+)\s+([^\n]*)\n(.*?)^\.ends\b",
+                        re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+def divider_from_clock(divider_text, name="divider_from_div4"):
+    """The divider cell with a clock on its div4 node in place of the stages before it.
+
+    Keeps every TSPC stage fed from div4 or from a kept stage, with the
+    cell's own ports, and ends the unused bias input in a receiver.
+    Returns the subcircuit's text.
+    """
+    cells = {match.group(1).lower(): match for match in SUBCIRCUIT.finditer(divider_text)}
+    if "divider" not in cells:
+        raise failure("no divider subcircuit to feed from a clock")
+    ports = cells["divider"].group(2).split()
+    if len(ports) != 10:
+        raise failure(f"the divider has {len(ports)} ports, expected 10")
+    vdd, vss, _, _, ib, rst = ports[:6]
+    stages = [line.split() for line in cells["divider"].group(3).splitlines()
+              if line.lower().startswith("x")]
+    fed, kept = {DIVIDER_CLOCK_NODE}, []
+    for fields in stages:
+        if len(fields) == 7 and fields[-1].lower() == "tspc_div2" and fields[3] in fed:
+            kept.append(" ".join(fields))
+            fed.add(fields[5])
+    missing = set(ports[6:]) - fed
+    if missing:
+        raise failure(f"divider outputs {sorted(missing)} are not fed from {DIVIDER_CLOCK_NODE}")
+    half = DIVIDER_CLOCK_PERIOD / 2
+    return "\n".join([
+        f".subckt {name} {' '.join(ports)}",
+        "* a quarter of 4 GHz through a kit inverter",
+        f"Vclock clock_b {vss} pulse({{vdd}} 0 {DIVIDER_CLOCK_START:.7e} 50p 50p "
+        f"{half - 50e-12:.4e} {DIVIDER_CLOCK_PERIOD:.4e})",
+        f"Xclock clock_b {vss} {vss} {vdd} {vdd} {DIVIDER_CLOCK_NODE} sky130_fd_sc_hd__inv_1",
+        *kept,
+        f"Xib_receiver {ib} {vss} bias_receiver",
+        f".ends {name}",
+    ])
+
+
+def clocked_divider(deck_text, divider_text):
+    """A deck whose divider instance becomes divider_from_clock's cell."""
+    instance = re.compile(r"^(X\S+(?:\s+\S+){10}\s+)divider\s*$", re.IGNORECASE | re.MULTILINE)
+    found = instance.findall(deck_text)
+    if len(found) != 1:
+        raise failure(f"the pfd deck holds {len(found)} divider instances, expected 1")
+    text = instance.sub(lambda match: match.group(1) + "divider_from_div4", deck_text)
+    cells = f"{RECEIVER}\n{divider_from_clock(divider_text)}\n"
+    control = re.search(r"^\.control\b", text, re.IGNORECASE | re.MULTILINE)
+    if not control:
+        raise failure("the pfd deck has no control section")
+    return text[:control.start()] + cells + text[control.start():]
+
+
+def forward_cycles():
+    """Cycles of the pfd sweep up to the end of its forward pass, and the time that it ends."""
+    start, forward, _ = pfd_bench.sweep_parts()
+    count = len(start) + len(forward)
+    return count, pfd_bench.NOMINAL_DELAY + count * pfd_bench.PERIOD
+
+
+def forward_figures(data, vdd):
+    """Dead-zone thresholds, charge at 200 deg and flags from the sweep's forward pass.
+
+    The forward pass alone steps 4 deg around the dead-zone edge and the
+    flag, against 2 deg with the backward pass; the pfd bench holds the
+    finer figures.
+    """
+    count, _ = forward_cycles()
+    start = count - len(pfd_bench.sweep_parts()[1])
+    time = data["time"]
+    ref_rise = waveform.crossings(time, data["v(ref_ck)"], vdd / 2, "rise")
+    div_rise = waveform.crossings(time, data["v(div32)"], vdd / 2, "rise")
+    if ref_rise.size < count:
+        raise waveform.WaveformError(f"{ref_rise.size} reference edges, the forward pass has {count}")
+    planned = pfd_bench.schedule()[:count]
+    errors, anchors = pfd_bench.cycle_errors(ref_rise[:count], div_rise, planned[0])
+    pfd_bench.check_plan(errors, planned)
+    charges = pfd_bench.cycle_charges(time, data["charge"], errors, anchors)
+    flags = pfd_bench.cycle_flags(time, data["v(flag)"], anchors, vdd)
+    forward = np.arange(count) >= start
+    passing = forward & (np.abs(charges) > pfd_bench.PASS_CHARGE)
+    flagged = forward & flags
+    return {
+        "dz_up_deg": pfd_bench.least_magnitude(errors, passing, +1),
+        "dz_dn_deg": pfd_bench.least_magnitude(errors, passing, -1),
+        "q_up_200_pc": pfd_bench.charge_at(errors, charges, 200.0, (forward,)) * 1e12,
+        "q_dn_200_pc": pfd_bench.charge_at(errors, charges, -200.0, (forward,)) * 1e12,
+        "flag_up_deg": pfd_bench.least_magnitude(errors, flagged, +1),
+        "flag_dn_deg": pfd_bench.least_magnitude(errors, flagged, -1),
+    }
 
 
 def measure_pfd(setting, deck=PFD_DECK):
-    """Dead-zone thresholds, passed charge and flag trip points from the pfd bench's deck."""
-    text = pfd_deck_text(setting, Path(deck).read_text())
+    """Dead-zone thresholds, passed charge and flag trip points from the pfd bench's deck.
+
+    The sweep stops after its forward pass, which the model needs, at
+    about half the bench's simulated time, and the divider runs from a
+    clock on its div4 node (see divider_from_clock).
+    """
+    _, stop = forward_cycles()
+    text = pfd_deck_text(setting, Path(deck).read_text(), stop=stop)
+    text = clocked_divider(text, (decks.SPICE / "divider.spice").read_text())
     decks.run(text, "pfd", setting.folder)
     try:
         data = waveform.read_wrdata(setting.folder / pfd_bench.DATA_FILE, pfd_bench.COLUMNS)
-        return pfd_bench.figures(data, setting.vdd)
+        return forward_figures(data, setting.vdd)
     except waveform.WaveformError as error:
         raise failure(f"pfd: {error}") from None
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
-from cobquad.waveform import WaveformError, require_increasing, require_number
+from cobquad.waveform import EDGES, WaveformError, crossings, require_increasing, require_number
 
 TWO_PI = 2.0 * math.pi
 
@@ -148,12 +148,18 @@ def impulse_sensitivity(kick_times, phase_shifts, rise_times, charge, charge_max
     return ImpulseSensitivity(phases, values, charge_max)
 
 
+def zero_crossings(time, signal, after=0.0):
+    """Rising and falling zero crossings of a signal later than `after`, in time order."""
+    found = np.sort(np.concatenate([crossings(time, signal, 0.0, edge) for edge in EDGES]))
+    return found[found > after]
+
+
 def kick_phase_shifts(kick_times, kicked_rises, reference_rises, skip, modes=2,
-                      time_constants=None):
+                      time_constants=None, crossings_a_cycle=1):
     """Lasting phase shift of each kick, from a kicked and an unkicked copy.
 
-    The time error of the kicked copy's rising crossings against the
-    reference copy's is modelled as an offset plus, from each kick on, a
+    The time error of the kicked copy's crossings against the reference
+    copy's is modelled as an offset plus, from each kick on, a
     step s and decays a_m exp(-(t - kick) / tau_m), one for each of `modes`
     time constants shared by all kicks: the amplitudes that a kick disturbs
     relax and drag the phase while they do. Crossings from a tenth of `skip`
@@ -161,6 +167,8 @@ def kick_phase_shifts(kick_times, kicked_rises, reference_rises, skip, modes=2,
     together, so a kick's decay seen under the next kicks still counts.
     The time constants are fitted unless given. The shift of kick k is -2 pi s_k / T, positive when the
     kick advances the oscillator, T being the period around the kick.
+    With crossings_a_cycle 2 the crossings are the rising and the falling
+    ones together, which doubles the points between kicks.
     Returns (shifts in rad, time constants in s).
     """
     kicks = require_increasing(kick_times, "kick_times", minimum=1)
@@ -174,9 +182,11 @@ def kick_phase_shifts(kick_times, kicked_rises, reference_rises, skip, modes=2,
         modes = taus.size
     if not isinstance(modes, int) or not 1 <= modes <= 3:
         raise JitterError(f"modes must be 1, 2 or 3, got {modes!r}")
+    if crossings_a_cycle not in (1, 2):
+        raise JitterError(f"crossings_a_cycle must be 1 or 2, got {crossings_a_cycle!r}")
 
     # time error, crossing by crossing
-    period = float(np.median(np.diff(reference)))
+    period = crossings_a_cycle * float(np.median(np.diff(reference)))
     nearest = np.clip(np.searchsorted(kicked, reference), 1, kicked.size - 1)
     left, right = kicked[nearest - 1], kicked[nearest]
     paired = np.where(np.abs(left - reference) <= np.abs(right - reference), left, right)
@@ -235,8 +245,8 @@ def kick_phase_shifts(kick_times, kicked_rises, reference_rises, skip, modes=2,
         taus = np.sort(np.exp(found.x))
     coefficients, _ = solve(taus)
     steps = coefficients[1:1 + kicks.size]
-    after = np.clip(np.searchsorted(reference, kicks), 1, reference.size - 1)
-    local = reference[after] - reference[after - 1]
+    before = np.clip(np.searchsorted(reference, kicks) - 1, 0, reference.size - 1 - crossings_a_cycle)
+    local = reference[before + crossings_a_cycle] - reference[before]
     return -TWO_PI * steps / local, taus
 
 

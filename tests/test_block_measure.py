@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from cobquad import block_measure as bm
+from cobquad import block_measure as bm, pfd_bench
 from cobquad.decks import SimulationError
 from cobquad.loop_parameters import gain_code_for
 from cobquad.waveform import WaveformError
@@ -644,3 +644,155 @@ def test_lock_errors_keep_inside_the_band_reach():
     parameters.window_v = (0.6, 0.9)
     with pytest.raises(ModelError):
         bench.lock_errors(parameters, 7, 121e6)
+
+
+def test_pfd_deck_text_ends_the_sweep_early():
+    deck = ("title\n.include ../spice/divider.spice\n.control\ntran 10p 6.357n 0 20p\n"
+            "reset\ntran 10p 322.690n 0 20p\nwrdata x.txt v(a)\n.endc\n")
+    text = bm.pfd_deck_text(FakeSetting(), deck, stop=178.69e-9)
+    runs = [line for line in text.splitlines() if line.startswith("tran")]
+    assert runs == ["tran 10p 6.357n 0 20p", "tran 10p 178.690n 0 20p"]
+    with pytest.raises(SimulationError):
+        bm.pfd_deck_text(FakeSetting(), "title\n.include ../spice/divider.spice\n", stop=1e-9)
+
+
+# pfd sweep's forward pass
+
+PFD_PUMP = 200e-6
+
+
+def pfd_wave(time, rises, edge=50e-12):
+    """0 to VDD square wave of half-period pulses from each rise."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += (np.clip((time - rise) / edge + 0.5, 0.0, 1.0)
+                  - np.clip((time - rise - pfd_bench.PERIOD / 2) / edge + 0.5, 0.0, 1.0))
+    return VDD * level
+
+
+def pfd_sweep(dz_up=190.0, dz_dn=188.0, flag_up=89.0, flag_dn=87.0, up_charge=0.8e-12, cycles=None):
+    """pfd deck data for a PFD with the given thresholds; UP passes a fixed charge, DN
+    sinks PFD_PUMP from 3 deg short of its threshold."""
+    errors = np.array(pfd_bench.schedule())[:cycles]
+    period, step = pfd_bench.PERIOD, 10e-12
+    anchors = 3e-9 + period * np.arange(errors.size)
+    ref_rise = anchors - errors / 360.0 * period
+    time = np.arange(0.0, anchors[-1] + period, step)
+    current, flag = np.zeros_like(time), np.zeros_like(time)
+    for error, anchor, rise in zip(errors, anchors, ref_rise):
+        if error >= dz_up:
+            current[(time >= anchor - period / 2) & (time < anchor)] += up_charge / (period / 2)
+        if -error >= dz_dn:
+            current[(time >= anchor + (dz_dn - 3.0) / 360.0 * period) & (time < rise)] -= PFD_PUMP
+        if error >= flag_up or -error >= flag_dn:
+            flag[(time >= anchor - period / 4) & (time < anchor + 3 * period / 4)] = VDD
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * step)))
+    return {"time": time, "v(ref_ck)": pfd_wave(time, ref_rise), "v(div32)": pfd_wave(time, anchors),
+            "v(flag)": flag, "charge": charge}
+
+
+def test_forward_pass_ends_within_the_bench_sweep():
+    count, stop = bm.forward_cycles()
+    start, forward, _ = pfd_bench.sweep_parts()
+    assert count == len(start) + len(forward) == 22
+    assert stop == pytest.approx(pfd_bench.NOMINAL_DELAY + 22 * pfd_bench.PERIOD)
+    assert stop < pfd_bench.stimulus_lines()[1]
+
+
+def test_forward_figures_of_known_thresholds():
+    count, _ = bm.forward_cycles()
+    result = bm.forward_figures(pfd_sweep(cycles=count), VDD)
+    # forward points on each side: 176, 187, 191, 195, 199 and 69, 86, 90, 94 deg
+    assert result["dz_up_deg"] == pytest.approx(191.0, abs=0.05)
+    assert result["dz_dn_deg"] == pytest.approx(191.0, abs=0.05)
+    assert result["q_up_200_pc"] == pytest.approx(0.8, rel=0.02)
+    # DN sinks 15 deg of 8 ns at 200 uA
+    assert result["q_dn_200_pc"] == pytest.approx(-PFD_PUMP * 15 / 360 * 8e-9 * 1e12, rel=0.05)
+    assert result["flag_up_deg"] == pytest.approx(90.0, abs=0.05)
+    assert result["flag_dn_deg"] == pytest.approx(90.0, abs=0.05)
+    # the backward pass, where the whole sweep ran, changes nothing
+    whole = bm.forward_figures(pfd_sweep(), VDD)
+    assert whole == pytest.approx(result, rel=1e-9)
+
+
+def test_forward_figures_keep_each_side_apart():
+    first = bm.forward_figures(pfd_sweep(dz_up=186.0, dz_dn=196.0), VDD)
+    second = bm.forward_figures(pfd_sweep(dz_up=196.0, dz_dn=186.0), VDD)
+    assert first["dz_up_deg"] == pytest.approx(187.0, abs=0.05)
+    assert first["dz_dn_deg"] == pytest.approx(199.0, abs=0.05)
+    assert second["dz_up_deg"] == pytest.approx(199.0, abs=0.05)
+    assert second["dz_dn_deg"] == pytest.approx(187.0, abs=0.05)
+
+
+def test_forward_figures_fail_on_a_short_or_garbled_run():
+    count, _ = bm.forward_cycles()
+    with pytest.raises(WaveformError, match="reference edges"):
+        bm.forward_figures(pfd_sweep(cycles=count - 1), VDD)
+    data = pfd_sweep(cycles=count)
+    data["v(ref_ck)"] = np.zeros_like(data["time"])
+    with pytest.raises(WaveformError):
+        bm.forward_figures(data, VDD)
+    data = pfd_sweep(dz_up=230.0, cycles=count)
+    with pytest.raises(WaveformError, match="UP side"):
+        bm.forward_figures(data, VDD)
+
+
+# divider fed from a clock in the pfd deck
+
+DIVIDER = """* divider
+.subckt divider vdd vss inp inn ib rst div8 div16 div32 div64
+Xcml vdd vss inp inn half_p half_n ib cml_div2
+Xconvert vdd vss half_p half_n div2 cml2cmos
+Xdiv4 vdd vss div2 rst div4 tspc_div2
+Xdiv8 vdd vss div4 rst div8 tspc_div2
+Xdiv16 vdd vss div8 rst div16 tspc_div2
+Xdiv32 vdd vss div16 rst div32 tspc_div2
+Xdiv64 vdd vss div32 rst div64 tspc_div2
+.ends divider
+"""
+
+
+def test_divider_from_clock_keeps_the_stages_after_div4():
+    lines = bm.divider_from_clock(DIVIDER).splitlines()
+    assert lines[0] == ".subckt divider_from_div4 vdd vss inp inn ib rst div8 div16 div32 div64"
+    assert lines[-1] == ".ends divider_from_div4"
+    stages = [line.split()[0] for line in lines if line.endswith("tspc_div2")]
+    assert stages == ["Xdiv8", "Xdiv16", "Xdiv32", "Xdiv64"]
+    assert not any("cml" in line for line in lines)
+    # 1 GHz, high half a period less its edge, inverted onto div4
+    clock = next(line for line in lines if line.startswith("Vclock")).split()
+    assert float(clock[-1].rstrip(")")) == pytest.approx(1e-9)
+    assert float(clock[-2]) == pytest.approx(0.45e-9)
+    assert "Xclock clock_b vss vss vdd vdd div4 sky130_fd_sc_hd__inv_1" in lines
+    assert "Xib_receiver ib vss bias_receiver" in lines
+
+
+def test_divider_from_clock_fails_on_a_chain_it_cannot_feed():
+    with pytest.raises(SimulationError, match="no divider"):
+        bm.divider_from_clock(DIVIDER.replace("divider", "chain"))
+    broken = DIVIDER.replace("Xdiv16 vdd vss div8 rst div16 tspc_div2",
+                             "Xdiv16 vdd vss div8 rst div16 cml_div2")
+    with pytest.raises(SimulationError, match="not fed"):
+        bm.divider_from_clock(broken)
+    with pytest.raises(SimulationError, match="ports"):
+        bm.divider_from_clock(DIVIDER.replace(" div64\n", "\n", 1))
+
+
+def test_clocked_divider_renames_the_instance_and_adds_its_cell():
+    deck = ("title\nXdiv vdd 0 inp inn ib_div rst div8 div16 div32 div64 divider\n"
+            "Cdiv8 div8 0 5f\n.control\ntran 10p 1n\n.endc\n.end\n")
+    text = bm.clocked_divider(deck, DIVIDER)
+    assert "Xdiv vdd 0 inp inn ib_div rst div8 div16 div32 div64 divider_from_div4" in text
+    assert text.index(".subckt divider_from_div4") < text.index(".control")
+    assert text.index(".subckt bias_receiver") < text.index(".control")
+    with pytest.raises(SimulationError, match="2 divider instances"):
+        bm.clocked_divider(deck.replace("Cdiv8 div8 0 5f",
+                                        "Xdiv2 vdd 0 a b c d e f g h divider"), DIVIDER)
+    with pytest.raises(SimulationError, match="control"):
+        bm.clocked_divider(deck.replace(".control", "*"), DIVIDER)
+
+
+def test_clocked_divider_on_the_pfd_bench_deck():
+    text = bm.pfd_deck_text(FakeSetting(), bm.PFD_DECK.read_text(), stop=bm.forward_cycles()[1])
+    text = bm.clocked_divider(text, (bm.ROOT / "spice" / "divider.spice").read_text())
+    assert text.count("divider_from_div4") == 3

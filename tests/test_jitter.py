@@ -171,6 +171,68 @@ def test_phase_shifts_reject_bad_records():
         jitter.kick_phase_shifts(times[::-1], kicked, reference, 0.5e-9)
 
 
+
+def both_edge_record(steps, fast, slow, taus=(0.3e-9, 1.4e-9), spacing=4):
+    """Rising and falling crossings of an unkicked copy and of a kicked one, kicks every
+    `spacing` cycles."""
+    full = rises()
+    times, _ = kick_times(count=len(steps), spacing=spacing, reference=full)
+    reference = rises(count=800, period=PERIOD / 2)
+    kicked = reference.copy()
+    for kick, step, a, b in zip(times, steps, fast, slow):
+        since = reference - kick
+        elapsed = np.where(since > 0, since, 0.0)
+        kicked += np.where(since > 0, step + a * np.exp(-elapsed / taus[0])
+                           + b * np.exp(-elapsed / taus[1]), 0.0)
+    return times, kicked, reference
+
+
+def test_phase_shifts_from_both_edges():
+    steps = np.array([100e-15, -50e-15, 80e-15, -120e-15, 60e-15])
+    times, kicked, reference = both_edge_record(steps, [30e-15] * 5, [-40e-15] * 5)
+    shifts, _ = jitter.kick_phase_shifts(times, kicked, reference, 0.5e-9,
+                                         time_constants=[0.3e-9, 1.4e-9], crossings_a_cycle=2)
+    # the phase refers to the whole period, not to the half between crossings
+    np.testing.assert_allclose(shifts, -2 * np.pi * steps / PERIOD, rtol=1e-6)
+    halves, _ = jitter.kick_phase_shifts(times, kicked, reference, 0.5e-9,
+                                         time_constants=[0.3e-9, 1.4e-9])
+    np.testing.assert_allclose(halves, 2 * shifts, rtol=1e-6)
+
+
+def test_phase_shifts_from_both_edges_with_fitted_decays():
+    generator = np.random.default_rng(7)
+    steps = generator.uniform(-200e-15, 200e-15, 12)
+    fast = generator.uniform(-100e-15, 100e-15, 12)
+    slow = generator.uniform(-100e-15, 100e-15, 12)
+    times, kicked, reference = both_edge_record(steps, fast, slow)
+    shifts, taus = jitter.kick_phase_shifts(times, kicked, reference, 0.5e-9, crossings_a_cycle=2)
+    np.testing.assert_allclose(shifts, -2 * np.pi * steps / PERIOD, rtol=0.01, atol=2e-6)
+    np.testing.assert_allclose(taus, [0.3e-9, 1.4e-9], rtol=0.02)
+
+
+def test_kicks_one_nanosecond_apart_need_both_edges():
+    steps = np.array([100e-15, -50e-15, 80e-15, -120e-15])
+    times, kicked, reference = both_edge_record(steps, [0.0] * 4, [0.0] * 4)
+    with pytest.raises(JitterError, match="settled crossings"):
+        jitter.kick_phase_shifts(times, kicked[::2], reference[::2], 0.5e-9)
+    with pytest.raises(JitterError, match="crossings_a_cycle"):
+        jitter.kick_phase_shifts(times, kicked, reference, 0.5e-9, crossings_a_cycle=3)
+
+
+def test_zero_crossings_of_both_edges_in_order():
+    time = np.linspace(0.0, 1e-9, 20001)
+    signal = np.sin(2 * np.pi * 4e9 * time - 0.5)
+    found = jitter.zero_crossings(time, signal, after=0.1e-9)
+    expected = (0.5 + np.pi * np.arange(8)) / (2 * np.pi * 4e9)
+    expected = expected[(expected > 0.1e-9) & (expected < 1e-9)]
+    np.testing.assert_allclose(found, expected, atol=1e-15)
+    # a falling crossing comes between two rising ones
+    assert np.all(np.diff(found) > 0.12e-9)
+    assert jitter.zero_crossings(time, np.ones_like(time)).size == 0
+    with pytest.raises(jitter.WaveformError):
+        jitter.zero_crossings(time, signal[:-1])
+
+
 # oscillator phase noise
 
 def cosine_isf(offset=0.0, points=48):
