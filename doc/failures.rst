@@ -141,6 +141,22 @@ Detector gain followed the corner, not R1
    Faster edges, a degenerated 5/0.5 pair, cascoded always-on legs and a pulse
    1.3 ns after the sample hold it within 2.9% (spur runs at tt, ss, ff).
 
+Loop bandwidth 8.2 MHz at ff
+   The spur bench drives the sampler from an ideal 0.5 V tap; behind the
+   transistor tap buffer the held slope was 0.42, 0.45 and 0.51 V/rad at ss,
+   tt and ff, and the band's gain at lock in the model bench was 1.2 times its
+   preset gain at ff. The model bench gave 4.45, 5.58 and 8.24 MHz at ss, tt
+   and ff. Even a gain x R1 flat over corners leaves no window: 121.875 MHz at
+   ss needs at least 10.1 mV/rad and 125 MHz at ff at most 9.65 mV/rad. A pump
+   pulse set by inverter delay (0.66 ns at tt, 1.04 at ss, 0.45 at ff) and a
+   doubled transconductor tail gave 3.19 to 5.17 MHz over corners and
+   references in the model, but the loop bench at ff left 7.1 deg after the
+   60-degree step (5 deg allowed): there the loaded band's gain at lock is
+   263 MHz/V, not the model's 320, and the step response missed the loop
+   bench's own model by 22%. The model's lock time also rose to 3.9 us at tt and 2.8 us at
+   ff, where the frequency loop hands over 6 to 8 MHz off. Both cells were
+   reverted; the bandwidth at ff is still open.
+
 Oscillator
 ----------
 
@@ -306,3 +322,88 @@ The model ran fast against the transistors
    model's start (its timing error and a filter offset) is now fitted to the
    8 cycles before the step, and what follows the step is its prediction:
    7.4% at tt and 3.8% at ss on the same runs.
+
+Sequencer logic
+---------------
+
+A 135 MHz reference was in reach at tt
+   The ``reference_135`` case expected ``ref_fail``, but the settled curves
+   put band 0 at 32 times 135.8 MHz at the 0.9 V preset at tt (142.6 MHz at
+   ff). The search ended in reach on band 0, as the rule says, and the case
+   ran out of time while the gain was still being counted. The case now runs
+   at ss, where band 0 reaches 128.9 MHz. Every out-of-reach case first checks
+   from the corner's curves that the reference is beyond reach, and a 110 MHz
+   case at tt covers the slowest band.
+
+Step 3 judged without the flag's synchroniser
+   With the flag held set for 100 cycles the logic's step 3 lasted 138.1
+   reference cycles against the model's 132. The logic reads the flag through
+   two flops, and the bench drives it once a 16 ns step; the bench compared
+   the two within one logic cycle all the same. The bench now finds the rise on
+   which the logic's own rule ends the step from the flag levels it drove, and
+   requires that rise exactly. Where the clear run ends the step, the logic
+   must end no earlier than the model and at most 10 reference cycles later.
+
+Bench run time
+--------------
+
+Jitter bench spent two thirds of its time on the kicks
+   Three oscillators ran 27 ns at 200 steps a cycle for 20 kicks 2 ns apart:
+   5.4 of the bench's 7.9 CPU minutes at tt. Fitted on rising crossings alone,
+   kicks closer than 1.25 ns leave fewer than three settled crossings each.
+   The fit now reads rising and falling crossings, the kicks are 1.5 ns apart
+   and the run takes 100 steps a cycle, the copies sharing every step: 21.5 ns
+   and 1.8 minutes. The bench takes 4.1 CPU minutes at tt, 3.9 at ss and 4.6
+   at ff, and the random jitter estimate moved from 0.452 to 0.446 ps at tt,
+   from 0.558 to 0.556 ps at ss and from 0.315 to 0.290 ps at ff (its bias
+   share by -9.5%).
+
+The jitter estimate's bias share rests on a small cycle mean
+   Most of the estimate is the tail's 1/f noise, which reaches the phase
+   through the impulse sensitivity's cycle mean weighted by that noise. The
+   mean is -0.003 to -0.008 against an rms of 0.36, so fit settings that kept
+   the rms within 4% moved the bias share by up to 16%: kicks 1 ns apart at
+   200 steps a cycle gave -14% at ss, and kicks from 3 ns on, still in the
+   start-up's swing, +11% at tt. At ff, kicks 1.5 ns apart moved rj by +2.4%
+   at 200 steps a cycle and by -7.8% at 100. The estimate carries that spread.
+
+Model bench spent half its time on the PFD sweep
+   It ran the pfd bench's 40-cycle sweep at 20 ps steps with the divider driven
+   at 4 GHz: 213 of 455 s at tt and 336 of 565 s at ff. None of the model's
+   bandwidth, margin, lock or relock figures moved when the dead zone or the
+   flag moved by 6 deg. The model bench now stops the sweep after its forward
+   pass (22 cycles, 4 deg steps around each edge) and drives the divider's div4
+   node from a 1 GHz clock into the divider's own TSPC stages: 92 s at tt and
+   107 s at ff. The dead zone moved by up to 1.5 deg at tt (the coarser steps),
+   the UP charge at 200 deg by 0.2% and the DN charge by 2.8%; the four loop
+   figures did not move, and the bench takes 5.3 CPU minutes at tt and 5.6 at
+   ff. The pfd bench keeps the whole sweep.
+
+The main band's curve sets the lock time
+   Moving the main band's settled curve by 1 MHz (0.025%) moved the model's
+   lock time by 7 to 9% at tt, and dropping two to four of its nine points by
+   7 to 15%. Cold starts of 6 ns fail the settling check (3 MHz over the read
+   window) and 7 ns read 0.7 MHz low, so the oscillator runs keep their 8 ns
+   start, their 3 ns holds and all nine points.
+
+Frequency pump not settled in its deck
+   The pump deck's sink pulses read -164, -220 and -245 uA in turn at tt (the
+   warm-up, then the two measured), so ``fll_sink_a`` depends on how many
+   cycles run; 2% on it moves the model's lock time by 0.7%. Not changed yet.
+
+Lock time grew past 2 us when the detector was re-tuned
+   With the sampling loop brought to 4.0 to 4.7 MHz, the model's worst lock
+   time rose to 3.46 us at tt and 2.91 at ff (1.96 at ss), while the lock flag
+   still came at 1.44 us. Traces of the worst cases show three parts. A start
+   between 180 and 315 deg turns into a lead after the PFD's reset, so the
+   plain loop first pumps the wrong way and pins vc at the curve's flat end
+   for up to 34 cycles. The frequency loop's proportional kick (325 uA into
+   4.08 k) then meets the pump's compliance, overshoots by 35 to 40% and
+   decays in about 0.3 us, so step 3 can end on its 116-cycle least length
+   with 5 to 10 MHz left on C1 and the flag clear. The sampling loop's 2 to
+   3 uA then pulls that in through cycle slips over 1 to 2.5 us. A longer
+   step 3 (160 to 164 cycles) meets 2 us with no margin; an ideal exit with
+   C1 and the oscillator within 1 MHz still gives 1.78 to 2.10 us. The fix
+   needs a frequency path that does not pass through R1, or more integral
+   current in the sampling loop; it is open, and the lock flag does not see
+   the residual error.
