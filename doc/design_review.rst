@@ -182,8 +182,10 @@ are ``signoff sim`` runs of 2026-12-20 on the schematic unless marked.
        the same phase response within 0.5 deg and the same verdict at twice
        the CPU time. Device bypass was tried and dropped (vc moved 11 mV in
        30 ns against the plain run), and looser tolerances saved nothing.
-     - pfd 3.6 to 7.0 CPU minutes a corner; loop 23.1 (tt) and 23.6 (ff)
-       CPU minutes a corner on a loaded machine; CI's figures in the README
+     - The whole CI run of 2026-12-21 on a clean clone: loop 22.2, 22.2 and
+       23.2 CPU minutes at tt, ss and ff inside it, pfd 4.5 to 7 minutes of
+       wall time a corner, every bench inside its limit; 50.3 minutes of wall
+       time and 230.5 CPU minutes in all, in the README
    * - 2
      - The phase step was not a step: 30.4 deg at tt, 2.0 at ss, 8.5 at ff.
      - No basis for lock at ss or for the model comparison
@@ -191,8 +193,8 @@ are ``signoff sim`` runs of 2026-12-20 on the schematic unless marked.
        41.7 ps through the same 50 ohm source. The model runs the same edges
        from the start that best fits the 8 cycles before the step, so what
        follows the step is its own prediction.
-     - ``loop`` at tt, ss, ff: steps of 58.0, 59.9 and 59.2 deg;
-       ``model_error_pct`` 7.4 (tt) and 3.8 (ss), replayed on those runs
+     - ``loop`` at tt, ss, ff in the CI run of 2026-12-21: steps of 58.0,
+       59.1 and 59.2 deg; ``model_error_pct`` 7.4, 3.9 and 13.4
    * - 3
      - ff did not lock. The oscillator ran 1100 ppm away once the sampler
        toggled, and the probe let the frequency pump fire because the divider
@@ -203,7 +205,8 @@ are ``signoff sim`` runs of 2026-12-20 on the schematic unless marked.
        on vtune has relaxed. The detector's gain x R1 now holds within 2.9%
        over corners (it spread 1.55 to 1), and the filter was retargeted with
        the model.
-     - ``loop`` at ff: locked, 1.18 deg and 27 ppm over the last 10 cycles
+     - ``loop`` at tt, ss, ff in the CI run of 2026-12-21: locked at every
+       corner, at most 1.12, 0.89 and 1.18 deg over the last 10 cycles
    * - 4
      - The tuning curves were not settled (9 ns gate bias against 5 ns steps).
      - Biased the oscillator gain
@@ -223,8 +226,9 @@ are ``signoff sim`` runs of 2026-12-20 on the schematic unless marked.
      - Row figure optimistic
      - The loop bench prints ``loop_spur_dbc`` from the output's own
        crossings over its last 10 cycles.
-     - ``loop`` at tt: -61.9 dBc (-63.4 at 5 ps and -64.3 at 10 ps on the
-       earlier cells); ff -61.9 dBc; the row's figure is -87.7 to -90.5 dBc
+     - ``loop`` in the CI run of 2026-12-21: -61.9, -62.7 and -61.9 dBc at
+       tt, ss and ff (-63.4 at 5 ps and -64.3 at 10 ps on the earlier cells
+       at tt); the row's figure is -87.7 to -90.5 dBc
 
 Review of the retargeted loop
 -----------------------------
@@ -248,17 +252,24 @@ model of their own and ran no circuit.
      - The lowest local gain at lock (190 MHz/V at ss) with the largest scale
        reaches only 0.85 of the 265 MHz/V target: about 3.0 MHz of bandwidth.
      - Bandwidth row
-     - Open. The model bench on measured ss figures gives 4.45 MHz with the
-       chosen code. The wider fault is at ff: the gain measured at 0.6 and
-       1.2 V is the same as tt's (267 against 266 MHz/V) while the local
-       slope at lock is 320, so ff takes tt's code and reaches 8.2 MHz.
-       The gain must be measured around the lock point.
+     - Open, listed. The model bench on measured ss figures gives 4.45 MHz
+       with the chosen code. The wider fault is at ff: the gain measured at
+       0.6 and 1.2 V is the same as tt's (267 against 266 MHz/V) while the
+       model's local slope at lock is 320, so ff takes tt's code and reaches
+       8.2 MHz. The transistor loop locks ff at 0.94 to 0.97 V, where the
+       slope is 263 MHz/V, so part of the excess is the model's lock voltage
+       on an unloaded curve. Two detector re-tunes met 3.2 to 5.3 MHz in the
+       model at every corner and reference end, but the ff transistor loop
+       then did not settle its step and the lock time rose; both were put
+       back.
      - ``model`` at tt, ss, ff
    * - 2
      - Tracking of the detector's gain x R1 within 5% had no mechanism.
      - Bandwidth row
-     - Fixed in the detector (2.9% on the spur bench). The tap amplitude
-       still adds 12% at ff on the model bench's own run.
+     - Fixed in the detector core: gm x R1 holds within 5% over corners.
+       The tap buffer's held slope is 0.42, 0.45 and 0.51 V/rad at ss, tt
+       and ff, so the loop's detector gain still spreads by 13% from tt to
+       ff; open, listed with the bandwidth row.
      - ``spur`` and ``model`` at every corner
    * - 3
      - Halving the gate coupling capacitor cuts the oscillator gain and the

@@ -29,37 +29,65 @@ a dead zone, from where it stays silent for any divided-clock phase error under
 
 ## Results
 
-Figures on the schematic (no block is drawn yet), from `signoff sim
-signoff/cobquad.toml BENCH --corner C` runs of 2026-12-20 on the committed
-cells. CI's `signoff run` makes them all again at every corner and leaves them
-in `build/signoff/cobquad/spec/table.md`.
+Figures from the whole `signoff run` of `.ci/run` on a clean clone of
+2026-12-21, every corner in one run. "Schematic" figures are transistor simulations of the hand-written
+cells (no block is drawn yet); "model" figures are the loop model on block
+figures measured on the schematic at the same corner, in the same run; the
+logic's figures are RTL simulations. The run leaves them in
+`build/signoff/cobquad/spec/table.md`.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.90 | 3.599 | 3.431 | 3.772 | `vco` |
-| Highest frequency (GHz) | at least 4.10 | 4.384 | 4.206 | 4.564 | `vco` |
-| Band overlap (%) | at least 10 | 83.6 | 81.9 | 85.8 | `vco` |
-| Output swing (mVppd) | at least 600 | 1006 | 1003 | 1014 | `vco` |
-| Wrong divided periods | 0 | 0 | 0 | 0 | `divider` |
-| Dead zone (deg) | at least 180 | 190.9 | 196.2 | 189.2 | `pfd` |
-| Reference spur (dBc) | at most -40 | -78.9 | -81.0 | -77.4 | `spur` |
-| Loop locked on transistors | 1 | 1 | 1 | 0 | `loop` |
-| Frequency-pump pulses in the run | 0 | 0 | 0 | 0 | `loop` |
-| Analog power (mW) | | 25.5 | 23.9 | 29.1 | `loop` |
+| Lowest frequency (GHz) | at most 3.90 | 3.595 | 3.414 | 3.784 | schematic, `vco` |
+| Highest frequency (GHz) | at least 4.10 | 4.486 | 4.278 | 4.668 | schematic, `vco` |
+| Band overlap (%) | at least 10 | 76.0 | 71.8 | 77.9 | schematic, `vco` |
+| Output swing (mVppd) | at least 600 | 965 | 980 | 985 | schematic, `vco` |
+| Wrong divided periods | 0 | 0 | 0 | 0 | schematic, `divider` |
+| Dead zone (deg) | at least 180 | 193.5 | 197.6 | 190.9 | schematic, `pfd` |
+| 90-degree flag, reference leading / lagging (deg) | 70 to 110 | 89.5 / 90.5 | 91.3 / 88.6 | 90.0 / 90.0 | schematic, `pfd` |
+| Reference spur (dBc) | at most -40 | -87.7 | -90.5 | -88.2 | schematic, `spur` |
+| Loop's own spur from its output crossings (dBc) | | -61.9 | -62.7 | -61.9 | schematic, `loop` |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.446 | 0.556 | 0.290 | schematic noise into the model, `jitter` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 5.58 | 4.45 | **8.24** | model, `model` |
+| Phase margin (deg) | at least 45 | 58.3 | 59.0 | 55.9 | model, `model` |
+| Lock time (us) | at most 2 | **2.44** | 1.91 | 1.70 | model, `model` |
+| Relock after a PFD upset (us, stretch) | at most 1 | 0.16 | 0.20 | 0.12 | model, `model` |
+| Loop locked on transistors | 1 | 1 | 1 | 1 | schematic, `loop` |
+| Frequency-pump pulses while locked | 0 | 0 | 0 | 0 | schematic, `loop` |
+| Model against transistors, 60 deg step (%) | at most 20 | 7.4 | 3.9 | 13.4 | schematic and model, `loop` |
+| Analog power (mW) | | 25.8 | 24.3 | 29.3 | schematic, `loop` |
+| Logic bench failures | 0 | 0 | | | RTL, `logic` |
+| Unknown outputs after reset | 0 | 0 | | | RTL and Yosys gates, `logic` |
 
-The divider and PFD figures come from runs on their final cells; the
-oscillator, spur and loop figures from runs after the last oscillator and
-filter changes. The loop at tt took 27.7 CPU minutes in all (tuning, probes and the
-40-cycle run). The loop locks at tt and ss (3.1 and 3.3 deg, 95 and 75 ppm
-over its last 10 cycles) and no frequency-pump pulse passes the dead zone at
-any corner. At ff it captures but has not settled by the end of the run
-(23.3 deg, 522 ppm), so the every-corner lock row stays open. Power, bandwidth, margin, lock time, jitter, I/Q error, duty
-cycle, the model's agreement and the logic's rows are not measured yet; each
-stands in `signoff/pending`.
+Bold figures miss their limit and stand in `signoff/pending` with their
+causes: the bandwidth at ff (the tap's held slope rises 13% from tt to ff,
+and the gain code follows the oscillator gain between the presets alone) and
+the lock time at tt (the frequency loop can hand over 5 to 10 MHz off, and
+the sampling loop pulls that in through cycle slips). The power row waits
+for the logic's power, and the I/Q, duty-cycle and flow rows for benches not
+built yet; they are listed there too.
 
-Only `SIGNOFF PASS` from `signoff run` counts as signed off. Every row that is
-not met yet, and every part of the design that is not built yet, is listed in
-`signoff/pending` with its best figure or its reason.
+The transistor loop runs with the logic's outputs held at the levels that
+the RTL drives in step 4 (dead zone, guard, frequency and sampling pumps on,
+band and gain code as the search chooses them, trim at mid-scale, every
+hold, bypass and clear low), and the logic bench checks that the RTL drives
+exactly those levels there. After a latch event the RTL also raises `clear`
+for two logic cycles, which the loop bench does not model; it only resets the
+activity latch.
+
+Each loop run settles for 8 reference cycles, then moves every later
+reference edge by 41.7 ps (60 deg of the oscillator) and runs 32 more; lock is
+judged over the last 10. Inside the whole CI run the loop took 22.2, 22.2 and
+23.2 CPU minutes at tt, ss and ff, the model bench 8.1 to 9.0, the spur bench
+8.6 to 10.0 and the jitter bench 6.3 to 6.9. The whole of `.ci/run` (install, 605 unit
+tests, `signoff run` with its three planted faults) took 50.3 minutes of wall
+time and 230.5 CPU minutes on 8 cores; the 200 CPU-minute aim, which keeps a
+2-core machine inside CI's 120-minute limit, is not met yet and is listed.
+
+Only `SIGNOFF PASS` from `signoff run` counts as signed off; this run ends in
+`SIGNOFF OPEN`, with every row that is not met yet, and every part of the
+design that is not built yet, listed in `signoff/pending` with its best figure
+or its reason.
 
 ## Running it
 
@@ -74,9 +102,12 @@ two commands below does its own set-up on a fresh machine.
 | `make test` | the unit tests, `signoff run` on every configuration in `signoff/`, then the open items |
 
 `make test` is what CI runs (`.ci/run` installs what it needs first). Other
-targets: `make vco` (tuning curves and their plot), `make loop-behavioural`
-(the same loop with behavioural oscillator, divider, pulser, detector and
-PFD from `spice/behavioural/`). While designing, run one bench at one corner:
+targets: `make vco` (tuning curves and their plot), `make jitter` (the jitter
+estimate at ss and the phase-noise plot by source), `make model-parameters`
+(each corner's model bench run, written to `cobquad/parameters/` for the logic
+bench, which has no corner of its own), `make loop-behavioural` (the same loop
+with behavioural oscillator, divider, pulser, detector and PFD from
+`spice/behavioural/`). While designing, run one bench at one corner:
 `signoff sim signoff/cobquad.toml BENCH --corner tt`.
 
 ## Layout of the repository
@@ -85,12 +116,15 @@ PFD from `spice/behavioural/`). While designing, run one bench at one corner:
 |---|---|
 | `spice/` | one subcircuit a file; `qvco`, `divider` and `cobquad` only place leaves |
 | `spice/behavioural/` | behavioural views with the same ports, for the split settling run |
-| `benches/` | ngspice decks and the command benches (`spur.py`, `loop.py`) |
-| `cobquad/` | Python that turns waveforms into figures, and the plots |
-| `tests/` | pytest cases; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
+| `benches/` | ngspice decks and the command benches (`spur.py`, `loop.py`, `model.py`, `jitter.py`, `logic.py`) |
+| `cobquad/` | Python that turns waveforms into figures, the loop model and the plots; `cobquad/parameters/` holds each corner's measured loop parameters for the logic bench |
+| `rtl/` | the sequencer, register block and reference monitor in SystemVerilog |
+| `tests/` | pytest cases; `tests/logic/` the cocotb bench and reset test; `tests/cases/` inputs the project wrote; `tests/faults/` the planted faults |
 | `signoff/` | the locked rows, the configuration and the open items |
 | `doc/` | cell ports, design review, sequencer rules, failure notes, plots |
 
-`doc/plots/tuning.png` and `doc/plots/lock.png` are generated by
-`cobquad/plots.py` through `make vco` and `make loop`; the committed copies come
-from the tt runs of 2026-12-20 quoted above (schematic).
+`doc/plots/tuning.png`, `doc/plots/lock.png` and `doc/plots/phase_noise.png`
+are generated by `cobquad/plots.py` through `make vco`, `make loop` and
+`make jitter`; the committed copies come from `signoff sim` runs of 2026-12-20
+on the schematic (tuning and lock at tt, phase noise at ss), on the cells that
+CI ran.
