@@ -29,15 +29,24 @@ TAP_PEAK = 0.25
 TAP_BELOW_VDD = 0.2
 TAP_RESISTANCE = 200
 TIME_STEP = 5e-12
+# coarser step for the sweep, which only brackets the lock point that the gain
+# run then fits at TIME_STEP; keep the ripple run at TIME_STEP, since at 10 ps
+# the pump no longer balanced at that lock point and the spur moved by 7 dB
+SWEEP_TIME_STEP = 10e-12
+# oscillator runs: frequency counted from the settle time to the stop
+OSCILLATOR_SETTLE = 5e-9
+OSCILLATOR_STOP = 8e-9
 # reference source, and its 50% point that the sine's phase refers to
 SOURCE_DELAY = 2e-9
 SOURCE_MIDPOINT = SOURCE_DELAY + 0.15e-9
 SWEEP_DEGREES = [45.0 * k for k in range(8)]
 GAIN_STEP = 10.0
 GAIN_CODE = 2
-RIPPLE_CYCLES = 6
-RIPPLE_WINDOW = 3
-RELEASE_CYCLES = 2
+# cycles that settle the bias and pump before the first counted case
+OPENING_CYCLES = 1
+RIPPLE_CYCLES = 3
+RIPPLE_WINDOW = 2
+RELEASE_CYCLES = 1
 # tuning voltages for the offset: the window's ends, 50 mV inside them and the lock point
 OFFSET_LEVELS = [0.3, 0.35, 0.9, 1.35, 1.5]
 BIAS_PORTS = ("ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q ib_div "
@@ -181,7 +190,7 @@ Vtune_high tune_high 0 {high}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {TIME_STEP} 14n 0 {TIME_STEP}
+tran {TIME_STEP} {OSCILLATOR_STOP:.4e} 0 {TIME_STEP}
 let low = v(low_ip) - v(low_in)
 let high = v(high_ip) - v(high_in)
 wrdata oscillator.txt low high
@@ -193,8 +202,8 @@ wrdata oscillator.txt low high
 def measure_oscillator(setting):
     log = decks.run(oscillator_deck(setting), "oscillator", setting.folder)
     table = waveform.read_wrdata(setting.folder / "oscillator.txt", ["low", "high"])
-    f_low = spur_bench.oscillator_frequency(table["time"], table["low"], 8e-9)
-    f_high = spur_bench.oscillator_frequency(table["time"], table["high"], 8e-9)
+    f_low = spur_bench.oscillator_frequency(table["time"], table["low"], OSCILLATOR_SETTLE)
+    f_high = spur_bench.oscillator_frequency(table["time"], table["high"], OSCILLATOR_SETTLE)
     kvco = spur_bench.oscillator_gain(VTUNE_LOCK - VTUNE_STEP, f_low, VTUNE_LOCK + VTUNE_STEP, f_high)
     return kvco, f_low, f_high, log
 
@@ -215,15 +224,16 @@ def stepped(values, name, lead=5e-9):
     return f"V{name} {name} 0 pwl({' '.join(points)})"
 
 
-def detector_deck(setting, cases, title):
+def detector_deck(setting, cases, title, step=TIME_STEP):
     """One detector through the cases (phase, code), one reference cycle each.
 
-    Cycles run case 0 twice, then case 0, case 1, ..., case N-1, and case 0
-    again: the first two let the bias and the pump settle, and the last
-    repeats the third to show that no cycle carries charge into the next.
+    Cycles run case 0 OPENING_CYCLES times, then case 0, case 1, ...,
+    case N-1, and case 0 again: the opening cycles let the bias and the pump
+    settle, and the last repeats the first counted case to show that no
+    cycle carries charge into the next.
     """
     vdd = setting.vdd
-    schedule = [cases[0], cases[0]] + list(cases) + [cases[0]]
+    schedule = [cases[0]] * OPENING_CYCLES + list(cases) + [cases[0]]
     phases = [math.radians(phase) for phase, _ in schedule]
     gain0 = [vdd if code & 1 else 0.0 for _, code in schedule]
     gain1 = [vdd if code & 2 else 0.0 for _, code in schedule]
@@ -233,13 +243,13 @@ def detector_deck(setting, cases, title):
         start = SOURCE_DELAY + cycle * 8e-9 - 1e-9
         measures.append(f"meas tran q_{cycle} integ i(Vout) from={max(start, 0):.4e} "
                         f"to={start + 8e-9:.4e}")
-    first = SOURCE_DELAY + 2 * 8e-9
+    first = SOURCE_DELAY + OPENING_CYCLES * 8e-9
     for name, node, edge in (("reference_edge", "pad", "rise"), ("sample_edge", "sample", "fall"),
                              ("pump_rise", "pump_en", "rise"), ("pump_fall", "pump_en", "fall")):
         measures.append(f"meas tran {name} when v(xdet.{node})={vdd / 2:.4f} {edge}=1 "
                         f"from={first - 1e-9:.4e}")
     # supply of the reference path, sampler and pump over the third case's cycle
-    start = SOURCE_DELAY + 4 * 8e-9 - 1e-9
+    start = SOURCE_DELAY + (OPENING_CYCLES + 2) * 8e-9 - 1e-9
     for name, source in (("supply", "Vsupply"), ("feed_sspd", "Vfeed_sspd"),
                          ("feed_pulser", "Vfeed_pulser")):
         measures.append(f"meas tran {name} avg i({source}) from={start:.4e} to={start + 8e-9:.4e}")
@@ -261,16 +271,16 @@ Xdet vdd_det out gain0 gain1 en ib_pulser_det ib_sspd_det phase spur_detector
 Vout out 0 {VTUNE_LOCK}
 .control
 set num_threads=1
-tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}
+tran {step} {stop:.4e} 0 {step}
 {chr(10).join(measures)}
 .endc
 .end
 """
 
 
-def run_detectors(setting, cases, tag, title):
-    log = decks.run(detector_deck(setting, cases, title), tag, setting.folder)
-    charges = spur_bench.sequence_charges(log, len(cases))
+def run_detectors(setting, cases, tag, title, step=TIME_STEP):
+    log = decks.run(detector_deck(setting, cases, title, step), tag, setting.folder)
+    charges = spur_bench.sequence_charges(log, len(cases), OPENING_CYCLES)
     timing = {name: decks.read_measure(log, name)
               for name in ("reference_edge", "sample_edge", "pump_rise", "pump_fall",
                            "supply", "feed_sspd", "feed_pulser")}
@@ -355,7 +365,7 @@ Xlpf_{x} vdd 0 vc_{x} vtune_{x} hold_{x} hold_{x} hold_{x} vpre_low_{x} vpre_mid
 * oscillator on vtune: its varactors are the filter's last capacitor
 {oscillator_block(setting, f"osc_{x}", f"vtune_{x}")}
 * start-up hold, a fixture: keeps vc at the locked voltage while the bias and
-* the oscillator start, and opens {RELEASE_CYCLES} reference cycles in
+* the oscillator start, and opens 2 ns before reference cycle {RELEASE_CYCLES}
 Vlock_{x} vlock_{x} 0 {VTUNE_LOCK}
 Vrelease_{x} release_{x} 0 pwl(0 1 {release:.4e} 1 {release + 10e-12:.4e} 0)
 Shold_{x} vc_{x} vlock_{x} release_{x} 0 start_hold
@@ -403,7 +413,8 @@ def main():
 
     # coarse lock point
     cases = [(phase, GAIN_CODE) for phase in SWEEP_DEGREES]
-    charges, timing = run_detectors(setting, cases, "sweep", "phase sweep at gain code 2")
+    charges, timing = run_detectors(setting, cases, "sweep", "phase sweep at gain code 2",
+                                    SWEEP_TIME_STEP)
     coarse = spur_bench.lock_phase(SWEEP_DEGREES, charges, slope)
 
     # lock point and gain at every code
@@ -418,7 +429,7 @@ def main():
     sample_delay = timing["sample_edge"] - timing["reference_edge"]
     crossing = spur_bench.crossing_delay(
         timing["reference_edge"], timing["sample_edge"],
-        SOURCE_MIDPOINT + 2 * 8e-9, lock, slope, OSCILLATOR_HZ)
+        SOURCE_MIDPOINT + OPENING_CYCLES * 8e-9, lock, slope, OSCILLATOR_HZ)
     print(f"lock_phase_deg = {lock:.2f}")
     print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")
     print(f"lock_crossing_ps = {crossing * 1e12:.1f}")

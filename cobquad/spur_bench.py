@@ -141,28 +141,36 @@ def periodic_ripple(t, v, frequency, t_stop, cycles, tolerance=0.2, floor=20e-6,
     return amplitude, slope * period
 
 
-def sequence_charges(log, count, tolerance=0.05, floor=0.5e-15):
-    """Charge per cycle of each case from the measures q_CYCLE of a stepped run.
-
-    The run's cycles are case 0 twice, then case 0, case 1, ..., case
-    count-1, and case 0 again, so case k is cycle k + 2. The last cycle
-    repeats cycle 2; the two must agree within `tolerance` or `floor`
-    coulombs, or the pump has not settled. The floor of 0.5 fC, 0.02 rad at
-    the nominal gain, admits the pump's memory of about 1% of the step from
-    the case before, which the last case, 45 degrees away, leaves.
-    """
-    count = waveform.require_whole(count, "count")
+def cycle_charges(log, cycles):
+    """Charges q_0 to q_(cycles-1) from the measures of a stepped run."""
+    cycles = waveform.require_whole(cycles, "cycles")
     values = []
-    for cycle in range(count + 3):
+    for cycle in range(cycles):
         name = f"q_{cycle}"
         match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
         if not match:
             raise SpurError(f"measure {name} missing from the log")
         values.append(float(match.group(1)))
-    first, repeat = values[2], values[-1]
+    return values
+
+
+def sequence_charges(log, count, opening, tolerance=0.05, floor=0.5e-15):
+    """Charge per cycle of each case from the measures q_CYCLE of a stepped run.
+
+    The run's cycles are case 0 `opening` times, then case 0, case 1, ...,
+    case count-1, and case 0 again, so case k is cycle k + opening. The last
+    cycle repeats case 0; the two must agree within `tolerance` or `floor`
+    coulombs, or the pump has not settled. The floor of 0.5 fC, 0.02 rad at
+    the nominal gain, admits the pump's memory of about 1% of the step from
+    the case before, which the last case, 45 degrees away, leaves.
+    """
+    count = waveform.require_whole(count, "count")
+    opening = waveform.require_whole(opening, "opening")
+    values = cycle_charges(log, opening + count + 1)
+    first, repeat = values[opening], values[-1]
     if abs(first - repeat) > max(tolerance * abs(first), floor):
         raise SpurError(f"case 0 gives {first:.4g} C, then {repeat:.4g} C when repeated")
-    return values[2:-1]
+    return values[opening:-1]
 
 
 def level_charges(log, cycles, tolerance=0.05, floor=0.5e-15):
@@ -178,13 +186,7 @@ def level_charges(log, cycles, tolerance=0.05, floor=0.5e-15):
     cycles = waveform.require_whole(cycles, "cycles", minimum=6)
     if cycles % 2:
         raise SpurError(f"an offset run has an even number of cycles, not {cycles}")
-    values = []
-    for cycle in range(cycles):
-        name = f"q_{cycle}"
-        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-        if not match:
-            raise SpurError(f"measure {name} missing from the log")
-        values.append(float(match.group(1)))
+    values = cycle_charges(log, cycles)
     first, repeat = values[1], values[-1]
     if abs(first - repeat) > max(tolerance * abs(first), floor):
         raise SpurError(f"the locked voltage gives {first:.4g} C, then {repeat:.4g} C at the end")

@@ -133,6 +133,24 @@ Pump offset toward the ends of the window
    reverted. The cascoded legs of the detector's rework later brought it to
    +3.7 uA at 0.3 V and -2.3 uA at 1.5 V at tt.
 
+Pump offset depends on the level before
+   With equal inputs at 0.9 V the pump moved 0.97 fC a cycle when held there,
+   0.81 fC two cycles after a step from 0.35 V and 1.29 fC two cycles after
+   one from 1.5 V (tt; 0.70, 0.36 and 1.00 fC at ss), so each printed offset
+   carries up to 0.5 fC from the level before it. Holding each level for one
+   cycle, with its charge taken only up to 4.5 ns after the reference edge,
+   clear of the next step, moved the offset at 0.9 V at ss from 0.37 to
+   0.55 uA: charge still flows several ns after the pulse. The offset run
+   keeps two cycles a level and whole-cycle windows.
+
+Ripple run off lock at a 10 ps step
+   With the ripple run at 10 ps and the gain run at 5 ps, the pump-on copy's
+   vtune ramped 58 uV a cycle against the pump-off copy, about 2.8 fC a
+   cycle at the lock point, and the spur read -80.7 instead of -87.7 dBc at
+   tt (-80.2 instead of -88.2 at ff). The phase sweep at 10 ps moved the
+   charges by at most 0.16 fC. The ripple run stays at 5 ps; only the sweep,
+   which just brackets the lock point, runs at 10 ps.
+
 Detector gain followed the corner, not R1
    gain x R1 was 15.2, 20.1 and 23.6 V/rad at ss, tt and ff. Slow sampling
    edges lost 18 to 28% of the sampled slope, the 1/1 pair did not track the

@@ -149,19 +149,29 @@ q_4 = 1.01e-15 from= 3.3e-08 to= 4.1e-08
 
 
 def test_sequence_charges_gives_one_charge_a_case():
-    assert spur_bench.sequence_charges(LOG, 2) == pytest.approx([1.00e-15, -5.00e-15])
+    assert spur_bench.sequence_charges(LOG, 2, 2) == pytest.approx([1.00e-15, -5.00e-15])
+
+
+def test_sequence_charges_after_one_opening_cycle():
+    # case 0 at cycle 1, case 2 at cycle 3, case 0 repeated at cycle 4
+    assert spur_bench.sequence_charges(LOG, 3, 1) == pytest.approx([1.20e-15, 1.00e-15, -5.00e-15])
+    # case 0 repeated at cycle 3 differs from cycle 1
+    with pytest.raises(SpurError):
+        spur_bench.sequence_charges(LOG, 2, 1)
 
 
 def test_sequence_charges_with_a_missing_measure_raises():
     with pytest.raises(SpurError):
-        spur_bench.sequence_charges(LOG, 3)
+        spur_bench.sequence_charges(LOG, 3, 2)
     with pytest.raises(SpurError):
-        spur_bench.sequence_charges(LOG.replace("q_3 =", "q_3 : failed"), 2)
+        spur_bench.sequence_charges(LOG.replace("q_3 =", "q_3 : failed"), 2, 2)
+    with pytest.raises(spur_bench.waveform.WaveformError):
+        spur_bench.sequence_charges(LOG, 2, 0)
 
 
 def test_sequence_charges_whose_repeat_differs_raises():
     with pytest.raises(SpurError):
-        spur_bench.sequence_charges(LOG.replace("q_4 = 1.01e-15", "q_4 = 2.00e-15"), 2)
+        spur_bench.sequence_charges(LOG.replace("q_4 = 1.01e-15", "q_4 = 2.00e-15"), 2, 2)
 
 
 # crossing delay and spur
