@@ -182,10 +182,11 @@ are ``signoff sim`` runs of 2026-12-20 on the schematic unless marked.
        the same phase response within 0.5 deg and the same verdict at twice
        the CPU time. Device bypass was tried and dropped (vc moved 11 mV in
        30 ns against the plain run), and looser tolerances saved nothing.
-     - The whole CI run of 2026-12-21 on a clean clone: loop 22.2, 22.2 and
-       23.2 CPU minutes at tt, ss and ff inside it, pfd 4.5 to 7 minutes of
-       wall time a corner, every bench inside its limit; 50.3 minutes of wall
-       time and 230.5 CPU minutes in all, in the README
+     - Two whole CI runs of 2026-12-21 on clean clones, every bench inside
+       its limit: the loop at tt took 22.2 and 25.7 CPU minutes inside them
+       (about 18 alone), so 25 is not held in every run and stays listed;
+       50.3 and 66.4 minutes of wall time, 230.5 and 261.5 CPU minutes in
+       all, in the README
    * - 2
      - The phase step was not a step: 30.4 deg at tt, 2.0 at ss, 8.5 at ff.
      - No basis for lock at ss or for the model comparison

@@ -45,7 +45,7 @@ logic's figures are RTL simulations. The run leaves them in
 | Wrong divided periods | 0 | 0 | 0 | 0 | schematic, `divider` |
 | Dead zone (deg) | at least 180 | 193.5 | 197.6 | 190.9 | schematic, `pfd` |
 | 90-degree flag, reference leading / lagging (deg) | 70 to 110 | 89.5 / 90.5 | 91.3 / 88.6 | 90.0 / 90.0 | schematic, `pfd` |
-| Reference spur (dBc) | at most -40 | -87.7 | -90.5 | -88.2 | schematic, `spur` |
+| Reference spur (dBc) | at most -40 | -87.8 | -90.4 | -88.3 | schematic, `spur` |
 | Loop's own spur from its output crossings (dBc) | | -61.9 | -62.7 | -61.9 | schematic, `loop` |
 | Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.446 | 0.556 | 0.290 | schematic noise into the model, `jitter` |
 | Phase-loop bandwidth (MHz) | 3 to 6 | 5.58 | 4.45 | **8.24** | model, `model` |
@@ -77,12 +77,23 @@ activity latch.
 
 Each loop run settles for 8 reference cycles, then moves every later
 reference edge by 41.7 ps (60 deg of the oscillator) and runs 32 more; lock is
-judged over the last 10. Inside the whole CI run the loop took 22.2, 22.2 and
-23.2 CPU minutes at tt, ss and ff, the model bench 8.1 to 9.0, the spur bench
-8.6 to 10.0 and the jitter bench 6.3 to 6.9. The whole of `.ci/run` (install, 605 unit
-tests, `signoff run` with its three planted faults) took 50.3 minutes of wall
-time and 230.5 CPU minutes on 8 cores; the 200 CPU-minute aim, which keeps a
-2-core machine inside CI's 120-minute limit, is not met yet and is listed.
+judged over the last 10.
+
+Two whole runs of `.ci/run` on clean clones (install, the unit tests,
+`signoff run` with its three planted faults) ended in `SIGNOFF OPEN`; the
+table quotes the second, on the committed benches. Their costs on this
+8-core machine:
+
+| Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter |
+|---|---|---|---|---|---|---|
+| first | 50.3 min | 230.5 min | 22.2, 22.2, 23.2 min | 8.1 to 9.0 | 8.6 to 10.0 | 6.3 to 6.9 |
+| second, spur bench cut | 66.4 min | 261.5 min | 25.7, 24.3, 25.6 min | 7.2 to 8.6 | 5.7 to 6.5 | 6.8 to 7.3 |
+
+The same benches cost 10 to 15% more CPU when the run is more crowded, and
+the second run's faults ran for 27 minutes against 14. The loop at tt alone
+takes about 18 CPU minutes. Neither the 200 CPU minutes that would keep a
+2-core machine inside CI's 120-minute limit nor 25 loop CPU minutes at tt in
+every whole run is met yet; both are listed.
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; this run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
