@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cobquad import decks, jitter, spur_bench, waveform  # noqa: E402
 from cobquad.loop_model import LinearLoop, ModelError  # noqa: E402
-from cobquad.loop_parameters import LoopParameters, gain_code_for  # noqa: E402
+from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels  # noqa: E402
 
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 REFERENCE_HZ = 125e6
@@ -29,7 +29,6 @@ NOTE = "estimate, schematic"
 TIME_STEP = 5e-12
 SETTLED = 8e-9
 RUN = 12e-9
-STEP_LOW, STEP_HIGH = 0.6, 1.2
 
 # kicks: two kicked copies beside one unkicked, ten kicks each
 # Fit rising and falling crossings, so kicks 1.5 ns apart keep eight settled crossings.
@@ -262,24 +261,28 @@ def run_oscillator(setting, band, vtune_source, tag, stop=RUN):
 
 
 def tune(setting):
-    """Band search at 0.9 V, then one run stepped from 0.6 to 1.2 V for the gain and its lag."""
+    """Band search at the mid preset, then one run stepped from the low to the high preset
+    for the curve and its lag; the gain code from the mid and high points, as the logic
+    counts it."""
+    low_level, mid, high_level = preset_levels(setting.vdd)
     curve = {}
     code = 0
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        table = run_oscillator(setting, trial, "0.9", f"band_{trial}")
+        table = run_oscillator(setting, trial, f"{mid:.4f}", f"band_{trial}")
         found = frequency(rising(table, "v(ip)", "v(in)", SETTLED), f"band {trial}")
-        print(f"band search: band {trial} at 0.9 V gives {found / 1e9:.4f} GHz (measured, schematic)")
+        print(f"band search: band {trial} at {mid:.4f} V gives {found / 1e9:.4f} GHz"
+              " (measured, schematic)")
         curve[trial] = found
         if found > TARGET_HZ:
             code = trial
     if code not in curve:
-        table = run_oscillator(setting, code, "0.9", f"band_{code}")
+        table = run_oscillator(setting, code, f"{mid:.4f}", f"band_{code}")
         curve[code] = frequency(rising(table, "v(ip)", "v(in)", SETTLED), f"band {code}")
 
     # vtune stepped once the first level has settled as far as the band search's
     edge = RUN + 0.1e-9
-    source = f"pwl(0 {STEP_LOW} {RUN:.4e} {STEP_LOW} {edge:.4e} {STEP_HIGH})"
+    source = f"pwl(0 {low_level:.4f} {RUN:.4e} {low_level:.4f} {edge:.4e} {high_level:.4f})"
     table = run_oscillator(setting, code, source, "step", stop=2 * RUN)
     rises = rising(table, "v(ip)", "v(in)")
     low = frequency(rises[(rises > SETTLED) & (rises < RUN)], "step, low level")
@@ -292,16 +295,17 @@ def tune(setting):
     lag = after[reached[0] + 1] - edge
 
     # vtune for 4 GHz on the parabola through the three levels
-    volts = np.array([STEP_LOW, 0.9, STEP_HIGH])
+    volts = np.array([low_level, mid, high_level])
     hertz = np.array([low, curve[code], high])
     roots = [r.real for r in np.roots(np.polyfit(volts, hertz - TARGET_HZ, 2))
-             if abs(r.imag) < 1e-12 and STEP_LOW <= r.real <= STEP_HIGH]
+             if abs(r.imag) < 1e-12 and low_level <= r.real <= high_level]
     if not roots:
-        raise decks.SimulationError(f"band {code} does not reach 4 GHz from {STEP_LOW} to {STEP_HIGH} V")
-    kvco = (high - low) / (STEP_HIGH - STEP_LOW)
-    gain_code = gain_code_for(kvco)
+        raise decks.SimulationError(
+            f"band {code} does not reach 4 GHz from {low_level:.3f} to {high_level:.3f} V")
+    kvco = (high - low) / (high_level - low_level)
+    gain_code = gain_code_for(gain_counts(curve[code], high, TARGET_HZ / 32))
     return {"band": code, "vtune": float(roots[0]), "kvco": kvco, "gain_code": gain_code,
-            "curve": {STEP_LOW: low, 0.9: curve[code], STEP_HIGH: high}, "lag": lag}
+            "curve": {low_level: low, mid: curve[code], high_level: high}, "lag": lag}
 
 
 # decks held at instants of a transient

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cobquad import block_measure, decks, lock, waveform  # noqa: E402
 from cobquad.acquisition import voltage_for  # noqa: E402
-from cobquad.loop_parameters import LoopParameters, gain_code_for  # noqa: E402
+from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels  # noqa: E402
 from cobquad.step_compare import StepError, fitted_run_response, model_error_pct  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
@@ -20,7 +20,7 @@ TARGET_HZ = DIVISION / REFERENCE_PERIOD
 STEP_DEGREES = 60.0
 STEP_TIME = STEP_DEGREES / 360.0 / TARGET_HZ
 SETTLE_CYCLES = 8
-STEP_CYCLES = 32
+STEP_CYCLES = 28
 JUDGED = 10
 # earliest first edge: the varactors' draw on vtune at start-up has relaxed into C1
 START = 48e-9
@@ -31,6 +31,11 @@ PROBE_LEAD = 0.7e-9
 EDGE = 0.3e-9
 # the model's tuning curve around the lock point, V
 LOCAL_LEVELS = (-0.1, -0.05, 0.0, 0.05, 0.1)
+# frequency pump and PFD reset as designed: the model's locked run never fires
+# the pump (fll_pulses counts it on transistors), so this bench does not
+# spend a run measuring them
+FREQUENCY_PUMP_A = 490e-6
+PFD_RESET_S = 0.6e-9
 # 25 steps a cycle: a run at 5 ps gave the same phase response within 0.5 deg
 # for half the CPU time; the trapezoidal rule lowers every frequency by 0.33%
 # at this step, in the tuning runs as in the loop, and the loop absorbs it
@@ -105,22 +110,27 @@ def oscillator_frequency(setting, band, vtune, tag, time_step=TIME_STEP):
 
 
 def tune(setting, time_step=TIME_STEP):
-    """Band search at 0.9 V, gain code from 0.6 and 1.2 V, then vtune for 4 GHz."""
+    """Band search at the mid preset, gain code from the mid and high presets, then
+    vtune for 4 GHz."""
+    _, mid, high = preset_levels(setting.vdd)
     code = 0
+    runs = {}
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        frequency, _ = oscillator_frequency(setting, trial, 0.9, f"band_{trial}", time_step)
-        print(f"band search: band {trial} at 0.9 V gives {frequency / 1e9:.4f} GHz")
-        if frequency > TARGET_HZ:
+        runs[trial] = oscillator_frequency(setting, trial, mid, f"band_{trial}", time_step)
+        print(f"band search: band {trial} at {mid:.4f} V gives {runs[trial][0] / 1e9:.4f} GHz")
+        if runs[trial][0] > TARGET_HZ:
             code = trial
-    low, common = oscillator_frequency(setting, code, 0.6, "gain_low", time_step)
-    high, _ = oscillator_frequency(setting, code, 1.2, "gain_high", time_step)
-    kvco = (high - low) / 0.6
-    gain_code = gain_code_for(kvco)
+    if code not in runs:
+        runs[code] = oscillator_frequency(setting, code, mid, f"band_{code}", time_step)
+    low, common = runs[code]
+    high_frequency, _ = oscillator_frequency(setting, code, high, "gain_high", time_step)
+    kvco = (high_frequency - low) / (high - mid)
+    gain_code = gain_code_for(gain_counts(low, high_frequency, 1.0 / REFERENCE_PERIOD))
 
     # secant on vtune, limited to the window
-    points = [(0.6, low), (1.2, high)]
-    vtune = 0.9
+    points = [(mid, low), (high, high_frequency)]
+    vtune = mid
     for attempt in range(4):
         (v1, f1), (v2, f2) = points[-2], points[-1]
         if f2 == f1:
@@ -385,10 +395,10 @@ def model_parameters(setting, tune_result, tank_peak, tank_common, sign, lock_vt
 
     The band's settled curve around the lock point, the frequency's lag
     behind vtune and the varactors' load come from one staircase of the
-    oscillator; the filter, detector and frequency pump are measured here
-    too. The frequency loop is silent in a locked run (fll_pulses counts it
-    on transistors), so the model's PFD opens at the dead zone's bound and
-    passes what the guard lets through, one reset delay of the pump.
+    oscillator; the filter and detector are measured here too. The frequency
+    loop is silent in a locked run (fll_pulses counts it on transistors), so
+    the model's PFD opens at the dead zone's bound and passes what the guard
+    lets through, one reset delay of the pump at its design current.
 
     The curve is taken around the transistor loop's own lock point and
     moved to meet 4 GHz there: the sampler's load and the loop's time step
@@ -402,7 +412,6 @@ def model_parameters(setting, tune_result, tank_peak, tank_common, sign, lock_vt
     volts, hertz = np.array(curves[band]).T
     shift = TARGET_HZ - float(np.interp(lock_vtune, volts, hertz))
     filters = block_measure.measure_filter(setting)
-    pump = block_measure.measure_pump(setting)
     detector = block_measure.measure_detector(
         setting, tank_peak, tank_common, tune_result["vtune"], sign,
         codes=(tune_result["gain_code"],))
@@ -415,12 +424,12 @@ def model_parameters(setting, tune_result, tank_peak, tank_common, sign, lock_vt
         detector_offset_a=detector["offset_a"],
         pump_width_s=detector["pump_width_s"],
         sample_delay_s=detector["sample_delay_s"],
-        fll_source_a=pump["source_a"],
-        fll_sink_a=pump["sink_a"],
+        fll_source_a=FREQUENCY_PUMP_A,
+        fll_sink_a=FREQUENCY_PUMP_A,
         dead_zone_up_deg=180.0,
         dead_zone_dn_deg=180.0,
-        passed_charge_up_c=pump["source_a"] * pump["reset_delay_s"],
-        passed_charge_dn_c=pump["sink_a"] * pump["reset_delay_s"],
+        passed_charge_up_c=FREQUENCY_PUMP_A * PFD_RESET_S,
+        passed_charge_dn_c=FREQUENCY_PUMP_A * PFD_RESET_S,
         flag_up_deg=90.0,
         flag_dn_deg=90.0,
         r1_ohm=filters["r1_ohm"],
@@ -431,7 +440,9 @@ def model_parameters(setting, tune_result, tank_peak, tank_common, sign, lock_vt
         preset_v=tuple(filters["preset_v"]),
         window_v=(0.3, 1.5),
         pump_delay_s=detector["pump_start_s"] - detector["sample_delay_s"],
-        pfd_reset_delay_s=pump["reset_delay_s"],
+        pfd_reset_delay_s=PFD_RESET_S,
+        measured_gain_scales={int(code): float(scale)
+                              for code, scale in detector["gain_scales"].items()},
         source="schematic",
         run=f"python3 benches/loop.py at {setting.corner}",
     )

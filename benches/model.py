@@ -51,7 +51,8 @@ def measure(setting):
     main = tuning.choices[0]
     detector = block_measure.measure_detector(
         setting, tuning.tank_peak_v, tuning.tank_common_v, main.vtune,
-        math.copysign(1.0, main.kvco_hz_per_v), codes=(main.gain_code,))
+        math.copysign(1.0, main.kvco_hz_per_v),
+        codes=sorted({choice.gain_code for choice in tuning.choices}))
     pump = block_measure.measure_pump(setting)
     pfd = block_measure.measure_pfd(setting)
 
@@ -83,6 +84,8 @@ def measure(setting):
         window_v=WINDOW_V,
         pump_delay_s=float(detector["pump_start_s"] - detector["sample_delay_s"]),
         pfd_reset_delay_s=float(pump["reset_delay_s"]),
+        measured_gain_scales={int(code): float(scale)
+                              for code, scale in detector["gain_scales"].items()},
         source="schematic",
         run=f"python3 benches/model.py at {setting.corner}, {datetime.date.today().isoformat()}",
         extra=plain({
@@ -96,7 +99,6 @@ def measure(setting):
             "tank_peak_v": tuning.tank_peak_v,
             "tank_common_v": tuning.tank_common_v,
             "detector_peak_a": detector["peak_a"],
-            "detector_gain_scales": detector["gain_scales"],
             "detector_lock_phase_deg": detector["lock_phase_deg"],
             "fll_pulse_width_s": pump["pulse_width_s"],
             "not_measured": "window_v and pump_compliance_v are design values; the "

@@ -20,9 +20,10 @@ from cobquad import decks, spur_bench, waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSCILLATOR_HZ = 4.0e9
-# locked point: the reset band, with vtune mid-window where the band search leaves it
+# locked point: the reset band, with vtune where the band search leaves it
+# (0.75 to 0.9 V at 1.8 V)
 BAND = 8
-VTUNE_LOCK = 0.9
+VTUNE_LOCK = 0.8
 VTUNE_STEP = 0.1
 # tap buffer's output: 0.5 V peak differential, common mode 0.2 V below vdd
 TAP_PEAK = 0.25
@@ -41,6 +42,7 @@ SOURCE_DELAY = 2e-9
 SOURCE_MIDPOINT = SOURCE_DELAY + 0.15e-9
 SWEEP_DEGREES = [45.0 * k for k in range(8)]
 GAIN_STEP = 10.0
+# the middle code: above the codes chosen at tt and ff, so its ripple is the larger
 GAIN_CODE = 2
 # cycles that settle the bias and pump before the first counted case
 OPENING_CYCLES = 1
@@ -48,7 +50,7 @@ RIPPLE_CYCLES = 3
 RIPPLE_WINDOW = 2
 RELEASE_CYCLES = 1
 # tuning voltages for the offset: the window's ends, 50 mV inside them and the lock point
-OFFSET_LEVELS = [0.3, 0.35, 0.9, 1.35, 1.5]
+OFFSET_LEVELS = [0.3, 0.35, 0.8, 1.35, 1.5]
 BIAS_PORTS = ("ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q ib_div "
               "ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid vpre_high")
 

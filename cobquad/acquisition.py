@@ -14,8 +14,10 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from cobquad.loop_model import DETECTOR_PERIOD_S, DIVISION, REFERENCE_HZ, ModelError, tuning_curve
-from cobquad.loop_parameters import gain_code_for
+from cobquad.loop_model import (
+    DETECTOR_PERIOD_S, DIVISION, REFERENCE_HZ, LinearLoop, ModelError, tuning_curve,
+)
+from cobquad.loop_parameters import gain_code_for, gain_counts
 from cobquad.pins import AnalogOutputs, LogicOutputs
 
 TABLE_STEP_V = 1e-3
@@ -685,12 +687,12 @@ def searched_band(parameters, reference_hz=REFERENCE_HZ):
     return code
 
 
-def chosen_gain_code(parameters, band):
-    """Gain code whose scale brings the band's mean gain from 0.6 to 1.2 V nearest the
-    oscillator gain that the loop filter was sized for."""
+def chosen_gain_code(parameters, band, reference_hz=REFERENCE_HZ):
+    """Gain code from the band's counts at the mid and high presets, as the logic
+    chooses it."""
     curve = _Curve(parameters, band)
-    low, high = 0.6, 1.2
-    return gain_code_for((curve.frequency(high) - curve.frequency(low)) / (high - low))
+    _, mid, high = parameters.preset_v
+    return gain_code_for(gain_counts(curve.frequency(mid), curve.frequency(high), reference_hz))
 
 
 def voltage_for(parameters, band, frequency_hz):
@@ -705,6 +707,30 @@ def voltage_for(parameters, band, frequency_hz):
                                f"{crossing.size} times inside {low} to {high} V, needs once")
     k = int(crossing[0])
     return float(grid[k] - values[k] * (grid[k + 1] - grid[k]) / (values[k + 1] - values[k]))
+
+
+@dataclass(frozen=True)
+class SweepPoint:
+    reference_hz: float
+    band: int
+    vtune: float
+    gain_code: int
+    bandwidth_hz: float
+    margin_deg: float
+
+
+def reference_sweep(parameters, references):
+    """The linear loop at the band, lock point and gain code that the logic reaches
+    for each reference. The parameters need every band's curve."""
+    points = []
+    for reference in references:
+        band = searched_band(parameters, reference)
+        gain = chosen_gain_code(parameters, band, reference)
+        vtune = voltage_for(parameters, band, DIVISION * reference)
+        loop = LinearLoop(parameters, band, vtune, gain, reference_hz=reference)
+        points.append(SweepPoint(reference, band, vtune, gain, loop.bandwidth_hz(),
+                                 loop.phase_margin_deg()))
+    return points
 
 
 def sequencer_pins(band, gain, step):
@@ -854,7 +880,7 @@ def lock_time(parameters, frequency_error=0.02, start_phase=0.0, reference_hz=RE
     """
     target = DIVISION * reference_hz
     band = searched_band(parameters, reference_hz) if band is None else band
-    gain = chosen_gain_code(parameters, band) if gain_code is None else gain_code
+    gain = chosen_gain_code(parameters, band, reference_hz) if gain_code is None else gain_code
     voltage_for(parameters, band, target)
     start = voltage_for(parameters, band, target * (1.0 + frequency_error))
 
@@ -877,7 +903,7 @@ def locked_model(parameters, reference_hz=REFERENCE_HZ, band=None, gain_code=Non
     """
     target = DIVISION * reference_hz
     band = searched_band(parameters, reference_hz) if band is None else band
-    gain = chosen_gain_code(parameters, band) if gain_code is None else gain_code
+    gain = chosen_gain_code(parameters, band, reference_hz) if gain_code is None else gain_code
     model = AcquisitionModel(parameters, reference_hz, seed)
     model.pins = replace(model.pins, gain=gain)
     model.start_at(voltage_for(parameters, band, target), band=band)

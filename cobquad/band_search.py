@@ -10,7 +10,8 @@ MULTIPLIER = 32
 DIVIDER = 64
 WINDOW_REFERENCE_CYCLES = 512
 TARGET_COUNT = WINDOW_REFERENCE_CYCLES * MULTIPLIER // DIVIDER
-SEARCH_VTUNE = 0.9
+# the mid preset at 1.8 V; the ladder puts it 5% lower at ss and 5% higher at ff
+SEARCH_VTUNE = 0.75
 REFERENCES_HZ = (121.875e6, 125e6, 128.125e6)
 REFERENCE_NAMES = ("low", "mid", "high")
 # the whole reference range in 25 kHz steps

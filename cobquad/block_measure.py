@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from cobquad import decks, pfd_bench, waveform
-from cobquad.loop_parameters import LoopParameters, gain_code_for
+from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels
 
 REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
@@ -486,7 +486,6 @@ def tuning_run(setting, segments, levels, tag="curve"):
 
 # oscillator: the whole tuning measurement
 
-PRESET_LOW, PRESET_MID, PRESET_HIGH = 0.6, 0.9, 1.2
 RESET_BAND = 8
 REFERENCES = (125e6, 121.875e6, 128.125e6)
 
@@ -501,7 +500,7 @@ class Choice:
     curve: list             # [[vtune, frequency], ...] of the band
     vtune: float
     kvco_hz_per_v: float    # local settled gain at vtune
-    preset_kvco_hz_per_v: float     # from the 0.6 and 1.2 V points, as the logic counts
+    preset_kvco_hz_per_v: float     # between the gain presets, as the logic counts
     gain_code: int
 
 
@@ -509,7 +508,7 @@ class Choice:
 class Tuning:
     """Settled oscillator figures at one corner."""
 
-    band_frequencies: dict  # band: settled frequency at 0.9 V, for every band measured there
+    band_frequencies: dict  # band: settled frequency at the mid preset, for every band measured there
     choices: list           # a Choice for the first reference, then each other one reached
     curves: dict            # band: [[vtune, frequency], ...], every settled point measured
     time_constant_s: float  # mean delay of the frequency's response to a vtune step
@@ -518,44 +517,51 @@ class Tuning:
     tank_common_v: float
     misses: dict            # reference: why no lock point was found there
     searches: dict          # reference: (band, trials) of its search
+    levels: tuple = ()      # the presets, low, mid and high
 
     def reference_fail(self, reference):
-        """The logic's ref_fail: the search ends on an outer band still on the wrong side."""
+        """The logic's ref_fail: the search ends on an outer band still on the wrong side,
+        band 0 at the mid preset or band 15 at the high one."""
         band, _ = self.searches[reference]
         target = DIVISION * reference
-        frequency = self.band_frequencies[band]
-        return (band == 0 and frequency < target) or (band == BANDS - 1 and frequency > target)
+        if band == 0:
+            return self.band_frequencies[band] < target
+        if band == BANDS - 1 and self.band_frequencies[band] > target:
+            return frequency_at(self.curves[band], self.levels[2]) > target
+        return False
 
 
-def choose(reference, curve, band, trials):
-    """Lock point on a band's settled curve, and the gain code from its 0.6 and 1.2 V points."""
+def choose(reference, curve, band, trials, levels):
+    """Lock point on a band's settled curve, and the gain code from its points at the
+    mid and high presets of `levels` (low, mid, high)."""
     target = DIVISION * reference
     vtune = vtune_for(curve, target)
-    low = frequency_at(curve, PRESET_LOW)
-    high = frequency_at(curve, PRESET_HIGH)
-    preset_kvco = (high - low) / (PRESET_HIGH - PRESET_LOW)
+    _, mid, high = levels
+    at_mid, at_high = frequency_at(curve, mid), frequency_at(curve, high)
+    preset_kvco = (at_high - at_mid) / (high - mid)
     return Choice(reference, band, trials, curve, vtune, slope_at(curve, vtune), preset_kvco,
-                  gain_code_for(preset_kvco))
+                  gain_code_for(gain_counts(at_mid, at_high, reference)))
 
 
 # places the point near an outer band's lock; its curve comes from the points measured
 ESTIMATE_KVCO = -300e6
 
 
-def end_estimate(band_frequency, target):
-    """vtune near which a band measured at 0.9 V should meet the target."""
-    guess = PRESET_MID + (target - band_frequency) / ESTIMATE_KVCO
+def end_estimate(band_frequency, target, levels):
+    """vtune near which a band measured at the mid preset should meet the target."""
+    guess = levels[1] + (target - band_frequency) / ESTIMATE_KVCO
     guess = min(max(guess, TUNING_LEVELS[0] + 0.05), TUNING_LEVELS[-1] - 0.05)
     # keep it clear of the points measured anyway
-    for level in (PRESET_LOW, PRESET_MID, PRESET_HIGH):
+    for level in levels:
         if abs(guess - level) < 0.075:
             guess = level + math.copysign(0.075, guess - level)
     return round(guess, 4)
 
 
-def end_segments(band, estimate):
-    """An outer band from a cold start at 0.6 V, then up through its estimate, 0.9 and 1.2 V."""
-    return staircase(band, sorted({PRESET_LOW, estimate, PRESET_MID, PRESET_HIGH}))
+def end_segments(band, estimate, levels):
+    """An outer band from a cold start at the low preset, then up through its estimate and
+    the other presets."""
+    return staircase(band, sorted({estimate, *levels}))
 
 
 def cold_frequencies(setting, bands, level):
@@ -605,36 +611,40 @@ def measure_tuning(setting, references=REFERENCES):
     turns on during a run reads several MHz low for tens of nanoseconds,
     where the logic waits a microsecond. The band chosen at the first
     reference gets the whole curve over TUNING_LEVELS and its step response.
-    A band chosen only at another reference gets 0.6, 0.9 and 1.2 V and one
-    point near its lock point, the reset band 0.6, 0.9 and 1.2 V, and the
-    first band's neighbours 0.9 V.
+    A band chosen only at another reference gets the three presets and one
+    point near its lock point, the reset band the three presets, and the
+    first band's neighbours the mid preset. The presets are the ladder's
+    taps at the setting's supply.
     """
+    levels = preset_levels(setting.vdd)
+    mid = levels[1]
     try:
         searches, frequencies = search_steps(
             [DIVISION * r for r in references],
-            lambda bands: cold_frequencies(setting, bands, PRESET_MID))
+            lambda bands: cold_frequencies(setting, bands, mid))
     except waveform.WaveformError as error:
         raise failure(f"search: {error}") from None
     main = searches[0][0]
 
     # the main band's curve and step response
     holds, table, measured, steps = tuning_run(setting, staircase(main), len(TUNING_LEVELS))
-    frequencies.setdefault(main, dict(map(tuple, measured[main]))[PRESET_MID])
+    if main not in frequencies:
+        frequencies[main] = frequency_at(measured[main], mid)
 
     # the other references' bands, and the neighbours; a search that ends on band 0
     # has not tried it
     frequencies.update(cold_frequencies(
-        setting, sorted({band for band, _ in searches} - set(frequencies)), PRESET_MID))
-    curves = {band: [[PRESET_MID, frequency]] for band, frequency in frequencies.items()}
+        setting, sorted({band for band, _ in searches} - set(frequencies)), mid))
+    curves = {band: [[mid, frequency]] for band, frequency in frequencies.items()}
     curves[main] = measured[main]
     ends = []
     for reference, (band, _) in zip(references[1:], searches[1:]):
         if band != main and band not in [end for end, _ in ends]:
-            ends.append((band, end_segments(band, end_estimate(frequencies[band],
-                                                               DIVISION * reference))))
+            estimate = end_estimate(frequencies[band], DIVISION * reference, levels)
+            ends.append((band, end_segments(band, estimate, levels)))
     # the model starts in the reset band, which needs a curve of its own
     if RESET_BAND != main and RESET_BAND not in [end for end, _ in ends]:
-        ends.append((RESET_BAND, staircase(RESET_BAND, (PRESET_LOW, PRESET_MID, PRESET_HIGH))))
+        ends.append((RESET_BAND, staircase(RESET_BAND, levels)))
     for band, segments in ends:
         tag = f"band_{band}_curve"
         end_holds, _ = run_oscillator(setting, segments, tag)
@@ -644,11 +654,11 @@ def measure_tuning(setting, references=REFERENCES):
             raise failure(f"{tag}: {error}") from None
     neighbours = [band for band in (main - 1, main + 1)
                   if 0 <= band < BANDS and band not in frequencies]
-    frequencies.update(cold_frequencies(setting, neighbours, PRESET_MID))
-    curves.update({band: [[PRESET_MID, frequencies[band]]] for band in neighbours})
+    frequencies.update(cold_frequencies(setting, neighbours, mid))
+    curves.update({band: [[mid, frequencies[band]]] for band in neighbours})
 
     try:
-        choices = [choose(references[0], curves[main], main, searches[0][1])]
+        choices = [choose(references[0], curves[main], main, searches[0][1], levels)]
         lock = choices[0].vtune
         # step whose range holds the lock point
         index = int(np.clip(np.searchsorted(TUNING_LEVELS, lock), 1, len(TUNING_LEVELS) - 1))
@@ -665,11 +675,11 @@ def measure_tuning(setting, references=REFERENCES):
     misses = {}
     for reference, (band, trials) in zip(references[1:], searches[1:]):
         try:
-            choices.append(choose(reference, curves[band], band, trials))
+            choices.append(choose(reference, curves[band], band, trials, levels))
         except waveform.WaveformError as error:
             misses[reference] = f"band {band}: {error}"
     return Tuning(frequencies, choices, curves, time_constant, capacitance, peak, common, misses,
-                  dict(zip(references, searches)))
+                  dict(zip(references, searches)), levels)
 
 
 # sampling detector
@@ -846,6 +856,25 @@ def run_detector(setting, cases, tank_peak, tank_common, vout, tag):
         raise failure(f"{tag}: {error}") from None
 
 
+def lock_on_three(step, minus, centre, plus, slope_sign):
+    """Lock point and slope from charges at -step, 0 and +step degrees.
+
+    The lock point is the straight line's zero. The slope there is read on the
+    parabola through the three points, as a share of the centre's slope, since
+    the characteristic is not a pure sine and the zero can sit several degrees
+    off the centre. Returns (lock offset in degrees, slope share).
+    """
+    values = [waveform.require_number(value, "charge") for value in (minus, centre, plus)]
+    line = np.polyfit([-step, 0.0, step], values, 1)
+    if line[0] * slope_sign <= 0.0:
+        raise waveform.WaveformError("the detector's slope at the lock point has the wrong sign")
+    offset = -line[1] / line[0]
+    if abs(offset) > step:
+        raise waveform.WaveformError(f"lock point {offset:.1f} deg beyond the points measured")
+    bend = np.polyfit([-step, 0.0, step], values, 2)
+    return float(offset), float(1.0 + 2.0 * bend[0] * offset / bend[1])
+
+
 def measure_detector(setting, tank_peak, tank_common, vout, kvco_sign, codes=(MIDDLE_CODE,)):
     """Gain, offset, lock phase, pump width and sample delay of the sampling detector.
 
@@ -874,12 +903,11 @@ def measure_detector(setting, tank_peak, tank_common, vout, kvco_sign, codes=(MI
             minus, plus = charges[1 + 2 * index], charges[2 + 2 * index]
             gains[code] = (plus - minus) / (2 * math.radians(step)) / REFERENCE_PERIOD
             if code == MIDDLE_CODE:
-                fit = np.polyfit([-step, 0.0, step], [minus, charges[0], plus], 1)
+                offset_deg, at_lock = lock_on_three(step, minus, charges[0], plus, slope)
         if MIDDLE_CODE not in gains:
             raise waveform.WaveformError("the middle gain code was not measured")
-        if fit[0] * slope <= 0.0:
-            raise waveform.WaveformError("the detector's slope at the lock point has the wrong sign")
-        lock = float((coarse - fit[1] / fit[0]) % 360.0)
+        lock = float((coarse + offset_deg) % 360.0)
+        gains = {code: gain * at_lock for code, gain in gains.items()}
 
         # timing of the lock-point cycle, the third of the run
         time, vdd = table["time"], setting.vdd
@@ -920,6 +948,8 @@ DIV16_DELAY = 1e-9 + EDGE_OFFSET
 PUMP_DATA = ("i(vout)", "up", "dn")
 # the PFD's reset overlap at the end of each pulse is about 0.7 ns at tt
 OVERLAP_GUARD = 1.0e-9
+# every long pulse of a side, the first included, within this share of their mean
+PUMP_SETTLED = 0.03
 
 
 def pump_deck(setting, vout, data):
@@ -999,8 +1029,8 @@ def pulses(t, v, level):
     return result
 
 
-def pulse_current(t, current, spans, lead=1.2e-9, trail=0.4e-9):
-    """Mean current over the middle of each pulse, [start + lead, end - trail], averaged."""
+def pulse_currents(t, current, spans, lead=1.2e-9, trail=0.4e-9):
+    """Mean current over the middle of each pulse, [start + lead, end - trail]."""
     values = []
     for start, end in spans:
         if end - trail - (start + lead) < 0.2e-9:
@@ -1009,7 +1039,33 @@ def pulse_current(t, current, spans, lead=1.2e-9, trail=0.4e-9):
         values.append(waveform.charge(t, current, start + lead, end - trail) / window)
     if not values:
         raise waveform.WaveformError("no pump pulse")
-    return float(np.mean(values))
+    return values
+
+
+def pulse_current(t, current, spans, lead=1.2e-9, trail=0.4e-9):
+    """Mean current over the middle of each pulse, averaged over the pulses."""
+    return float(np.mean(pulse_currents(t, current, spans, lead, trail)))
+
+
+def settled_spread(values, tolerance, name):
+    """Spread of values about their mean, as a share of it; raises past tolerance.
+
+    A pump whose pulses still drift from one to the next (a cell that does not
+    settle between pulses) fails here instead of giving a figure that depends on
+    how many cycles ran.
+    """
+    values = np.asarray([waveform.require_number(value, name) for value in values])
+    if values.size < 2:
+        raise waveform.WaveformError(f"{name}: {values.size} pulses, needs two to check settling")
+    mean = float(np.mean(values))
+    if mean == 0.0:
+        raise waveform.WaveformError(f"{name}: pulses average to zero")
+    spread = float((values.max() - values.min()) / abs(mean))
+    if spread > tolerance:
+        readings = ", ".join(f"{value * 1e6:.4g}" for value in values)
+        raise waveform.WaveformError(f"{name} not settled: pulses read {readings} uA, "
+                                     f"{spread:.1%} apart against {tolerance:.0%}")
+    return spread
 
 
 def measure_pump(setting, vout=0.9):
@@ -1021,15 +1077,22 @@ def measure_pump(setting, vout=0.9):
         time, vdd = table["time"], setting.vdd
         # the side that leads gives the long pulses; the other only its reset overlap
         least = PUMP_LEAD / 2
-        up = [span for span in pulses(time, table["up"], vdd / 2) if span[1] - span[0] > least]
-        dn = [span for span in pulses(time, table["dn"], vdd / 2) if span[1] - span[0] > least]
-        up, dn = up[PUMP_WARM:], dn[1:]
-        if len(up) != PUMP_CYCLES or len(dn) != PUMP_CYCLES - 1:
-            raise waveform.WaveformError(f"{len(up)} UP and {len(dn)} DN pulses measured, "
-                                         f"needs {PUMP_CYCLES} and {PUMP_CYCLES - 1}")
+        every_up = [span for span in pulses(time, table["up"], vdd / 2) if span[1] - span[0] > least]
+        every_dn = [span for span in pulses(time, table["dn"], vdd / 2) if span[1] - span[0] > least]
+        if len(every_up) != PUMP_WARM + PUMP_CYCLES or len(every_dn) != PUMP_CYCLES:
+            raise waveform.WaveformError(
+                f"{len(every_up)} UP and {len(every_dn)} DN pulses, "
+                f"needs {PUMP_WARM + PUMP_CYCLES} and {PUMP_CYCLES}")
         # the window ends before the other side's reset pulse, which cancels the pump
-        sink = -pulse_current(time, table["i(vout)"], up, trail=OVERLAP_GUARD)
-        source = pulse_current(time, table["i(vout)"], dn, trail=OVERLAP_GUARD)
+        sinks = [-value for value in
+                 pulse_currents(time, table["i(vout)"], every_up, trail=OVERLAP_GUARD)]
+        sources = pulse_currents(time, table["i(vout)"], every_dn, trail=OVERLAP_GUARD)
+        # the warm-up pulses are checked for settling but left out of the figure
+        settled_spread(sinks, PUMP_SETTLED, "sink")
+        settled_spread(sources, PUMP_SETTLED, "source")
+        sink = float(np.mean(sinks[PUMP_WARM:]))
+        source = float(np.mean(sources[1:]))
+        up, dn = every_up[PUMP_WARM:], every_dn[1:]
         widths = [end - start for start, end in up + dn]
         # the lagging side's pulse lasts the PFD's reset delay
         overlaps = [end - start for name in ("up", "dn")

@@ -11,14 +11,35 @@ from pathlib import Path
 
 PARAMETER_FOLDER = Path(__file__).resolve().parent / "parameters"
 GAIN_SCALES = (0.64, 0.82, 1.0, 1.18)
-# the gain code brings the band's measured |Kvco| times its scale nearest this
-GAIN_TARGET_HZ_PER_V = 265e6
+# preset ladder taps as shares of the supply: low, mid (band search and rest)
+# and high; 0.6, 0.75 and 1.05 V at 1.8 V
+PRESET_SHARES = (4 / 12, 5 / 12, 7 / 12)
+# the band's gain is counted at the mid and high presets, 4096 reference
+# cycles each, 64 f / f_ref counts a window
+GAIN_WINDOW = 4096
+# the code brings the gain times its scale nearest 195 MHz/V over the 0.3 V
+# between the presets at 1.8 V: 29.95 counts at 125 MHz. The nearest scale
+# changes at 27.5, 32.9 and 41.0 counts; the logic compares whole counts.
+GAIN_TARGET_HZ_PER_V = 195e6
+GAIN_COUNT_EDGES = (27.5, 32.5, 41.5)
 
 
-def gain_code_for(kvco_hz_per_v):
-    """The sampling pump's gain code that the sequencer chooses for a band's gain."""
-    return min(range(len(GAIN_SCALES)),
-               key=lambda code: abs(abs(kvco_hz_per_v) * GAIN_SCALES[code] - GAIN_TARGET_HZ_PER_V))
+def preset_levels(vdd):
+    """The preset ladder's low, mid and high levels at a supply."""
+    return tuple(share * vdd for share in PRESET_SHARES)
+
+
+def gain_counts(frequency_mid_hz, frequency_high_hz, reference_hz):
+    """Difference of the logic's counts of a band at the mid and high presets."""
+    return GAIN_WINDOW / 64.0 * abs(frequency_high_hz - frequency_mid_hz) / reference_hz
+
+
+def gain_code_for(counts):
+    """The sampling pump's gain code that the sequencer chooses for a count difference."""
+    for code, edge in zip((3, 2, 1), GAIN_COUNT_EDGES):
+        if counts < edge:
+            return code
+    return 0
 
 
 @dataclass
@@ -70,6 +91,8 @@ class LoopParameters:
     pfd_reset_delay_s: float = 0.5e-9
     # vc beyond which the pumps deliver no current, low and high
     pump_compliance_v: tuple = (0.2, 1.6)
+    # gain code: scale against the middle code, as measured; codes not here take the design's
+    measured_gain_scales: dict = field(default_factory=dict)
 
     # where the figures came from
     source: str = "schematic"
@@ -77,7 +100,7 @@ class LoopParameters:
     extra: dict = field(default_factory=dict)
 
     def gain_scale(self, code):
-        return GAIN_SCALES[code]
+        return self.measured_gain_scales.get(code, GAIN_SCALES[code])
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1, sort_keys=True)
@@ -90,6 +113,8 @@ class LoopParameters:
         if unknown:
             raise ValueError(f"unknown loop parameters: {sorted(unknown)}")
         data["tuning_curves"] = {int(band): curve for band, curve in data["tuning_curves"].items()}
+        data["measured_gain_scales"] = {
+            int(code): scale for code, scale in data.get("measured_gain_scales", {}).items()}
         data["preset_v"] = tuple(data["preset_v"])
         data["window_v"] = tuple(data["window_v"])
         return cls(**data)

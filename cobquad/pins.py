@@ -20,9 +20,9 @@ class LogicOutputs:
     band: int = 8               # b3..b0, higher code lower frequency
     trim: int = 16              # t4..t0
     gain: int = 2               # gain1..gain0, sampling-pump scale 0.64, 0.82, 1.0, 1.18
-    hold_low: bool = False      # vc tied to the 0.6 V preset
-    hold_mid: bool = True       # vc tied to the 0.9 V preset
-    hold_high: bool = False     # vc tied to the 1.2 V preset
+    hold_low: bool = False      # vc tied to the low preset, 0.6 V at 1.8 V
+    hold_mid: bool = True       # vc tied to the mid preset, 0.75 V at 1.8 V
+    hold_high: bool = False     # vc tied to the high preset, 1.05 V at 1.8 V
     fll_en: bool = False        # frequency pump enabled
     sample_en: bool = False     # sampling pump enabled
     bypass: bool = True         # plain PFD, no dead zone

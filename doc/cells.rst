@@ -68,7 +68,7 @@ diode-connected nfet of its own, so its ``ib`` pin sits between 0.4 and 1.3 V.
      - ``vdd vss ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q
        ib_div ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid
        vpre_high``
-     - vswing is the CML low level, vpre_* are 0.6, 0.9 and 1.2 V at 1.8 V
+     - vswing is the CML low level, vpre_* are 4/12, 5/12 and 7/12 of vdd (0.6, 0.75 and 1.05 V at 1.8 V)
    * - ``qed``
      - ``vdd vss ip in qp qn swap ib out``
      - swap exchanges I and Q at the Gilbert cell and inverts one

@@ -220,8 +220,10 @@ are ``signoff sim`` runs of 2026-12-20 on the schematic unless marked.
      - Can leave the loop without gain
      - The band search on measured curves checks every reference end.
      - ``vco`` prints ``window_ok`` = 1 at tt, ss, ff for the three
-       references; over the whole range a third of references at ss lock
-       where the slope falls to 62 MHz/V, listed
+       references; over the whole range a third of references at ss locked
+       where the slope falls to 62 MHz/V until the search moved to the
+       0.75 V preset: now none, and at least 204 MHz/V (``vco`` at ss,
+       2026-12-21)
    * - 6
      - The spur bench left out the sampler's kickback.
      - Row figure optimistic
@@ -316,3 +318,81 @@ model of their own and ran no circuit.
      - Cosmetic
      - The loop bench measures the analog power: 25.8 mW at tt.
      - ``loop``
+
+Review of the gain rule and the frequency pump
+----------------------------------------------
+
+Two changes were reviewed by one fresh reviewer who had only the
+specification and the plan with a list of the changes and the model's
+figures: the gain code counted between 0.9 and 1.2 V with its target at
+180 MHz/V, and the frequency pump at 1.5 times its current. The reviewer
+worked the cases in a scratch model of their own and ran no circuit. Finding 1
+changed the first proposal: the presets moved and the target became
+195 MHz/V. Runs named below are ``signoff sim`` runs of 2026-12-21 on the
+schematic unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 1
+     - The lock point moves by a band step within each band (0.2 V at ss),
+       so a fixed 0.9 to 1.2 V secant cannot see the slope at lock: 2.8 to
+       5.7 MHz at ss 125 MHz by the reviewer's fit.
+     - Bandwidth rows
+     - Fixed. Confirmed on the recorded curves (2.5 to 5.9 MHz at ss with
+       the first proposal). The ladder now taps 4/12, 5/12 and 7/12 of the
+       supply, the search runs at the mid preset (0.75 V) and the gain is
+       counted at the mid and high presets (0.75 and 1.05 V): 3.13 to
+       5.02 MHz over every reference in 125 kHz steps at tt, ss and ff
+       (model, recorded parameters).
+     - ``model`` at tt, ss, ff; ``tests/test_acquisition.py`` sweep
+   * - 2
+     - The stronger pump's kick (2.0 V into R1) meets its compliance; the
+       model's lock time was unproven there.
+     - Lock row
+     - The model clips the pump at its design compliance (0.2 and 1.6 V),
+       and the pump measured alone keeps 444 to 532 uA from 0.3 to 1.5 V
+       except 382 uA sourced at 1.5 V at ss. Lock points now sit at 0.72 to
+       0.92 V. Worst lock 1.50, 1.70, 1.48 us; hand-over within 0.24 MHz in
+       every case. The model's compliance is still the design's, listed.
+     - ``model``; the pump helper's sweep at 0.3, 0.9 and 1.5 V
+   * - 3
+     - The model ran a 1.5-times pump while the cell was to be 1.4 times.
+     - Margin
+     - The model bench measures the pump: 488 and 476 uA at tt, 513 and 502
+       at ss, 481 and 465 at ff, source and sink.
+     - ``model`` at tt, ss, ff
+   * - 4
+     - The guarded pulse carries 1.5 times the charge: a slip on an upset
+       comes sooner.
+     - Relock margin
+     - Measured: the relock rises from 0.12 to 0.20 us to 0.33 to 0.76 us,
+       inside the 1 us stretch row.
+     - ``model``
+   * - 5
+     - Little margin at the code edges: a secant 3% high plus a count reads
+       the next code.
+     - Bandwidth margin
+     - The logic bench accepts any code within two counts, and the sweep
+       holds 3.13 to 5.02 MHz. The narrowest margin is ss's 3.13 MHz at one
+       reference; a 3-bit gain code would widen it, not done.
+     - ``logic``; the sweep
+   * - 6
+     - The plan's rows (budgets, pump current, idle draw, step 2) no longer
+       agree.
+     - Cosmetic
+     - The project's pages (sequencer, logic, loop, cells) carry the new
+       rules; the plan is not the project's to edit.
+     - read
+   * - 7
+     - The spur bench leaves out the frequency pump's idle leak into vc.
+     - Spur margin
+     - Open. The loop bench's own spur, which has every block in it, reads
+       about -62 dBc; the row's bench, without the frequency pump, -86 dBc.
+     - ``loop``, ``spur``

@@ -341,6 +341,20 @@ The model ran fast against the transistors
    8 cycles before the step, and what follows the step is its prediction:
    7.4% at tt and 3.8% at ss on the same runs.
 
+Frequency pump's switched sink kicked the mirror gates
+   The stage's switched sink (48 um, L = 1 um) hung on gn with the pump's
+   sink. Each DN edge made or removed its channel and moved gn by about
+   90 mV, which gn's 25 uA diode took several pulses to restore. The pump
+   deck's sink pulses read 176, 237 and 264 uA in turn at tt, and the pump
+   alone with ideal drive gave 184 to 274 uA over four pulses while its
+   source fell from 369 to 337 uA: the deck was right, the cell did not
+   settle. In the 490 uA pump the switched sink has L = 0.5 um, a quarter of
+   the channel charge, and takes its gate from ib through 34 k with a 2.6 pF
+   gate capacitor; gn now moves about 2 mV, and each side's pulses agree
+   within 0.7% at tt, ss and ff (pump measurement on the schematic under
+   signoff's models, runs of 2026-12-21). The pump measurement now fails when
+   one side's pulses, warm-up included, spread by more than 3%.
+
 Sequencer logic
 ---------------
 
@@ -407,7 +421,9 @@ The main band's curve sets the lock time
 Frequency pump not settled in its deck
    The pump deck's sink pulses read -164, -220 and -245 uA in turn at tt (the
    warm-up, then the two measured), so ``fll_sink_a`` depends on how many
-   cycles run; 2% on it moves the model's lock time by 0.7%. Not changed yet.
+   cycles run; 2% on it moves the model's lock time by 0.7%. The cell was at
+   fault: see "Frequency pump's switched sink kicked the mirror gates" under
+   Dead-zone PFD and frequency pump.
 
 Lock time grew past 2 us when the detector was re-tuned
    With the sampling loop brought to 4.0 to 4.7 MHz, the model's worst lock
@@ -424,4 +440,52 @@ Lock time grew past 2 us when the detector was re-tuned
    C1 and the oscillator within 1 MHz still gives 1.78 to 2.10 us. The fix
    needs a frequency path that does not pass through R1, or more integral
    current in the sampling loop; it is open, and the lock flag does not see
-   the residual error.
+   the residual error. Closed later by the stronger frequency pump: see
+   "Lock time 2.44 us at tt".
+
+Loop gain and acquisition
+-------------------------
+
+The gain code followed a mean slope, not the slope at lock
+   The code took the band's gain from its 0.6 and 1.2 V points. The curves
+   are S-shaped and the lock point lies anywhere within a band step above the
+   search preset, so at ff the slope at lock was 1.2 times that mean, the code
+   matched tt's and the model gave 8.24 MHz (model bench, CI run of
+   2026-12-21). A secant from 0.9 to 1.2 V, reviewed first, still left the lock
+   point anywhere from 0.86 to 1.13 V at ss, where the slope falls from 260 to
+   116 MHz/V: 2.5 to 5.9 MHz over the reference range in 125 kHz steps (model,
+   recorded parameters). The preset ladder now taps 4/12, 5/12 and 7/12 of the
+   supply (0.6, 0.75 and 1.05 V at 1.8 V), the search runs at the mid preset,
+   and the gain is counted at the mid and high presets over 4096 cycles each
+   with the target at 195 MHz/V. The model benches of 2026-12-21 give 4.21,
+   4.10 and 4.60 MHz at tt, ss and ff at 125 MHz, and 3.13 to 5.02 MHz over
+   the whole reference range on the recorded parameters.
+
+Band 15 out of reach at ff once the presets moved
+   At ff's 0.79 V mid preset the slowest band runs at 32 x 122.4 MHz, so a
+   121.875 MHz reference would end the search on band 15 still fast and raise
+   ``ref_fail`` for a reference inside the specification's range. The search
+   now counts band 15 once more at the high preset and flags the reference
+   only when it is still fast there. The logic bench's case
+   ``reference_121_875_ff`` takes that path.
+
+Lock time 2.44 us at tt
+   The causes are in "Lock time grew past 2 us when the detector was
+   re-tuned". A switched capacitor of 2 to 10 pF on vc during step 3 only,
+   meant to soften the kick, made it worse in the model (3.0 us to no lock at
+   tt), and so did a weaker pump (0.5 and 0.7 times). A pump 1.5 times
+   stronger, 490 uA a side, hands over within 0.24 MHz in every model case,
+   and the lock points on the steeper part of the curves help: 1.50, 1.70 and
+   1.48 us at tt, ss and ff (model benches of 2026-12-21). The relock after a
+   PFD upset rose from 0.12 to 0.20 us to 0.33 to 0.76 us, since the guarded
+   pulse now carries 1.5 times the charge.
+
+Loop run started 30 deg from its lock point
+   With the lock point near 0.8 V and gain code 0, the loop bench's start,
+   aimed at the sine's zero, began 30 deg from where the loop settled at tt
+   and was still 22 deg off when the step came (loop run of 2026-12-21). The
+   spur bench's pump offset at 0.8 V is 1.16 uA (it balances near 1.07 V),
+   which against code 0's 2.1 uA peak would put the lock 33 deg off the zero;
+   the model bench's fit of the detector reads 0.12 uA at 0.87 V. Which one
+   the loop sees is not resolved; the loop still locks and agrees with the
+   model within 12%. Listed.

@@ -47,7 +47,7 @@ Ports
      - b3..b0, t4..t0 and gain1..gain0 of the cobquad cell
    * - ``hold_low``, ``hold_mid``, ``hold_high``
      - out
-     - vc held at the 0.6, 0.9 or 1.2 V preset
+     - vc held at the low, mid or high preset (0.6, 0.75 or 1.05 V at 1.8 V)
    * - ``fll_en``, ``sample_en``, ``bypass``, ``guard``, ``clear``, ``swap``
      - out
      - pump enables, PFD bypass and guard, latch clear, detector port exchange
@@ -131,7 +131,7 @@ logic cycle.
      - Band search
      - trial band, hold_mid (hold_low and hold_high for the gain counts),
        bypass, clear
-     - gain code chosen and the 0.9 V preset settled
+     - gain code chosen and the mid preset settled
    * - 3
      - Frequency loop
      - band and gain chosen, fll_en, guard and clear for the first 4 cycles,
@@ -161,29 +161,36 @@ every hold, bypass, clear, swap and div_reset low, fll_en, sample_en and guard
 high, trim 16.
 
 The band search is a binary search from band 8 with the tuning voltage held at
-0.9 V. Each trial waits 64 logic cycles and then counts div64 cycles over 512
-reference cycles. A trial keeps its bit when the count reaches 256, so the
-search ends on the highest band whose oscillator still runs at or above 32
-times the reference, and the loop then raises vtune a little. When no trial
-keeps its bit, band 0 is counted once more. The chosen band is then counted
-over 2048 reference cycles at 0.6 V and at 1.2 V. The difference of the two
-counts is 32 times the frequency change over the reference frequency, so at
-125 MHz a gain of 265 MHz/V gives 40.7 counts. The gain code is the one whose
-scale (0.64, 0.82, 1.0, 1.18) brings the measured gain nearest 265 MHz/V:
+the mid preset (0.75 V at 1.8 V). Each trial waits 64 logic cycles and then
+counts div64 cycles over 512 reference cycles. A trial keeps its bit when the
+count reaches 256, so the search ends on the highest band whose oscillator
+still runs at or above 32 times the reference, and the loop then raises vtune
+a little. When no trial keeps its bit, band 0 is counted once more, and when
+every trial keeps it, band 15 is counted once more at the high preset. The chosen
+band is then counted over 4096 reference cycles at the mid and at the high
+preset (1.05 V), either side of every lock point. The difference of the two
+counts is 64 times the frequency change over the reference frequency, so at
+125 MHz a gain of 195 MHz/V over the 0.3 V between the presets gives 29.95
+counts. The gain code is the one whose scale (0.64, 0.82, 1.0, 1.18) brings
+the measured gain nearest 195 MHz/V:
 
 .. list-table::
    :header-rows: 1
 
    * - Count difference
-     - 0 to 37
-     - 38 to 44
-     - 45 to 55
-     - 56 and more
+     - 0 to 27
+     - 28 to 32
+     - 33 to 41
+     - 42 and more
    * - Gain code
      - 3
      - 2
      - 1
      - 0
+
+The low preset (``hold_low``) is left low by the sequencer. The presets track
+the supply, so at ss (1.71 V) the counts span 0.285 V and read the gain 5% low,
+and at ff (1.89 V) 5% high; both move the code the way that corner needs.
 
 Step 5 searches the trim code bit by bit from the top, 32 logic cycles a
 trial. With swap low the comparator reads high when Q lags I by more than
@@ -226,8 +233,8 @@ restarts on either.
        an event
    * - Reference window still open after twice its length
      - ref_fail set, pumps off, band search once the reference returns
-   * - Band search ends at band 15 with the count above 256, or at band 0
-       below it
+   * - Band search ends at band 15 with the count above 256 at the mid and
+       the high preset, or at band 0 below 256 at the mid preset
      - ref_fail set, band search again
 
 A reference-activity monitor keeps a 512-cycle window running whenever the
@@ -288,16 +295,20 @@ cannot go stale.
        relocks and ref_fail clears
    * - ``reference_135`` (ss), ``_145`` (tt)
      - from reset, a reference that the corner's curves put above band 0 at
-       the 0.9 V preset (checked first): ref_fail set, no lock, the search
+       the mid preset (checked first): ref_fail set, no lock, the search
        repeats
    * - ``reference_135_tt``
-     - the same at tt, where band 0 reaches 135.8 MHz: the loop locks and no
+     - the same at tt, where band 0 reaches 137.6 MHz: the loop locks and no
        ref_fail is raised. Four checks fail and are listed misses: with no
        time base but the bands' reach, a reference between 128.125 MHz and
        the top band's reach is not flagged
    * - ``reference_110``
      - the same below band 15 at tt: the search ends at band 15 with the count
-       above 256
+       above 256 at both presets
+   * - ``reference_121_875_ff``
+     - start-up at ff with 121.875 MHz, where band 15 is still fast at the mid
+       preset and in reach at the high one: the search counts it again, keeps
+       it and the loop locks with no ref_fail
    * - ``reference_absent``
      - no reference from reset: ref_fail within 12 us, step 2 reached, pumps
        off, preset held

@@ -51,40 +51,51 @@ sits near 2.4 MHz for a bandwidth near 4.2 MHz.
      - 2.1 uA/rad
      - centres the bandwidth over corners and references
    * - Gain code
-     - scale nearest 265 MHz/V over the band's measured gain
-     - the band search measures the gain at 0.6 and 1.2 V
+     - scale nearest 195 MHz/V over the band's measured gain
+     - the gain is counted at the mid and high presets, 0.75 and 1.05 V at 1.8 V, either side of every lock point
 
-Figures of the model on the typed parameter sets (the first loop's measured
-block figures), with the detector at its design gain, for the band and gain
-code that the sequencer chooses at each corner and reference:
+The band search holds vtune at the mid preset and the lock point then lies up
+to one band step above it, 0.72 to 0.92 V over the corners and the reference
+range, on the steep part of every band's S-shaped curve. The gain code reads
+the band's gain between the mid and high presets, which hold every lock point
+between them. On each corner's recorded parameters (``cobquad/parameters/``,
+model bench runs of 2026-12-21 on the schematic) the linear loop at the band
+and code that the logic reaches, with the reference in 125 kHz steps from
+121.875 to 128.125 MHz, gives (model; ``tests/test_acquisition.py`` keeps it):
 
 .. list-table::
    :header-rows: 1
 
-   * - Tuning lag
+   * - Corner
+     - Gain code
+     - Lock point (V)
      - Bandwidth (MHz)
      - Phase margin (deg)
-     - Crossover (MHz)
-   * - 2 ns
-     - 3.64 to 4.47
-     - 53.9 to 60.4
-     - 2.27 to 2.71
-   * - 8 ns
-     - 3.97 to 4.89
-     - 48.8 to 55.4
-     - 2.26 to 2.69
+   * - tt
+     - 0
+     - 0.751 to 0.913
+     - 3.64 to 4.67
+     - 59.1 to 60.0
+   * - ss
+     - 1
+     - 0.718 to 0.919
+     - 3.13 to 4.49
+     - 60.3 to 60.8
+   * - ff
+     - 0
+     - 0.789 to 0.922
+     - 3.81 to 5.02
+     - 56.2 to 58.3
 
-With the detector's gain x R1 anywhere within +/-5% the bandwidth stays
-between 3.44 and 5.17 MHz and the margin above 48.5 deg. The loop tolerates a
-loop-gain factor of 0.78 to 1.20 at an 8 ns lag before a row fails. The
-measured lag is now 0.5 to 0.7 ns, so the 2 ns line is the relevant one. The
-bench figures of the ``model`` bench at each corner replace these once the
-design is measured; they are quoted in the README.
+A mean gain from 0.6 to 1.2 V, the first rule, read 1.2 times too little at
+ff (8.2 MHz there), and a secant from 0.9 to 1.2 V with the search at 0.9 V
+left the lock point anywhere from 0.86 to 1.13 V at ss, where the slope
+halves: 2.5 to 5.9 MHz over the reference range.
 
 Frequency loop and hand-over
 ----------------------------
 
-In step 3 the PFD runs as a plain loop (dead zone bypassed) with a 325 uA
+In step 3 the PFD runs as a plain loop (dead zone bypassed) with a 490 uA
 pump into the same filter. Its first four reference cycles keep the dead zone,
 the guard and the latch clear on, so that a PFD state beyond 180 deg left over
 from the band search is reset rather than pumped. The step lasts at least 116
@@ -93,9 +104,12 @@ reference cycles and ends once the 90-degree flag has been clear for the last
 it. When step 4 turns the dead zone on, the divided phase is near 0 deg and the
 oscillator sits inside the sampling loop's capture range.
 
-A 200 uA pump and a 100-cycle step left up to 33 MHz of the correction on R1
-at ss, which the sampling loop could not pull in once the dead zone closed.
-With 325 uA and 116 cycles the model gives a worst lock time, to a settled
-phase from +2% and -2% over eight start phases, of 1.50 to 1.80 us over the
-corners and references (typed sets), against the specification's 2 us, and
-relocks after a PFD upset in 0.19 to 0.43 us.
+With the 325 uA pump the loop's kick ran into the pump's compliance from a
+large start, overshot by 35 to 40% and could hand over 5 to 10 MHz off, which
+the sampling loop pulled in through cycle slips (2.44 us at tt). At 490 uA the
+model hands over within 0.24 MHz in every case and gives a worst lock time,
+to a settled phase from +2% and -2% (or just inside the band's reach) over
+eight start phases, of 1.50, 1.70 and 1.48 us at tt, ss and ff, and relocks
+after a PFD upset in 0.67, 0.76 and 0.33 us (model bench runs of 2026-12-21 on
+block figures measured on the schematic). A larger C2 switched onto vc during
+step 3 only (2 to 10 pF) made the lock slower, as did a weaker pump.

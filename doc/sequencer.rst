@@ -8,7 +8,9 @@ of the locked state (dead zone on, guard on, sampling pump on, band and gain
 from the tuning measurement).
 
 The logic runs on div64 (62.5 MHz). At reset the bias is on, the band is 8,
-the tuning voltage is held at the 0.9 V preset and both pumps are off.
+the tuning voltage is held at the mid preset and both pumps are off. The
+presets are taps of a resistor ladder at 4/12, 5/12 and 7/12 of the supply,
+0.6, 0.75 and 1.05 V at 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +24,12 @@ the tuning voltage is held at the 0.9 V preset and both pumps are off.
      - Waits 4096 logic cycles for the bias and the tank amplitude.
    * - 2
      - Band search
-     - Binary search over 16 bands at the 0.9 V preset, counting logic cycles
+     - Binary search over 16 bands at the mid preset, counting logic cycles
        in a window of 512 reference cycles (256 counts at 4 GHz, 0.4% a
-       count). The chosen band is then counted at 0.6 and 1.2 V over 2048
-       reference cycles each. The 2-bit pump gain takes the scale (0.64, 0.82,
-       1.0 or 1.18) that brings the band's gain measured this way nearest
-       265 MHz/V.
+       count). The chosen band is then counted at the mid and high presets
+       over 4096 reference cycles each, either side of every lock point.
+       The 2-bit pump gain takes the scale (0.64, 0.82, 1.0 or 1.18) that
+       brings the band's gain measured this way nearest 195 MHz/V.
    * - 3
      - Frequency loop
      - Releases the preset. For the first 4 reference cycles the dead zone,
@@ -66,13 +68,16 @@ search.
 Every step has a timeout that counts as a failure. A reference-activity
 monitor runs in every step and sets ``ref_fail`` when the reference window
 does not close within twice its length, or when the band search ends at the
-first or last band with the count still on the wrong side.
+first band with the count still short, or at the last band still fast at
+the mid preset and again at the high one.
 
 The oscillator is the chip's only time base, so ``ref_fail`` marks a
 reference beyond the bands' reach, not one outside the specification's range
-of 121.875 to 128.125 MHz. At the 0.9 V preset the recorded tuning curves
-reach the references below. A reference outside the specification's range
-but inside these ends is searched like any other and raises no ``ref_fail``.
+of 121.875 to 128.125 MHz. The recorded tuning curves reach the references
+below: band 15 at the high preset, where the search counts it again when it
+is still fast at the mid one, and band 0 at the mid preset. A reference
+outside the specification's range but inside these ends is searched like any
+other and raises no ``ref_fail``.
 
 .. list-table::
    :header-rows: 1
@@ -81,11 +86,11 @@ but inside these ends is searched like any other and raises no ``ref_fail``.
      - Band 15 (slowest)
      - Band 0 (fastest)
    * - tt
-     - 114.5 MHz
-     - 135.8 MHz
+     - 113.5 MHz
+     - 137.6 MHz
    * - ss
-     - 107.9 MHz
-     - 128.9 MHz
+     - 107.5 MHz
+     - 130.6 MHz
    * - ff
-     - 121.4 MHz
-     - 142.6 MHz
+     - 119.6 MHz
+     - 144.1 MHz

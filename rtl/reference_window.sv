@@ -1,4 +1,4 @@
-// Opens a window of 512 or 2048 reference cycles on each request toggle
+// Opens a window of 512 or 4096 reference cycles on each request toggle
 module reference_window (
   input  logic ref_clk,
   input  logic rst_n,
@@ -9,7 +9,7 @@ module reference_window (
 );
 
   logic        request_sync;
-  logic [10:0] remaining;
+  logic [11:0] remaining;
 
   sync_bit request_synchroniser (
     .clk(ref_clk), .rst_n(rst_n), .in(request), .out(request_sync)
@@ -25,13 +25,13 @@ module reference_window (
     end else if (!open) begin
       if (request_sync != served) begin
         open      <= 1'b1;
-        remaining <= long_window ? 11'd2047 : 11'd511;
+        remaining <= long_window ? 12'd4095 : 12'd511;
       end
     end else if (remaining == '0) begin
       open   <= 1'b0;
       served <= ~served;
     end else begin
-      remaining <= remaining - 11'd1;
+      remaining <= remaining - 12'd1;
     end
   end
 

@@ -1,6 +1,6 @@
 // Start-up sequencer and lock monitor, clocked by div64. After the bias wait
 // it binary-searches the band against the reference, sets the sampling pump's
-// gain from the chosen band's counts at the 0.6 and 1.2 V presets, closes the
+// gain from the chosen band's counts at the mid and high presets, closes the
 // frequency loop, then the sampling loop, and trims I/Q in two passes. The
 // frequency loop opens with the dead zone, guard and latch clear on, which
 // resets a PFD state beyond 180 deg, and then runs as a plain PFD loop. In
@@ -72,11 +72,13 @@ module sequencer (
   localparam logic KeepFirstPass  = 1'b0;
   localparam logic KeepSecondPass = 1'b1;
 
-  // band-search stages
-  localparam logic [2:0] StageZero = 3'd4;
-  localparam logic [2:0] StageLow  = 3'd5;
-  localparam logic [2:0] StageHigh = 3'd6;
-  localparam logic [2:0] StageMid  = 3'd7;
+  // band-search stages: 0 to 3 the search's bits; an outer band counted again
+  // at its far preset (band 0 at the mid, band 15 at the high); the gain's two
+  // counts; the mid preset held before step 3
+  localparam logic [2:0] StageZero     = 3'd4;
+  localparam logic [2:0] StageGainMid  = 3'd5;
+  localparam logic [2:0] StageGainHigh = 3'd6;
+  localparam logic [2:0] StageMid      = 3'd7;
 
   typedef enum logic [2:0] {
     Idle, Bias, BandSettle, BandCount, Frequency, Sampling, Trim, Locked
@@ -87,7 +89,7 @@ module sequencer (
   logic [2:0]  stage;
   logic [3:0]  band_code;
   logic [1:0]  gain_code;
-  logic [11:0] count_low;
+  logic [11:0] count_mid;
   logic [4:0]  clean;
   logic [5:0]  qualify;
   logic [9:0]  requalify;
@@ -114,6 +116,7 @@ module sequencer (
   logic [3:0]  band_trial;
   logic [3:0]  band_next;
   logic        count_reached;
+  logic        high_preset;
   logic [4:0]  trim_bit;
   logic [4:0]  trim_trial;
   logic [4:0]  trim_next;
@@ -123,6 +126,9 @@ module sequencer (
   assign band_bit   = stage < StageZero ? (4'b1000 >> stage[1:0]) : 4'b0000;
   assign band_trial = band_code | band_bit;
   assign count_reached = window_count >= TargetCount;
+  // the gain's second count, and band 15 counted again when it is still fast
+  // at the mid preset
+  assign high_preset = stage == StageGainHigh || (stage == StageZero && band_code == 4'd15);
   assign band_next  = count_reached ? band_trial : band_code;
 
   assign trim_bit   = 5'b10000 >> trim_stage;
@@ -131,16 +137,16 @@ module sequencer (
   assign trim_next  = trim_keep ? trim_trial : trim_code;
   assign trim_sum   = {1'b0, trim_first} + {1'b0, trim_next} + 6'd1;
 
-  // gain code whose scale brings |Kvco| x scale nearest 265 MHz/V. Counts over
-  // 2048 reference cycles are 32 f / f_ref, so 265 MHz/V across the 0.6 V
-  // between the presets is 40.7 counts at 125 MHz. The nearest scale changes
-  // at a difference of 37.3, 44.7 and 55.8 counts.
-  function automatic logic [1:0] gain_for(input logic [11:0] low, input logic [11:0] high);
+  // gain code whose scale brings |Kvco| x scale nearest 195 MHz/V. Counts over
+  // 4096 reference cycles are 64 f / f_ref, so 195 MHz/V across the 0.3 V
+  // between the mid and high presets is 29.95 counts at 125 MHz. The nearest
+  // scale changes at a difference of 27.5, 32.9 and 41.0 counts.
+  function automatic logic [1:0] gain_for(input logic [11:0] mid, input logic [11:0] high);
     logic [11:0] delta;
-    delta = low >= high ? low - high : high - low;
-    if (delta <= 12'd37) return 2'd3;
-    if (delta <= 12'd44) return 2'd2;
-    if (delta <= 12'd55) return 2'd1;
+    delta = mid >= high ? mid - high : high - mid;
+    if (delta <= 12'd27) return 2'd3;
+    if (delta <= 12'd32) return 2'd2;
+    if (delta <= 12'd41) return 2'd1;
     return 2'd0;
   endfunction
 
@@ -202,7 +208,7 @@ module sequencer (
       stage          <= '0;
       band_code      <= 4'd8;
       gain_code      <= 2'd2;
-      count_low      <= '0;
+      count_mid      <= '0;
       clean          <= '0;
       requalify      <= '0;
       event_timer    <= '0;
@@ -276,27 +282,26 @@ module sequencer (
               if (stage != 3'd3) begin
                 stage <= stage + 3'd1;
               end else if (band_next == 4'd15 && window_count > TargetCount) begin
-                // slowest band still fast: reference below reach
-                ref_fail_state <= 1'b1;
-                stage          <= '0;
-                band_code      <= '0;
+                // slowest band still fast at the mid preset: count it at the high one
+                stage <= StageZero;
               end else begin
-                stage <= band_next == 4'd0 ? StageZero : StageLow;
+                stage <= band_next == 4'd0 ? StageZero : StageGainMid;
               end
             end else if (stage == StageZero) begin
               count_last <= count_to_byte(window_count);
-              if (count_reached) begin
-                stage <= StageLow;
+              if (band_code == 4'd15 ? window_count <= TargetCount : count_reached) begin
+                stage <= StageGainMid;
               end else begin
-                // fastest band still slow: reference above reach
+                // an outer band out of reach at its far preset: the reference is too
                 ref_fail_state <= 1'b1;
                 stage          <= '0;
+                band_code      <= '0;
               end
-            end else if (stage == StageLow) begin
-              count_low <= window_count;
-              stage     <= StageHigh;
+            end else if (stage == StageGainMid) begin
+              count_mid <= window_count;
+              stage     <= StageGainHigh;
             end else begin
-              gain_code      <= gain_for(count_low, window_count);
+              gain_code      <= gain_for(count_mid, window_count);
               ref_fail_state <= 1'b0;
               stage          <= StageMid;
             end
@@ -445,7 +450,7 @@ module sequencer (
   // window engine
   assign window_start   = state == BandSettle && timer == SettleCycles && stage != StageMid
                           && !manual && !window_busy;
-  assign window_long    = stage == StageLow || stage == StageHigh;
+  assign window_long    = stage == StageGainMid || stage == StageGainHigh;
   assign window_monitor = !(state == BandSettle || state == BandCount);
 
   // registered pins, decoded from the state so that they change together
@@ -497,9 +502,11 @@ module sequencer (
       band       <= band_d;
       trim       <= trim_d;
       gain       <= manual ? manual_gain : gain_code;
-      hold_low   <= !loop_closed && searching && stage == StageLow;
-      hold_mid   <= !loop_closed && !(searching && (stage == StageLow || stage == StageHigh));
-      hold_high  <= !loop_closed && searching && stage == StageHigh;
+      // the low preset is left off: the gain is counted at the two presets that
+      // hold every lock point between them
+      hold_low   <= 1'b0;
+      hold_mid   <= !loop_closed && !(searching && high_preset);
+      hold_high  <= !loop_closed && searching && high_preset;
       fll_en     <= loop_closed;
       sample_en  <= in_lock_steps;
       bypass     <= !in_lock_steps && !opening;

@@ -19,12 +19,12 @@ module window_counter (
   input  logic        served_sync
 );
 
-  // nominal windows are 256 and 1024 logic cycles at 62.5 MHz
-  localparam logic [11:0] ShortLimit = 12'd512;
-  localparam logic [11:0] LongLimit  = 12'd2048;
+  // nominal windows are 256 and 2048 logic cycles at 62.5 MHz
+  localparam logic [12:0] ShortLimit = 13'd512;
+  localparam logic [12:0] LongLimit  = 13'd4096;
 
-  logic [11:0] age;
-  logic [11:0] limit;
+  logic [12:0] age;
+  logic [12:0] limit;
 
   assign limit = request_long ? LongLimit : ShortLimit;
   assign late  = busy && (age >= limit);
@@ -52,7 +52,7 @@ module window_counter (
         done <= 1'b1;
       end else begin
         if (open_sync && count != 12'hfff) count <= count + 12'd1;
-        if (age != limit) age <= age + 12'd1;
+        if (age != limit) age <= age + 13'd1;
       end
     end
   end

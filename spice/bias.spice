@@ -120,13 +120,21 @@ XRS7 sw6 sw7 vss sky130_fd_pr__res_high_po_0p35 l=23
 XRS8 sw7 sw8 vss sky130_fd_pr__res_high_po_0p35 l=23
 XRS9 sw8 vss vss sky130_fd_pr__res_high_po_0p35 l=23
 
-* preset ladder, six 24 k units: 36 k at most seen from a tap
-XRL1 vdd ld1 vss sky130_fd_pr__res_high_po_0p35 l=23
-XRL2 ld1 vpre_high vss sky130_fd_pr__res_high_po_0p35 l=23
-XRL3 vpre_high vpre_mid vss sky130_fd_pr__res_high_po_0p35 l=23
-XRL4 vpre_mid vpre_low vss sky130_fd_pr__res_high_po_0p35 l=23
-XRL5 vpre_low ld5 vss sky130_fd_pr__res_high_po_0p35 l=23
-XRL6 ld5 vss vss sky130_fd_pr__res_high_po_0p35 l=23
+* preset ladder, twelve 12 k units: taps at 4/12, 5/12 and 7/12 of vdd put the
+* search preset and the gain presets on the steep part of every band's curve
+XRL1 vdd ld1 vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL2 ld1 ld2 vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL3 ld2 ld3 vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL4 ld3 ld4 vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL5 ld4 vpre_high vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL6 vpre_high ld6 vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL7 ld6 vpre_mid vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL8 vpre_mid vpre_low vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL9 vpre_low ld9 vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL10 ld9 ld10 vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL11 ld10 ld11 vss sky130_fd_pr__res_high_po_0p35 l=11.5
+XRL12 ld11 vss vss sky130_fd_pr__res_high_po_0p35 l=11.5
+* 35 k at most seen from a tap, as before
 
 * wire loads
 Cwpg pgate vss 5f

@@ -11,6 +11,7 @@ from cobquad.acquisition import (
     LockTime,
     lock_time,
     locked_model,
+    reference_sweep,
     relock_time,
     searched_band,
     voltage_for,
@@ -304,3 +305,48 @@ def test_bad_upset_and_reference_fail():
     with pytest.raises(AcquisitionError):
         model.set_reference(125e6, phase_step=-1e-6)
     assert math.isfinite(model.time)
+
+
+# bandwidth over the reference range
+
+def straight(corner="tt"):
+    """Every band straight at -250 MHz/V, 40 MHz apart, 4.3 GHz for band 0 at 0.75 V."""
+    curves = {band: [[0.3, 4.3e9 - 40e6 * band + 250e6 * 0.45],
+                     [1.5, 4.3e9 - 40e6 * band - 250e6 * 0.75]] for band in range(16)}
+    return case(corner, tuning_curves=curves, preset_v=(0.6, 0.75, 1.05))
+
+
+def test_reference_sweep_follows_the_search_and_the_counts():
+    parameters = straight()
+    points = reference_sweep(parameters, [125e6, 121.5e6])
+    # 125 MHz: band 7 runs 4.02 GHz at 0.75 V and meets 4 GHz at 0.83 V;
+    # 75 MHz over the 0.3 V between the presets is 38.4 counts, code 1
+    first = points[0]
+    assert (first.band, first.gain_code) == (7, 1)
+    assert first.vtune == pytest.approx(0.83, abs=2e-3)
+    # 121.5 MHz: band 10 runs 3.90 GHz and meets 3.888 GHz at 0.798 V; the
+    # same 75 MHz reads 39.5 counts at the lower reference
+    second = points[1]
+    assert (second.band, second.gain_code) == (10, 1)
+    assert second.vtune == pytest.approx(0.798, abs=2e-3)
+    # the same gain and code: the bandwidth follows the reference only through
+    # the sampling delay
+    assert second.bandwidth_hz == pytest.approx(first.bandwidth_hz, rel=0.05)
+    # a gain half as steep reads half the counts and takes code 3
+    gentle = dataclasses.replace(parameters, tuning_curves={
+        band: [[0.3, 4.3e9 - 40e6 * band + 125e6 * 0.45], [1.5, 4.3e9 - 40e6 * band - 125e6 * 0.75]]
+        for band in range(16)})
+    assert reference_sweep(gentle, [125e6])[0].gain_code == 3
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_recorded_corners_hold_the_bandwidth_over_the_reference_range(corner):
+    # the recorded parameters of each corner, the reference in 125 kHz steps
+    parameters = LoopParameters.for_corner(corner)
+    references = [121.875e6 + 125e3 * k for k in range(51)]
+    points = reference_sweep(parameters, references)
+    low = min(points, key=lambda point: point.bandwidth_hz)
+    high = max(points, key=lambda point: point.bandwidth_hz)
+    assert low.bandwidth_hz >= 3e6, low
+    assert high.bandwidth_hz <= 6e6, high
+    assert min(point.margin_deg for point in points) >= 45.0

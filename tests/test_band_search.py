@@ -130,17 +130,18 @@ def test_window_fails_when_the_search_ends_out_of_reach():
 def test_lock_points_of_straight_curves():
     locks = band_search.lock_points(falling_bands())
     mid = next(k for k in locks if k.reference == 125e6 and not k.extra_edge)
-    # band 7 runs 4.02 GHz at 0.9 V, so it meets 4.0 GHz 20 MHz further up at 250 MHz/V
-    assert mid.band == 7
-    assert mid.vtune == pytest.approx(0.98, abs=1e-6)
+    # band 8 runs 4.0175 GHz at the 0.75 V search level, so it meets 4.0 GHz
+    # 17.5 MHz further up at 250 MHz/V
+    assert mid.band == 8
+    assert mid.vtune == pytest.approx(0.82, abs=1e-6)
     assert mid.slope == pytest.approx(-250e6)
     assert len(locks) == 6
 
 
 def test_window_figures_of_straight_curves():
     figures = band_search.window_figures(band_search.lock_points(falling_bands()))
-    assert figures["search_band_ref_mid"] == 7
-    assert figures["lock_vtune_ref_mid_v"] == pytest.approx(0.98, abs=1e-6)
+    assert figures["search_band_ref_mid"] == 8
+    assert figures["lock_vtune_ref_mid_v"] == pytest.approx(0.82, abs=1e-6)
     assert figures["lock_slope_ref_mid_mhz_per_v"] == pytest.approx(-250)
     assert figures["lock_slope_least_mhz_per_v"] == pytest.approx(250)
     assert figures["lock_unreached"] == 0
@@ -225,7 +226,7 @@ def test_sweep_of_straight_curves_is_usable():
     assert figures["window_sweep_unusable_pct"] == 0
     assert figures["window_sweep_slope_least_mhz_per_v"] == pytest.approx(250)
     # one band step, 40 MHz at 250 MHz/V, above the search level at most
-    assert 1.05 < figures["window_sweep_vtune_max_v"] <= 1.06
+    assert 0.90 < figures["window_sweep_vtune_max_v"] <= 0.91
 
 
 def test_sweep_counts_the_unusable_share():

@@ -7,7 +7,7 @@ import pytest
 
 from cobquad import block_measure as bm, pfd_bench
 from cobquad.decks import SimulationError
-from cobquad.loop_parameters import gain_code_for
+from cobquad.loop_parameters import gain_code_for, preset_levels
 from cobquad.waveform import WaveformError
 
 VDD = 1.8
@@ -285,24 +285,29 @@ def test_vtune_for_rejects_an_unreachable_target_and_a_folded_curve():
 
 def test_choose_reads_lock_point_and_gain_code_from_the_curve():
     curve = quadratic_curve()
-    choice = bm.choose(125e6, curve, 6, [(8, 3.9e9)])
+    choice = bm.choose(125e6, curve, 6, [(8, 3.9e9)], (0.6, 0.9, 1.2))
     assert bm.frequency_at(curve, choice.vtune) == pytest.approx(4.0e9, rel=1e-9)
-    # 0.6 to 1.2 V: the quadratic term cancels, -300 MHz/V
-    assert choice.preset_kvco_hz_per_v == pytest.approx(-300e6, rel=1e-9)
-    assert choice.gain_code == gain_code_for(-300e6)
-    steep = bm.choose(125e6, [[v, 2 * f - 4.1e9] for v, f in curve], 6, [])
-    assert steep.preset_kvco_hz_per_v == pytest.approx(-600e6, rel=1e-9)
-    assert steep.gain_code == gain_code_for(-600e6) != choice.gain_code
+    # 0.9 to 1.2 V: -300 MHz/V less 100 MHz/V^2 x 0.3 V
+    assert choice.preset_kvco_hz_per_v == pytest.approx(-330e6, rel=1e-9)
+    # 99 MHz over the two presets is 50.7 counts at 125 MHz: code 0
+    assert choice.gain_code == gain_code_for(50.688) == 0
+    shallow = bm.choose(125e6, [[v, 0.4 * f + 2.4e9] for v, f in curve], 6, [], (0.6, 0.9, 1.2))
+    assert shallow.preset_kvco_hz_per_v == pytest.approx(-132e6, rel=1e-9)
+    # 39.6 MHz is 20.3 counts: code 3
+    assert shallow.gain_code == 3
 
 
 def test_end_estimate_keeps_clear_of_the_presets():
-    assert bm.end_estimate(4.0e9, 4.0e9) == pytest.approx(0.975)
-    assert bm.end_estimate(4.0e9, 3.94e9) == pytest.approx(1.1)
-    assert bm.end_estimate(4.0e9, 3.0e9) == pytest.approx(1.45)
+    levels = (0.6, 0.9, 1.2)
+    assert bm.end_estimate(4.0e9, 4.0e9, levels) == pytest.approx(0.975)
+    assert bm.end_estimate(4.0e9, 3.94e9, levels) == pytest.approx(1.1)
+    assert bm.end_estimate(4.0e9, 3.0e9, levels) == pytest.approx(1.45)
+    # the ladder at 1.8 V: a target met at the mid preset moves 75 mV above it
+    assert bm.end_estimate(4.0e9, 4.0e9, preset_levels(1.8)) == pytest.approx(0.825)
 
 
 def test_end_segments_climb_from_a_cold_start():
-    segments = bm.end_segments(10, 0.975)
+    segments = bm.end_segments(10, 0.975, (0.6, 0.9, 1.2))
     assert [(s.band, s.vtune) for s in segments] == [(10, 0.6), (10, 0.9), (10, 0.975), (10, 1.2)]
     assert segments[0].hold == bm.COLD_START
     assert all(s.hold == bm.LEVEL_HOLD for s in segments[1:])
@@ -316,12 +321,12 @@ def test_oscillator_deck_gives_each_schedule_its_own_oscillator():
             return "* preamble"
 
     text = bm.oscillator_deck(Deck(), [[bm.Segment(8, 0.9, 12e-9)],
-                                      bm.end_segments(3, 0.8)], "x.txt")
+                                      bm.end_segments(3, 0.8, (0.6, 0.9, 1.2))], "x.txt")
     assert text.count(" qvco\n") == 2
     assert "Vo0_tune o0_vtune 0 pwl(" in text and "Vo1_tune o1_vtune 0 pwl(" in text
     assert "wrdata x.txt o0_tank o0_common o0_gate o0_itune o1_tank o1_common o1_gate o1_itune" in text
     # the longer schedule sets the run's length
-    _, stop = bm.segment_starts(bm.end_segments(3, 0.8))
+    _, stop = bm.segment_starts(bm.end_segments(3, 0.8, (0.6, 0.9, 1.2)))
     assert f"tran {bm.TIME_STEP} {stop:.7e} 0 {bm.TIME_STEP}" in text
 
 
@@ -428,6 +433,43 @@ def test_pulse_current_rejects_short_and_missing_pulses():
         bm.pulse_current(t, np.zeros_like(t), [(2e-9, 3e-9)])
     with pytest.raises(WaveformError):
         bm.pulse_current(t, np.zeros_like(t), [])
+
+
+def test_pulse_currents_keep_each_pulse():
+    t = np.arange(0.0, 30e-9, 5e-12)
+    spans = [(2e-9, 6e-9), (10e-9, 14e-9), (18e-9, 22e-9)]
+    # the pump's sink drifting as the unsettled cell did
+    levels = (-164e-6, -220e-6, -245e-6)
+    current = np.zeros_like(t)
+    for (start, end), level in zip(spans, levels):
+        current[(t >= start) & (t < end)] = level
+    each = bm.pulse_currents(t, current, spans)
+    assert each == pytest.approx(levels, rel=1e-6)
+    assert bm.pulse_current(t, current, spans) == pytest.approx(np.mean(levels), rel=1e-6)
+
+
+def test_settled_spread_passes_a_settled_pump():
+    assert bm.settled_spread([500e-6, 505e-6], 0.03, "sink") == pytest.approx(5 / 502.5)
+    assert bm.settled_spread([505e-6, 500e-6], 0.03, "sink") == pytest.approx(5 / 502.5)
+    # a negative side is judged by its magnitude
+    assert bm.settled_spread([-500e-6, -505e-6], 0.03, "sink") == pytest.approx(5 / 502.5)
+
+
+def test_settled_spread_rejects_drift_in_either_order():
+    with pytest.raises(WaveformError, match="not settled"):
+        bm.settled_spread([164e-6, 220e-6, 245e-6], 0.03, "sink")
+    with pytest.raises(WaveformError, match="not settled"):
+        bm.settled_spread([245e-6, 220e-6, 164e-6], 0.03, "sink")
+    # 4% apart is past a 3% band, 2% within it
+    with pytest.raises(WaveformError):
+        bm.settled_spread([490e-6, 510e-6], 0.03, "source")
+    assert bm.settled_spread([495e-6, 505e-6], 0.03, "source") == pytest.approx(0.02)
+
+
+def test_settled_spread_rejects_missing_and_garbled_pulses():
+    for values in ([], [500e-6], [500e-6, float("nan")], [500e-6, "x"], [1e-6, -1e-6]):
+        with pytest.raises(WaveformError):
+            bm.settled_spread(values, 0.03, "sink")
 
 
 # filter
@@ -580,17 +622,26 @@ def test_record_rejects_a_missing_band_and_another_corner(tmp_path):
         bm.record(tmp_path / "missing.json", curves, "tt", "make model-parameters", "2026-12-20")
 
 
-def tuning_with(band, frequency):
-    return bm.Tuning({band: frequency}, [], {}, 0.2e-9, 1.9e-12, 1.1, 1.1, {},
-                     {125e6: (band, [])})
+def tuning_with(band, frequency, high=None):
+    # a curve falling 40 MHz from the mid preset to the high one, unless given
+    high = frequency - 40e6 if high is None else high
+    curves = {band: [[0.6, frequency + 20e6], [0.75, frequency], [1.05, high]]}
+    return bm.Tuning({band: frequency}, [], curves, 0.2e-9, 1.9e-12, 1.1, 1.1, {},
+                     {125e6: (band, [])}, (0.6, 0.75, 1.05))
 
 
 @pytest.mark.parametrize("band, frequency, failed", [
-    (0, 3.98e9, True), (0, 4.02e9, False), (15, 4.02e9, True), (15, 3.98e9, False),
+    (0, 3.98e9, True), (0, 4.02e9, False), (15, 4.05e9, True), (15, 3.98e9, False),
     (7, 3.98e9, False), (7, 4.02e9, False),
 ])
 def test_reference_fail_only_on_an_outer_band_on_the_wrong_side(band, frequency, failed):
     assert tuning_with(band, frequency).reference_fail(125e6) == failed
+
+
+def test_reference_fail_counts_band_15_again_at_the_high_preset():
+    # fast at the mid preset, in reach at the high one: no failure
+    assert not tuning_with(15, 4.02e9, high=3.98e9).reference_fail(125e6)
+    assert tuning_with(15, 4.02e9, high=4.01e9).reference_fail(125e6)
 
 
 # the model bench's worst cases
@@ -796,3 +847,26 @@ def test_clocked_divider_on_the_pfd_bench_deck():
     text = bm.pfd_deck_text(FakeSetting(), bm.PFD_DECK.read_text(), stop=bm.forward_cycles()[1])
     text = bm.clocked_divider(text, (bm.ROOT / "spice" / "divider.spice").read_text())
     assert text.count("divider_from_div4") == 3
+
+
+def test_lock_on_three_reads_the_slope_at_the_zero():
+    # q = 2 + 0.5 x - 0.01 x^2 at -10, 0, 10 deg: the line's zero is at -8/3 deg,
+    # where the parabola's slope is 0.5533, 1.1067 times the centre's
+    charges = [2 + 0.5 * x - 0.01 * x * x for x in (-10.0, 0.0, 10.0)]
+    offset, share = bm.lock_on_three(10.0, *charges, 1)
+    assert offset == pytest.approx(-8.0 / 3.0, rel=1e-9)
+    assert share == pytest.approx(1.0 + 0.02 * (8.0 / 3.0) / 0.5, rel=1e-9)
+    # a falling characteristic locks at the same point with the same share
+    falling = [-q for q in charges]
+    assert bm.lock_on_three(10.0, *falling, -1) == pytest.approx((offset, share), rel=1e-9)
+    # a straight line needs no correction
+    assert bm.lock_on_three(10.0, -1.0, 0.5, 2.0, 1) == pytest.approx((-10.0 / 3.0, 1.0))
+
+
+def test_lock_on_three_refuses_bad_input():
+    with pytest.raises(WaveformError):
+        bm.lock_on_three(10.0, 1.0, 0.0, -1.0, 1)       # slope of the wrong sign
+    with pytest.raises(WaveformError):
+        bm.lock_on_three(10.0, 10.0, 11.0, 12.0, 1)     # zero 110 deg away
+    with pytest.raises(WaveformError):
+        bm.lock_on_three(10.0, "x", 0.0, 1.0, 1)

@@ -361,12 +361,26 @@ def test_beyond_reach_above_below_and_inside():
         beyond_reach(curves, 145e6)
 
 
+def test_beyond_reach_reads_band_15_at_the_high_preset():
+    # band 15 falls from 3.70 GHz at the mid preset to 3.64 GHz at the high one
+    curves = flat_curves([4.30e9 - 40e6 * band for band in range(16)])
+    curves[15] = [[0.3, 3.76e9], [0.75, 3.70e9], [1.05, 3.64e9], [1.5, 3.60e9]]
+    presets = (0.6, 0.75, 1.05)
+    # 115 MHz: 257.4 counts at the mid preset, 253.2 at the high one
+    assert beyond_reach(curves, 115e6, presets) is None
+    # 113 MHz: 257.7 at the high preset
+    assert beyond_reach(curves, 113e6, presets) == "below"
+    # band 0 is still judged at the mid preset
+    assert beyond_reach(curves, 135e6, presets) == "above"
+
+
 def linear_curves(kvco):
     return {band: [[0.6, 4.0e9 - kvco * 0.3], [1.2, 4.0e9 + kvco * 0.3]] for band in range(16)}
 
 
-# 265 MHz/V over the scales 0.64, 0.82, 1.0, 1.18: nearest scale changes at 243, 291, 363 MHz/V
-@pytest.mark.parametrize("kvco, code", [(-414e6, 0), (-323e6, 1), (-265e6, 2), (-215e6, 3)])
+# 195 MHz/V over 0.3 V is 29.95 counts at 125 MHz; the code changes at 27.5, 32.5 and 41.5
+# counts, that is 179, 212 and 270 MHz/V
+@pytest.mark.parametrize("kvco, code", [(-320e6, 0), (-240e6, 1), (-195e6, 2), (-150e6, 3)])
 def test_expected_gains_from_the_counts_at_the_presets(kvco, code):
     for curves in (linear_curves(kvco), linear_curves(-kvco)):
         gains = expected_gains(curves, 4, 125e6)
@@ -374,11 +388,20 @@ def test_expected_gains_from_the_counts_at_the_presets(kvco, code):
         assert len(gains) <= 2
 
 
-def test_expected_gains_aim_at_265_not_220():
-    # 230 MHz/V: 1.18 gives 271 MHz/V and 1.0 gives 230; toward 220 it would be code 2
-    assert expected_gains(linear_curves(-230e6), 4, 125e6) == {3}
-    # 290 MHz/V reads 44.5 counts, on the 44.7-count edge between codes 2 and 1
-    assert expected_gains(linear_curves(-290e6), 4, 125e6) == {1, 2}
+def test_expected_gains_aim_at_195_not_265():
+    # 240 MHz/V: 0.82 gives 197 MHz/V; toward 265 it would be code 2
+    assert expected_gains(linear_curves(-240e6), 4, 125e6) == {1}
+    # 270 MHz/V reads 41.5 counts over the 0.3 V, on the edge between codes 1 and 0
+    assert expected_gains(linear_curves(-270e6), 4, 125e6) == {0, 1}
+
+
+def test_expected_gains_counts_between_the_mid_and_high_presets():
+    # flat below the mid preset: a mean from the low one would read half the gain
+    presets = (0.6, 0.9, 1.2)
+    curves = {band: [[0.6, 4.05e9], [0.9, 4.05e9], [1.2, 4.05e9 - 300e6 * 0.3]] for band in range(16)}
+    assert expected_gains(curves, 4, 125e6, presets) == {0}
+    # presets half as far apart read half the counts, 23: code 3
+    assert expected_gains(curves, 4, 125e6, (0.6, 0.9, 1.05)) == {3}
 
 
 def test_expected_gains_halved_gain_moves_the_code():

@@ -329,3 +329,17 @@ def test_tuning_curve_reads():
     assert oscillator_gain_hz_per_v(parameters, 8, 0.9) < -250e6
     with pytest.raises(ModelError):
         oscillator_frequency_hz(parameters, 8, 0.2)
+
+
+def test_measured_gain_scale_replaces_the_design_scale():
+    # code 3 measured at 1.15 in place of the design's 1.18: the loop gain
+    # falls by 1.15 / 1.18; code 0, not measured, keeps 0.64
+    design = textbook()
+    measured = textbook(measured_gain_scales={3: 1.15})
+    assert measured.gain_scale(3) == 1.15 and measured.gain_scale(0) == 0.64
+    ratio = abs(loop_of(measured, gain_code=3).open_loop(1e6)) / abs(
+        loop_of(design, gain_code=3).open_loop(1e6))
+    assert ratio == pytest.approx(1.15 / 1.18, rel=1e-9)
+    # written and read back with its integer codes
+    again = LoopParameters.from_json(measured.to_json())
+    assert again.measured_gain_scales == {3: 1.15}

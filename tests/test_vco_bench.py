@@ -137,9 +137,9 @@ def test_figures_of_a_known_oscillator(bench):
 
 def test_band_search_on_a_known_oscillator(bench):
     figures, _ = vco_bench.analyse(bench)
-    # band 6 runs 4.01 GHz at 0.9 V and meets 4.0 GHz 40 mV higher
-    assert figures["search_band_ref_mid"] == 6
-    assert figures["lock_vtune_ref_mid_v"] == pytest.approx(0.94, abs=1e-3)
+    # band 7 runs 4.0075 GHz at the 0.75 V search level and meets 4.0 GHz 30 mV higher
+    assert figures["search_band_ref_mid"] == 7
+    assert figures["lock_vtune_ref_mid_v"] == pytest.approx(0.78, abs=1e-3)
     assert figures["lock_slope_least_mhz_per_v"] == pytest.approx(250, abs=1)
     assert figures["window_ok"] == 1
     assert figures["window_sweep_unusable_pct"] == 0

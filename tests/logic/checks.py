@@ -8,11 +8,12 @@ from dataclasses import dataclass
 from typing import Optional
 
 from cobquad.acquisition import _Sequencer
-from cobquad.loop_parameters import gain_code_for
+from cobquad.loop_parameters import GAIN_WINDOW, gain_code_for, preset_levels
 from cobquad.pins import LogicOutputs
 
 TARGET_COUNT = 256
-PRESETS_V = (0.6, 0.9, 1.2)
+# the ladder's presets at 1.8 V; a bench passes its parameters' own
+PRESETS_V = preset_levels(1.8)
 
 
 class BenchError(Exception):
@@ -271,7 +272,7 @@ def band_count(curves, band, reference_hz, volts=PRESETS_V[1], window=512):
     return curve_frequency(curves[band], volts) / 64 * window / reference_hz
 
 
-def expected_bands(curves, reference_hz):
+def expected_bands(curves, reference_hz, presets=PRESETS_V):
     """Bands that the search may choose, each count read as the integer below or above it.
 
     The search keeps the highest band whose count reaches the target, so a band
@@ -280,7 +281,7 @@ def expected_bands(curves, reference_hz):
     """
     if sorted(curves) != list(range(16)):
         raise BenchError("tuning curves must cover bands 0 to 15")
-    counts = [band_count(curves, band, reference_hz) for band in range(16)]
+    counts = [band_count(curves, band, reference_hz, presets[1]) for band in range(16)]
     chosen = set()
     for band in range(16):
         reaches = math.ceil(counts[band]) >= TARGET_COUNT
@@ -290,32 +291,31 @@ def expected_bands(curves, reference_hz):
     return chosen
 
 
-def beyond_reach(curves, reference_hz):
+def beyond_reach(curves, reference_hz, presets=PRESETS_V):
     """"above" or "below" when every reading of the search's counts puts the reference out of
     the bands' reach at the middle preset, else None.
 
-    Above: band 0, the fastest, counts under the target even read as the integer above.
-    Below: band 15, the slowest, counts over it even read as the integer below.
+    Above: band 0, the fastest, counts under the target at the mid preset even read as
+    the integer above. Below: band 15, the slowest, counts over it at the high preset,
+    where the search counts it again, even read as the integer below.
     """
     if sorted(curves) != list(range(16)):
         raise BenchError("tuning curves must cover bands 0 to 15")
-    if math.ceil(band_count(curves, 0, reference_hz)) < TARGET_COUNT:
+    if math.ceil(band_count(curves, 0, reference_hz, presets[1])) < TARGET_COUNT:
         return "above"
-    if math.floor(band_count(curves, 15, reference_hz)) > TARGET_COUNT:
+    if math.floor(band_count(curves, 15, reference_hz, presets[2])) > TARGET_COUNT:
         return "below"
     return None
 
 
-def expected_gains(curves, band, reference_hz):
-    """Gain codes that the counts at 0.6 and 1.2 V may give, within two counts of their difference."""
-    low = band_count(curves, band, reference_hz, PRESETS_V[0], 2048)
-    high = band_count(curves, band, reference_hz, PRESETS_V[2], 2048)
-    delta = abs(low - high)
-    codes = set()
-    for counts in range(max(math.floor(delta) - 2, 0), math.ceil(delta) + 3):
-        if abs(counts - delta) <= 2:
-            codes.add(gain_code_for(counts * reference_hz / 32 / (PRESETS_V[2] - PRESETS_V[0])))
-    return codes
+def expected_gains(curves, band, reference_hz, presets=PRESETS_V):
+    """Gain codes that the counts at the mid and high presets may give, within two counts
+    of their difference."""
+    _, mid, high = presets
+    delta = abs(band_count(curves, band, reference_hz, mid, GAIN_WINDOW)
+                - band_count(curves, band, reference_hz, high, GAIN_WINDOW))
+    return {gain_code_for(counts) for counts in range(max(math.floor(delta) - 2, 0), math.ceil(delta) + 3)
+            if abs(counts - delta) <= 2}
 
 
 def expected_trims(iq_raw_deg, step_deg, offset_deg):

@@ -104,9 +104,10 @@ def judge_startup(bench, parameters, reference_hz, locked):
     cycles = edges_between(bench.div64_rises, *bias) if bias else 0
     bench.check("bias_wait", abs(cycles - 4096) <= 2, f"{cycles} div64 cycles")
 
-    bands = expected_bands(parameters.tuning_curves, reference_hz)
+    bands = expected_bands(parameters.tuning_curves, reference_hz, parameters.preset_v)
     bench.check("band", last.pins.band in bands, f"band {last.pins.band}, expected {sorted(bands)}")
-    gains = expected_gains(parameters.tuning_curves, last.pins.band, reference_hz)
+    gains = expected_gains(parameters.tuning_curves, last.pins.band, reference_hz,
+                           parameters.preset_v)
     bench.check("gain", last.pins.gain in gains, f"gain {last.pins.gain}, expected {sorted(gains)}")
 
     judge_step3(bench)
@@ -182,14 +183,21 @@ async def reference_128_125(dut):
     await startup(dut, "reference_128_125", "tt", 128.125e6)
 
 
+@cocotb.test()
+async def reference_121_875_ff(dut):
+    """At ff band 15 is still fast at the mid preset; the search counts it at the high one."""
+    await startup(dut, "reference_121_875_ff", "ff", 121.875e6)
+
+
 async def out_of_reach(dut, case, corner, reference_hz, side):
     loop, parameters = harness.make_loop(corner, reference_hz)
     bench = Bench(dut, loop, case, reference_hz)
-    reach = beyond_reach(parameters.tuning_curves, reference_hz)
+    curves, mid = parameters.tuning_curves, parameters.preset_v[1]
+    reach = beyond_reach(curves, reference_hz, parameters.preset_v)
     bench.check("beyond_reach", reach == side,
-                f"band 0 counts {band_count(parameters.tuning_curves, 0, reference_hz):.1f}, "
-                f"band 15 {band_count(parameters.tuning_curves, 15, reference_hz):.1f} "
-                f"at the 0.9 V preset ({corner})")
+                f"band 0 counts {band_count(curves, 0, reference_hz, mid):.1f}, "
+                f"band 15 {band_count(curves, 15, reference_hz, mid):.1f} "
+                f"at the {mid:.3f} V preset ({corner})")
     await bench.start()
     await bench.run(110e-6)
     samples = bench.samples
@@ -211,25 +219,25 @@ async def out_of_reach(dut, case, corner, reference_hz, side):
 
 @cocotb.test()
 async def reference_135(dut):
-    """Above band 0 of the recorded ss curves at the 0.9 V preset; band 0 reaches it at tt."""
+    """Above band 0 of the recorded ss curves at the mid preset; band 0 reaches it at tt."""
     await out_of_reach(dut, "reference_135", "ss", 135e6, "above")
 
 
 @cocotb.test()
 async def reference_135_tt(dut):
-    """The 135 MHz case at tt, where band 0 still reaches it at the 0.9 V preset."""
+    """The 135 MHz case at tt, where band 0 still reaches it at the mid preset."""
     await out_of_reach(dut, "reference_135_tt", "tt", 135e6, "above")
 
 
 @cocotb.test()
 async def reference_145(dut):
-    """Above the fastest band of the recorded tt curves at the 0.9 V preset."""
+    """Above the fastest band of the recorded tt curves at the mid preset."""
     await out_of_reach(dut, "reference_145", "tt", 145e6, "above")
 
 
 @cocotb.test()
 async def reference_110(dut):
-    """Below the slowest band of the recorded tt curves at the 0.9 V preset."""
+    """Below the slowest band of the recorded tt curves at the mid preset."""
     await out_of_reach(dut, "reference_110", "tt", 110e6, "below")
 
 
@@ -434,20 +442,21 @@ async def registers(dut):
     bench.check("reads_in_use", values == [pins.band, pins.trim, pins.gain],
                 f"BAND, TRIM, GAIN {values} against pins {[pins.band, pins.trim, pins.gain]}")
 
-    # COUNT once the band is chosen: the last window was the last trial
-    await bench.run_until(lambda sample: sample.pins.hold_low, 60e-6)
+    # COUNT in the gain's second window: the last band window was the search's
+    # last trial, the chosen band with its lowest bit set, or band 0 on its own
+    await bench.run_until(lambda sample: sample.pins.hold_high, 100e-6)
     await bench.run(0.5e-6)
-    searched = [sample for sample in bench.samples if sample.step == 2 and sample.pins.hold_mid]
-    trial = searched[-1].pins.band
+    chosen = bench.last.pins.band
+    trial = chosen | 1 if chosen else 0
     count = await bench.access(bench.read, COUNT)
     signed = count - 256 if count > 127 else count
-    exact = band_count(parameters.tuning_curves, trial, 125e6) - 256
+    exact = band_count(parameters.tuning_curves, trial, 125e6, parameters.preset_v[1]) - 256
     bench.check("count_register", abs(signed - exact) <= 1.5,
                 f"COUNT {signed} after band {trial}, {exact:.2f} expected")
 
     # manual mode: the written codes, no search
-    band = min(expected_bands(parameters.tuning_curves, 125e6))
-    gain = min(expected_gains(parameters.tuning_curves, band, 125e6))
+    band = min(expected_bands(parameters.tuning_curves, 125e6, parameters.preset_v))
+    gain = min(expected_gains(parameters.tuning_curves, band, 125e6, parameters.preset_v))
     await bench.access(bench.write, BAND, band)
     await bench.access(bench.write, TRIM, 20)
     await bench.access(bench.write, GAIN, gain)

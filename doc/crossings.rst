@@ -1,0 +1,238 @@
+Range crossings
+===============
+
+Each block's shortest bench (``bias``, ``qed``, ``divider``, ``pfd``,
+``spur``, ``vco``) was run once outside CI, on 2026-12-21, at the two
+crossings of the specification's supply and temperature range that the
+corners leave out. Every figure below is from the schematic of the cells in
+the working tree on that day, simulated by ``signoff sim`` (one ngspice
+thread); none is a sign-off. The ``pfd`` runs used ``fll_cp`` with MD5
+``192b0f465749de19220f949d4b50c0be``, unchanged during both runs, and every
+bench after ``qed`` used ``bias`` with MD5 ``e1ddc29d1da50e262a8c0819d7c3f1a3``;
+``qed`` and ``divider`` ran on the ``bias`` before its preset ladder changed,
+which neither bench reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Passives
+     - Supply
+     - Temperature
+     - ``--at``
+   * - slow and cold
+     - ss
+     - high
+     - 1.71 V
+     - -40 C
+     - ``--corner ss --at temp=-40``
+   * - fast, hot and low
+     - ff
+     - low
+     - 1.71 V
+     - 125 C
+     - ``--corner ff --at temp=125 --at vdd=1.71``
+
+``signoff sim`` takes ``--at`` once for each condition, so both forms ran as
+written.
+
+Slow and cold
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Met
+   * - ``vco``
+     - lowest frequency
+     - 3.409 GHz
+     - at most 3.90
+     - yes
+   * - ``vco``
+     - highest frequency
+     - 4.412 GHz
+     - at least 4.10
+     - yes
+   * - ``vco``
+     - band overlap
+     - 72.7 %
+     - at least 10
+     - yes
+   * - ``vco``
+     - output swing
+     - 817 mVppd
+     - at least 600
+     - yes
+   * - ``divider``
+     - wrong divided periods
+     - none: the chain never toggled
+     - 0
+     - no
+   * - ``pfd``
+     - dead zone, 90-degree flag
+     - none: the bench's probe found no div32 edge
+     - at least 180 deg; 70 to 110 deg
+     - no
+   * - ``spur``
+     - reference spur
+     - -76.6 dBc
+     - at most -40
+     - yes
+   * - ``bias``
+     - current of each output, start-up
+     - 17.96 uA; start-up time void
+     - no row
+     - run void
+   * - ``qed``
+     - decisions at 85/95 deg, offset a pass
+     - 0/1 and 1/0 as intended; +1.83 and -1.35 deg
+     - no row
+     - works
+
+Fast, hot and low
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Met
+   * - ``vco``
+     - lowest frequency
+     - 3.696 GHz
+     - at most 3.90
+     - yes
+   * - ``vco``
+     - highest frequency
+     - 4.467 GHz
+     - at least 4.10
+     - yes
+   * - ``vco``
+     - band overlap
+     - 75.3 %
+     - at least 10
+     - yes
+   * - ``vco``
+     - output swing
+     - 907 mVppd
+     - at least 600
+     - yes
+   * - ``divider``
+     - wrong divided periods
+     - 0
+     - 0
+     - yes
+   * - ``pfd``
+     - dead zone
+     - 193.4 deg
+     - at least 180
+     - yes
+   * - ``pfd``
+     - 90-degree flag, reference leading / lagging
+     - 89.6 / 92.4 deg
+     - 70 to 110
+     - yes
+   * - ``spur``
+     - reference spur
+     - -88.8 dBc
+     - at most -40
+     - yes
+   * - ``bias``
+     - current of each output, start-up
+     - 36.26 uA; 6.90 us, settled
+     - no row
+     - works
+   * - ``qed``
+     - decisions at 85/95 deg, offset a pass
+     - 1/1 in both states; -4.47 and +4.44 deg
+     - no row
+     - fails
+
+No specification row reads the ``bias`` or ``qed`` bench; their columns give
+what each bench checks of itself. The ``qed`` figures feed the I/Q trim,
+whose rows wait for the iq bench.
+
+Runs
+----
+
+Each command ran from the project's root with ``-j 1`` and its own
+``--out`` folder. CPU time is user plus system time of the command and its
+ngspice runs, alone on a shared 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Slow and cold, CPU
+     - Fast, hot and low, CPU
+   * - ``bias``
+     - 0.12 min
+     - 0.11 min
+   * - ``qed``
+     - 1.96 min
+     - 1.95 min
+   * - ``divider``
+     - 4.88 min
+     - 5.16 min
+   * - ``pfd``
+     - 4.29 min
+     - 4.97 min
+   * - ``spur``
+     - 5.61 min
+     - 5.28 min
+   * - ``vco``
+     - 6.47 min
+     - 6.65 min
+
+::
+
+   signoff sim signoff/cobquad.toml BENCH --corner ss --at temp=-40 -j 1 --out /tmp/runs/cross-helper/BENCH-ss-cold
+   signoff sim signoff/cobquad.toml BENCH --corner ff --at temp=125 --at vdd=1.71 -j 1 --out /tmp/runs/cross-helper/BENCH-ff-hot-low
+
+What broke
+----------
+
+``cml2cmos`` stops, slow and cold
+   ``cml_div2`` divides and swings 0.35 to 0.43 V a side, but the converter's
+   self-biased first inverters idle at 0.78 V, near both thresholds, and pass
+   only 0.23 to 0.46 V at 1.7 to 2.3 GHz. The weak cross-coupled pair then
+   holds the second inverters, div2 stays high, and no later stage toggles.
+   The ``pfd`` bench fails for the same reason. First inverters of 8/4 um
+   (from 2/1) and second inverters of 6/3 um (from 3/1.5) met the divider
+   row at both crossings and at tt, ss and ff; RESULT-PLACEHOLDER.
+
+``qed`` loses its headroom, fast, hot and low
+   The bias cell's outputs rise from 25.1 uA at tt to 36.3 uA, and the
+   34.2 um loads drop 0.98 V: the outputs sit at 0.73 V and the switching
+   quad has 0.12 V across it (0.34 V at tt). The slope falls from 6.0 to
+   2.0 mV/deg and each pass reads 4.5 deg off, beyond the planned 3 deg;
+   the two-pass mean is still -0.02 deg. QED-PLACEHOLDER.
+
+``bias`` bench void, slow and cold
+   The bench times start-up at a fixed 22.5 uA, which the cold slow cell
+   (17.96 uA) never reaches. The cell itself starts and settles within
+   0.0003 %. Timing start-up at 90% of the settled current gives 8.23 us
+   there, 7.76 us at the hot crossing and 7.63 us at tt.
+
+Seen on the way
+   At the cold crossing the least tank swing is 706 mVppd (band 15,
+   0.3 V), against the 1.2 Vppd that the divider bench takes as the least,
+   and the tap peaks at 417 mV against 626 mV in that bench. The vco bench's
+   usable-window check fails at both crossings (9.8% and 3.4% of the
+   reference sweep), as at ss. The spur bench's detector gain is 4.33 uA/rad
+   cold and 1.43 uA/rad hot (3.17 at ff), following the pump pulse, 1735 and
+   522 ps.
+
+Not run
+   The loop, model, jitter and logic benches, and the iq bench, which is
+   not built. Mismatch samples. The third crossing, transistors against
+   passives (ss with low passives, ff with high): ``--at`` takes vdd, temp
+   or a deck parameter, not the kit's passive corner.

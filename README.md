@@ -76,7 +76,7 @@ for two logic cycles, which the loop bench does not model; it only resets the
 activity latch.
 
 Each loop run settles for 8 reference cycles, then moves every later
-reference edge by 41.7 ps (60 deg of the oscillator) and runs 32 more; lock is
+reference edge by 41.7 ps (60 deg of the oscillator) and runs 28 more; lock is
 judged over the last 10.
 
 Two whole runs of `.ci/run` on clean clones (install, the unit tests,
