@@ -196,7 +196,10 @@ let dev = abs(1e6*iend[length(iend)-1]/$settled_qed - 1)
 if dev > worst
   let worst = dev
 end
-meas tran startup_s when i(Vsr_vco_i)=22.5u cross=last
+* start-up timed at 90% of the settled current: a fixed 22.5 uA is never
+* reached at ss and -40 C
+let startup_level = 0.9e-6*$settled_vco_i
+meas tran startup_s when i(Vsr_vco_i)=$&startup_level cross=last
 let startup_us = 1e6*startup_s
 let startup_worst_pct = 100*worst
 let startup_ok = 0

@@ -30,7 +30,10 @@ PROBE_CYCLES = 2
 PROBE_LEAD = 0.7e-9
 EDGE = 0.3e-9
 # the model's tuning curve around the lock point, V
-LOCAL_LEVELS = (-0.1, -0.05, 0.0, 0.05, 0.1)
+LOCAL_LEVELS = (-0.05, 0.0, 0.05)
+# the secant stops this close to 4 GHz: the probe run measures what is left,
+# loaded, and C1 starts corrected by it
+TUNE_TOLERANCE = 200e-6
 # frequency pump and PFD reset as designed: the model's locked run never fires
 # the pump (fll_pulses counts it on transistors), so this bench does not
 # spend a run measuring them
@@ -139,7 +142,7 @@ def tune(setting, time_step=TIME_STEP):
         vtune = min(max(vtune, 0.3), 1.5)
         frequency, _ = oscillator_frequency(setting, code, vtune, f"tune_{attempt}", time_step)
         points.append((vtune, frequency))
-        if abs(frequency / TARGET_HZ - 1) < 20e-6:
+        if abs(frequency / TARGET_HZ - 1) < TUNE_TOLERANCE:
             break
     error_ppm = (points[-1][1] / TARGET_HZ - 1) * 1e6
     return {

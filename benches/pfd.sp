@@ -47,25 +47,26 @@ Vref ref_src 0 pwl(
 + 143.9056n 0 147.5167n 0 147.8167n {vdd} 151.5167n {vdd}
 + 151.8167n 0 155.4278n 0 155.7278n {vdd} 159.4278n {vdd}
 + 159.7278n 0 163.1833n 0 163.4833n {vdd} 167.1833n {vdd}
-+ 167.4833n 0 171.3833n 0 171.6833n {vdd} 175.3833n {vdd}
-+ 175.6833n 0 179.4722n 0 179.7722n {vdd} 183.4722n {vdd}
-+ 183.7722n 0 187.5611n 0 187.8611n {vdd} 191.5611n {vdd}
-+ 191.8611n 0 195.6500n 0 195.9500n {vdd} 199.6500n {vdd}
-+ 199.9500n 0 203.7389n 0 204.0389n {vdd} 207.7389n {vdd}
-+ 208.0389n 0 213.4056n 0 213.7056n {vdd} 217.4056n {vdd}
-+ 217.7056n 0 221.8056n 0 222.1056n {vdd} 225.8056n {vdd}
-+ 226.1056n 0 229.8944n 0 230.1944n {vdd} 233.8944n {vdd}
-+ 234.1944n 0 239.8500n 0 240.1500n {vdd} 243.8500n {vdd}
-+ 244.1500n 0 249.8056n 0 250.1056n {vdd} 253.8056n {vdd}
-+ 254.1056n 0 257.8944n 0 258.1944n {vdd} 261.8944n {vdd}
-+ 262.1944n 0 266.2944n 0 266.5944n {vdd} 270.2944n {vdd}
-+ 270.5944n 0 275.9611n 0 276.2611n {vdd} 279.9611n {vdd}
-+ 280.2611n 0 284.0500n 0 284.3500n {vdd} 288.0500n {vdd}
-+ 288.3500n 0 292.1389n 0 292.4389n {vdd} 296.1389n {vdd}
-+ 296.4389n 0 300.2278n 0 300.5278n {vdd} 304.2278n {vdd}
-+ 304.5278n 0 308.3167n 0 308.6167n {vdd} 312.3167n {vdd}
-+ 312.6167n 0 316.5167n 0 316.8167n {vdd} 320.5167n {vdd}
-+ 320.8167n 0
++ 167.4833n 0 171.1833n 0 171.4833n {vdd} 175.1833n {vdd}
++ 175.4833n 0 179.3833n 0 179.6833n {vdd} 183.3833n {vdd}
++ 183.6833n 0 187.4722n 0 187.7722n {vdd} 191.4722n {vdd}
++ 191.7722n 0 195.5611n 0 195.8611n {vdd} 199.5611n {vdd}
++ 199.8611n 0 203.6500n 0 203.9500n {vdd} 207.6500n {vdd}
++ 207.9500n 0 211.7389n 0 212.0389n {vdd} 215.7389n {vdd}
++ 216.0389n 0 221.4056n 0 221.7056n {vdd} 225.4056n {vdd}
++ 225.7056n 0 229.8056n 0 230.1056n {vdd} 233.8056n {vdd}
++ 234.1056n 0 237.8944n 0 238.1944n {vdd} 241.8944n {vdd}
++ 242.1944n 0 247.8500n 0 248.1500n {vdd} 251.8500n {vdd}
++ 252.1500n 0 257.8056n 0 258.1056n {vdd} 261.8056n {vdd}
++ 262.1056n 0 265.8944n 0 266.1944n {vdd} 269.8944n {vdd}
++ 270.1944n 0 274.2944n 0 274.5944n {vdd} 278.2944n {vdd}
++ 278.5944n 0 283.9611n 0 284.2611n {vdd} 287.9611n {vdd}
++ 288.2611n 0 292.0500n 0 292.3500n {vdd} 296.0500n {vdd}
++ 296.3500n 0 300.1389n 0 300.4389n {vdd} 304.1389n {vdd}
++ 304.4389n 0 308.2278n 0 308.5278n {vdd} 312.2278n {vdd}
++ 312.5278n 0 316.3167n 0 316.6167n {vdd} 320.3167n {vdd}
++ 320.6167n 0 324.5167n 0 324.8167n {vdd} 328.5167n {vdd}
++ 328.8167n 0
 + ) td={ref_delay}
 Rref ref_src ref_pad 50
 Cpad ref_pad 0 0.5p
@@ -97,7 +98,7 @@ alterparam ref_delay = $&delay
 reset
 * sweep, at most 20 ps a step: 40 ps moved the DN side's threshold by 0.7 to 1.5 deg, and
 * 10 ps moves none by more than 0.7 deg (schematic, 0.5 deg sweeps at tt, 2026-12-20)
-tran 10p 322.690n 0 20p
+tran 10p 330.690n 0 20p
 let charge = integ(i(Vout))
 wrdata pfd_sweep.txt v(ref_ck) v(div32) v(flag) charge
 .endc

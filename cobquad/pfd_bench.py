@@ -65,7 +65,9 @@ def sweep_parts():
     forward = ([-END_DEG] + [-x for x in forward_side] + [0.0]
                + list(reversed(forward_side)) + [END_DEG])
     backward_side = side_points(1)
-    backward = (backward_side + [0.0] + [-x for x in reversed(backward_side)]
+    # opens at +END_DEG as well, so each direction reaches past 200 deg on both
+    # sides however far the cycles miss their plan (1.3 deg low at ss and -40 C)
+    backward = ([END_DEG] + backward_side + [0.0] + [-x for x in reversed(backward_side)]
                 + [-END_DEG])
     return list(WARM_UP), forward, backward
 

@@ -4,13 +4,11 @@ Range crossings
 Each block's shortest bench (``bias``, ``qed``, ``divider``, ``pfd``,
 ``spur``, ``vco``) was run once outside CI, on 2026-12-21, at the two
 crossings of the specification's supply and temperature range that the
-corners leave out. Every figure below is from the schematic of the cells in
-the working tree on that day, simulated by ``signoff sim`` (one ngspice
-thread); none is a sign-off. The ``pfd`` runs used ``fll_cp`` with MD5
-``192b0f465749de19220f949d4b50c0be``, unchanged during both runs, and every
-bench after ``qed`` used ``bias`` with MD5 ``e1ddc29d1da50e262a8c0819d7c3f1a3``;
-``qed`` and ``divider`` ran on the ``bias`` before its preset ladder changed,
-which neither bench reads.
+corners leave out. Every figure below is from the schematic, simulated by
+``signoff sim`` with one ngspice thread; none is a sign-off. The cells are
+those of commit 6b54bfa (``fll_cp`` MD5 ``192b0f465749de19220f949d4b50c0be``,
+unchanged during both ``pfd`` runs), except that ``qed`` and ``divider`` ran
+on the ``bias`` of 4ca9032, whose preset ladder neither bench reads.
 
 .. list-table::
    :header-rows: 1
@@ -197,39 +195,105 @@ ngspice runs, alone on a shared 8-core machine.
    signoff sim signoff/cobquad.toml BENCH --corner ss --at temp=-40 -j 1 --out /tmp/runs/cross-helper/BENCH-ss-cold
    signoff sim signoff/cobquad.toml BENCH --corner ff --at temp=125 --at vdd=1.71 -j 1 --out /tmp/runs/cross-helper/BENCH-ff-hot-low
 
+After the fixes
+---------------
+
+The four faults below were mended in the cells and benches, and the benches
+that had failed ran again at their crossing on the mended tree (2026-12-21,
+schematic, ``signoff sim`` with its own ``--out``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figure
+     - Value
+     - Limit
+     - Met
+   * - ``divider``
+     - slow and cold
+     - wrong divided periods at 3.4 and 4.6 GHz
+     - 0
+     - 0
+     - yes
+   * - ``pfd``
+     - slow and cold
+     - dead zone; 90-degree flag, leading / lagging
+     - 196.2 deg; 88.7 / 91.3 deg
+     - at least 180; 70 to 110
+     - yes
+   * - ``qed``
+     - fast, hot and low
+     - decisions at 85/95 deg, offset a pass
+     - as intended; -2.12 and +2.08 deg
+     - no row
+     - works
+   * - ``bias``
+     - slow and cold
+     - start-up to 90% of the settled current
+     - 8.23 us
+     - no row
+     - works
+
+The ``pfd`` bench at tt on the same tree gives a dead zone of 192.9 deg and
+flags of 89.7 / 90.2 deg, and ``bias`` at tt starts in 7.63 us.
+
 What broke
 ----------
 
 ``cml2cmos`` stops, slow and cold
    ``cml_div2`` divides and swings 0.35 to 0.43 V a side, but the converter's
    self-biased first inverters idle at 0.78 V, near both thresholds, and pass
-   only 0.23 to 0.46 V at 1.7 to 2.3 GHz. The weak cross-coupled pair then
-   holds the second inverters, div2 stays high, and no later stage toggles.
-   The ``pfd`` bench fails for the same reason. First inverters of 8/4 um
-   (from 2/1) and second inverters of 6/3 um (from 3/1.5) met the divider
-   row at both crossings and at tt, ss and ff; RESULT-PLACEHOLDER.
+   only 0.23 to 0.46 V peak to peak at 1.7 to 2.3 GHz. The weak
+   cross-coupled pair then holds the second inverters, div2 stays high, and
+   no later stage toggles. The ``pfd`` bench fails for the same reason.
+   Fixed with first inverters of 8/4 um (from 2/1) and second inverters of
+   6/3 um (from 3/1.5), tried first in a copy of the project, where they met
+   the divider row at both crossings and at tt, ss and ff, for 0.26 mA more at the hot crossing
+   (2.14 mA at 3.4 GHz). With the first inverters alone, and with both
+   changes at the oscillator's least cold swing (tank 0.18 V a side), the
+   converter started about 6 ns late at 4.6 GHz and the first div32 and
+   div64 periods came 0.6 to 0.7 tank periods short; every later period was
+   right. 4.6 GHz lies above the cold reach of 4.41 GHz.
+
+``pfd`` bench void, slow and cold, with the divider mended
+   With those sizes the bench's probe finds its div32 edge, but every cycle
+   then sits 1.3 deg below its plan (3 deg allowed), so the backward sweep's
+   outer point, planned at 201 deg, reaches only 199.7 deg. The charge at
+   200 deg, which no row reads, is interpolated within each direction, so the
+   post-processing stops and the run gives no figure. Read from the same
+   sweep with the bench's own functions: dead zone 196.2 deg, flag 88.7 /
+   91.3 deg. The backward sweep now opens at +210 deg as the forward one
+   ends, so each direction passes 200 deg on both sides.
 
 ``qed`` loses its headroom, fast, hot and low
    The bias cell's outputs rise from 25.1 uA at tt to 36.3 uA, and the
    34.2 um loads drop 0.98 V: the outputs sit at 0.73 V and the switching
    quad has 0.12 V across it (0.34 V at tt). The slope falls from 6.0 to
    2.0 mV/deg and each pass reads 4.5 deg off, beyond the planned 3 deg;
-   the two-pass mean is still -0.02 deg. QED-PLACEHOLDER.
+   the two-pass mean is still -0.02 deg. Fixed with loads of 28 um (from
+   34.2), which in a copy gave the intended decisions and at most 2.1 deg a
+   pass at both crossings and at tt, ss and ff; the slope at tt falls from
+   6.0 to 5.6 mV/deg.
 
 ``bias`` bench void, slow and cold
    The bench times start-up at a fixed 22.5 uA, which the cold slow cell
    (17.96 uA) never reaches. The cell itself starts and settles within
-   0.0003 %. Timing start-up at 90% of the settled current gives 8.23 us
-   there, 7.76 us at the hot crossing and 7.63 us at tt.
+   0.0003 %. The bench now times start-up at 90% of the settled current:
+   8.23 us there, 7.76 us at the hot crossing and 7.63 us at tt.
 
-Seen on the way
+Open, listed
    At the cold crossing the least tank swing is 706 mVppd (band 15,
    0.3 V), against the 1.2 Vppd that the divider bench takes as the least,
    and the tap peaks at 417 mV against 626 mV in that bench. The vco bench's
    usable-window check fails at both crossings (9.8% and 3.4% of the
-   reference sweep), as at ss. The spur bench's detector gain is 4.33 uA/rad
-   cold and 1.43 uA/rad hot (3.17 at ff), following the pump pulse, 1735 and
-   522 ps.
+   reference sweep unusable). The spur bench's detector gain is 4.33 uA/rad
+   cold and 1.43 uA/rad hot (3.17 at ff in its run of 2026-12-20), following
+   the pump pulse, 1735 and 522 ps; the model's bandwidth at the crossings
+   was not run, but with the loop's bandwidth close to proportional to that
+   gain it would leave 3 to 6 MHz at the hot crossing (an estimate). These
+   stand in the open items.
 
 Not run
    The loop, model, jitter and logic benches, and the iq bench, which is

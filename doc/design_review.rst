@@ -349,16 +349,16 @@ schematic unless marked.
        the first proposal). The ladder now taps 4/12, 5/12 and 7/12 of the
        supply, the search runs at the mid preset (0.75 V) and the gain is
        counted at the mid and high presets (0.75 and 1.05 V): 3.13 to
-       5.02 MHz over every reference in 125 kHz steps at tt, ss and ff
-       (model, recorded parameters).
-     - ``model`` at tt, ss, ff; ``tests/test_acquisition.py`` sweep
+       5.12 MHz over every reference in 125 kHz steps at tt, ss and ff, with
+       every band and code the counts may give (model, recorded parameters).
+     - ``model`` at tt, ss, ff; the sweep in ``tests/test_logic_checks.py``
    * - 2
      - The stronger pump's kick (2.0 V into R1) meets its compliance; the
        model's lock time was unproven there.
      - Lock row
      - The model clips the pump at its design compliance (0.2 and 1.6 V),
        and the pump measured alone keeps 444 to 532 uA from 0.3 to 1.5 V
-       except 382 uA sourced at 1.5 V at ss. Lock points now sit at 0.72 to
+       except 382 uA sourced at 1.5 V at ss. Lock points now sit at 0.66 to
        0.92 V. Worst lock 1.50, 1.70, 1.48 us; hand-over within 0.24 MHz in
        every case. The model's compliance is still the design's, listed.
      - ``model``; the pump helper's sweep at 0.3, 0.9 and 1.5 V
@@ -379,9 +379,10 @@ schematic unless marked.
      - Little margin at the code edges: a secant 3% high plus a count reads
        the next code.
      - Bandwidth margin
-     - The logic bench accepts any code within two counts, and the sweep
-       holds 3.13 to 5.02 MHz. The narrowest margin is ss's 3.13 MHz at one
-       reference; a 3-bit gain code would widen it, not done.
+     - The logic bench accepts any code within two counts, and the sweep,
+       which tries every such code, holds 3.13 to 5.12 MHz. The narrowest
+       margin is ss's 3.13 MHz at one reference; a 3-bit gain code would
+       widen it, not done.
      - ``logic``; the sweep
    * - 6
      - The plan's rows (budgets, pump current, idle draw, step 2) no longer
@@ -396,3 +397,66 @@ schematic unless marked.
      - Open. The loop bench's own spur, which has every block in it, reads
        about -62 dBc; the row's bench, without the frequency pump, -86 dBc.
      - ``loop``, ``spur``
+
+Review of the presets and the band-15 rule
+------------------------------------------
+
+The final change (the ladder's taps at 4/12, 5/12 and 7/12 of the supply,
+the search at the mid preset, the gain counted at the mid and high presets
+with its target at 195 MHz/V, band 15 counted again at the high preset, the
+490 uA frequency pump) went to a second fresh reviewer with the same two
+documents and the model's and loop bench's figures. The reviewer worked hand
+cases and ran no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 1
+     - Each count reads one high or low, so the difference can miss by two
+       and flip the code near an edge (41/42 lies inside the slopes at
+       lock); ss on code 0 would fall to about 2.5 MHz.
+     - Bandwidth rows
+     - Checked: the sweep now takes every band the search may keep and
+       every code within two counts of the exact difference. ss reaches
+       codes 1 and 2, never 0, and the bandwidth stays 3.13 to 5.12 MHz at
+       every corner and reference (model, recorded parameters).
+     - the sweep in ``tests/test_logic_checks.py``
+   * - 2
+     - A count read high keeps a band up to 0.4% slow, whose lock falls below
+       the mid preset (0.65 V at ss).
+     - Margin
+     - Confirmed: lock points reach 0.66 V at ss in the same sweep, which
+       holds the bandwidth there. The suggested 257-count rule was not
+       taken; the pump offset at those points is item 3.
+     - the sweep
+   * - 3
+     - The sampling pump's offset grows at the lower lock points (about
+       1.5 uA at 0.72 V): the lock sits 48 to 59 deg up the sine at ss, the
+       gain falls and the 60-degree step passes the peak.
+     - Lock rows
+     - Seen on transistors first: the loop bench at ss missed its 5 deg by
+       1.1 deg. The pump's balance is being moved to the new lock points;
+       open until the loop bench locks at ss.
+     - ``spur`` offsets, ``loop`` at ss
+   * - 4
+     - Step 2 now lasts about 5.6k logic cycles; a 12-bit step timeout would
+       fire on every start.
+     - Start-up
+     - Not a fault here: the sequencer has no timeout on step 2 (the
+       reference monitor covers a stopped reference), and every start-up
+       case of the logic bench, the band-15 recount at ff included, locks
+       at 154 to 162 us.
+     - ``logic``
+   * - 5
+     - COUNT shows only the band search's count less 256; the gain's counts
+       cannot be read, and the plan's tables are stale.
+     - Cosmetic
+     - COUNT is documented as the last band count against the target. The
+       gain's counts are not readable; not done.
+     - read

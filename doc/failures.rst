@@ -458,8 +458,9 @@ The gain code followed a mean slope, not the slope at lock
    supply (0.6, 0.75 and 1.05 V at 1.8 V), the search runs at the mid preset,
    and the gain is counted at the mid and high presets over 4096 cycles each
    with the target at 195 MHz/V. The model benches of 2026-12-21 give 4.21,
-   4.10 and 4.60 MHz at tt, ss and ff at 125 MHz, and 3.13 to 5.02 MHz over
-   the whole reference range on the recorded parameters.
+   4.10 and 4.60 MHz at tt, ss and ff at 125 MHz, and 3.13 to 5.12 MHz over
+   the whole reference range on the recorded parameters, with every band and
+   code that the counts may give.
 
 Band 15 out of reach at ff once the presets moved
    At ff's 0.79 V mid preset the slowest band runs at 32 x 122.4 MHz, so a

@@ -54,38 +54,41 @@ sits near 2.4 MHz for a bandwidth near 4.2 MHz.
      - scale nearest 195 MHz/V over the band's measured gain
      - the gain is counted at the mid and high presets, 0.75 and 1.05 V at 1.8 V, either side of every lock point
 
-The band search holds vtune at the mid preset and the lock point then lies up
-to one band step above it, 0.72 to 0.92 V over the corners and the reference
-range, on the steep part of every band's S-shaped curve. The gain code reads
-the band's gain between the mid and high presets, which hold every lock point
-between them. On each corner's recorded parameters (``cobquad/parameters/``,
-model bench runs of 2026-12-21 on the schematic) the linear loop at the band
-and code that the logic reaches, with the reference in 125 kHz steps from
-121.875 to 128.125 MHz, gives (model; ``tests/test_acquisition.py`` keeps it):
+The band search holds vtune at the mid preset and the lock point then lies
+within about one band step of it, 0.66 to 0.92 V over the corners and the
+reference range, on the steep part of every band's S-shaped curve (a count
+read one high can keep a band up to 0.4% slow, whose lock falls below the
+preset). The gain code reads the band's gain between the mid and high
+presets. On each corner's recorded parameters (``cobquad/parameters/``, model
+bench runs of 2026-12-21 on the schematic) the linear loop, with the
+reference in 125 kHz steps from 121.875 to 128.125 MHz, every band the search
+may keep with each count read as the integer below or above, and every gain
+code within two counts, gives (model; ``tests/test_logic_checks.py`` keeps
+it):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain code
+     - Gain codes
      - Lock point (V)
      - Bandwidth (MHz)
      - Phase margin (deg)
    * - tt
-     - 0
-     - 0.751 to 0.913
-     - 3.64 to 4.67
-     - 59.1 to 60.0
+     - 0, 1
+     - 0.695 to 0.913
+     - 3.38 to 4.67
+     - 58.6 to 60.0
    * - ss
-     - 1
-     - 0.718 to 0.919
-     - 3.13 to 4.49
-     - 60.3 to 60.8
+     - 1, 2
+     - 0.662 to 0.919
+     - 3.13 to 5.01
+     - 59.9 to 60.8
    * - ff
      - 0
-     - 0.789 to 0.922
-     - 3.81 to 5.02
-     - 56.2 to 58.3
+     - 0.733 to 0.922
+     - 3.15 to 5.12
+     - 53.9 to 58.3
 
 A mean gain from 0.6 to 1.2 V, the first rule, read 1.2 times too little at
 ff (8.2 MHz there), and a secant from 0.9 to 1.2 V with the search at 0.9 V

@@ -92,9 +92,11 @@ XNq3 output_n gate_b_p source_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
 + ad=1.74 as=1.74 pd=12.6 ps=12.6
 XNq4 output_p gate_b_n source_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
 + ad=1.74 as=1.74 pd=12.6 ps=12.6
-* loads, 34.2 um of res_high_po_1p41: output common mode near 1.05 V, low enough for the comparator's nfet pair
-XRL_p vdd output_p vss sky130_fd_pr__res_high_po_1p41 l=34.2
-XRL_n vdd output_n vss sky130_fd_pr__res_high_po_1p41 l=34.2
+* loads, 28 um of res_high_po_1p41: low enough for the comparator's nfet pair,
+* and at ff, 125 C and 1.71 V, where the bias runs 45% above tt, 34 um left the
+* quad 0.12 V and the decisions stuck
+XRL_p vdd output_p vss sky130_fd_pr__res_high_po_1p41 l=28
+XRL_n vdd output_n vss sky130_fd_pr__res_high_po_1p41 l=28
 * output pole near 100 MHz takes out the 8 GHz product
 XCO_p output_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCO_n output_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -337,16 +337,3 @@ def test_reference_sweep_follows_the_search_and_the_counts():
         band: [[0.3, 4.3e9 - 40e6 * band + 125e6 * 0.45], [1.5, 4.3e9 - 40e6 * band - 125e6 * 0.75]]
         for band in range(16)})
     assert reference_sweep(gentle, [125e6])[0].gain_code == 3
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_recorded_corners_hold_the_bandwidth_over_the_reference_range(corner):
-    # the recorded parameters of each corner, the reference in 125 kHz steps
-    parameters = LoopParameters.for_corner(corner)
-    references = [121.875e6 + 125e3 * k for k in range(51)]
-    points = reference_sweep(parameters, references)
-    low = min(points, key=lambda point: point.bandwidth_hz)
-    high = max(points, key=lambda point: point.bandwidth_hz)
-    assert low.bandwidth_hz >= 3e6, low
-    assert high.bandwidth_hz <= 6e6, high
-    assert min(point.margin_deg for point in points) >= 45.0

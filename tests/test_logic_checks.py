@@ -556,3 +556,32 @@ def test_judge_reports_a_listed_check_that_passes(failed):
 def test_judge_refuses_a_listed_check_no_case_names():
     with pytest.raises(BenchError):
         judge([], [], [], {"z.nine": "known"}, ["a.one"])
+
+
+# the recorded corners over the reference range, every band and code the logic may reach
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_recorded_corners_hold_the_bandwidth_over_the_reference_range(corner):
+    """Each corner's recorded parameters, the reference in 125 kHz steps, every band the
+    search may keep (each count read as the integer below or above) and every gain code
+    within two counts: the linear loop stays inside 3 to 6 MHz with 45 deg of margin."""
+    from cobquad.acquisition import voltage_for
+    from cobquad.loop_model import LinearLoop
+    from cobquad.loop_parameters import LoopParameters
+
+    parameters = LoopParameters.for_corner(corner)
+    curves, presets = parameters.tuning_curves, parameters.preset_v
+    cases = []
+    for step in range(51):
+        reference = 121.875e6 + 125e3 * step
+        for band in expected_bands(curves, reference, presets):
+            vtune = voltage_for(parameters, band, 32 * reference)
+            for code in expected_gains(curves, band, reference, presets):
+                loop = LinearLoop(parameters, band, vtune, code, reference_hz=reference)
+                cases.append((loop.bandwidth_hz(), loop.phase_margin_deg(), reference, band, code))
+    assert len(cases) >= 51
+    low, high = min(cases), max(cases)
+    assert low[0] >= 3e6, low
+    assert high[0] <= 6e6, high
+    assert min(case[1] for case in cases) >= 45.0
+
