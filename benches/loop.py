@@ -393,7 +393,18 @@ def measure(setting, table, edges):
     }, error
 
 
-def model_parameters(setting, tune_result, tank_peak, tank_common, sign, lock_vtune):
+def local_curve(setting, band, centre):
+    """The band's settled curve at centre and LOCAL_LEVELS about it, with the
+    frequency's lag behind vtune and the varactors' load from the middle step."""
+    levels = [round(centre + offset, 3) for offset in LOCAL_LEVELS]
+    _, _, curves, steps = block_measure.tuning_run(
+        setting, block_measure.staircase(band, levels), len(levels), "local_curve")
+    lag, capacitance = steps[len(steps) // 2]
+    volts, hertz = np.array(curves[band]).T
+    return volts, hertz, lag, capacitance
+
+
+def model_parameters(setting, tune_result, curve, tank_peak, tank_common, sign, lock_vtune):
     """Loop parameters for the model's run, from this bench's own runs at its corner.
 
     The band's settled curve around the lock point, the frequency's lag
@@ -403,16 +414,12 @@ def model_parameters(setting, tune_result, tank_peak, tank_common, sign, lock_vt
     the model's PFD opens at the dead zone's bound and passes what the guard
     lets through, one reset delay of the pump at its design current.
 
-    The curve is taken around the transistor loop's own lock point and
-    moved to meet 4 GHz there: the sampler's load and the loop's time step
-    shift the oscillator's frequency, and only the slope counts.
+    The curve, taken about the tuned point, is moved to meet 4 GHz at the
+    transistor loop's own lock point: the sampler's load and the loop's time
+    step shift the oscillator's frequency, and only the slope counts.
     """
-    band, centre = tune_result["band"], round(lock_vtune, 3)
-    levels = [round(centre + offset, 3) for offset in LOCAL_LEVELS]
-    _, _, curves, steps = block_measure.tuning_run(
-        setting, block_measure.staircase(band, levels), len(levels), "local_curve")
-    lag, capacitance = steps[len(steps) // 2]
-    volts, hertz = np.array(curves[band]).T
+    band = tune_result["band"]
+    volts, hertz, lag, capacitance = curve
     shift = TARGET_HZ - float(np.interp(lock_vtune, volts, hertz))
     filters = block_measure.measure_filter(setting)
     detector = block_measure.measure_detector(
@@ -488,6 +495,14 @@ def main():
     print(f"gain_code = {tune_result['gain_code']}")
     print(f"tuning_error_ppm = {tune_result['tuning_error_ppm']:.1f}")
 
+    # the local slope corrects C1 for the probe's offset: the secant between the
+    # presets misreads it by 10% and more on the S-shaped curves, which left
+    # the run 250 ppm off at ss
+    curve = local_curve(setting, tune_result["band"], tune_result["vtune"])
+    volts, hertz = curve[0], curve[1]
+    local_kvco = float((hertz[-1] - hertz[0]) / (volts[-1] - volts[0]))
+    print(f"local_kvco_mhz_per_v = {local_kvco / 1e6:.1f}")
+
     # probe run with the reference on and the sampling pump off, as the loop
     # stands when step 4 begins: C1 then moves to where the loaded oscillator
     # runs at 4 GHz with the sampler switching and vc at rest on C1
@@ -497,10 +512,10 @@ def main():
     probe = run_loop(setting, tune_result, probe_edges, probe_release, probe_stop, "probe",
                      sampling=False, time_step=arguments.time_step)
     offset, vc, capacitor, tank_peak, tank_common = probe_state(probe)
-    settled = offset + (capacitor - vc) * tune_result["kvco"] / TARGET_HZ
+    settled = offset + (capacitor - vc) * local_kvco / TARGET_HZ
     print(f"loaded_offset_ppm = {settled * 1e6:.1f}")
     print(f"filter_unrest_mv = {(vc - capacitor) * 1e3:.2f}")
-    tune_result["vtune"] -= settled * TARGET_HZ / tune_result["kvco"]
+    tune_result["vtune"] -= settled * TARGET_HZ / local_kvco
     print(f"c1_start_v = {tune_result['vtune']:.4f}")
     first_edge, release, sample_delay = first_edge_near_lock(
         setting, probe, probe_release, sign, -settled)
@@ -515,7 +530,8 @@ def main():
 
     # the model on the same plan, from block figures measured here
     lock_vtune = figures["lock_vtune_v"]
-    parameters = model_parameters(setting, tune_result, tank_peak, tank_common, sign, lock_vtune)
+    parameters = model_parameters(setting, tune_result, curve, tank_peak, tank_common, sign,
+                                  lock_vtune)
     (setting.folder / "loop_parameters.json").write_text(parameters.to_json() + "\n")
     try:
         model, figures["model_error_pct"], start, offset = compare_with_model(

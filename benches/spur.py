@@ -51,8 +51,8 @@ RIPPLE_WINDOW = 2
 RELEASE_CYCLES = 1
 # tuning voltages for the offset: the lock range's ends, the window's ends, 50 mV
 # inside them and the lock point; take the lock range's ends first, straight after
-# the opening cycles at lock, since the down side recovers from 0.3 V over more
-# than a cycle
+# the opening cycles at lock, since the pump recovers from the window's low end
+# over more than a cycle
 OFFSET_LEVELS = [0.7, 0.95, 0.3, 0.35, 0.8, 1.35, 1.5]
 BIAS_PORTS = ("ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q ib_div "
               "ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid vpre_high")

@@ -441,8 +441,11 @@ cases and ran no circuit.
        gain falls and the 60-degree step passes the peak.
      - Lock rows
      - Seen on transistors first: the loop bench at ss missed its 5 deg by
-       1.1 deg. The pump's balance is being moved to the new lock points;
-       open until the loop bench locks at ss.
+       1.1 deg. A longer device under the nfet cascode's replica moved the
+       balance: 0.15, -0.51 and 0.64 uA at 0.8 V (from 1.16, 0.72 and 1.34),
+       spur and gain kept; with the bench's C1 correction on the local slope
+       the loop locks at ss within 1.8 deg. The offset is still up to
+       1.4 uA at 0.7 V at ff, listed.
      - ``spur`` offsets, ``loop`` at ss
    * - 4
      - Step 2 now lasts about 5.6k logic cycles; a 12-bit step timeout would

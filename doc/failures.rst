@@ -482,11 +482,42 @@ Lock time 2.44 us at tt
    pulse now carries 1.5 times the charge.
 
 Loop run started 30 deg from its lock point
-   With the lock point near 0.8 V and gain code 0, the loop bench's start,
-   aimed at the sine's zero, began 30 deg from where the loop settled at tt
-   and was still 22 deg off when the step came (loop run of 2026-12-21). The
-   spur bench's pump offset at 0.8 V is 1.16 uA (it balances near 1.07 V),
-   which against code 0's 2.1 uA peak would put the lock 33 deg off the zero;
-   the model bench's fit of the detector reads 0.12 uA at 0.87 V. Which one
-   the loop sees is not resolved; the loop still locks and agrees with the
-   model within 12%. Listed.
+   With the lock point near 0.8 V and gain code 0 or 1, the loop bench's
+   start, aimed at the sine's zero, began 25 to 30 deg from where the loop
+   settled, and at ss the 60-degree step then landed near the detector's
+   peak: 6.1 deg over the judged cycles against 5 (loop run of 2026-12-21).
+   Two causes. The probe's correction of C1 used the secant between the
+   presets, 241 MHz/V at ss where the slope at lock is 273, so the run began
+   250 ppm off; it now uses the band's slope from a three-level run about the
+   tuned point, which the model's curve reuses. And the sampling pump's
+   offset put the lock up the sine (see the next note). With both mended the
+   loop locks at tt, ss and ff within 2.5, 1.8 and 3.7 deg; the settling
+   cycles still start 12 to 17 deg off, listed.
+
+Sampling pump's offset at the new lock points
+   With equal inputs the pump sources 1.16 uA at 0.8 V and balances near
+   1.07 V at tt (spur bench of 2026-12-21, schematic, code 2), about 30 deg of
+   code 0's sine. Held on in a DC run its legs balance at 0.72 V, where out
+   equals the down diode's drain, with 2.5 uA/V of slope: 1.1 from the pfet
+   legs and 1.3 from the 0.15 um nfet output cascodes' threshold shift with
+   drain voltage. The other +1.4 uA at 0.8 V is charge at the pulse's edges.
+   Between pulses the sources of the output cascodes drift to cut-off and are
+   refilled from out, and at turn-on that charge meets mirrors held 0.13 V
+   (nfet) and 0.26 V (pfet) from their rails. The edge charge hardly scales
+   with the gain code, and ss, hot, reads 0.4 uA lower than tt and ff (0.72
+   against 1.16 and 1.33 uA at 0.8 V), so no single size centres all three.
+
+   Tried on the schematic (own runs of 2026-12-21: the pump alone over codes
+   0 to 2, and the spur bench): nfet output cascodes of 0.35, 0.5 and 1 um
+   with their replica cut the down side's slope to 0.2 to 0.4 uA/V, and at
+   1 um held the offset within -0.3 to +0.7 uA over 0.7 to 0.95 V at every
+   corner and code. Their sources then refill from vtune through the whole
+   off time: ripple 214, 351 and 777 uV and spur -72, -68 and -61 dBc at tt,
+   against 43 uV and -86 dBc. A four times longer device under vcn's replica
+   raises the nfet mirrors' drains to 0.26 to 0.43 V and keeps the spur
+   (-84.9, -90.5 and -84.0 dBc at tt, ss and ff), but leaves 0.94 uA at 0.7 V
+   at tt and 1.36 uA at ff. That longer device went in: at 0.8 V the offset
+   is 0.15, -0.51 and 0.64 uA at tt, ss and ff (from 1.16, 0.72 and 1.34),
+   at 0.7 V 0.94, 0.44 and 1.36 uA, with the detector's gain within 2%. The
+   rest is open; a keeper on the off legs' cascode sources is the next
+   candidate.

@@ -50,10 +50,11 @@ XMbpc vcp vcp ybp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=4
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMbs vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1.4 m=4
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-* replica unit as long as the nfet output cascodes, so vcn keeps their sources
-XMbnc vcn vcn ybn vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 m=4
+XMbnc vcn vcn ybn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbnt ybn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 m=4
+* 16 um long: lifts the nfet mirrors' drains to 0.26 to 0.43 V, which moves
+* the pump's balance from 1.07 V down toward the lock points (0.66 to 0.92 V)
+XMbnt ybn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=16 m=4
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * pfet diodes of ten 0.84/0.35 low-threshold units: Vsg near 0.45 V leaves the
@@ -79,8 +80,7 @@ XMsdc ypc vss xpc vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15
 + ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMcp2c nd vcp ypc vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=10
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-* diode's cascode as long as the legs', so each leg copies it at out = nd
-XMcnd nd vcn ynd vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 m=10
+XMcnd nd vcn ynd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=10
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMsnd ynd vdd xnd vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
 + ad=0.609 as=0.609 pd=4.78 ps=4.78
@@ -90,10 +90,8 @@ XMnd xnd nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=10
 * output legs of 7, 2 and 4 units: a mirror's current always flows, switched
 * between the cascode to out and a replica cascode to the far rail, so the mirror
 * drain stays put and only the cascode's source moves when a leg turns on;
-* nfet cascodes at 1 um, against 0.35 um on the pfet side: at 0.15 um their
-* drain-induced threshold shift moved the down current by 2 uA/V of out and
-* their source returned too little charge after each pulse, which left +1.2 uA
-* of offset at 0.8 V; at 1 um the down pulse trails by about 0.3 ns
+* nfet cascodes at 0.15 um leave the least charge on that source, so the
+* pulse keeps its shape and vtune its ripple
 * base leg
 XMopbase xpbase d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=7
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -109,11 +107,11 @@ XMonbase xnbase nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=7
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnabase ynbase on xnbase vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15
 + ad=0.426 as=0.426 pd=3.52 ps=3.52
-XMcnbase out vcn ynbase vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 m=7
+XMcnbase out vcn ynbase vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=7
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnbbase yrbase on_b xnbase vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15
 + ad=0.426 as=0.426 pd=3.52 ps=3.52
-XMcrbase vdd vcn yrbase vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 m=7
+XMcrbase vdd vcn yrbase vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=7
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 * gain leg 0
 XMopg0 xpg0 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=2
@@ -130,11 +128,11 @@ XMong0 xng0 nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnag0 yng0 on0 xng0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMcng0 out vcn yng0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 m=2
+XMcng0 out vcn yng0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnbg0 yrg0 on0_b xng0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMcrg0 vdd vcn yrg0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 m=2
+XMcrg0 vdd vcn yrg0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 * gain leg 1
 XMopg1 xpg1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=4
@@ -151,11 +149,11 @@ XMong1 xng1 nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnag1 yng1 on1 xng1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMcng1 out vcn yng1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 m=4
+XMcng1 out vcn yng1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnbg1 yrg1 on1_b xng1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMcrg1 vdd vcn yrg1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 m=4
+XMcrg1 vdd vcn yrg1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * on = pump_en and en; the output inverter drives the four switch gates of its leg
