@@ -359,7 +359,7 @@ schematic unless marked.
      - The model clips the pump at its design compliance (0.2 and 1.6 V),
        and the pump measured alone keeps 444 to 532 uA from 0.3 to 1.5 V
        except 382 uA sourced at 1.5 V at ss. Lock points now sit at 0.66 to
-       0.92 V. Worst lock 1.50, 1.70, 1.48 us; hand-over within 0.24 MHz in
+       0.92 V. Worst lock 1.49, 1.67, 1.51 us (third CI run); hand-over within 0.24 MHz in
        every case. The model's compliance is still the design's, listed.
      - ``model``; the pump helper's sweep at 0.3, 0.9 and 1.5 V
    * - 3
@@ -372,8 +372,8 @@ schematic unless marked.
      - The guarded pulse carries 1.5 times the charge: a slip on an upset
        comes sooner.
      - Relock margin
-     - Measured: the relock rises from 0.12 to 0.20 us to 0.33 to 0.76 us,
-       inside the 1 us stretch row.
+     - Measured: the relock rises from 0.12 to 0.20 us to 0.33 to 0.83 us
+       (third CI run), inside the 1 us stretch row.
      - ``model``
    * - 5
      - Little margin at the code edges: a secant 3% high plus a count reads

@@ -477,9 +477,10 @@ Lock time 2.44 us at tt
    tt), and so did a weaker pump (0.5 and 0.7 times). A pump 1.5 times
    stronger, 490 uA a side, hands over within 0.24 MHz in every model case,
    and the lock points on the steeper part of the curves help: 1.50, 1.70 and
-   1.48 us at tt, ss and ff (model benches of 2026-12-21). The relock after a
-   PFD upset rose from 0.12 to 0.20 us to 0.33 to 0.76 us, since the guarded
-   pulse now carries 1.5 times the charge.
+   1.48 us at tt, ss and ff (model benches of 2026-12-21; 1.49, 1.67 and
+   1.51 us in the third CI run, after the sampling pump's balance moved). The
+   relock after a PFD upset rose from 0.12 to 0.20 us to 0.33 to 0.83 us,
+   since the guarded pulse now carries 1.5 times the charge.
 
 Loop run started 30 deg from its lock point
    With the lock point near 0.8 V and gain code 0 or 1, the loop bench's

@@ -112,7 +112,7 @@ large start, overshot by 35 to 40% and could hand over 5 to 10 MHz off, which
 the sampling loop pulled in through cycle slips (2.44 us at tt). At 490 uA the
 model hands over within 0.24 MHz in every case and gives a worst lock time,
 to a settled phase from +2% and -2% (or just inside the band's reach) over
-eight start phases, of 1.50, 1.70 and 1.48 us at tt, ss and ff, and relocks
-after a PFD upset in 0.67, 0.76 and 0.33 us (model bench runs of 2026-12-21 on
-block figures measured on the schematic). A larger C2 switched onto vc during
+eight start phases, of 1.49, 1.67 and 1.51 us at tt, ss and ff, and relocks
+after a PFD upset in 0.60, 0.83 and 0.33 us (model bench in the third CI run
+of 2026-12-21, on b0369c7, on block figures measured on the schematic). A larger C2 switched onto vc during
 step 3 only (2 to 10 pF) made the lock slower, as did a weaker pump.

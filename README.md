@@ -30,11 +30,11 @@ a dead zone, from where it stays silent for any divided-clock phase error under
 ## Results
 
 Figures from the whole `signoff run` of `.ci/run` on a clean clone of
-2026-12-21, every corner in one run. "Schematic" figures are transistor simulations of the hand-written
-cells (no block is drawn yet); "model" figures are the loop model on block
-figures measured on the schematic at the same corner, in the same run; the
-logic's figures are RTL simulations. The run leaves them in
-`build/signoff/cobquad/spec/table.md`.
+commit b0369c7 on 2026-12-21, every corner in one run. "Schematic" figures
+are transistor simulations of the hand-written cells (no block is drawn yet);
+"model" figures are the loop model on block figures measured on the
+schematic at the same corner, in the same run; the logic's figures are RTL
+simulations. The run leaves them in `build/signoff/cobquad/spec/table.md`.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -43,29 +43,36 @@ logic's figures are RTL simulations. The run leaves them in
 | Band overlap (%) | at least 10 | 76.0 | 71.8 | 77.9 | schematic, `vco` |
 | Output swing (mVppd) | at least 600 | 965 | 980 | 985 | schematic, `vco` |
 | Wrong divided periods | 0 | 0 | 0 | 0 | schematic, `divider` |
-| Dead zone (deg) | at least 180 | 193.5 | 197.6 | 190.9 | schematic, `pfd` |
-| 90-degree flag, reference leading / lagging (deg) | 70 to 110 | 89.5 / 90.5 | 91.3 / 88.6 | 90.0 / 90.0 | schematic, `pfd` |
-| Reference spur (dBc) | at most -40 | -87.8 | -90.4 | -88.3 | schematic, `spur` |
-| Loop's own spur from its output crossings (dBc) | | -61.9 | -62.7 | -61.9 | schematic, `loop` |
-| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.446 | 0.556 | 0.290 | schematic noise into the model, `jitter` |
-| Phase-loop bandwidth (MHz) | 3 to 6 | 5.58 | 4.45 | **8.24** | model, `model` |
-| Phase margin (deg) | at least 45 | 58.3 | 59.0 | 55.9 | model, `model` |
-| Lock time (us) | at most 2 | **2.44** | 1.91 | 1.70 | model, `model` |
-| Relock after a PFD upset (us, stretch) | at most 1 | 0.16 | 0.20 | 0.12 | model, `model` |
+| Dead zone (deg) | at least 180 | 192.9 | 198.6 | 190.9 | schematic, `pfd` |
+| 90-degree flag, reference leading / lagging (deg) | 70 to 110 | 89.7 / 90.2 | 89.6 / 90.4 | 90.0 / 89.9 | schematic, `pfd` |
+| Reference spur (dBc) | at most -40 | -84.9 | -90.5 | -84.0 | schematic, `spur` |
+| Loop's own spur from its output crossings (dBc) | | -60.8 | -61.7 | -63.1 | schematic, `loop` |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.541 | 0.573 | 0.459 | schematic noise into the model, `jitter` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.18 | 4.23 | 4.57 | model, `model` |
+| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.66 / 4.42 | 3.90 / 4.32 | 4.12 / 4.88 | model, `model` |
+| Phase margin (deg) | at least 45 | 59.7 | 60.6 | 57.7 | model, `model` |
+| Lock time (us) | at most 2 | 1.49 | 1.67 | 1.51 | model, `model` |
+| Relock after a PFD upset (us, stretch) | at most 1 | 0.60 | 0.83 | 0.33 | model, `model` |
+| Gain code chosen at 125 MHz | | 0 | 1 | 0 | schematic counts, `model` |
 | Loop locked on transistors | 1 | 1 | 1 | 1 | schematic, `loop` |
+| Worst phase error over the last 10 cycles (deg) | at most 5 | 2.47 | 1.83 | 3.70 | schematic, `loop` |
 | Frequency-pump pulses while locked | 0 | 0 | 0 | 0 | schematic, `loop` |
-| Model against transistors, 60 deg step (%) | at most 20 | 7.4 | 3.9 | 13.4 | schematic and model, `loop` |
-| Analog power (mW) | | 25.8 | 24.3 | 29.3 | schematic, `loop` |
+| Model against transistors, 60 deg step (%) | at most 20 | 11.8 | 5.5 | 8.9 | schematic and model, `loop` |
+| Analog power (mW) | | 26.4 | 24.9 | 30.0 | schematic, `loop` |
 | Logic bench failures | 0 | 0 | | | RTL, `logic` |
 | Unknown outputs after reset | 0 | 0 | | | RTL and Yosys gates, `logic` |
 
-Bold figures miss their limit and stand in `signoff/pending` with their
-causes: the bandwidth at ff (the tap's held slope rises 13% from tt to ff,
-and the gain code follows the oscillator gain between the presets alone) and
-the lock time at tt (the frequency loop can hand over 5 to 10 MHz off, and
-the sampling loop pulls that in through cycle slips). The power row waits
+Every row built so far is met at tt, ss and ff. The band search leaves the
+lock point on the steep part of each band's curve and the gain code reads the
+band's gain across it, which holds the bandwidth at 3.13 to 5.12 MHz over the
+whole reference range with every band and code the logic's counts may give
+(model on each corner's recorded parameters, `tests/test_logic_checks.py`);
+the 490 uA frequency pump hands over within 0.24 MHz. The power row waits
 for the logic's power, and the I/Q, duty-cycle and flow rows for benches not
-built yet; they are listed there too.
+built yet. These, and the open findings (the detector's gain at the range's
+crossings, the sampling pump's offset, the plan's targets not met), are
+listed in `signoff/pending`; `doc/crossings.rst` holds the block benches at
+the crossings.
 
 The transistor loop runs with the logic's outputs held at the levels that
 the RTL drives in step 4 (dead zone, guard, frequency and sampling pumps on,
@@ -79,21 +86,20 @@ Each loop run settles for 8 reference cycles, then moves every later
 reference edge by 41.7 ps (60 deg of the oscillator) and runs 28 more; lock is
 judged over the last 10.
 
-Two whole runs of `.ci/run` on clean clones (install, the unit tests,
-`signoff run` with its three planted faults) ended in `SIGNOFF OPEN`; the
-table quotes the second, on the committed benches. Their costs on this
-8-core machine:
+Whole runs of `.ci/run` on clean clones (install, the unit tests, `signoff
+run` with its three planted faults) ended in `SIGNOFF OPEN` with exit 0; the
+table quotes the third, on the committed benches. Their costs on this 8-core
+machine:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter |
 |---|---|---|---|---|---|---|
-| first | 50.3 min | 230.5 min | 22.2, 22.2, 23.2 min | 8.1 to 9.0 | 8.6 to 10.0 | 6.3 to 6.9 |
-| second, spur bench cut | 66.4 min | 261.5 min | 25.7, 24.3, 25.6 min | 7.2 to 8.6 | 5.7 to 6.5 | 6.8 to 7.3 |
+| first (bbd8f1c) | 50.3 min | 230.5 min | 22.2, 22.2, 23.2 min | 8.1 to 9.0 | 8.6 to 10.0 | 6.3 to 6.9 |
+| second (fbc9930), spur bench cut | 66.4 min | 261.5 min | 25.7, 24.3, 25.6 min | 7.2 to 8.6 | 5.7 to 6.5 | 6.8 to 7.3 |
+| third (b0369c7), this design | 41.1 min | 178.3 min | 17.9, 17.3, 18.5 min | 6.0 to 6.6 | 3.8 to 4.6 | 4.5 to 4.7 |
 
-The same benches cost 10 to 15% more CPU when the run is more crowded, and
-the second run's faults ran for 27 minutes against 14. The loop at tt alone
-takes about 18 CPU minutes. Neither the 200 CPU minutes that would keep a
-2-core machine inside CI's 120-minute limit nor 25 loop CPU minutes at tt in
-every whole run is met yet; both are listed.
+In the third run the spec stage took 27 minutes and the faults 13. Its CPU
+time stays under the 200 minutes that keep a 2-core machine inside CI's
+120-minute limit, and the loop at tt under 25 CPU minutes.
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; this run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
@@ -132,10 +138,11 @@ with behavioural oscillator, divider, pulser, detector and PFD from
 | `rtl/` | the sequencer, register block and reference monitor in SystemVerilog |
 | `tests/` | pytest cases; `tests/logic/` the cocotb bench and reset test; `tests/cases/` inputs the project wrote; `tests/faults/` the planted faults |
 | `signoff/` | the locked rows, the configuration and the open items |
-| `doc/` | cell ports, design review, sequencer rules, failure notes, plots |
+| `doc/` | cell ports, loop design, design review, sequencer and logic rules, range crossings, failure notes, plots |
 
 `doc/plots/tuning.png`, `doc/plots/lock.png` and `doc/plots/phase_noise.png`
 are generated by `cobquad/plots.py` through `make vco`, `make loop` and
 `make jitter`; the committed copies come from `signoff sim` runs on the
-schematic of the cells that CI ran (tuning and lock at tt on 2026-12-20, phase
-noise at ss on 2026-12-21, whose 0.556 ps estimate equals CI's).
+schematic of the cells that CI ran (tuning at tt on 2026-12-20; lock at tt
+from the loop bench's run of 2026-12-21 on b0369c7, the same figures as CI's;
+phase noise at ss from the third CI run, 0.573 ps, an estimate).
