@@ -14,9 +14,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from cobquad.loop_model import (
-    DETECTOR_PERIOD_S, DIVISION, REFERENCE_HZ, LinearLoop, ModelError, tuning_curve,
-)
+from cobquad.loop_model import DETECTOR_PERIOD_S, DIVISION, REFERENCE_HZ, ModelError, tuning_curve
 from cobquad.loop_parameters import gain_code_for, gain_counts
 from cobquad.pins import AnalogOutputs, LogicOutputs
 
@@ -707,30 +705,6 @@ def voltage_for(parameters, band, frequency_hz):
                                f"{crossing.size} times inside {low} to {high} V, needs once")
     k = int(crossing[0])
     return float(grid[k] - values[k] * (grid[k + 1] - grid[k]) / (values[k + 1] - values[k]))
-
-
-@dataclass(frozen=True)
-class SweepPoint:
-    reference_hz: float
-    band: int
-    vtune: float
-    gain_code: int
-    bandwidth_hz: float
-    margin_deg: float
-
-
-def reference_sweep(parameters, references):
-    """The linear loop at the band, lock point and gain code that the logic reaches
-    for each reference. The parameters need every band's curve."""
-    points = []
-    for reference in references:
-        band = searched_band(parameters, reference)
-        gain = chosen_gain_code(parameters, band, reference)
-        vtune = voltage_for(parameters, band, DIVISION * reference)
-        loop = LinearLoop(parameters, band, vtune, gain, reference_hz=reference)
-        points.append(SweepPoint(reference, band, vtune, gain, loop.bandwidth_hz(),
-                                 loop.phase_margin_deg()))
-    return points
 
 
 def sequencer_pins(band, gain, step):

@@ -8,10 +8,10 @@ import pytest
 from cobquad.acquisition import (
     AcquisitionError,
     AcquisitionModel,
+    chosen_gain_code,
     LockTime,
     lock_time,
     locked_model,
-    reference_sweep,
     relock_time,
     searched_band,
     voltage_for,
@@ -316,24 +316,20 @@ def straight(corner="tt"):
     return case(corner, tuning_curves=curves, preset_v=(0.6, 0.75, 1.05))
 
 
-def test_reference_sweep_follows_the_search_and_the_counts():
+def test_search_and_gain_code_follow_the_counts():
     parameters = straight()
-    points = reference_sweep(parameters, [125e6, 121.5e6])
     # 125 MHz: band 7 runs 4.02 GHz at 0.75 V and meets 4 GHz at 0.83 V;
     # 75 MHz over the 0.3 V between the presets is 38.4 counts, code 1
-    first = points[0]
-    assert (first.band, first.gain_code) == (7, 1)
-    assert first.vtune == pytest.approx(0.83, abs=2e-3)
+    assert searched_band(parameters, 125e6) == 7
+    assert voltage_for(parameters, 7, 4e9) == pytest.approx(0.83, abs=2e-3)
+    assert chosen_gain_code(parameters, 7, 125e6) == 1
     # 121.5 MHz: band 10 runs 3.90 GHz and meets 3.888 GHz at 0.798 V; the
-    # same 75 MHz reads 39.5 counts at the lower reference
-    second = points[1]
-    assert (second.band, second.gain_code) == (10, 1)
-    assert second.vtune == pytest.approx(0.798, abs=2e-3)
-    # the same gain and code: the bandwidth follows the reference only through
-    # the sampling delay
-    assert second.bandwidth_hz == pytest.approx(first.bandwidth_hz, rel=0.05)
+    # same 75 MHz reads 39.5 counts at the lower reference, still code 1
+    assert searched_band(parameters, 121.5e6) == 10
+    assert voltage_for(parameters, 10, 32 * 121.5e6) == pytest.approx(0.798, abs=2e-3)
+    assert chosen_gain_code(parameters, 10, 121.5e6) == 1
     # a gain half as steep reads half the counts and takes code 3
     gentle = dataclasses.replace(parameters, tuning_curves={
         band: [[0.3, 4.3e9 - 40e6 * band + 125e6 * 0.45], [1.5, 4.3e9 - 40e6 * band - 125e6 * 0.75]]
         for band in range(16)})
-    assert reference_sweep(gentle, [125e6])[0].gain_code == 3
+    assert chosen_gain_code(gentle, 7, 125e6) == 3
