@@ -5,8 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build/signoff
 PLOTS := doc/plots
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters
+.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters layout layout-gds layout-plot
 
 # python packages the benches and tests import
 setup:
@@ -15,13 +16,24 @@ setup:
 # unit tests, then every configuration whole, then the open items
 test: setup
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
+# every configuration at once, each into its own log, printed when all are done;
+# the detector's short run fills the cores that the loop's long runs leave idle
 signoff:
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; \
+	    echo $$? > build/signoff-$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  cat build/signoff-$$name.log; \
+	  test "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 pending:
@@ -57,7 +69,21 @@ model-parameters: setup
 	    --output cobquad/parameters/$$corner.json || exit 1; \
 	done
 
-plots: loop vco
+# drawn detector, from its script (GDS stays out of git), and its extraction
+# with parallel fingers merged, which the benches simulate
+layout: layout-gds
+	$(SIGNOFF) extract -D extraction= --to build/extracted/magic signoff/sspd.toml sspd
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/sspd.spice build/extracted/sspd_merged.spice
+
+# the GDS alone, which a planted layout slip rebuilds
+layout-gds:
+	$(LAYOUT_PYTHON) layout/sspd.py build/layout/sspd.gds
+
+# picture of the drawn detector in the kit's colours
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/sspd.gds $(PLOTS)/layout.png
+
+plots: loop vco layout-plot
 
 clean:
 	rm -rf build

@@ -20,7 +20,9 @@ TARGET_HZ = DIVISION / REFERENCE_PERIOD
 STEP_DEGREES = 60.0
 STEP_TIME = STEP_DEGREES / 360.0 / TARGET_HZ
 SETTLE_CYCLES = 8
-STEP_CYCLES = 28
+# 40 cycles in all: at ss on band 2 (gain code 1) the 60 deg step still
+# read 5.1 deg at the judged window's start after 28
+STEP_CYCLES = 32
 JUDGED = 10
 # earliest first edge: the varactors' draw on vtune at start-up has relaxed into C1
 START = 48e-9

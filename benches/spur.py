@@ -54,6 +54,8 @@ RELEASE_CYCLES = 1
 # the opening cycles at lock, since the pump recovers from the window's low end
 # over more than a cycle
 OFFSET_LEVELS = [0.7, 0.95, 0.3, 0.35, 0.8, 1.35, 1.5]
+NEIGHBOURS = ("ref_buf", "pulser", "sspd", "lpf", "bias", "coil", "vco_tank", "vco_bank",
+              "vco_trim", "tap_buf", "phase_buf")
 BIAS_PORTS = ("ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q ib_div "
               "ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid vpre_high")
 
@@ -74,15 +76,19 @@ class Setting:
             if not path.is_file():
                 raise decks.SimulationError(f"{path}: no such file")
         self.cells = self.netlist.read_text()
+        # a configuration of the detector alone gives only its netlist
+        self.neighbours = [name for name in NEIGHBOURS
+                           if f".subckt {name} " not in self.cells.lower()]
 
     def has_cell(self, name):
-        return f".subckt {name} " in self.cells.lower()
+        return f".subckt {name} " in self.cells.lower() or name in self.neighbours
 
     def preamble(self, title):
         return "\n".join([
             title,
             f".include {self.header}",
             f".include {self.netlist}",
+            *(f".include {ROOT / 'spice' / f'{name}.spice'}" for name in self.neighbours),
             f".include {ROOT / 'spice' / 'qvco.spice'}",
             ".options method=trap",
             "* receiving diode of an unused bias output",

@@ -24,7 +24,8 @@ diode-connected nfet of its own, so its ``ib`` pin sits between 0.4 and 1.3 V.
      - band code, b3 the most significant bit, higher code lower frequency
    * - ``vco_trim``
      - ``ip in qp qn t0 t1 t2 t3 t4 vdd vss``
-     - I/Q trim code, 16 at the centre
+     - I/Q trim code on both tanks, the inverse bits on Q; a higher code
+       delays Q, about 1.4 deg a step, the tanks matched between 15 and 16
    * - ``qvco``
      - ``vdd vss vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_i ib_q ip in qp qn``
      - parent; the sign of the oscillator gain is the vco bench's to report
@@ -54,7 +55,8 @@ diode-connected nfet of its own, so its ``ib`` pin sits between 0.4 and 1.3 V.
      - sample high tracks, its fall is the sampling instant
    * - ``sspd``
      - ``vdd vss inp inn sample sample_b pump_en gain0 gain1 en ib out``
-     - out sources current while v(inp) > v(inn) was sampled
+     - out sources current while v(inp) > v(inn) was sampled; the one
+       drawn cell (``layout/sspd.py``), simulated from its extraction
    * - ``lpf``
      - ``vdd vss vc vtune hold_low hold_mid hold_high vpre_low vpre_mid vpre_high``
      - pumps inject at vc, hold_* tie vc to a preset level

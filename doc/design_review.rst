@@ -92,13 +92,13 @@ First review
      - Breaks the I/Q error row
      - In the second pass I and Q change ports and one is inverted, so the
        mean cancels both.
-     - ``iq`` bench with 5 ps of skew on one port (not built yet, listed)
+     - ``iq`` bench with 5 ps of skew on one port (see I/Q cases below)
    * - 10
      - Switching the detector off after trim moves I/Q by about 0.7 deg,
        because its gates load the lines unequally.
      - Reduces the I/Q error margin
      - The detector stays on, with dummy gates that balance its loads.
-     - ``iq`` bench with the detector on and off (not built yet, listed)
+     - ``iq`` bench with the detector on and off (see I/Q cases below)
 
 Second review
 -------------
@@ -463,3 +463,41 @@ cases and ran no circuit.
      - COUNT is documented as the last band count against the target. The
        gain's counts are not readable; not done.
      - read
+
+I/Q cases
+---------
+
+The first review's two I/Q cases (9 and 10) ran once the ``iq`` bench was
+built, on the trim in use (both tanks, 0.8 um units), at tt with no mismatch:
+``signoff sim signoff/cobquad.toml iq --corner tt --samples 0`` with ``--at
+port_skew_ps=5`` or ``--at detector_off=1``, runs of 2026-12-21 on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Case
+     - Bar
+     - Result
+     - Run
+   * - 9
+     - 4.97 ps of delay on the detector's port A, after the port exchange
+     - The trimmed error must not move
+     - Met: the passes move apart, 18 and 12 to 21 and 9, and their mean
+       stays at code 15. The error after trim moves by +0.15 deg, as the
+       error before trim does (+0.16 deg): the added resistance unloads the
+       I line, the skew itself cancels.
+     - ``iq`` with ``port_skew_ps=5``
+   * - 10
+     - The detector switched off after the trim
+     - The error moves by at most 0.2 deg
+     - Met: +0.05 deg (-0.81 to -0.76 deg).
+     - ``iq`` with ``detector_off=1``
+
+Over mismatch the bench found the trim itself too narrow: the oscillator's
+error before trim spans -10 to +19 deg over eighteen samples, beyond the
+first trim's 16 deg. The trim now drives both tanks, and the residual after
+trim is open, listed in ``signoff/pending`` (I/Q bench, Attempts).
+

@@ -522,3 +522,51 @@ Sampling pump's offset at the new lock points
    at 0.7 V 0.94, 0.44 and 1.36 uA, with the detector's gain within 2%. The
    rest is open; a keeper on the off legs' cascode sources is the next
    candidate.
+
+Drawn detector and I/Q trim
+---------------------------
+
+Spread mirror units failed the spur bench's settling test
+   The first layout spread each output leg's mirror units along the whole
+   pfet strip, beside XMp1's. Their drains' wiring held charge between pulses,
+   and the spur bench's offset run read 0.55 and 0.64 fC between its opening
+   and closing cycles at lock at tt and ss, over its 0.5 fC (the schematic
+   gives 0.40 fC). Each leg's units now sit grouped under their own switches:
+   0.35, 0.39 and 0.17 fC at tt, ss and ff (sspd sign-off run of 2026-12-21).
+   The legs match XMp1 over about 15 um instead of across the strip.
+
+Extracted detector doubled the benches' detector runs
+   Magic writes every finger as a device, 264 against the schematic's 93
+   lines, and the spur bench's lock-point run took 50 s of CPU against 27 s
+   on the schematic under the same load. ``make layout`` now merges each
+   device's parallel fingers into one device with ``m`` fingers and their
+   mean junctions, keeping every extracted capacitor: 23 s, with the first
+   cycle's charge within 0.07%.
+
+Trim too narrow for the oscillator's mismatch
+   On the first iq runs (eighteen mismatch samples, 2026-12-21) the error
+   before trim spanned -10.8 to +18.2 deg, against the trim's 16 deg in all
+   (about 0.5 deg a step on the I tank only); eleven runs ended a pass at
+   code 0 or 31, up to 7.26 deg after the trim. The error is the tanks':
+   at code 16 the tanks differ from quadrature by +18.0 and -11.0 deg in
+   samples 5 and 6 at tt, the phase buffers by 1 deg less. The trim now
+   drives the same units on both tanks, the code on I and its inverse on Q,
+   with units of 0.8 um: about 1.4 deg a step and +/-21 deg, which reaches
+   every sample with codes to spare.
+
+Error after trim still over 1.5 deg at one sample
+   With the wider trim, 17 of the 18 runs end within 1.5 deg and sample 6 at
+   ss ends at -1.88 deg. Each pass ends up to one code below its crossing,
+   and the two passes leave about 0.5 deg uncancelled, so the residual
+   reaches one and a half steps. Units of 1.0 and 0.7 um gave 2.28 and
+   1.79 deg (the finer step put two passes at a limit). Five bits cannot
+   give the +/-22 deg these samples need with a step under 1 deg; the row
+   stays open, with a sixth bit or a less sensitive tank pair as the fix.
+
+Bench stopped with no decision on a creeping average
+   At sample 5 at ss the detector's average still moved 0.34 mV toward the
+   comparator's trip point after six settings, against 0.25 mV allowed,
+   though it lay 5 mV from it; the bench ran out of its 60 checks and gave no
+   value. An average that still creeps after its settings now starts the
+   same 20 ns limit as a settled one, after which the level is taken from
+   where the comparator's first stage heads and counted as unresolved.

@@ -222,10 +222,4 @@ XMb15 on1 on1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 XMb16 on1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
 + ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* wire loads
-Cwinp inp vss 5f
-Cwinn inn vss 5f
-Cwout out vss 10f
-Cwib ib vss 5f
-
 .ends sspd

@@ -1,85 +1,95 @@
-* Five-bit I/Q trim: switched gate capacitance on the I tank against a fixed Q load
+* Five-bit I/Q trim: switched gate capacitance on the I tank against the inverse code on Q
 
 .subckt vco_trim ip in qp qn t0 t1 t2 t3 t4 vdd vss
 
 * A gate over a channel held at vss adds its oxide capacitance to the tank;
 * with the channel at vdd it adds almost none. On the I tank the code bits
 * drive the channels, so a higher code takes capacitance off I and raises
-* its resonance. The Q tank carries the same units held at code 16, so the
-* two tanks match there. Each step up delays Q against I by about
-* 0.5 deg: Q lags I by 81.8 deg at code 0 and 97.7 deg at code 31 (tt).
+* its resonance; on the Q tank the inverse bits drive the same units, so
+* the same code adds that capacitance to Q. Each step thus moves both tanks,
+* and the range is twice that of one tank's units against a fixed load,
+* with the tanks' total load the same at every code. The tanks match
+* between codes 15 and 16.
 
 * bit 0, 1 unit
-* 0.65 x 0.3 um gate, about 1.6 fF a side, near 0.5 deg a step
-XMip0 t0 ip t0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=1
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* same as XMip0
-XMin0 t0 in t0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=1
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
+* 0.8 x 0.3 um gate, about 2 fF a side: mismatch of the tanks alone spreads
+* their error from -10 to +19 deg over the iq bench's samples, and each pass
+* adds the detector's offset of about 3 deg, so the range is about +/-21 deg
+* at near 1.4 deg a step; finer steps would not reach those samples
+XMip0 t0 ip t0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMin0 t0 in t0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqp0 t0_b qp t0_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqn0 t0_b qn t0_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit 1, 2 units
-* 0.65 x 0.3 um gate, about 1.6 fF a side, near 0.5 deg a step
-XMip1 t1 ip t1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=2
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* same as XMip1
-XMin1 t1 in t1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=2
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
+* as bit 0
+XMip1 t1 ip t1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMin1 t1 in t1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqp1 t1_b qp t1_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqn1 t1_b qn t1_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit 2, 4 units
-* 0.65 x 0.3 um gate, about 1.6 fF a side, near 0.5 deg a step
-XMip2 t2 ip t2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=4
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* same as XMip2
-XMin2 t2 in t2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=4
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
+* as bit 0
+XMip2 t2 ip t2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMin2 t2 in t2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqp2 t2_b qp t2_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqn2 t2_b qn t2_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit 3, 8 units
-* 0.65 x 0.3 um gate, about 1.6 fF a side, near 0.5 deg a step
-XMip3 t3 ip t3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=8
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* same as XMip3
-XMin3 t3 in t3 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=8
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
+* as bit 0
+XMip3 t3 ip t3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMin3 t3 in t3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqp3 t3_b qp t3_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqn3 t3_b qn t3_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * bit 4, 16 units
-* 0.65 x 0.3 um gate, about 1.6 fF a side, near 0.5 deg a step
-XMip4 t4 ip t4 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=16
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* same as XMip4
-XMin4 t4 in t4 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=16
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
+* as bit 0
+XMip4 t4 ip t4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMin4 t4 in t4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqp4 t4_b qp t4_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqn4 t4_b qn t4_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* Q tank at code 16
-* as XMip0, channel at vss
-XMqp0 vss qp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=1
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* as XMin0, channel at vss
-XMqn0 vss qn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=1
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* as XMip1, channel at vss
-XMqp1 vss qp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=2
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* as XMin1, channel at vss
-XMqn1 vss qn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=2
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* as XMip2, channel at vss
-XMqp2 vss qp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=4
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* as XMin2, channel at vss
-XMqn2 vss qn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=4
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* as XMip3, channel at vss
-XMqp3 vss qp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=8
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* as XMin3, channel at vss
-XMqn3 vss qn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=8
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* as XMip4, channel at vdd
-XMqp4 vdd qp vdd vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=16
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
-* as XMin4, channel at vdd
-XMqn4 vdd qn vdd vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.3 m=16
-+ ad=0.189 as=0.189 pd=1.88 ps=1.88
+* inverse bits for the Q tank; minimum inverters, as they only hold a level
+XPinv0 t0_b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNinv0 t0_b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPinv1 t1_b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNinv1 t1_b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPinv2 t2_b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNinv2 t2_b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPinv3 t3_b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNinv3 t3_b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPinv4 t4_b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNinv4 t4_b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
 Cwt0 t0 vss 3f
@@ -87,5 +97,10 @@ Cwt1 t1 vss 3f
 Cwt2 t2 vss 3f
 Cwt3 t3 vss 3f
 Cwt4 t4 vss 3f
+Cwtb0 t0_b vss 3f
+Cwtb1 t1_b vss 3f
+Cwtb2 t2_b vss 3f
+Cwtb3 t3_b vss 3f
+Cwtb4 t4_b vss 3f
 
 .ends vco_trim
