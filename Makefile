@@ -41,24 +41,24 @@ pending:
 	@cat signoff/pending
 
 # transistor loop at typical, with its lock plot
-loop: setup
+loop: setup layout
 	$(SIGNOFF) sim signoff/cobquad.toml loop --corner tt
 	$(PYTHON) -m cobquad.plots lock $(BUILD)/cobquad.sim.loop/spec/loop/tt/lock.csv $(PLOTS)/lock.png
 
 # tuning curves at typical, with their plot
-vco: setup
+vco: setup layout
 	$(SIGNOFF) sim signoff/cobquad.toml vco --corner tt
 	$(PYTHON) -m cobquad.plots tuning $(BUILD)/cobquad.sim.vco/spec/vco/tt/tuning.csv $(PLOTS)/tuning.png
 
 # random jitter estimate at the slow corner, with its phase noise plot
-jitter: setup
+jitter: setup layout
 	$(SIGNOFF) sim signoff/cobquad.toml jitter --corner ss
 	$(PYTHON) -m cobquad.plots phase-noise $(BUILD)/cobquad.sim.jitter/spec/jitter/ss/phase_noise.csv $(PLOTS)/phase_noise.png
 
 # loop parameters of each corner for the logic bench: the model bench's run with every
 # band's settled curve merged in, written to cobquad/parameters/CORNER.json. A missed row
 # still leaves the run's parameters, so the run is judged by its file.
-model-parameters: setup
+model-parameters: setup layout
 	@for corner in tt ss ff; do \
 	  run=$(BUILD)/cobquad.sim.model/spec/model/$$corner; \
 	  curves=build/model-parameters/curves_$$corner.json; \

@@ -442,8 +442,7 @@ Cost
 
 A run simulates 100 to 180 ns: about 10 ns of start-up, 7 to 40 ns a
 trial (the longest when the comparator sits near its trip point), and 8 to
-10 ns after the trim. On this machine that is 1.7 to 3.0 CPU minutes a run with
-four runs at once, and 2.4 minutes for the nominal run with three at once
-(every run is one ngspice thread). The eighteen runs of the results took
-43.9 CPU minutes and 11.7 minutes of wall time on four cores. The bench entry
-allows 10 minutes a run: twice 1.6 times the slowest run seen.
+10 ns after the trim. In the fifth whole CI run of 2026-12-21 the eighteen
+runs took 63.5 CPU minutes, 2.75 to 4.72 a run (every run is one ngspice
+thread, beside the other benches). The bench entry allows 10 minutes a run,
+twice the slowest run seen. That run's figures equal the results above.

@@ -179,6 +179,13 @@ signoff/sspd.toml spur --corner tt --schematic``, the same day):
      - 3.69
      - 9.9
 
+The fifth whole CI run of 2026-12-21 ran the same bench on the merged
+extraction (SIGNOFF PASS, DRC, LVS and the fault as above): -79.08, -79.19
+and -83.02 dBc at tt, ss and ff, ripple 96.4, 121.6 and 59.0 uV, 7.6 to
+8.2 CPU minutes a corner beside the IP's run. In the same run the loop locked
+on the extracted detector at every corner (0.79, 2.34 and 1.78 deg over its
+last ten cycles).
+
 The extracted detector's ripple at the typical corner is twice the
 schematic's, while its charge per cycle at lock in the bench's offset run is
 within 0.1 fC of the schematic's (0.87 against 0.95 fC); the cause of the

@@ -7,6 +7,8 @@ directly on the reference edge, so the phase loop has no divider in it. A
 frequency loop through the divider acquires as a plain PFD loop and then gains
 a dead zone, from where it stays silent for any divided-clock phase error under
 180 deg. Every analog block is a hand-written SPICE subcircuit of kit devices.
+The sampling detector and its pump are also drawn, by `layout/sspd.py`, and
+every bench that holds them simulates their extraction.
 
 ```
             ref (50 ohm, 0.3 ns edges)
@@ -30,49 +32,63 @@ a dead zone, from where it stays silent for any divided-clock phase error under
 ## Results
 
 Figures from the whole `signoff run` of `.ci/run` on a clean clone of
-commit b0369c7 on 2026-12-21, every corner in one run. "Schematic" figures
-are transistor simulations of the hand-written cells (no block is drawn yet);
-"model" figures are the loop model on block figures measured on the
-schematic at the same corner, in the same run; the logic's figures are RTL
-simulations. The run leaves them in `build/signoff/cobquad/spec/table.md`.
+commit 7374218 on 2026-12-21, every corner in one run. "Schematic" figures
+are transistor simulations of the hand-written cells; in every bench that
+holds the sampling detector (spur, loop, model, jitter) the detector is its
+extraction ("detector extracted"). "Model" figures are the loop model on
+block figures measured at the same corner, in the same run; the logic's
+figures are RTL simulations. The run leaves them in
+`build/signoff/cobquad/spec/table.md`, and the detector's own run in
+`build/signoff/sspd/spec/table.md`.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.90 | 3.595 | 3.414 | 3.784 | schematic, `vco` |
-| Highest frequency (GHz) | at least 4.10 | 4.486 | 4.278 | 4.668 | schematic, `vco` |
+| Lowest frequency (GHz) | at most 3.90 | 3.588 | 3.408 | 3.777 | schematic, `vco` |
+| Highest frequency (GHz) | at least 4.10 | 4.474 | 4.268 | 4.653 | schematic, `vco` |
 | Band overlap (%) | at least 10 | 76.0 | 71.8 | 77.9 | schematic, `vco` |
-| Output swing (mVppd) | at least 600 | 965 | 980 | 985 | schematic, `vco` |
+| Output swing (mVppd) | at least 600 | 964 | 980 | 985 | schematic, `vco` |
 | Wrong divided periods | 0 | 0 | 0 | 0 | schematic, `divider` |
 | Dead zone (deg) | at least 180 | 192.9 | 198.6 | 190.9 | schematic, `pfd` |
 | 90-degree flag, reference leading / lagging (deg) | 70 to 110 | 89.7 / 90.2 | 89.6 / 90.4 | 90.0 / 89.9 | schematic, `pfd` |
-| Reference spur (dBc) | at most -40 | -84.9 | -90.5 | -84.0 | schematic, `spur` |
-| Loop's own spur from its output crossings (dBc) | | -60.8 | -61.7 | -63.1 | schematic, `loop` |
-| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.541 | 0.573 | 0.459 | schematic noise into the model, `jitter` |
-| Phase-loop bandwidth (MHz) | 3 to 6 | 4.18 | 4.23 | 4.57 | model, `model` |
-| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.66 / 4.42 | 3.90 / 4.32 | 4.12 / 4.88 | model, `model` |
-| Phase margin (deg) | at least 45 | 59.7 | 60.6 | 57.7 | model, `model` |
-| Lock time (us) | at most 2 | 1.49 | 1.67 | 1.51 | model, `model` |
-| Relock after a PFD upset (us, stretch) | at most 1 | 0.60 | 0.83 | 0.33 | model, `model` |
+| Filter zero (MHz, the project's row) | 0.55 to 1.2 | 0.820 | 0.632 | 1.072 | schematic, `lpf` |
+| Reference spur (dBc) | at most -40 | -79.1 | -79.2 | -83.0 | schematic, detector extracted, `spur` |
+| Reference spur, drawn detector (dBc) | at most -40 | -79.1 | -79.2 | -83.0 | detector extracted, `spur` of `signoff/sspd.toml` |
+| Loop's own spur from its output crossings (dBc) | | -58.3 | -60.2 | -58.5 | schematic, detector extracted, `loop` |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.537 | 0.569 | 0.437 | schematic noise, detector extracted, into the model, `jitter` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.16 | 3.90 | 4.87 | model, `model` |
+| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.59 / 4.27 | 3.75 / 4.37 | 4.20 / 4.62 | model, `model` |
+| Phase margin (deg) | at least 45 | 59.9 | 61.9 | 58.0 | model, `model` |
+| Lock time (us) | at most 2 | 1.49 | 1.62 | 1.44 | model, `model` |
+| Relock after a PFD upset (us, stretch) | at most 1 | 0.64 | 0.78 | 0.19 | model, `model` |
 | Gain code chosen at 125 MHz | | 0 | 1 | 0 | schematic counts, `model` |
-| Loop locked on transistors | 1 | 1 | 1 | 1 | schematic, `loop` |
-| Worst phase error over the last 10 cycles (deg) | at most 5 | 2.47 | 1.83 | 3.70 | schematic, `loop` |
-| Frequency-pump pulses while locked | 0 | 0 | 0 | 0 | schematic, `loop` |
-| Model against transistors, 60 deg step (%) | at most 20 | 11.8 | 5.5 | 8.9 | schematic and model, `loop` |
-| Analog power (mW) | | 26.4 | 24.9 | 30.0 | schematic, `loop` |
+| Loop locked on transistors | 1 | 1 | 1 | 1 | schematic, detector extracted, `loop` |
+| Worst phase error over the last 10 cycles (deg) | at most 5 | 0.79 | 2.34 | 1.78 | schematic, detector extracted, `loop` |
+| Frequency-pump pulses while locked | 0 | 0 | 0 | 0 | schematic, detector extracted, `loop` |
+| Model against transistors, 60 deg step (%) | at most 20 | 14.3 | 4.3 | 15.7 | schematic and model, `loop` |
+| Analog power (mW) | | 26.4 | 24.9 | 30.0 | schematic, detector extracted, `loop` |
+| I/Q error before trim, six samples (deg, printed) | | -9.8 to +17.8 | -9.2 to +19.1 | -10.1 to +17.4 | schematic, `iq` |
+| I/Q error after trim, worst of six samples (deg) | at most 1.5 | 1.03 | **1.88** | 1.34 | schematic, `iq` |
+| Least / greatest duty of the four phases (%) | 48 / 52 | 49.72 / 50.28 | 49.73 / 50.27 | 49.71 / 50.29 | schematic, `iq` |
 | Logic bench failures | 0 | 0 | | | RTL, `logic` |
 | Unknown outputs after reset | 0 | 0 | | | RTL and Yosys gates, `logic` |
+| Detector area (um²) | | 3583.8 | | | layout, `signoff/sspd.toml` |
 
-Every row built so far is met at tt, ss and ff. The band search leaves the
-lock point on the steep part of each band's curve and the gain code reads the
-band's gain across it, which holds the bandwidth at 3.13 to 5.12 MHz over the
-whole reference range with every band and code the logic's counts may give
-(model on each corner's recorded parameters, `tests/test_logic_checks.py`);
-the 490 uA frequency pump hands over within 0.24 MHz. The power row waits
-for the logic's power, and the I/Q, duty-cycle and flow rows for benches not
-built yet. These, and the open findings (the detector's gain at the range's
-crossings, the sampling pump's offset, the plan's targets not met), are
-listed in `signoff/pending`; `doc/crossings.rst` holds the block benches at
-the crossings.
+Every row built so far is met at tt, ss and ff but the I/Q error after trim,
+which is 1.88 deg at sample 6 at ss and within 1.5 deg at the other 17 runs.
+The oscillator's own mismatch spreads its error before trim from -10 to
++19 deg, so the trim now drives both tanks over about +/-21 deg at 1.4 deg a
+step, and with five bits the residual after the two passes reaches one and a
+half steps; three recorded attempts on the trim's units gave 2.28, 1.88 and
+1.79 deg (I/Q bench, section Attempts). The band search leaves the lock point
+on the steep part of each band's curve and the gain code reads the band's
+gain across it, which holds the bandwidth at 3.13 to 5.12 MHz over the whole
+reference range with every band and code the logic's counts may give (model
+on each corner's recorded parameters, `tests/test_logic_checks.py`); those
+parameters were recorded before the trim and the drawn detector, listed. The
+power row waits for the logic's power and the flow rows for the flow. These,
+and the open findings (the detector's gain at the range's crossings, the
+sampling pump's offset, the extracted detector's larger ripple, the plan's
+targets not met), are listed in `signoff/pending`.
 
 The transistor loop runs with the logic's outputs held at the levels that
 the RTL drives in step 4 (dead zone, guard, frequency and sampling pumps on,
@@ -83,28 +99,47 @@ for two logic cycles, which the loop bench does not model; it only resets the
 activity latch.
 
 Each loop run settles for 8 reference cycles, then moves every later
-reference edge by 41.7 ps (60 deg of the oscillator) and runs 28 more; lock is
+reference edge by 41.7 ps (60 deg of the oscillator) and runs 32 more; lock is
 judged over the last 10.
 
-Whole runs of `.ci/run` on clean clones (install, the unit tests, `signoff
-run` with its three planted faults) ended in `SIGNOFF OPEN` with exit 0; the
-table quotes the third, on the committed benches. Their costs on this 8-core
-machine:
+Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
+layout`, then `signoff run` on both configurations at once with their four
+planted faults) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the fifth, on
+the committed benches. Their costs on this 8-core machine:
 
-| Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter |
-|---|---|---|---|---|---|---|
-| first (bbd8f1c) | 50.3 min | 230.5 min | 22.2, 22.2, 23.2 min | 8.1 to 9.0 | 8.6 to 10.0 | 6.3 to 6.9 |
-| second (fbc9930), spur bench cut | 66.4 min | 261.5 min | 25.7, 24.3, 25.6 min | 7.2 to 8.6 | 5.7 to 6.5 | 6.8 to 7.3 |
-| third (b0369c7), this design | 41.1 min | 178.3 min | 17.9, 17.3, 18.5 min | 6.0 to 6.6 | 3.8 to 4.6 | 4.5 to 4.7 |
+| Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
+|---|---|---|---|---|---|---|---|
+| first (bbd8f1c) | 50.3 min | 230.5 min | 22.2, 22.2, 23.2 min | 8.1 to 9.0 | 8.6 to 10.0 | 6.3 to 6.9 | |
+| second (fbc9930), spur bench cut | 66.4 min | 261.5 min | 25.7, 24.3, 25.6 min | 7.2 to 8.6 | 5.7 to 6.5 | 6.8 to 7.3 | |
+| third (b0369c7) | 41.1 min | 178.3 min | 17.9, 17.3, 18.5 min | 6.0 to 6.6 | 3.8 to 4.6 | 4.5 to 4.7 | |
+| fourth (0a34f6f) | 45.4 min | 190.9 min | 19.6, 19.2, 20.3 min | 6.6 to 7.6 | 4.6 to 5.2 | 5.2 to 5.7 | |
+| fifth (7374218), this design | 68.3 min | 337.5 min | 25.7, 25.9, 26.9 min | 11.3 to 11.6 | 8.1 to 8.7, and 7.6 to 8.2 in the detector's run | 8.2 to 9.0 | 63.5 |
 
-In the third run the spec stage took 27 minutes and the faults 13. Its CPU
-time stays under the 200 minutes that keep a 2-core machine inside CI's
-120-minute limit, and the loop at tt under 25 CPU minutes.
+In the fifth run the IP's spec stage took 55 minutes and its faults 12; the
+detector's run took 13 minutes beside it. Its CPU time is far over the
+200 minutes that would keep a 2-core machine inside CI's 120-minute limit:
+the I/Q bench's eighteen samples, the spur bench in both configurations and
+the longer loop run added about 150 CPU minutes to the fourth run's, and
+every bench ran slower on the busier machine. Cutting it is listed in
+`signoff/pending` (`ci-cost`).
 
-Only `SIGNOFF PASS` from `signoff run` counts as signed off; this run ends in
+Only `SIGNOFF PASS` from `signoff run` counts as signed off; the IP's run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
 design that is not built yet, listed in `signoff/pending` with its best figure
 or its reason.
+
+## Layout
+
+The sampling detector and its pump (`sspd`) are drawn with klayout.db shapes
+by `layout/sspd.py` (`make layout`; the GDS is built, not kept in git). The
+block is 41.5 by 86.4 um, 3583.8 um² (`sspd.area_um2`), with 553 fF of wiring.
+`signoff run signoff/sspd.toml` finds it clean in Magic's full rules and the
+kit's KLayout deck, matches it against the schematic (93 devices, 12 ports),
+and runs the spur bench on its extraction among its neighbours' schematics.
+Its floorplan is in Sampling detector layout, section Floorplan.
+
+<img src="doc/plots/layout.png" width="280" alt="sspd layout">
 
 ## Running it
 
@@ -118,8 +153,10 @@ two commands below does its own set-up on a fresh machine.
 | `make loop` | the whole transistor loop at typical, and its lock plot in `doc/plots/lock.png` |
 | `make test` | the unit tests, `signoff run` on every configuration in `signoff/`, then the open items |
 
-`make test` is what CI runs (`.ci/run` installs what it needs first). Other
-targets: `make vco` (tuning curves and their plot), `make jitter` (the jitter
+`make test` is what CI runs (`.ci/run` installs what it needs first). Both
+draw and extract the detector first (`make layout`), since every bench that
+holds it simulates its extraction. Other targets: `make vco` (tuning curves
+and their plot), `make layout-plot` (the detector's picture), `make jitter` (the jitter
 estimate at ss and the phase-noise plot by source), `make model-parameters`
 (each corner's model bench run, written to `cobquad/parameters/` for the logic
 bench, which has no corner of its own), `make loop-behavioural` (the same loop
@@ -133,16 +170,18 @@ with behavioural oscillator, divider, pulser, detector and PFD from
 |---|---|
 | `spice/` | one subcircuit a file; `qvco`, `divider` and `cobquad` only place leaves |
 | `spice/behavioural/` | behavioural views with the same ports, for the split settling run |
-| `benches/` | ngspice decks and the command benches (`spur.py`, `loop.py`, `model.py`, `jitter.py`, `logic.py`) |
+| `benches/` | ngspice decks and the command benches (`spur.py`, `loop.py`, `model.py`, `jitter.py`, `iq.py`, `logic.py`) |
 | `cobquad/` | Python that turns waveforms into figures, the loop model and the plots; `cobquad/parameters/` holds each corner's measured loop parameters for the logic bench |
+| `layout/` | the detector's layout script, the merge of its extraction's fingers, and its picture |
 | `rtl/` | the sequencer, register block and reference monitor in SystemVerilog |
 | `tests/` | pytest cases; `tests/logic/` the cocotb bench and reset test; `tests/cases/` inputs the project wrote; `tests/faults/` the planted faults |
-| `signoff/` | the locked rows, the configuration and the open items |
-| `doc/` | cell ports, loop design, design review, sequencer and logic rules, range crossings, failure notes, plots |
+| `signoff/` | the locked rows, the two configurations (the IP, the drawn detector) and the open items |
+| `doc/` | cell ports, loop design, design review, sequencer and logic rules, the I/Q bench, the detector's layout, range crossings, failure notes, plots |
 
 `doc/plots/tuning.png`, `doc/plots/lock.png` and `doc/plots/phase_noise.png`
-are generated by `cobquad/plots.py` through `make vco`, `make loop` and
-`make jitter`; the committed copies come from `signoff sim` runs on the
-schematic of the cells that CI ran (tuning at tt on 2026-12-20; lock at tt
-from the loop bench's run of 2026-12-21 on b0369c7, the same figures as CI's;
-phase noise at ss from the third CI run, 0.573 ps, an estimate).
+are generated by `cobquad/plots.py` (the targets `make vco`, `make loop` and
+`make jitter` draw them from their own runs); the committed copies are drawn
+from the fifth CI run's own outputs (tuning at tt, schematic; lock at tt,
+schematic with the detector extracted; phase noise at ss with the detector
+extracted, 0.569 ps, an estimate). `doc/plots/layout.png` comes from
+`layout/plot.py` on the GDS that `make layout` writes.
