@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from cobquad.waveform import WaveformError, crossings, require_increasing, require_number
+from cobquad.waveform import WaveformError, _signal, crossings, require_number
 
 # full cycles that a figure averages at least
 MINIMUM_CYCLES = 4
@@ -49,18 +49,6 @@ class Quadrature:
     @property
     def duty_max_pct(self):
         return max(self.duties_pct)
-
-
-def _signal(t, v, name):
-    try:
-        v = np.asarray(v, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise WaveformError(f"{name} is not numeric: {error}") from None
-    if v.ndim != 1 or v.size != t.size:
-        raise WaveformError(f"{name} has shape {v.shape}, time has {t.size} points")
-    if not np.all(np.isfinite(v)):
-        raise WaveformError(f"{name} holds NaN or infinite values")
-    return v
 
 
 def _edges(t, v, start, stop, name):
@@ -102,9 +90,8 @@ def quadrature(t, i, q, start, stop):
     Raises WaveformError if either has too few cycles, a missing or extra
     edge, or input that is not a finite signal on t.
     """
-    t = require_increasing(t, "time")
-    i = _signal(t, i, "I")
-    q = _signal(t, q, "Q")
+    t, i = _signal(t, i, "I")
+    _, q = _signal(t, q, "Q")
     start = require_number(start, "start")
     stop = require_number(stop, "stop")
     if not (t[0] <= start < stop <= t[-1]):
