@@ -2,7 +2,8 @@
 
 .subckt pulser vdd vss ref ib sample sample_b pump_en
 
-* bias: ib sinks in a diode that the two ramp currents copy
+* bias: ib still ends in its diode, so the bias cell's branch keeps its load;
+* the ramps no longer copy it
 XMnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -49,38 +50,44 @@ XMnx2 sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 XMpx2 sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* two ramps, discharged by equal copies of ib from the reference edge and reset
-* at once on its fall; the pulse runs from the early ramp's crossing to the
-* late one's, so the width is their difference of MIM plates and the gate
-* delays of the two paths cancel
-* early ramp, 1.3 ns after the sampling edge: the pair and mirrors settle first
+* two ramps, precharged while the reference is low and discharged from its
+* edge through res_high_po into nfet gate capacitance; the pulse runs from the
+* early ramp's trip to the late one's, so the gate delays of the two paths
+* cancel. The width is set by R x C and not by the bias current, which moves
+* 2:1 between the cold and hot ends of the range: with the pump's gm held near
+* 1/Rs, the loop gain then holds over supply and temperature. Gate capacitance
+* in place of MIM leaves the width to the resistor's corner alone.
+* early ramp, 1.4 ns after the sampling edge: the pair and mirrors settle first
 XMpre ramp_e ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnre ramp_e ref_d starve_e vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMnse starve_e ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+* switch of 2 um: under 2% of the 20 k discharge path
+XMnre ramp_e ref_d tail_e vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCde ramp_e vss sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-XMnie det_e ramp_e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMpie det_e ramp_e vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRe tail_e vss vss sky130_fd_pr__res_high_po_0p35 l=19.2
+XMce vss ramp_e vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2
++ ad=0.64 as=0.64 pd=4.98 ps=4.98
+* trip near 0.4 vdd, where the exponential's time is least sensitive to the
+* trip level; strong devices keep the two ramps' slope-dependent delays alike
+XMnie det_e ramp_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpie det_e ramp_e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnen early_n det_e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpen early_n det_e vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* late ramp, 1 ns after the early one
+* late ramp, 1.0 ns after the early one at tt
 XMprl ramp_l ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnrl ramp_l ref_d starve_l vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMnsl starve_l ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XMnrl ramp_l ref_d tail_l vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCdl ramp_l vss sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
-XMnil det_l ramp_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMpil det_l ramp_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRl tail_l vss vss sky130_fd_pr__res_high_po_0p35 l=19.2
+XMcl vss ramp_l vss vss sky130_fd_pr__nfet_01v8 w=4.65 l=2
++ ad=1.35 as=1.35 pd=9.88 ps=9.88
+XMnil det_l ramp_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpil det_l ramp_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * pump_en = NOR(sample, early_n, det_l): sample in the gate ends any pulse when
 * tracking resumes, so the ramps can reset unstarved; then two inverters sized
@@ -111,5 +118,7 @@ Cwsample sample vss 8f
 Cwsampleb sample_b vss 8f
 Cwpump pump_en vss 8f
 Cwib ib vss 5f
+Cwramp_e ramp_e vss 3f
+Cwramp_l ramp_l vss 3f
 
 .ends pulser
