@@ -7,7 +7,7 @@ BUILD := build/signoff
 PLOTS := doc/plots
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters layout layout-gds layout-plot
+.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters layout layout-gds layout-plot passives
 
 # python packages the benches and tests import
 setup:
@@ -68,6 +68,23 @@ model-parameters: setup layout
 	  $(PYTHON) -m cobquad.block_measure record --corner $$corner --run $$run --curves $$curves \
 	    --output cobquad/parameters/$$corner.json || exit 1; \
 	done
+
+# loop model with the passives against the transistors (crossings/passives.toml, which
+# CI does not run): both corners at once, one ngspice thread each, then their figures
+# and the verdict. Exit 1 when a row is missed, 2 when a run is broken.
+PASSIVES_CONFIG := crossings/passives.toml
+PASSIVES_CORNERS := ss_low_passives ff_high_passives
+PASSIVES_OUT ?= build/passives
+passives: setup layout
+	@mkdir -p $(PASSIVES_OUT)
+	@for corner in $(PASSIVES_CORNERS); do \
+	  rm -f $(PASSIVES_OUT)/$$corner.log $(PASSIVES_OUT)/$$corner.status; \
+	  ( $(SIGNOFF) sim $(PASSIVES_CONFIG) model --corner $$corner -j 1 \
+	      --out $(PASSIVES_OUT)/$$corner > $(PASSIVES_OUT)/$$corner.log 2>&1; \
+	    echo $$? > $(PASSIVES_OUT)/$$corner.status ) & \
+	done; wait
+	$(PYTHON) -m cobquad.crossings --config $(PASSIVES_CONFIG) --bench model \
+	  --folder $(PASSIVES_OUT) $(PASSIVES_CORNERS)
 
 # drawn detector, from its script (GDS stays out of git), and its extraction
 # with parallel fingers merged, which the benches simulate
