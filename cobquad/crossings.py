@@ -93,7 +93,10 @@ def judge_corner(folder, bench, corner, rows):
     if not sim_log.is_file() or not status_file.is_file():
         raise RunBroken("the run did not finish (no log or exit code)")
     exit_code = status_file.read_text().strip()
-    figures = bench_figures(folder / corner / "spec" / bench / corner / "run.log")
+    run = folder / corner / "spec" / bench / corner
+    # a command bench's output is command.log, a deck's run.log
+    logs = [run / name for name in ("command.log", "run.log") if (run / name).is_file()]
+    figures = bench_figures(logs[0] if logs else run / "command.log")
     statuses = row_statuses(sim_log, corner)
     results = []
     for row in rows:
