@@ -77,6 +77,12 @@ def row_statuses(sim_log, corner):
     return statuses
 
 
+def last_line(path):
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()
+             if line.strip()]
+    return lines[-1] if lines else "none"
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -96,13 +102,15 @@ def judge_corner(folder, bench, corner, rows):
     run = folder / corner / "spec" / bench / corner
     # a command bench's output is command.log, a deck's run.log
     logs = [run / name for name in ("command.log", "run.log") if (run / name).is_file()]
-    figures = bench_figures(logs[0] if logs else run / "command.log")
+    bench_log = logs[0] if logs else run / "command.log"
+    figures = bench_figures(bench_log)
     statuses = row_statuses(sim_log, corner)
     results = []
     for row in rows:
         figure = row["figure"].split(".", 1)[1]
         if figure not in figures:
-            raise RunBroken(f"the bench printed no {figure} (signoff sim exit {exit_code})")
+            raise RunBroken(f"the bench printed no {figure} (signoff sim exit {exit_code}); "
+                            f"its last line: {last_line(bench_log)}")
         status = statuses.get(row["name"])
         if status is None and not row.get("stretch", False):
             raise RunBroken(f"signoff printed no verdict for row {row['name']} "

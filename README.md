@@ -161,7 +161,9 @@ estimate at ss and the phase-noise plot by source), `make model-parameters`
 (each corner's model bench run, written to `cobquad/parameters/` for the logic
 bench, which has no corner of its own), `make loop-behavioural` (the same loop
 with behavioural oscillator, divider, pulser, detector and PFD from
-`spice/behavioural/`). While designing, run one bench at one corner:
+`spice/behavioural/`), `make passives` (the model bench with the kit's passives
+against the transistors, slow with low and fast with high, from
+`crossings/passives.toml`, which CI does not run). While designing, run one bench at one corner:
 `signoff sim signoff/cobquad.toml BENCH --corner tt`.
 
 ## Layout of the repository
@@ -176,6 +178,7 @@ with behavioural oscillator, divider, pulser, detector and PFD from
 | `rtl/` | the sequencer, register block and reference monitor in SystemVerilog |
 | `tests/` | pytest cases; `tests/logic/` the cocotb bench and reset test; `tests/cases/` inputs the project wrote; `tests/faults/` the planted faults |
 | `signoff/` | the locked rows, the two configurations (the IP, the drawn detector) and the open items |
+| `crossings/` | configurations that CI does not run, for corners beyond the locked ones |
 | `doc/` | cell ports, loop design, design review, sequencer and logic rules, the I/Q bench, the detector's layout, range crossings, failure notes, plots |
 
 `doc/plots/tuning.png`, `doc/plots/lock.png` and `doc/plots/phase_noise.png`
