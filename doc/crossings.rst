@@ -309,8 +309,8 @@ Passives against transistors
 The specification's ranges let the kit's resistor and capacitor corner move
 apart from the transistors', but the locked corners pair them: ss with high
 passives, ff with low. ``crossings/passives.toml``, a configuration that CI
-does not run, holds the two other pairings, each at its transistors' corner
-supply and temperature, with the project's cells (the detector extracted),
+does not run, holds the two other pairings, each at the supply and
+temperature of its transistors' corner, with the project's cells (the detector extracted),
 the ``model`` bench, and the model's loop rows with the specification's
 limits: bandwidth 3 to 6 MHz, phase margin at least 45 deg, lock time at most
 2 us, and relock at most 1 us as a stretch row that gates nothing.
