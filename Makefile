@@ -70,21 +70,23 @@ model-parameters: setup layout
 	done
 
 # loop model with the passives against the transistors (crossings/passives.toml, which
-# CI does not run): both corners at once, one ngspice thread each, then their figures
-# and the verdict. Exit 1 when a row is missed, 2 when a run is broken.
+# CI does not run): both corners at once, one ngspice thread each. Each log ends with
+# signoff's own line for every row, met or missed; the target fails when either run
+# misses a row or breaks.
 PASSIVES_CONFIG := crossings/passives.toml
 PASSIVES_CORNERS := ss_low_passives ff_high_passives
 PASSIVES_OUT ?= build/passives
 passives: setup layout
 	@mkdir -p $(PASSIVES_OUT)
 	@for corner in $(PASSIVES_CORNERS); do \
-	  rm -f $(PASSIVES_OUT)/$$corner.log $(PASSIVES_OUT)/$$corner.status; \
 	  ( $(SIGNOFF) sim $(PASSIVES_CONFIG) model --corner $$corner -j 1 \
 	      --out $(PASSIVES_OUT)/$$corner > $(PASSIVES_OUT)/$$corner.log 2>&1; \
 	    echo $$? > $(PASSIVES_OUT)/$$corner.status ) & \
 	done; wait
-	$(PYTHON) -m cobquad.crossings --config $(PASSIVES_CONFIG) --bench model \
-	  --folder $(PASSIVES_OUT) $(PASSIVES_CORNERS)
+	@status=0; for corner in $(PASSIVES_CORNERS); do \
+	  echo "== $$corner"; grep -E '^(model |row )' $(PASSIVES_OUT)/$$corner.log || tail -5 $(PASSIVES_OUT)/$$corner.log; \
+	  test "$$(cat $(PASSIVES_OUT)/$$corner.status)" = 0 || status=1; \
+	done; exit $$status
 
 # drawn detector, from its script (GDS stays out of git), and its extraction
 # with parallel fingers merged, which the benches simulate

@@ -606,10 +606,11 @@ wrdata kicks.txt {saved}
 # detector, pulser and reference buffer
 
 def stepped(values, name):
-    """PWL source holding values[k] through reference cycle k, changed 5 ns before its edge."""
+    """PWL source holding values[k] through reference cycle k, changed 3.5 ns before
+    its edge, where the sampler tracks again and the pump pulse before has ended."""
     points = [f"0 {values[0]:.6g}"]
     for cycle in range(1, len(values)):
-        change = SOURCE_DELAY + cycle * REFERENCE_PERIOD - 5e-9
+        change = SOURCE_DELAY + cycle * REFERENCE_PERIOD - 3.5e-9
         points.append(f"{change:.4e} {values[cycle - 1]:.6g} {change + 10e-12:.4e} {values[cycle]:.6g}")
     return f"V{name} {name} 0 pwl({' '.join(points)})"
 

@@ -221,12 +221,12 @@ def measure_oscillator(setting):
 
 # detector charge per cycle
 
-def stepped(values, name, lead=5e-9):
+def stepped(values, name, lead=3.5e-9):
     """PWL source that holds values[k] through reference cycle k.
 
     Each value is set `lead` before its cycle's reference edge. The default of
-    5 ns falls where the sampler holds and the pump pulse of the cycle before
-    has ended.
+    3.5 ns falls where the sampler tracks again, after the pump pulse of the
+    cycle before, which ends up to 3.1 ns after its edge at the cold end.
     """
     points = [f"0 {values[0]:.6g}"]
     for cycle in range(1, len(values)):

@@ -694,11 +694,12 @@ MIDDLE_CODE = 2
 DETECTOR_DATA = ("i(vout)", "pad", "sample", "pump_en", "tap", "held")
 
 
-def stepped_source(name, values, change_before=5e-9):
+def stepped_source(name, values, change_before=3.5e-9):
     """PWL source that holds values[k] through reference cycle k.
 
-    Each value is set 5 ns before its cycle's reference edge, after the
-    cycle before has sampled and its pump pulse has ended.
+    Each value is set 3.5 ns before its cycle's reference edge, where the
+    sampler tracks again: the pump pulse of the cycle before ends up to
+    3.1 ns after its edge at the cold end of the range.
     """
     points = [(0.0, values[0])]
     for cycle in range(1, len(values)):

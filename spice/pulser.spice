@@ -57,15 +57,15 @@ XMpx2 sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 * 2:1 between the cold and hot ends of the range: with the pump's gm held near
 * 1/Rs, the loop gain then holds over supply and temperature. Gate capacitance
 * in place of MIM leaves the width to the resistor's corner alone.
-* early ramp, 1.4 ns after the sampling edge: the pair and mirrors settle first
+* early ramp, 1.3 ns after the sampling edge at tt: the pair and mirrors settle first
 XMpre ramp_e ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch of 2 um: under 2% of the 20 k discharge path
 XMnre ramp_e ref_d tail_e vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRe tail_e vss vss sky130_fd_pr__res_high_po_0p35 l=19.2
-XMce vss ramp_e vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2
-+ ad=0.64 as=0.64 pd=4.98 ps=4.98
+XMce vss ramp_e vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=2
++ ad=0.52 as=0.52 pd=4.18 ps=4.18
 * trip near 0.4 vdd, where the exponential's time is least sensitive to the
 * trip level; strong devices keep the two ramps' slope-dependent delays alike
 XMnie det_e ramp_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
@@ -82,8 +82,8 @@ XMprl ramp_l ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMnrl ramp_l ref_d tail_l vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRl tail_l vss vss sky130_fd_pr__res_high_po_0p35 l=19.2
-XMcl vss ramp_l vss vss sky130_fd_pr__nfet_01v8 w=4.65 l=2
-+ ad=1.35 as=1.35 pd=9.88 ps=9.88
+XMcl vss ramp_l vss vss sky130_fd_pr__nfet_01v8 w=4.27 l=2
++ ad=1.24 as=1.24 pd=9.12 ps=9.12
 XMnil det_l ramp_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpil det_l ramp_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

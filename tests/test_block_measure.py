@@ -350,7 +350,7 @@ def test_stepped_source_changes_before_each_edge():
     values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
     times, levels = values[0::2], values[1::2]
     assert levels == [0.0, 0.0, 0.0, 0.0, 1.5]
-    change = bm.SOURCE_DELAY + 2 * bm.REFERENCE_PERIOD - 5e-9 + bm.EDGE_OFFSET
+    change = bm.SOURCE_DELAY + 2 * bm.REFERENCE_PERIOD - 3.5e-9 + bm.EDGE_OFFSET
     assert times[3] == pytest.approx(change, rel=1e-6)
 
 
