@@ -1,21 +1,44 @@
-"""The sequencer's band search, run on measured tuning curves."""
+"""The sequencer's band search, run on tuning curves.
+
+One rule for every bench that judges the search: the vco bench's window check
+runs it on the curves it measured, and the logic bench's expectations run it
+on the recorded curves that its loop model carries. It follows
+rtl/sequencer.sv step for step. A binary search from band 8 at the mid
+preset, each trial counting div64 cycles over 512 reference cycles and keeping
+its bit when the count reaches 256. When it ends on band 15 still counting
+over 256, band 15 is counted again at the high preset and must count 256 or
+less there; when it ends on band 0, band 0 is counted at the mid preset and
+must reach 256. Either miss is the logic's ref_fail. Then the chosen band is
+counted over 4096 reference cycles at the mid and the high preset, and the gain
+code comes from the difference of the two counts. The presets are the
+ladder's taps of the supply.
+
+A window catches one div64 edge more or fewer depending on where the edges
+fall against it, so each count reads as the integer below or above its exact
+value; the search is run on every such reading and gives each distinct
+outcome.
+"""
 
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
+from cobquad.loop_parameters import GAIN_WINDOW, gain_code_for, preset_levels
+
 BANDS = 16
 MULTIPLIER = 32
 DIVIDER = 64
 WINDOW_REFERENCE_CYCLES = 512
 TARGET_COUNT = WINDOW_REFERENCE_CYCLES * MULTIPLIER // DIVIDER
-# the mid preset at 1.8 V; the ladder puts it 5% lower at ss and 5% higher at ff
-SEARCH_VTUNE = 0.75
+# the search starts from band 8 and tries bits from the top
+SEARCH_BITS = (8, 4, 2, 1)
 REFERENCES_HZ = (121.875e6, 125e6, 128.125e6)
 REFERENCE_NAMES = ("low", "mid", "high")
 # the whole reference range in 25 kHz steps
 SWEEP_HZ = tuple(np.linspace(121.875e6, 128.125e6, 251))
+# a supply outside this is a garbled corner, not a ladder to tap
+SUPPLY_RANGE_V = (1.0, 2.5)
 
 # usable part of the tuning window, and the least oscillator gain there
 USABLE_LOW_V = 0.4
@@ -39,6 +62,8 @@ def check_curve(vtune, freq):
         raise SearchError("a level or frequency that is not finite")
     if np.any(np.diff(vtune) <= 0):
         raise SearchError("levels do not rise")
+    if np.any(freq <= 0):
+        raise SearchError("a frequency that is not positive")
     return vtune, freq
 
 
@@ -114,48 +139,168 @@ def reach(vtune, freq, target):
     return Curve(vtune, freq).reach(target)
 
 
+def exact_count(freq, reference, window=WINDOW_REFERENCE_CYCLES):
+    """div64 cycles of an oscillator at freq over `window` reference cycles, unrounded."""
+    if not (math.isfinite(freq) and freq > 0):
+        raise SearchError(f"frequency {freq!r} is not a positive number")
+    if not (math.isfinite(reference) and reference > 0):
+        raise SearchError(f"reference {reference!r} is not a positive number")
+    return window * freq / (DIVIDER * reference)
+
+
+def readings(exact):
+    """The counts a window may read: the integer below and the one above, one when exact."""
+    low, high = math.floor(exact), math.ceil(exact)
+    return (low,) if low == high else (low, high)
+
+
 def window_count(freq, reference, extra_edge=False):
-    """div64 cycles counted in a window of 512 reference cycles.
+    """div64 cycles counted in a window of 512 reference cycles; extra_edge gives the
+    reading that rounds up."""
+    counts = readings(exact_count(freq, reference))
+    return counts[-1] if extra_edge else counts[0]
 
-    The window catches one edge more or fewer depending on where the div64
-    edges fall against it, so extra_edge gives the count that rounds up.
+
+def check_presets(presets):
+    """The ladder's low, mid and high levels as numbers, rising."""
+    try:
+        levels = tuple(float(level) for level in presets)
+    except (TypeError, ValueError):
+        raise SearchError(f"presets {presets!r} are not three levels") from None
+    if len(levels) != 3 or not all(math.isfinite(level) for level in levels) \
+            or not 0 < levels[0] < levels[1] < levels[2]:
+        raise SearchError(f"presets {presets!r} are not three rising levels")
+    return levels
+
+
+def supply_presets(vdd):
+    """The ladder's low, mid and high presets at the run's supply."""
+    try:
+        vdd = float(vdd)
+    except (TypeError, ValueError):
+        raise SearchError(f"supply {vdd!r} is not a number") from None
+    if not (math.isfinite(vdd) and SUPPLY_RANGE_V[0] <= vdd <= SUPPLY_RANGE_V[1]):
+        raise SearchError(f"supply {vdd!r} V lies outside {SUPPLY_RANGE_V[0]} to {SUPPLY_RANGE_V[1]} V")
+    return preset_levels(vdd)
+
+
+@dataclass(frozen=True)
+class Outcome:
+    """Where one reading of the search's counts leaves the logic.
+
+    band is the band in use, or on ref_fail the outer band that missed. counts
+    holds each window in order as (band, level, reference cycles, count read).
+    nominal marks the outcome of every count read as the integer below.
     """
-    exact = WINDOW_REFERENCE_CYCLES * freq / (DIVIDER * reference)
-    return math.ceil(exact) if extra_edge else math.floor(exact)
+
+    band: int
+    gain: int | None
+    ref_fail: bool
+    counts: tuple
+    nominal: bool = False
 
 
-def search(freq_at_search, reference, extra_edge=False):
-    """Band that the binary search settles on, from each band's frequency at the search level.
+def _sequence(read, presets):
+    """The sequencer's step 2 with one reading of each count: (band, gain, ref_fail).
 
-    A higher code gives a lower frequency, so a trial keeps its bit while the
-    count is at or above the target, which leaves the lowest band still at or
-    above 32 times the reference.
+    read(band, level, window) gives a window's count.
     """
-    if len(freq_at_search) != BANDS:
-        raise SearchError(f"{len(freq_at_search)} bands, the search needs {BANDS}")
+    _, mid, high = presets
     code = 0
-    for bit in (8, 4, 2, 1):
+    count = None
+    for bit in SEARCH_BITS:
         trial = code | bit
-        if window_count(freq_at_search[trial], reference, extra_edge) >= TARGET_COUNT:
+        count = read(trial, mid, WINDOW_REFERENCE_CYCLES)
+        if count >= TARGET_COUNT:
             code = trial
-    return code
+    # the last count is the last trial's: band 15's own when the search ends there
+    if code == BANDS - 1 and count > TARGET_COUNT:
+        # slowest band still fast at the mid preset: counted again at the high one
+        if read(code, high, WINDOW_REFERENCE_CYCLES) > TARGET_COUNT:
+            return code, None, True
+    elif code == 0:
+        # no trial kept its bit: band 0 itself is counted at the mid preset
+        if read(code, mid, WINDOW_REFERENCE_CYCLES) < TARGET_COUNT:
+            return code, None, True
+    at_mid = read(code, mid, GAIN_WINDOW)
+    at_high = read(code, high, GAIN_WINDOW)
+    return code, gain_code_for(abs(at_mid - at_high)), False
 
 
-def out_of_reach(freq_at_search, band, reference, extra_edge=False):
-    """True where the search ends at an end band with its count still on the wrong side,
-    which the sequencer reports as a reference out of reach."""
-    count = window_count(freq_at_search[band], reference, extra_edge)
-    return (band == BANDS - 1 and count > TARGET_COUNT) or (band == 0 and count < TARGET_COUNT)
+def outcomes(frequency, reference, presets):
+    """Every distinct outcome of the sequencer's search over every reading of its counts.
+
+    frequency(band, level) gives a band's settled frequency at a tuning level;
+    presets are the ladder's low, mid and high levels. The first outcome is the
+    nominal one.
+    """
+    presets = check_presets(presets)
+    cache = {}
+
+    def count(band, level, window):
+        key = (band, level)
+        if key not in cache:
+            cache[key] = float(frequency(band, level))
+        try:
+            return exact_count(cache[key], reference, window)
+        except SearchError as error:
+            raise SearchError(f"band {band} at {level:.4g} V: {error}") from None
+
+    found = {}
+    pending = [()]
+    first = True
+    while pending:
+        forced = pending.pop()
+        taken, trace = [], []
+
+        def read(band, level, window):
+            options = readings(count(band, level, window))
+            index = len(taken)
+            if index < len(forced):
+                value = forced[index]
+            else:
+                value = options[0]
+                if len(options) > 1:
+                    # the same counts so far, this one read as the integer above
+                    pending.append(tuple(taken) + (options[1],))
+            taken.append(value)
+            trace.append((band, level, window, value))
+            return value
+
+        band, gain, failed = _sequence(read, presets)
+        key = (band, gain, failed)
+        if key not in found:
+            found[key] = Outcome(band, gain, failed, tuple(trace), nominal=first)
+        first = False
+    return list(found.values())
+
+
+def gain_codes(frequency, band, reference, presets, slack=0):
+    """Gain codes that a band's two long counts may give, each read as the integer below
+    or above, and those of every whole difference within `slack` counts of the exact one."""
+    _, mid, high = check_presets(presets)
+    exact_mid = exact_count(frequency(band, mid), reference, GAIN_WINDOW)
+    exact_high = exact_count(frequency(band, high), reference, GAIN_WINDOW)
+    differences = {abs(a - b) for a in readings(exact_mid) for b in readings(exact_high)}
+    exact = abs(exact_mid - exact_high)
+    differences |= set(range(max(math.ceil(exact - slack), 0), math.floor(exact + slack) + 1))
+    return {gain_code_for(counts) for counts in differences}
 
 
 @dataclass(frozen=True)
 class Lock:
+    """A lock point that the search may leave: the band in use, the level at which its
+    curve meets 32 times the reference and the slope there, and whether the search
+    ended in the logic's ref_fail instead. nominal marks the outcome of every count
+    read as the integer below; gains are the codes the outcome may carry."""
+
     reference: float
-    extra_edge: bool
     band: int
     vtune: float | None
     slope: float | None
     out_of_reach: bool = False
+    nominal: bool = True
+    gains: tuple = ()
 
     @property
     def usable(self):
@@ -171,23 +316,54 @@ class Lock:
         return min(self.vtune - USABLE_LOW_V, USABLE_HIGH_V - self.vtune)
 
 
-def lock_points(curves, references=REFERENCES_HZ):
-    """Band, lock level and slope for each reference and both count outcomes.
-
-    curves maps each band to its (levels, frequencies).
-    """
+def fitted_curves(curves):
+    """Every band's curve fitted, from {band: (levels, frequencies)}."""
     missing = [band for band in range(BANDS) if band not in curves]
     if missing:
         raise SearchError(f"no curve for band {missing[0]}")
-    fitted = {band: Curve(*curves[band]) for band in range(BANDS)}
-    at_search = [fitted[band].at(SEARCH_VTUNE)[0] for band in range(BANDS)]
+    fitted = {}
+    for band in range(BANDS):
+        try:
+            levels, freqs = curves[band]
+        except (TypeError, ValueError):
+            raise SearchError(f"band {band}: a curve is levels and frequencies") from None
+        try:
+            fitted[band] = Curve(levels, freqs)
+        except SearchError as error:
+            raise SearchError(f"band {band}: {error}") from None
+    return fitted
+
+
+def lock_points(curves, vdd, references=REFERENCES_HZ):
+    """Lock points of every outcome of the search for each reference, at a supply.
+
+    curves maps each band to its (levels, frequencies); the search counts at
+    the ladder's presets at vdd. Outcomes that leave the same band (and
+    ref_fail) share a lock point, which carries all their gain codes.
+    """
+    fitted = fitted_curves(curves)
+    presets = supply_presets(vdd)
+
+    def frequency(band, level):
+        try:
+            return fitted[band].at(level)[0]
+        except SearchError as error:
+            raise SearchError(f"band {band}: {error}") from None
+
     locks = []
     for reference in references:
-        for extra_edge in (False, True):
-            band = search(at_search, reference, extra_edge)
+        merged = {}
+        for outcome in outcomes(frequency, reference, presets):
+            key = (outcome.band, outcome.ref_fail)
+            if key in merged:
+                nominal, gains = merged[key]
+                merged[key] = (nominal or outcome.nominal, gains | {outcome.gain})
+            else:
+                merged[key] = (outcome.nominal, {outcome.gain})
+        for (band, failed), (nominal, gains) in merged.items():
             vtune, slope = fitted[band].reach(MULTIPLIER * reference)
-            failed = out_of_reach(at_search, band, reference, extra_edge)
-            locks.append(Lock(reference, extra_edge, band, vtune, slope, failed))
+            locks.append(Lock(reference, band, vtune, slope, failed, nominal,
+                              tuple(sorted(gain for gain in gains if gain is not None))))
     return locks
 
 
@@ -200,7 +376,9 @@ def window_figures(locks, names=REFERENCE_NAMES):
     if len(references) != len(names):
         raise SearchError(f"{len(references)} references for {len(names)} names")
     for name, reference in zip(names, references):
-        lock = next(k for k in locks if k.reference == reference and not k.extra_edge)
+        lock = next((k for k in locks if k.reference == reference and k.nominal), None)
+        if lock is None:
+            raise SearchError(f"no nominal lock point at {reference / 1e6:.4f} MHz")
         figures[f"search_band_ref_{name}"] = lock.band
         if lock.vtune is not None:
             figures[f"lock_vtune_ref_{name}_v"] = lock.vtune
@@ -218,11 +396,17 @@ def window_figures(locks, names=REFERENCE_NAMES):
 
 
 def sweep_figures(locks):
-    """Figures of the tuning window over lock points of many references."""
+    """Figures of the tuning window over lock points of many references.
+
+    The unusable share is that of the references at which some reading of the
+    search's counts leaves an unusable lock point.
+    """
     if not locks:
         raise SearchError("no lock points")
     reached = [lock for lock in locks if lock.vtune is not None]
-    figures = {"window_sweep_unusable_pct": 100.0 * sum(not lock.usable for lock in locks) / len(locks)}
+    references = {lock.reference for lock in locks}
+    unusable = {lock.reference for lock in locks if not lock.usable}
+    figures = {"window_sweep_unusable_pct": 100.0 * len(unusable) / len(references)}
     if reached:
         figures["window_sweep_vtune_max_v"] = max(lock.vtune for lock in reached)
         figures["window_sweep_slope_least_mhz_per_v"] = min(abs(lock.slope) for lock in reached) / 1e6

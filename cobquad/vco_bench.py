@@ -264,8 +264,11 @@ def level_name(level):
     return "v" + (text + "0" if text.endswith(".") else text).replace(".", "p")
 
 
-def analyse(folder):
-    """Every figure of the bench from the tables in folder, and the rows of tuning.csv."""
+def analyse(folder, vdd):
+    """Every figure of the bench from the tables in folder, and the rows of tuning.csv.
+
+    vdd is the run's supply: the band search counts at the ladder's presets of it.
+    """
     points = []
     capacitance = []
     lags = []
@@ -329,13 +332,28 @@ def analyse(folder):
     figures["q_lag_i_first_deg"] = max(lags, key=lambda lag: abs(lag - 90.0))
 
     try:
-        figures.update(band_search.window_figures(band_search.lock_points(curves)))
+        figures.update(band_search.window_figures(band_search.lock_points(curves, vdd)))
         # every reference in the range, not only its ends and middle
-        sweep = band_search.lock_points(curves, references=band_search.SWEEP_HZ)
+        sweep = band_search.lock_points(curves, vdd, references=band_search.SWEEP_HZ)
         figures.update(band_search.sweep_figures(sweep))
     except band_search.SearchError as error:
         raise BenchError(f"band search: {error}") from None
     return figures, rows
+
+
+def supply():
+    """The run's supply from its corner, as signoff sets it for the post script."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise BenchError("SIGNOFF_VDD is not set: the band search needs the run's supply")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {text!r} is not a number") from None
+    if not (math.isfinite(vdd) and band_search.SUPPLY_RANGE_V[0] <= vdd <= band_search.SUPPLY_RANGE_V[1]):
+        raise BenchError(f"SIGNOFF_VDD {text!r} lies outside {band_search.SUPPLY_RANGE_V[0]} "
+                         f"to {band_search.SUPPLY_RANGE_V[1]} V")
+    return vdd
 
 
 def write_tuning(folder, rows):
@@ -350,7 +368,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
-    figures, rows = analyse(folder)
+    figures, rows = analyse(folder, supply())
     write_tuning(folder, rows)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -165,8 +165,10 @@ the mid preset (0.75 V at 1.8 V). Each trial waits 64 logic cycles and then
 counts div64 cycles over 512 reference cycles. A trial keeps its bit when the
 count reaches 256, so the search ends on the highest band whose oscillator
 still runs at or above 32 times the reference, and the loop then raises vtune
-a little. When no trial keeps its bit, band 0 is counted once more, and when
-every trial keeps it, band 15 is counted once more at the high preset. The chosen
+a little. When no trial keeps its bit, band 0 is counted once more at the mid
+preset and must reach 256, and when every trial keeps it and band 15 still
+counts over 256, band 15 is counted once more at the high preset and must
+count 256 or less there; a miss at either end is ``ref_fail``. The chosen
 band is then counted over 4096 reference cycles at the mid and at the high
 preset (1.05 V), either side of every lock point. The difference of the two
 counts is 64 times the frequency change over the reference frequency, so at
@@ -187,6 +189,12 @@ the measured gain nearest 195 MHz/V:
      - 2
      - 1
      - 0
+
+``cobquad/band_search.py`` holds this rule once in Python, with each count
+read as the integer below or above its exact value: the vco bench's window
+check runs it on the curves it measures, at the presets of its corner's
+supply, and the logic bench's expected bands, gain codes and out-of-reach
+cases run it on the recorded curves at their recorded presets.
 
 The low preset (``hold_low``) is left low by the sequencer. The presets track
 the supply, so at ss (1.71 V) the counts span 0.285 V and read the gain 5% low,

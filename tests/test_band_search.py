@@ -1,14 +1,42 @@
+import math
+
 import numpy as np
 import pytest
 
 from cobquad import band_search
+from cobquad.loop_parameters import LoopParameters, gain_code_for
 
 LEVELS = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+# the ladder's low, mid and high presets at 1.8 V
+PRESETS = (0.6, 0.75, 1.05)
 
 
 def falling_bands(top=4.3e9, step=40e6, gain=-250e6):
     """Straight curves, a band step apart at every level."""
     return {band: (LEVELS, top - step * band + gain * (LEVELS - 0.9)) for band in range(16)}
+
+
+def flat(frequencies):
+    """frequency(band, level) of bands that do not tune."""
+    return lambda band, level: frequencies[band]
+
+
+def straight(top=4.3e9, step=40e6, gain=-250e6):
+    """frequency(band, level) of the straight curves of falling_bands."""
+    return lambda band, level: top - step * band + gain * (level - 0.9)
+
+
+def nominal(outcomes):
+    found = [outcome for outcome in outcomes if outcome.nominal]
+    assert len(found) == 1
+    return found[0]
+
+
+def recorded(corner):
+    """A corner's recorded curves as the vco bench hands them over, and its supply."""
+    parameters = LoopParameters.for_corner(corner)
+    curves = {band: tuple(np.array(curve).T) for band, curve in parameters.tuning_curves.items()}
+    return curves, parameters.preset_v
 
 
 def test_slopes_of_a_parabola_are_exact_inside():
@@ -75,51 +103,159 @@ def test_window_count():
     assert band_search.window_count(4.1e9, 128.125e6) == 256
 
 
+def test_readings_of_a_count():
+    assert band_search.readings(255.4) == (255, 256)
+    assert band_search.readings(256.0) == (256,)
+    # the gain's window is eight times longer
+    assert band_search.exact_count(4.0e9, 125e6, 4096) == pytest.approx(2048)
+
+
+def test_supply_presets_are_the_ladder_taps():
+    assert band_search.supply_presets(1.8) == pytest.approx(PRESETS)
+    assert band_search.supply_presets(1.89) == pytest.approx((0.63, 0.7875, 1.1025))
+    assert band_search.supply_presets(1.71)[1] == pytest.approx(0.7125)
+
+
 def test_search_keeps_the_lowest_band_at_or_above_the_target():
     at_search = [4.3e9 - 40e6 * band for band in range(16)]
-    # 4.0 GHz lies between band 7 (4.02) and band 8 (3.98)
-    assert band_search.search(at_search, 125e6) == 7
+    # 4.0 GHz lies between band 7 (4.02) and band 8 (3.98), from band 8 down the bits
+    found = band_search.outcomes(flat(at_search), 125e6, PRESETS)
+    assert [(outcome.band, outcome.ref_fail) for outcome in found] == [(7, False)]
+    trials = [(band, window) for band, _, window, _ in found[0].counts]
+    assert trials == [(8, 512), (4, 512), (6, 512), (7, 512), (7, 4096), (7, 4096)]
     # band 5 sits exactly on 4.1 GHz, and a count of 256 keeps it
-    assert band_search.search(at_search, 128.125e6) == 5
-    # 3.9 GHz lies between band 9 (3.94) and band 10 (3.90 less 1 kHz)
+    assert nominal(band_search.outcomes(flat(at_search), 128.125e6, PRESETS)).band == 5
+    # 3.9 GHz lies between band 9 (3.94) and band 10 (3.90 less 1 kHz), which may read 256
     at_search[10] -= 1e3
-    assert band_search.search(at_search, 121.875e6) == 9
-    assert band_search.search(at_search, 121.875e6, extra_edge=True) == 10
+    found = band_search.outcomes(flat(at_search), 121.875e6, PRESETS)
+    assert nominal(found).band == 9
+    assert {outcome.band for outcome in found} == {9, 10}
 
 
 def test_search_agrees_with_every_target():
     at_search = [4.45e9 - 47e6 * band for band in range(16)]
-    for target in np.linspace(3.7e9, 4.5e9, 81):
+    for target in np.linspace(3.75e9, 4.44e9, 70):
         reference = target / 32
         fast_enough = [b for b in range(16) if band_search.window_count(at_search[b], reference) >= 256]
-        expected = max(fast_enough) if fast_enough else 0
-        assert band_search.search(at_search, reference) == expected
+        assert nominal(band_search.outcomes(flat(at_search), reference, PRESETS)).band == max(fast_enough)
 
 
-def test_search_ends_at_a_limit_when_the_reference_is_out_of_reach():
+def test_trials_and_gain_counts_at_the_supply_presets():
+    # at 1.71 V the ladder puts the mid preset at 0.7125 V and the high one at 0.9975 V
+    low, mid, high = band_search.supply_presets(1.71)
+    found = nominal(band_search.outcomes(straight(), 125e6, (low, mid, high)))
+    assert all(level == pytest.approx(mid) for _, level, window, _ in found.counts if window == 512)
+    (band_a, at_a, window_a, count_mid), (band_b, at_b, window_b, count_high) = found.counts[-2:]
+    assert (band_a, band_b, window_a, window_b) == (found.band, found.band, 4096, 4096)
+    assert (at_a, at_b) == pytest.approx((mid, high))
+    # 250 MHz/V over 0.285 V is 36.5 counts at 125 MHz: code 1
+    assert count_mid - count_high == pytest.approx(36.5, abs=1)
+    assert found.gain == gain_code_for(count_mid - count_high) == 1
+
+
+def test_gain_codes_from_the_readings_and_a_slack():
+    # 270 MHz/V over 0.3 V is 41.5 counts at 125 MHz, on the edge between codes 1 and 0
+    frequency = straight(gain=-270e6)
+    assert band_search.gain_codes(frequency, 4, 125e6, PRESETS) == {0, 1}
+    # 240 MHz/V is 36.9 counts: code 1 however the counts read, and with two counts of slack
+    frequency = straight(gain=-240e6)
+    assert band_search.gain_codes(frequency, 4, 125e6, PRESETS) == {1}
+    assert band_search.gain_codes(frequency, 4, 125e6, PRESETS, slack=2) == {1}
+    # 200 MHz/V is 30.7 counts: code 2, or 1 as well with 2.5 counts of slack (33)
+    frequency = straight(gain=-200e6)
+    assert band_search.gain_codes(frequency, 4, 125e6, PRESETS) == {2}
+    assert band_search.gain_codes(frequency, 4, 125e6, PRESETS, slack=2.5) == {1, 2}
+
+
+def test_supply_moves_the_mid_preset_and_the_band():
+    # 600 MHz/V: the mid preset 37.5 mV higher at 1.89 V runs every band 22.5 MHz slower
+    curves = falling_bands(gain=-600e6)
+    reference = 4.025e9 / 32
+    # band 9 runs 4.030 GHz at 0.75 V (256.3 counts), and only 4.0075 at 0.7875 V (254.9)
+    at_18 = band_search.lock_points(curves, 1.8, references=[reference])
+    at_189 = band_search.lock_points(curves, 1.89, references=[reference])
+    assert [(lock.band, lock.nominal) for lock in at_18] == [(9, True)]
+    assert [(lock.band, lock.nominal) for lock in at_189] == [(8, True)]
+    assert at_18[0].vtune == pytest.approx(0.9 - 0.085 / 0.6, abs=1e-6)
+    assert at_189[0].vtune == pytest.approx(0.9 - 0.045 / 0.6, abs=1e-6)
+
+
+def test_search_ends_at_band_0_out_of_reach():
     at_search = [4.3e9 - 40e6 * band for band in range(16)]
-    assert band_search.search(at_search, 4.5e9 / 32) == 0
-    assert band_search.out_of_reach(at_search, 0, 4.5e9 / 32)
-    assert band_search.search(at_search, 3.5e9 / 32) == 15
-    assert band_search.out_of_reach(at_search, 15, 3.5e9 / 32)
+    found = band_search.outcomes(flat(at_search), 4.5e9 / 32, PRESETS)
+    assert [(outcome.band, outcome.ref_fail, outcome.gain) for outcome in found] == [(0, True, None)]
+    # no trial kept its bit, so band 0 itself is counted last, at the mid preset
+    assert found[0].counts[-1][:3] == (0, 0.75, 512)
 
 
 def test_end_bands_in_reach():
     at_search = [4.3e9 - 40e6 * band for band in range(16)]
-    # band 15 runs 3.70 GHz: 0.3% fast still counts 256, 0.5% fast counts 257
-    assert not band_search.out_of_reach(at_search, 15, 3.69e9 / 32)
-    assert band_search.out_of_reach(at_search, 15, 3.68e9 / 32)
     # band 0 runs 4.30 GHz: a hair fast counts 256, 0.2% slow counts 255
-    assert not band_search.out_of_reach(at_search, 0, 4.299e9 / 32)
-    assert band_search.out_of_reach(at_search, 0, 4.31e9 / 32)
-    assert not band_search.out_of_reach(at_search, 7, 4.0e9 / 32)
+    found = band_search.outcomes(flat(at_search), 4.299e9 / 32, PRESETS)
+    assert [(outcome.band, outcome.ref_fail) for outcome in found] == [(0, False)]
+    assert band_search.outcomes(flat(at_search), 4.31e9 / 32, PRESETS)[0].ref_fail
+    # band 15 runs 3.70 GHz, here at every level: exactly 32 times the reference counts 256
+    found = band_search.outcomes(flat(at_search), 3.7e9 / 32, PRESETS)
+    assert [(outcome.band, outcome.ref_fail) for outcome in found] == [(15, False)]
+    # 0.3% fast counts 256.7: read as 256 it is kept, read as 257 it is counted again at
+    # the high preset, where a band that does not tune may read 257 once more
+    found = band_search.outcomes(flat(at_search), 3.69e9 / 32, PRESETS)
+    assert {(outcome.band, outcome.ref_fail) for outcome in found} == {(15, False), (15, True)}
+    assert nominal(found).band == 15 and not nominal(found).ref_fail
+    # 0.5% fast counts 257.4 at the mid preset and again at the high one
+    found = band_search.outcomes(flat(at_search), 3.68e9 / 32, PRESETS)
+    assert [(outcome.band, outcome.ref_fail) for outcome in found] == [(15, True)]
+
+
+def test_band_15_still_fast_is_counted_again_at_the_high_preset():
+    # band 15 runs 3.92 GHz at the 0.75 V mid preset (257.3 counts at 121.875 MHz) and
+    # 3.845 GHz at the 1.05 V high preset (252.4): the search keeps it
+    curves = falling_bands(top=4.4825e9)
+    frequency = straight(top=4.4825e9)
+    found = band_search.outcomes(frequency, 121.875e6, PRESETS)
+    assert [(outcome.band, outcome.ref_fail) for outcome in found] == [(15, False)]
+    windows = [(band, level, window) for band, level, window, _ in found[0].counts]
+    assert windows == [(8, 0.75, 512), (12, 0.75, 512), (14, 0.75, 512), (15, 0.75, 512),
+                       (15, 1.05, 512), (15, 0.75, 4096), (15, 1.05, 4096)]
+    assert found[0].counts[3][3] == 257 and found[0].counts[4][3] == 252
+    locks = band_search.lock_points(curves, 1.8)
+    low = [lock for lock in locks if lock.reference == 121.875e6]
+    assert [(lock.band, lock.out_of_reach) for lock in low] == [(15, False)]
+    # it meets 3.9 GHz 20 MHz above its mid-preset frequency, 80 mV up
+    assert low[0].vtune == pytest.approx(0.83, abs=1e-6)
+    assert low[0].usable
+
+
+def test_band_15_counting_256_is_not_counted_again():
+    # exactly 32 times the reference at the mid preset: 256, not over it
+    frequency = straight(top=4.4625e9)
+    assert frequency(15, 0.75) == 3.9e9
+    found = band_search.outcomes(frequency, 121.875e6, PRESETS)
+    assert [(outcome.band, outcome.ref_fail) for outcome in found] == [(15, False)]
+    assert [window for _, level, window, _ in found[0].counts if level == 1.05] == [4096]
+
+
+def test_band_15_still_fast_at_the_high_preset_is_out_of_reach():
+    # band 15 runs 3.95 GHz at the mid preset and 3.92 at the high one at 100 MHz/V: 257.3
+    # counts there, so the search ends in ref_fail; the curve meets 3.9 GHz at 1.25 V
+    curves = {band: (LEVELS, 3.95e9 + 40e6 * (15 - band) - 100e6 * (LEVELS - 0.75)) for band in range(16)}
+    found = band_search.outcomes(lambda band, level: band_search.Curve(*curves[band]).at(level)[0],
+                                 121.875e6, PRESETS)
+    assert [(outcome.band, outcome.ref_fail) for outcome in found] == [(15, True)]
+    assert found[0].counts[-1][:3] == (15, 1.05, 512)
+    locks = band_search.lock_points(curves, 1.8)
+    low = next(lock for lock in locks if lock.reference == 121.875e6)
+    assert low.out_of_reach and low.vtune == pytest.approx(1.25, abs=1e-6)
+    figures = band_search.window_figures(locks)
+    assert figures["search_out_of_reach"] >= 1
+    assert figures["window_ok"] == 0
 
 
 def test_window_fails_when_the_search_ends_out_of_reach():
-    # band 15 meets 3.9 GHz at 1.3 V, but at the search level it still counts above the target
+    # band 15 meets 3.9 GHz at 1.3 V, but at the high preset it still counts 260
     curves = falling_bands(top=4.6e9)
-    locks = band_search.lock_points(curves)
-    low = next(k for k in locks if k.reference == 121.875e6 and not k.extra_edge)
+    locks = band_search.lock_points(curves, 1.8)
+    low = next(k for k in locks if k.reference == 121.875e6 and k.nominal)
     assert low.band == 15 and low.out_of_reach
     assert low.vtune == pytest.approx(1.3, abs=1e-6)
     figures = band_search.window_figures(locks)
@@ -127,19 +263,59 @@ def test_window_fails_when_the_search_ends_out_of_reach():
     assert figures["window_ok"] == 0
 
 
+def test_recorded_ff_curves_reach_121_875_on_band_15():
+    # at ff band 15 runs 3.918 GHz at the 0.7875 V mid preset, 257.1 counts: still fast, so
+    # the sequencer counts it again at the 1.1025 V high preset, where it runs slower than
+    # 3.9 GHz. A search held at 0.75 V without that count reported it out of reach.
+    curves, presets = recorded("ff")
+    assert presets == pytest.approx(band_search.supply_presets(1.89))
+    locks = [lock for lock in band_search.lock_points(curves, 1.89) if lock.reference == 121.875e6]
+    assert [(lock.band, lock.out_of_reach) for lock in locks] == [(15, False)]
+    assert locks[0].usable
+    assert locks[0].vtune == pytest.approx(0.851, abs=0.005)
+    found = nominal(band_search.outcomes(
+        lambda band, level: band_search.Curve(*curves[band]).at(level)[0], 121.875e6, presets))
+    assert [(band, count > 256) for band, level, window, count in found.counts
+            if window == 512 and band == 15] == [(15, True), (15, False)]
+
+
+def test_recorded_ff_curves_choose_band_12_at_125():
+    # band 12 runs 4.030 GHz at the 0.7875 V mid preset; band 13 runs 3.99 GHz there,
+    # 255.5 counts, which keeps it only when its window reads the integer above (as the
+    # logic bench's RTL run at ff, seed 1, reads it)
+    curves, _ = recorded("ff")
+    locks = [lock for lock in band_search.lock_points(curves, 1.89) if lock.reference == 125e6]
+    assert next(lock for lock in locks if lock.nominal).band == 12
+    assert {lock.band for lock in locks} == {12, 13}
+    assert band_search.window_figures(band_search.lock_points(curves, 1.89))["search_band_ref_mid"] == 12
+    # held at 1.8 V the mid preset is 0.75 V, where band 13 runs 4.001 GHz
+    at_18 = band_search.lock_points(curves, 1.8, references=[125e6])
+    assert [lock.band for lock in at_18 if lock.nominal] == [13]
+
+
+def test_recorded_curves_leave_a_usable_window_at_every_corner():
+    for corner, vdd in (("tt", 1.8), ("ss", 1.71), ("ff", 1.89)):
+        curves, _ = recorded(corner)
+        assert band_search.window_figures(band_search.lock_points(curves, vdd))["window_ok"] == 1
+
+
 def test_lock_points_of_straight_curves():
-    locks = band_search.lock_points(falling_bands())
-    mid = next(k for k in locks if k.reference == 125e6 and not k.extra_edge)
-    # band 8 runs 4.0175 GHz at the 0.75 V search level, so it meets 4.0 GHz
+    locks = band_search.lock_points(falling_bands(), 1.8)
+    mid = next(k for k in locks if k.reference == 125e6 and k.nominal)
+    # band 8 runs 4.0175 GHz at the 0.75 V mid preset, so it meets 4.0 GHz
     # 17.5 MHz further up at 250 MHz/V
     assert mid.band == 8
     assert mid.vtune == pytest.approx(0.82, abs=1e-6)
     assert mid.slope == pytest.approx(-250e6)
-    assert len(locks) == 6
+    # one nominal lock point a reference; at 125 MHz every reading gives band 8
+    assert sorted(lock.reference for lock in locks if lock.nominal) == sorted(band_search.REFERENCES_HZ)
+    assert [lock.band for lock in locks if lock.reference == 125e6] == [8]
+    # 250 MHz/V over 0.3 V is 38.4 counts at 125 MHz: code 1
+    assert mid.gains == (1,)
 
 
 def test_window_figures_of_straight_curves():
-    figures = band_search.window_figures(band_search.lock_points(falling_bands()))
+    figures = band_search.window_figures(band_search.lock_points(falling_bands(), 1.8))
     assert figures["search_band_ref_mid"] == 8
     assert figures["lock_vtune_ref_mid_v"] == pytest.approx(0.82, abs=1e-6)
     assert figures["lock_slope_ref_mid_mhz_per_v"] == pytest.approx(-250)
@@ -151,13 +327,13 @@ def test_window_figures_of_straight_curves():
 
 def test_window_fails_on_a_flat_curve():
     curves = falling_bands(gain=-150e6)
-    assert band_search.window_figures(band_search.lock_points(curves))["window_ok"] == 0
+    assert band_search.window_figures(band_search.lock_points(curves, 1.8))["window_ok"] == 0
 
 
 def test_window_fails_when_the_lock_level_leaves_the_usable_part():
     # 150 MHz between bands at 200 MHz/V: 4.1 GHz falls to band 4, which meets it at 1.4 V
     curves = falling_bands(top=4.8e9, step=150e6, gain=-200e6)
-    figures = band_search.window_figures(band_search.lock_points(curves))
+    figures = band_search.window_figures(band_search.lock_points(curves, 1.8))
     assert figures["lock_vtune_ref_high_v"] == pytest.approx(1.4, abs=1e-6)
     assert figures["lock_vtune_max_v"] == pytest.approx(1.4, abs=1e-6)
     assert figures["window_ok"] == 0
@@ -165,7 +341,7 @@ def test_window_fails_when_the_lock_level_leaves_the_usable_part():
 
 def test_window_fails_when_a_reference_is_out_of_reach():
     curves = falling_bands(top=4.8e9)
-    figures = band_search.window_figures(band_search.lock_points(curves))
+    figures = band_search.window_figures(band_search.lock_points(curves, 1.8))
     assert figures["lock_unreached"] > 0
     assert figures["window_ok"] == 0
 
@@ -173,9 +349,9 @@ def test_window_fails_when_a_reference_is_out_of_reach():
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_lock_level_and_least_slope_in_both_orders(order):
     locks = [
-        band_search.Lock(121.875e6, False, 9, 1.25, -300e6),
-        band_search.Lock(125e6, False, 7, 0.95, -180e6),
-        band_search.Lock(128.125e6, False, 5, 0.47, -260e6),
+        band_search.Lock(121.875e6, 9, 1.25, -300e6),
+        band_search.Lock(125e6, 7, 0.95, -180e6),
+        band_search.Lock(128.125e6, 5, 0.47, -260e6),
     ][::order]
     figures = band_search.window_figures(locks)
     # 1.25 V lies 0.05 V inside the top end, 0.47 V 0.07 V inside the bottom
@@ -189,11 +365,25 @@ def test_worst_lock_level_and_least_slope_in_both_orders(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_lock_level_is_the_nearest_to_an_end(order):
     locks = [
-        band_search.Lock(121.875e6, False, 9, 1.27, -300e6),
-        band_search.Lock(125e6, False, 7, 0.9, -300e6),
-        band_search.Lock(128.125e6, False, 5, 0.45, -300e6),
+        band_search.Lock(121.875e6, 9, 1.27, -300e6),
+        band_search.Lock(125e6, 7, 0.9, -300e6),
+        band_search.Lock(128.125e6, 5, 0.45, -300e6),
     ][::order]
     assert band_search.window_figures(locks)["lock_vtune_worst_v"] == pytest.approx(1.27)
+
+
+def test_window_figures_name_the_nominal_lock_point():
+    locks = [
+        band_search.Lock(121.875e6, 10, 0.6, -300e6, nominal=False),
+        band_search.Lock(121.875e6, 9, 1.0, -300e6),
+        band_search.Lock(125e6, 7, 0.9, -300e6),
+        band_search.Lock(128.125e6, 5, 0.8, -300e6),
+    ]
+    figures = band_search.window_figures(locks)
+    assert figures["search_band_ref_low"] == 9
+    assert figures["lock_vtune_min_v"] == pytest.approx(0.6)
+    with pytest.raises(band_search.SearchError, match="nominal"):
+        band_search.window_figures(locks[:1] + locks[2:])
 
 
 def test_garbled_curves_fail():
@@ -211,7 +401,42 @@ def test_missing_band_fails():
     curves = falling_bands()
     del curves[11]
     with pytest.raises(band_search.SearchError, match="band 11"):
-        band_search.lock_points(curves)
+        band_search.lock_points(curves, 1.8)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "falling_levels", "not_a_pair", "zero"])
+def test_garbled_band_fails_the_search(garble):
+    curves = falling_bands()
+    levels, freqs = curves[6]
+    curves[6] = {
+        "nan": (levels, np.where(levels == 0.9, np.nan, freqs)),
+        "short": (levels[:2], freqs[:2]),
+        "falling_levels": (levels[::-1], freqs),
+        "not_a_pair": freqs,
+        "zero": (levels, freqs * 0),
+    }[garble]
+    with pytest.raises(band_search.SearchError, match="band 6"):
+        band_search.lock_points(curves, 1.8)
+
+
+def test_curve_that_misses_a_preset_fails():
+    # measured up to 1.0 V only: the high preset, 1.1025 V at 1.89 V, lies beyond it
+    curves = {band: (LEVELS[:3], freqs[:3]) for band, (_, freqs) in falling_bands().items()}
+    curves = {band: (np.array([0.3, 0.6, 1.0]), freqs) for band, (_, freqs) in curves.items()}
+    with pytest.raises(band_search.SearchError, match="outside the curve"):
+        band_search.lock_points(curves, 1.89)
+
+
+@pytest.mark.parametrize("vdd", [float("nan"), 0.0, 18.0, "1.8 V", None])
+def test_garbled_supply_fails(vdd):
+    with pytest.raises(band_search.SearchError, match="supply"):
+        band_search.lock_points(falling_bands(), vdd)
+
+
+def test_garbled_presets_fail():
+    for presets in [(0.6, 0.75), (0.75, 0.6, 1.05), (0.6, float("nan"), 1.05), None]:
+        with pytest.raises(band_search.SearchError, match="presets"):
+            band_search.outcomes(straight(), 125e6, presets)
 
 
 def test_no_lock_points_fail():
@@ -220,26 +445,30 @@ def test_no_lock_points_fail():
 
 
 def test_sweep_of_straight_curves_is_usable():
-    locks = band_search.lock_points(falling_bands(), references=band_search.SWEEP_HZ)
+    locks = band_search.lock_points(falling_bands(), 1.8, references=band_search.SWEEP_HZ)
     figures = band_search.sweep_figures(locks)
-    assert len(locks) == 2 * 251
+    assert len({lock.reference for lock in locks}) == 251
     assert figures["window_sweep_unusable_pct"] == 0
     assert figures["window_sweep_slope_least_mhz_per_v"] == pytest.approx(250)
-    # one band step, 40 MHz at 250 MHz/V, above the search level at most
-    assert 0.90 < figures["window_sweep_vtune_max_v"] <= 0.91
+    # one band step and one count, 40 and 16 MHz at 250 MHz/V, above the mid preset at most
+    assert 0.90 < figures["window_sweep_vtune_max_v"] <= 0.75 + 56e6 / 250e6
 
 
-def test_sweep_counts_the_unusable_share():
+def test_sweep_counts_the_unusable_share_of_references():
     locks = [
-        band_search.Lock(122e6, False, 9, 1.0, -300e6),
-        band_search.Lock(123e6, False, 8, 1.2, -150e6),
-        band_search.Lock(124e6, False, 8, 1.35, -250e6),
-        band_search.Lock(125e6, False, 7, None, None),
+        band_search.Lock(122e6, 9, 1.0, -300e6),
+        band_search.Lock(123e6, 8, 1.2, -150e6),
+        band_search.Lock(124e6, 8, 1.35, -250e6),
+        band_search.Lock(124e6, 9, 1.0, -250e6, nominal=False),
+        band_search.Lock(125e6, 7, None, None),
+        band_search.Lock(126e6, 7, 0.9, -300e6),
+        band_search.Lock(126e6, 6, 1.36, -300e6, nominal=False),
     ]
     figures = band_search.sweep_figures(locks)
-    assert figures["window_sweep_unusable_pct"] == pytest.approx(75)
+    # every reference but 122 MHz has a reading of its counts that locks unusably
+    assert figures["window_sweep_unusable_pct"] == pytest.approx(80)
     assert figures["window_sweep_slope_least_mhz_per_v"] == pytest.approx(150)
-    assert figures["window_sweep_vtune_max_v"] == pytest.approx(1.35)
+    assert figures["window_sweep_vtune_max_v"] == pytest.approx(1.36)
     assert band_search.sweep_figures(locks[::-1]) == figures
 
 

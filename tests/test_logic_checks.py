@@ -374,6 +374,28 @@ def test_beyond_reach_reads_band_15_at_the_high_preset():
     assert beyond_reach(curves, 135e6, presets) == "above"
 
 
+def test_expected_bands_count_band_15_again_at_the_high_preset():
+    # band 15 still fast at the mid preset (257.4 counts at 115 MHz) but slow at the high one
+    curves = flat_curves([4.30e9 - 40e6 * band for band in range(16)])
+    curves[15] = [[0.3, 3.76e9], [0.75, 3.70e9], [1.05, 3.64e9], [1.5, 3.60e9]]
+    presets = (0.6, 0.75, 1.05)
+    assert expected_bands(curves, 115e6, presets) == {15}
+    # still fast at the high preset: no band in use, and ref_fail
+    assert expected_bands(curves, 113e6, presets) == set()
+
+
+def test_expected_bands_on_the_recorded_ff_curves():
+    from cobquad.loop_parameters import LoopParameters
+
+    parameters = LoopParameters.for_corner("ff")
+    curves, presets = parameters.tuning_curves, parameters.preset_v
+    # band 15 counts 257 at the 0.7875 V mid preset and is kept at the high one
+    assert expected_bands(curves, 121.875e6, presets) == {15}
+    assert beyond_reach(curves, 121.875e6, presets) is None
+    # band 13 counts 255.5 at the mid preset and is kept only when it reads 256
+    assert expected_bands(curves, 125e6, presets) == {12, 13}
+
+
 def linear_curves(kvco):
     return {band: [[0.6, 4.0e9 - kvco * 0.3], [1.2, 4.0e9 + kvco * 0.3]] for band in range(16)}
 

@@ -115,7 +115,7 @@ def bench(tmp_path_factory):
 
 
 def test_figures_of_a_known_oscillator(bench):
-    figures, rows = vco_bench.analyse(bench)
+    figures, rows = vco_bench.analyse(bench, 1.8)
     assert figures["fmax_ghz"] == pytest.approx(4.4, abs=1e-3)
     assert figures["fmin_ghz"] == pytest.approx(4.4 - 0.6 - 0.3, abs=1e-3)
     assert figures["kvco_b0_mhz_per_v"] == pytest.approx(-250, abs=1)
@@ -136,7 +136,7 @@ def test_figures_of_a_known_oscillator(bench):
 
 
 def test_band_search_on_a_known_oscillator(bench):
-    figures, _ = vco_bench.analyse(bench)
+    figures, _ = vco_bench.analyse(bench, 1.8)
     # band 7 runs 4.0075 GHz at the 0.75 V search level and meets 4.0 GHz 30 mV higher
     assert figures["search_band_ref_mid"] == 7
     assert figures["lock_vtune_ref_mid_v"] == pytest.approx(0.78, abs=1e-3)
@@ -146,8 +146,45 @@ def test_band_search_on_a_known_oscillator(bench):
     assert figures["window_sweep_slope_least_mhz_per_v"] == pytest.approx(250, abs=1)
 
 
+def test_band_search_follows_the_supply(bench):
+    figures, _ = vco_bench.analyse(bench, 1.89)
+    # at 1.89 V the mid preset is 0.7875 V, where band 7 runs 3.998 GHz (255.9 counts) and
+    # band 6 4.038 GHz, which meets 4.0 GHz at 0.94 V
+    assert figures["search_band_ref_mid"] == 6
+    assert figures["lock_vtune_ref_mid_v"] == pytest.approx(0.94, abs=1e-3)
+    assert figures["window_ok"] == 1
+
+
+def test_main_takes_the_supply_of_the_run(bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    assert vco_bench.main() == 0
+    assert "search_band_ref_mid = 6\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("vdd", [None, "", "1,8", "nan", "0.9", "18"])
+def test_main_needs_a_supply(bench, monkeypatch, vdd):
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench))
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(vco_bench.BenchError, match="SIGNOFF_VDD"):
+        vco_bench.main()
+
+
+def test_garbled_band_fails_the_search(tmp_path):
+    # the run of bands 6 and 7 never leaves 0.3 V: no staircase, no curve
+    write_bench(tmp_path)
+    table = vco_bench.read_table(os.path.join(tmp_path, "pair_3"))
+    table["v(vtune)"] = np.full_like(table["v(vtune)"], 0.3)
+    write_table(os.path.join(tmp_path, "pair_3"), table)
+    with pytest.raises(vco_bench.BenchError, match="run 3"):
+        vco_bench.analyse(tmp_path, 1.8)
+
+
 def test_step_response_of_a_known_oscillator(bench):
-    figures, _ = vco_bench.analyse(bench)
+    figures, _ = vco_bench.analyse(bench, 1.8)
     # 25 MHz down, of which 10 MHz comes late with 0.6 ns
     assert figures["tuning_time_constant_ns"] == pytest.approx(0.6, rel=0.03)
     assert figures["tuning_immediate_pct"] == pytest.approx(60, abs=2)
@@ -193,7 +230,7 @@ def test_levels_and_bands_of_a_run(tmp_path):
 
 
 def test_tuning_csv(bench):
-    figures, rows = vco_bench.analyse(bench)
+    figures, rows = vco_bench.analyse(bench, 1.8)
     vco_bench.write_tuning(bench, rows)
     lines = open(os.path.join(bench, "tuning.csv")).read().split()
     assert lines[0] == "band,vtune_v,freq_ghz,slope_mhz_per_v"
@@ -207,7 +244,7 @@ def test_tuning_csv(bench):
 
 def test_no_output_swing_without_buffers(tmp_path):
     write_bench(tmp_path, swing=(1.8, None))
-    figures, _ = vco_bench.analyse(tmp_path)
+    figures, _ = vco_bench.analyse(tmp_path, 1.8)
     assert "swing_mvppd" not in figures
     assert "tap_peak_mv" not in figures
 
@@ -217,7 +254,7 @@ def test_least_swing_over_runs(tmp_path, least):
     write_bench(tmp_path)
     write_pair(tmp_path, least, swing=(1.8, 0.6))
     write_pair(tmp_path, 7 - least, swing=(1.8, 0.65))
-    figures, _ = vco_bench.analyse(tmp_path)
+    figures, _ = vco_bench.analyse(tmp_path, 1.8)
     assert figures["swing_mvppd"] == pytest.approx(600 * 0.9, rel=0.01)
 
 
@@ -228,7 +265,7 @@ def test_largest_vtune_load_over_bands(tmp_path, largest):
     capacitance = [1.2e-12, 1.2e-12]
     capacitance[side] = 1.5e-12
     write_pair(tmp_path, pair, capacitance=tuple(capacitance))
-    figures, _ = vco_bench.analyse(tmp_path)
+    figures, _ = vco_bench.analyse(tmp_path, 1.8)
     assert figures["vtune_cap_pf"] == pytest.approx(1.5, rel=0.02)
 
 
@@ -246,7 +283,7 @@ def test_run_furthest_from_quadrature_is_reported(tmp_path, wrong):
     write_bench(tmp_path)
     write_pair(tmp_path, wrong, q_lag_deg=-88.0)
     write_pair(tmp_path, 3, q_lag_deg=95.0)
-    figures, _ = vco_bench.analyse(tmp_path)
+    figures, _ = vco_bench.analyse(tmp_path, 1.8)
     assert figures["q_lag_i_first_deg"] == pytest.approx(-88, abs=0.5)
 
 
@@ -269,14 +306,14 @@ def test_missing_run_fails(tmp_path):
     write_bench(tmp_path)
     os.remove(os.path.join(tmp_path, "pair_3"))
     with pytest.raises(vco_bench.BenchError, match="missing"):
-        vco_bench.analyse(tmp_path)
+        vco_bench.analyse(tmp_path, 1.8)
 
 
 def test_missing_mode_run_fails(tmp_path):
     write_bench(tmp_path)
     os.remove(os.path.join(tmp_path, "mode"))
     with pytest.raises(vco_bench.BenchError, match="missing"):
-        vco_bench.analyse(tmp_path)
+        vco_bench.analyse(tmp_path, 1.8)
 
 
 def test_garbled_table_fails(tmp_path):

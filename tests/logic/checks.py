@@ -7,11 +7,11 @@ import re
 from dataclasses import dataclass
 from typing import Optional
 
+from cobquad import band_search
 from cobquad.acquisition import _Sequencer
-from cobquad.loop_parameters import GAIN_WINDOW, gain_code_for, preset_levels
+from cobquad.loop_parameters import preset_levels
 from cobquad.pins import LogicOutputs
 
-TARGET_COUNT = 256
 # the ladder's presets at 1.8 V; a bench passes its parameters' own
 PRESETS_V = preset_levels(1.8)
 
@@ -272,50 +272,62 @@ def band_count(curves, band, reference_hz, volts=PRESETS_V[1], window=512):
     return curve_frequency(curves[band], volts) / 64 * window / reference_hz
 
 
-def expected_bands(curves, reference_hz, presets=PRESETS_V):
-    """Bands that the search may choose, each count read as the integer below or above it.
+# the gain's expectations take every whole count difference within two counts of the exact
+# one, as this bench always has: the readings alone reach less than two counts either way, and
+# the logic's plant reads the recorded curves as a PCHIP where these checks read them straight
+# between the recorded levels, up to 2 MHz apart at the ss and ff presets (one long count)
+GAIN_SLACK_COUNTS = 2
 
-    The search keeps the highest band whose count reaches the target, so a band
-    qualifies when its count can read 256 or more and the next band's can read
-    less.
-    """
+
+def curve_reader(curves):
+    """frequency(band, level) of the recorded curves, for the sequencer's rule."""
     if sorted(curves) != list(range(16)):
         raise BenchError("tuning curves must cover bands 0 to 15")
-    counts = [band_count(curves, band, reference_hz, presets[1]) for band in range(16)]
-    chosen = set()
-    for band in range(16):
-        reaches = math.ceil(counts[band]) >= TARGET_COUNT
-        next_short = band == 15 or math.floor(counts[band + 1]) < TARGET_COUNT
-        if reaches and next_short:
-            chosen.add(band)
-    return chosen
+    return lambda band, level: curve_frequency(curves[band], level)
+
+
+def search_outcomes(curves, reference_hz, presets=PRESETS_V):
+    """Every outcome of the sequencer's search (cobquad.band_search, the rule that the vco
+    bench's window check runs too), over every reading of its counts."""
+    try:
+        return band_search.outcomes(curve_reader(curves), reference_hz, presets)
+    except band_search.SearchError as error:
+        raise BenchError(f"band search: {error}") from None
+
+
+def expected_bands(curves, reference_hz, presets=PRESETS_V):
+    """Bands that the search may leave in use, each count read as the integer below or
+    above: the binary search at the mid preset, band 15 counted again at the high
+    preset when it is still fast, band 0 counted when no trial kept its bit."""
+    return {outcome.band for outcome in search_outcomes(curves, reference_hz, presets)
+            if not outcome.ref_fail}
 
 
 def beyond_reach(curves, reference_hz, presets=PRESETS_V):
-    """"above" or "below" when every reading of the search's counts puts the reference out of
-    the bands' reach at the middle preset, else None.
+    """"above" or "below" when every reading of the search's counts ends in ref_fail, else None.
 
-    Above: band 0, the fastest, counts under the target at the mid preset even read as
-    the integer above. Below: band 15, the slowest, counts over it at the high preset,
-    where the search counts it again, even read as the integer below.
+    Above: band 0, the fastest, counts under the target at the mid preset. Below: band
+    15, the slowest, counts over it at the mid preset and again at the high one.
     """
-    if sorted(curves) != list(range(16)):
-        raise BenchError("tuning curves must cover bands 0 to 15")
-    if math.ceil(band_count(curves, 0, reference_hz, presets[1])) < TARGET_COUNT:
+    results = search_outcomes(curves, reference_hz, presets)
+    if not all(outcome.ref_fail for outcome in results):
+        return None
+    bands = {outcome.band for outcome in results}
+    if bands == {0}:
         return "above"
-    if math.floor(band_count(curves, 15, reference_hz, presets[2])) > TARGET_COUNT:
+    if bands == {15}:
         return "below"
-    return None
+    raise BenchError(f"the search fails at bands {sorted(bands)} at once")
 
 
 def expected_gains(curves, band, reference_hz, presets=PRESETS_V):
-    """Gain codes that the counts at the mid and high presets may give, within two counts
-    of their difference."""
-    _, mid, high = presets
-    delta = abs(band_count(curves, band, reference_hz, mid, GAIN_WINDOW)
-                - band_count(curves, band, reference_hz, high, GAIN_WINDOW))
-    return {gain_code_for(counts) for counts in range(max(math.floor(delta) - 2, 0), math.ceil(delta) + 3)
-            if abs(counts - delta) <= 2}
+    """Gain codes that the band's counts at the mid and high presets may give, each read as
+    the integer below or above, and every difference within GAIN_SLACK_COUNTS of the exact one."""
+    try:
+        return band_search.gain_codes(curve_reader(curves), band, reference_hz, presets,
+                                      GAIN_SLACK_COUNTS)
+    except band_search.SearchError as error:
+        raise BenchError(f"gain counts: {error}") from None
 
 
 def expected_trims(iq_raw_deg, step_deg, offset_deg):
