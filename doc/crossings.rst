@@ -336,11 +336,11 @@ limits: bandwidth 3 to 6 MHz, phase margin at least 45 deg, lock time at most
 
 ``make passives`` runs the model bench at both corners at once, one ngspice
 thread each, each with its own ``--out`` folder under ``PASSIVES_OUT``
-(default ``build/passives``), then prints each corner's figures and one
-verdict: ``crossing MET`` (exit 0), ``crossing MISSED`` with the rows missed
-(exit 1), or ``crossing BROKEN`` where a run gave no figure (exit 2). The
-figures are the loop model on block simulations of the schematic at the
-corner, with the detector extracted; none is a sign-off.
+(default ``build/passives``), then prints each corner's figures and
+signoff's own line for every row, met or missed. It fails when a row is
+missed or a run gives no figure. The figures are the loop model on block
+simulations of the schematic at the corner, with the detector extracted;
+none is a sign-off.
 
 Each run adds its rows to the table below under its own name, and its
 command, date and commit to the one after it. The first run is on the pump

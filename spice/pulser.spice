@@ -51,21 +51,24 @@ XMpx2 sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * two ramps, precharged while the reference is low and discharged from its
-* edge through res_high_po into nfet gate capacitance; the pulse runs from the
-* early ramp's trip to the late one's, so the gate delays of the two paths
-* cancel. The width is set by R x C and not by the bias current, which moves
-* 2:1 between the cold and hot ends of the range: with the pump's gm held near
-* 1/Rs, the loop gain then holds over supply and temperature. Gate capacitance
-* in place of MIM leaves the width to the resistor's corner alone.
+* edge through n-diffusion resistors into nfet gate capacitance; the pulse runs
+* from the early ramp's trip to the late one's, so the gate delays of the two
+* paths cancel. The width is set by R x C and not by the bias current, which
+* moves 2:1 between the cold and hot ends of the range; with the pump's gm held
+* near 1/Rs, the loop gain then holds over supply and temperature.
+* n-diffusion in place of res_high_po: its +23% from -40 to 125 C shortens the
+* pulse cold, where the varactors' gain is highest and the gain code already
+* sits at its lowest, and its corner moves the width +/-9% against +/-14%.
+* Gate capacitance in place of MIM leaves the width to the resistor's corner.
 * early ramp, 1.3 ns after the sampling edge at tt: the pair and mirrors settle first
 XMpre ramp_e ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* switch of 2 um: under 2% of the 20 k discharge path
+* switch of 2 um: under 2% of the 19 k discharge path
 XMnre ramp_e ref_d tail_e vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRe tail_e vss vss sky130_fd_pr__res_high_po_0p35 l=19.2
-XMce vss ramp_e vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=2
-+ ad=0.52 as=0.52 pd=4.18 ps=4.18
+XRe tail_e vss vss sky130_fd_pr__res_generic_nd w=0.42 l=70
+XMce vss ramp_e vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=2
++ ad=0.77 as=0.77 pd=5.88 ps=5.88
 * trip near 0.4 vdd, where the exponential's time is least sensitive to the
 * trip level; strong devices keep the two ramps' slope-dependent delays alike
 XMnie det_e ramp_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
@@ -81,9 +84,9 @@ XMprl ramp_l ref_d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnrl ramp_l ref_d tail_l vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRl tail_l vss vss sky130_fd_pr__res_high_po_0p35 l=19.2
-XMcl vss ramp_l vss vss sky130_fd_pr__nfet_01v8 w=4.27 l=2
-+ ad=1.24 as=1.24 pd=9.12 ps=9.12
+XRl tail_l vss vss sky130_fd_pr__res_generic_nd w=0.42 l=70
+XMcl vss ramp_l vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=2
++ ad=1.52 as=1.52 pd=11.08 ps=11.08
 XMnil det_l ramp_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpil det_l ramp_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
