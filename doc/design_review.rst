@@ -501,3 +501,149 @@ error before trim spans -10 to +19 deg over eighteen samples, beyond the
 first trim's 16 deg. The trim now drives both tanks, and the residual after
 trim is open, listed in ``signoff/pending`` (I/Q bench, Attempts).
 
+
+Review of the range and the model
+---------------------------------
+
+The third review read the landed design, ran a whole CI on a clean clone,
+and ran the model, the transistor loop and the I/Q bench at points that CI
+does not. The findings below are the ones on the loop's gain, the model and
+the band search; the I/Q trim, the spur bench and the sequencer's lock rule
+are listed in ``signoff/pending`` until they are built. Runs named are
+``signoff sim`` runs of 2026-12-21, schematic with the detector extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - 1
+     - At ff, 125 C and 1.71 V the model gives 2.25 MHz, 2.09 us to lock
+       and 1.37 us to relock, and the transistor loop is 10.2 deg off after
+       32 cycles. The pump pulse follows the bias current: 522 ps hot,
+       1735 ps cold.
+     - Three model rows and lock inside the range
+     - The pulse is timed by two n-diffusion RC ramps into gate
+       capacitance, not by the bias current (``pulser``). Pulse 1020, 1175,
+       902, 1116 and 1082 ps at tt, ss, ff, the cold and the hot crossing
+       (``pulser`` bench). CROSSING_FIGURES
+     - ``bandwidth_*``, ``phase_margin_*``, ``lock_time_*`` at both
+       crossings; ``loop`` at the hot crossing
+   * - 2
+     - At ss and -40 C the model bench stops: band 5 still moves 3.04 MHz
+       over its read window.
+     - No figure at a point of the range
+     - COLD_FIX
+     - ``model`` at the cold crossing
+   * - 5
+     - The model's step response ends 5.5 to 11.6 deg from the
+       transistors': it leaves out the sampling pump's offset, which moves
+       the lock point.
+     - ``model_agreement`` at 15.7% of 20 at ff
+     - MODEL_FIX
+     - ``loop`` at tt, ss and ff, ``model_error_pct``
+   * - 9
+     - The band search that the vco bench's window check runs holds 0.75 V
+       at every corner and has no band-15 recount; at ff it flags 121.875
+       to 122.375 MHz out of reach, where the logic locks.
+     - Window check judges the wrong design
+     - ``cobquad/band_search.py`` follows the sequencer: presets from the
+       corner's supply, band 15 counted again at the high preset, band 0 at
+       the mid preset, each count read as the integer below and above. The
+       logic bench's expected bands and gains run the same rule. At ff the
+       search finds no reference out of reach (two before) and the window
+       check passes; at tt every figure is unchanged (``vco`` at ff and tt,
+       4.9 and 4.3 CPU min). The model bench's own search keeps a band when
+       its frequency is above the target rather than its count at 256, and
+       differs by up to a count; it is not changed.
+     - ``vco``; ``tests/test_band_search.py``
+   * - 10
+     - The circuit fault on the filter fails ``filter_zero``, a row of the
+       filter's transistor bench, so no circuit fault moves a model row.
+     - Fault set incomplete
+     - A pulser fault (the ramps' resistors drawn twice as wide, which
+       halves the pulse) fails ``bandwidth_hot``, which runs the model at
+       the hot crossing alone.
+     - CI's faults
+   * - 11
+     - The third crossing, passives against transistors, was never run.
+     - A point of the range with no figure
+     - ``crossings/passives.toml`` and ``make passives`` run the model at ss
+       with low passives and ff with high passives. THIRD_FIGURES
+     - ``make passives``, recorded in ``doc/crossings.rst``
+
+Review of the timed pump pulse
+------------------------------
+
+The pulser change went to a fresh reviewer before it was built, with the
+specification, the plan and a description of the change (MIM ramps
+discharged through res_high_po). The reviewer worked the cases in a scratch
+model of the plan's filter and ran no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 1
+     - RC ramps move the width with R x C: 1.30 at ss and 0.77 at ff of
+       typical with MIM plates. With the plan's filter that leaves ss at
+       5.03 MHz and 44.2 deg and ff at 3.41 MHz even with an exact gain
+       code; the gain window left for the code's error is 1.11 to 1.
+     - Bandwidth and margin rows
+     - Changed before it was built. Gate capacitance replaced the MIM
+       plates, so only the resistor's corner moves the width, and
+       n-diffusion replaced res_high_po (corner +/-9%, against +/-14%):
+       1.15 and 0.88 of typical at ss and ff. The design's filter holds
+       its margin better than the plan's: MODEL_CORNERS. A pulse timed by
+       the reference (a replica ramp trimmed at start-up), which the
+       reviewer proposed, was not built.
+     - ``pulser``; ``model`` at tt, ss, ff and both crossings
+   * - 2
+     - The gain count reads the difference of two presets that follow the
+       supply, against a reference that moves 2.5%, so the loop gain goes
+       as the reference squared over the supply: +10.6% at ss at
+       128.125 MHz.
+     - Margin
+     - Not changed. The model bench prints the bandwidth at both ends of
+       the reference range at every corner and crossing: REFERENCE_ENDS.
+     - ``model``
+   * - 3
+     - The 2-bit code's step (7 to 9 legs, 1.29 to 1) errs by +13% and
+       -12% alone, beyond the plan's 12.5%, and band 0 at tt is clamped at
+       the lowest code.
+     - Margin
+     - Confirmed: tt and ff choose the lowest code, and the cold crossing,
+       whose oscillator gain is the highest (396 MHz/V), would want less.
+       The n-diffusion's temperature coefficient takes that part: the
+       pulse is 5% shorter cold than at ss. A code with a lower step was
+       not built.
+     - ``model`` at the cold crossing
+   * - 4
+     - When the reference falls, the late ramp starts higher and could trip
+       back before the early one, giving an enable while the sampler
+       tracks.
+     - Hazard
+     - Checked, not seen: the sample input of the enable's NOR holds it
+       off while the sampler tracks. The largest enable from after the
+       pulse through the recharge to the next edge is 2.5 mV (ss and the
+       cold crossing).
+     - ``pulser`` bench, ``enable_after_mv``
+   * - 5
+     - Trip-level and R, C mismatch move the width by about 3% (one sigma).
+     - Margin
+     - Not run: no mismatch sample of the pulser has been simulated.
+     - none
+   * - 6
+     - ff transistors with high passives have no row of their own.
+     - Coverage
+     - Run by ``make passives``; THIRD_SHORT
+     - ``make passives``

@@ -523,6 +523,44 @@ Sampling pump's offset at the new lock points
    rest is open; a keeper on the off legs' cascode sources is the next
    candidate.
 
+Loop gain fell at the hot crossing
+   The pump pulse ran between two ramps discharged by copies of the bias
+   current, and the beta multiplier gives 18 uA cold and 36 uA hot, so the
+   pulse was 1735 ps at ss and -40 C and 522 ps at ff, 125 C and 1.71 V
+   (spur bench of 2026-12-20). The gain code reads the oscillator alone, and
+   the model gave 2.25 MHz of bandwidth at the hot crossing. At the three
+   corners, where slow transistors are hot and fast ones cold, the bias
+   current's drift and the oscillator's had cancelled within 2.9%. The
+   ramps now discharge through a resistor into gate capacitance from the
+   reference edge, so the width is an RC time. FINAL_HOT
+
+An RC pulse on MIM plates doubled the passives' share
+   The first RC ramps were MIM plates, whose corner follows the resistor's:
+   1.27 and 0.76 of typical width at high and low passives (own pulser runs
+   at tt). A fresh review showed that this would use up the loop-gain window
+   at ss and ff. nfet gate capacitance does not follow the passive corner,
+   which leaves the resistor's +/-14%.
+
+The cold crossing wanted less gain than the code can give
+   With res_high_po ramps the pulse was 1289 ps at the cold crossing against
+   1009 at tt (pulser bench), because the ramps' trip and switch add about
+   +19% cold beyond the resistor's -3%. The oscillator's gain there is
+   396 MHz/V (band 5), and the gain code sits at its lowest already at tt
+   and ff, so the model's 8.32 MHz at the cold crossing on the old pulser
+   scales to about 6.2 MHz (an estimate from the pulse widths). The ramps'
+   resistors are now n-diffusion, which rises 23% from -40 to 125 C and
+   moves +/-10% with the passive corner: 1020, 1175, 902, 1116 and 1082 ps
+   at tt, ss, ff, the cold and the hot crossing (pulser bench).
+
+Detector benches stepped their sources inside the later pulse
+   The RC pulse ends up to 2.9 ns after the sampling edge at ss, where the
+   bias pulse had ended by 2.3 ns. The detector benches stepped the tank's
+   phase and the gain code 5 ns before each edge, which is 3 ns after the
+   edge before, inside the pump's tail, and the model bench's repeated case
+   at ss read 0.60 fC apart, against the 0.5 fC that its settling check
+   allows. The benches now step their sources 3.5 ns before the edge, where
+   the sampler tracks again: 0.08 fC apart in a rerun of the same deck.
+
 Drawn detector and I/Q trim
 ---------------------------
 
