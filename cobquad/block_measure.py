@@ -6,6 +6,7 @@ when a run fails or a figure cannot be made from it.
 
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,11 +80,16 @@ def stepped_levels(values, times, edge):
 
 @dataclass(frozen=True)
 class Segment:
-    """One hold of the oscillator run: band code and vtune for `hold` seconds."""
+    """One hold of the oscillator run: band code and vtune for `hold` seconds.
+
+    cycles, when not 0, is the count of the oscillator's cycles that the
+    hold was set to last (see longer_holds).
+    """
 
     band: int
     vtune: float
     hold: float
+    cycles: int = 0
 
 
 def segment_starts(segments):
@@ -333,30 +339,50 @@ def vtune_for(curve, target):
 
 # oscillator: runs
 
-COLD_START = 8e-9
-COLD_WINDOW = 2e-9
-LEVEL_HOLD = 3e-9
-LEVEL_BLANK = 1.0e-9
-# most that a hold's frequency, read at zero gate level, may move over its window
-DRIFT_LIMIT = 3e6
+# Holds are counted in cycles of the oscillator, at 4 GHz for the first run of a schedule.
+# Each hold is read over its last two windows of WINDOW_CYCLES cycles, which end
+# END_GUARD before the next edge; it has settled when their frequencies, read at zero
+# gate level, agree within SETTLE_TOLERANCE. A hold that has not is held twice as
+# many cycles in the next run of its schedule, up to MOST_HOLD_CYCLES.
+NOMINAL_PERIOD = 1.0 / (DIVISION * REFERENCE_HZ)
+WINDOW_CYCLES = 3
+SETTLE_TOLERANCE = 1e6
+COLD_START_CYCLES = 32
+LEVEL_HOLD_CYCLES = 12
+MOST_HOLD_CYCLES = 96
+# a schedule runs at most this often: its first run and three with longer holds
+MOST_RUNS = 4
+COLD_START = COLD_START_CYCLES * NOMINAL_PERIOD
+LEVEL_HOLD = LEVEL_HOLD_CYCLES * NOMINAL_PERIOD
 # the next hold's edge shifts the last cycles of a hold
 END_GUARD = 0.3e-9
 # frequency per volt of gate level for a band with one point: minus a typical gain
 GATE_SLOPE_ESTIMATE = 300e6
 
 
+class Unsettled(waveform.WaveformError):
+    """A hold whose last two windows still disagree after the most cycles it may be held."""
+
+    def __init__(self, band, vtune, change, cycles, tolerance=SETTLE_TOLERANCE):
+        self.band, self.vtune, self.change, self.cycles = band, vtune, change, cycles
+        super().__init__(
+            f"band {band} at {vtune} V still moves {change / 1e6:+.2f} MHz between its last two "
+            f"windows of {WINDOW_CYCLES} cycles after {cycles} cycles held (tolerance "
+            f"{tolerance / 1e6:.2f} MHz, at most {MOST_HOLD_CYCLES} cycles): it does not settle")
+
+
 @dataclass
 class Hold:
-    """One segment of an oscillator run, read over its last cycles."""
+    """One segment of an oscillator run and its cycles up to END_GUARD before its end."""
 
     band: int
     vtune: float
     start: float
     stop: float
-    mean_frequency: float
-    mean_gate: float        # varactor gates' mean level over the cycles read
+    mean_frequency: float   # over the last two windows of cycles
+    mean_gate: float        # varactor gates' mean level over the same cycles
     gate_end: float         # over the last half nanosecond
-    cycles: tuple = ()      # times, frequencies and gate levels of the cycles read
+    cycles: tuple = ()      # times, frequencies and gate levels of the hold's cycles
 
 
 def run_oscillators(setting, schedules, tag):
@@ -383,24 +409,64 @@ def run_oscillator(setting, segments, tag):
     return run_oscillators(setting, [segments], tag)[0]
 
 
-def read_holds(table, segments):
-    """Mean frequency and gate level of every segment, over the part that has settled."""
+def window_frequencies(frequency, windows=2, cycles=WINDOW_CYCLES):
+    """Frequency over each of the last `windows` windows of `cycles` cycles, oldest first.
+
+    frequency holds one value a cycle; a window's frequency is its cycles
+    over the time they take.
+    """
+    windows = waveform.require_whole(windows, "windows")
+    cycles = waveform.require_whole(cycles, "cycles")
+    try:
+        frequency = np.asarray(frequency, dtype=float)
+    except (TypeError, ValueError):
+        raise waveform.WaveformError("cycle frequencies are not numeric") from None
+    if frequency.ndim != 1:
+        raise waveform.WaveformError("cycle frequencies are not one value a cycle")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0.0):
+        raise waveform.WaveformError("a cycle frequency that is not positive")
+    if frequency.size < windows * cycles:
+        raise waveform.WaveformError(
+            f"{frequency.size} cycles read, {windows} windows of {cycles} need {windows * cycles}")
+    periods = 1.0 / frequency[frequency.size - windows * cycles:]
+    return cycles / periods.reshape(windows, cycles).sum(axis=1)
+
+
+def window_change(frequency, cycles=WINDOW_CYCLES):
+    """Change in Hz from the next-to-last window of `cycles` cycles to the last."""
+    earlier, last = window_frequencies(frequency, 2, cycles)
+    return float(last - earlier)
+
+
+def read_holds(table, segments, cycles=WINDOW_CYCLES):
+    """Every segment's cycles, and its mean frequency and gate level over its last two
+    windows of `cycles` cycles, which end END_GUARD before the segment does."""
+    missing = [name for name in ("time", "tank", "gate") if name not in table]
+    if missing:
+        raise waveform.WaveformError(f"the oscillator table has no {missing[0]!r}")
+    if not segments:
+        raise waveform.WaveformError("no segments to read")
     starts, stop = segment_starts(segments)
     ends = starts[1:] + [stop]
     middle, frequency, gate = oscillator_cycles(table["time"], table["tank"], table["gate"])
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(gate)):
+        raise waveform.WaveformError("the oscillator table holds values that are not finite")
     holds = []
-    for index, (segment, start, end) in enumerate(zip(segments, starts, ends)):
+    for segment, start, end in zip(segments, starts, ends):
         end -= END_GUARD
-        begin = end - COLD_WINDOW if index == 0 else start + LEVEL_BLANK
-        read = (middle >= begin) & (middle <= end)
-        if np.count_nonzero(read) < 4:
+        inside = (middle > start) & (middle <= end)
+        count = np.count_nonzero(inside)
+        if count < 2 * cycles:
             raise waveform.WaveformError(
-                f"{np.count_nonzero(read)} cycles in {begin:.4g} to {end:.4g} s, needs 4")
+                f"{count} cycles in {start:.4g} to {end:.4g} s, needs {2 * cycles}")
+        read = np.flatnonzero(inside)[-2 * cycles:]
+        periods = 1.0 / frequency[read]
         last = (middle > end - 0.5e-9) & (middle <= end)
         holds.append(Hold(segment.band, segment.vtune, start, end,
-                          float(np.mean(frequency[read])), float(np.mean(gate[read])),
+                          float(periods.size / np.sum(periods)),
+                          float(np.sum(gate[read] * periods) / np.sum(periods)),
                           float(np.mean(gate[last])) if np.any(last) else float(gate[read][-1]),
-                          (middle[read], frequency[read], gate[read])))
+                          (middle[inside], frequency[inside], gate[inside])))
     return holds
 
 
@@ -413,19 +479,28 @@ def extended_frequency(curve, vtune):
     return frequency_at(curve, edge) + slope_at(curve, edge) * (vtune - edge)
 
 
-def settle(holds, fallback=GATE_SLOPE_ESTIMATE, passes=4):
-    """Settled curves of the bands in holds, {band: [[vtune, frequency], ...]}.
+def settle_holds(holds, fallback=GATE_SLOPE_ESTIMATE, passes=4, cycles=WINDOW_CYCLES):
+    """Settled curves of the bands in holds, and each hold's change between its last two
+    windows of `cycles` cycles read at zero gate level, in Hz.
 
     The varactor gates are AC-coupled and held at 0 V DC through a resistor,
     so a hold whose gates sit at g runs at the settled curve's frequency at
     vtune - g. Each pass reads that shift off the curves of the pass before;
     a band with one hold shifts by `fallback` Hz per volt of gate level.
+    Returns ({band: [[vtune, frequency], ...]}, [change, ...]).
     """
+    if not holds:
+        raise waveform.WaveformError("no holds to settle")
+
     def shift(curve, hold, gate):
         if curve is None or len(curve) < 2:
             return fallback * gate
         return extended_frequency(curve, hold.vtune - gate) - extended_frequency(curve, hold.vtune)
 
+    for hold in holds:
+        if not (np.isfinite(hold.mean_frequency) and hold.mean_frequency > 0.0
+                and np.isfinite(hold.mean_gate)):
+            raise waveform.WaveformError(f"band {hold.band} at {hold.vtune} V: no frequency read")
     curves = {}
     for _ in range(passes):
         points = {}
@@ -434,18 +509,100 @@ def settle(holds, fallback=GATE_SLOPE_ESTIMATE, passes=4):
             points.setdefault(hold.band, []).append([hold.vtune, settled])
         curves = {band: sorted(values) for band, values in points.items()}
 
-    # each hold, read at zero gate level cycle by cycle, must have stopped moving
+    # each hold, read at zero gate level cycle by cycle, in its last two windows
+    changes = []
     for hold in holds:
-        times, frequency, gate = hold.cycles
-        if len(times) < 4:
-            raise waveform.WaveformError(f"band {hold.band} at {hold.vtune} V: too few cycles read")
-        settled = [f - shift(curves[hold.band], hold, g) for f, g in zip(frequency, gate)]
-        drift = np.polyfit(times, settled, 1)[0] * (times[-1] - times[0])
-        if abs(drift) > DRIFT_LIMIT:
+        if len(hold.cycles) != 3:
+            raise waveform.WaveformError(f"band {hold.band} at {hold.vtune} V: no cycles read")
+        _, frequency, gate = (np.asarray(part, dtype=float) for part in hold.cycles)
+        if frequency.shape != gate.shape:
             raise waveform.WaveformError(
-                f"band {hold.band} at {hold.vtune} V moves {drift / 1e6:+.2f} MHz over its "
-                f"read window: the hold is too short to settle")
+                f"band {hold.band} at {hold.vtune} V: cycle frequencies and gates differ in length")
+        if frequency.size < 2 * cycles:
+            raise waveform.WaveformError(
+                f"band {hold.band} at {hold.vtune} V: {frequency.size} cycles read, "
+                f"needs {2 * cycles}")
+        recent = slice(frequency.size - 2 * cycles, None)
+        settled = [f - shift(curves[hold.band], hold, g)
+                   for f, g in zip(frequency[recent], gate[recent])]
+        changes.append(window_change(settled, cycles))
+    return curves, changes
+
+
+def settle(holds, fallback=GATE_SLOPE_ESTIMATE, passes=4, tolerance=SETTLE_TOLERANCE):
+    """Settled curves of the bands in holds, {band: [[vtune, frequency], ...]}.
+
+    Raises Unsettled for a hold whose last two windows disagree by more
+    than `tolerance` (see settle_holds).
+    """
+    curves, changes = settle_holds(holds, fallback, passes)
+    for hold, change in zip(holds, changes):
+        if abs(change) > tolerance:
+            raise Unsettled(hold.band, hold.vtune, change, held_cycles(hold), tolerance)
     return curves
+
+
+def held_cycles(hold, segment=None):
+    """Cycles of the oscillator over a segment's hold: those it was set to last, or its
+    length at the frequency read there."""
+    if segment is not None and segment.cycles:
+        return segment.cycles
+    length = segment.hold if segment is not None else hold.stop + END_GUARD - hold.start
+    return int(round(length * hold.mean_frequency))
+
+
+def longer_holds(segments, holds, changes, tolerance=SETTLE_TOLERANCE, most=MOST_HOLD_CYCLES):
+    """The schedule with every hold that has not settled held twice its cycles, up to `most`.
+
+    Returns the new segments and, for each longer hold, (index, cycles
+    before, cycles now). Raises Unsettled for a hold already held `most`
+    cycles.
+    """
+    if not len(segments) == len(holds) == len(changes):
+        raise waveform.WaveformError(
+            f"{len(segments)} segments, {len(holds)} holds and {len(changes)} changes")
+    longer, grown = list(segments), []
+    for index, (segment, hold, change) in enumerate(zip(segments, holds, changes)):
+        if abs(change) <= tolerance:
+            continue
+        cycles = held_cycles(hold, segment)
+        if cycles >= most:
+            raise Unsettled(hold.band, hold.vtune, change, cycles, tolerance)
+        wanted = min(2 * cycles, most)
+        longer[index] = Segment(segment.band, segment.vtune, wanted / hold.mean_frequency, wanted)
+        grown.append((index, cycles, wanted))
+    return longer, grown
+
+
+def settled_run(run, segments, tag="run", tolerance=SETTLE_TOLERANCE, runs=MOST_RUNS,
+                report=None):
+    """Run a schedule until every hold has settled, holding those that have not for longer.
+
+    run(segments) returns (holds, table) of one run. Each run after the
+    first holds every hold that had not settled twice its cycles (see
+    longer_holds). Returns the last run's holds, table, settled curves and
+    segments. Raises Unsettled when a hold still moves at the most cycles
+    it may be held, or after `runs` runs.
+    """
+    report = report or (lambda text: print(text, file=sys.stderr))
+    for attempt in range(1, runs + 1):
+        holds, table = run(segments)
+        if len(holds) != len(segments):
+            raise waveform.WaveformError(f"{len(holds)} holds read for {len(segments)} segments")
+        curves, changes = settle_holds(holds)
+        moving = [k for k, change in enumerate(changes) if abs(change) > tolerance]
+        if not moving:
+            return holds, table, curves, segments
+        if attempt == runs:
+            worst = max(moving, key=lambda k: abs(changes[k]))
+            raise Unsettled(holds[worst].band, holds[worst].vtune, changes[worst],
+                            held_cycles(holds[worst], segments[worst]), tolerance)
+        segments, grown = longer_holds(segments, holds, changes, tolerance)
+        for index, before, now in grown:
+            report(f"{tag}: band {holds[index].band} at {holds[index].vtune} V moves "
+                   f"{changes[index] / 1e6:+.2f} MHz between its last two windows of "
+                   f"{WINDOW_CYCLES} cycles; held {now} cycles in place of {before}")
+    raise AssertionError("unreachable")
 
 
 def step_response(table, holds, curves, index, edge=0.1e-9):
@@ -469,15 +626,27 @@ def staircase(band, levels=TUNING_LEVELS):
                                                      for level in levels[1:]]
 
 
+def oscillator_settled(setting, segments, tag):
+    """Run one schedule until every hold has settled (see settled_run).
+
+    Returns the holds, the table and the settled curves of the last run.
+    """
+    try:
+        holds, table, curves, _ = settled_run(
+            lambda schedule: run_oscillator(setting, schedule, tag), segments, tag)
+    except waveform.WaveformError as error:
+        raise failure(f"{tag}: {error}") from None
+    return holds, table, curves
+
+
 def tuning_run(setting, segments, levels, tag="curve"):
     """Run a schedule whose first `levels` holds are one band's staircase.
 
     Returns the holds, the table, the settled curves and (mean delay,
     capacitance) of each step of the staircase.
     """
-    holds, table = run_oscillator(setting, segments, tag)
+    holds, table, curves = oscillator_settled(setting, segments, tag)
     try:
-        curves = settle(holds)
         steps = [step_response(table, holds, curves, index) for index in range(1, levels)]
     except waveform.WaveformError as error:
         raise failure(f"{tag}: {error}") from None
@@ -572,11 +741,8 @@ def cold_frequencies(setting, bands, level):
     frequencies = {}
     for band in bands:
         tag = f"band_{band}_{level:.3f}"
-        holds, _ = run_oscillator(setting, [Segment(band, level, COLD_START)], tag)
-        try:
-            frequencies[band] = settle(holds)[band][0][1]
-        except waveform.WaveformError as error:
-            raise failure(f"{tag}: {error}") from None
+        _, _, curves = oscillator_settled(setting, [Segment(band, level, COLD_START)], tag)
+        frequencies[band] = curves[band][0][1]
     return frequencies
 
 
@@ -647,11 +813,7 @@ def measure_tuning(setting, references=REFERENCES):
         ends.append((RESET_BAND, staircase(RESET_BAND, levels)))
     for band, segments in ends:
         tag = f"band_{band}_curve"
-        end_holds, _ = run_oscillator(setting, segments, tag)
-        try:
-            curves[band] = settle(end_holds)[band]
-        except waveform.WaveformError as error:
-            raise failure(f"{tag}: {error}") from None
+        curves[band] = oscillator_settled(setting, segments, tag)[2][band]
     neighbours = [band for band in (main - 1, main + 1)
                   if 0 <= band < BANDS and band not in frequencies]
     frequencies.update(cold_frequencies(setting, neighbours, mid))
@@ -1425,11 +1587,7 @@ def measure_all_curves(setting, levels=TUNING_LEVELS):
     curves = {}
     for band in range(BANDS):
         tag = f"band_{band}_curve"
-        holds, _ = run_oscillator(setting, staircase(band, levels), tag)
-        try:
-            curves[band] = settle(holds)[band]
-        except waveform.WaveformError as error:
-            raise failure(f"{tag}: {error}") from None
+        curves[band] = oscillator_settled(setting, staircase(band, levels), tag)[2][band]
     return curves
 
 

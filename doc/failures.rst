@@ -230,6 +230,27 @@ Tuning curves not settled
    gate resistor 485 ohm, which settles in 0.6 ns. With 4 ns levels, doubling
    every step moved no level by more than 0.5 MHz at tt.
 
+Tuning curves not settled cold
+   At ss and -40 C the model bench stopped on band 5 at 0.45 V, which moved
+   3.04 MHz over the read window of its 3 ns hold, the first step after the
+   8 ns cold start. At 1.05 to 1.35 V the frequency read at zero gate level
+   also moved 1.1 to 1.5 MHz a window while the frequency itself held, since
+   the gates' correction reads more than the gates move it. Each hold is now
+   read over its last two windows of three oscillator cycles, which end 0.3 ns
+   before the next edge, at zero gate level; it has settled when the two
+   windows agree within 1 MHz. A hold that has not is held twice as many cycles
+   in a new run of its schedule, up to 96 cycles and four runs, and a hold
+   still moving there stops the bench with its band, level and change. The
+   first runs keep the 8 ns start and the 3 ns holds (32 and 12 cycles at
+   4 GHz). At ss and -40 C (``signoff sim``, 2026-12-21) the main band's
+   staircase held four levels for 24 cycles and three of the other bands'
+   curves two holds each, and every hold settled in the second run; the bench
+   took 9.4 and 11.9 CPU minutes in the two runs that the command makes. At tt,
+   at ff and at ff, 125 C and 1.71 V no hold grew. The tt bandwidth moved from
+   4.1599 to 4.1609 MHz and its margin, lock and relock by 0.001 or less, the
+   ff figures match the fifth CI run's to its digits, and each run took 9.1 to
+   9.2 CPU minutes. The ss corner was not run with the rule.
+
 Start-up drift through the tail mirror
    25 uA into about 2 pF of tail gates settled with a 5.5 ns time constant,
    and the charge that start-up couples into that node moved the frequency by

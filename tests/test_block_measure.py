@@ -577,6 +577,204 @@ def test_read_holds_rejects_a_hold_too_short_to_read():
         bm.read_holds(table, segments)
 
 
+# holds counted in windows of cycles
+
+def test_window_frequencies_count_cycles_over_their_time():
+    cycles = [1e9, 1e9, 1e9, 2e9, 2e9, 2e9]
+    assert bm.window_frequencies(cycles, 2, 3) == pytest.approx([1e9, 2e9])
+    # a window's frequency is its cycles over their time, not the mean of the cycles'
+    assert bm.window_frequencies([1e9, 2e9, 4e9], 1, 3) == pytest.approx([3 / 1.75e-9])
+    # only the last windows count
+    assert bm.window_frequencies([9e9] + cycles, 2, 3) == pytest.approx([1e9, 2e9])
+
+
+def test_window_change_keeps_its_sign_in_either_order():
+    rising = [4.000e9] * 3 + [4.003e9] * 3
+    assert bm.window_change(rising, 3) == pytest.approx(3e6, rel=1e-3)
+    assert bm.window_change(rising[::-1], 3) == pytest.approx(-3e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("cycles", [
+    [4e9] * 5,                                  # too few for two windows
+    [4e9] * 5 + [float("nan")],
+    [4e9] * 5 + [0.0],
+    [4e9] * 5 + [-4e9],
+    [[4e9] * 3, [4e9] * 3],                     # not one value a cycle
+    ["fast"] * 6,
+    None,
+])
+def test_window_frequencies_reject_missing_and_garbled_cycles(cycles):
+    with pytest.raises(WaveformError):
+        bm.window_frequencies(cycles, 2, 3)
+
+
+def settled_level(vtune):
+    return 4.1e9 - 300e6 * (vtune - 0.9)
+
+
+def oscillator(frequency, calls=None, step=2e-12):
+    """A run of a schedule on a tank whose frequency(segment, time since its edge) is given."""
+    def run(segments):
+        if calls is not None:
+            calls.append(list(segments))
+        starts, stop = bm.segment_starts(segments)
+        t = np.arange(0.0, stop, step)
+        index = np.searchsorted(starts, t, side="right") - 1
+        hertz = np.empty_like(t)
+        for k, segment in enumerate(segments):
+            inside = index == k
+            hertz[inside] = frequency(segment, t[inside] - starts[k])
+        phase = np.cumsum(hertz) * step
+        table = {"time": t, "tank": np.sin(2 * np.pi * phase + 0.3), "gate": np.zeros_like(t)}
+        return bm.read_holds(table, segments), table
+    return run
+
+
+def settling_at(slow=None, tau=0.2e-9, slow_tau=2e-9, jump=20e6, ramp=None):
+    """Every level settles with tau from `jump` above; `slow` levels with slow_tau, and
+    `ramp` {vtune: Hz/s} levels never stop moving."""
+    def frequency(segment, since):
+        ramp_rate = (ramp or {}).get(segment.vtune)
+        if ramp_rate is not None:
+            return settled_level(segment.vtune) + ramp_rate * since
+        constant = slow_tau if segment.vtune in (slow or ()) else tau
+        return settled_level(segment.vtune) + jump * np.exp(-since / constant)
+    return frequency
+
+
+LEVELS = (0.3, 0.45, 0.6, 0.75)
+
+
+def test_a_settled_staircase_passes_in_one_run_with_its_frequencies():
+    calls, notes = [], []
+    segments = bm.staircase(5, LEVELS)
+    holds, _, curves, final = bm.settled_run(oscillator(settling_at(), calls), segments,
+                                             report=notes.append)
+    assert len(calls) == 1 and notes == [] and final == segments
+    assert [v for v, _ in curves[5]] == list(LEVELS)
+    assert [f for _, f in curves[5]] == pytest.approx([settled_level(v) for v in LEVELS],
+                                                      abs=0.05e6)
+    assert [h.mean_frequency for h in holds] == pytest.approx(
+        [settled_level(v) for v in LEVELS], abs=0.05e6)
+
+
+def test_a_drifting_level_is_held_twice_its_cycles_and_then_reads_near_settled():
+    calls, notes = [], []
+    segments = bm.staircase(5, LEVELS)
+    first, _ = oscillator(settling_at(slow={0.45}))(segments)
+    first_error = first[1].mean_frequency - settled_level(0.45)
+    holds, _, curves, final = bm.settled_run(oscillator(settling_at(slow={0.45}), calls),
+                                             segments, tag="curve", report=notes.append)
+    assert len(calls) == 2
+    # only the drifting level grows, to 24 cycles at its own frequency
+    assert [s.hold for k, s in enumerate(calls[1]) if k != 1] == \
+        [s.hold for k, s in enumerate(segments) if k != 1]
+    first_cycles = round(bm.LEVEL_HOLD * settled_level(0.45))
+    assert calls[1][1].hold * settled_level(0.45) == pytest.approx(2 * first_cycles, abs=0.5)
+    assert final == calls[1]
+    assert len(notes) == 1 and "band 5 at 0.45 V" in notes[0]
+    assert f"held {2 * first_cycles} cycles in place of {first_cycles}" in notes[0]
+    error = curves[5][1][1] - settled_level(0.45)
+    assert 0.0 < error < first_error / 4
+    assert abs(error) < 2e6
+
+
+def test_a_level_that_never_settles_fails_at_the_most_cycles():
+    calls = []
+    segments = bm.staircase(5, LEVELS)
+    run = oscillator(settling_at(ramp={0.45: 2e6 / 1e-9}), calls)
+    with pytest.raises(bm.Unsettled) as failed:
+        bm.settled_run(run, segments, report=lambda text: None)
+    first_cycles = round(bm.LEVEL_HOLD * settled_level(0.45))
+    assert [c[1].cycles for c in calls] == [0, 2 * first_cycles, 4 * first_cycles,
+                                            bm.MOST_HOLD_CYCLES]
+    # each at the frequency read in the run before
+    assert calls[1][1].hold * settled_level(0.45) == pytest.approx(2 * first_cycles, rel=1e-3)
+    assert calls[3][1].hold * settled_level(0.45) < bm.MOST_HOLD_CYCLES
+    assert failed.value.band == 5 and failed.value.vtune == 0.45
+    # 2 MHz/ns over the 3 cycles between the two windows
+    change = 2e6 / 1e-9 * 3 / settled_level(0.45)
+    assert failed.value.change == pytest.approx(change, rel=0.02)
+    assert failed.value.cycles == bm.MOST_HOLD_CYCLES
+    assert "band 5 at 0.45 V" in str(failed.value)
+    assert f"{failed.value.change / 1e6:+.2f} MHz" in str(failed.value)
+
+
+@pytest.mark.parametrize("rates, worst", [
+    ({0.45: 2e15, 0.6: 4e15}, 0.6),
+    ({0.45: 4e15, 0.6: 2e15}, 0.45),
+])
+def test_the_last_run_names_the_level_that_moves_most(rates, worst):
+    run = oscillator(settling_at(ramp=rates))
+    with pytest.raises(bm.Unsettled) as failed:
+        bm.settled_run(run, bm.staircase(5, LEVELS), runs=1)
+    assert failed.value.vtune == worst
+
+
+def test_a_level_that_never_settles_stops_the_bench(monkeypatch):
+    run = oscillator(settling_at(ramp={0.45: 2e15}))
+    monkeypatch.setattr(bm, "run_oscillator", lambda setting, segments, tag: run(segments))
+    with pytest.raises(SimulationError, match=r"curve: band 5 at 0.45 V still moves \+1\.4\d MHz"):
+        bm.oscillator_settled(None, bm.staircase(5, LEVELS), "curve")
+
+
+def test_longer_holds_grow_only_the_holds_that_move():
+    segments = bm.staircase(5, LEVELS)
+    holds, _ = oscillator(settling_at())(segments)
+    longer, grown = bm.longer_holds(segments, holds, [0.0, 2e6, -0.5e6, -3e6])
+    assert longer[0] == segments[0] and longer[2] == segments[2]
+    assert [index for index, _, _ in grown] == [1, 3]
+    cycles = [round(bm.LEVEL_HOLD * settled_level(v)) for v in (0.45, 0.75)]
+    assert [(before, now) for _, before, now in grown] == [(n, 2 * n) for n in cycles]
+    assert [longer[k].hold * settled_level(v) for k, v in ((1, 0.45), (3, 0.75))] == \
+        pytest.approx([2 * n for n in cycles], rel=1e-4)
+    assert [longer[k].cycles for k in (1, 3)] == [2 * n for n in cycles]
+    # a hold already at the most cycles that still moves fails
+    at_most = [bm.Segment(5, v, bm.MOST_HOLD_CYCLES / settled_level(v), bm.MOST_HOLD_CYCLES)
+               for v in LEVELS]
+    holds, _ = oscillator(settling_at())(at_most)
+    with pytest.raises(bm.Unsettled):
+        bm.longer_holds(at_most, holds, [0.0, 0.0, 0.0, -1.2e6])
+    with pytest.raises(WaveformError):
+        bm.longer_holds(segments, holds[:3], [0.0] * 4)
+
+
+def test_settled_run_rejects_a_run_that_reads_other_holds():
+    segments = bm.staircase(5, LEVELS)
+    holds, table = oscillator(settling_at())(segments)
+    with pytest.raises(WaveformError):
+        bm.settled_run(lambda schedule: (holds[:2], table), segments)
+
+
+def test_read_holds_rejects_a_garbled_or_missing_table():
+    segments = bm.staircase(5, LEVELS)
+    _, table = oscillator(settling_at())(segments)
+    for missing in ("time", "tank", "gate"):
+        with pytest.raises(WaveformError):
+            bm.read_holds({k: v for k, v in table.items() if k != missing}, segments)
+    garbled = dict(table, gate=np.where(table["time"] > 9e-9, np.nan, table["gate"]))
+    with pytest.raises(WaveformError):
+        bm.read_holds(garbled, segments)
+    with pytest.raises(WaveformError):
+        bm.read_holds(dict(table, tank=np.zeros_like(table["tank"])), segments)
+    with pytest.raises(WaveformError):
+        bm.read_holds(table, [])
+
+
+def test_settle_holds_rejects_holds_without_cycles():
+    good = hold(6, 0.9, 0.01)
+    with pytest.raises(WaveformError):
+        bm.settle_holds([])
+    for cycles in ((), (good.cycles[0][:4], good.cycles[1][:4], good.cycles[2][:4]),
+                   (good.cycles[0], good.cycles[1], good.cycles[2][:5])):
+        with pytest.raises(WaveformError):
+            bm.settle_holds([bm.Hold(6, 0.9, 0.0, 1.0, good.mean_frequency, good.mean_gate,
+                                     good.gate_end, cycles)])
+    with pytest.raises(WaveformError):
+        bm.settle_holds([bm.Hold(6, 0.9, 0.0, 1.0, float("nan"), good.mean_gate,
+                                 good.gate_end, good.cycles)])
+
+
 # recorded parameter sets
 
 def parameters_json(corner="tt"):
