@@ -383,6 +383,28 @@ loop's gain over the range.
      - none
      - none
      - no: the run is broken, the bench stops before any figure
+   * - RC pulser
+     - ``ss_low_passives``
+     - ss
+     - low
+     - 1.71 V
+     - 125 C
+     - 5.15
+     - 56.5
+     - 1.54
+     - 0.59
+     - yes
+   * - RC pulser
+     - ``ff_high_passives``
+     - ff
+     - high
+     - 1.89 V
+     - -40 C
+     - 5.66
+     - 62.2
+     - 1.67
+     - 0.17
+     - yes
 
 .. list-table::
    :header-rows: 1
@@ -399,12 +421,25 @@ loop's gain over the range.
        bench's own count), so at most 4.7 min at ``ff_high_passives`` until it
        stopped
      - 9.4 min
+   * - RC pulser
+     - 2026-12-21
+     - 875946e
+     - 14.1 min for the whole command: 7.9 and 6.1 min by the bench's own
+       count at ``ss_low_passives`` and ``ff_high_passives``
+     - 8.1 min
 
 ::
 
    make -o setup passives PASSIVES_OUT=/tmp/runs/crossing/passives-1
+   make -o setup -o layout passives PASSIVES_OUT=/tmp/runs/me/passives
 
 (``-o setup`` because the machine had the packages already.)
+
+With the RC pulser both pairings meet every row. At ss with low passives the
+pulse is 983 ps and the detector's gain 4.10 uA/rad, at gain code 2 on band 8
+(vtune 0.81 V); at ff with high passives the pulse is 1087 ps and the gain
+3.11 uA/rad at code 0 on band 5, where the oscillator's gain is 394 MHz/V.
+The notes below are the first run's, on the bias-timed pulse.
 
 Slow transistors, low passives
    The pump pulse is 418.5 ps and the detector's gain 1.31 uA/rad, at gain
