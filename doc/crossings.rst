@@ -303,6 +303,100 @@ Not run
    passive corner; its model runs are in section Passives against
    transistors.
 
+Loop gain over the range
+------------------------
+
+The pump pulse is now timed by two RC ramps (n-diffusion resistors into nfet
+gate capacitance) instead of copies of the bias current. The runs below are
+``signoff sim`` runs of 2026-12-21 with one ngspice thread, schematic with the
+detector extracted; the model figures are the loop model on block figures
+measured at the same point. Every ``pulser`` run and the ``model`` runs at
+tt, ss, ff and the hot crossing are on commit 40919ca; the cold ``model`` and
+``spur`` runs are on 875946e, which adds the oscillator hold rule that lets
+the model bench run cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Pump pulse (ps)
+     - Detector gain (uA/rad)
+     - Gain code
+     - Bandwidth (MHz)
+     - Margin (deg)
+     - Lock (us)
+     - Relock (us, stretch)
+   * - tt
+     - 1021
+     - 3.32
+     - 0
+     - 4.39
+     - 60.0
+     - 1.47
+     - 0.58
+   * - ss
+     - 1174
+     - 2.82
+     - 1
+     - 4.77
+     - 61.5
+     - 1.57
+     - 0.76
+   * - ff
+     - 904
+     - 4.31
+     - 0
+     - 4.76
+     - 57.9
+     - 1.46
+     - 0.19
+   * - slow and cold
+     - 1120
+     - 2.53
+     - 0
+     - 4.46
+     - 63.4
+     - **10.62**
+     - 0.42
+   * - fast, hot and low
+     - 1082
+     - 3.69
+     - 2
+     - 5.17
+     - 57.9
+     - 1.45
+     - 0.42
+
+The bias-timed pulse gave 522 ps and 2.25 MHz at the hot crossing, and
+8.32 MHz at the cold one (the cold figure from the hold rule's own run on
+that pulser). At the reference range's ends (121.875 and 128.125 MHz) the
+bandwidth is 3.78 and 4.51 MHz at tt, 4.58 and 5.36 at ss, 4.11 and 4.52 at
+ff, 3.50 and 2.90 at the cold crossing and 3.97 and 4.92 at the hot one.
+The pulser bench itself (``pulser``) gives a width of 1020, 1175, 902, 1116
+and 1082 ps at tt, ss, ff, cold and hot, the enable at most 2.5 mV while
+the sampler tracks, and the pulse's end at least 1.06 ns before tracking
+resumes (cold).
+
+The lock time at the cold crossing misses: one case, 2% low with div32
+starting 180 deg behind, ends step 3 at its 116-cycle least while the
+oscillator still rings 16 MHz off, and the sampling loop then slips until
+step 4 times out (model trace of that case). It is listed.
+
+The spur bench, whose detector holds the pulser, gives -74.5 dBc at the cold
+crossing (detector gain 2.95 uA/rad, pulse 1120 ps, 4.6 CPU min). At the hot
+crossing its offset run stops on its settling check (0.54 fC against
+0.5), listed with ``spur-settling-margin``.
+
+Model runs took 8.5 to 11.0 CPU minutes each by the bench's own count.
+
+::
+
+   signoff sim signoff/cobquad.toml model --corner tt --at temp=27 --at vdd=1.8 -j 1 --out /tmp/runs/me/m3-tt
+   signoff sim signoff/cobquad.toml model --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/me/m3-cold
+   signoff sim signoff/cobquad.toml model --corner ff --at temp=125 --at vdd=1.71 -j 1 --out /tmp/runs/me/m3-hot
+   signoff sim signoff/cobquad.toml pulser --corner ss --at temp=-40 -j 1 --out /tmp/runs/me/pulser2-cold
+   signoff sim signoff/cobquad.toml spur --corner ss --at temp=-40 -j 1 --out /tmp/runs/me/spur-cold
+
 Passives against transistors
 ----------------------------
 
