@@ -530,14 +530,22 @@ are listed in ``signoff/pending`` until they are built. Runs named are
      - The pulse is timed by two n-diffusion RC ramps into gate
        capacitance, not by the bias current (``pulser``). Pulse 1020, 1175,
        902, 1116 and 1082 ps at tt, ss, ff, the cold and the hot crossing
-       (``pulser`` bench). CROSSING_FIGURES
+       (``pulser`` bench). Model: 4.39, 4.77 and 4.76 MHz at tt, ss and ff, 4.46 and
+       5.17 MHz at the cold and hot crossings, 57.9 to 63.4 deg, lock 1.45
+       to 1.57 us but 10.62 us at the cold crossing (listed, a step-3
+       hand-over case), relock 0.19 to 0.76 us. LOOPHOT
      - ``bandwidth_*``, ``phase_margin_*``, ``lock_time_*`` at both
        crossings; ``loop`` at the hot crossing
    * - 2
      - At ss and -40 C the model bench stops: band 5 still moves 3.04 MHz
        over its read window.
      - No figure at a point of the range
-     - COLD_FIX
+     - Each tuning level is read over its last two windows of three
+       oscillator cycles and held twice as many cycles, in a new run of its
+       schedule, until the two agree within 1 MHz, up to 96 cycles; a level
+       that does not settle stops the bench with its band, level and drift.
+       Cold, four levels went from 12 to 24 cycles and every level settled
+       in the second run; at tt, ff and the hot crossing no hold grew.
      - ``model`` at the cold crossing
    * - 5
      - The model's step response ends 5.5 to 11.6 deg from the
@@ -573,7 +581,10 @@ are listed in ``signoff/pending`` until they are built. Runs named are
      - The third crossing, passives against transistors, was never run.
      - A point of the range with no figure
      - ``crossings/passives.toml`` and ``make passives`` run the model at ss
-       with low passives and ff with high passives. THIRD_FIGURES
+       with low passives and ff with high passives. Before the pulser change ss with low passives gave
+       1.94 MHz, 44.1 deg and 2.37 us, and ff with high passives no figure
+       (the bench's hold, finding 2). On the RC pulser: 5.15 MHz, 56.5 deg,
+       1.54 us and 5.66 MHz, 62.2 deg, 1.67 us, every row met.
      - ``make passives``, recorded in ``doc/crossings.rst``
 
 Review of the timed pump pulse
@@ -603,7 +614,9 @@ model of the plan's filter and ran no circuit.
        plates, so only the resistor's corner moves the width, and
        n-diffusion replaced res_high_po (corner +/-9%, against +/-14%):
        1.15 and 0.88 of typical at ss and ff. The design's filter holds
-       its margin better than the plan's: MODEL_CORNERS. A pulse timed by
+       its margin better than the plan's: 4.39, 4.77 and 4.76 MHz at tt, ss and ff with
+       60.0, 61.5 and 57.9 deg, and 4.46 and 5.17 MHz at the cold and hot
+       crossings. A pulse timed by
        the reference (a replica ramp trimmed at start-up), which the
        reviewer proposed, was not built.
      - ``pulser``; ``model`` at tt, ss, ff and both crossings
@@ -614,7 +627,11 @@ model of the plan's filter and ran no circuit.
        128.125 MHz.
      - Margin
      - Not changed. The model bench prints the bandwidth at both ends of
-       the reference range at every corner and crossing: REFERENCE_ENDS.
+       the reference range at every corner and crossing: 3.78 to 5.36 MHz at tt, ss, ff and the hot crossing,
+       but 2.90 MHz at 128.125 MHz at the cold crossing, where the lock
+       point sits where its band's gain is 253 MHz/V and the code read
+       between the presets is 0; no row holds the ends, and that point is
+       listed.
      - ``model``
    * - 3
      - The 2-bit code's step (7 to 9 legs, 1.29 to 1) errs by +13% and
@@ -645,5 +662,5 @@ model of the plan's filter and ran no circuit.
    * - 6
      - ff transistors with high passives have no row of their own.
      - Coverage
-     - Run by ``make passives``; THIRD_SHORT
+     - Run by ``make passives``; 5.66 MHz, 62.2 deg and 1.67 us there, met.
      - ``make passives``
