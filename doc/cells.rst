@@ -52,7 +52,8 @@ diode-connected nfet of its own, so its ``ib`` pin sits between 0.4 and 1.3 V.
      - squares the reference
    * - ``pulser``
      - ``vdd vss ref ib sample sample_b pump_en``
-     - sample high tracks, its fall is the sampling instant
+     - sample high tracks, its fall is the sampling instant; pump_en is an
+       RC-timed pulse of about 1 ns, 1.3 ns after it
    * - ``sspd``
      - ``vdd vss inp inn sample sample_b pump_en gain0 gain1 en ib out``
      - out sources current while v(inp) > v(inn) was sampled; the one
