@@ -2,6 +2,7 @@
 """cobquad closed loop on transistors, from preset codes and a phase step."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -12,7 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from cobquad import block_measure, decks, lock, waveform  # noqa: E402
 from cobquad.acquisition import voltage_for  # noqa: E402
 from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels  # noqa: E402
-from cobquad.step_compare import StepError, fitted_run_response, model_error_pct  # noqa: E402
+from cobquad.step_compare import (  # noqa: E402
+    StepError, fitted_run_response, judged_record, model_error_pct, phase_from_lock_rad,
+    run_response,
+)
 
 REFERENCE_PERIOD = 8e-9
 DIVISION = 32
@@ -367,6 +371,10 @@ def measure(setting, table, edges):
     judged_rises = rises[(rises >= judged_start) & (rises <= end)]
     spur, time_error = waveform.edge_spur(judged_rises, 1.0 / REFERENCE_PERIOD)
 
+    # C1 over the judged cycles: its drift shows how far the loop still is from its lock point
+    capacitor = block_measure.cycle_means(
+        time, table["v(xdut.xlpf.zero)"], sample_falls[-JUDGED - 1:])
+
     # per-cycle record for the plot
     vtune = np.interp(sample_falls, time, table["v(xdut.vtune)"])
     period_ppm = (np.asarray(periods) * TARGET_HZ - 1) * 1e6
@@ -392,7 +400,7 @@ def measure(setting, table, edges):
         "lock_vtune_v": float(np.mean(vtune[-JUDGED:])),
         "loop_spur_dbc": spur,
         "loop_time_error_fs": time_error * 1e15,
-    }, error
+    }, error, capacitor
 
 
 def local_curve(setting, band, centre):
@@ -418,14 +426,16 @@ def model_parameters(setting, tune_result, curve, tank_peak, tank_common, sign, 
 
     The curve, taken about the tuned point, is moved to meet 4 GHz at the
     transistor loop's own lock point: the sampler's load and the loop's time
-    step shift the oscillator's frequency, and only the slope counts.
+    step shift the oscillator's frequency, and only the slope counts. The
+    detector's gain and its offset at the gain code in use are measured with
+    its pump held at that lock point.
     """
     band = tune_result["band"]
     volts, hertz, lag, capacitance = curve
     shift = TARGET_HZ - float(np.interp(lock_vtune, volts, hertz))
     filters = block_measure.measure_filter(setting)
     detector = block_measure.measure_detector(
-        setting, tank_peak, tank_common, tune_result["vtune"], sign,
+        setting, tank_peak, tank_common, lock_vtune, sign,
         codes=(tune_result["gain_code"],))
     return LoopParameters(
         corner=setting.corner,
@@ -455,6 +465,8 @@ def model_parameters(setting, tune_result, curve, tank_peak, tank_common, sign, 
         pfd_reset_delay_s=PFD_RESET_S,
         measured_gain_scales={int(code): float(scale)
                               for code, scale in detector["gain_scales"].items()},
+        measured_offsets_a={int(code): float(value)
+                            for code, value in detector["offsets_a"].items()},
         source="schematic",
         run=f"python3 benches/loop.py at {setting.corner}",
     )
@@ -463,14 +475,26 @@ def model_parameters(setting, tune_result, curve, tank_peak, tank_common, sign, 
 def compare_with_model(parameters, tune_result, lock_vtune, error_deg):
     """The model's run on the same edges, from the start that best matches the
     transistor run before the step; returns its error in degrees at every
-    edge, model_error_pct over the cycles from the step on, and the start."""
+    edge, model_error_pct over the cycles from the step on, the start, and
+    the model's own distance from its lock point over the judged cycles.
+
+    Both records are referred to the mean of their judged cycles: 32 cycles
+    after the step the loop is still on the slow tail of its filter's zero,
+    some degrees from its lock point, and the transistor record cannot see
+    where that point lies.
+    """
     seconds = 1.0 / (360.0 * TARGET_HZ)
+    band, gain = tune_result["band"], tune_result["gain_code"]
+    before = error_deg[:SETTLE_CYCLES] * seconds
+    step_cycles = len(error_deg) - SETTLE_CYCLES
     model, start, offset = fitted_run_response(
-        parameters, tune_result["band"], lock_vtune, tune_result["gain_code"],
-        error_deg[:SETTLE_CYCLES] * seconds, STEP_TIME, len(error_deg) - SETTLE_CYCLES)
+        parameters, band, lock_vtune, gain, before, STEP_TIME, step_cycles, judged=JUDGED)
+    own = run_response(parameters, band, lock_vtune, gain, start, STEP_TIME, SETTLE_CYCLES,
+                       step_cycles, initial_v=offset)
+    unsettled = float(np.mean((own - judged_record(own, JUDGED, TARGET_HZ))[-JUDGED:]))
     model = model / seconds
     error = model_error_pct(error_deg[SETTLE_CYCLES:], model[SETTLE_CYCLES:], STEP_DEGREES)
-    return model, error, start / seconds, offset
+    return model, error, start / seconds, offset, unsettled / seconds
 
 
 def main():
@@ -528,7 +552,7 @@ def main():
     table = run_loop(setting, tune_result, edges, release, stop, "loop",
                      time_step=arguments.time_step)
 
-    figures, error_deg = measure(setting, table, edges)
+    figures, error_deg, capacitor = measure(setting, table, edges)
 
     # the model on the same plan, from block figures measured here
     lock_vtune = figures["lock_vtune_v"]
@@ -536,10 +560,15 @@ def main():
                                   lock_vtune)
     (setting.folder / "loop_parameters.json").write_text(parameters.to_json() + "\n")
     try:
-        model, figures["model_error_pct"], start, offset = compare_with_model(
+        model, figures["model_error_pct"], start, offset, unsettled = compare_with_model(
             parameters, tune_result, lock_vtune, error_deg)
+        slope = parameters.detector_gain_a_per_rad * parameters.gain_scale(tune_result["gain_code"])
+        figures["unsettled_deg"] = math.degrees(phase_from_lock_rad(
+            capacitor, parameters.c1_f, REFERENCE_PERIOD, slope, sign))
     except StepError as error:
         raise decks.SimulationError(f"model comparison: {error}") from None
+    figures["model_unsettled_deg"] = unsettled
+    figures["model_last_difference_deg"] = float(model[-1] - error_deg[-1])
     figures["model_start_deg"] = start
     figures["model_start_offset_mv"] = offset * 1e3
     figures["model_step_peak_deg"] = float(np.max(model[SETTLE_CYCLES:]))

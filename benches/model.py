@@ -86,6 +86,8 @@ def measure(setting):
         pfd_reset_delay_s=float(pump["reset_delay_s"]),
         measured_gain_scales={int(code): float(scale)
                               for code, scale in detector["gain_scales"].items()},
+        measured_offsets_a={int(code): float(value)
+                            for code, value in detector["offsets_a"].items()},
         source="schematic",
         run=f"python3 benches/model.py at {setting.corner}, {datetime.date.today().isoformat()}",
         extra=plain({
@@ -218,6 +220,7 @@ def main():
     print(f"tank_peak_v = {tuning.tank_peak_v:.4f}")
     print(f"detector_gain_ua_per_rad = {parameters.detector_gain_a_per_rad * 1e6:.4f}")
     print(f"detector_offset_ua = {parameters.detector_offset_a * 1e6:.4f}")
+    print(f"detector_offset_code_ua = {parameters.offset_a(main_choice.gain_code) * 1e6:.4f}")
     print(f"pump_width_ps = {parameters.pump_width_s * 1e12:.1f}")
     print(f"sample_delay_ps = {parameters.sample_delay_s * 1e12:.1f}")
     print(f"pump_delay_ps = {parameters.pump_delay_s * 1e12:.1f}")

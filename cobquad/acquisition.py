@@ -222,6 +222,9 @@ class AcquisitionModel:
             value = getattr(parameters, name)
             if not isinstance(value, (int, float)) or not 0.0 < value < 360.0:
                 raise AcquisitionError(f"{name} must lie between 0 and 360 deg, got {value!r}")
+        for code, value in parameters.measured_offsets_a.items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise AcquisitionError(f"offset of gain code {code} must be a number, got {value!r}")
         if len(parameters.preset_v) != 3:
             raise AcquisitionError(f"preset_v needs three levels, got {parameters.preset_v!r}")
 
@@ -629,7 +632,7 @@ class AcquisitionModel:
         """Sampled phase where the pump's mean current is zero, on the restoring slope."""
         p = self.parameters
         peak = p.detector_gain_a_per_rad * p.gain_scale(self.pins.gain)
-        ratio = self.curve.sign * p.detector_offset_a / peak
+        ratio = self.curve.sign * p.offset_a(self.pins.gain) / peak
         if abs(ratio) >= 1.0:
             raise AcquisitionError("the detector's offset exceeds its peak current: no lock point")
         return math.asin(ratio)
@@ -645,7 +648,7 @@ class AcquisitionModel:
             return
         peak = p.detector_gain_a_per_rad * p.gain_scale(self.pins.gain)
         # the oscillator's gain sets the sign of the restoring current
-        mean = -self.curve.sign * peak * math.sin(phase) + p.detector_offset_a
+        mean = -self.curve.sign * peak * math.sin(phase) + p.offset_a(self.pins.gain)
         start = self.time + p.pump_delay_s
         self.pulse = (start, start + p.pump_width_s, mean * DETECTOR_PERIOD_S / p.pump_width_s)
         self.pulse_on = False

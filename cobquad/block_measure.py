@@ -875,6 +875,29 @@ def lock_on_three(step, minus, centre, plus, slope_sign):
     return float(offset), float(1.0 + 2.0 * bend[0] * offset / bend[1])
 
 
+def code_offsets(centres, gains, middle_offset):
+    """Each gain code's offset charge from its charge at one phase near the lock point.
+
+    The code scales the phase-dependent part of the charge by its gain
+    against the middle code's; what is left at that phase is the code's
+    own offset, which need not scale with the code. centres maps a code to
+    its charge at the phase, gains to its slope (any unit, one for all)
+    and middle_offset is the middle code's offset from its sweep.
+    """
+    if MIDDLE_CODE not in centres or MIDDLE_CODE not in gains:
+        raise waveform.WaveformError("the middle code's charge and gain are needed")
+    middle = waveform.require_number(centres[MIDDLE_CODE], "charge") - middle_offset
+    if gains[MIDDLE_CODE] == 0.0:
+        raise waveform.WaveformError("the middle code has no gain")
+    result = {}
+    for code, charge in centres.items():
+        if code not in gains:
+            raise waveform.WaveformError(f"code {code} has a charge but no gain")
+        scale = gains[code] / gains[MIDDLE_CODE]
+        result[code] = float(waveform.require_number(charge, "charge") - scale * middle)
+    return result
+
+
 def measure_detector(setting, tank_peak, tank_common, vout, kvco_sign, codes=(MIDDLE_CODE,)):
     """Gain, offset, lock phase, pump width and sample delay of the sampling detector.
 
@@ -896,6 +919,8 @@ def measure_detector(setting, tank_peak, tank_common, vout, kvco_sign, codes=(MI
     cases = [(coarse, MIDDLE_CODE)]
     for code in codes:
         cases += [(coarse - step, code), (coarse + step, code)]
+    others = [code for code in codes if code != MIDDLE_CODE]
+    cases += [(coarse, code) for code in others]
     charges, table, edges = run_detector(setting, cases, tank_peak, tank_common, vout, "detector_gain")
     try:
         gains = {}
@@ -907,6 +932,9 @@ def measure_detector(setting, tank_peak, tank_common, vout, kvco_sign, codes=(MI
         if MIDDLE_CODE not in gains:
             raise waveform.WaveformError("the middle gain code was not measured")
         lock = float((coarse + offset_deg) % 360.0)
+        centres = dict(zip(others, charges[1 + 2 * len(codes):]))
+        centres[MIDDLE_CODE] = charges[0]
+        offsets = code_offsets(centres, gains, offset)
         gains = {code: gain * at_lock for code, gain in gains.items()}
 
         # timing of the lock-point cycle, the third of the run
@@ -929,6 +957,7 @@ def measure_detector(setting, tank_peak, tank_common, vout, kvco_sign, codes=(MI
         "gain_a_per_rad": abs(gains[MIDDLE_CODE]),
         "gain_scales": {code: gains[code] / gains[MIDDLE_CODE] for code in codes},
         "offset_a": offset / REFERENCE_PERIOD,
+        "offsets_a": {code: value / REFERENCE_PERIOD for code, value in offsets.items()},
         "peak_a": peak / REFERENCE_PERIOD,
         "lock_phase_deg": lock,
         "pump_width_s": float(pump_falls[0] - rises[0]),

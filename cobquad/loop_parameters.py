@@ -93,6 +93,9 @@ class LoopParameters:
     pump_compliance_v: tuple = (0.2, 1.6)
     # gain code: scale against the middle code, as measured; codes not here take the design's
     measured_gain_scales: dict = field(default_factory=dict)
+    # gain code: the pump's static offset at lock, as measured; codes not here take
+    # detector_offset_a
+    measured_offsets_a: dict = field(default_factory=dict)
 
     # where the figures came from
     source: str = "schematic"
@@ -101,6 +104,9 @@ class LoopParameters:
 
     def gain_scale(self, code):
         return self.measured_gain_scales.get(code, GAIN_SCALES[code])
+
+    def offset_a(self, code):
+        return self.measured_offsets_a.get(code, self.detector_offset_a)
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1, sort_keys=True)
@@ -115,6 +121,8 @@ class LoopParameters:
         data["tuning_curves"] = {int(band): curve for band, curve in data["tuning_curves"].items()}
         data["measured_gain_scales"] = {
             int(code): scale for code, scale in data.get("measured_gain_scales", {}).items()}
+        data["measured_offsets_a"] = {
+            int(code): value for code, value in data.get("measured_offsets_a", {}).items()}
         data["preset_v"] = tuple(data["preset_v"])
         data["window_v"] = tuple(data["window_v"])
         return cls(**data)

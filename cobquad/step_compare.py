@@ -135,15 +135,59 @@ def run_response(parameters, band, vtune, gain_code, initial_s, step_s, settle_c
                      for sample in model.samples[:settle_cycles + step_cycles]])
 
 
+def judged_record(record_s, judged, output_hz=DIVISION * REFERENCE_HZ):
+    """A record of timing errors referred to the circular mean of its last `judged` values.
+
+    The transistor bench judges its phase against the mean of the last
+    cycles it runs, since it cannot see the lock point itself; a model's
+    record judged the same way compares with it like for like, whether or
+    not the loop has reached its lock point by then.
+    """
+    record = _response(record_s, "record")
+    if isinstance(judged, bool) or not isinstance(judged, (int, np.integer)) or judged < 1:
+        raise StepError(f"judged cycles must be a whole number of at least 1, got {judged!r}")
+    if judged > record.size:
+        raise StepError(f"{judged} judged cycles in a record of {record.size}")
+    turn = 2 * math.pi * output_hz
+    centre = np.angle(np.mean(np.exp(1j * turn * record[-judged:])))
+    wrapped = (turn * record - centre + math.pi) % (2 * math.pi) - math.pi
+    return wrapped / turn
+
+
+def phase_from_lock_rad(capacitor_v, c1_f, period_s, detector_slope_a_per_rad, kvco_sign):
+    """Sampled phase against the lock point, from the drift of the filter's C1.
+
+    capacitor_v holds C1's mean voltage over each of the last reference
+    cycles. At the lock point the pumps' mean current is zero, so C1
+    stands still; a loop still on its slow tail charges C1 with the
+    detector's current at its phase error. The detector pushes the
+    frequency back against the oscillator's gain sign, so the error is
+    -sign x current / slope (rad), in the sense of the bench's record.
+    """
+    values = _response(capacitor_v, "C1 voltages")
+    for name, value in (("C1", c1_f), ("period", period_s),
+                        ("detector slope", detector_slope_a_per_rad)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+            raise StepError(f"{name} must be positive, got {value!r}")
+    if kvco_sign not in (1, -1):
+        raise StepError(f"kvco_sign must be +1 or -1, got {kvco_sign!r}")
+    drift = np.polyfit(np.arange(values.size), values, 1)[0] / period_s
+    current = c1_f * drift
+    return -kvco_sign * current / detector_slope_a_per_rad
+
+
 def fitted_run_response(parameters, band, vtune, gain_code, before_s, step_s, step_cycles,
-                        reference_hz=REFERENCE_HZ):
+                        reference_hz=REFERENCE_HZ, judged=None):
     """The model's run from the start that best matches a measured record before the step.
 
     before_s holds the measured timing error at each edge before the step.
     The start's timing error and its filter voltage (a frequency error)
     are fitted to it by least squares; the model then runs on through the
-    step, so what follows the step is the model's own prediction. Returns
-    the whole record, the start's error and its voltage offset.
+    step, so what follows the step is the model's own prediction. With
+    `judged` the model's record is referred to the mean of its last
+    `judged` edges (judged_record), before the fit as after, as the
+    transistor bench refers its own. Returns the whole record, the start's
+    error and its voltage offset.
     """
     from scipy.optimize import least_squares
 
@@ -151,8 +195,11 @@ def fitted_run_response(parameters, band, vtune, gain_code, before_s, step_s, st
     settle = before.size
 
     def run(start):
-        return run_response(parameters, band, vtune, gain_code, start[0] * 1e-12, step_s,
-                            settle, step_cycles, reference_hz, initial_v=start[1] * 1e-3)
+        record = run_response(parameters, band, vtune, gain_code, start[0] * 1e-12, step_s,
+                              settle, step_cycles, reference_hz, initial_v=start[1] * 1e-3)
+        if judged is None:
+            return record
+        return judged_record(record, judged, DIVISION * reference_hz)
 
     def residual(start):
         return (run(start)[:settle] - before) * 1e12

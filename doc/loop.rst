@@ -116,3 +116,80 @@ eight start phases, of 1.49, 1.67 and 1.51 us at tt, ss and ff, and relocks
 after a PFD upset in 0.60, 0.83 and 0.33 us (model bench in the third CI run
 of 2026-12-21, on b0369c7, on block figures measured on the schematic). A larger C2 switched onto vc during
 step 3 only (2 to 10 pF) made the lock slower, as did a weaker pump.
+
+Model against the transistor loop
+---------------------------------
+
+The loop bench runs the whole cell on transistors through 8 settling cycles
+and a 41.7 ps step (60 deg of the oscillator) on every later reference edge,
+and then runs the time-stepped model on the same edges from the start that
+best matches the transistor record before the step. The model runs on what
+the bench measures at its corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model input
+     - Measured as
+   * - Tuning curve
+     - the band's settled curve at three levels about the tuned point,
+       moved in frequency to meet 4 GHz at the transistor loop's own lock
+       voltage, so that it carries the sampler's and divider's load
+       (about -1800 ppm, 25 to 30 mV) and only its slope is the block's
+   * - Detector slope and gain code's scale
+     - detector deck at the lock phase, with the pump held at the
+       transistor loop's lock voltage
+   * - Pump offset at the code in use
+     - the same deck: each code's charge at the lock phase, less its scaled
+       share of the middle code's sine (``code_offsets``); it places the
+       model's lock phase
+   * - Filter
+     - impedance sweep of the filter cell
+
+The bench refers its phase record to the mean of its last 10 cycles, since
+it cannot see where the lock point lies, and it refers the model's record the
+same way (``judged_record``). This matters: 32 cycles after the step the
+loop still lies on the slow tail of the filter's zero, a few degrees from
+its lock point. The drift of C1 over the judged cycles shows it on
+transistors: the net pump current that charges C1, over the detector's
+slope, is the phase error that is left (``unsettled_deg``). Read against its
+exact lock point, the model ended 11.6 and 6.6 deg from the transistor
+record at tt and ff while both records lay flat, which is what made up most
+of ``model_error_pct`` before.
+
+Loop bench runs of 2026-12-21 on the schematic, detector extracted (``signoff
+sim signoff/cobquad.toml loop``, one corner a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``model_error_pct``, against the exact lock point (%)
+     - ``model_error_pct``, both judged (%)
+     - Left from the lock point over the judged cycles, transistors (C1) / model (deg)
+     - Offset at the code in use (uA)
+   * - tt
+     - 14.3
+     - 4.8
+     - -12.2 / -13.8
+     - 0.039 (code 0)
+   * - ss
+     - 4.3 (fifth CI run)
+     - 2.3
+     - -9.5 / -6.2
+     - -0.152 (code 1)
+   * - ff
+     - 15.7
+     - 9.0
+     - -5.2 / -7.5
+     - 0.101 (code 0)
+
+The offset at the code in use and at the lock voltage moves the model's lock
+phase by 1 to 5 deg but its record by 0.1 to 0.2% only, since each record is
+referred to its own lock. What is left at ff points to the detector's
+shape: over the run's cycles the pump's charge against the phase from the
+lock point, read on transistors from the filter's charge, falls 20 to 25%
+below the model's sine at 40 to 45 deg. A sine with the third harmonic read
+that way gives 2.1% at ff, but 12.7% at tt with tt's own read, so the shape
+is not settled. The detector deck measures the slope at the lock point and
+four phases a cycle, which cannot show a third harmonic.

@@ -333,3 +333,27 @@ def test_search_and_gain_code_follow_the_counts():
         band: [[0.3, 4.3e9 - 40e6 * band + 125e6 * 0.45], [1.5, 4.3e9 - 40e6 * band - 125e6 * 0.75]]
         for band in range(16)})
     assert chosen_gain_code(gentle, 7, 125e6) == 3
+
+
+def test_each_gain_code_locks_on_its_own_offset():
+    base = case()
+    peak = base.detector_gain_a_per_rad * base.gain_scale(0)
+    parameters = dataclasses.replace(base, detector_offset_a=0.0,
+                                     measured_offsets_a={0: 0.5 * peak})
+    model = AcquisitionModel(parameters)
+    model.pins = dataclasses.replace(model.pins, gain=0)
+    # sin(lock) = sign x offset / peak; the recorded bands fall with vtune
+    assert model.curve.sign < 0
+    assert model.lock_phase_rad() == pytest.approx(-math.asin(0.5), rel=1e-9)
+    # a code without its own offset takes detector_offset_a
+    model.pins = dataclasses.replace(model.pins, gain=1)
+    assert model.lock_phase_rad() == 0.0
+
+
+def test_measured_offsets_survive_json_and_bad_ones_fail():
+    parameters = case(measured_offsets_a={0: 0.2e-6, 2: -0.1e-6})
+    again = LoopParameters.from_json(parameters.to_json())
+    assert again.measured_offsets_a == {0: 0.2e-6, 2: -0.1e-6}
+    assert again.offset_a(0) == 0.2e-6 and again.offset_a(3) == again.detector_offset_a
+    with pytest.raises(ModelError):
+        AcquisitionModel(case(measured_offsets_a={0: float("nan")}))

@@ -870,3 +870,29 @@ def test_lock_on_three_refuses_bad_input():
         bm.lock_on_three(10.0, 10.0, 11.0, 12.0, 1)     # zero 110 deg away
     with pytest.raises(WaveformError):
         bm.lock_on_three(10.0, "x", 0.0, 1.0, 1)
+
+
+def test_code_offsets_of_known_charges():
+    # middle code: 0.3 fC offset, 2 fC of sine at the phase; code 0 scales the sine
+    # by 0.64 and carries its own 0.1 fC
+    middle_offset, sine = 0.3e-15, 2.0e-15
+    centres = {2: middle_offset + sine, 0: 0.1e-15 + 0.64 * sine}
+    gains = {2: 5.0e-6, 0: 3.2e-6}
+    offsets = bm.code_offsets(centres, gains, middle_offset)
+    assert offsets[2] == pytest.approx(0.3e-15, rel=1e-9)
+    assert offsets[0] == pytest.approx(0.1e-15, rel=1e-9)
+    # a code whose slope reads the other way takes the sine off with its sign
+    flipped = bm.code_offsets({2: 0.3e-15 - sine, 3: -0.2e-15 - 1.18 * sine},
+                              {2: -5.0e-6, 3: -5.9e-6}, middle_offset)
+    assert flipped[3] == pytest.approx(-0.2e-15, rel=1e-9)
+
+
+def test_code_offsets_fail_without_the_middle_code_or_a_gain():
+    with pytest.raises(WaveformError):
+        bm.code_offsets({0: 1e-15}, {0: 3e-6}, 0.0)
+    with pytest.raises(WaveformError):
+        bm.code_offsets({2: 1e-15, 0: 1e-15}, {2: 5e-6}, 0.0)
+    with pytest.raises(WaveformError):
+        bm.code_offsets({2: 1e-15}, {2: 0.0}, 0.0)
+    with pytest.raises(WaveformError):
+        bm.code_offsets({2: float("nan")}, {2: 5e-6}, 0.0)

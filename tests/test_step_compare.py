@@ -8,7 +8,8 @@ from cobquad.acquisition import searched_band, voltage_for
 from cobquad.loop_model import LinearLoop
 from cobquad.loop_parameters import LoopParameters
 from cobquad.step_compare import (
-    StepError, fitted_run_response, model_error_pct, run_response, step_response,
+    StepError, fitted_run_response, judged_record, model_error_pct, phase_from_lock_rad,
+    run_response, step_response,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -168,3 +169,84 @@ def test_fitted_start_needs_a_record():
     for before in ([1e-12, 2e-12], [1e-12, float("nan"), 1e-12, 1e-12]):
         with pytest.raises(StepError):
             fitted_run_response(parameters, band, vtune, gain, before, STEP, 24)
+
+
+# the record judged against its last cycles, as the transistor bench judges its own
+
+OUTPUT_HZ = 4e9
+DEGREE = 1.0 / (360.0 * OUTPUT_HZ)
+
+
+def test_judged_record_takes_the_last_cycles_mean_out():
+    record = DEGREE * np.array([30.0, 20.0, 5.0, -12.0, -12.5, -11.5])
+    judged = judged_record(record, 3, OUTPUT_HZ)
+    assert judged / DEGREE == pytest.approx([42.0, 32.0, 17.0, 0.0, -0.5, 0.5], abs=1e-9)
+    # the earlier cycles do not move the reference
+    other = judged_record(np.r_[DEGREE * 80.0, record[1:]], 3, OUTPUT_HZ)
+    assert other[1:] == pytest.approx(judged[1:], abs=1e-18)
+
+
+def test_judged_record_wraps_around_half_a_cycle():
+    record = DEGREE * np.array([90.0, 178.0, -178.0, 179.0, -179.0])
+    judged = judged_record(record, 4, OUTPUT_HZ) / DEGREE
+    assert judged == pytest.approx([-90.0, -2.0, 2.0, -1.0, 1.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("record, judged", [
+    ([0.0, 1e-12, 2e-12, 3e-12], 0),
+    ([0.0, 1e-12, 2e-12, 3e-12], 5),
+    ([0.0, 1e-12, 2e-12, 3e-12], 2.5),
+    ([0.0, 1e-12, float("nan"), 3e-12], 2),
+    ([0.0, 1e-12], 1),
+])
+def test_judged_record_bad_input_fails(record, judged):
+    with pytest.raises(StepError):
+        judged_record(record, judged, OUTPUT_HZ)
+
+
+def test_fitted_start_judged_recovers_a_known_run_still_on_its_tail():
+    parameters, band, vtune, gain = operating_point()
+    known = run_response(parameters, band, vtune, gain, 12e-12, STEP, 8, 24, initial_v=-3e-3)
+    seen = judged_record(known, 10)
+    # the tail leaves the judged cycles well off the lock point
+    assert abs(np.mean(known[-10:])) > 0.05 * STEP
+    fitted, start, offset = fitted_run_response(parameters, band, vtune, gain, seen[:8], STEP,
+                                                24, judged=10)
+    assert start == pytest.approx(12e-12, abs=0.3e-12)
+    assert offset == pytest.approx(-3e-3, abs=0.3e-3)
+    assert model_error_pct(seen[8:], fitted[8:], STEP) < 1.0
+    # the same record read without the judged reference reads worse
+    plain, _, _ = fitted_run_response(parameters, band, vtune, gain, seen[:8], STEP, 24)
+    assert model_error_pct(seen[8:], plain[8:], STEP) > 2 * model_error_pct(seen[8:], fitted[8:],
+                                                                            STEP)
+
+
+# distance from the lock point, from C1's drift
+
+def test_phase_from_lock_of_a_known_drift():
+    # 0.5 uA into 48 pF: 83.3 uV a cycle; 2 uA/rad puts the loop 0.25 rad off
+    drift = 0.5e-6 / 48e-12 * 8e-9
+    capacitor = 0.8 + drift * np.arange(10)
+    falling = phase_from_lock_rad(capacitor, 48e-12, 8e-9, 2e-6, -1)
+    assert falling == pytest.approx(0.25, rel=1e-6)
+    # the oscillator's gain sign turns the error over, C1 scales it
+    assert phase_from_lock_rad(capacitor, 48e-12, 8e-9, 2e-6, 1) == pytest.approx(-0.25, rel=1e-6)
+    assert phase_from_lock_rad(capacitor, 96e-12, 8e-9, 2e-6, -1) == pytest.approx(0.5, rel=1e-6)
+    # a discharging C1 lies on the other side, a still one at the lock point
+    assert phase_from_lock_rad(capacitor[::-1], 48e-12, 8e-9, 2e-6, -1) == pytest.approx(
+        -0.25, rel=1e-6)
+    assert phase_from_lock_rad(np.full(10, 0.8), 48e-12, 8e-9, 2e-6, -1) == pytest.approx(
+        0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("capacitor, c1, period, slope, sign", [
+    ([0.8, 0.8, float("nan"), 0.8], 48e-12, 8e-9, 2e-6, -1),
+    ([0.8, 0.8], 48e-12, 8e-9, 2e-6, -1),
+    ([0.8] * 10, 0.0, 8e-9, 2e-6, -1),
+    ([0.8] * 10, 48e-12, 8e-9, -2e-6, -1),
+    ([0.8] * 10, 48e-12, 8e-9, 2e-6, 0),
+    ([0.8] * 10, 48e-12, None, 2e-6, 1),
+])
+def test_phase_from_lock_bad_input_fails(capacitor, c1, period, slope, sign):
+    with pytest.raises(StepError):
+        phase_from_lock_rad(capacitor, c1, period, slope, sign)
