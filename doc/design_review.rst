@@ -552,7 +552,18 @@ are listed in ``signoff/pending`` until they are built. Runs named are
        transistors': it leaves out the sampling pump's offset, which moves
        the lock point.
      - ``model_agreement`` at 15.7% of 20 at ff
-     - MODEL_FIX
+     - Most of the gap was the comparison's own reference: 32 cycles after
+       the step the loop still drifts on the filter zero's tail, and the
+       bench referred the transistors to the mean of their last 10 cycles
+       but the model to its exact lock point. Both records are now judged
+       over their last 10 cycles. The model also takes the sampling pump's
+       offset measured at the gain code in use and the lock voltage (0.04,
+       -0.15 and 0.10 uA at tt, ss and ff), which moves the figure by 0.1
+       to 0.2% only. On the bias-timed pulser: 4.8, 2.3 and 9.0% at tt, ss
+       and ff (from 14.3, 4.3 and 15.7). What is left at ff is likely the
+       detector's shape, listed (``model-detector-shape``); the loaded
+       curve is in the loop bench's model but not the model bench's
+       (``model-ff-lock-voltage``).
      - ``loop`` at tt, ss and ff, ``model_error_pct``
    * - 9
      - The band search that the vco bench's window check runs holds 0.75 V
