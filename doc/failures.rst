@@ -582,6 +582,17 @@ Detector benches stepped their sources inside the later pulse
    allows. The benches now step their sources 3.5 ns before the edge, where
    the sampler tracks again: 0.08 fC apart in a rerun of the same deck.
 
+Frequency loop wound up against the cold band's peak
+   At the cold crossing the model's lock took 10.62 us from 2% low at
+   180 deg. Band 5 there peaks 0.27 V under its lock point and folds below
+   it, and the frequency pump's 1.49 V kick through R1 drives vc past the
+   peak, so C1 winds up to the top of the curve and step 3 ends with 16 MHz
+   left in it, under the flag. No rule on the flag, the latch or the counts
+   saw it. A frequency pump that stops at 0.40 V locks all five points
+   within 1.54 us over the model bench's cases, and within 1.74 us from any
+   start error in 0.25% steps. The circuit change is not made (Loop design,
+   section At the slow, cold crossing).
+
 Drawn detector and I/Q trim
 ---------------------------
 

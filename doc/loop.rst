@@ -116,3 +116,192 @@ eight start phases, of 1.49, 1.67 and 1.51 us at tt, ss and ff, and relocks
 after a PFD upset in 0.60, 0.83 and 0.33 us (model bench in the third CI run
 of 2026-12-21, on b0369c7, on block figures measured on the schematic). A larger C2 switched onto vc during
 step 3 only (2 to 10 pF) made the lock slower, as did a weaker pump.
+
+At the slow, cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, -40 C and 1.71 V the model's worst lock time is 10.62 us, from one
+start 2% low with div32 180 deg after the reference; the start 0.84% high (the
+band's reach) at 180 deg takes 3.33 us, and every other start phase 0.6 to
+1.5 us. The cause is the chosen band's tuning curve, not the loop's damping.
+Band 5 there peaks at 0.60 V, 0.27 V under the lock point and only 58.8 MHz
+above the target, and falls again below it (4.034 GHz at 0.3 V against
+4.059 GHz at 0.6 V, as measured). The frequency pump's kick through R1,
+1.49 V, reaches far past that peak. When the PFD opens with a long UP, vc runs
+down to 0.43 V, where the proportional path has lost its gain and then turns
+it round; the oscillator runs only about 42 MHz fast on the mean, the divided
+phase takes about 55 cycles to walk back from 180 deg, and C1 integrates all
+that time up to the curve's peak (0.485 V, 57 MHz fast). The loop then unwinds
+along the slow mode of R1 C1 (235 ns) with the divided phase about 60 deg,
+inside the 90-degree flag, and R1 carrying 0.24 V: at the 116th cycle C1
+still holds 16 MHz of error, which the mean frequency (8 MHz slow) hides.
+The sampling loop cannot pull that in, slips and times out. The ringing in
+step 3 is this wind-up against the curve's peak and its tail.
+
+The linear frequency loop is alike at the five points; the cold point differs
+in where its band folds (model, on each point's loop parameters from its
+model bench run of 2026-12-21, block figures on the schematic with the
+detector extracted; slope and damping at the lock point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Band, gain code
+     - Lock point (V)
+     - Oscillator gain (MHz/V)
+     - Frequency pump (uA)
+     - Pump into R1 (V)
+     - Natural frequency (MHz), damping
+     - R1 C1 (ns)
+     - Band's peak (V), above the target (MHz)
+   * - ss, -40 C, 1.71 V
+     - 5, 0
+     - 0.869
+     - 395
+     - 340
+     - 1.49
+     - 1.41, 1.04
+     - 235
+     - 0.60, 58.8
+   * - ff, 125 C, 1.71 V
+     - 8, 2
+     - 0.731
+     - 229
+     - 692
+     - 2.63
+     - 1.72, 0.87
+     - 162
+     - 0.30 or lower, 85.4
+   * - tt
+     - 7, 0
+     - 0.845
+     - 315
+     - 482
+     - 1.97
+     - 1.58, 0.97
+     - 196
+     - 0.30 or lower, 91.2
+   * - ss
+     - 3, 1
+     - 0.744
+     - 270
+     - 508
+     - 2.41
+     - 1.42, 1.14
+     - 254
+     - 0.30 or lower, 96.5
+   * - ff
+     - 12, 0
+     - 0.861
+     - 306
+     - 473
+     - 1.66
+     - 1.64, 0.77
+     - 150
+     - 0.45, 64.2
+
+The cold pump is the weakest and the cold oscillator's gain the highest, but
+their product is the other points', and a 490 uA pump there changes nothing
+(10.63 us). Candidates, each run through the model bench's cases (both start
+errors, eight start phases, and relock after a PFD upset on either side at
+eight points of a period; worst settled time, lock / relock, in us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss, -40 C
+     - ff, 125 C
+     - tt
+     - ss
+     - ff
+     - Verdict
+   * - none
+     - 10.62 / 0.42
+     - 1.45 / 0.42
+     - 1.47 / 0.58
+     - 1.57 / 0.76
+     - 1.46 / 0.19
+     -
+   * - step 3 waits with the dead zone on until the flag is clear, at most
+       32 cycles
+     - 1.70 / 0.42
+     - 1.61 / 0.42
+     - 1.66 / 0.58
+     - 1.78 / 0.76
+     - 1.55 / 0.19
+     - rejected: moves the bad start phase, 11.0 us at -0.75% and 112.5 deg
+   * - step 3 at least 160 cycles
+     - 1.86 / 0.42
+     - 1.82 / 0.42
+     - 1.86 / 0.58
+     - 2.04 / 0.76
+     - 1.78 / 0.19
+     - rejected: lock flag 1.79 us everywhere, ss over 2 us
+   * - frequency pump x 0.7
+     - 3.78 / 0.22
+     - 1.45 / 0.42
+     - 1.58 / 0.52
+     - 1.54 / 0.75
+     - 2.14 / 0.18
+     - rejected
+   * - frequency pump scaled with the gain code
+     - 2.34 / 0.22
+     - 1.45 / 0.42
+     - 1.51 / 0.52
+     - 1.55 / 0.75
+     - 3.10 / 0.18
+     - rejected
+   * - pump's low compliance 0.35 V
+     - 1.82 / 0.42
+     - 1.47 / 0.39
+     - 1.47 / 0.58
+     - 1.55 / 0.76
+     - 1.46 / 0.19
+     - meets, little margin cold
+   * - pump's low compliance 0.40 V
+     - 1.51 / 0.42
+     - 1.42 / 0.39
+     - 1.46 / 0.58
+     - 1.54 / 0.76
+     - 1.46 / 0.19
+     - proposed
+   * - pump's low compliance 0.45 V
+     - 1.51 / 0.42
+     - 1.50 / 0.39
+     - 1.46 / 0.58
+     - 1.54 / 0.76
+     - 1.46 / 0.19
+     - meets
+   * - pump's low compliance 0.55 V
+     - 1.51 / 0.42
+     - two starts never lock
+     - 1.51 / 0.58
+     - 1.65 / 0.76
+     - 1.55 / 0.19
+     - rejected: the start 2% high at ff, 125 C lies at 0.34 V
+
+The lock flag comes at 1.44 us in every case but the two rejected sequencer
+rules. The logic sees neither the wind-up nor its tail: the flag stays clear
+from the 37th cycle, the activity latch is off in step 3, and a count of
+div64 in 32 reference cycles resolves 6%, against the 0.4% left.
+
+The proposed fix is a circuit change, not made here: the frequency pump stops
+pulling vc down at 0.40 V, an anti-wind-up limit that keeps the loop on the
+falling part of every band it may choose. From every start error between the
+band's reaches in 0.25% steps and sixteen start phases, the worst lock time
+is 1.62, 1.51, 1.66, 1.74 and 1.54 us at the cold crossing, the hot crossing,
+tt, ss and ff, against 10.70 (21 of 208 starts over 2 us), 1.54, 1.66, 1.78
+and 1.56 us as the design stands. It costs the frequency loop the tuning from
+0.4 down to 0.3 V inside a band (14 MHz of band 8's reach at the hot
+crossing, 13 MHz at ss; none that a lock point needs, since every lock point
+lies at 0.66 to 0.92 V), and a limiting device on vc whose leak at the lock
+point adds to the sampling pump's offset, which must stay well under the
+pump's 2 to 3 uA peak. Not run: the model holds both pumps at the one
+compliance, where the circuit would limit the frequency pump alone; the pump's
+compliance in the model is the design's 0.2 V, not measured, so the first
+step is the pump's current against vc at the cold crossing; no transistor
+simulation of the limit was made. ``tests/test_acquisition.py`` keeps the
+wind-up and the limit's lock on the cold crossing's parameters
+(``tests/cases/model_cold.json``).

@@ -16,6 +16,7 @@ from cobquad.acquisition import (
     searched_band,
     voltage_for,
     worst_case,
+    _Sequencer,
 )
 from cobquad.loop_parameters import LoopParameters
 from cobquad.loop_model import ModelError, oscillator_frequency_hz
@@ -233,6 +234,50 @@ def test_an_upset_the_dead_zone_hides_keeps_lock():
     result = relock_time(case(), 0.75, "dn", gain_code=0)
     assert result.flag_s == 0.0
     assert result.settled_s < PERIOD
+
+
+# slow, cold crossing: band 5 folds under its lock point
+
+def cold(**changes):
+    parameters = LoopParameters.from_json((CASES / "model_cold.json").read_text())
+    return dataclasses.replace(parameters, **changes)
+
+
+def cold_hand_over(compliance):
+    """Frequency at C1's voltage against the target when step 3 ends, from 2% low at 180 deg."""
+    parameters = cold(pump_compliance_v=compliance)
+    model = AcquisitionModel(parameters)
+    model.pins = dataclasses.replace(model.pins, gain=0)
+    model.start_at(voltage_for(parameters, 5, 0.98 * 4e9), divided_lag_deg=180.0, band=5)
+    assert _Sequencer(model, 5, 0).frequency_loop()
+    v1 = model.tuning_voltages()[0]
+    return model.time, model.curve.frequency(v1) - 4e9
+
+
+def test_cold_band_peaks_under_its_lock_point():
+    parameters = cold()
+    lock = voltage_for(parameters, 5, 4e9)
+    grid = [0.3 + 0.01 * k for k in range(121)]
+    frequencies = [oscillator_frequency_hz(parameters, 5, v) for v in grid]
+    peak = grid[frequencies.index(max(frequencies))]
+    assert 0.85 < lock < 0.89
+    assert 0.5 < peak < 0.7
+    assert 50e6 < max(frequencies) - 4e9 < 65e6
+
+
+def test_frequency_loop_winds_up_past_the_cold_fold():
+    # the design's 0.2 V lets the pump's kick through R1 drive vc past the peak
+    end, error = cold_hand_over((0.2, 1.6))
+    assert end == pytest.approx(116 * PERIOD, abs=PERIOD)
+    assert error > 10e6
+    assert lock_time(cold(), -0.02, 180.0, band=5, gain_code=0).settled_s > 5e-6
+
+
+def test_pump_stopped_above_the_cold_fold_locks_in_time():
+    _, error = cold_hand_over((0.4, 1.6))
+    assert abs(error) < 5e6
+    result = lock_time(cold(pump_compliance_v=(0.4, 1.6)), -0.02, 180.0, band=5, gain_code=0)
+    assert result.settled_s < 2e-6
 
 
 @pytest.mark.parametrize("order", [1, -1])
