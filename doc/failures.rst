@@ -589,9 +589,11 @@ Frequency loop wound up against the cold band's peak
    peak, so C1 winds up to the top of the curve and step 3 ends with 16 MHz
    left in it, under the flag. No rule on the flag, the latch or the counts
    saw it. A frequency pump that stops at 0.40 V locks all five points
-   within 1.54 us over the model bench's cases, and within 1.74 us from any
-   start error in 0.25% steps. The circuit change is not made (Loop design,
-   section At the slow, cold crossing).
+   within 1.54 us at 125 MHz over the model bench's cases, but at the cold
+   crossing with a 125.68 MHz reference, where band 5 locks 37 MHz under its
+   peak, it gives 10.60 us against 4.48 as the design stands: the frequency
+   loop's overshoot is larger than that room. The fix is open and no circuit
+   change is made (Loop design, section At the slow, cold crossing).
 
 Drawn detector and I/Q trim
 ---------------------------

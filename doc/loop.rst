@@ -266,7 +266,7 @@ eight points of a period; worst settled time, lock / relock, in us):
      - 1.46 / 0.58
      - 1.54 / 0.76
      - 1.46 / 0.19
-     - proposed
+     - meets at 125 MHz; not over the reference range
    * - pump's low compliance 0.45 V
      - 1.51 / 0.42
      - 1.50 / 0.39
@@ -287,21 +287,77 @@ rules. The logic sees neither the wind-up nor its tail: the flag stays clear
 from the 37th cycle, the activity latch is off in step 3, and a count of
 div64 in 32 reference cycles resolves 6%, against the 0.4% left.
 
-The proposed fix is a circuit change, not made here: the frequency pump stops
-pulling vc down at 0.40 V, an anti-wind-up limit that keeps the loop on the
-falling part of every band it may choose. From every start error between the
-band's reaches in 0.25% steps and sixteen start phases, the worst lock time
-is 1.62, 1.51, 1.66, 1.74 and 1.54 us at the cold crossing, the hot crossing,
-tt, ss and ff, against 10.70 (21 of 208 starts over 2 us), 1.54, 1.66, 1.78
-and 1.56 us as the design stands. It costs the frequency loop the tuning from
-0.4 down to 0.3 V inside a band (14 MHz of band 8's reach at the hot
-crossing, 13 MHz at ss; none that a lock point needs, since every lock point
-lies at 0.66 to 0.92 V), and a limiting device on vc whose leak at the lock
-point adds to the sampling pump's offset, which must stay well under the
-pump's 2 to 3 uA peak. Not run: the model holds both pumps at the one
-compliance, where the circuit would limit the frequency pump alone; the pump's
-compliance in the model is the design's 0.2 V, not measured, so the first
-step is the pump's current against vc at the cold crossing; no transistor
-simulation of the limit was made. ``tests/test_acquisition.py`` keeps the
-wind-up and the limit's lock on the cold crossing's parameters
-(``tests/cases/model_cold.json``).
+The best candidate is a circuit change, not made here: the frequency pump
+stops pulling vc down at 0.40 V, an anti-wind-up limit that keeps vc off the
+fold. From every start error between the band's reaches in 0.25% steps and
+sixteen start phases, at 125 MHz, the worst lock time is 1.62, 1.51, 1.66,
+1.74 and 1.54 us at the cold crossing, the hot crossing, tt, ss and ff,
+against 10.70 (21 of 208 starts over 2 us), 1.54, 1.66, 1.78 and 1.56 us as
+the design stands.
+
+It does not hold over the reference range. With each point's band kept and
+the reference moved so that the lock point lies 55 mV under the mid preset,
+at it, 0.1 V over it and at 0.92 V (the bench's cases at each, gain code as
+the logic chooses it; the two lowest at the cold crossing lie past the band's
+reach as the bench reads it), 18 lock points in all, the limit helps at ff
+and fails at the cold crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Reference (MHz)
+     - Lock point (V)
+     - Room under the band's peak (MHz)
+     - Design, lock / relock (us)
+     - With the limit at 0.40 V (us)
+   * - ss, -40 C, 1.71 V
+     - 125.68
+     - 0.812
+     - 37
+     - 4.48 / 0.47
+     - 10.60 / 0.47
+   * - ss, -40 C, 1.71 V
+     - 124.38
+     - 0.920
+     - 79
+     - 1.68 / 0.48
+     - 1.52 / 0.48
+   * - ff
+     - 126.08
+     - 0.732
+     - 30
+     - 4.74 / 0.39
+     - 1.66 / 0.39
+   * - ss
+     - 125.75
+     - 0.658
+     - 72
+     - 1.82 / 0.78
+     - 1.55 / 0.72
+   * - ss
+     - 123.60
+     - 0.920
+     - 141
+     - 2.02 / 0.63
+     - 2.02 / 0.63
+
+The other 13 lock points lock within 1.66 us as the design stands and
+1.70 us with the limit. At 125.68 MHz at the cold crossing the frequency
+loop's overshoot from a start 2% low (57 MHz at 125 MHz) is larger than the
+37 MHz left under band 5's peak, and the limit only moves where C1 winds up.
+A fix that holds there needs a frequency loop whose overshoot stays under
+the least room left under a band's peak over the reference range, or a
+search that keeps that room; it is open. The limit would also cost the
+frequency loop the tuning from 0.4 down to 0.3 V inside a band (14 MHz of
+band 8's reach at the hot crossing, 13 MHz at ss) and add a limiting
+device's leak at vc to the sampling pump's offset.
+
+Not run: the model holds both pumps at the one compliance, where the
+circuit would limit the frequency pump alone; the pump's compliance in the
+model is the design's 0.2 V, not measured, and the pump's current against
+vc at the cold crossing is the first figure to take; no transistor
+simulation of the limit was made. The figures are the model on each point's
+parameters from its model bench run of 2026-12-21. ``tests/test_acquisition.py``
+keeps the wind-up and the limit's lock at 125 MHz on the cold crossing's
+parameters (``tests/cases/model_cold.json``).
