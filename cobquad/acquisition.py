@@ -29,6 +29,7 @@ STEP3_CLEAR = 32
 STEP3_TIMEOUT = 2048
 STEP4_CLEAR = 64
 STEP4_TIMEOUT = 1024
+STEP4_FLAGGED = 16
 RETURNS = 3
 REQUALIFY_CLEAR = 32
 SLIP_WINDOW = 1024
@@ -775,17 +776,23 @@ class _Sequencer:
         return False
 
     def sampling_loop(self):
-        """Step 4: lock after STEP4_CLEAR cycles with the flag and latch clear; None on its timeout.
+        """Step 4: lock after STEP4_CLEAR cycles with the flag and latch clear; None on its timeout
+        or after STEP4_FLAGGED cycles in a row with the flag set.
 
         A latch event clears the latch and starts the count again.
         """
         pins = sequencer_pins(self.band, self.gain, 4)
         clearing = replace(pins, clear=True)
         clear = 0
+        flagged = 0
         latched = False
         for _ in range(STEP4_TIMEOUT):
             out = self.cycle(clearing if latched else pins)
             latched = out.activity
+            # a slipping divided phase: lock, which needs the flag clear, cannot come
+            flagged = flagged + 1 if out.flag else 0
+            if flagged >= STEP4_FLAGGED:
+                return None
             clear = clear + 1 if not (out.flag or out.activity) else 0
             if clear >= STEP4_CLEAR:
                 return self.model.time

@@ -588,12 +588,16 @@ Frequency loop wound up against the cold band's peak
    it, and the frequency pump's 1.49 V kick through R1 drives vc past the
    peak, so C1 winds up to the top of the curve and step 3 ends with 16 MHz
    left in it, under the flag. No rule on the flag, the latch or the counts
-   saw it. A frequency pump that stops at 0.40 V locks all five points
-   within 1.54 us at 125 MHz over the model bench's cases, but at the cold
-   crossing with a 125.68 MHz reference, where band 5 locks 37 MHz under its
-   peak, it gives 10.60 us against 4.48 as the design stands: the frequency
-   loop's overshoot is larger than that room. The fix is open and no circuit
-   change is made (Loop design, section At the slow, cold crossing).
+   saw it in step 3, but the sampling loop's slips afterwards set the flag on
+   every cycle; step 4 now returns to step 3 after 16 such cycles instead of
+   its 1024-cycle timeout, which brings the case to 3.03 us and the point's
+   worst to 3.33 us. A frequency pump that stops at 0.40 V locks all five
+   points within 1.54 us at 125 MHz over the model bench's cases, but at
+   the cold crossing with a 125.68 MHz reference, where band 5 locks 37 MHz
+   under its peak, it gives 3.60 us with the step-4 rule: the frequency
+   loop's overshoot is larger than that room. The fix of the wind-up is open
+   and no circuit change is made (Loop design, section At the slow, cold
+   crossing).
 
 Drawn detector and I/Q trim
 ---------------------------

@@ -236,6 +236,8 @@ restarts on either.
    * - Step 3 longer than 2048 cycles, step 4 longer than 1024, or no
        requalification within 1024
      - return to step 3
+   * - Flag set at 8 logic cycles in a row in step 4 (16 reference cycles)
+     - return to step 3, as on the timeout
    * - Third return to step 3
      - band search again; the count clears after 1024 cycles of lock without
        an event
@@ -324,6 +326,12 @@ cannot go stale.
      - flag held set over the first 100 reference cycles of step 3 (tt): the
        model's step 3 ends on the clear run at 132 cycles, and the logic's
        opening and length are checked against it
+   * - ``step4_flag_run``
+     - flag held set over 100 reference cycles from the first step 4 on (tt):
+       the logic returns to step 3 after 16 to 28 reference cycles of step 4
+       (16 flagged cycles, behind the bench step that sees step 4, the two
+       flops and the pin register; 26 in the run), without a band search, and
+       locks
    * - ``calibration_fails``
      - comparator stuck high and flag held clear: step 3 lasts 58 logic
        cycles, within one of 116 reference cycles, the trim search ends with trim 16 and the limit bit, and the

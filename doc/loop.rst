@@ -120,7 +120,7 @@ step 3 only (2 to 10 pF) made the lock slower, as did a weaker pump.
 At the slow, cold crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss, -40 C and 1.71 V the model's worst lock time is 10.62 us, from one
+At ss, -40 C and 1.71 V the model's worst lock time was 10.62 us, from one
 start 2% low with div32 180 deg after the reference; the start 0.84% high (the
 band's reach) at 180 deg takes 3.33 us, and every other start phase 0.6 to
 1.5 us. The cause is the chosen band's tuning curve, not the loop's damping.
@@ -135,8 +135,9 @@ that time up to the curve's peak (0.485 V, 57 MHz fast). The loop then unwinds
 along the slow mode of R1 C1 (235 ns) with the divided phase about 60 deg,
 inside the 90-degree flag, and R1 carrying 0.24 V: at the 116th cycle C1
 still holds 16 MHz of error, which the mean frequency (8 MHz slow) hides.
-The sampling loop cannot pull that in, slips and times out. The ringing in
-step 3 is this wind-up against the curve's peak and its tail.
+The sampling loop cannot pull that in; it slips, and step 4 ran to its
+1024-cycle timeout. The ringing in step 3 is this wind-up against the
+curve's peak and its tail.
 
 The linear frequency loop is alike at the five points; the cold point differs
 in where its band folds (model, on each point's loop parameters from its
@@ -205,7 +206,8 @@ The cold pump is the weakest and the cold oscillator's gain the highest, but
 their product is the other points', and a 490 uA pump there changes nothing
 (10.63 us). Candidates, each run through the model bench's cases (both start
 errors, eight start phases, and relock after a PFD upset on either side at
-eight points of a period; worst settled time, lock / relock, in us):
+eight points of a period; worst settled time, lock / relock, in us; each on
+the model before the step-4 rule below, but for the rule's own row):
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +255,13 @@ eight points of a period; worst settled time, lock / relock, in us):
      - 1.55 / 0.75
      - 3.10 / 0.18
      - rejected
+   * - step 4 returns to step 3 after 16 cycles in a row with the flag set
+     - 3.33 / 0.42
+     - 1.45 / 0.42
+     - 1.47 / 0.58
+     - 1.57 / 0.76
+     - 1.46 / 0.19
+     - made: no cost at the other points; the cold crossing still over 2 us
    * - pump's low compliance 0.35 V
      - 1.82 / 0.42
      - 1.47 / 0.39
@@ -282,25 +291,33 @@ eight points of a period; worst settled time, lock / relock, in us):
      - 1.55 / 0.19
      - rejected: the start 2% high at ff, 125 C lies at 0.34 V
 
-The lock flag comes at 1.44 us in every case but the two rejected sequencer
-rules. The logic sees neither the wind-up nor its tail: the flag stays clear
-from the 37th cycle, the activity latch is off in step 3, and a count of
-div64 in 32 reference cycles resolves 6%, against the 0.4% left.
+The logic sees neither the wind-up nor its tail: the flag stays clear from
+the 37th cycle of step 3, the activity latch is off there, and a count of
+div64 in 32 reference cycles resolves 6%, against the 0.4% left. What it can
+see is the sampling loop slipping afterwards, with the flag set on every
+cycle, where the design waited out step 4's 1024-cycle timeout. Step 4 now
+returns to step 3 after 16 cycles in a row with the flag set (Start-up
+sequencer, step 4), since lock, which needs the flag clear, cannot come then. That
+change is made in the model and the logic. It brings the cold crossing's
+10.62 us to 3.33 us (the start 0.84% high at 180 deg, which never slips in
+step 4) and changes no other point's figure; it cuts the slips' cost and
+not the wind-up, so the lock row at the cold crossing stays missed.
 
-The best candidate is a circuit change, not made here: the frequency pump
-stops pulling vc down at 0.40 V, an anti-wind-up limit that keeps vc off the
-fold. From every start error between the band's reaches in 0.25% steps and
-sixteen start phases, at 125 MHz, the worst lock time is 1.62, 1.51, 1.66,
-1.74 and 1.54 us at the cold crossing, the hot crossing, tt, ss and ff,
-against 10.70 (21 of 208 starts over 2 us), 1.54, 1.66, 1.78 and 1.56 us as
-the design stands.
+The best candidate for the wind-up itself is a circuit change, not made
+here: the frequency pump stops pulling vc down at 0.40 V, an anti-wind-up
+limit that keeps vc off the fold. From every start error between the band's
+reaches in 0.25% steps and sixteen start phases, at 125 MHz, the worst lock
+time as the design stood was 10.70 (21 of 208 starts over 2 us), 1.54, 1.66,
+1.78 and 1.56 us at the cold crossing, the hot crossing, tt, ss and ff; with
+the step-4 rule it is 3.94 us at the cold crossing and the same elsewhere;
+with the limit and the rule 1.62, 1.51, 1.66, 1.74 and 1.54 us.
 
-It does not hold over the reference range. With each point's band kept and
-the reference moved so that the lock point lies 55 mV under the mid preset,
-at it, 0.1 V over it and at 0.92 V (the bench's cases at each, gain code as
-the logic chooses it; the two lowest at the cold crossing lie past the band's
-reach as the bench reads it), 18 lock points in all, the limit helps at ff
-and fails at the cold crossing:
+Neither holds over the reference range. With each point's band kept and the
+reference moved so that the lock point lies 55 mV under the mid preset, at
+it, 0.1 V over it and at 0.92 V (the bench's cases at each, gain code as the
+logic chooses it; the two lowest at the cold crossing lie past the band's
+reach as the bench reads it), 18 lock points in all, the worst lock times
+are (us; relock within 0.78 us in every column):
 
 .. list-table::
    :header-rows: 1
@@ -309,55 +326,68 @@ and fails at the cold crossing:
      - Reference (MHz)
      - Lock point (V)
      - Room under the band's peak (MHz)
-     - Design, lock / relock (us)
-     - With the limit at 0.40 V (us)
+     - Design before
+     - Step-4 rule
+     - Limit at 0.40 V alone
+     - Rule and limit
    * - ss, -40 C, 1.71 V
      - 125.68
      - 0.812
      - 37
-     - 4.48 / 0.47
-     - 10.60 / 0.47
+     - 4.48
+     - 4.48
+     - 10.60
+     - 3.60
    * - ss, -40 C, 1.71 V
      - 124.38
      - 0.920
      - 79
-     - 1.68 / 0.48
-     - 1.52 / 0.48
+     - 1.68
+     - 1.68
+     - 1.52
+     - 1.52
    * - ff
      - 126.08
      - 0.732
      - 30
-     - 4.74 / 0.39
-     - 1.66 / 0.39
+     - 4.74
+     - 2.70
+     - 1.66
+     - 1.66
    * - ss
      - 125.75
      - 0.658
      - 72
-     - 1.82 / 0.78
-     - 1.55 / 0.72
+     - 1.82
+     - 1.82
+     - 1.55
+     - 1.55
    * - ss
      - 123.60
      - 0.920
      - 141
-     - 2.02 / 0.63
-     - 2.02 / 0.63
+     - 2.02
+     - 2.02
+     - 2.02
+     - 2.02
 
-The other 13 lock points lock within 1.66 us as the design stands and
-1.70 us with the limit. At 125.68 MHz at the cold crossing the frequency
-loop's overshoot from a start 2% low (57 MHz at 125 MHz) is larger than the
-37 MHz left under band 5's peak, and the limit only moves where C1 winds up.
-A fix that holds there needs a frequency loop whose overshoot stays under
-the least room left under a band's peak over the reference range, or a
-search that keeps that room; it is open. The limit would also cost the
-frequency loop the tuning from 0.4 down to 0.3 V inside a band (14 MHz of
-band 8's reach at the hot crossing, 13 MHz at ss) and add a limiting
-device's leak at vc to the sampling pump's offset.
+The other 13 lock points lock within 1.66 us in every column but the limit's
+1.70. At 125.68 MHz at the cold crossing the frequency loop's overshoot from
+a start 2% low (57 MHz at 125 MHz) is larger than the 37 MHz left under
+band 5's peak, and the limit only moves where C1 winds up. A fix that holds
+there needs a frequency loop whose overshoot stays under the least room left
+under a band's peak over the reference range, or a search that keeps that
+room; it is open. The limit would also cost the frequency loop the tuning
+from 0.4 down to 0.3 V inside a band (14 MHz of band 8's reach at the hot
+crossing, 13 MHz at ss) and add a limiting device's leak at vc to the
+sampling pump's offset.
 
 Not run: the model holds both pumps at the one compliance, where the
 circuit would limit the frequency pump alone; the pump's compliance in the
 model is the design's 0.2 V, not measured, and the pump's current against
 vc at the cold crossing is the first figure to take; no transistor
 simulation of the limit was made. The figures are the model on each point's
-parameters from its model bench run of 2026-12-21. ``tests/test_acquisition.py``
-keeps the wind-up and the limit's lock at 125 MHz on the cold crossing's
-parameters (``tests/cases/model_cold.json``).
+parameters from its model bench run of 2026-12-21; those before the step-4
+rule are from the model as it stood before it. ``tests/test_acquisition.py``
+keeps the wind-up, the step-4 return and the limit's lock at 125 MHz on the
+cold crossing's parameters (``tests/cases/model_cold.json``).

@@ -46,7 +46,9 @@ presets are taps of a resistor ladder at 4/12, 5/12 and 7/12 of the supply,
      - Sampling loop
      - Turns the dead zone and the guard on and enables the sampling pump.
        Lock is declared after 64 reference cycles with the activity latch
-       and the flag clear.
+       and the flag clear. A flag set at 8 logic cycles in a row (16
+       reference cycles) ends the step as its timeout does: the divided
+       phase is slipping, and lock cannot come while the flag is set.
    * - 5
      - I/Q trim
      - Binary search of the trim code to the detector's flip, then a second

@@ -5,7 +5,8 @@
 // frequency loop opens with the dead zone, guard and latch clear on, which
 // resets a PFD state beyond 180 deg, and then runs as a plain PFD loop. In
 // lock it watches the PFD's activity latch and returns to the frequency loop
-// on a second latch event, on a failed requalification or on a step timeout.
+// on a second latch event, on a failed requalification, on a step timeout or
+// when the flag stays set in the sampling loop.
 module sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -59,6 +60,8 @@ module sequencer (
   localparam logic [5:0]  QualifyCycles     = 6'd32;
   localparam logic [5:0]  RequalifyCycles   = 6'd16;
   localparam logic [12:0] Step4Timeout      = 13'd512;
+  // flag samples in a row that end step 4: the divided phase is slipping
+  localparam logic [3:0]  FlagRunCycles     = 4'd8;
   localparam logic [9:0]  RequalifyTimeout  = 10'd512;
   localparam logic [9:0]  EventWindow       = 10'd512;
   localparam logic [9:0]  CalmCycles        = 10'd512;
@@ -92,6 +95,7 @@ module sequencer (
   logic [11:0] count_mid;
   logic [4:0]  clean;
   logic [5:0]  qualify;
+  logic [3:0]  flagged;
   logic [9:0]  requalify;
   logic [9:0]  event_timer;
   logic [9:0]  calm;
@@ -182,7 +186,9 @@ module sequencer (
     failure = 1'b0;
     case (state)
       Frequency: failure = !step3_done && timer == Step3Timeout - 13'd1;
-      Sampling:  failure = qualify != QualifyCycles && timer == Step4Timeout - 13'd1;
+      Sampling:  failure = qualify != QualifyCycles
+                           && (timer == Step4Timeout - 13'd1
+                               || (flag && flagged == FlagRunCycles - 4'd1));
       Trim, Locked: begin
         if (activity_event) failure = event_timer != '0;
         else failure = !lock_state && qualify < RequalifyCycles
@@ -198,6 +204,13 @@ module sequencer (
     else if (!in_lock_steps) qualify <= '0;
     else if (activity || flag) qualify <= '0;
     else if (qualify != QualifyCycles) qualify <= qualify + 6'd1;
+  end
+
+  // step 4: flag samples in a row
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) flagged <= '0;
+    else if (state != Sampling || !flag) flagged <= '0;
+    else if (flagged != FlagRunCycles) flagged <= flagged + 4'd1;
   end
 
   // steps

@@ -270,7 +270,32 @@ def test_frequency_loop_winds_up_past_the_cold_fold():
     end, error = cold_hand_over((0.2, 1.6))
     assert end == pytest.approx(116 * PERIOD, abs=PERIOD)
     assert error > 10e6
-    assert lock_time(cold(), -0.02, 180.0, band=5, gain_code=0).settled_s > 5e-6
+    assert lock_time(cold(), -0.02, 180.0, band=5, gain_code=0).settled_s > 2e-6
+
+
+def test_slipping_sampling_loop_returns_to_step_three():
+    parameters = cold()
+    model = AcquisitionModel(parameters)
+    model.pins = dataclasses.replace(model.pins, gain=0)
+    model.start_at(voltage_for(parameters, 5, 0.98 * 4e9), divided_lag_deg=180.0, band=5)
+    sequencer = _Sequencer(model, 5, 0)
+    assert sequencer.frequency_loop()
+    start = model.time
+    flags = []
+    cycle = sequencer.cycle
+
+    def watched(pins):
+        out = cycle(pins)
+        flags.append(out.flag)
+        return out
+
+    sequencer.cycle = watched
+    assert sequencer.sampling_loop() is None
+    cycles = round((model.time - start) / PERIOD)
+    # 16 flagged cycles in a row end step 4, long before its 1024-cycle timeout
+    assert 16 <= cycles < 200
+    assert flags[-16:] == [True] * 16
+    assert False in flags[-17:-16]
 
 
 def test_pump_stopped_above_the_cold_fold_locks_in_time():

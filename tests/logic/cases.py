@@ -15,7 +15,7 @@ TESTS = (
     "startup_tt", "startup_ss", "startup_ff", "reference_121_875", "reference_128_125",
     "reference_121_875_ff",
     "reference_135", "reference_135_tt", "reference_145", "reference_110", "reference_absent",
-    "step3_flag_binds",
+    "step3_flag_binds", "step4_flag_run",
     "calibration_fails", "registers",
 )
 
@@ -48,6 +48,7 @@ CASES = {
         "step3_opening", "step3_length",
     ),
     "step3_flag_binds": ("lock", "step3_opening", "step3_length", "model_clear_run_binds"),
+    "step4_flag_run": ("returned_to_step3", "flag_run_length", "no_band_search", "lock"),
     "calibration_fails": (
         "lock", "step3_minimum_binds", "trim_at_limit", "trim_mean", "no_hang", "status_register",
     ),

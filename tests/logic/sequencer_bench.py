@@ -10,7 +10,7 @@ from checks import (
     expected_gains, expected_trims, first_span, first_time, locked_levels, logic_step3_end,
     model_step3_cycles, rate_ratio, sequence, step3_timing,
 )
-from cobquad.acquisition import STEP3_CLEAR, STEP3_LEAST, STEP3_RESET
+from cobquad.acquisition import STEP3_CLEAR, STEP3_LEAST, STEP3_RESET, STEP4_FLAGGED
 from harness import Bench, Forced
 
 LOCK_LIMIT_S = 300e-6
@@ -387,6 +387,30 @@ async def step3_flag_binds(dut):
     found = judge_step3(bench)
     bench.check("model_clear_run_binds", found[:1] == [FLAG_HELD + STEP3_CLEAR],
                 f"model's step 3 of {found} reference cycles")
+
+
+@cocotb.test()
+async def step4_flag_run(dut):
+    """The flag held set over FLAG_HELD reference cycles from the first step 4 on (tt)."""
+    loop, parameters = harness.make_loop("tt", 125e6)
+    forced = Forced(loop)
+    bench = Bench(dut, forced, "step4_flag_run", 125e6)
+    await bench.start()
+    entered = await bench.run_until(lambda sample: sample.step == 4, LOCK_LIMIT_S)
+    if entered is not None:
+        forced.flag_until = bench.now + FLAG_HELD / 125e6
+    await reach_lock(bench, trim=False)
+    after = [sample for sample in bench.samples if entered is not None and sample.time >= entered]
+    returned = next((sample for sample in after if sample.step == 3), None)
+    cycles = (reference_cycles(bench, after[0].changed, returned.changed)
+              if returned is not None else None)
+    bench.check("returned_to_step3", returned is not None, f"steps {sequence(after)}")
+    # the flag's run, behind the bench step that sees step 4, the flag's own delay
+    # to the pins and the pin register
+    bench.check("flag_run_length",
+                cycles is not None and STEP4_FLAGGED <= cycles <= STEP4_FLAGGED + FLAG_DELAY + 2,
+                f"{cycles} reference cycles in step 4")
+    bench.check("no_band_search", 2 not in sequence(after))
 
 
 @cocotb.test()
