@@ -297,11 +297,14 @@ div64 in 32 reference cycles resolves 6%, against the 0.4% left. What it can
 see is the sampling loop slipping afterwards, with the flag set on every
 cycle, where the design waited out step 4's 1024-cycle timeout. Step 4 now
 returns to step 3 after 16 cycles in a row with the flag set (Start-up
-sequencer, step 4), since lock, which needs the flag clear, cannot come then. That
-change is made in the model and the logic. It brings the cold crossing's
-10.62 us to 3.33 us (the start 0.84% high at 180 deg, which never slips in
-step 4) and changes no other point's figure; it cuts the slips' cost and
-not the wind-up, so the lock row at the cold crossing stays missed.
+sequencer, step 4), since lock, which needs the flag clear, cannot come
+then. That change is made in the model and the logic. It brings the cold crossing's
+10.62 us to 3.33 us and changes no other point's figure. The 3.33 us
+start, 0.84% high at 180 deg, hands over 12 MHz off; its divided phase
+slips about 1 deg a cycle, so step 4 qualifies before the flag sets, and the
+latch events that follow in lock send it back to step 3. The rule cuts the
+slips' cost and not the wind-up, so the lock row at the cold crossing stays
+missed.
 
 The best candidate for the wind-up itself is a circuit change, not made
 here: the frequency pump stops pulling vc down at 0.40 V, an anti-wind-up
