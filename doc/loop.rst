@@ -117,6 +117,284 @@ after a PFD upset in 0.60, 0.83 and 0.33 us (model bench in the third CI run
 of 2026-12-21, on b0369c7, on block figures measured on the schematic). A larger C2 switched onto vc during
 step 3 only (2 to 10 pF) made the lock slower, as did a weaker pump.
 
+At the slow, cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, -40 C and 1.71 V the model's worst lock time was 10.62 us, from one
+start 2% low with div32 180 deg after the reference; the start 0.84% high (the
+band's reach) at 180 deg takes 3.33 us, and every other start phase 0.6 to
+1.5 us. The cause is the chosen band's tuning curve, not the loop's damping.
+Band 5 there peaks at 0.60 V, 0.27 V under the lock point and only 58.8 MHz
+above the target, and falls again below it (4.034 GHz at 0.3 V against
+4.059 GHz at 0.6 V, as measured). The frequency pump's kick through R1,
+1.49 V, reaches far past that peak. When the PFD opens with a long UP, vc runs
+down to 0.43 V, where the proportional path has lost its gain and then turns
+it round; the oscillator runs only about 42 MHz fast on the mean, the divided
+phase takes about 55 cycles to walk back from 180 deg, and C1 integrates all
+that time up to the curve's peak (0.485 V, 57 MHz fast). The loop then unwinds
+along the slow mode of R1 C1 (235 ns) with the divided phase about 60 deg,
+inside the 90-degree flag, and R1 carrying 0.24 V: at the 116th cycle C1
+still holds 16 MHz of error, which the mean frequency (8 MHz slow) hides.
+The sampling loop cannot pull that in; it slips, and step 4 ran to its
+1024-cycle timeout. The ringing in step 3 is this wind-up against the
+curve's peak and its tail.
+
+The linear frequency loop is alike at the five points; the cold point differs
+in where its band folds (model, on each point's loop parameters from its
+model bench run of 2026-12-21, block figures on the schematic with the
+detector extracted; slope and damping at the lock point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Band, gain code
+     - Lock point (V)
+     - Oscillator gain (MHz/V)
+     - Frequency pump (uA)
+     - Pump into R1 (V)
+     - Natural frequency (MHz), damping
+     - R1 C1 (ns)
+     - Band's peak (V), above the target (MHz)
+   * - ss, -40 C, 1.71 V
+     - 5, 0
+     - 0.869
+     - 395
+     - 340
+     - 1.49
+     - 1.41, 1.04
+     - 235
+     - 0.60, 58.8
+   * - ff, 125 C, 1.71 V
+     - 8, 2
+     - 0.731
+     - 229
+     - 692
+     - 2.63
+     - 1.72, 0.87
+     - 162
+     - 0.30 or lower, 85.4
+   * - tt
+     - 7, 0
+     - 0.845
+     - 315
+     - 482
+     - 1.97
+     - 1.58, 0.97
+     - 196
+     - 0.30 or lower, 91.2
+   * - ss
+     - 3, 1
+     - 0.744
+     - 270
+     - 508
+     - 2.41
+     - 1.42, 1.14
+     - 254
+     - 0.30 or lower, 96.5
+   * - ff
+     - 12, 0
+     - 0.861
+     - 306
+     - 473
+     - 1.66
+     - 1.64, 0.77
+     - 150
+     - 0.45, 64.2
+
+The cold pump is the weakest and the cold oscillator's gain the highest, but
+their product is the other points', and a 490 uA pump there changes nothing
+(10.63 us). Candidates, each run through the model bench's cases (both start
+errors, eight start phases, and relock after a PFD upset on either side at
+eight points of a period; worst settled time, lock / relock, in us; each on
+the model before the step-4 rule below, but for the rule's own row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss, -40 C
+     - ff, 125 C
+     - tt
+     - ss
+     - ff
+     - Verdict
+   * - none
+     - 10.62 / 0.42
+     - 1.45 / 0.42
+     - 1.47 / 0.58
+     - 1.57 / 0.76
+     - 1.46 / 0.19
+     -
+   * - step 3 waits with the dead zone on until the flag is clear, at most
+       32 cycles
+     - 1.70 / 0.42
+     - 1.61 / 0.42
+     - 1.66 / 0.58
+     - 1.78 / 0.76
+     - 1.55 / 0.19
+     - rejected: moves the bad start phase, 11.0 us at -0.75% and 112.5 deg
+   * - step 3 at least 160 cycles
+     - 1.86 / 0.42
+     - 1.82 / 0.42
+     - 1.86 / 0.58
+     - 2.04 / 0.76
+     - 1.78 / 0.19
+     - rejected: lock flag 1.79 us everywhere, ss over 2 us
+   * - frequency pump x 0.7
+     - 3.78 / 0.22
+     - 1.45 / 0.42
+     - 1.58 / 0.52
+     - 1.54 / 0.75
+     - 2.14 / 0.18
+     - rejected
+   * - frequency pump scaled with the gain code
+     - 2.34 / 0.22
+     - 1.45 / 0.42
+     - 1.51 / 0.52
+     - 1.55 / 0.75
+     - 3.10 / 0.18
+     - rejected
+   * - step 4 returns to step 3 after 16 cycles in a row with the flag set
+     - 3.33 / 0.42
+     - 1.45 / 0.42
+     - 1.47 / 0.58
+     - 1.57 / 0.76
+     - 1.46 / 0.19
+     - made: no cost at the other points; the cold crossing still over 2 us
+   * - pump's low compliance 0.35 V
+     - 1.82 / 0.42
+     - 1.47 / 0.39
+     - 1.47 / 0.58
+     - 1.55 / 0.76
+     - 1.46 / 0.19
+     - meets, little margin cold
+   * - pump's low compliance 0.40 V
+     - 1.51 / 0.42
+     - 1.42 / 0.39
+     - 1.46 / 0.58
+     - 1.54 / 0.76
+     - 1.46 / 0.19
+     - meets at 125 MHz; not over the reference range
+   * - pump's low compliance 0.45 V
+     - 1.51 / 0.42
+     - 1.50 / 0.39
+     - 1.46 / 0.58
+     - 1.54 / 0.76
+     - 1.46 / 0.19
+     - meets
+   * - pump's low compliance 0.55 V
+     - 1.51 / 0.42
+     - two starts never lock
+     - 1.51 / 0.58
+     - 1.65 / 0.76
+     - 1.55 / 0.19
+     - rejected: the start 2% high at ff, 125 C lies at 0.34 V
+
+The logic sees neither the wind-up nor its tail: the flag stays clear from
+the 37th cycle of step 3, the activity latch is off there, and a count of
+div64 in 32 reference cycles resolves 6%, against the 0.4% left. What it can
+see is the sampling loop slipping afterwards, with the flag set on every
+cycle, where the design waited out step 4's 1024-cycle timeout. Step 4 now
+returns to step 3 after 16 cycles in a row with the flag set (Start-up
+sequencer, step 4), since lock, which needs the flag clear, cannot come
+then. That change is made in the model and the logic. It brings the cold crossing's
+10.62 us to 3.33 us and changes no other point's figure. The 3.33 us
+start, 0.84% high at 180 deg, hands over 12 MHz off; its divided phase
+slips about 1 deg a cycle, so step 4 qualifies before the flag sets, and the
+latch events that follow in lock send it back to step 3. The rule cuts the
+slips' cost and not the wind-up, so the lock row at the cold crossing stays
+missed.
+
+The best candidate for the wind-up itself is a circuit change, not made
+here: the frequency pump stops pulling vc down at 0.40 V, an anti-wind-up
+limit that keeps vc off the fold. From every start error between the band's
+reaches in 0.25% steps and sixteen start phases, at 125 MHz, the worst lock
+time as the design stood was 10.70 (21 of 208 starts over 2 us), 1.54, 1.66,
+1.78 and 1.56 us at the cold crossing, the hot crossing, tt, ss and ff; with
+the step-4 rule it is 3.94 us at the cold crossing and the same elsewhere;
+with the limit and the rule 1.62, 1.51, 1.66, 1.74 and 1.54 us.
+
+Neither holds over the reference range. With each point's band kept and the
+reference moved so that the lock point lies 55 mV under the mid preset, at
+it, 0.1 V over it and at 0.92 V (the bench's cases at each, gain code as the
+logic chooses it; the two lowest at the cold crossing lie past the band's
+reach as the bench reads it), 18 lock points in all, the worst lock times
+are (us; relock within 0.78 us in every column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Reference (MHz)
+     - Lock point (V)
+     - Room under the band's peak (MHz)
+     - Design before
+     - Step-4 rule
+     - Limit at 0.40 V alone
+     - Rule and limit
+   * - ss, -40 C, 1.71 V
+     - 125.68
+     - 0.812
+     - 37
+     - 4.48
+     - 4.48
+     - 10.60
+     - 3.60
+   * - ss, -40 C, 1.71 V
+     - 124.38
+     - 0.920
+     - 79
+     - 1.68
+     - 1.68
+     - 1.52
+     - 1.52
+   * - ff
+     - 126.08
+     - 0.732
+     - 30
+     - 4.74
+     - 2.70
+     - 1.66
+     - 1.66
+   * - ss
+     - 125.75
+     - 0.658
+     - 72
+     - 1.82
+     - 1.82
+     - 1.55
+     - 1.55
+   * - ss
+     - 123.60
+     - 0.920
+     - 141
+     - 2.02
+     - 2.02
+     - 2.02
+     - 2.02
+
+The other 13 lock points lock within 1.66 us in every column but the limit's
+1.70. At 125.68 MHz at the cold crossing the frequency loop's overshoot from
+a start 2% low (57 MHz at 125 MHz) is larger than the 37 MHz left under
+band 5's peak, and the limit only moves where C1 winds up. A fix that holds
+there needs a frequency loop whose overshoot stays under the least room left
+under a band's peak over the reference range, or a search that keeps that
+room; it is open. The limit would also cost the frequency loop the tuning
+from 0.4 down to 0.3 V inside a band (14 MHz of band 8's reach at the hot
+crossing, 13 MHz at ss) and add a limiting device's leak at vc to the
+sampling pump's offset.
+
+Not run: the model holds both pumps at the one compliance, where the
+circuit would limit the frequency pump alone; the pump's compliance in the
+model is the design's 0.2 V, not measured, and the pump's current against
+vc at the cold crossing is the first figure to take; no transistor
+simulation of the limit was made. The figures are the model on each point's
+parameters from its model bench run of 2026-12-21; those before the step-4
+rule are from the model as it stood before it. ``tests/test_acquisition.py``
+keeps the wind-up, the step-4 return and the limit's lock at 125 MHz on the
+cold crossing's parameters (``tests/cases/model_cold.json``).
+
 Model against the transistor loop
 ---------------------------------
 
@@ -193,3 +471,4 @@ below the model's sine at 40 to 45 deg. A sine with the third harmonic read
 that way gives 2.1% at ff, but 12.7% at tt with tt's own read, so the shape
 is not settled. The detector deck measures the slope at the lock point and
 four phases a cycle, which cannot show a third harmonic.
+
