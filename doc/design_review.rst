@@ -533,7 +533,9 @@ are listed in ``signoff/pending`` until they are built. Runs named are
        (``pulser`` bench). Model: 4.39, 4.77 and 4.76 MHz at tt, ss and ff, 4.46 and
        5.17 MHz at the cold and hot crossings, 57.9 to 63.4 deg, lock 1.45
        to 1.57 us but 10.62 us at the cold crossing (listed, a step-3
-       hand-over case), relock 0.19 to 0.76 us. LOOPHOT
+       hand-over case), relock 0.19 to 0.76 us. The transistor loop at the hot crossing
+       locks within 2.07 deg over its last 10 cycles, with no frequency-pump
+       pulse (10.2 deg before).
      - ``bandwidth_*``, ``phase_margin_*``, ``lock_time_*`` at both
        crossings; ``loop`` at the hot crossing
    * - 2

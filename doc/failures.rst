@@ -553,7 +553,9 @@ Loop gain fell at the hot crossing
    corners, where slow transistors are hot and fast ones cold, the bias
    current's drift and the oscillator's had cancelled within 2.9%. The
    ramps now discharge through a resistor into gate capacitance from the
-   reference edge, so the width is an RC time. FINAL_HOT
+   reference edge, so the width is an RC time. At the hot crossing the model
+   now gives 5.17 MHz, 57.9 deg and 1.45 us to lock, and the transistor loop
+   locks within 2.07 deg (model and loop runs of 2026-12-21 on the RC pulser).
 
 An RC pulse on MIM plates doubled the passives' share
    The first RC ramps were MIM plates, whose corner follows the resistor's:
