@@ -677,3 +677,58 @@ model of the plan's filter and ran no circuit.
      - Coverage
      - Run by ``make passives``; 5.66 MHz, 62.2 deg and 1.67 us there, met.
      - ``make passives``
+
+Review of the step-4 return
+---------------------------
+
+Step 4 now returns to step 3, as on its timeout, once the 90-degree flag has
+been set on 16 reference cycles in a row (8 logic samples) before lock
+qualifies. A fresh reviewer had the specification and the plan with a
+description of the rule and the cold crossing's figures, worked hand cases
+and a rough loop of their own, and ran no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 1
+     - A hand-over 16 MHz off slips about 1.4 deg a cycle, so from 0 deg
+       the flag sets only after 67 to 71 cycles, after the qualifier's 64:
+       the rule is off by then and the loop parks with the flag set while
+       the trim runs.
+     - Lock rows
+     - Confirmed in the model: the cold crossing's remaining 3.33 us case
+       qualifies before its slip sets the flag. Keeping the rule armed
+       until ``lock`` rises, or counting a flag held set in lock as a failed
+       requalification, was not built here; the cold lock row stays listed
+       (``cobquad:spec:lock_time_cold``).
+     - ``model`` at the cold crossing
+   * - 2
+     - The cold crossing still misses 2 us; step 3's end (flag clear for 32
+       cycles) cannot see a 16 MHz error.
+     - Lock row
+     - Open, listed with the model's figures and the candidates tried
+       (Loop design, section At the slow, cold crossing).
+     - ``lock_time_cold``
+   * - 3
+     - As the plan words it, the UP side's flag sample falls a quarter
+       period before the dead zone's, which would put it near 270 deg.
+     - Flag thresholds
+     - Not a fault of the circuit: the pfd bench's sweep gives 89.7 and
+       90.2 deg at tt (89.6 to 90.4 over the corners), held by the rows
+       ``flag_up`` and ``flag_dn``. The plan's wording is not the project's
+       to change.
+     - ``pfd``
+   * - 4
+     - 16 reference cycles are 8 logic samples; the plan does not say how
+       the flag is sampled.
+     - Low
+     - The rule and the lock qualifier count the same synchronised flag,
+       one sample a logic cycle (``rtl/sequencer.sv``). A flag that
+       alternates every reference cycle was not run.
+     - ``logic``
