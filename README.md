@@ -6,7 +6,9 @@ cobquad is a 4 GHz quadrature clock generator for the transmit side of a
 directly on the reference edge, so the phase loop has no divider in it. A
 frequency loop through the divider acquires as a plain PFD loop and then gains
 a dead zone, from where it stays silent for any divided-clock phase error under
-180 deg. Every analog block is a hand-written SPICE subcircuit of kit devices.
+180 deg. The detector's pump pulse is timed by RC ramps, not by the bias
+current, so the loop's gain holds over the supply and temperature range.
+Every analog block is a hand-written SPICE subcircuit of kit devices.
 The sampling detector and its pump are also drawn, by `layout/sspd.py`, and
 every bench that holds them simulates their extraction.
 
@@ -32,7 +34,7 @@ every bench that holds them simulates their extraction.
 ## Results
 
 Figures from the whole `signoff run` of `.ci/run` on a clean clone of
-commit 7374218 on 2026-12-21, every corner in one run. "Schematic" figures
+commit 7365663 on 2026-12-21, every corner in one run. "Schematic" figures
 are transistor simulations of the hand-written cells; in every bench that
 holds the sampling detector (spur, loop, model, jitter) the detector is its
 extraction ("detector extracted"). "Model" figures are the loop model on
@@ -51,20 +53,20 @@ figures are RTL simulations. The run leaves them in
 | Dead zone (deg) | at least 180 | 192.9 | 198.6 | 190.9 | schematic, `pfd` |
 | 90-degree flag, reference leading / lagging (deg) | 70 to 110 | 89.7 / 90.2 | 89.6 / 90.4 | 90.0 / 89.9 | schematic, `pfd` |
 | Filter zero (MHz, the project's row) | 0.55 to 1.2 | 0.820 | 0.632 | 1.072 | schematic, `lpf` |
-| Reference spur (dBc) | at most -40 | -79.1 | -79.2 | -83.0 | schematic, detector extracted, `spur` |
+| Reference spur (dBc) | at most -40 | -79.2 | -79.3 | -83.5 | schematic, detector extracted, `spur` |
 | Reference spur, drawn detector (dBc) | at most -40 | -79.1 | -79.2 | -83.0 | detector extracted, `spur` of `signoff/sspd.toml` |
-| Loop's own spur from its output crossings (dBc) | | -58.3 | -60.2 | -58.5 | schematic, detector extracted, `loop` |
-| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.537 | 0.569 | 0.437 | schematic noise, detector extracted, into the model, `jitter` |
-| Phase-loop bandwidth (MHz) | 3 to 6 | 4.16 | 3.90 | 4.87 | model, `model` |
-| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.59 / 4.27 | 3.75 / 4.37 | 4.20 / 4.62 | model, `model` |
-| Phase margin (deg) | at least 45 | 59.9 | 61.9 | 58.0 | model, `model` |
-| Lock time (us) | at most 2 | 1.49 | 1.62 | 1.44 | model, `model` |
-| Relock after a PFD upset (us, stretch) | at most 1 | 0.64 | 0.78 | 0.19 | model, `model` |
+| Loop's own spur from its output crossings (dBc) | | -57.7 | -59.2 | -58.3 | schematic, detector extracted, `loop` |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.521 | 0.498 | 0.446 | schematic noise, detector extracted, into the model, `jitter` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.39 | 4.77 | 4.76 | model, `model` |
+| Bandwidth at 121.875 / 128.125 MHz (MHz) | | 3.78 / 4.51 | 4.59 / 5.36 | 4.10 / 4.51 | model, `model` |
+| Phase margin (deg) | at least 45 | 60.0 | 61.5 | 57.9 | model, `model` |
+| Lock time (us) | at most 2 | 1.46 | 1.56 | 1.47 | model, `model` |
+| Relock after a PFD upset (us, stretch) | at most 1 | 0.58 | 0.76 | 0.19 | model, `model` |
 | Gain code chosen at 125 MHz | | 0 | 1 | 0 | schematic counts, `model` |
 | Loop locked on transistors | 1 | 1 | 1 | 1 | schematic, detector extracted, `loop` |
-| Worst phase error over the last 10 cycles (deg) | at most 5 | 0.79 | 2.34 | 1.78 | schematic, detector extracted, `loop` |
+| Worst phase error over the last 10 cycles (deg) | at most 5 | 0.67 | 0.93 | 1.52 | schematic, detector extracted, `loop` |
 | Frequency-pump pulses while locked | 0 | 0 | 0 | 0 | schematic, detector extracted, `loop` |
-| Model against transistors, 60 deg step (%) | at most 20 | 14.3 | 4.3 | 15.7 | schematic and model, `loop` |
+| Model against transistors, 60 deg step (%) | at most 20 | 4.3 | 2.3 | 8.6 | schematic and model, `loop` |
 | Analog power (mW) | | 26.4 | 24.9 | 30.0 | schematic, detector extracted, `loop` |
 | I/Q error before trim, six samples (deg, printed) | | -9.8 to +17.8 | -9.2 to +19.1 | -10.1 to +17.4 | schematic, `iq` |
 | I/Q error after trim, worst of six samples (deg) | at most 1.5 | 1.03 | **1.88** | 1.34 | schematic, `iq` |
@@ -73,22 +75,41 @@ figures are RTL simulations. The run leaves them in
 | Unknown outputs after reset | 0 | 0 | | | RTL and Yosys gates, `logic` |
 | Detector area (um²) | | 3583.8 | | | layout, `signoff/sspd.toml` |
 
+The locked file also holds the loop's model rows at the two crossings of the
+supply and temperature range that the corners leave out, from the same run:
+
+| Row | Limit | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | Source, bench |
+|---|---|---|---|---|
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.46 | 5.17 | model, `model` |
+| Phase margin (deg) | at least 45 | 63.4 | 57.9 | model, `model` |
+| Lock time (us) | at most 2 | **3.32** | 1.45 | model, `model` |
+
 Every row built so far is met at tt, ss and ff but the I/Q error after trim,
-which is 1.88 deg at sample 6 at ss and within 1.5 deg at the other 17 runs.
+which is 1.88 deg at sample 6 at ss and within 1.5 deg at the other 17 runs,
+and the lock time at the slow, cold crossing. There one start, with the
+oscillator's band folding 0.27 V under its lock point, winds the frequency
+loop up against the fold and hands over to the sampling loop 12 to 16 MHz
+off (Loop design, section At the slow, cold crossing); step 4 now returns to
+step 3 on a run of 16 flagged cycles, which took it from 10.62 to 3.32 us.
+The pump pulse is an RC time (1020, 1175 and 902 ps at tt, ss and ff, 1116
+and 1082 ps at the cold and hot crossings, `pulser` bench), so the bandwidth
+now holds at 4.39 to 5.17 MHz at all five points; the bias-timed pulse gave
+2.25 MHz at the hot crossing. With the kit's passives against the
+transistors (`make passives`) the model meets every loop row: 5.15 and
+5.66 MHz (Range crossings, section Passives against transistors).
+
 The oscillator's own mismatch spreads its error before trim from -10 to
-+19 deg, so the trim now drives both tanks over about +/-21 deg at 1.4 deg a
++19 deg, so the trim drives both tanks over about +/-21 deg at 1.4 deg a
 step, and with five bits the residual after the two passes reaches one and a
 half steps; three recorded attempts on the trim's units gave 2.28, 1.88 and
 1.79 deg (I/Q bench, section Attempts). The band search leaves the lock point
 on the steep part of each band's curve and the gain code reads the band's
-gain across it, which holds the bandwidth at 3.13 to 5.12 MHz over the whole
-reference range with every band and code the logic's counts may give (model
-on each corner's recorded parameters, `tests/test_logic_checks.py`); those
-parameters were recorded before the trim and the drawn detector, listed. The
-power row waits for the logic's power and the flow rows for the flow. These,
-and the open findings (the detector's gain at the range's crossings, the
-sampling pump's offset, the extracted detector's larger ripple, the plan's
-targets not met), are listed in `signoff/pending`.
+gain across it. The logic bench's recorded parameters predate the trim, the
+drawn detector and the RC pulse, listed. The power row waits for the logic's
+power and the flow rows for the flow. These, and the open findings (the
+sampling pump's offset, the model's detector shape, lock over the reference
+range, the extracted detector's larger ripple, the plan's targets not met),
+are listed in `signoff/pending`.
 
 The transistor loop runs with the logic's outputs held at the levels that
 the RTL drives in step 4 (dead zone, guard, frequency and sampling pumps on,
@@ -103,9 +124,9 @@ reference edge by 41.7 ps (60 deg of the oscillator) and runs 32 more; lock is
 judged over the last 10.
 
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
-layout`, then `signoff run` on both configurations at once with their four
-planted faults) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the fifth, on
+layout`, then `signoff run` on both configurations at once with their
+planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the sixth, on
 the committed benches. Their costs on this 8-core machine:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
@@ -114,15 +135,16 @@ the committed benches. Their costs on this 8-core machine:
 | second (fbc9930), spur bench cut | 66.4 min | 261.5 min | 25.7, 24.3, 25.6 min | 7.2 to 8.6 | 5.7 to 6.5 | 6.8 to 7.3 | |
 | third (b0369c7) | 41.1 min | 178.3 min | 17.9, 17.3, 18.5 min | 6.0 to 6.6 | 3.8 to 4.6 | 4.5 to 4.7 | |
 | fourth (0a34f6f) | 45.4 min | 190.9 min | 19.6, 19.2, 20.3 min | 6.6 to 7.6 | 4.6 to 5.2 | 5.2 to 5.7 | |
-| fifth (7374218), this design | 68.3 min | 337.5 min | 25.7, 25.9, 26.9 min | 11.3 to 11.6 | 8.1 to 8.7, and 7.6 to 8.2 in the detector's run | 8.2 to 9.0 | 63.5 |
+| fifth (7374218) | 68.3 min | 337.5 min | 25.7, 25.9, 26.9 min | 11.3 to 11.6 | 8.1 to 8.7, and 7.6 to 8.2 in the detector's run | 8.2 to 9.0 | 63.5 |
+| sixth (7365663), this design, with both crossings' model rows | 48.9 min | 260.3 min | 19.1, 18.4, 19.8 min | 8.3 to 12.2, five runs | 5.5 to 6.0, and 5.8 to 6.2 in the detector's run | 6.1 to 6.4 | 43.8 |
 
-In the fifth run the IP's spec stage took 55 minutes and its faults 12; the
-detector's run took 13 minutes beside it. Its CPU time is far over the
-200 minutes that would keep a 2-core machine inside CI's 120-minute limit:
-the I/Q bench's eighteen samples, the spur bench in both configurations and
-the longer loop run added about 150 CPU minutes to the fourth run's, and
-every bench ran slower on the busier machine. Cutting it is listed in
-`signoff/pending` (`ci-cost`).
+In the sixth run, on a machine with no other simulation running, the IP's
+spec stage took 41.7 minutes and its faults 6.2 (the pulser fault reruns the
+model at the hot crossing alone, 5.1 CPU min); the detector's run took
+8.5 minutes beside it. CPU time was taken by `time` around `.ci/run`. Its
+260 CPU minutes are still over the 150 that would keep a 2-core machine
+inside CI's 120-minute limit; cutting it is listed in `signoff/pending`
+(`ci-cost`).
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; the IP's run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
@@ -184,7 +206,7 @@ against the transistors, slow with low and fast with high, from
 `doc/plots/tuning.png`, `doc/plots/lock.png` and `doc/plots/phase_noise.png`
 are generated by `cobquad/plots.py` (the targets `make vco`, `make loop` and
 `make jitter` draw them from their own runs); the committed copies are drawn
-from the fifth CI run's own outputs (tuning at tt, schematic; lock at tt,
-schematic with the detector extracted; phase noise at ss with the detector
-extracted, 0.569 ps, an estimate). `doc/plots/layout.png` comes from
+from CI runs' own outputs (tuning at tt from the fifth, schematic; lock at
+tt and phase noise at ss from the sixth, schematic with the detector
+extracted, the phase noise's 0.498 ps an estimate). `doc/plots/layout.png` comes from
 `layout/plot.py` on the GDS that `make layout` writes.
