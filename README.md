@@ -136,15 +136,20 @@ the committed benches. Their costs on this 8-core machine:
 | third (b0369c7) | 41.1 min | 178.3 min | 17.9, 17.3, 18.5 min | 6.0 to 6.6 | 3.8 to 4.6 | 4.5 to 4.7 | |
 | fourth (0a34f6f) | 45.4 min | 190.9 min | 19.6, 19.2, 20.3 min | 6.6 to 7.6 | 4.6 to 5.2 | 5.2 to 5.7 | |
 | fifth (7374218) | 68.3 min | 337.5 min | 25.7, 25.9, 26.9 min | 11.3 to 11.6 | 8.1 to 8.7, and 7.6 to 8.2 in the detector's run | 8.2 to 9.0 | 63.5 |
-| sixth (7365663), this design, with both crossings' model rows | 48.9 min | 260.3 min | 19.1, 18.4, 19.8 min | 8.3 to 12.2, five runs | 5.5 to 6.0, and 5.8 to 6.2 in the detector's run | 6.1 to 6.4 | 43.8 |
+| sixth (7365663), with both crossings' model rows | 48.9 min | 260.3 min | 19.1, 18.4, 19.8 min | 8.3 to 12.2, five runs | 5.5 to 6.0, and 5.8 to 6.2 in the detector's run | 6.1 to 6.4 | 43.8 |
+| seventh (9ea4915), this design, no other run beside it | 35.6 min | 176.3 min | 13.0, 12.6, 12.9 min | 4.2 to 6.2, five runs | 3.4 to 3.8, and 4.5 to 4.8 in the detector's run | 4.7 to 4.8 | 26.9 |
 
-In the sixth run, on a machine with no other simulation running, the IP's
-spec stage took 41.7 minutes and its faults 6.2 (the pulser fault reruns the
-model at the hot crossing alone, 5.1 CPU min); the detector's run took
-8.5 minutes beside it. CPU time was taken by `time` around `.ci/run`. Its
-260 CPU minutes are still over the 150 that would keep a 2-core machine
-inside CI's 120-minute limit; cutting it is listed in `signoff/pending`
-(`ci-cost`).
+The seventh run, on the commit that only adds the README, plots and open
+items to the sixth's design, gave the same figures; the table above quotes
+either. Its IP spec stage took 27.3 minutes and its faults 7.4 (the pulser
+fault reruns the model at the hot crossing alone); the detector's run took
+6.5 minutes beside it. CPU time is `time` around `.ci/run`; every bench ran about 1.5 times
+slower in the sixth run, whose cause was not found; a short Python calculation was the only other
+work on the machine during its first minutes. Each bench stayed
+at least 2.9 times inside its `minutes` in both runs (the cold crossing's
+model run took 12.2 CPU minutes against 35 in the sixth). 176 CPU minutes is
+still over the 150 that keep a 2-core machine inside CI's 120-minute limit;
+cutting it is listed in `signoff/pending` (`ci-cost`).
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; the IP's run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
