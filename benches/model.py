@@ -54,6 +54,8 @@ def measure(setting):
         math.copysign(1.0, main.kvco_hz_per_v),
         codes=sorted({choice.gain_code for choice in tuning.choices}))
     pump = block_measure.measure_pump(setting)
+    sink_curve, floor = block_measure.measure_sink_curve(setting)
+    pump = dict(pump, floor_v=floor)
     pfd = block_measure.measure_pfd(setting)
 
     curves = {int(band): [[float(v), float(f)] for v, f in curve]
@@ -69,6 +71,7 @@ def measure(setting):
         sample_delay_s=float(detector["sample_delay_s"]),
         fll_source_a=float(pump["source_a"]),
         fll_sink_a=float(pump["sink_a"]),
+        fll_sink_curve=sink_curve,
         dead_zone_up_deg=float(pfd["dz_up_deg"]),
         dead_zone_dn_deg=float(pfd["dz_dn_deg"]),
         passed_charge_up_c=abs(float(pfd["q_up_200_pc"])) * 1e-12,
@@ -103,7 +106,9 @@ def measure(setting):
             "detector_peak_a": detector["peak_a"],
             "detector_lock_phase_deg": detector["lock_phase_deg"],
             "fll_pulse_width_s": pump["pulse_width_s"],
-            "not_measured": "window_v and pump_compliance_v are design values; the "
+            "fll_floor_v": floor,
+            "not_measured": "window_v and pump_compliance_v are design values (the "
+                            "frequency pump's sink follows its measured curve); the "
                             "quadrature figures are the defaults",
         }),
     )
@@ -226,6 +231,11 @@ def main():
     print(f"pump_delay_ps = {parameters.pump_delay_s * 1e12:.1f}")
     print(f"fll_source_ua = {parameters.fll_source_a * 1e6:.2f}")
     print(f"fll_sink_ua = {parameters.fll_sink_a * 1e6:.2f}")
+    # a pump without a floor still runs the model, on its curve; no figure then
+    if pump["floor_v"] is None:
+        print("the frequency pump's sink never turns: no floor on vc", file=sys.stderr)
+    else:
+        print(f"fll_floor_v = {pump['floor_v']:.4f}")
     print(f"pfd_reset_ps = {parameters.pfd_reset_delay_s * 1e12:.1f}")
     print(f"dz_up_deg = {parameters.dead_zone_up_deg:.2f}")
     print(f"dz_dn_deg = {parameters.dead_zone_dn_deg:.2f}")

@@ -21,6 +21,9 @@ from cobquad.pins import AnalogOutputs, LogicOutputs
 TABLE_STEP_V = 1e-3
 PHASE_TOLERANCE = 1e-9          # oscillator cycles, for edges found on the phase
 SETTLED_V = 1e-9                # a held filter this close to its preset is at rest
+# the frequency pump's knee: a sink share this far from 1 is in it, stepped this short
+KNEE_SHARE = 0.01
+KNEE_STEP_S = 50e-12
 
 # sequencer, in reference cycles
 STEP3_RESET = 4
@@ -182,6 +185,8 @@ class AcquisitionModel:
         self.hold_level = mid
         self.clamp_level = None
         self.compliance = tuple(float(v) for v in parameters.pump_compliance_v)
+        self._sink_curve(parameters.fll_sink_curve)
+        self.sink_on = False
         self.modes = self.held
         self.z = self.modes.modal([mid] * self.size)
         self.quiet = True
@@ -228,6 +233,30 @@ class AcquisitionModel:
                 raise AcquisitionError(f"offset of gain code {code} must be a number, got {value!r}")
         if len(parameters.preset_v) != 3:
             raise AcquisitionError(f"preset_v needs three levels, got {parameters.preset_v!r}")
+
+    def _sink_curve(self, curve):
+        """The frequency pump's sink against vc, and the highest vc of its knee."""
+        self.sink_volts = self.sink_shares = None
+        self.knee_top = None
+        if not curve:
+            return
+        try:
+            volts = np.array([float(v) for v, _ in curve])
+            shares = np.array([float(s) for _, s in curve])
+        except (TypeError, ValueError):
+            raise AcquisitionError(f"fll_sink_curve must hold (vc, share) pairs, got {curve!r}") from None
+        if (volts.size < 2 or not np.all(np.isfinite(volts)) or not np.all(np.isfinite(shares))
+                or np.any(np.diff(volts) <= 0.0)):
+            raise AcquisitionError("fll_sink_curve needs two or more finite points, "
+                                   "vc rising")
+        self.sink_volts, self.sink_shares = volts, shares
+        bent = volts[np.abs(shares - 1.0) > KNEE_SHARE]
+        self.knee_top = float(bent.max()) if bent.size else None
+
+    def _sink_share(self, vc):
+        if self.sink_volts is None:
+            return 1.0
+        return float(np.interp(vc, self.sink_volts, self.sink_shares))
 
     def _build_networks(self):
         p = self.parameters
@@ -414,6 +443,7 @@ class AcquisitionModel:
     def _drive(self):
         """Current into vc now; a pump at the end of its compliance delivers none."""
         if self.hold_level is not None:
+            self.sink_on = False
             return 0.0
         current = self._current()
         if self.clamp_level is not None:
@@ -427,28 +457,40 @@ class AcquisitionModel:
         """Net pump current into vc, ignoring holds and compliance."""
         p = self.parameters
         current = 0.0
+        self.sink_on = False
         if self.pulse_on:
             current += self.pulse[2]
         if self.pins.fll_en:
-            # more phase error on the UP side asks for a higher frequency
-            up = self.curve.sign * (p.fll_source_a if self.curve.sign > 0 else p.fll_sink_a)
-            dn = -self.curve.sign * (p.fll_sink_a if self.curve.sign > 0 else p.fll_source_a)
+            # more phase error on the UP side asks for a higher frequency; the
+            # sink follows its curve against vc
+            sink = -p.fll_sink_a * self._sink_share(self.modes.node(self.z, 1))
+            up, dn = (p.fll_source_a, sink) if self.curve.sign > 0 else (sink, p.fll_source_a)
+            up_sinks = self.curve.sign < 0
             if self.pins.bypass:
                 if self.up and not self.dn:
                     current += up
+                    self.sink_on = up_sinks
                 elif self.dn and not self.up:
                     current += dn
+                    self.sink_on = not up_sinks
             else:
                 if self.up_pass:
                     # UP passes from its sample to its end: a near-constant share of a period
                     share = p.dead_zone_up_deg / 360.0 * DETECTOR_PERIOD_S
-                    current += math.copysign(p.passed_charge_up_c / share, up)
+                    full = p.fll_sink_a if up_sinks else p.fll_source_a
+                    current += p.passed_charge_up_c / share * up / full
+                    self.sink_on = self.sink_on or up_sinks
                 if self.dn_pass or self.dn_tail_end is not None:
                     current += dn
+                    self.sink_on = self.sink_on or not up_sinks
         return current
 
     def _next_timed(self, t_end):
         best, kind = t_end, "end"
+        if self.sink_on and self.knee_top is not None and self.hold_level is None:
+            # step the sink's knee in short steps, its current read again at each
+            if self.modes.node(self.z, 1) < self.knee_top and self.time + KNEE_STEP_S < best:
+                best, kind = self.time + KNEE_STEP_S, "knee"
         for name, value in (("reference", self.next_reference), ("reset", self.reset_at),
                             ("dn_tail", self.dn_tail_end)):
             if value is not None and value < best:
@@ -489,9 +531,9 @@ class AcquisitionModel:
 
     def _run(self, t_end, outputs):
         while True:
+            u = self._drive()
             t_next, timed = self._next_timed(t_end)
             kind, target = self._next_phase()
-            u = self._drive()
             h = max(t_next - self.time, 0.0)
             z, theta = self._propagate(h, u)
             phase_first = kind is not None and theta >= target
@@ -570,6 +612,8 @@ class AcquisitionModel:
             self.up = self.dn = self.up_pass = self.dn_pass = False
         elif kind == "dn_tail":
             self.dn_tail_end = None
+        elif kind == "knee":
+            pass
 
     def _fire_phase(self, kind, outputs):
         period = DIVISION if kind not in ("div64_rise", "div64_fall") else 2 * DIVISION

@@ -1299,6 +1299,77 @@ def measure_pump(setting, vout=0.9):
             "reset_delay_s": float(np.median(overlaps))}
 
 
+# frequency pump's sink against vc
+
+SINK_SWEEP_V = (0.1, 1.6, 0.02)     # first, last and step of vc
+SINK_REFERENCE_V = 0.9
+SINK_SCALE = "v-sweep"
+
+
+def sink_deck(setting, data):
+    """The frequency pump held sinking while its output is swept, at DC."""
+    vdd = setting.vdd
+    first, last, step = SINK_SWEEP_V
+    return f"""frequency pump's sink against its output
+{setting.preamble(parents=())}
+{RECEIVER}
+Vdd vdd 0 {vdd}
+{bias_block("bias", {"ib_fll": "ib_fll"})}
+{logic_levels({"pump_up": 0, "pump_dn": 1, "fll_en": 1}, vdd)}
+Xfll vdd 0 pump_up pump_dn fll_en ib_fll out fll_cp
+Vout out 0 {SINK_REFERENCE_V}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+dc Vout {first} {last + step / 2} {step}
+let sink = i(Vout)
+wrdata {data} sink
+.endc
+.end
+"""
+
+
+def sink_shares(volts, sink, reference_v=SINK_REFERENCE_V):
+    """Sink current against vc as shares of its value at reference_v, and the floor.
+
+    sink is the current the pump draws out of vc. The floor is the highest vc
+    at which the share crosses zero, where the pump's floor follower takes the
+    whole sink; below it the pump lifts vc. None when the share never turns.
+    """
+    volts = waveform.require_increasing(np.asarray(volts, dtype=float), "sink sweep: vc")
+    sink = np.asarray(sink, dtype=float)
+    if sink.shape != volts.shape or not np.all(np.isfinite(sink)):
+        raise waveform.WaveformError("sink sweep: currents do not match the levels")
+    if not volts[0] <= reference_v <= volts[-1]:
+        raise waveform.WaveformError(f"sink sweep: {reference_v} V lies outside "
+                                     f"{volts[0]:.3g} to {volts[-1]:.3g} V")
+    full = float(np.interp(reference_v, volts, sink))
+    if full <= 0.0:
+        raise waveform.WaveformError(f"sink sweep: the pump draws {full * 1e6:.3g} uA "
+                                     f"at {reference_v} V, not a sink")
+    shares = sink / full
+    turns = np.nonzero((shares[:-1] <= 0.0) & (shares[1:] > 0.0))[0]
+    floor = None
+    if turns.size:
+        k = int(turns[-1])
+        floor = float(volts[k] + (volts[k + 1] - volts[k]) * -shares[k] / (shares[k + 1] - shares[k]))
+    return tuple((float(v), float(x)) for v, x in zip(volts, shares)), floor
+
+
+def measure_sink_curve(setting):
+    """The frequency pump's sink against vc, as shares of its 0.9 V value, and its floor."""
+    data = "sink.txt"
+    decks.run(sink_deck(setting, data), "sink", setting.folder)
+    try:
+        table = read_sweep(setting.folder / data, ["sink"], scale=SINK_SCALE)
+        # i(Vout) flows from out into the source, so the sink reads negative
+        return sink_shares(table[SINK_SCALE], -table["sink"])
+    except waveform.WaveformError as error:
+        raise failure(f"sink: {error}") from None
+
+
 # filter and presets
 
 FILTER_FREQUENCIES = (1e3, 1e8)
@@ -1405,14 +1476,14 @@ def fit_shunt(frequency, admittance):
     return conductance, capacitance
 
 
-def read_sweep(path, names):
-    """Columns of an ac wrdata file (frequency first, names on the first line)."""
+def read_sweep(path, names, scale="frequency"):
+    """Columns of an ac or dc wrdata file (the scale first, names on the first line)."""
     path = Path(path)
     if not path.is_file():
         raise waveform.WaveformError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0][0].lower() != "frequency":
-        raise waveform.WaveformError(f"{path}: header does not start with 'frequency'")
+    if not lines or lines[0][0].lower() != scale:
+        raise waveform.WaveformError(f"{path}: header does not start with {scale!r}")
     header = [name.lower() for name in lines[0]]
     missing = [name for name in names if name.lower() not in header]
     if missing:
@@ -1425,7 +1496,7 @@ def read_sweep(path, names):
         raise waveform.WaveformError(f"{path}: rows do not match the header")
     if not np.all(np.isfinite(rows)):
         raise waveform.WaveformError(f"{path}: values that are not finite")
-    table = {"frequency": waveform.require_increasing(rows[:, 0], f"{path}: frequency")}
+    table = {scale: waveform.require_increasing(rows[:, 0], f"{path}: {scale}")}
     for name in names:
         table[name] = rows[:, header.index(name.lower())]
     return table

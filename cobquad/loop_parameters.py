@@ -91,6 +91,9 @@ class LoopParameters:
     pfd_reset_delay_s: float = 0.5e-9
     # vc beyond which the pumps deliver no current, low and high
     pump_compliance_v: tuple = (0.2, 1.6)
+    # frequency pump's sink against vc as (vc, share of its current at 0.9 V),
+    # as measured; below the floor the share turns negative. Empty: a flat sink.
+    fll_sink_curve: tuple = ()
     # gain code: scale against the middle code, as measured; codes not here take the design's
     measured_gain_scales: dict = field(default_factory=dict)
     # gain code: the pump's static offset at lock, as measured; codes not here take
@@ -125,6 +128,7 @@ class LoopParameters:
             int(code): value for code, value in data.get("measured_offsets_a", {}).items()}
         data["preset_v"] = tuple(data["preset_v"])
         data["window_v"] = tuple(data["window_v"])
+        data["fll_sink_curve"] = tuple(tuple(point) for point in data.get("fll_sink_curve", ()))
         return cls(**data)
 
     @classmethod

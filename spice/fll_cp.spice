@@ -170,11 +170,43 @@ XCmiller amp idle sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCidle idle vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * 1.5 pF holds the idle node while the amplifier answers a switch
 
+* floor on vc
+* While DN is on, a follower takes the sink's current in place of vc as vc
+* falls to the floor, and below it lifts vc, so a long DN kick through R1
+* cannot wind C1 down onto the fold of a band's curve. The folds sit higher
+* at cold (0.60 V in band 5 at ss, -40 C, against 0.30 V or lower hot), as
+* the varactors are pfets; the follower's gate sits on a pfet diode, so the
+* floor rises at cold with them: 0.33 to 0.49 V over the range. The knee
+* reaches 0.12 to 0.27 V above the floor, set by the output switch's drop;
+* the model takes the measured curve.
+* Feed the diode from vdd, not from gp: gp is off until en, and 2 uA from it
+* took 0.8 us to charge the gate after en rose. At 2 uA the follower's
+* source steps, coupled through its gate, also held the gate 55 mV low over
+* a train of DN pulses (60 ns to recover); at 20 uA each pulse from the
+* third on sinks within 80 uA of the DC curve.
+* about 29 k, 20 uA at tt
+XRfloor_feed vdd floor_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=5
+* L = 2 um: Vsg near 1.2 V at tt, which puts the floor near 0.43 V there
+XMfloor_diode vss vss floor_gate floor_gate sky130_fd_pr__pfet_01v8 w=28 l=2 nf=4
++ ad=4.06 as=5.08 pd=32.3 ps=40.6
+* Switch the follower's drain with DN: on idle it would hold node_dn, and so
+* the idle node, above vc near the floor.
+XMfloor_switch floor_drain dn_off vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4
++ ad=2.9 as=3.48 pd=22.9 ps=27.5
+* follower, 500 uA at a low Vgs
+XMfloor floor_drain floor_gate node_dn vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40
++ ad=29 as=30.45 pd=222.9 ps=234.4
+* 2 pF holds the gate against the follower's source steps
+XMfloor_cap vss floor_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4
++ ad=5.8 as=8.7 pd=42.9 ps=64.4
+
 * wire loads
 Cw_out out vss 10f
 Cw_idle idle vss 10f
 Cw_gn gn vss 5f
 Cw_gp gp vss 5f
 Cw_gn_switched gn_switched vss 5f
+Cw_floor_gate floor_gate vss 3f
+Cw_floor_drain floor_drain vss 3f
 
 .ends fll_cp

@@ -427,3 +427,60 @@ def test_measured_offsets_survive_json_and_bad_ones_fail():
     assert again.offset_a(0) == 0.2e-6 and again.offset_a(3) == again.detector_offset_a
     with pytest.raises(ModelError):
         AcquisitionModel(case(measured_offsets_a={0: float("nan")}))
+
+
+# frequency pump's sink against vc
+
+def test_sink_at_half_everywhere_is_a_half_pump():
+    # a share of 0.5 at every vc keeps the knee's short steps on; the lock
+    # must match a pump whose sink and its passed charge are halved
+    halved = case(fll_sink_curve=((0.0, 0.5), (2.0, 0.5)))
+    p = case()
+    plain = dataclasses.replace(p, fll_sink_a=p.fll_sink_a / 2,
+                                passed_charge_up_c=p.passed_charge_up_c / 2)
+    for error in (0.02, -0.02):
+        a = lock_time(halved, error, 90.0, gain_code=0)
+        b = lock_time(plain, error, 90.0, gain_code=0)
+        assert a.settled_s == pytest.approx(b.settled_s, abs=2 * PERIOD)
+
+
+def test_flat_sink_curve_changes_nothing():
+    flat = case(fll_sink_curve=((0.0, 1.0), (2.0, 1.0)))
+    for error in (0.02, -0.02):
+        assert (lock_time(flat, error, 180.0, gain_code=0).settled_s
+                == lock_time(case(), error, 180.0, gain_code=0).settled_s)
+
+
+@pytest.mark.parametrize("curve", [((0.5, 1.0),), ((0.5, 1.0), (0.4, 1.0)),
+                                   ((0.1, 0.0), (0.9, float("nan"))), (("a", 1.0), (1.0, 1.0))])
+def test_bad_sink_curve_fails(curve):
+    with pytest.raises(AcquisitionError):
+        AcquisitionModel(case(fll_sink_curve=curve))
+
+
+def cold_floor():
+    """The cold crossing with a sink that the floor takes over below 0.62 V, as measured there."""
+    curve = ((0.1, -4.0), (0.45, 0.0), (0.52, 0.5), (0.62, 0.9), (0.75, 1.0), (1.6, 1.0))
+    return cold(fll_sink_curve=curve)
+
+
+def test_floor_keeps_the_cold_frequency_loop_off_the_fold():
+    parameters = cold_floor()
+    model = AcquisitionModel(parameters)
+    model.pins = dataclasses.replace(model.pins, gain=0)
+    model.start_at(voltage_for(parameters, 5, 0.98 * 4e9), divided_lag_deg=180.0, band=5)
+    sequencer = _Sequencer(model, 5, 0)
+    lowest = []
+    cycle = sequencer.cycle
+
+    def watched(pins):
+        out = cycle(pins)
+        lowest.append(model.tuning_voltages()[0])
+        return out
+
+    sequencer.cycle = watched
+    assert sequencer.frequency_loop()
+    v1 = model.tuning_voltages()[0]
+    assert abs(model.curve.frequency(v1) - 4e9) < 5e6
+    assert min(lowest) > 0.5
+    assert lock_time(parameters, -0.02, 180.0, band=5, gain_code=0).settled_s < 2e-6

@@ -1094,3 +1094,48 @@ def test_code_offsets_fail_without_the_middle_code_or_a_gain():
         bm.code_offsets({2: 1e-15}, {2: 0.0}, 0.0)
     with pytest.raises(WaveformError):
         bm.code_offsets({2: float("nan")}, {2: 5e-6}, 0.0)
+
+
+# frequency pump's sink against vc
+
+def test_sink_shares_known_line():
+    volts = [0.1 + 0.05 * k for k in range(19)]
+    sink = [1e-3 * (v - 0.4) for v in volts]
+    curve, floor = bm.sink_shares(volts, sink)
+    shares = dict((round(v, 3), share) for v, share in curve)
+    assert shares[0.65] == pytest.approx(0.5, rel=1e-9)
+    assert shares[0.9] == pytest.approx(1.0, rel=1e-9)
+    assert shares[0.2] == pytest.approx(-0.4, rel=1e-9)
+    assert floor == pytest.approx(0.4, abs=1e-9)
+
+
+def test_sink_shares_takes_the_highest_turn():
+    volts = [0.1, 0.2, 0.3, 0.4, 0.5, 0.9]
+    sink = [1.0, -1.0, 1.0, -1.0, 1.0, 2.0]
+    _, floor = bm.sink_shares(volts, sink)
+    assert floor == pytest.approx(0.45)
+    _, floor = bm.sink_shares(volts, [2.0] * 6)
+    assert floor is None
+
+
+def test_sink_shares_rejects_bad_sweeps():
+    volts = [0.1, 0.5, 1.0]
+    with pytest.raises(WaveformError):
+        bm.sink_shares(volts, [-1e-4, -2e-4, -3e-4])      # a source, the sign swapped
+    with pytest.raises(WaveformError):
+        bm.sink_shares(volts[::-1], [1e-4, 2e-4, 3e-4])   # vc falling
+    with pytest.raises(WaveformError):
+        bm.sink_shares(volts, [1e-4, 2e-4])
+    with pytest.raises(WaveformError):
+        bm.sink_shares(volts, [1e-4, float("nan"), 3e-4])
+    with pytest.raises(WaveformError):
+        bm.sink_shares([0.1, 0.5, 0.8], [1e-4, 2e-4, 3e-4])   # 0.9 V outside
+
+
+def test_read_sweep_takes_a_dc_scale(tmp_path):
+    sweep = tmp_path / "sink.txt"
+    sweep.write_text(" v-sweep  sink\n 0.1 -1e-4\n 0.2 2e-4\n")
+    table = bm.read_sweep(sweep, ["sink"], scale="v-sweep")
+    assert list(table["v-sweep"]) == [0.1, 0.2]
+    with pytest.raises(WaveformError):
+        bm.read_sweep(sweep, ["sink"])
