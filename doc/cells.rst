@@ -66,7 +66,8 @@ diode-connected nfet of its own, so its ``ib`` pin sits between 0.4 and 1.3 V.
      - up and dn drive fll_cp
    * - ``fll_cp``
      - ``vdd vss up dn en ib out``
-     - sources on up, sinks on dn
+     - sources on up, sinks on dn; while dn is on, a floor near 0.34 to
+       0.49 V (higher at cold) takes over the sink and lifts out below it
    * - ``bias``
      - ``vdd vss ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q
        ib_div ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid

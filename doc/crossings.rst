@@ -377,10 +377,11 @@ and 1082 ps at tt, ss, ff, cold and hot, the enable at most 2.5 mV while
 the sampler tracks, and the pulse's end at least 1.06 ns before tracking
 resumes (cold).
 
-The lock time at the cold crossing misses: one case, 2% low with div32
+The lock time at the cold crossing missed: one case, 2% low with div32
 starting 180 deg behind, ends step 3 at its 116-cycle least while the
 oscillator still rings 16 MHz off, and the sampling loop then slips until
-step 4 times out (model trace of that case). It is listed.
+step 4 times out (model trace of that case). The floor on vc below meets
+it.
 
 The spur bench, whose detector holds the pulser, gives -74.5 dBc at the cold
 crossing (detector gain 2.95 uA/rad, pulse 1120 ps, 4.6 CPU min). At the hot
@@ -396,6 +397,65 @@ Model runs took 8.5 to 11.0 CPU minutes each by the bench's own count.
    signoff sim signoff/cobquad.toml model --corner ff --at temp=125 --at vdd=1.71 -j 1 --out /tmp/runs/me/m3-hot
    signoff sim signoff/cobquad.toml pulser --corner ss --at temp=-40 -j 1 --out /tmp/runs/me/pulser2-cold
    signoff sim signoff/cobquad.toml spur --corner ss --at temp=-40 -j 1 --out /tmp/runs/me/spur-cold
+
+Floor on vc
+-----------
+
+The frequency pump, ``fll_cp``, gained a floor on vc (Loop design, section
+Floor on vc). Its shortest bench, ``pfd``, and the ``model`` bench ran again
+on commit 6ff0b61 (``signoff sim`` of 2026-12-21, one ngspice thread,
+schematic with the detector extracted; ``pfd`` was not run at ss and ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Dead zone (deg)
+     - Flags, leading / lagging (deg)
+     - Floor (V)
+     - Lock (us)
+     - Relock (us, stretch)
+   * - tt
+     - 192.9
+     - 89.72 / 90.24
+     - 0.427
+     - 1.51
+     - 0.57
+   * - ss
+     - not run
+     - not run
+     - 0.338
+     - 1.54
+     - 0.76
+   * - ff
+     - not run
+     - not run
+     - 0.489
+     - 1.46
+     - 0.19
+   * - slow and cold
+     - 197.7
+     - 88.71 / 91.31
+     - 0.448
+     - 1.51
+     - 0.42
+   * - fast, hot and low
+     - 194.9
+     - 87.95 / 91.99
+     - 0.358
+     - 1.55
+     - 0.39
+
+The ``pfd`` figures are those of the same bench on the pump before the
+floor, run the same day; the floor draws no current there, with vc held at
+0.9 V. Both pairings of the passives meet every row on the floor (section
+Passives against transistors), with floors of 0.334 V (ss, low passives)
+and 0.487 V (ff, high passives).
+
+::
+
+   signoff sim signoff/cobquad.toml pfd --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/floor2/pfd_cold
+   signoff sim signoff/cobquad.toml model --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/floor2/model_cold
 
 Passives against transistors
 ----------------------------
@@ -499,6 +559,28 @@ loop's gain over the range.
      - 1.67
      - 0.17
      - yes
+   * - floor on vc
+     - ``ss_low_passives``
+     - ss
+     - low
+     - 1.71 V
+     - 125 C
+     - 5.15
+     - 56.5
+     - 1.44
+     - 0.58
+     - yes
+   * - floor on vc
+     - ``ff_high_passives``
+     - ff
+     - high
+     - 1.89 V
+     - -40 C
+     - 5.66
+     - 62.2
+     - 1.49
+     - 0.16
+     - yes
 
 .. list-table::
    :header-rows: 1
@@ -521,11 +603,18 @@ loop's gain over the range.
      - 14.1 min for the whole command: 7.9 and 6.1 min by the bench's own
        count at ``ss_low_passives`` and ``ff_high_passives``
      - 8.1 min
+   * - floor on vc
+     - 2026-12-21
+     - 6ff0b61
+     - 3.63 and 4.56 min by the bench's own count at ``ss_low_passives``
+       and ``ff_high_passives``
+     - 4.6 min
 
 ::
 
    make -o setup passives PASSIVES_OUT=/tmp/runs/crossing/passives-1
    make -o setup -o layout passives PASSIVES_OUT=/tmp/runs/me/passives
+   make passives PASSIVES_OUT=/tmp/runs/floor2/passives
 
 (``-o setup`` because the machine had the packages already.)
 

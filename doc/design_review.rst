@@ -712,8 +712,7 @@ and a rough loop of their own, and ran no circuit.
      - The cold crossing still misses 2 us; step 3's end (flag clear for 32
        cycles) cannot see a 16 MHz error.
      - Lock row
-     - Open, listed with the model's figures and the candidates tried
-       (Loop design, section At the slow, cold crossing).
+     - Fixed later by the floor on vc (Review of the floor on vc): 1.51 us.
      - ``lock_time_cold``
    * - 3
      - As the plan words it, the UP side's flag sample falls a quarter
@@ -732,3 +731,90 @@ and a rough loop of their own, and ran no circuit.
        one sample a logic cycle (``rtl/sequencer.sv``). A flag that
        alternates every reference cycle was not run.
      - ``logic``
+
+Review of the floor on vc
+-------------------------
+
+The frequency pump gained a floor on vc against the wind-up at the slow,
+cold crossing. A fresh reviewer had the specification, the plan and the
+change as first built (a tap at 3/17 of vdd, a replica nfet fed from the
+pump's mirror, the follower always on), and ran DC sweeps of the pump in
+four modes at the five points, ``en``-step transients and the model on the
+test parameters, all outside CI. The floor was then rebuilt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 1
+     - The floor's gate charges from the pump's mirror, off until ``en``:
+       2 uA into 1.7 pF, 0.8 us after ``en`` before the sink meets its DC
+       curve, while the wind-up happens in the first 0.44 us of step 3.
+       With no floor for the first 0.3 or 0.5 us the cold crossing took
+       4.15 or 3.06 us (model).
+     - Lock rows
+     - Fixed: the gate sits on a pfet diode fed with 20 uA from vdd through
+       29 k, on from power-up. In DN pulse trains after ``en`` at 0.40 and
+       0.45 V every pulse from the third on sinks within 80 uA of the DC
+       curve; the first two follow the pump's own start (its switched
+       sink's feed settles in about 90 ns).
+     - plain transient decks of ``fll_cp`` with the bias cell, five points
+   * - 2
+     - On idle the follower held the sink's node, and through the idle
+       switch the idle node, up to 151 mV above vc at 0.40 V, so each switch
+       edge shared charge into vc near the floor.
+     - Medium
+     - Fixed: the follower's drain is switched with DN. With DN off, the
+       idle node sits 5, -1 and 64 mV from vc at 0.40 V at tt, the cold and
+       the hot crossing, as before the floor (5, -1 and 63).
+     - DC operating points of ``fll_cp``, three points
+   * - 3
+     - The change was timed at 125 MHz only; the specification's lock row
+       names a searched band and no reference frequency, over 121.875 to
+       128.125 MHz.
+     - Lock row
+     - Open, listed: at the cold crossing with 125.68 MHz the model takes
+       4.40 us; the other 15 lock points it reaches lock within 1.87 us
+       (``model-lock-over-reference``).
+     - ``model`` at five points; reference moved in the model
+   * - 4
+     - The knee is wider at the hot points (sink 1% off full up to 0.81 V
+       at ss).
+     - Low
+     - The model takes the measured curve. At the lock points of the
+       model bench the sink is 98.0 to 99.9% of full.
+     - ``model`` at five points
+   * - 5
+     - The model holds the curve's end value above the sweep (1.0 V),
+       where the sink reaches 103 to 104% at 1.5 V.
+     - Low
+     - Fixed: the sweep runs to 1.6 V (104 to 106% at 1.5 V).
+     - ``model`` at five points
+   * - 6
+     - A cell without the floor stopped the model bench, which blocks a
+       comparison and a fault that removes the floor.
+     - Low
+     - Fixed: the model runs on the measured curve either way and prints
+       ``fll_floor_v`` only where the sink turns.
+     - ``tests/test_block_measure.py``
+   * - 7
+     - Stale text: the cell's comment, ``doc/cells.rst``, and the plan's
+       output range for ``fll_cp`` (0.3 to 1.5 V).
+     - Low
+     - The comment and the cell table follow the floor; the plan is not
+       the project's to change.
+     - read
+
+A finding of this work, not the reviewer's: the first floor's level was the
+same at every temperature, and the model bench leaves out the whole cell's
+load on the oscillator (1036 ppm at tt and 1340 at the hot crossing, from a
+whole-cell probe). With the reference moved 1400 ppm up in its place the
+cold crossing took 1.98 us on the first floor. The floor now rises at cold
+with the pfet threshold: 1.51 us there at 125 MHz, 1.50 us at 1800 ppm and
+1.81 us at 2500 ppm (model, on the floor's model bench runs). The same
+change closes item 2 of the review of the step-4 return.

@@ -593,13 +593,29 @@ Frequency loop wound up against the cold band's peak
    saw it in step 3, but the sampling loop's slips afterwards set the flag on
    every cycle; step 4 now returns to step 3 after 16 such cycles instead of
    its 1024-cycle timeout, which brings the case to 3.03 us and the point's
-   worst to 3.33 us. A frequency pump that stops at 0.40 V locks all five
-   points within 1.54 us at 125 MHz over the model bench's cases, but at
+   worst to 3.33 us. The wind-up is now stopped by a floor on vc in the
+   frequency pump: while DN is on, a follower into the sink's own node takes
+   over the sink as vc falls to 0.34 to 0.49 V, a level that rises at cold
+   with the varactors' folds, so C1 stays off the fold; the model takes the
+   sink's measured curve. The cold crossing locks in 1.51 us and the other
+   points within 1.55 us (model bench runs of 2026-12-21 on the floor). At
    the cold crossing with a 125.68 MHz reference, where band 5 locks 37 MHz
-   under its peak, it gives 3.60 us with the step-4 rule: the frequency
-   loop's overshoot is larger than that room. The fix of the wind-up is open
-   and no circuit change is made (Loop design, section At the slow, cold
-   crossing).
+   under its peak, it still takes 4.40 us: the frequency loop's overshoot is
+   larger than that room (Loop design, section At the slow, cold crossing;
+   listed).
+
+First floor on vc missing when step 3 began
+   The first floor took its gate bias from the pump's own mirror, which is
+   off until ``en``, through 2 uA into 2 pF: after ``en`` rose the floor took
+   0.8 us to form, longer than the wind-up it was there to stop. Its
+   follower also fed the sink's node on idle, which held the idle node up to
+   150 mV above vc near the floor. And its level, a tap at 3/17 of vdd, was
+   the same at every temperature: with the reference moved 1400 ppm up, for
+   the whole cell's load that the model bench leaves out (1036 ppm at tt,
+   1340 at the hot crossing), the cold crossing took 1.98 us. The gate now
+   sits on a pfet diode fed with 20 uA from vdd, so it is set before the
+   search ends and rises at cold with the varactors' threshold, and the
+   follower's drain is switched with DN.
 
 Drawn detector and I/Q trim
 ---------------------------

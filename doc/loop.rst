@@ -117,6 +117,84 @@ after a PFD upset in 0.60, 0.83 and 0.33 us (model bench in the third CI run
 of 2026-12-21, on b0369c7, on block figures measured on the schematic). A larger C2 switched onto vc during
 step 3 only (2 to 10 pF) made the lock slower, as did a weaker pump.
 
+Floor on vc
+~~~~~~~~~~~
+
+The frequency pump's kick through R1 is larger than the tuning range (1.5 to
+2.6 V at 490 uA and above), so a long DN pulse would drive vc far below the
+window and let C1 follow it down onto the fold of the band's curve. A floor
+in ``fll_cp`` stops that. While DN is on, a follower from vdd into the sink's
+own node takes over the sink's current as vc falls to the floor, and below
+it lifts vc. Its drain is switched with DN, so on idle it holds nothing and
+vc sees none of it in lock. The follower's gate sits on a pfet diode fed
+from vdd: the folds come from the varactors, which are pfets, and sit higher
+at cold, and the floor rises there with the pfet's threshold. The knee above
+the floor is soft, set by the output switch's drop at full current. The
+model bench measures the sink against vc at DC, and the model takes that
+curve, stepping the knee in 50 ps steps (model bench runs of 2026-12-21 on
+the floor, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Floor, sink at zero (V)
+     - Half the sink (V)
+     - 90% of the sink (V)
+     - Sink at the lock point
+   * - tt
+     - 0.427
+     - 0.493
+     - 0.599
+     - 99.8%
+   * - ss
+     - 0.338
+     - 0.426
+     - 0.572
+     - 98.7%
+   * - ff
+     - 0.489
+     - 0.539
+     - 0.624
+     - 99.8%
+   * - ss, -40 C, 1.71 V
+     - 0.448
+     - 0.502
+     - 0.596
+     - 99.9%
+   * - ff, 125 C, 1.71 V
+     - 0.358
+     - 0.452
+     - 0.601
+     - 98.0%
+
+The floor sits under every lock point that the band search leaves (0.65 V
+and up) and keeps C1 off the cold crossing's fold (band 5 peaks at 0.60 V
+there; C1 had wound down to 0.485 V). In a DN pulse train at 0.40 and 0.45 V
+each pulse from the third on sinks within 80 uA of the DC curve (plain
+transient decks of the cell and the bias cell at the five points).
+
+The first floor built took its level from a tap at 3/17 of vdd and a
+replica nfet, the same at every temperature (0.33 to 0.36 V), and fed its
+gate from the pump's enable. A review found that its gate took 0.8 us to
+charge after ``en`` rose, so the floor was missing through the wind-up, and
+that its follower held the idle node above vc near the floor. The level
+also mattered more than that design allowed for. The model bench places the
+lock on the oscillator block's curve, while the whole cell runs 1036 ppm
+(tt) and 1340 ppm (the hot crossing) slower at the same vtune (whole-cell
+probe at the model bench's 5 ps step; the cold crossing's whole cell stops
+at ngspice's parameter check of a kit hvt pfet in the PFD's reset delay,
+so it has no figure). With the reference moved 1000 and 1400 ppm up, which
+stands for that shift, the first floor gave 1.69 and 1.98 us at the cold
+crossing, and raising it 0.1 V brought that back to 1.49 us; at the hot
+crossing, though, a floor 0.12 V above the first slowed lock to 3.42 us and
+0.17 V above it left one start unlocked, as the knee reached the hot lock
+point at 0.73 V. The floor as built rises 0.09 V from
+the hot to the cold crossing (0.358 to 0.448 V). With it every point locks
+within 1.55 us at 125 MHz, within 1.64 us with the reference moved
+1800 ppm up and within 1.81 us at 2500 ppm (model, on each point's model
+bench run on the floor).
+
 At the slow, cold crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -290,6 +368,13 @@ the model before the step-4 rule below, but for the rule's own row):
      - 1.65 / 0.76
      - 1.55 / 0.19
      - rejected: the start 2% high at ff, 125 C lies at 0.34 V
+   * - floor on vc in the frequency pump, as built, with the step-4 rule
+     - 1.51 / 0.42
+     - 1.55 / 0.39
+     - 1.51 / 0.57
+     - 1.54 / 0.76
+     - 1.46 / 0.19
+     - made (model bench runs on the floor, its measured sink curve)
 
 The logic sees neither the wind-up nor its tail: the flag stays clear from
 the 37th cycle of step 3, the activity latch is off there, and a count of
@@ -298,29 +383,33 @@ see is the sampling loop slipping afterwards, with the flag set on every
 cycle, where the design waited out step 4's 1024-cycle timeout. Step 4 now
 returns to step 3 after 16 cycles in a row with the flag set (Start-up
 sequencer, step 4), since lock, which needs the flag clear, cannot come
-then. That change is made in the model and the logic. It brings the cold crossing's
-10.62 us to 3.33 us and changes no other point's figure. The 3.33 us
-start, 0.84% high at 180 deg, hands over 12 MHz off; its divided phase
-slips about 1 deg a cycle, so step 4 qualifies before the flag sets, and the
-latch events that follow in lock send it back to step 3. The rule cuts the
-slips' cost and not the wind-up, so the lock row at the cold crossing stays
-missed.
+then. That change is made in the model and the logic. It brought the cold
+crossing's 10.62 us to 3.33 us and changed no other point's figure; it cuts
+the slips' cost and not the wind-up.
 
-The best candidate for the wind-up itself is a circuit change, not made
-here: the frequency pump stops pulling vc down at 0.40 V, an anti-wind-up
-limit that keeps vc off the fold. From every start error between the band's
-reaches in 0.25% steps and sixteen start phases, at 125 MHz, the worst lock
-time as the design stood was 10.70 (21 of 208 starts over 2 us), 1.54, 1.66,
-1.78 and 1.56 us at the cold crossing, the hot crossing, tt, ss and ff; with
-the step-4 rule it is 3.94 us at the cold crossing and the same elsewhere;
-with the limit and the rule 1.62, 1.51, 1.66, 1.74 and 1.54 us.
+The wind-up itself is stopped by the floor on vc (section Floor on vc), a
+limit in the frequency pump that keeps C1 off the fold. It was first tried
+in the model as a hard limit on both pumps at 0.35 to 0.55 V (the
+compliance rows above), then built in ``fll_cp``, and the model now takes
+the sink's measured curve. With the floor and the step-4 rule the model
+bench gives 1.51, 1.55, 1.51, 1.54 and 1.46 us at the cold crossing, the hot
+crossing, tt, ss and ff. From every start error between the band's reaches
+in 0.25% steps and sixteen start phases at 125 MHz, the worst lock time was
+10.70 us at the cold crossing as the design stood (21 of 208 starts over
+2 us), and 3.94 us with the step-4 rule; with the hard limit at 0.40 V and
+the rule it was 1.62, 1.51, 1.66, 1.74 and 1.54 us at the five points, and
+with the floor as built 1.66, 1.56, 1.67, 1.68 and 1.61 us, none of 192
+to 256 starts a point over 2 us (the steps within 2% of the target, and
+both of the bench's start errors).
 
-Neither holds over the reference range. With each point's band kept and the
-reference moved so that the lock point lies 55 mV under the mid preset, at
-it, 0.1 V over it and at 0.92 V (the bench's cases at each, gain code as the
-logic chooses it; the two lowest at the cold crossing lie past the band's
-reach as the bench reads it), 18 lock points in all, the worst lock times
-are (us; relock within 0.78 us in every column):
+Over the reference range the cold crossing still misses. With each point's
+band kept and the reference moved so that the lock point lies 55 mV under
+the mid preset, at it, 0.1 V over it and at 0.92 V (the bench's cases at
+each, gain code as the logic chooses it; the two lowest at the cold
+crossing lie past the band's reach as the bench reads it), 18 lock points in
+all, the worst lock times are (us; relock within 0.78 us in every column;
+the floor's column on each point's model bench run on the floor, the others
+on those of the sixth CI run):
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +422,7 @@ are (us; relock within 0.78 us in every column):
      - Step-4 rule
      - Limit at 0.40 V alone
      - Rule and limit
+     - Floor as built, with the rule
    * - ss, -40 C, 1.71 V
      - 125.68
      - 0.812
@@ -341,12 +431,14 @@ are (us; relock within 0.78 us in every column):
      - 4.48
      - 10.60
      - 3.60
+     - 4.40
    * - ss, -40 C, 1.71 V
      - 124.38
      - 0.920
      - 79
      - 1.68
      - 1.68
+     - 1.52
      - 1.52
      - 1.52
    * - ff
@@ -357,12 +449,14 @@ are (us; relock within 0.78 us in every column):
      - 2.70
      - 1.66
      - 1.66
+     - 1.87
    * - ss
      - 125.75
      - 0.658
      - 72
      - 1.82
      - 1.82
+     - 1.55
      - 1.55
      - 1.55
    * - ss
@@ -373,27 +467,30 @@ are (us; relock within 0.78 us in every column):
      - 2.02
      - 2.02
      - 2.02
+     - 1.59
 
-The other 13 lock points lock within 1.66 us in every column but the limit's
-1.70. At 125.68 MHz at the cold crossing the frequency loop's overshoot from
-a start 2% low (57 MHz at 125 MHz) is larger than the 37 MHz left under
-band 5's peak, and the limit only moves where C1 winds up. A fix that holds
-there needs a frequency loop whose overshoot stays under the least room left
-under a band's peak over the reference range, or a search that keeps that
-room; it is open. The limit would also cost the frequency loop the tuning
-from 0.4 down to 0.3 V inside a band (14 MHz of band 8's reach at the hot
-crossing, 13 MHz at ss) and add a limiting device's leak at vc to the
-sampling pump's offset.
+With the floor the other 13 lock points lock within 1.78 us. At 125.68 MHz
+at the cold crossing the frequency loop's overshoot from a start 2% low
+(57 MHz at 125 MHz) is larger than the 37 MHz left under band 5's peak: the
+floor keeps C1 off the fold but not the overshoot past the peak, and the
+floor that rises at cold leaves that case slower than the first floor did
+(2.90 us). A fix there needs a frequency loop whose overshoot stays under
+the least room left under a band's peak over the reference range, or a
+search that keeps that room; it is open and listed. The model bench, which
+the lock rows read, times lock at 125 MHz; the specification's lock row asks
+for lock from a searched band and names no reference frequency.
 
-Not run: the model holds both pumps at the one compliance, where the
-circuit would limit the frequency pump alone; the pump's compliance in the
-model is the design's 0.2 V, not measured, and the pump's current against
-vc at the cold crossing is the first figure to take; no transistor
-simulation of the limit was made. The figures are the model on each point's
-parameters from its model bench run of 2026-12-21; those before the step-4
-rule are from the model as it stood before it. ``tests/test_acquisition.py``
-keeps the wind-up, the step-4 return and the limit's lock at 125 MHz on the
-cold crossing's parameters (``tests/cases/model_cold.json``).
+Not run: the model holds the sampling pump at the design's 0.2 V
+compliance, and the frequency pump's source at 1.6 V; only the sink's curve
+is measured, at DC, and the pulses near the floor were checked in plain
+transient decks of the cell alone. No transistor simulation of an
+acquisition from a large start was made: the loop bench starts next to
+lock, where the floor carries no current. The floor's mismatch was not
+run.
+``tests/test_acquisition.py`` keeps the wind-up, the step-4 return and the
+floor's lock at 125 MHz on the cold crossing's parameters
+(``tests/cases/model_cold.json``, with a sink curve shaped like the
+measured ones).
 
 Model against the transistor loop
 ---------------------------------
