@@ -243,13 +243,28 @@ def cold(**changes):
     return dataclasses.replace(parameters, **changes)
 
 
-def cold_hand_over(compliance):
-    """Frequency at C1's voltage against the target when step 3 ends, from 2% low at 180 deg."""
-    parameters = cold(pump_compliance_v=compliance)
+def cold_start(parameters, watch=None):
+    """Model and sequencer 2% low at 180 deg on band 5; watch(model, outputs) sees each cycle."""
     model = AcquisitionModel(parameters)
     model.pins = dataclasses.replace(model.pins, gain=0)
     model.start_at(voltage_for(parameters, 5, 0.98 * 4e9), divided_lag_deg=180.0, band=5)
-    assert _Sequencer(model, 5, 0).frequency_loop()
+    sequencer = _Sequencer(model, 5, 0)
+    if watch is not None:
+        cycle = sequencer.cycle
+
+        def watched(pins):
+            out = cycle(pins)
+            watch(model, out)
+            return out
+
+        sequencer.cycle = watched
+    return model, sequencer
+
+
+def cold_hand_over(compliance):
+    """Frequency at C1's voltage against the target when step 3 ends, from 2% low at 180 deg."""
+    model, sequencer = cold_start(cold(pump_compliance_v=compliance))
+    assert sequencer.frequency_loop()
     v1 = model.tuning_voltages()[0]
     return model.time, model.curve.frequency(v1) - 4e9
 
@@ -274,22 +289,11 @@ def test_frequency_loop_winds_up_past_the_cold_fold():
 
 
 def test_slipping_sampling_loop_returns_to_step_three():
-    parameters = cold()
-    model = AcquisitionModel(parameters)
-    model.pins = dataclasses.replace(model.pins, gain=0)
-    model.start_at(voltage_for(parameters, 5, 0.98 * 4e9), divided_lag_deg=180.0, band=5)
-    sequencer = _Sequencer(model, 5, 0)
+    flags, watching = [], []
+    model, sequencer = cold_start(cold(), lambda _, out: flags.append(out.flag) if watching else None)
     assert sequencer.frequency_loop()
     start = model.time
-    flags = []
-    cycle = sequencer.cycle
-
-    def watched(pins):
-        out = cycle(pins)
-        flags.append(out.flag)
-        return out
-
-    sequencer.cycle = watched
+    watching.append(True)
     assert sequencer.sampling_loop() is None
     cycles = round((model.time - start) / PERIOD)
     # 16 flagged cycles in a row end step 4, long before its 1024-cycle timeout
@@ -466,19 +470,8 @@ def cold_floor():
 
 def test_floor_keeps_the_cold_frequency_loop_off_the_fold():
     parameters = cold_floor()
-    model = AcquisitionModel(parameters)
-    model.pins = dataclasses.replace(model.pins, gain=0)
-    model.start_at(voltage_for(parameters, 5, 0.98 * 4e9), divided_lag_deg=180.0, band=5)
-    sequencer = _Sequencer(model, 5, 0)
     lowest = []
-    cycle = sequencer.cycle
-
-    def watched(pins):
-        out = cycle(pins)
-        lowest.append(model.tuning_voltages()[0])
-        return out
-
-    sequencer.cycle = watched
+    model, sequencer = cold_start(parameters, lambda m, _: lowest.append(m.tuning_voltages()[0]))
     assert sequencer.frequency_loop()
     v1 = model.tuning_voltages()[0]
     assert abs(model.curve.frequency(v1) - 4e9) < 5e6
