@@ -261,9 +261,10 @@ def probe_state(probe):
     return offset, vc, capacitor, 0.5 * float(np.max(tank) - np.min(tank)), float(np.mean(common))
 
 
-def first_edge_near_lock(setting, probe, probe_release, sign, correction):
-    """Reference edge that samples the tap near its lock crossing, and the
-    divider release that brings div32's first rise onto the buffered reference.
+def first_edge_near_lock(setting, probe, probe_release, lock_phase, correction):
+    """Reference edge that samples the tap at the detector's lock phase, and
+    the divider release that brings div32's first rise onto the buffered
+    reference.
 
     The loop run starts with C1 moved by the probe's frequency correction,
     so its oscillator runs that much faster from the start and every tap
@@ -301,9 +302,8 @@ def first_edge_near_lock(setting, probe, probe_release, sign, correction):
         raise decks.SimulationError("div32 does not start after its release")
     ripple = divided[0] - probe_release
 
-    # lock phase: falling crossing of the tap for a rising gain, rising for a falling one
+    # tap phase where the detector's charge is zero, from its own deck
     tap_rises = waveform.crossings(time, tap, 0.0, "rise")
-    lock_phase = 180.0 if sign > 0 else 0.0
     period = 1.0 / TARGET_HZ
     best = None
     for shift in np.linspace(0.0, period, 101):
@@ -414,7 +414,7 @@ def local_curve(setting, band, centre):
     return volts, hertz, lag, capacitance
 
 
-def model_parameters(setting, tune_result, curve, tank_peak, tank_common, sign, lock_vtune):
+def model_parameters(setting, tune_result, curve, detector, filters, lock_vtune):
     """Loop parameters for the model's run, from this bench's own runs at its corner.
 
     The band's settled curve around the lock point, the frequency's lag
@@ -427,16 +427,12 @@ def model_parameters(setting, tune_result, curve, tank_peak, tank_common, sign, 
     The curve, taken about the tuned point, is moved to meet 4 GHz at the
     transistor loop's own lock point: the sampler's load and the loop's time
     step shift the oscillator's frequency, and only the slope counts. The
-    detector's gain and its offset at the gain code in use are measured with
-    its pump held at that lock point.
+    detector's gain and its offset at the gain code in use come from the
+    deck that aimed the first edge, with its pump held at C1's start.
     """
     band = tune_result["band"]
     volts, hertz, lag, capacitance = curve
     shift = TARGET_HZ - float(np.interp(lock_vtune, volts, hertz))
-    filters = block_measure.measure_filter(setting)
-    detector = block_measure.measure_detector(
-        setting, tank_peak, tank_common, lock_vtune, sign,
-        codes=(tune_result["gain_code"],))
     return LoopParameters(
         corner=setting.corner,
         tuning_curves={band: [[float(v), float(f + shift)] for v, f in zip(volts, hertz)]},
@@ -543,8 +539,18 @@ def main():
     print(f"filter_unrest_mv = {(vc - capacitor) * 1e3:.2f}")
     tune_result["vtune"] -= settled * TARGET_HZ / local_kvco
     print(f"c1_start_v = {tune_result['vtune']:.4f}")
+
+    # detector and filter before the loop run: the first edge aims at the
+    # detector's own lock phase, and the model reuses the same figures.
+    # The detector's pump is held at C1's start, not at the loop's lock
+    # voltage as before, so the deck runs once.
+    filters = block_measure.measure_filter(setting)
+    detector = block_measure.measure_detector(
+        setting, tank_peak, tank_common, tune_result["vtune"], sign,
+        codes=(tune_result["gain_code"],))
+    print(f"tap_lock_phase_deg = {detector['tap_lock_phase_deg']:.2f}")
     first_edge, release, sample_delay = first_edge_near_lock(
-        setting, probe, probe_release, sign, -settled)
+        setting, probe, probe_release, detector["tap_lock_phase_deg"], -settled)
     print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")
 
     edges = reference_edges(first_edge)
@@ -556,8 +562,7 @@ def main():
 
     # the model on the same plan, from block figures measured here
     lock_vtune = figures["lock_vtune_v"]
-    parameters = model_parameters(setting, tune_result, curve, tank_peak, tank_common, sign,
-                                  lock_vtune)
+    parameters = model_parameters(setting, tune_result, curve, detector, filters, lock_vtune)
     (setting.folder / "loop_parameters.json").write_text(parameters.to_json() + "\n")
     try:
         model, figures["model_error_pct"], start, offset, unsettled = compare_with_model(

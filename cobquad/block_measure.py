@@ -1003,6 +1003,22 @@ def held_match(t, tap, held, fall, after=100e-12, early=125e-12, late=25e-12):
     return float(matches[np.argmin(np.abs(matches - fall))])
 
 
+def tap_lock_phase(t, tap, sample, coarse, lock):
+    """Tap phase at the sampling instant once the tank sits at the lock phase.
+
+    The tap's phase at `sample` runs from its last rising zero crossing
+    (waveform.phase_at), read with the tank at `coarse`; moving the tank to
+    `lock` moves the tap by the same angle. Degrees in [0, 360).
+    """
+    sample = waveform.require_number(sample, "sampling instant")
+    coarse = waveform.require_number(coarse, "coarse phase")
+    lock = waveform.require_number(lock, "lock phase")
+    rises = waveform.crossings(t, tap, 0.0, "rise")
+    if rises.size < 2:
+        raise waveform.WaveformError("the tap has no full cycle")
+    return float((waveform.phase_at(sample, rises) + lock - coarse) % 360.0)
+
+
 def run_detector(setting, cases, tank_peak, tank_common, vout, tag):
     data = f"{tag}.txt"
     decks.run(detector_deck(setting, cases, tank_peak, tank_common, vout, data), tag, setting.folder)
@@ -1062,7 +1078,8 @@ def code_offsets(centres, gains, middle_offset):
 
 
 def measure_detector(setting, tank_peak, tank_common, vout, kvco_sign, codes=(MIDDLE_CODE,)):
-    """Gain, offset, lock phase, pump width and sample delay of the sampling detector.
+    """Gain, offset, lock phase, pump width and sample delay of the sampling detector,
+    and the tap's phase at the sampling instant at lock.
 
     The pump's output is held at vout, the locked tuning voltage. The loop
     locks where more oscillator phase lowers the frequency: with a negative
@@ -1114,6 +1131,7 @@ def measure_detector(setting, tank_peak, tank_common, vout, kvco_sign, codes=(MI
         if not pump_falls.size:
             raise waveform.WaveformError("the pump pulse does not end")
         sample = held_match(time, table["tap"], table["held"], falls[0])
+        tap_phase = tap_lock_phase(time, table["tap"], sample, coarse, lock)
     except waveform.WaveformError as error:
         raise failure(f"detector_gain: {error}") from None
     return {
@@ -1126,6 +1144,7 @@ def measure_detector(setting, tank_peak, tank_common, vout, kvco_sign, codes=(MI
         "pump_width_s": float(pump_falls[0] - rises[0]),
         "pump_start_s": float(rises[0] - edge),
         "sample_delay_s": sample - edge,
+        "tap_lock_phase_deg": tap_phase,
     }
 
 

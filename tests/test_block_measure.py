@@ -405,6 +405,34 @@ def test_held_match_finds_the_instant_the_hold_keeps():
         bm.held_match(t, tap, np.full_like(t, 3.0), fall)
 
 
+def test_tap_lock_phase_moves_the_sampled_phase_to_the_lock():
+    t = np.arange(0.0, 2e-9, 1e-12)
+    tap = np.sin(2 * np.pi * 4e9 * t)
+    # 30 ps after a rising crossing: 43.2 deg, then 25 deg on to the lock
+    sample = 1.0e-9 + 30e-12
+    assert bm.tap_lock_phase(t, tap, sample, 100.0, 125.0) == pytest.approx(68.2, abs=0.2)
+    # lock behind the coarse case, and a wrap below zero
+    assert bm.tap_lock_phase(t, tap, sample, 125.0, 100.0) == pytest.approx(18.2, abs=0.2)
+    assert bm.tap_lock_phase(t, tap, sample, 100.0, 40.0) == pytest.approx(343.2, abs=0.2)
+    # the inverted tap reads half a cycle on
+    assert bm.tap_lock_phase(t, -tap, sample, 100.0, 125.0) == pytest.approx(248.2, abs=0.2)
+
+
+def test_tap_lock_phase_fails_without_data():
+    t = np.arange(0.0, 2e-9, 1e-12)
+    tap = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(WaveformError):
+        bm.tap_lock_phase(t, tap, 3e-9, 100.0, 125.0)
+    with pytest.raises(WaveformError):
+        bm.tap_lock_phase(t, np.full_like(t, 0.2), 1e-9, 100.0, 125.0)
+    with pytest.raises(WaveformError):
+        bm.tap_lock_phase(t, tap, float("nan"), 100.0, 125.0)
+    with pytest.raises(WaveformError):
+        bm.tap_lock_phase(t, tap, 1e-9, None, 125.0)
+    with pytest.raises(WaveformError):
+        bm.tap_lock_phase(t[:0], tap[:0], 1e-9, 100.0, 125.0)
+
+
 # frequency pump
 
 def square(t, spans):
