@@ -13,14 +13,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from cobquad import block_measure, decks, lock, waveform  # noqa: E402
 from cobquad.acquisition import voltage_for  # noqa: E402
 from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels  # noqa: E402
+from cobquad.whole_cell import (  # noqa: E402
+    DIVISION, PROBE_EDGE, REFERENCE_PERIOD, START, TARGET_HZ, TIME_STEP, band_bits, levels,
+    output_rises, probe_state, run_loop, run_probe,
+)
 from cobquad.step_compare import (  # noqa: E402
     StepError, fitted_run_response, judged_record, model_error_pct, phase_from_lock_rad,
     run_response,
 )
 
-REFERENCE_PERIOD = 8e-9
-DIVISION = 32
-TARGET_HZ = DIVISION / REFERENCE_PERIOD
 STEP_DEGREES = 60.0
 STEP_TIME = STEP_DEGREES / 360.0 / TARGET_HZ
 SETTLE_CYCLES = 8
@@ -28,13 +29,6 @@ SETTLE_CYCLES = 8
 # read 5.1 deg at the judged window's start after 28
 STEP_CYCLES = 32
 JUDGED = 10
-# earliest first edge: the varactors' draw on vtune at start-up has relaxed into C1
-START = 48e-9
-PROBE_EDGE = START + 4e-9
-PROBE_CYCLES = 2
-# the divider's release before the first edge that puts div32's rise near it
-PROBE_LEAD = 0.7e-9
-EDGE = 0.3e-9
 # the model's tuning curve around the lock point, V
 LOCAL_LEVELS = (-0.05, 0.0, 0.05)
 # the secant stops this close to 4 GHz: the probe run measures what is left,
@@ -45,21 +39,6 @@ TUNE_TOLERANCE = 200e-6
 # spend a run measuring them
 FREQUENCY_PUMP_A = 490e-6
 PFD_RESET_S = 0.6e-9
-# 25 steps a cycle: a run at 5 ps gave the same phase response within 0.5 deg
-# for half the CPU time; the trapezoidal rule lowers every frequency by 0.33%
-# at this step, in the tuning runs as in the loop, and the loop absorbs it
-TIME_STEP = 10e-12
-
-
-def levels(bits, names, vdd):
-    """Voltage sources that hold logic inputs at preset levels."""
-    return "\n".join(
-        f"V{name} {name} 0 {vdd if bit else 0}" for name, bit in zip(names, bits)
-    )
-
-
-def band_bits(code):
-    return [(code >> index) & 1 for index in range(4)]
 
 
 # oscillator alone with its buffers
@@ -155,110 +134,6 @@ def tune(setting, time_step=TIME_STEP):
         "band": code, "vtune": vtune, "kvco": kvco, "gain_code": gain_code,
         "tank_common": common, "tuning_error_ppm": error_ppm, "points": points,
     }
-
-
-# whole loop
-
-SAVED = [
-    "v(xdut.tap_i_p)", "v(xdut.tap_i_n)", "v(clk_i_p)", "v(clk_i_n)",
-    "v(xdut.sample)", "v(ref_ck)", "v(xdut.div32)", "v(xdut.up)", "v(xdut.dn)",
-    "v(xdut.vtune)", "v(xdut.vc)", "v(xdut.xlpf.zero)", "v(xdut.xsspd.hp)",
-    "v(xdut.xsspd.hn)", "v(xdut.ip)", "v(xdut.in)", "i(vdd)",
-]
-
-
-def reference_source(edges, vdd):
-    """PWL of a 50% square wave whose rising edges cross mid-level at `edges`."""
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        rise = edge - EDGE / 2
-        fall = rise + REFERENCE_PERIOD / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    body = " ".join(f"{time * 1e9:.5f}n {level:g}" for time, level in points)
-    return f"Vsource ref_source 0 pwl({body})"
-
-
-def loop_deck(setting, tune_result, edges, release, stop, data, sampling=True,
-              time_step=TIME_STEP):
-    vdd = setting.vdd
-    gain = tune_result["gain_code"]
-    common = tune_result["tank_common"]
-    vtune = tune_result["vtune"]
-    logic = levels(
-        band_bits(tune_result["band"])
-        + [0, 0, 0, 0, 1, gain & 1, gain >> 1, 0, 0, 0, 1, int(sampling), 0, 1, 0, 0],
-        ["b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "gain0", "gain1",
-         "hold_low", "hold_mid", "hold_high", "fll_en", "sample_en", "bypass", "guard",
-         "clear", "swap"],
-        vdd,
-    )
-    return f"""cobquad closed loop, first reference edge at {edges[0] * 1e9:.4f} ns
-{setting.preamble()}
-Vdd vdd 0 {vdd}
-Vload vload 0 {vdd}
-* reference through 50 ohm and the pad, 0.3 ns edges
-{reference_source(edges, vdd)}
-Rsource ref_source ref 50
-Cpad ref 0 0.5p
-* logic outputs held at the levels of step 4
-{logic}
-* divider held in reset until just before the first reference edge
-Vreset div_reset 0 pulse({vdd} 0 {release} 0.1n 0.1n 1 2)
-Xdut vdd 0 ref clk_i_p clk_i_n clk_q_p clk_q_n b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ gain0 gain1 hold_low hold_mid hold_high fll_en sample_en bypass guard clear swap
-+ div_reset ref_ck div64 flag activity qed_out cobquad
-Xload_i clk_i_p clk_i_n vload 0 serializer_load
-Xload_q clk_q_p clk_q_n vload 0 serializer_load
-* logic inputs
-Cref_ck ref_ck 0 10f
-Cdiv64 div64 0 10f
-Cflag flag 0 5f
-Cactivity activity 0 5f
-Cqed qed_out 0 5f
-* start near lock, with a kick on the I tank
-.ic v(xdut.xlpf.zero)={vtune} v(xdut.vc)={vtune} v(xdut.vtune)={vtune}
-.ic v(xdut.ip)={common + 0.1} v(xdut.in)={common - 0.1}
-.options method=trap klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save {" ".join(SAVED)}
-tran {time_step} {stop} 0 {time_step}
-wrdata {data} {" ".join(SAVED)}
-.endc
-.end
-"""
-
-
-def run_loop(setting, tune_result, edges, release, stop, tag, sampling=True,
-             time_step=TIME_STEP):
-    data = f"{tag}.txt"
-    deck = loop_deck(setting, tune_result, edges, release, stop, data, sampling, time_step)
-    decks.run(deck, tag, setting.folder)
-    return waveform.read_wrdata(setting.folder / data, SAVED)
-
-
-def output_rises(table):
-    return waveform.crossings(table["time"], table["v(clk_i_p)"] - table["v(clk_i_n)"], 0.0, "rise")
-
-
-def probe_state(probe):
-    """Frequency error of the output with the sampler running and its pump
-    off, and vc and C1 over the same cycles."""
-    time = probe["time"]
-    rises = output_rises(probe)
-    rises = rises[rises > PROBE_EDGE + REFERENCE_PERIOD]
-    if len(rises) < DIVISION:
-        raise decks.SimulationError("the loaded oscillator does not run after the first edge")
-    offset = (len(rises) - 1) / (rises[-1] - rises[0]) / TARGET_HZ - 1
-    measured = (time > rises[0]) & (time < rises[-1])
-    vc = float(np.mean(probe["v(xdut.vc)"][measured]))
-    capacitor = float(np.mean(probe["v(xdut.xlpf.zero)"][measured]))
-    tank = probe["v(xdut.ip)"][measured] - probe["v(xdut.in)"][measured]
-    common = 0.5 * (probe["v(xdut.ip)"][measured] + probe["v(xdut.in)"][measured])
-    return offset, vc, capacitor, 0.5 * float(np.max(tank) - np.min(tank)), float(np.mean(common))
 
 
 def first_edge_near_lock(setting, probe, probe_release, lock_phase, correction):
@@ -528,11 +403,7 @@ def main():
     # probe run with the reference on and the sampling pump off, as the loop
     # stands when step 4 begins: C1 then moves to where the loaded oscillator
     # runs at 4 GHz with the sampler switching and vc at rest on C1
-    probe_edges = PROBE_EDGE + REFERENCE_PERIOD * np.arange(PROBE_CYCLES + 1)
-    probe_stop = probe_edges[-1] + 1e-9
-    probe_release = PROBE_EDGE - PROBE_LEAD
-    probe = run_loop(setting, tune_result, probe_edges, probe_release, probe_stop, "probe",
-                     sampling=False, time_step=arguments.time_step)
+    probe, probe_release = run_probe(setting, tune_result, arguments.time_step)
     offset, vc, capacitor, tank_peak, tank_common = probe_state(probe)
     settled = offset + (capacitor - vc) * local_kvco / TARGET_HZ
     print(f"loaded_offset_ppm = {settled * 1e6:.1f}")

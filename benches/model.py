@@ -2,6 +2,7 @@
 """cobquad loop model at the bench's corner, on block figures measured there."""
 
 import argparse
+import dataclasses
 import datetime
 import math
 import resource
@@ -10,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cobquad import acquisition, block_measure, decks, loop_model, waveform  # noqa: E402
+from cobquad import acquisition, block_measure, decks, loop_model, waveform, whole_cell  # noqa: E402
 from cobquad.loop_parameters import LoopParameters  # noqa: E402
 
 PARAMETER_FILE = "loop_parameters.json"
@@ -112,7 +113,29 @@ def measure(setting):
                             "quadrature figures are the defaults",
         }),
     )
-    return parameters, tuning, detector, pump, pfd, filters
+    return loaded(setting, parameters, tuning), tuning, detector, pump, pfd, filters
+
+
+def loaded(setting, parameters, tuning):
+    """The parameters with every band's curve moved by the whole cell's load.
+
+    The oscillator deck loads each tank with its buffers and a tracking
+    sampler; the whole cell, with the sampler switching and the divider
+    running, runs about 1900 ppm slower at the same vtune. One probe run of
+    the whole cell at the searched band and lock point, with the sampling
+    pump off, gives the ratio, and every band takes it.
+    """
+    main = tuning.choices[0]
+    state = {"band": main.band, "vtune": main.vtune, "gain_code": main.gain_code,
+             "tank_common": tuning.tank_common_v}
+    probe, _ = whole_cell.run_probe(setting, state, block_measure.TIME_STEP)
+    offset, vc, _, _, _ = whole_cell.probe_state(probe)
+    block = loop_model.oscillator_frequency_hz(parameters, main.band, vc)
+    ratio = whole_cell.TARGET_HZ * (1.0 + offset) / block
+    extra = dict(parameters.extra, loaded_shift_ppm=(ratio - 1.0) * 1e6, probe_vc_v=vc)
+    return dataclasses.replace(
+        parameters, tuning_curves=whole_cell.shifted_curves(parameters.tuning_curves, ratio),
+        extra=extra)
 
 
 def linear_loop(parameters, choice):
@@ -219,6 +242,7 @@ def main():
     print(f"kvco_mhz_per_v = {loop.kvco_hz_per_v / 1e6:.1f}")
     print(f"preset_kvco_mhz_per_v = {main_choice.preset_kvco_hz_per_v / 1e6:.1f}")
     print(f"gain_code = {main_choice.gain_code}")
+    print(f"loaded_shift_ppm = {parameters.extra['loaded_shift_ppm']:.1f}")
     print(f"gain_scale_measured = {detector['gain_scales'][main_choice.gain_code]:.4f}")
     print(f"tuning_delay_ps = {parameters.tuning_time_constant_s * 1e12:.1f}")
     print(f"varactor_pf = {parameters.varactor_capacitance_f * 1e12:.3f}")

@@ -811,9 +811,9 @@ test parameters, all outside CI. The floor was then rebuilt.
      - read
 
 A finding of this work, not the reviewer's: the first floor's level was the
-same at every temperature, and the model bench leaves out the whole cell's
-load on the oscillator (1036 ppm at tt and 1340 at the hot crossing, from a
-whole-cell probe). With the reference moved 1400 ppm up in its place the
+same at every temperature, and the model bench left out the whole cell's
+load on the oscillator (1836 to 1936 ppm at tt, ff and both crossings, from
+whole-cell probes). With the reference moved 1400 ppm up in its place the
 cold crossing took 1.98 us on the first floor. The floor now rises at cold
 with the pfet threshold: 1.51 us there at 125 MHz, 1.50 us at 1800 ppm and
 1.81 us at 2500 ppm (model, on the floor's model bench runs). The same

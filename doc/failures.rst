@@ -611,8 +611,8 @@ First floor on vc missing when step 3 began
    follower also fed the sink's node on idle, which held the idle node up to
    150 mV above vc near the floor. And its level, a tap at 3/17 of vdd, was
    the same at every temperature: with the reference moved 1400 ppm up, for
-   the whole cell's load that the model bench leaves out (1036 ppm at tt,
-   1340 at the hot crossing), the cold crossing took 1.98 us. The gate now
+   the whole cell's load that the model bench then left out (1836 to
+   1936 ppm), the cold crossing took 1.98 us. The gate now
    sits on a pfet diode fed with 20 uA from vdd, so it is set before the
    search ends and rises at cold with the varactors' threshold, and the
    follower's drain is switched with DN.

@@ -178,22 +178,84 @@ The first floor built took its level from a tap at 3/17 of vdd and a
 replica nfet, the same at every temperature (0.33 to 0.36 V), and fed its
 gate from the pump's enable. A review found that its gate took 0.8 us to
 charge after ``en`` rose, so the floor was missing through the wind-up, and
-that its follower held the idle node above vc near the floor. The level
-also mattered more than that design allowed for. The model bench places the
-lock on the oscillator block's curve, while the whole cell runs 1036 ppm
-(tt) and 1340 ppm (the hot crossing) slower at the same vtune (whole-cell
-probe at the model bench's 5 ps step; the cold crossing's whole cell stops
-at ngspice's parameter check of a kit hvt pfet in the PFD's reset delay,
-so it has no figure). With the reference moved 1000 and 1400 ppm up, which
-stands for that shift, the first floor gave 1.69 and 1.98 us at the cold
-crossing, and raising it 0.1 V brought that back to 1.49 us; at the hot
-crossing, though, a floor 0.12 V above the first slowed lock to 3.42 us and
-0.17 V above it left one start unlocked, as the knee reached the hot lock
-point at 0.73 V. The floor as built rises 0.09 V from
-the hot to the cold crossing (0.358 to 0.448 V). With it every point locks
-within 1.55 us at 125 MHz, within 1.64 us with the reference moved
-1800 ppm up and within 1.81 us at 2500 ppm (model, on each point's model
-bench run on the floor).
+that its follower held the idle node above vc near the floor. Its level
+also mattered more than that design allowed for. The model bench then
+placed the lock on the oscillator block's curve, while the whole cell runs
+1856 to 2031 ppm slower at the same vtune (whole-cell probes at the model
+bench's 5 ps step at the five points and the two passive pairings). With
+the reference moved 1000 and 1400 ppm up in its place, the first floor gave
+1.69 and 1.98 us at the cold crossing, and raising it 0.1 V brought that
+back to 1.49 us; at the hot crossing, though, a floor 0.12 V above the
+first slowed lock to 3.42 us and 0.17 V above it left one start unlocked, as
+the knee reached the hot lock point at 0.73 V. The floor as built rises
+0.09 V from the hot to the cold crossing (0.358 to 0.448 V).
+
+The model bench now runs that probe itself: one run of the whole cell at
+the searched band and lock point, with the sampler switching and its pump
+off, gives the ratio of the loaded frequency to the block's, and every
+band's curve takes it. On the loaded curves the lock point moves down by 18
+to 33 mV, and the five points lock within 1.74 us (model bench runs of
+2026-12-21 on the floor, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Loaded against the block (ppm)
+     - Lock point (V)
+     - Bandwidth (MHz)
+     - Margin (deg)
+     - Lock (us)
+     - Relock (us, stretch)
+   * - tt
+     - -1938
+     - 0.820
+     - 4.37
+     - 60.0
+     - 1.74
+     - 0.59
+   * - ss
+     - -1998
+     - 0.715
+     - 4.97
+     - 61.3
+     - 1.54
+     - 0.74
+   * - ff
+     - -1856
+     - 0.837
+     - 4.68
+     - 57.8
+     - 1.43
+     - 0.30
+   * - ss, -40 C, 1.71 V
+     - -1896
+     - 0.850
+     - 4.39
+     - 63.4
+     - 1.50
+     - 0.42
+   * - ff, 125 C, 1.71 V
+     - -1944
+     - 0.698
+     - 5.39
+     - 58.0
+     - 1.38
+     - 0.38
+   * - ss, low passives
+     - -2031
+     - not printed
+     - 5.18
+     - 56.5
+     - 1.44
+     - 0.58
+   * - ff, high passives
+     - -1896
+     - not printed
+     - 5.72
+     - 62.1
+     - 1.48
+     - 0.16
 
 At the slow, cold crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -512,8 +574,10 @@ the bench measures at its corner:
        voltage, so that it carries the sampler's and divider's load
        (about -1800 ppm, 25 to 30 mV) and only its slope is the block's
    * - Detector slope and gain code's scale
-     - detector deck at the lock phase, with the pump held at the
-       transistor loop's lock voltage
+     - detector deck at the lock phase, with the pump held at C1's start
+       voltage (within 1.4 to 7.5 mV of the transistor loop's lock
+       voltage); the same run gives the tap's phase at lock, at which the
+       bench aims its first reference edge
    * - Pump offset at the code in use
      - the same deck: each code's charge at the lock phase, less its scaled
        share of the middle code's sine (``code_offsets``); it places the
@@ -568,4 +632,31 @@ below the model's sine at 40 to 45 deg. A sine with the third harmonic read
 that way gives 2.1% at ff, but 12.7% at tt with tt's own read, so the shape
 is not settled. The detector deck measures the slope at the lock point and
 four phases a cycle, which cannot show a third harmonic.
+
+The transistor run does not start at its lock point. The bench aims its
+first reference edge at the tap phase where the detector deck's charge is
+zero (356.5, 1.2 and 359.3 deg from the tap's rising crossing at tt, ss and
+ff), yet the settling cycles start 10.8, 15.8 and -23.9 deg from the lock
+point that C1's drift gives (loop runs of 2026-12-21 on the floor,
+schematic, detector extracted). Three tries have not found the rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Figure
+   * - the sampling pump's offset at the code in use, in the model
+     - moves the lock 1 to 5 deg
+   * - the first edge aimed at the detector's lock phase instead of the
+       tap's zero crossing
+     - the deck's lock phase lies 0.7 to 3.5 deg from the crossing; the
+       start moves 3.7 deg at tt and not at ss and ff, where the aim's
+       3.6 deg grid keeps the same edge
+   * - the frequency pump and the dead-zone PFD as in lock, at the lock
+       voltage, with div32 on the reference edge
+     - 0.00 fC a cycle into vc at tt, ss and ff (plain decks of the
+       model bench's pump deck with the dead zone on)
+
+The model's fitted start takes up the difference, so ``model_error_pct``
+does not carry it; it stays listed (``loop-start-offset``).
 
