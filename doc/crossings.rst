@@ -402,9 +402,11 @@ Floor on vc
 -----------
 
 The frequency pump, ``fll_cp``, gained a floor on vc (Loop design, section
-Floor on vc). Its shortest bench, ``pfd``, and the ``model`` bench ran again
-on commit 6ff0b61 (``signoff sim`` of 2026-12-21, one ngspice thread,
-schematic with the detector extracted; ``pfd`` was not run at ss and ff):
+Floor on vc). Its shortest bench, ``pfd``, ran again on commit 6ff0b61, and
+the ``model`` bench on 8607039, whose ``fll_cp`` is the same and whose model
+bench moves its curves by a whole-cell probe (``signoff sim`` of
+2026-12-21, one ngspice thread, schematic with the detector extracted;
+``pfd`` was not run at ss and ff):
 
 .. list-table::
    :header-rows: 1
@@ -419,32 +421,32 @@ schematic with the detector extracted; ``pfd`` was not run at ss and ff):
      - 192.9
      - 89.72 / 90.24
      - 0.427
-     - 1.51
-     - 0.57
+     - 1.74
+     - 0.59
    * - ss
      - not run
      - not run
      - 0.338
      - 1.54
-     - 0.76
+     - 0.74
    * - ff
      - not run
      - not run
      - 0.489
-     - 1.46
-     - 0.19
+     - 1.43
+     - 0.30
    * - slow and cold
      - 197.7
      - 88.71 / 91.31
      - 0.448
-     - 1.51
+     - 1.50
      - 0.42
    * - fast, hot and low
      - 194.9
      - 87.95 / 91.99
      - 0.358
-     - 1.55
-     - 0.39
+     - 1.38
+     - 0.38
 
 The ``pfd`` figures are those of the same bench on the pump before the
 floor, run the same day; the floor draws no current there, with vc held at
@@ -455,7 +457,7 @@ and 0.487 V (ff, high passives).
 ::
 
    signoff sim signoff/cobquad.toml pfd --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/floor2/pfd_cold
-   signoff sim signoff/cobquad.toml model --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/floor2/model_cold
+   signoff sim signoff/cobquad.toml model --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/floor3/model_cold
 
 Passives against transistors
 ----------------------------
@@ -559,26 +561,26 @@ loop's gain over the range.
      - 1.67
      - 0.17
      - yes
-   * - floor on vc
+   * - floor on vc, loaded curves
      - ``ss_low_passives``
      - ss
      - low
      - 1.71 V
      - 125 C
-     - 5.15
+     - 5.18
      - 56.5
      - 1.44
      - 0.58
      - yes
-   * - floor on vc
+   * - floor on vc, loaded curves
      - ``ff_high_passives``
      - ff
      - high
      - 1.89 V
      - -40 C
-     - 5.66
-     - 62.2
-     - 1.49
+     - 5.72
+     - 62.1
+     - 1.48
      - 0.16
      - yes
 
@@ -603,18 +605,18 @@ loop's gain over the range.
      - 14.1 min for the whole command: 7.9 and 6.1 min by the bench's own
        count at ``ss_low_passives`` and ``ff_high_passives``
      - 8.1 min
-   * - floor on vc
+   * - floor on vc, loaded curves
      - 2026-12-21
-     - 6ff0b61
-     - 3.63 and 4.56 min by the bench's own count at ``ss_low_passives``
-       and ``ff_high_passives``
-     - 4.6 min
+     - 8607039
+     - 8.95 and 10.31 min by the bench's own count at ``ss_low_passives``
+       and ``ff_high_passives``, with seven other runs beside them
+     - about 11 min
 
 ::
 
    make -o setup passives PASSIVES_OUT=/tmp/runs/crossing/passives-1
    make -o setup -o layout passives PASSIVES_OUT=/tmp/runs/me/passives
-   make passives PASSIVES_OUT=/tmp/runs/floor2/passives
+   make passives PASSIVES_OUT=/tmp/runs/floor3/passives
 
 (``-o setup`` because the machine had the packages already.)
 

@@ -563,9 +563,11 @@ are listed in ``signoff/pending`` until they are built. Runs named are
        -0.15 and 0.10 uA at tt, ss and ff), which moves the figure by 0.1
        to 0.2% only. On the bias-timed pulser: 4.8, 2.3 and 9.0% at tt, ss
        and ff (from 14.3, 4.3 and 15.7). What is left at ff is likely the
-       detector's shape, listed (``model-detector-shape``); the loaded
-       curve is in the loop bench's model but not the model bench's
-       (``model-ff-lock-voltage``).
+       detector's shape, listed (``model-detector-shape``). The loaded
+       curve was in the loop bench's model but not the model bench's
+       (``model-ff-lock-voltage``); since the floor on vc the model bench
+       moves every band's curve by a whole-cell probe (-1856 to -2031 ppm),
+       and the item is closed.
      - ``loop`` at tt, ss and ff, ``model_error_pct``
    * - 9
      - The band search that the vco bench's window check runs holds 0.75 V
@@ -712,7 +714,7 @@ and a rough loop of their own, and ran no circuit.
      - The cold crossing still misses 2 us; step 3's end (flag clear for 32
        cycles) cannot see a 16 MHz error.
      - Lock row
-     - Fixed later by the floor on vc (Review of the floor on vc): 1.51 us.
+     - Fixed later by the floor on vc (Review of the floor on vc): 1.50 us.
      - ``lock_time_cold``
    * - 3
      - As the plan words it, the UP side's flag sample falls a quarter
@@ -778,8 +780,9 @@ test parameters, all outside CI. The floor was then rebuilt.
        names a searched band and no reference frequency, over 121.875 to
        128.125 MHz.
      - Lock row
-     - Open, listed: at the cold crossing with 125.68 MHz the model takes
-       4.40 us; the other 15 lock points it reaches lock within 1.87 us
+     - Open, listed: at the cold crossing's lock point of 0.812 V
+       (125.44 MHz on the loaded curves) the model takes 4.42 us; the other
+       15 lock points it reaches lock within 1.87 us
        (``model-lock-over-reference``).
      - ``model`` at five points; reference moved in the model
    * - 4
@@ -815,6 +818,7 @@ same at every temperature, and the model bench left out the whole cell's
 load on the oscillator (1836 to 1936 ppm at tt, ff and both crossings, from
 whole-cell probes). With the reference moved 1400 ppm up in its place the
 cold crossing took 1.98 us on the first floor. The floor now rises at cold
-with the pfet threshold: 1.51 us there at 125 MHz, 1.50 us at 1800 ppm and
-1.81 us at 2500 ppm (model, on the floor's model bench runs). The same
-change closes item 2 of the review of the step-4 return.
+with the pfet threshold, and the model bench moves its curves by its own
+whole-cell probe: the five points lock within 1.74 us (1.50 us at the cold
+crossing; model bench runs of 2026-12-21). The same change closes item 2
+of the review of the step-4 return.

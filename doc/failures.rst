@@ -597,12 +597,12 @@ Frequency loop wound up against the cold band's peak
    frequency pump: while DN is on, a follower into the sink's own node takes
    over the sink as vc falls to 0.34 to 0.49 V, a level that rises at cold
    with the varactors' folds, so C1 stays off the fold; the model takes the
-   sink's measured curve. The cold crossing locks in 1.51 us and the other
-   points within 1.55 us (model bench runs of 2026-12-21 on the floor). At
-   the cold crossing with a 125.68 MHz reference, where band 5 locks 37 MHz
-   under its peak, it still takes 4.40 us: the frequency loop's overshoot is
-   larger than that room (Loop design, section At the slow, cold crossing;
-   listed).
+   sink's measured curve. The cold crossing locks in 1.50 us and the other
+   points within 1.74 us (model bench runs of 2026-12-21 on the floor). At
+   the cold crossing with the reference 0.35% higher, where band 5 locks
+   37 MHz under its peak, it still takes 4.42 us: the frequency loop's
+   overshoot is larger than that room (Loop design, section At the slow,
+   cold crossing; listed).
 
 First floor on vc missing when step 3 began
    The first floor took its gate bias from the pump's own mirror, which is

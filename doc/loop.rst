@@ -244,14 +244,14 @@ to 33 mV, and the five points lock within 1.74 us (model bench runs of
      - 0.38
    * - ss, low passives
      - -2031
-     - not printed
+     - 0.773
      - 5.18
      - 56.5
      - 1.44
      - 0.58
    * - ff, high passives
      - -1896
-     - not printed
+     - 0.864
      - 5.72
      - 62.1
      - 1.48
@@ -431,12 +431,13 @@ the model before the step-4 rule below, but for the rule's own row):
      - 1.55 / 0.19
      - rejected: the start 2% high at ff, 125 C lies at 0.34 V
    * - floor on vc in the frequency pump, as built, with the step-4 rule
-     - 1.51 / 0.42
-     - 1.55 / 0.39
-     - 1.51 / 0.57
-     - 1.54 / 0.76
-     - 1.46 / 0.19
-     - made (model bench runs on the floor, its measured sink curve)
+     - 1.50 / 0.42
+     - 1.38 / 0.38
+     - 1.74 / 0.59
+     - 1.54 / 0.74
+     - 1.43 / 0.30
+     - made (model bench runs on the floor: its measured sink curve, and
+       the curves moved by the whole cell's load)
 
 The logic sees neither the wind-up nor its tail: the flag stays clear from
 the 37th cycle of step 3, the activity latch is off there, and a count of
@@ -454,15 +455,16 @@ limit in the frequency pump that keeps C1 off the fold. It was first tried
 in the model as a hard limit on both pumps at 0.35 to 0.55 V (the
 compliance rows above), then built in ``fll_cp``, and the model now takes
 the sink's measured curve. With the floor and the step-4 rule the model
-bench gives 1.51, 1.55, 1.51, 1.54 and 1.46 us at the cold crossing, the hot
-crossing, tt, ss and ff. From every start error between the band's reaches
+bench gives 1.50, 1.38, 1.74, 1.54 and 1.43 us at the cold crossing, the hot
+crossing, tt, ss and ff, on the loaded curves. From every start error between the band's reaches
 in 0.25% steps and sixteen start phases at 125 MHz, the worst lock time was
 10.70 us at the cold crossing as the design stood (21 of 208 starts over
 2 us), and 3.94 us with the step-4 rule; with the hard limit at 0.40 V and
 the rule it was 1.62, 1.51, 1.66, 1.74 and 1.54 us at the five points, and
-with the floor as built 1.66, 1.56, 1.67, 1.68 and 1.61 us, none of 192
-to 256 starts a point over 2 us (the steps within 2% of the target, and
-both of the bench's start errors).
+with the floor as built, on the loaded curves, 1.74, 1.58, 1.74, 1.70 and
+1.55 us, none of 176 to 256 starts a point over 2 us (the steps within 2%
+of the target and the band's reach, and both of the bench's start
+errors).
 
 Over the reference range the cold crossing still misses. With each point's
 band kept and the reference moved so that the lock point lies 55 mV under
@@ -470,8 +472,9 @@ the mid preset, at it, 0.1 V over it and at 0.92 V (the bench's cases at
 each, gain code as the logic chooses it; the two lowest at the cold
 crossing lie past the band's reach as the bench reads it), 18 lock points in
 all, the worst lock times are (us; relock within 0.78 us in every column;
-the floor's column on each point's model bench run on the floor, the others
-on those of the sixth CI run):
+the floor's column on each point's model bench run on the floor, whose
+loaded curves put the same lock point about 1900 ppm lower in reference,
+the others on those of the sixth CI run):
 
 .. list-table::
    :header-rows: 1
@@ -484,7 +487,7 @@ on those of the sixth CI run):
      - Step-4 rule
      - Limit at 0.40 V alone
      - Rule and limit
-     - Floor as built, with the rule
+     - Floor as built, with the rule, loaded curves
    * - ss, -40 C, 1.71 V
      - 125.68
      - 0.812
@@ -493,7 +496,7 @@ on those of the sixth CI run):
      - 4.48
      - 10.60
      - 3.60
-     - 4.40
+     - 4.42
    * - ss, -40 C, 1.71 V
      - 124.38
      - 0.920
@@ -531,12 +534,13 @@ on those of the sixth CI run):
      - 2.02
      - 1.59
 
-With the floor the other 13 lock points lock within 1.78 us. At 125.68 MHz
-at the cold crossing the frequency loop's overshoot from a start 2% low
-(57 MHz at 125 MHz) is larger than the 37 MHz left under band 5's peak: the
-floor keeps C1 off the fold but not the overshoot past the peak, and the
-floor that rises at cold leaves that case slower than the first floor did
-(2.90 us). A fix there needs a frequency loop whose overshoot stays under
+With the floor the other 13 lock points lock within 1.78 us. At the cold
+crossing's lock point of 0.812 V (125.68 MHz on the block's curves,
+125.44 MHz on the loaded ones) the frequency loop's overshoot from a start
+2% low (57 MHz at 125 MHz) is larger than the 37 MHz left under band 5's
+peak: the floor keeps C1 off the fold but not the overshoot past the peak,
+and the floor that rises at cold leaves that case slower than the first
+floor did (2.90 us, block curves). A fix there needs a frequency loop whose overshoot stays under
 the least room left under a band's peak over the reference range, or a
 search that keeps that room; it is open and listed. The model bench, which
 the lock rows read, times lock at 125 MHz; the specification's lock row asks
