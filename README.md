@@ -34,7 +34,7 @@ every bench that holds them simulates their extraction.
 ## Results
 
 Figures from the whole `signoff run` of `.ci/run` on a clean clone of
-commit 7365663 on 2026-12-21, every corner in one run. "Schematic" figures
+commit 93dcb21 on 2026-12-21, every corner in one run. "Schematic" figures
 are transistor simulations of the hand-written cells; in every bench that
 holds the sampling detector (spur, loop, model, jitter) the detector is its
 extraction ("detector extracted"). "Model" figures are the loop model on
@@ -50,24 +50,24 @@ figures are RTL simulations. The run leaves them in
 | Band overlap (%) | at least 10 | 76.0 | 71.8 | 77.9 | schematic, `vco` |
 | Output swing (mVppd) | at least 600 | 964 | 980 | 985 | schematic, `vco` |
 | Wrong divided periods | 0 | 0 | 0 | 0 | schematic, `divider` |
-| Dead zone (deg) | at least 180 | 192.9 | 198.6 | 190.9 | schematic, `pfd` |
+| Dead zone (deg) | at least 180 | 192.9 | 198.6 | 191.0 | schematic, `pfd` |
 | 90-degree flag, reference leading / lagging (deg) | 70 to 110 | 89.7 / 90.2 | 89.6 / 90.4 | 90.0 / 89.9 | schematic, `pfd` |
 | Filter zero (MHz, the project's row) | 0.55 to 1.2 | 0.820 | 0.632 | 1.072 | schematic, `lpf` |
 | Reference spur (dBc) | at most -40 | -79.2 | -79.3 | -83.5 | schematic, detector extracted, `spur` |
 | Reference spur, drawn detector (dBc) | at most -40 | -79.1 | -79.2 | -83.0 | detector extracted, `spur` of `signoff/sspd.toml` |
-| Loop's own spur from its output crossings (dBc) | | -57.7 | -59.2 | -58.3 | schematic, detector extracted, `loop` |
+| Loop's own spur from its output crossings (dBc) | | -57.9 | -59.2 | -58.3 | schematic, detector extracted, `loop` |
 | Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.521 | 0.498 | 0.446 | schematic noise, detector extracted, into the model, `jitter` |
-| Phase-loop bandwidth (MHz) | 3 to 6 | 4.39 | 4.77 | 4.76 | model, `model` |
-| Bandwidth at 121.875 / 128.125 MHz (MHz) | | 3.78 / 4.51 | 4.59 / 5.36 | 4.10 / 4.51 | model, `model` |
-| Phase margin (deg) | at least 45 | 60.0 | 61.5 | 57.9 | model, `model` |
-| Lock time (us) | at most 2 | 1.46 | 1.56 | 1.47 | model, `model` |
-| Relock after a PFD upset (us, stretch) | at most 1 | 0.58 | 0.76 | 0.19 | model, `model` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.37 | 4.97 | 4.68 | model, `model` |
+| Bandwidth at 121.875 / 128.125 MHz (MHz) | | 3.95 / 4.66 | 4.40 / 5.47 | 3.60 / 4.05 | model, `model` |
+| Phase margin (deg) | at least 45 | 60.0 | 61.3 | 57.8 | model, `model` |
+| Lock time (us) | at most 2 | 1.74 | 1.54 | 1.43 | model, `model` |
+| Relock after a PFD upset (us, stretch) | at most 1 | 0.59 | 0.74 | 0.30 | model, `model` |
 | Gain code chosen at 125 MHz | | 0 | 1 | 0 | schematic counts, `model` |
 | Loop locked on transistors | 1 | 1 | 1 | 1 | schematic, detector extracted, `loop` |
-| Worst phase error over the last 10 cycles (deg) | at most 5 | 0.67 | 0.93 | 1.52 | schematic, detector extracted, `loop` |
+| Worst phase error over the last 10 cycles (deg) | at most 5 | 0.59 | 0.93 | 1.52 | schematic, detector extracted, `loop` |
 | Frequency-pump pulses while locked | 0 | 0 | 0 | 0 | schematic, detector extracted, `loop` |
-| Model against transistors, 60 deg step (%) | at most 20 | 4.3 | 2.3 | 8.6 | schematic and model, `loop` |
-| Analog power (mW) | | 26.4 | 24.9 | 30.0 | schematic, detector extracted, `loop` |
+| Model against transistors, 60 deg step (%) | at most 20 | 4.1 | 2.3 | 8.6 | schematic and model, `loop` |
+| Analog power (mW) | | 26.5 | 25.0 | 30.1 | schematic, detector extracted, `loop` |
 | I/Q error before trim, six samples (deg, printed) | | -9.8 to +17.8 | -9.2 to +19.1 | -10.1 to +17.4 | schematic, `iq` |
 | I/Q error after trim, worst of six samples (deg) | at most 1.5 | 1.03 | **1.88** | 1.34 | schematic, `iq` |
 | Least / greatest duty of the four phases (%) | 48 / 52 | 49.72 / 50.28 | 49.73 / 50.27 | 49.71 / 50.29 | schematic, `iq` |
@@ -80,23 +80,26 @@ supply and temperature range that the corners leave out, from the same run:
 
 | Row | Limit | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | Source, bench |
 |---|---|---|---|---|
-| Phase-loop bandwidth (MHz) | 3 to 6 | 4.46 | 5.17 | model, `model` |
-| Phase margin (deg) | at least 45 | 63.4 | 57.9 | model, `model` |
-| Lock time (us) | at most 2 | **3.32** | 1.45 | model, `model` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.39 | 5.39 | model, `model` |
+| Phase margin (deg) | at least 45 | 63.4 | 58.0 | model, `model` |
+| Lock time (us) | at most 2 | 1.50 | 1.38 | model, `model` |
 
-Every row built so far is met at tt, ss and ff but the I/Q error after trim,
-which is 1.88 deg at sample 6 at ss and within 1.5 deg at the other 17 runs,
-and the lock time at the slow, cold crossing. There one start, with the
-oscillator's band folding 0.27 V under its lock point, winds the frequency
-loop up against the fold and hands over to the sampling loop 12 to 16 MHz
-off (Loop design, section At the slow, cold crossing); step 4 now returns to
-step 3 on a run of 16 flagged cycles, which took it from 10.62 to 3.32 us.
-The pump pulse is an RC time (1020, 1175 and 902 ps at tt, ss and ff, 1116
-and 1082 ps at the cold and hot crossings, `pulser` bench), so the bandwidth
-now holds at 4.39 to 5.17 MHz at all five points; the bias-timed pulse gave
+Every row built so far is met at tt, ss and ff and at both crossings but
+the I/Q error after trim, which is 1.88 deg at sample 6 at ss and within
+1.5 deg at the other 17 runs. At the slow, cold crossing the oscillator's
+band folds 0.27 V under its lock point, and the frequency pump's kick
+through R1 once wound C1 onto the fold (10.62 us); the frequency pump now
+has a floor on vc that rises at cold with the varactors' pfet threshold
+(0.34 to 0.49 V over the range), and the cold crossing locks in 1.50 us
+(Loop design, sections Floor on vc and At the slow, cold crossing). The
+model bench moves its tuning curves by a probe of the whole cell, which runs
+1856 to 1998 ppm slower than the oscillator block at the same vtune. The
+pump pulse is an RC time (1020, 1175 and 902 ps at tt, ss and ff, 1116 and
+1082 ps at the cold and hot crossings, `pulser` bench), so the bandwidth
+holds at 4.37 to 5.39 MHz at all five points; the bias-timed pulse gave
 2.25 MHz at the hot crossing. With the kit's passives against the
-transistors (`make passives`) the model meets every loop row: 5.15 and
-5.66 MHz (Range crossings, section Passives against transistors).
+transistors (`make passives`) the model meets every loop row: 5.18 and
+5.72 MHz (Range crossings, section Passives against transistors).
 
 The oscillator's own mismatch spreads its error before trim from -10 to
 +19 deg, so the trim drives both tanks over about +/-21 deg at 1.4 deg a
@@ -105,11 +108,13 @@ half steps; three recorded attempts on the trim's units gave 2.28, 1.88 and
 1.79 deg (I/Q bench, section Attempts). The band search leaves the lock point
 on the steep part of each band's curve and the gain code reads the band's
 gain across it. The logic bench's recorded parameters predate the trim, the
-drawn detector and the RC pulse, listed. The power row waits for the logic's
-power and the flow rows for the flow. These, and the open findings (the
-sampling pump's offset, the model's detector shape, lock over the reference
-range, the extracted detector's larger ripple, the plan's targets not met),
-are listed in `signoff/pending`.
+drawn detector, the RC pulse and the floor, listed. The power row waits for
+the logic's power and the flow rows for the flow. These, and the open
+findings (the transistor loop's start away from its lock point, the model's
+detector shape, lock over the reference range, where at the cold crossing a
+reference 0.35% above 125 MHz takes 4.42 us, the cold crossing's bandwidth
+at 128.125 MHz, the extracted detector's larger ripple, the plan's targets
+not met), are listed in `signoff/pending`.
 
 The transistor loop runs with the logic's outputs held at the levels that
 the RTL drives in step 4 (dead zone, guard, frequency and sampling pumps on,
@@ -126,8 +131,7 @@ judged over the last 10.
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
 layout`, then `signoff run` on both configurations at once with their
 planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the sixth, on
-the committed benches. Their costs on this 8-core machine:
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the eighth. Their costs on this 8-core machine:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
 |---|---|---|---|---|---|---|---|
@@ -138,18 +142,22 @@ the committed benches. Their costs on this 8-core machine:
 | fifth (7374218) | 68.3 min | 337.5 min | 25.7, 25.9, 26.9 min | 11.3 to 11.6 | 8.1 to 8.7, and 7.6 to 8.2 in the detector's run | 8.2 to 9.0 | 63.5 |
 | sixth (7365663), with both crossings' model rows | 48.9 min | 260.3 min | 19.1, 18.4, 19.8 min | 8.3 to 12.2, five runs | 5.5 to 6.0, and 5.8 to 6.2 in the detector's run | 6.1 to 6.4 | 43.8 |
 | seventh (9ea4915), this design, no other run beside it | 35.6 min | 176.3 min | 13.0, 12.6, 12.9 min | 4.2 to 6.2, five runs | 3.4 to 3.8, and 4.5 to 4.8 in the detector's run | 4.7 to 4.8 | 26.9 |
+| eighth (93dcb21), this design, no other run beside it | 27.1 min | 150.8 min | 10.4, 10.3, 10.2 min | 6.0 to 7.9, five runs, each with a whole-cell probe | 2.5 to 2.7, and 10.7 in all in the detector's run | 3.6 to 3.8 | 22.0 |
 
-The seventh run, on the commit that only adds the README, plots and open
-items to the sixth's design, gave the same figures; the table above quotes
-either. Its IP spec stage took 27.3 minutes and its faults 7.4 (the pulser
-fault reruns the model at the hot crossing alone); the detector's run took
-6.5 minutes beside it. CPU time is `time` around `.ci/run`; every bench ran about 1.5 times
-slower in the sixth run, whose cause was not found; a short Python calculation was the only other
-work on the machine during its first minutes. Each bench stayed
-at least 2.9 times inside its `minutes` in both runs (the cold crossing's
-model run took 12.2 CPU minutes against 35 in the sixth). 176 CPU minutes is
-still over the 150 that keep a 2-core machine inside CI's 120-minute limit;
-cutting it is listed in `signoff/pending` (`ci-cost`).
+The eighth run is on the design this page describes: the floor on vc, the
+model bench's whole-cell probe and the loop bench aimed at the detector's
+lock phase. Its IP spec stage took 21.5 minutes and its faults 4.8 (the
+pulser fault reruns the model at the hot crossing alone); the detector's run
+took 5.2 minutes beside it. CPU time is `time` around `.ci/run`. The sixth
+run, on an earlier design, was about 1.5 times slower in every bench, whose
+cause was not found. By each bench's own count the model, loop, spur,
+jitter and iq benches stayed at least 4.4 times inside their `minutes` (the
+cold crossing's model run took 7.9 CPU minutes against 35, an iq sample at
+most 1.8 against 10); the vco, divider and pfd decks print no count and were
+not timed one by one.
+150.8 CPU minutes is still just over the 150 that keep a 2-core machine
+inside CI's 120-minute limit; cutting it is listed in `signoff/pending`
+(`ci-cost`).
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; the IP's run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
@@ -211,7 +219,7 @@ against the transistors, slow with low and fast with high, from
 `doc/plots/tuning.png`, `doc/plots/lock.png` and `doc/plots/phase_noise.png`
 are generated by `cobquad/plots.py` (the targets `make vco`, `make loop` and
 `make jitter` draw them from their own runs); the committed copies are drawn
-from CI runs' own outputs (tuning at tt from the fifth, schematic; lock at
-tt and phase noise at ss from the sixth, schematic with the detector
-extracted, the phase noise's 0.498 ps an estimate). `doc/plots/layout.png` comes from
+from CI runs' own outputs (tuning at tt from the fifth, schematic; phase
+noise at ss from the sixth and lock at tt from the eighth, schematic with
+the detector extracted, the phase noise's 0.498 ps an estimate). `doc/plots/layout.png` comes from
 `layout/plot.py` on the GDS that `make layout` writes.
