@@ -14,8 +14,8 @@ from cobquad import block_measure, decks, lock, waveform  # noqa: E402
 from cobquad.acquisition import voltage_for  # noqa: E402
 from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels  # noqa: E402
 from cobquad.whole_cell import (  # noqa: E402
-    DIVISION, PROBE_EDGE, REFERENCE_PERIOD, START, TARGET_HZ, TIME_STEP, band_bits, levels,
-    output_rises, probe_state, run_loop, run_probe,
+    PROBE_EDGE, REFERENCE_PERIOD, START, TARGET_HZ, TIME_STEP, band_bits, levels, output_rises,
+    probe_state, run_loop, run_probe,
 )
 from cobquad.step_compare import (  # noqa: E402
     StepError, fitted_run_response, judged_record, model_error_pct, phase_from_lock_rad,
@@ -413,8 +413,8 @@ def main():
 
     # detector and filter before the loop run: the first edge aims at the
     # detector's own lock phase, and the model reuses the same figures.
-    # The detector's pump is held at C1's start, not at the loop's lock
-    # voltage as before, so the deck runs once.
+    # Hold the detector's pump at C1's start: the loop's lock voltage comes
+    # only after the run, and the deck then runs once.
     filters = block_measure.measure_filter(setting)
     detector = block_measure.measure_detector(
         setting, tank_peak, tank_common, tune_result["vtune"], sign,
