@@ -143,20 +143,23 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the eighth. Their
 | sixth (7365663), with both crossings' model rows | 48.9 min | 260.3 min | 19.1, 18.4, 19.8 min | 8.3 to 12.2, five runs | 5.5 to 6.0, and 5.8 to 6.2 in the detector's run | 6.1 to 6.4 | 43.8 |
 | seventh (9ea4915), this design, no other run beside it | 35.6 min | 176.3 min | 13.0, 12.6, 12.9 min | 4.2 to 6.2, five runs | 3.4 to 3.8, and 4.5 to 4.8 in the detector's run | 4.7 to 4.8 | 26.9 |
 | eighth (93dcb21), this design, no other run beside it | 27.1 min | 150.8 min | 10.4, 10.3, 10.2 min | 6.0 to 7.9, five runs, each with a whole-cell probe | 2.5 to 2.7, and 10.7 in all in the detector's run | 3.6 to 3.8 | 22.0 |
+| ninth (ca4ae7a), the same design, no other run beside it | 30.6 min | 153.8 min | 13.0, 12.3, 12.4 min | 6.6 to 9.2, five runs | 2.5 to 2.7, and 7.3 in all in the detector's run | 2.5 to 2.7 | 16.6 |
 
 The eighth run is on the design this page describes: the floor on vc, the
 model bench's whole-cell probe and the loop bench aimed at the detector's
-lock phase. Its IP spec stage took 21.5 minutes and its faults 4.8 (the
+lock phase. The ninth, on a commit that only drops an unused import and
+rewords a comment, gave the same figures in 30.6 min and 153.8 CPU min. Its IP spec stage took 21.5 minutes and its faults 4.8 (the
 pulser fault reruns the model at the hot crossing alone); the detector's run
 took 5.2 minutes beside it. CPU time is `time` around `.ci/run`. The sixth
 run, on an earlier design, was about 1.5 times slower in every bench, whose
-cause was not found. By each bench's own count the model, loop, spur,
-jitter and iq benches stayed at least 4.4 times inside their `minutes` (the
-cold crossing's model run took 7.9 CPU minutes against 35, an iq sample at
-most 1.8 against 10); the vco, divider and pfd decks print no count and were
-not timed one by one.
-150.8 CPU minutes is still just over the 150 that keep a 2-core machine
-inside CI's 120-minute limit; cutting it is listed in `signoff/pending`
+cause was not found. In both runs, by each bench's own count, the model,
+loop, spur, jitter, iq and logic benches stayed at least 3.8 times inside
+their `minutes` (a model run at most 9.2 CPU minutes against 35, a loop run
+13.0 against 80, an iq sample 1.8 against 10). The vco, divider and pfd
+decks print no count; the span of each one's files in the ninth run was at
+most 3.6, 2.0 and 2.9 minutes against 25, 20 and 25.
+150.8 and 153.8 CPU minutes are still just over the 150 that keep a 2-core
+machine inside CI's 120-minute limit; cutting it is listed in `signoff/pending`
 (`ci-cost`).
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; the IP's run ends in
