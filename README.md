@@ -143,7 +143,7 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the eighth. Their
 | sixth (7365663), with both crossings' model rows | 48.9 min | 260.3 min | 19.1, 18.4, 19.8 min | 8.3 to 12.2, five runs | 5.5 to 6.0, and 5.8 to 6.2 in the detector's run | 6.1 to 6.4 | 43.8 |
 | seventh (9ea4915), this design, no other run beside it | 35.6 min | 176.3 min | 13.0, 12.6, 12.9 min | 4.2 to 6.2, five runs | 3.4 to 3.8, and 4.5 to 4.8 in the detector's run | 4.7 to 4.8 | 26.9 |
 | eighth (93dcb21), this design, no other run beside it | 27.1 min | 150.8 min | 10.4, 10.3, 10.2 min | 6.0 to 7.9, five runs, each with a whole-cell probe | 2.5 to 2.7, and 10.7 in all in the detector's run | 3.6 to 3.8 | 22.0 |
-| ninth (ca4ae7a), the same design, no other run beside it | 30.6 min | 153.8 min | 13.0, 12.3, 12.4 min | 6.6 to 9.2, five runs | 2.5 to 2.7, and 7.3 in all in the detector's run | 2.5 to 2.7 | 16.6 |
+| ninth (ca4ae7a), the same design, no other run beside it | 30.6 min | 153.8 min | 12.4, 12.3, 13.0 min | 7.4 to 9.2, five runs | 2.4 to 2.7, and 7.3 in all in the detector's run | 2.5 to 2.7 | 16.6 |
 
 The eighth run is on the design this page describes: the floor on vc, the
 model bench's whole-cell probe and the loop bench aimed at the detector's
