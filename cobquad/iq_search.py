@@ -1,20 +1,27 @@
 """The sequencer's two-pass I/Q trim search, and the rule that takes a settled decision.
 
-The search is the one in the sequencer's Trim state: five trials from the
-MSB, each the code so far with the next bit set, kept when the comparator
-gives the pass's keep level. The first pass runs with swap low, the second
-with swap high, both from code 0, and the result is (first + second + 1) >> 1.
+The search is the one in the sequencer's Trim state. The trim has seven
+bits; each pass searches the six upper bits from the MSB, the code's LSB
+held low, each trial the code so far with the next bit set, kept when the
+comparator gives the pass's keep level. The first pass runs with swap low,
+the second with swap high, both from code 0. A pass that ends at even code
+c has its crossing between c and c + 2, so the trim in use, midway between
+the two crossings' centres, is (first + second) / 2 + 1: an odd sum of the
+passes' six-bit codes lands on the LSB, and no rounding biases the result.
 """
 
 from dataclasses import dataclass, field
 
-BITS = 5
-CODE_BEFORE_TRIM = 16
+BITS = 7
+PASS_BITS = BITS - 1
+CODE_BEFORE_TRIM = 1 << (BITS - 1)
 # comparator level that keeps a trial bit: high means Q lags I by more than
 # 90 deg with swap low, and by less with swap high
 KEEP_FIRST_PASS = 0
 KEEP_SECOND_PASS = 1
 TOP_CODE = (1 << BITS) - 1
+# highest code a pass can end at: the LSB stays low
+TOP_PASS_CODE = TOP_CODE - 1
 
 
 class SearchError(ValueError):
@@ -47,14 +54,14 @@ def _level(value):
 
 
 def search_pass(decide, swapped):
-    """One five-bit pass; decide(code, swapped) returns the comparator level.
+    """One pass over the six upper bits; decide(code, swapped) returns the comparator level.
 
-    Returns the pass's code and its trials in order.
+    Returns the pass's code, always even, and its trials in order.
     """
     keep = KEEP_SECOND_PASS if swapped else KEEP_FIRST_PASS
     code = 0
     trials = []
-    for stage in range(BITS):
+    for stage in range(PASS_BITS):
         trial = code | (1 << (BITS - 1 - stage))
         level = _level(decide(trial, swapped))
         trials.append(Trial(swapped, stage, trial, level))
@@ -64,11 +71,11 @@ def search_pass(decide, swapped):
 
 
 def two_pass_search(decide):
-    """Both passes and their mean, as the sequencer leaves them in lock."""
+    """Both passes and the code midway between their crossings, as the sequencer leaves them."""
     first, first_trials = search_pass(decide, False)
     second, second_trials = search_pass(decide, True)
-    code = (first + second + 1) >> 1
-    at_limit = first in (0, TOP_CODE) or second in (0, TOP_CODE)
+    code = (first + second) // 2 + 1
+    at_limit = first in (0, TOP_PASS_CODE) or second in (0, TOP_PASS_CODE)
     return TrimResult(first, second, code, at_limit, first_trials + second_trials)
 
 
