@@ -396,7 +396,7 @@ class AcquisitionModel:
         and nulls on the other side of the true error, as the qed cell does.
         """
         p = self.parameters
-        error = p.iq_raw_deg + (pins.trim - 16) * p.iq_trim_step_deg
+        error = p.iq_raw_deg + (pins.trim - 64) * p.iq_trim_step_deg
         if pins.swap:
             error = -error
         return error + p.iq_detector_offset_deg > 0.0
@@ -406,7 +406,7 @@ class AcquisitionModel:
                                             (pins.hold_low, pins.hold_mid, pins.hold_high)) if on]
         if len(holds) > 1:
             raise AcquisitionError("more than one preset holds vc")
-        if not 0 <= pins.band < 16 or not 0 <= pins.trim < 32 or not 0 <= pins.gain < 4:
+        if not 0 <= pins.band < 16 or not 0 <= pins.trim < 128 or not 0 <= pins.gain < 4:
             raise AcquisitionError(f"band, trim or gain out of range: {pins}")
         if pins.band != self.pins.band:
             self.curve = self._curve(pins.band)

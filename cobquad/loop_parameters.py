@@ -80,7 +80,7 @@ class LoopParameters:
     preset_v: tuple                 # low, mid, high
     window_v: tuple                 # usable tuning window, low and high
 
-    # quadrature: error at the centre trim code and the step a code
+    # quadrature: error at the centre trim code, 64, and the step a code of the seven-bit trim
     iq_raw_deg: float = 0.0
     iq_trim_step_deg: float = 0.5
     iq_detector_offset_deg: float = 0.0

@@ -13,7 +13,7 @@ module sequencer (
   input  logic        run,
   input  logic        manual,
   input  logic [3:0]  manual_band,
-  input  logic [4:0]  manual_trim,
+  input  logic [6:0]  manual_trim,
   input  logic [1:0]  manual_gain,
   input  logic        lol_clear,
   input  logic        flag,
@@ -27,7 +27,7 @@ module sequencer (
   input  logic [11:0] window_count,
   input  logic        window_late,
   output logic [3:0]  band,
-  output logic [4:0]  trim,
+  output logic [6:0]  trim,
   output logic [1:0]  gain,
   output logic        hold_low,
   output logic        hold_mid,
@@ -60,7 +60,8 @@ module sequencer (
   localparam logic [5:0]  QualifyCycles     = 6'd32;
   localparam logic [5:0]  RequalifyCycles   = 6'd16;
   localparam logic [12:0] Step4Timeout      = 13'd512;
-  // flag samples in a row that end step 4: the divided phase is slipping
+  // flag samples in a row that end step 4, or fail the trim or lock: the
+  // divided phase is slipping
   localparam logic [3:0]  FlagRunCycles     = 4'd8;
   localparam logic [9:0]  RequalifyTimeout  = 10'd512;
   localparam logic [9:0]  EventWindow       = 10'd512;
@@ -69,6 +70,10 @@ module sequencer (
   localparam logic [1:0]  ClearCycles       = 2'd2;
   localparam logic [2:0]  BlankCycles       = 3'd6;
   localparam logic [11:0] TargetCount       = 12'd256;
+  localparam logic [6:0]  TrimCentre        = 7'd64;
+  // highest code a trim pass can end at: its LSB stays low
+  localparam logic [6:0]  TrimTop           = 7'd126;
+  localparam logic [2:0]  TrimLastStage     = 3'd5;
 
   // comparator level that keeps a trial bit: high means Q lags I by more
   // than 90 deg with swap low, and by less with swap high
@@ -109,9 +114,9 @@ module sequencer (
   logic        lol_state;
   logic        trim_pass;
   logic [2:0]  trim_stage;
-  logic [4:0]  trim_code;
-  logic [4:0]  trim_first;
-  logic [4:0]  trim_value;
+  logic [6:0]  trim_code;
+  logic [6:0]  trim_first;
+  logic [6:0]  trim_value;
   logic        trim_at_limit;
   logic [7:0]  count_last;
 
@@ -121,11 +126,11 @@ module sequencer (
   logic [3:0]  band_next;
   logic        count_reached;
   logic        high_preset;
-  logic [4:0]  trim_bit;
-  logic [4:0]  trim_trial;
-  logic [4:0]  trim_next;
+  logic [6:0]  trim_bit;
+  logic [6:0]  trim_trial;
+  logic [6:0]  trim_next;
   logic        trim_keep;
-  logic [5:0]  trim_sum;
+  logic [6:0]  trim_sum;
 
   assign band_bit   = stage < StageZero ? (4'b1000 >> stage[1:0]) : 4'b0000;
   assign band_trial = band_code | band_bit;
@@ -135,11 +140,14 @@ module sequencer (
   assign high_preset = stage == StageGainHigh || (stage == StageZero && band_code == 4'd15);
   assign band_next  = count_reached ? band_trial : band_code;
 
-  assign trim_bit   = 5'b10000 >> trim_stage;
+  // each pass searches the six upper bits with the LSB low. A pass that ends
+  // at even code c crosses between c and c + 2, so the trim midway between the
+  // two crossings is the sum of the passes' six-bit codes plus one
+  assign trim_bit   = 7'b1000000 >> trim_stage;
   assign trim_trial = trim_code | trim_bit;
   assign trim_keep  = trim_pass ? (qed == KeepSecondPass) : (qed == KeepFirstPass);
   assign trim_next  = trim_keep ? trim_trial : trim_code;
-  assign trim_sum   = {1'b0, trim_first} + {1'b0, trim_next} + 6'd1;
+  assign trim_sum   = {1'b0, trim_first[6:1]} + {1'b0, trim_next[6:1]} + 7'd1;
 
   // gain code whose scale brings |Kvco| x scale nearest 195 MHz/V. Counts over
   // 4096 reference cycles are 64 f / f_ref, so 195 MHz/V across the 0.3 V
@@ -236,7 +244,7 @@ module sequencer (
       trim_stage     <= '0;
       trim_code      <= '0;
       trim_first     <= '0;
-      trim_value     <= 5'd16;
+      trim_value     <= TrimCentre;
       trim_at_limit  <= 1'b0;
       count_last     <= '0;
     end else begin
@@ -244,7 +252,7 @@ module sequencer (
       if (clear_count != '0) clear_count <= clear_count - 2'd1;
       if (blank != '0) blank <= blank - 3'd1;
       if (event_timer != '0) event_timer <= event_timer - 10'd1;
-      if (state != Trim && state != Locked) trim_value <= 5'd16;
+      if (state != Trim && state != Locked) trim_value <= TrimCentre;
 
       case (state)
         Idle: begin
@@ -359,7 +367,7 @@ module sequencer (
               state <= Locked;
             end else if (timer == TrimSettleCycles - 13'd1) begin
               timer <= '0;
-              if (trim_stage != 3'd4) begin
+              if (trim_stage != TrimLastStage) begin
                 trim_code  <= trim_next;
                 trim_stage <= trim_stage + 3'd1;
               end else if (!trim_pass) begin
@@ -368,9 +376,9 @@ module sequencer (
                 trim_stage <= '0;
                 trim_code  <= '0;
               end else begin
-                trim_value    <= trim_sum[5:1];
-                trim_at_limit <= trim_first == 5'd0 || trim_first == 5'd31
-                                 || trim_next == 5'd0 || trim_next == 5'd31;
+                trim_value    <= trim_sum;
+                trim_at_limit <= trim_first == '0 || trim_first == TrimTop
+                                 || trim_next == '0 || trim_next == TrimTop;
                 trim_pass     <= 1'b0;
                 state         <= Locked;
               end
@@ -468,7 +476,7 @@ module sequencer (
 
   // registered pins, decoded from the state so that they change together
   logic [3:0] band_d;
-  logic [4:0] trim_d;
+  logic [6:0] trim_d;
   logic [2:0] step_d;
 
   always_comb begin
@@ -494,7 +502,7 @@ module sequencer (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       band       <= 4'd8;
-      trim       <= 5'd16;
+      trim       <= TrimCentre;
       gain       <= 2'd2;
       hold_low   <= 1'b0;
       hold_mid   <= 1'b1;

@@ -7,33 +7,44 @@ from pathlib import Path
 
 import pytest
 
-from cobquad.iq_search import SearchError, decision_settled, search_pass, two_pass_search
+from cobquad.iq_search import (
+    BITS, CODE_BEFORE_TRIM, SearchError, decision_settled, search_pass, two_pass_search,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+CODES = 1 << BITS
 
 
 def threshold_tables(first_null, second_null):
     """Levels of a detector that nulls at first_null with swap low and second_null with swap high.
 
     Swap low: high from the null up (Q lags by more than 90 deg). Swap high:
-    high below the null.
+    high below the null. A null of 0 or CODES lies beyond an end.
     """
-    first = sum(1 << code for code in range(32) if code >= first_null)
-    second = sum(1 << code for code in range(32) if code < second_null)
+    first = sum(1 << code for code in range(CODES) if code >= first_null)
+    second = sum(1 << code for code in range(CODES) if code < second_null)
     return first, second
 
 
 def table_cases():
     cases = []
-    # nulls in both orders, at the ends and between
-    for first_null, second_null in [(16, 16), (9, 23), (23, 9), (0, 32), (32, 0), (1, 31),
-                                    (31, 1), (12, 13), (13, 12), (5, 6), (27, 20), (32, 32),
-                                    (0, 0), (17, 4)]:
+    for first_null, second_null in [
+            # centred, and an offset in both orders
+            (64, 64), (80, 48), (48, 80),
+            # odd nulls: the flip lies between the two codes of a pass step
+            (45, 77), (77, 45), (65, 63), (63, 65),
+            # nulls right at an even code's edge
+            (46, 78), (78, 46), (64, 66), (66, 64),
+            # a crossing at 0, at 127 and beyond both ends, in both orders
+            (0, 128), (128, 0), (1, 127), (127, 1), (2, 126), (126, 2), (0, 0), (128, 128),
+            (127, 127), (1, 1), (0, 64), (64, 128)]:
         cases.append(threshold_tables(first_null, second_null))
     # levels with no order at all
     generator = random.Random(7)
     for _ in range(8):
-        cases.append((generator.getrandbits(32), generator.getrandbits(32)))
+        cases.append((generator.getrandbits(CODES), generator.getrandbits(CODES)))
     return cases
 
 
@@ -49,7 +60,7 @@ def rtl_results(tmp_path, cases):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     listing = tmp_path / "cases.txt"
-    listing.write_text("".join(f"{first:08x} {second:08x}\n" for first, second in cases))
+    listing.write_text("".join(f"{first:032x} {second:032x}\n" for first, second in cases))
     binary = tmp_path / "trim.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary),
                     str(ROOT / "tests" / "cases" / "iq_trim_sequencer.sv"),
@@ -76,26 +87,55 @@ def test_search_equals_the_rtl(tmp_path):
     for tables, ((first, second, code, limit), trials) in zip(cases, results):
         found = two_pass_search(decide_from(tables))
         assert (found.first, found.second, found.code, int(found.at_limit)) == \
-            (first, second, code, limit), f"tables {tables[0]:08x} {tables[1]:08x}"
+            (first, second, code, limit), f"tables {tables[0]:032x} {tables[1]:032x}"
         assert [(int(t.swapped), t.code, t.level) for t in found.trials] == trials
 
 
-def test_search_centred_detector_ends_at_its_null():
-    found = two_pass_search(decide_from(threshold_tables(16, 16)))
-    assert (found.first, found.second, found.code) == (15, 15, 15)
+def test_search_trials_from_the_centre_with_the_lsb_low():
+    found = two_pass_search(decide_from(threshold_tables(45, 77)))
+    assert len(found.trials) == 12
+    assert [t.code for t in found.trials[:6]] == [64, 32, 48, 40, 44, 46]
+    assert [t.code for t in found.trials[6:]] == [64, 96, 80, 72, 76, 78]
+    assert [t.swapped for t in found.trials] == [False] * 6 + [True] * 6
+    assert found.trials[0].code == CODE_BEFORE_TRIM
 
 
-def test_search_mean_rounds_up_and_cancels_an_offset():
-    # a detector offset of +4 codes with swap low is -4 with swap high
-    found = two_pass_search(decide_from(threshold_tables(24, 16)))
-    assert (found.first, found.second, found.code) == (23, 15, 19)
-    found = two_pass_search(decide_from(threshold_tables(16, 24)))
-    assert (found.first, found.second, found.code) == (15, 23, 19)
+def test_search_centred_detector_ends_next_to_its_null():
+    # both passes flip between 63 and 64 and end at 62
+    found = two_pass_search(decide_from(threshold_tables(64, 64)))
+    assert (found.first, found.second, found.code) == (62, 62, 63)
+
+
+def test_search_odd_crossing_sets_the_lsb():
+    # flips between 44 and 45, and between 76 and 77: midway 60.5
+    found = two_pass_search(decide_from(threshold_tables(45, 77)))
+    assert (found.first, found.second, found.code) == (44, 76, 61)
+    # one code up moves each crossing to the even code's edge: midway 61.5
+    found = two_pass_search(decide_from(threshold_tables(46, 78)))
+    assert (found.first, found.second, found.code) == (44, 76, 61)
+    found = two_pass_search(decide_from(threshold_tables(47, 79)))
+    assert (found.first, found.second, found.code) == (46, 78, 63)
+
+
+def test_search_midway_cancels_an_offset():
+    # a detector offset of +16 codes with swap low is -16 with swap high
+    found = two_pass_search(decide_from(threshold_tables(80, 48)))
+    assert (found.first, found.second, found.code) == (78, 46, 63)
+    found = two_pass_search(decide_from(threshold_tables(48, 80)))
+    assert (found.first, found.second, found.code) == (46, 78, 63)
 
 
 def test_search_flags_a_limit():
-    assert two_pass_search(decide_from(threshold_tables(32, 16))).at_limit
-    assert not two_pass_search(decide_from(threshold_tables(20, 12))).at_limit
+    found = two_pass_search(decide_from(threshold_tables(128, 64)))
+    assert (found.first, found.at_limit) == (126, True)
+    found = two_pass_search(decide_from(threshold_tables(0, 128)))
+    assert (found.first, found.second, found.code, found.at_limit) == (0, 126, 64, True)
+    found = two_pass_search(decide_from(threshold_tables(128, 128)))
+    assert (found.code, found.at_limit) == (127, True)
+    found = two_pass_search(decide_from(threshold_tables(0, 0)))
+    assert (found.code, found.at_limit) == (1, True)
+    assert not two_pass_search(decide_from(threshold_tables(80, 48))).at_limit
+    assert not two_pass_search(decide_from(threshold_tables(3, 125))).at_limit
 
 
 @pytest.mark.parametrize("level", [2, -1, None, 0.5, "1"])

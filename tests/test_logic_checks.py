@@ -18,6 +18,7 @@ from checks import (  # noqa: E402
     mean_frequency, model_step3_cycles, rate_ratio, reset_unknowns, sequence, spans,
     step3_levels, step3_timing, tally,
 )
+from cobquad.iq_search import two_pass_search  # noqa: E402
 from cobquad.pins import AnalogOutputs, LogicOutputs  # noqa: E402
 
 
@@ -36,11 +37,12 @@ def test_decode_reads_each_end_of_the_word():
 
 
 def test_decode_fields():
-    # band 6, trim 16, gain 1, guard, sample_en, fll_en, step 4, ref_fail
-    word = (6 << 17) | (16 << 12) | (1 << 10) | (1 << 6) | (1 << 5) | (1 << 3)
-    word |= (4 << 21) | (1 << 25)
+    # band 6, trim 97 (both ends of its seven bits), gain 1, guard, sample_en, fll_en,
+    # step 4, ref_fail
+    word = (6 << 19) | (97 << 12) | (1 << 10) | (1 << 6) | (1 << 5) | (1 << 3)
+    word |= (4 << 23) | (1 << 27)
     result = decode(1e-6, word)
-    assert (result.pins.band, result.pins.trim, result.pins.gain) == (6, 16, 1)
+    assert (result.pins.band, result.pins.trim, result.pins.gain) == (6, 97, 1)
     assert result.pins.fll_en and result.pins.sample_en and result.pins.guard
     assert not result.pins.bypass and not result.pins.hold_mid
     assert result.step == 4 and result.ref_fail and not result.trim_limit
@@ -116,7 +118,7 @@ def test_rate_ratio_from_start():
         rate_ratio(halved, reference, 2e-6)
 
 
-LOCKED = LogicOutputs(band=6, trim=16, gain=1, hold_mid=False, fll_en=True, sample_en=True,
+LOCKED = LogicOutputs(band=6, trim=64, gain=1, hold_mid=False, fll_en=True, sample_en=True,
                       bypass=False, guard=True, clear=False)
 
 
@@ -127,7 +129,7 @@ def test_locked_levels_exact():
 
 
 @pytest.mark.parametrize("change", [
-    {"trim": 15}, {"hold_low": True}, {"hold_mid": True}, {"hold_high": True}, {"fll_en": False},
+    {"trim": 63}, {"trim": 65}, {"hold_low": True}, {"hold_mid": True}, {"hold_high": True}, {"fll_en": False},
     {"sample_en": False}, {"bypass": True}, {"guard": False}, {"clear": True}, {"swap": True},
     {"div_reset": True},
 ])
@@ -432,23 +434,45 @@ def test_expected_gains_halved_gain_moves_the_code():
 
 
 def test_expected_trims_centred():
-    assert expected_trims(0.0, 0.5, 0.0) == {(15, False), (16, False)}
+    # both nulls on code 64: each pass ends at 64, or at 62 with the null read just below
+    assert expected_trims(0.0, 0.125, 0.0) == {(63, False), (64, False), (65, False)}
 
 
-def test_expected_trims_offset_cancels_and_error_moves():
-    # passes null at codes 12 and 20, mean 16
-    assert {trim for trim, _ in expected_trims(0.0, 0.5, 2.0)} == {15, 16}
-    # 2 deg of error moves the mean by 4 codes; twice the step moves it by 2
-    assert {trim for trim, _ in expected_trims(2.0, 0.5, 2.0)} == {11, 12}
-    assert {trim for trim, _ in expected_trims(2.0, 1.0, 2.0)} == {13, 14}
-    assert {trim for trim, _ in expected_trims(-2.0, 0.5, 2.0)} == {19, 20}
+def test_expected_trims_odd_crossing_sets_the_lsb():
+    # error 0.375 deg, offset 2: the passes null at 45 and 77 and end at 44 and 76; the
+    # error is zero at 61
+    assert expected_trims(0.375, 0.125, 2.0) == {(61, False)}
+    # the error's sign moves it the other way, twice the step half as far
+    assert expected_trims(-0.375, 0.125, 2.0) == {(67, False)}
+    assert expected_trims(0.375, 0.25, 2.0) == {(63, False)}
+
+
+def test_expected_trims_offset_cancels():
+    # nulls on even codes 48 and 80: 63 to 65 as for a centred detector
+    assert {trim for trim, _ in expected_trims(0.0, 0.125, 2.0)} == {63, 64, 65}
 
 
 def test_expected_trims_flags_a_pass_at_a_limit():
-    outcomes = expected_trims(0.0, 0.5, 10.0)
-    assert all(at_limit for _, at_limit in outcomes)
+    # one pass at each end: the trim is 0 + 63 + 1
+    assert expected_trims(0.0, 0.125, 10.0) == {(64, True)}
+    # both passes at the top or at the bottom
+    assert expected_trims(-10.0, 0.125, 0.0) == {(127, True)}
+    assert expected_trims(10.0, 0.125, 0.0) == {(1, True)}
     with pytest.raises(BenchError):
         expected_trims(0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("raw, step, offset", [
+    (0.375, 0.125, 2.0), (-1.3, 0.125, 0.7), (2.2, 0.4, -1.1), (0.0, 0.125, 0.0),
+    (-6.0, 0.125, 3.0), (9.0, 0.1, 0.0),
+])
+def test_expected_trims_hold_the_search_on_the_model_comparator(raw, step, offset):
+    def decide(code, swapped):
+        error = raw + (code - 64) * step
+        return int((-error if swapped else error) + offset > 0.0)
+
+    found = two_pass_search(decide)
+    assert (found.code, found.at_limit) in expected_trims(raw, step, offset)
 
 
 # tally of checks
@@ -534,7 +558,7 @@ def test_reset_test_counts_known_unknowns(tmp_path):
                     str(ROOT / "tests" / "logic" / "reset_test.sv")], check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
                             text=True).stdout
-    assert reset_unknowns(output) == 1035
+    assert reset_unknowns(output) == 1143
 
 
 # listed misses from the open items

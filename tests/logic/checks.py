@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 from typing import Optional
 
-from cobquad import band_search
+from cobquad import band_search, iq_search
 from cobquad.acquisition import _Sequencer
 from cobquad.loop_parameters import preset_levels
 from cobquad.pins import LogicOutputs
@@ -38,7 +38,7 @@ class Sample:
 OBSERVED_FIELDS = (
     ("div_reset", 1), ("swap", 1), ("clear", 1), ("guard", 1), ("bypass", 1),
     ("sample_en", 1), ("fll_en", 1), ("hold_high", 1), ("hold_mid", 1), ("hold_low", 1),
-    ("gain", 2), ("trim", 5), ("band", 4),
+    ("gain", 2), ("trim", iq_search.BITS), ("band", 4),
     ("step", 3), ("trim_limit", 1), ("ref_fail", 1), ("lol", 1), ("lock", 1),
 )
 OBSERVED_WIDTH = sum(width for _, width in OBSERVED_FIELDS)
@@ -127,7 +127,7 @@ def rate_ratio(edges, reference_edges, start):
 
 def locked_levels(pins, band, gain):
     """Whether the pins are those that the transistor loop bench holds in lock."""
-    return (pins.band == band and pins.gain == gain and pins.trim == 16
+    return (pins.band == band and pins.gain == gain and pins.trim == iq_search.CODE_BEFORE_TRIM
             and not (pins.hold_low or pins.hold_mid or pins.hold_high)
             and pins.fll_en and pins.sample_en and not pins.bypass and pins.guard
             and not pins.clear and not pins.swap and not pins.div_reset)
@@ -330,23 +330,43 @@ def expected_gains(curves, band, reference_hz, presets=PRESETS_V):
         raise BenchError(f"gain counts: {error}") from None
 
 
+# a null this close to an even code may end its pass on either side of it
+NULL_TOLERANCE_CODES = 1e-6
+
+
+def pass_ends(null):
+    """Even codes that a pass whose comparator flips at `null` may end at.
+
+    A pass keeps the highest even code on the keeping side of its null, or
+    the one below when the null falls on an even code; nulls beyond the ends
+    give 0 or the top pass code.
+    """
+    low = 2 * math.floor(null / 2)
+    ends = {low}
+    if null - low < NULL_TOLERANCE_CODES:
+        ends.add(low - 2)
+    if low + 2 - null < NULL_TOLERANCE_CODES:
+        ends.add(low + 2)
+    return {min(max(code, 0), iq_search.TOP_PASS_CODE) for code in ends}
+
+
 def expected_trims(iq_raw_deg, step_deg, offset_deg):
     """(trim, at a limit) pairs that the two-pass search may end with.
 
-    The first pass nulls the error plus the detector's offset, the second the
-    error less it. Each pass keeps the highest code below its null, or the one
-    below that when the null falls on a code.
+    step_deg is the step a code of the seven-bit trim. The first pass nulls
+    the error plus the detector's offset, the second the error less it. The
+    trim is midway between the passes' crossings, (first + second) / 2 + 1.
     """
     if step_deg <= 0:
         raise BenchError("trim step must be positive")
-    first = 16 - (iq_raw_deg + offset_deg) / step_deg
-    second = 16 - (iq_raw_deg - offset_deg) / step_deg
+    centre = iq_search.CODE_BEFORE_TRIM
+    first = centre - (iq_raw_deg + offset_deg) / step_deg
+    second = centre - (iq_raw_deg - offset_deg) / step_deg
     outcomes = set()
-    for a in (math.floor(first) - 1, math.floor(first)):
-        for b in (math.floor(second) - 1, math.floor(second)):
-            a_code, b_code = min(max(a, 0), 31), min(max(b, 0), 31)
-            at_limit = a_code in (0, 31) or b_code in (0, 31)
-            outcomes.add(((a_code + b_code + 1) // 2, at_limit))
+    for a in pass_ends(first):
+        for b in pass_ends(second):
+            at_limit = bool({a, b} & {0, iq_search.TOP_PASS_CODE})
+            outcomes.add(((a + b) // 2 + 1, at_limit))
     return outcomes
 
 

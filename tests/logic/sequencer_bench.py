@@ -433,7 +433,8 @@ async def calibration_fails(dut):
                 f"{cycles:.2f} reference cycles, {logic} logic cycles")
     last = bench.last
     bench.check("trim_at_limit", last.trim_limit)
-    bench.check("trim_mean", last.pins.trim == 16, f"trim {last.pins.trim}")
+    # first pass at 0, second at 126: 0 + 63 + 1
+    bench.check("trim_mean", last.pins.trim == 64, f"trim {last.pins.trim}")
     bench.check("no_hang", locked and last.step == 5 and last.lock and not last.pins.swap,
                 f"step {last.step}, lock {last.lock}")
     status = await bench.access(bench.read, STATUS)
@@ -447,7 +448,7 @@ async def registers(dut):
     await bench.start()
     await bench.run(1e-6)
     values = [await bench.access(bench.read, address) for address in (CONTROL, BAND, TRIM, GAIN)]
-    bench.check("reset_values", values == [0x01, 8, 16, 2], f"CTRL, BAND, TRIM, GAIN {values}")
+    bench.check("reset_values", values == [0x01, 8, 64, 2], f"CTRL, BAND, TRIM, GAIN {values}")
 
     # writes during the search reach no pin
     await bench.run_until(lambda sample: sample.step == 2, 80e-6)
@@ -459,7 +460,7 @@ async def registers(dut):
     await bench.run(1e-6)
     now = bench.last.pins
     bench.check("writes_ignored_in_search",
-                now.trim == 16 and now.gain == before.gain and now.band == before.band,
+                now.trim == 64 and now.gain == before.gain and now.band == before.band,
                 f"band {before.band} to {now.band}, trim {now.trim}, gain {now.gain}")
     values = [await bench.access(bench.read, address) for address in (BAND, TRIM, GAIN)]
     pins = bench.last.pins
