@@ -42,9 +42,9 @@ Ports
    * - ``reg_rdata[7:0]``
      - out
      - read data, combinational on reg_addr
-   * - ``band[3:0]``, ``trim[4:0]``, ``gain[1:0]``
+   * - ``band[3:0]``, ``trim[6:0]``, ``gain[1:0]``
      - out
-     - b3..b0, t4..t0 and gain1..gain0 of the cobquad cell
+     - b3..b0, t6..t0 and gain1..gain0 of the cobquad cell
    * - ``hold_low``, ``hold_mid``, ``hold_high``
      - out
      - vc held at the low, mid or high preset (0.6, 0.75 or 1.05 V at 1.8 V)
@@ -83,12 +83,13 @@ Registers
      - 3:0 band, read as the band in use
    * - 2
      - TRIM
-     - 16
-     - 4:0 trim, read as the trim in use
+     - 64
+     - 6:0 trim, read as the trim in use
    * - 3
      - STATUS
      - 0x00
-     - 0 lock, 1 lol, 2 ref_fail, 3 trim at a limit, 6:4 sequencer step
+     - 0 lock, 1 lol, 2 ref_fail, 3 trim at a limit, 6:4 sequencer step (0 to
+       6, below)
    * - 4
      - COUNT
      - 0x00
@@ -121,7 +122,7 @@ logic cycle.
      - Ends
    * - 0
      - Stopped
-     - band 8, trim 16, gain 2, hold_mid, bypass, clear
+     - band 8, trim 64, gain 2, hold_mid, bypass, clear
      - run set
    * - 1
      - Bias
@@ -139,11 +140,17 @@ logic cycle.
      - at least 116 cycles, on the first with the flag clear for the last 32
    * - 4
      - Sampling loop
-     - band and gain chosen, trim 16, fll_en, sample_en, guard
-     - lock, after 64 cycles with the latch and the flag clear
+     - band and gain chosen, trim 64 or the trim kept, fll_en, sample_en,
+       guard
+     - qualified, after 64 cycles with the latch and the flag clear and the
+       latch clear on the qualifying cycle; to step 6 with a trim kept
    * - 5
-     - I/Q trim and lock
-     - as step 4, trim searched, swap in the second pass
+     - I/Q trim
+     - as step 4, trim searched, swap in the second pass; lock low
+     - after twelve trials, 768 cycles
+   * - 6
+     - Lock
+     - as step 4, trim found; lock
      - stays
 
 Step 3 opens with the dead zone, the guard and the latch clear on for 2 logic
@@ -158,7 +165,7 @@ rather than the least length ends the step, the logic ends it two logic cycles
 
 In step 4 the pins are exactly those that the transistor loop bench holds:
 every hold, bypass, clear, swap and div_reset low, fll_en, sample_en and guard
-high, trim 16.
+high, trim 64 before the first trim search.
 
 The band search is a binary search from band 8 with the tuning voltage held at
 the mid preset (0.75 V at 1.8 V). Each trial waits 64 logic cycles and then
@@ -200,12 +207,24 @@ The low preset (``hold_low``) is left low by the sequencer. The presets track
 the supply, so at ss (1.71 V) the counts span 0.285 V and read the gain 5% low,
 and at ff (1.89 V) 5% high; both move the code the way that corner needs.
 
-Step 5 searches the trim code bit by bit from the top, 32 logic cycles a
-trial. With swap low the comparator reads high when Q lags I by more than
-90 deg, and with swap high it reads the other way, so the first pass keeps a
-bit on a low reading and the second on a high one. The trim in use is the
-mean of the two codes, rounded up. When either pass ends at 0 or 31 the trim
-is kept all the same and STATUS bit 3 is set.
+Step 5 searches the seven-bit trim code in two passes, 32 logic cycles a
+trial. Each pass searches the six upper bits from the MSB with the LSB low,
+so its first trial is 64 and its code is even. With swap low the comparator
+reads high when Q lags I by more than 90 deg, and with swap high it reads
+the other way, so the first pass keeps a bit on a low reading and the second
+on a high one. A pass that ends at code c flips between c and c + 2, and the
+trim in use, midway between the two flips, is (first + second) / 2 + 1: the
+sum of the passes' six-bit codes plus one, so an odd sum lands on the LSB.
+When either pass ends at 0 or 126 the trim is kept all the same and STATUS
+bit 3 is set. ``lock`` stays low through the search and rises with step 6
+after the last trial. ``cobquad/iq_search.py`` holds the same rule in Python,
+and its test runs the RTL's search against it on threshold tables and random
+levels.
+
+A return to step 3 keeps the trim code and the limit bit, and step 4 then
+goes straight to step 6 without a second search. The trim goes back to 64
+when the band search runs again (the third failure, a late reference, manual
+released) or run is cleared.
 
 In manual mode the band, trim and gain pins follow the registers. The band
 search and the trim search are skipped (an outstanding count is abandoned),
@@ -217,9 +236,10 @@ Loss of lock and failures
 
 From step 4 on, a latch event clears the latch with ``clear`` high for two
 logic cycles, and the latch is ignored for six logic cycles while the clear
-passes the synchroniser. The
-lock qualifier counts logic cycles with both the latch and the flag clear and
-restarts on either.
+passes the synchroniser. The lock qualifier counts logic cycles with both
+the latch and the flag clear and restarts on either. The lock monitor runs
+in steps 5 and 6; ``lock`` is its qualification in step 6, and ``lol``
+follows the ``lock`` pin.
 
 .. list-table::
    :header-rows: 1
@@ -229,8 +249,12 @@ restarts on either.
      - Response
    * - Latch event in step 4
      - qualifier restarts
-   * - Latch event in step 5
-     - lock drops, lol set, lock again after 32 clean cycles, still in step 5
+   * - Latch event on the cycle that would qualify step 4
+     - qualifier restarts, and the event window opens as on a first event
+       in lock
+   * - Latch event in step 5 or 6
+     - qualification drops (in step 6 lock drops and lol is set), back after
+       32 clean cycles in the same step
    * - Second latch event within 1024 cycles of the first
      - return to step 3
    * - Step 3 longer than 2048 cycles, step 4 longer than 1024, or no
@@ -238,6 +262,8 @@ restarts on either.
      - return to step 3
    * - Flag set at 8 logic cycles in a row in step 4 (16 reference cycles)
      - return to step 3, as on the timeout
+   * - Flag set at 8 logic cycles in a row in step 5 or 6
+     - return to step 3, as on a failed requalification
    * - Third return to step 3
      - band search again; the count clears after 1024 cycles of lock without
        an event
@@ -251,7 +277,7 @@ A reference-activity monitor keeps a 512-cycle window running whenever the
 band search does not use the counter, so a stopped reference is seen in every
 step, within about 8 us. lol is set whenever lock falls while run is set, and
 stays set until a write of lol_clear. ref_fail clears when a band search ends
-in reach or when lock is declared.
+in reach or when step 4 qualifies.
 
 Verification
 ------------
@@ -264,7 +290,10 @@ The cocotb bench steps ``cobquad.acquisition.AcquisitionModel`` at the
 recorded parameters of a corner through the pins of ``cobquad.pins``. Every
 16 ns it reads the logic's pins, advances the model, drives ref_ck and div64
 at the edge times that the model returns, and sets flag, activity and qed_out
-to the model's levels at the end of the step. The bench top records when the
+to the model's levels at the end of the step. The recorded parameters give
+the I/Q step of the five-bit trim; the bench gives the model a quarter of it
+for each code of the seven-bit trim, whose two added bits lie below the old
+LSB. The bench top records when the
 logic's pins last changed, so step lengths are timed on div64's own edges.
 Whenever the logic enters step 3 the bench copies the model as it stands and
 runs the model's own step 3 on the copy. The bench also records each level it
@@ -286,23 +315,33 @@ cannot go stale.
    * - ``startup_tt``, ``_ss``, ``_ff``
      - steps in order, 4096-cycle bias wait, band and gain against those
        that the corner's tuning curves give, step 3's pins and its opening of
-       4 reference cycles, step 3's length (below), step 4 pins exact, lock
-       qualified over at least 64 cycles, div64 at half the reference, trim
-       against the detector's figures, no lol or ref_fail, lock held
+       4 reference cycles, step 3's length (below), step 4 pins exact, step
+       4 qualified over at least 64 cycles, div64 at half the reference, trim
+       against the detector's figures, a trim search of 384 logic cycles
+       with lock low throughout, lock first high in step 6, no lol or
+       ref_fail, lock held. ``startup_tt`` runs with a raw I/Q error of
+       1.3 deg in place of the recorded 0, so that its trim, 53, lies off
+       the centre code
    * - ``reference_121_875``, ``_128_125``
      - the same at the ends of the reference range (tt)
    * - ``latch_events``
      - continues ``startup_tt``: a PFD upset sets lol, holds lock low for at
-       least 32 cycles and requalifies in step 5; lol_clear; an upset 1281
+       least 32 cycles and requalifies in step 6; lol_clear; an upset 1281
        cycles later requalifies again; one 379 cycles after that returns to
-       step 3 and relocks without a band search; step 3's opening and length
+       step 3 and relocks without a band search, with the trim code unchanged
+       and no second trim search; step 3's opening and length
    * - ``reference_step``
-     - continues: the reference stepped to 126.25 MHz returns to step 3 and
-       relocks at the new frequency; step 3's opening and length
+     - continues: lol cleared, then the reference stepped to 126.25 MHz
+       returns to step 3 and relocks at the new frequency, with the trim kept
+       and no second search; step 3's opening and length
    * - ``reference_stopped``
      - continues: the reference stopped in lock drops lock, sets lol and
        ref_fail, ends in step 2 with the pumps off; when it returns the loop
        relocks and ref_fail clears
+   * - ``reference_step_small``
+     - continues: the same as ``reference_step`` for a 0.2% step, to
+       125.25 MHz, after which the loop slips with the flag set and no latch
+       event
    * - ``reference_135`` (ss), ``_145`` (tt)
      - from reset, a reference that the corner's curves put above band 0 at
        the mid preset (checked first): ref_fail set, no lock, the search
@@ -332,10 +371,18 @@ cannot go stale.
        (16 flagged cycles, behind the bench step that sees step 4, the two
        flops and the pin register; 26 in the run), without a band search, and
        locks
+   * - ``qualifying_event``
+     - from reset (tt), the activity pin driven high for one bench step so
+       that the latch reaches the sequencer on the very cycle that would
+       qualify step 4 (the bench top counts such events; exactly one): step 5
+       begins at least 64 reference cycles after it, and a PFD upset in step
+       5, within 1024 cycles of it, returns to step 3 without a band search;
+       the loop relocks
    * - ``calibration_fails``
      - comparator stuck high and flag held clear: step 3 lasts 58 logic
-       cycles, within one of 116 reference cycles, the trim search ends with trim 16 and the limit bit, and the
-       loop stays locked in step 5
+       cycles, within one of 116 reference cycles, the trim search ends with
+       its passes at 0 and 126, trim 64 and the limit bit, and the loop stays
+       locked in step 6
    * - ``registers``
      - reset values, writes during the search reach no pin, reads return the
        codes in use, COUNT, manual mode (search abandoned, written codes, no

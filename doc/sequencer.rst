@@ -45,27 +45,57 @@ presets are taps of a resistor ladder at 4/12, 5/12 and 7/12 of the supply,
    * - 4
      - Sampling loop
      - Turns the dead zone and the guard on and enables the sampling pump.
-       Lock is declared after 64 reference cycles with the activity latch
-       and the flag clear. A flag set at 8 logic cycles in a row (16
-       reference cycles) ends the step as its timeout does: the divided
-       phase is slipping, and lock cannot come while the flag is set.
+       The loop qualifies after 64 reference cycles with the activity latch
+       and the flag clear, on a cycle with the latch clear. A flag set at 8
+       logic cycles in a row (16 reference cycles) ends the step as its
+       timeout does: the divided phase is slipping, and the loop cannot
+       qualify while the flag is set. After a return to step 3 with a trim
+       kept, the step goes straight to step 6.
    * - 5
      - I/Q trim
-     - Binary search of the trim code to the detector's flip, then a second
-       search with I and Q exchanged at the Gilbert cell and one inverted; the
-       mean of the two codes is kept. The detector stays on.
+     - Two binary searches of the seven-bit trim code to the detector's flip,
+       the second with I and Q exchanged at the Gilbert cell and one
+       inverted; the code midway between the two flips is kept. Twelve trials
+       of 64 reference cycles, 6.1 us. ``lock`` stays low. The detector stays
+       on.
+   * - 6
+     - Lock
+     - Raises ``lock``. Stays until a failure below.
+
+The trim search takes each pass over the six upper bits from the MSB, with
+the LSB low, so the first trial is 64 and every trial code is even. A pass
+that ends at code c has its flip between c and c + 2, and the trim in use is
+(first + second) / 2 + 1, the sum of the passes' six-bit codes plus one. The
+code is 64 from reset until the first search ends.
 
 Loss of lock
 ------------
 
-In lock any pulse that passes the dead zone resets the PFD and sets the
-activity latch. The logic drops ``lock``, sets the sticky ``lol`` and
-requalifies over 32 cycles inside step 5. A second latch event within 1024
-reference cycles of the first returns to step 3, even when ``lock`` has
-requalified in between: a real frequency error slips the divided phase
-slowly, and the next opening of the dead zone can be 100 cycles away, well
-after a 32-cycle requalification. Three failed returns restart the band
-search.
+From step 5 on the logic runs a lock monitor. Any pulse that passes the dead
+zone resets the PFD and sets the activity latch. The logic drops its
+qualification and requalifies over 32 cycles in the same step; in step 6
+``lock`` falls with it and the sticky ``lol`` is set. A second latch event
+within 1024 reference cycles of the first returns to step 3, even when the
+loop has requalified in between: a real frequency error slips the divided
+phase slowly, and the next opening of the dead zone can be 100 cycles away,
+well after a 32-cycle requalification. A latch event on the cycle that
+would qualify step 4 counts as the monitor's first: the qualification waits
+for 64 clean cycles and the event window runs from it.
+
+The sampling loop can also slip cycles with no latch event, with the divided
+clock parked outside the dead zone and the flag set. In the logic bench's
+``reference_step_small`` case (model, recorded tt parameters), a 0.2%
+reference step in lock left the flag high for 96% of the next 30 us, with no
+latch event and ``lock`` high throughout, when the flag was not watched in
+lock. A flag set for 16 reference cycles in a row in step 5 or
+6 therefore counts as a failed requalification and returns to step 3. Three
+failed returns restart the band search.
+
+A return to step 3 keeps the trim code. Step 4 then goes straight to step 6
+when it qualifies, without a second search, which would add 6 us to every
+relock. The trim goes back to 64 only when the band search runs again (the
+third failure, a late reference, manual mode released, run cleared) and at
+reset.
 
 Every step has a timeout that counts as a failure. A reference-activity
 monitor runs in every step and sets ``ref_fail`` when the reference window

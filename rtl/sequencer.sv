@@ -1,12 +1,14 @@
 // Start-up sequencer and lock monitor, clocked by div64. After the bias wait
 // it binary-searches the band against the reference, sets the sampling pump's
 // gain from the chosen band's counts at the mid and high presets, closes the
-// frequency loop, then the sampling loop, and trims I/Q in two passes. The
-// frequency loop opens with the dead zone, guard and latch clear on, which
-// resets a PFD state beyond 180 deg, and then runs as a plain PFD loop. In
-// lock it watches the PFD's activity latch and returns to the frequency loop
-// on a second latch event, on a failed requalification, on a step timeout or
-// when the flag stays set in the sampling loop.
+// frequency loop, then the sampling loop, trims I/Q in two passes and then
+// declares lock. The frequency loop opens with the dead zone, guard and latch
+// clear on, which resets a PFD state beyond 180 deg, and then runs as a plain
+// PFD loop. From the trim on it watches the PFD's activity latch and returns
+// to the frequency loop on a second latch event, on a failed requalification
+// or when the flag stays set, as it does on a step timeout or a flag that
+// stays set in the sampling loop. The trim is kept through such a return and
+// is searched again only after a band search.
 module sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -118,6 +120,7 @@ module sequencer (
   logic [6:0]  trim_first;
   logic [6:0]  trim_value;
   logic        trim_at_limit;
+  logic        trimmed;
   logic [7:0]  count_last;
 
   // search signals
@@ -177,6 +180,9 @@ module sequencer (
   logic opening;
   logic [4:0] clean_next;
   logic step3_done;
+  logic step4_qualified;
+  logic requalified;
+  logic flag_run;
   logic failure;
 
   assign searching      = state == BandSettle || state == BandCount;
@@ -190,18 +196,27 @@ module sequencer (
   assign clean_next = flag ? '0 : clean == FlagClearCycles ? clean : clean + 5'd1;
   assign step3_done = timer >= Step3Minimum - 13'd1 && clean_next == FlagClearCycles;
 
+  // qualify only with the latch clear on the qualifying cycle itself, which
+  // would otherwise clear an event unseen
+  assign step4_qualified = qualify == QualifyCycles && !activity;
+  assign requalified     = qualify >= RequalifyCycles && !activity;
+  // the run fails on every cycle from its eighth on, so that a latch event
+  // on that cycle cannot hide it
+  assign flag_run        = flag && flagged >= FlagRunCycles - 4'd1;
+
   always_comb begin
     failure = 1'b0;
     case (state)
       Frequency: failure = !step3_done && timer == Step3Timeout - 13'd1;
-      Sampling:  failure = qualify != QualifyCycles
-                           && (timer == Step4Timeout - 13'd1
-                               || (flag && flagged == FlagRunCycles - 4'd1));
-      Trim, Locked: begin
-        if (activity_event) failure = event_timer != '0;
-        else failure = !lock_state && qualify < RequalifyCycles
-                       && requalify == RequalifyTimeout - 10'd1;
-      end
+      Sampling:  failure = (activity_event && event_timer != '0)
+                           || (!step4_qualified
+                               && (timer == Step4Timeout - 13'd1 || flag_run));
+      // a flag that stays set fails as a requalification does: the sampling
+      // loop can slip cycles with no latch event
+      Trim, Locked: failure = flag_run
+                              || (activity_event ? event_timer != '0
+                                  : !lock_state && !requalified
+                                    && requalify == RequalifyTimeout - 10'd1);
       default: failure = 1'b0;
     endcase
   end
@@ -214,10 +229,10 @@ module sequencer (
     else if (qualify != QualifyCycles) qualify <= qualify + 6'd1;
   end
 
-  // step 4: flag samples in a row
+  // flag samples in a row, from step 4 on
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) flagged <= '0;
-    else if (state != Sampling || !flag) flagged <= '0;
+    else if (!in_lock_steps || !flag) flagged <= '0;
     else if (flagged != FlagRunCycles) flagged <= flagged + 4'd1;
   end
 
@@ -246,13 +261,13 @@ module sequencer (
       trim_first     <= '0;
       trim_value     <= TrimCentre;
       trim_at_limit  <= 1'b0;
+      trimmed        <= 1'b0;
       count_last     <= '0;
     end else begin
       manual_before <= manual;
       if (clear_count != '0) clear_count <= clear_count - 2'd1;
       if (blank != '0) blank <= blank - 3'd1;
       if (event_timer != '0) event_timer <= event_timer - 10'd1;
-      if (state != Trim && state != Locked) trim_value <= TrimCentre;
 
       case (state)
         Idle: begin
@@ -333,8 +348,9 @@ module sequencer (
           timer <= timer + 13'd1;
           clean <= clean_next;
           if (step3_done) begin
-            state <= Sampling;
-            timer <= '0;
+            state       <= Sampling;
+            timer       <= '0;
+            event_timer <= '0;
           end
         end
 
@@ -343,19 +359,25 @@ module sequencer (
           if (activity_event) begin
             clear_count <= ClearCycles;
             blank       <= BlankCycles;
+            // an event on the qualifying cycle is the lock monitor's first
+            if (qualify == QualifyCycles) event_timer <= EventWindow - 10'd1;
           end
-          if (qualify == QualifyCycles) begin
+          if (step4_qualified) begin
             lock_state     <= 1'b1;
             ref_fail_state <= 1'b0;
-            state          <= Trim;
             timer          <= '0;
             requalify      <= '0;
-            event_timer    <= '0;
             calm           <= '0;
-            trim_pass      <= 1'b0;
-            trim_stage     <= '0;
-            trim_code      <= '0;
-            trim_at_limit  <= 1'b0;
+            // a kept trim goes straight to lock: a search would add 6 us to a relock
+            if (trimmed) begin
+              state <= Locked;
+            end else begin
+              state         <= Trim;
+              trim_pass     <= 1'b0;
+              trim_stage    <= '0;
+              trim_code     <= '0;
+              trim_at_limit <= 1'b0;
+            end
           end
         end
 
@@ -380,6 +402,7 @@ module sequencer (
                 trim_at_limit <= trim_first == '0 || trim_first == TrimTop
                                  || trim_next == '0 || trim_next == TrimTop;
                 trim_pass     <= 1'b0;
+                trimmed       <= 1'b1;
                 state         <= Locked;
               end
             end
@@ -394,7 +417,7 @@ module sequencer (
             calm        <= '0;
             event_timer <= EventWindow - 10'd1;
           end else if (!lock_state) begin
-            if (qualify >= RequalifyCycles) lock_state <= 1'b1;
+            if (requalified) lock_state <= 1'b1;
             else requalify <= requalify + 10'd1;
           end else if (calm != CalmCycles) begin
             calm <= calm + 10'd1;
@@ -406,17 +429,21 @@ module sequencer (
         default: state <= Idle;
       endcase
 
-      // failed step or return: the frequency loop again, or the band search on the third
+      // failed step or return: the frequency loop again with the trim kept, or
+      // the band search on the third
       if (failure) begin
         lock_state <= 1'b0;
         trim_pass  <= 1'b0;
         timer      <= '0;
         clean      <= '0;
         if (failures == 2'd2) begin
-          failures  <= '0;
-          state     <= BandSettle;
-          stage     <= manual ? StageMid : 3'd0;
-          band_code <= '0;
+          failures      <= '0;
+          state         <= BandSettle;
+          stage         <= manual ? StageMid : 3'd0;
+          band_code     <= '0;
+          trimmed       <= 1'b0;
+          trim_value    <= TrimCentre;
+          trim_at_limit <= 1'b0;
         end else begin
           failures <= failures + 2'd1;
           state    <= Frequency;
@@ -426,44 +453,58 @@ module sequencer (
       // manual released after the search was skipped: search now
       if (manual_before && !manual
           && (loop_closed || (state == BandSettle && stage == StageMid))) begin
-        lock_state <= 1'b0;
-        trim_pass  <= 1'b0;
-        state      <= BandSettle;
-        stage      <= '0;
-        band_code  <= '0;
-        timer      <= '0;
+        lock_state    <= 1'b0;
+        trim_pass     <= 1'b0;
+        state         <= BandSettle;
+        stage         <= '0;
+        band_code     <= '0;
+        timer         <= '0;
+        trimmed       <= 1'b0;
+        trim_value    <= TrimCentre;
+        trim_at_limit <= 1'b0;
       end
 
       // reference late: flag it and search again once it returns
       if (window_late) begin
         ref_fail_state <= 1'b1;
         if (state != Idle && state != Bias) begin
-          lock_state <= 1'b0;
-          trim_pass  <= 1'b0;
-          state      <= BandSettle;
-          stage      <= manual ? StageMid : 3'd0;
-          band_code  <= '0;
-          timer      <= '0;
+          lock_state    <= 1'b0;
+          trim_pass     <= 1'b0;
+          state         <= BandSettle;
+          stage         <= manual ? StageMid : 3'd0;
+          band_code     <= '0;
+          timer         <= '0;
+          trimmed       <= 1'b0;
+          trim_value    <= TrimCentre;
+          trim_at_limit <= 1'b0;
         end
       end
 
       if (!run) begin
-        lock_state <= 1'b0;
-        trim_pass  <= 1'b0;
-        state      <= Idle;
-        timer      <= '0;
+        lock_state    <= 1'b0;
+        trim_pass     <= 1'b0;
+        state         <= Idle;
+        timer         <= '0;
+        trimmed       <= 1'b0;
+        trim_value    <= TrimCentre;
+        trim_at_limit <= 1'b0;
       end
     end
   end
 
-  // sticky loss of lock
+  // lock pin: qualified, and the trim done
+  logic lock_d;
+
+  assign lock_d = lock_state && state == Locked;
+
+  // sticky loss of lock, on the lock pin's fall
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lock_before <= 1'b0;
       lol_state   <= 1'b0;
     end else begin
-      lock_before <= lock_state;
-      if (lock_before && !lock_state && run) lol_state <= 1'b1;
+      lock_before <= lock_d;
+      if (lock_before && !lock_d && run) lol_state <= 1'b1;
       else if (lol_clear) lol_state <= 1'b0;
     end
   end
@@ -495,7 +536,8 @@ module sequencer (
       BandSettle, BandCount: step_d = 3'd2;
       Frequency:            step_d = 3'd3;
       Sampling:             step_d = 3'd4;
-      default:              step_d = 3'd5;
+      Trim:                 step_d = 3'd5;
+      default:              step_d = 3'd6;
     endcase
   end
 
@@ -534,7 +576,7 @@ module sequencer (
       guard      <= in_lock_steps || opening;
       clear      <= !loop_closed || opening || clear_count != '0;
       swap       <= state == Trim && trim_pass;
-      lock       <= lock_state;
+      lock       <= lock_d;
       lol        <= lol_state;
       ref_fail   <= ref_fail_state;
       trim_limit <= trim_at_limit;

@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 from checks import (  # noqa: E402
     OBSERVED_WIDTH, BenchError, Checks, Sample, band_count, beyond_reach, curve_frequency,
     cycles_between_changes, decode, edges_between, expected_bands, expected_gains,
-    expected_trims, first_span, first_time, flag_level, judge, listed_misses, locked_levels,
+    expected_trims, first_span, first_time, flag_level, judge, level_share, listed_misses,
+    locked_levels, trim_then_lock,
     logic_step3_end,
     mean_frequency, model_step3_cycles, rate_ratio, reset_unknowns, sequence, spans,
     step3_levels, step3_timing, tally,
@@ -473,6 +474,59 @@ def test_expected_trims_hold_the_search_on_the_model_comparator(raw, step, offse
 
     found = two_pass_search(decide)
     assert (found.code, found.at_limit) in expected_trims(raw, step, offset)
+
+
+# a pin's share of time high
+
+def test_level_share_of_a_recorded_pin():
+    changes = [(0.0, False), (1.0, True), (3.0, False), (4.0, True)]
+    assert level_share(changes, 0.0, 5.0) == pytest.approx(0.6)
+    assert level_share(changes, 2.0, 3.5) == pytest.approx(1.0 / 1.5)
+    assert level_share(changes, 1.5, 2.5) == pytest.approx(1.0)
+    assert level_share(changes, 3.2, 3.9) == 0.0
+
+
+def test_level_share_refuses_an_empty_span_or_no_level():
+    with pytest.raises(BenchError):
+        level_share([(0.0, True)], 2.0, 2.0)
+    with pytest.raises(BenchError):
+        level_share([(1.0, True)], 0.5, 2.0)
+    with pytest.raises(BenchError):
+        level_share([], 0.5, 2.0)
+
+
+# the first trim search and lock
+
+def trim_record(steps, locks):
+    """Samples every 16 ns, each changed on its own step's first sample; div64 rises every 16 ns."""
+    samples, changed = [], None
+    for number, (step, lock) in enumerate(zip(steps, locks)):
+        time = 16e-9 * number + 8e-9
+        if number == 0 or steps[number - 1] != step or locks[number - 1] != lock:
+            changed = 16e-9 * number + 0.5e-9
+        samples.append(sample(time, step, lock, changed=changed))
+    return samples, [16e-9 * number + 0.5e-9 for number in range(len(steps) + 1)]
+
+
+def test_trim_then_lock_times_step5_and_finds_lock():
+    samples, rises = trim_record([4] * 3 + [5] * 6 + [6] * 3, [False] * 9 + [True] * 3)
+    found = trim_then_lock(samples, rises)
+    assert (found.cycles, found.lock_in_trim, found.lock_step) == (6, False, 6)
+
+
+def test_trim_then_lock_sees_lock_in_the_trim():
+    samples, rises = trim_record([4] * 3 + [5] * 6 + [6] * 3, [False] * 4 + [True] * 8)
+    found = trim_then_lock(samples, rises)
+    assert found.lock_in_trim and found.lock_step == 5
+
+
+def test_trim_then_lock_refuses_a_record_without_a_whole_step5():
+    samples, rises = trim_record([4] * 3 + [5] * 6, [False] * 9)
+    with pytest.raises(BenchError):
+        trim_then_lock(samples, rises)
+    samples, rises = trim_record([4] * 3 + [6] * 6, [False] * 9)
+    with pytest.raises(BenchError):
+        trim_then_lock(samples, rises)
 
 
 # tally of checks

@@ -2,7 +2,8 @@
 
 STARTUP = (
     "lock", "steps_in_order", "bias_wait", "band", "gain", "step3_opening", "step3_length",
-    "step4_levels", "step4_qualifier", "locked_frequency", "trim", "no_flags", "lock_held",
+    "step4_levels", "step4_qualifier", "locked_frequency", "trim", "trim_length",
+    "lock_low_in_trim", "lock_in_step6", "no_flags", "lock_held",
 )
 
 OUT_OF_REACH = (
@@ -10,12 +11,13 @@ OUT_OF_REACH = (
     "status_register",
 )
 
-# cocotb tests; startup_tt goes on through the latch, reference-step and stopped-reference cases
+# cocotb tests; startup_tt goes on through the latch, reference-step, stopped-reference and
+# small reference-step cases
 TESTS = (
     "startup_tt", "startup_ss", "startup_ff", "reference_121_875", "reference_128_125",
     "reference_121_875_ff",
     "reference_135", "reference_135_tt", "reference_145", "reference_110", "reference_absent",
-    "step3_flag_binds", "step4_flag_run",
+    "step3_flag_binds", "step4_flag_run", "qualifying_event",
     "calibration_fails", "registers",
 )
 
@@ -39,13 +41,22 @@ CASES = {
         "relock", "ref_fail_cleared",
     ),
     "latch_events": (
-        "lock", "upset_sets_lol", "lock_low_32_cycles", "requalified", "stays_in_step5",
+        "lock", "upset_sets_lol", "lock_low_32_cycles", "requalified", "stays_in_step6",
         "lol_sticky", "lol_cleared", "late_upset_requalified", "second_event_returns",
-        "no_band_search", "relock", "step3_opening", "step3_length",
+        "no_band_search", "relock", "trim_kept", "no_second_trim", "step3_opening",
+        "step3_length",
     ),
     "reference_step": (
         "lock", "lol", "returned_to_step3", "no_band_search", "relock", "locked_frequency",
-        "step3_opening", "step3_length",
+        "trim_kept", "no_second_trim", "step3_opening", "step3_length",
+    ),
+    "reference_step_small": (
+        "lock", "lol", "returned_to_step3", "no_band_search", "relock", "locked_frequency",
+        "trim_kept", "no_second_trim", "step3_opening", "step3_length",
+    ),
+    "qualifying_event": (
+        "event_on_qualifying_cycle", "qualification_waits", "second_event_returns",
+        "no_band_search", "relock",
     ),
     "step3_flag_binds": ("lock", "step3_opening", "step3_length", "model_clear_run_binds"),
     "step4_flag_run": ("returned_to_step3", "flag_run_length", "no_band_search", "lock"),

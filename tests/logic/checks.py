@@ -217,6 +217,24 @@ def flag_level(changes, time):
     return changes[bisect.bisect_left([when for when, _ in changes], time) - 1][1]
 
 
+def level_share(changes, start, end):
+    """Share of [start, end) for which a pin recorded as (time, level) changes was high."""
+    if not end > start:
+        raise BenchError(f"empty span {start:.4g} to {end:.4g} s")
+    before = [value for when, value in changes if when <= start]
+    if not before:
+        raise BenchError(f"no level recorded by {start:.4g} s")
+    level, time, high = before[-1], start, 0.0
+    for when, value in changes:
+        if start < when < end:
+            if level:
+                high += when - time
+            time, level = when, value
+    if level:
+        high += end - time
+    return high / (end - start)
+
+
 def logic_step3_end(rises, flag_changes, entered, least=LOGIC_STEP3_LEAST,
                     run=LOGIC_STEP3_RUN, flops=FLAG_FLOPS):
     """The div64 rise at which the logic ends a step 3 whose pins changed at `entered`.
@@ -328,6 +346,33 @@ def expected_gains(curves, band, reference_hz, presets=PRESETS_V):
                                       GAIN_SLACK_COUNTS)
     except band_search.SearchError as error:
         raise BenchError(f"gain counts: {error}") from None
+
+
+@dataclass(frozen=True)
+class TrimThenLock:
+    """The first trim search as the logic ran it, and the first rise of lock."""
+
+    cycles: int                 # logic cycles from the pins' change into step 5 to the next step
+    lock_in_trim: bool          # lock high in any step-5 sample
+    lock_step: Optional[int]    # step of the first sample with lock, None when it never rose
+
+
+def trim_then_lock(samples, rises):
+    """The first step 5 in the record, timed on the logic's own changes, and where lock rose."""
+    index = next((number for number, sample in enumerate(samples) if sample.step == 5), None)
+    if index is None:
+        raise BenchError("no step 5 in the record")
+    end = next((sample for sample in samples[index:] if sample.step != 5), None)
+    if end is None:
+        raise BenchError("step 5 does not end in the record")
+    start = samples[index]
+    if start.changed is None or end.changed is None:
+        raise BenchError("step 5 has no change times")
+    trim = [sample for sample in samples[index:] if sample.step == 5 and sample.time < end.time]
+    locked = next((sample for sample in samples if sample.lock), None)
+    return TrimThenLock(cycles_between_changes(rises, start.changed, end.changed),
+                        any(sample.lock for sample in trim),
+                        locked.step if locked is not None else None)
 
 
 # a null this close to an even code may end its pass on either side of it

@@ -21,8 +21,8 @@ REG_CLOCK_NS = 20
 TRIM_CODES_A_RECORDED_STEP = 4
 
 
-def make_loop(corner, reference_hz):
-    """The acquisition model at one corner's recorded parameters.
+def make_loop(corner, reference_hz, **changes):
+    """The acquisition model at one corner's recorded parameters, with any changes named.
 
     The recorded I/Q step is a five-bit code's; the model takes a seven-bit
     code's, a quarter of it.
@@ -32,7 +32,8 @@ def make_loop(corner, reference_hz):
 
     recorded = LoopParameters.for_corner(corner)
     parameters = dataclasses.replace(
-        recorded, iq_trim_step_deg=recorded.iq_trim_step_deg / TRIM_CODES_A_RECORDED_STEP)
+        recorded, iq_trim_step_deg=recorded.iq_trim_step_deg / TRIM_CODES_A_RECORDED_STEP,
+        **changes)
     return AcquisitionModel(parameters, reference_hz=reference_hz, seed=1), parameters
 
 
@@ -98,6 +99,8 @@ class Bench:
         self.decoded = None
         self.entries = []
         self.on_step3 = None
+        # on_drive(result) may replace the levels that a step drives at its end
+        self.on_drive = None
         self.flag_changes = []
 
     def switch(self, case):
@@ -187,6 +190,8 @@ class Bench:
         self.ref_rises.extend(result.ref_rises)
         self.div64_rises.extend(result.div64_rises)
         await self.play(self.simulator_ps(self.loop.time))
+        if self.on_drive:
+            result = self.on_drive(result)
         self.drive_level("flag", result.flag)
         self.drive_level("activity", result.activity)
         self.drive_level("qed_out", result.qed_out)

@@ -46,6 +46,16 @@ module logic_bench_top (
                      band, trim, gain, hold_low, hold_mid, hold_high, fll_en, sample_en,
                      bypass, guard, clear, swap, div_reset};
 
+  // latch events that reach the sequencer on a cycle that qualifies lock in step 4
+  localparam int SamplingState = 5;
+  localparam int QualifyCycles = 32;
+  integer qualifying_events = 0;
+
+  always @(posedge div64)
+    if (dut.steps.state == SamplingState && dut.steps.qualify == QualifyCycles
+        && dut.steps.activity)
+      qualifying_events = qualifying_events + 1;
+
   // time of the observed word's last change, in ns
   realtime changed_at = 0.0;
 

@@ -1,5 +1,6 @@
 """Self-checking cases of cobquad_logic around the loop model."""
 
+import dataclasses
 import math
 
 import cocotb
@@ -7,14 +8,17 @@ import cocotb
 import harness
 from checks import (
     BenchError, band_count, beyond_reach, cycles_between_changes, edges_between, expected_bands,
-    expected_gains, expected_trims, first_span, first_time, locked_levels, logic_step3_end,
-    model_step3_cycles, rate_ratio, sequence, step3_timing,
+    expected_gains, expected_trims, first_span, first_time, level_share, locked_levels,
+    logic_step3_end,
+    model_step3_cycles, rate_ratio, sequence, step3_timing, trim_then_lock,
 )
 from cobquad.acquisition import STEP3_CLEAR, STEP3_LEAST, STEP3_RESET, STEP4_FLAGGED
 from harness import Bench, Forced
 
 LOCK_LIMIT_S = 300e-6
 TRIM_SEARCH_S = 12e-6
+# twelve trials of 32 logic cycles
+TRIM_CYCLES = 384
 # one logic cycle, in reference cycles
 STEP3_TOLERANCE = 2
 # a flag fall reaches the logic's pins after at most one bench step, one sample, two
@@ -22,6 +26,9 @@ STEP3_TOLERANCE = 2
 FLAG_DELAY = 10
 FLAG_HELD = 100
 CONTROL, BAND, TRIM, STATUS, COUNT, GAIN = range(6)
+# raw I/Q error of the tt start-up that the latch and reference cases continue: at the
+# recorded 0 deg the trim ends at the centre code, where a trim dropped to 64 would not show
+STARTUP_TT_IQ_DEG = 1.3
 
 
 def span_of(bench, step):
@@ -85,7 +92,7 @@ def judge_step3(bench, after=-math.inf):
 
 
 async def reach_lock(bench, trim=True):
-    """Runs to lock, and through the trim search; time of lock, or None."""
+    """Runs to lock, which follows the trim search, and TRIM_SEARCH_S on; time of lock, or None."""
     locked = await bench.run_until(lambda sample: sample.lock, LOCK_LIMIT_S)
     bench.check("lock", locked is not None,
                 f"at {locked * 1e6:.2f} us" if locked else f"none in {LOCK_LIMIT_S * 1e6:.0f} us")
@@ -98,7 +105,7 @@ def judge_startup(bench, parameters, reference_hz, locked):
     samples = bench.samples
     last = bench.last
     order = sequence(samples)
-    bench.check("steps_in_order", order == [0, 1, 2, 3, 4, 5], f"steps {order}")
+    bench.check("steps_in_order", order == [0, 1, 2, 3, 4, 5, 6], f"steps {order}")
 
     bias = span_of(bench, 1)
     cycles = edges_between(bench.div64_rises, *bias) if bias else 0
@@ -129,8 +136,19 @@ def judge_startup(bench, parameters, reference_hz, locked):
     outcomes = expected_trims(parameters.iq_raw_deg, parameters.iq_trim_step_deg,
                               parameters.iq_detector_offset_deg)
     found = (last.pins.trim, last.trim_limit)
-    bench.check("trim", last.step == 5 and found in outcomes,
+    bench.check("trim", last.step == 6 and found in outcomes,
                 f"trim {found[0]}, at limit {found[1]}, expected {sorted(outcomes)}")
+    try:
+        search = trim_then_lock(samples, bench.div64_rises)
+    except BenchError as error:
+        search = None
+        reason = str(error)
+    bench.check("trim_length", search is not None and search.cycles == TRIM_CYCLES,
+                f"step 5 of {search.cycles} logic cycles" if search else reason)
+    bench.check("lock_low_in_trim", search is not None and not search.lock_in_trim,
+                "lock high in step 5" if search and search.lock_in_trim else "")
+    bench.check("lock_in_step6", search is not None and search.lock_step == 6,
+                f"lock first high in step {search.lock_step}" if search else reason)
     bench.check("no_flags", not last.lol and not last.ref_fail,
                 f"lol {last.lol}, ref_fail {last.ref_fail}")
     dropped = first_time(samples, lambda sample: not sample.lock, after=locked) if locked else None
@@ -138,8 +156,8 @@ def judge_startup(bench, parameters, reference_hz, locked):
                 f"lock dropped at {dropped * 1e6:.2f} us" if dropped else "")
 
 
-async def startup(dut, case, corner, reference_hz):
-    loop, parameters = harness.make_loop(corner, reference_hz)
+async def startup(dut, case, corner, reference_hz, **changes):
+    loop, parameters = harness.make_loop(corner, reference_hz, **changes)
     bench = Bench(dut, loop, case, reference_hz)
     await bench.start()
     locked = await reach_lock(bench)
@@ -152,7 +170,8 @@ async def startup(dut, case, corner, reference_hz):
 @cocotb.test()
 async def startup_tt(dut):
     """Start-up at tt, then latch events, a reference step and a stopped reference in the same run."""
-    bench, parameters = await startup(dut, "startup_tt", "tt", 125e6)
+    bench, parameters = await startup(dut, "startup_tt", "tt", 125e6,
+                                      iq_raw_deg=STARTUP_TT_IQ_DEG)
     bench.switch("latch_events")
     await latch_events(bench)
     await bench.run(10e-6)
@@ -161,6 +180,10 @@ async def startup_tt(dut):
     await bench.run(10e-6)
     bench.switch("reference_stopped")
     await reference_stopped(bench)
+    # 0.2%: the sampling loop slips with the flag set and no latch event
+    await bench.run(10e-6)
+    bench.switch("reference_step_small")
+    await reference_step(bench, 125.25e6)
 
 
 @cocotb.test()
@@ -320,7 +343,8 @@ async def latch_events(bench):
                 f"lock low for {cycles} reference cycles")
     bench.check("requalified", back is not None and back - first < 2e-6,
                 f"{(back - first) * 1e6:.2f} us after the upset" if back else "no requalification")
-    bench.check("stays_in_step5", all(sample.step == 5 for sample in after))
+    bench.check("stays_in_step6", all(sample.step == 6 for sample in after),
+                f"steps {sequence(after)}")
     await bench.run(5e-6)
     bench.check("lol_sticky", bench.last.lol)
     await bench.access(bench.write, CONTROL, 0x05)
@@ -332,12 +356,15 @@ async def latch_events(bench):
     after = [sample for sample in bench.samples if sample.time > second]
     bench.check("late_upset_requalified",
                 any(not sample.lock for sample in after) and after[-1].lock
-                and all(sample.step == 5 for sample in after),
+                and all(sample.step == 6 for sample in after),
                 f"{reference_cycles(bench, first, second)} reference cycles after the first")
 
-    # another within 1024 cycles: back to step 3
+    # another within 1024 cycles: back to step 3, and straight to lock with the trim kept
+    trim = bench.last.pins.trim
     third = await upset_in_lock(bench)
     relocked = await bench.run_until(lambda sample: sample.lock, 50e-6)
+    if relocked is not None:
+        await bench.run(TRIM_SEARCH_S)
     after = [sample for sample in bench.samples if sample.time > third]
     steps = sequence(after)
     bench.check("second_event_returns", 3 in steps,
@@ -345,26 +372,45 @@ async def latch_events(bench):
     bench.check("no_band_search", 2 not in steps)
     bench.check("relock", relocked is not None,
                 f"{(relocked - third) * 1e6:.2f} us after the upset" if relocked else "")
+    judge_kept_trim(bench, after, trim)
     judge_step3(bench, third)
 
 
-async def reference_step(bench):
-    bench.check("lock", bench.last.lock)
+def judge_kept_trim(bench, after, trim):
+    """The trim in use before a return to step 3 kept through it, and no second search."""
+    codes = sorted({sample.pins.trim for sample in after})
+    bench.check("trim_kept", 3 in sequence(after) and codes == [trim],
+                f"trim {trim} before, {codes} after")
+    searched = [sample for sample in after if sample.step == 5 or sample.pins.swap]
+    bench.check("no_second_trim", not searched,
+                f"step 5 or swap at {searched[0].time * 1e6:.2f} us" if searched else "")
+
+
+async def reference_step(bench, frequency_hz=126.25e6):
+    # lol cleared first, so that only this step can set it
+    await bench.access(bench.write, CONTROL, 0x05)
+    bench.check("lock", bench.last.lock and not bench.last.lol,
+                f"lock {bench.last.lock}, lol {bench.last.lol}")
+    trim = bench.last.pins.trim
     moved = bench.now
-    bench.set_reference(126.25e6)
+    bench.set_reference(frequency_hz)
     await bench.run(30e-6)
     after = [sample for sample in bench.samples if sample.time > moved]
     steps = sequence(after)
-    bench.check("lol", bench.last.lol)
-    bench.check("returned_to_step3", 3 in steps, f"steps {steps}")
-    bench.check("no_band_search", 2 not in steps)
     returned = first_time(after, lambda sample: sample.step == 3)
+    flagged = level_share(bench.flag_changes, moved, returned or bench.now)
+    bench.check("lol", bench.last.lol)
+    bench.check("returned_to_step3", 3 in steps,
+                f"steps {steps}, flag high {flagged:.0%} of the time from the step to "
+                + (f"the return, {(returned - moved) * 1e6:.2f} us" if returned else "the end"))
+    bench.check("no_band_search", 2 not in steps)
     relocked = first_time(after, lambda sample: sample.lock, after=returned) if returned else None
     bench.check("relock", relocked is not None and bench.last.lock,
                 f"{(relocked - moved) * 1e6:.2f} us after the step" if relocked else "")
     ratio = frequency_ratio(bench, 4e-6) if relocked else 0.0
     bench.check("locked_frequency", abs(ratio / 0.5 - 1) < 200e-6,
-                f"div64 at {ratio:.6f} of the reference")
+                f"div64 at {ratio:.6f} of the reference" if relocked else "no relock")
+    judge_kept_trim(bench, after, trim)
     judge_step3(bench, moved)
 
 
@@ -413,6 +459,61 @@ async def step4_flag_run(dut):
     bench.check("no_band_search", 2 not in sequence(after))
 
 
+# sequencer state and qualifier count two logic cycles before the qualifying one: a level
+# driven now passes the two flops and reaches the sequencer on that cycle
+SAMPLING_STATE = 5
+QUALIFY_BEFORE = 30
+
+
+@cocotb.test()
+async def qualifying_event(dut):
+    """A latch event on exactly the cycle that qualifies lock from reset (tt), then an upset."""
+    loop, parameters = harness.make_loop("tt", 125e6)
+    bench = Bench(dut, loop, "qualifying_event", 125e6)
+    steps = dut.dut.steps
+    injected = []
+
+    def inject(result):
+        if (not injected and int(steps.state.value) == SAMPLING_STATE
+                and int(steps.qualify.value) == QUALIFY_BEFORE):
+            injected.append(bench.now)
+            return dataclasses.replace(result, activity=True)
+        return result
+
+    bench.on_drive = inject
+    await bench.start()
+    await bench.run_until(lambda sample: bool(injected), LOCK_LIMIT_S)
+    bench.on_drive = None
+    event = injected[0] if injected else None
+    await bench.run(0.5e-6)
+    hits = int(dut.qualifying_events.value)
+    bench.check("event_on_qualifying_cycle", event is not None and hits == 1,
+                f"{hits} latch events on a qualifying cycle"
+                + (f", driven at {event * 1e6:.3f} us" if event else ", none driven"))
+
+    # the qualification waits for a fresh qualifier run
+    if event is not None:
+        await bench.run_until(lambda sample: sample.step == 5, 5e-6)
+    after = [sample for sample in bench.samples if event is not None and sample.time > event]
+    entered = next((sample for sample in after if sample.step == 5), None)
+    cycles = reference_cycles(bench, event, entered.changed) if entered else 0
+    bench.check("qualification_waits", entered is not None and cycles >= 64,
+                f"step 5 {cycles} reference cycles after the event" if entered else "no step 5")
+
+    # an upset in the trim, within the event window: back to step 3
+    await bench.run(0.5e-6)
+    upset = await upset_in_lock(bench)
+    relocked = await bench.run_until(lambda sample: sample.lock, LOCK_LIMIT_S)
+    after = [sample for sample in bench.samples if sample.time > upset]
+    steps_after = sequence(after)
+    apart = reference_cycles(bench, event, upset) if event else 0
+    bench.check("second_event_returns", 3 in steps_after,
+                f"steps {steps_after}, upset {apart} reference cycles after the event")
+    bench.check("no_band_search", 2 not in steps_after)
+    bench.check("relock", relocked is not None,
+                f"{(relocked - upset) * 1e6:.2f} us after the upset" if relocked else "")
+
+
 @cocotb.test()
 async def calibration_fails(dut):
     loop, parameters = harness.make_loop("tt", 125e6)
@@ -435,10 +536,10 @@ async def calibration_fails(dut):
     bench.check("trim_at_limit", last.trim_limit)
     # first pass at 0, second at 126: 0 + 63 + 1
     bench.check("trim_mean", last.pins.trim == 64, f"trim {last.pins.trim}")
-    bench.check("no_hang", locked and last.step == 5 and last.lock and not last.pins.swap,
+    bench.check("no_hang", locked and last.step == 6 and last.lock and not last.pins.swap,
                 f"step {last.step}, lock {last.lock}")
     status = await bench.access(bench.read, STATUS)
-    bench.check("status_register", status == 0x59, f"STATUS {status:#04x}")
+    bench.check("status_register", status == 0x69, f"STATUS {status:#04x}")
 
 
 @cocotb.test()
@@ -500,7 +601,7 @@ async def registers(dut):
     bench.check("no_trim_search", not any(sample.pins.swap for sample in after)
                 and all(sample.pins.trim == 20 for sample in after if sample.step >= 3))
     status = await bench.access(bench.read, STATUS)
-    bench.check("status_register", status == 0x51, f"STATUS {status:#04x}")
+    bench.check("status_register", status == 0x61, f"STATUS {status:#04x}")
 
     # stop and start again
     await bench.access(bench.write, CONTROL, 0x00)
