@@ -415,14 +415,16 @@ and on the generic gates that Yosys synthesises from it (``simcells.v``).
 
 The planted fault ``tests/faults/lock_qualifier_not_cleared.patch`` stops the
 latch from restarting the qualifier. ``latch_events`` then sees lock return
-one logic cycle after the upset.
+as soon as the latch reads clear, a few logic cycles after the upset.
 
 Results
 -------
 
-A whole run, ``signoff sim signoff/cobquad.toml logic --corner tt``, took
-1.2 to 1.6 CPU minutes on the recorded corner parameters (``cobquad/parameters``).
-The figures come from the model.
+The run of 2026-12-22 at 01:26 UTC, ``signoff sim signoff/cobquad.toml logic
+--corner tt -j 1``, ran every case of the cocotb bench and the reset test on
+the RTL and on Yosys's gates in 0.83 CPU minutes (50 s wall), on the recorded
+corner parameters (``cobquad/parameters``) with the bench's seven-bit I/Q
+step. The figures come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -430,31 +432,41 @@ The figures come from the model.
    * - Figure
      - Value
    * - Checks
-     - 151
+     - 205
    * - Failures
      - 0
    * - Listed misses
      - 4, all of ``reference_135_tt``
    * - Unknown outputs after reset, RTL and gates
      - 0 and 0
-   * - Lock at tt, from reset
-     - 125.0 us
+   * - Lock at tt, from reset, after the trim search
+     - 163.1 us
+   * - Trim search
+     - 384 logic cycles, lock low throughout; trim 53 at tt with 1.3 deg of
+       raw I/Q error, 64 with the recorded 0
    * - Requalification after an upset (tt)
      - 0.42 us, lock low for 42 reference cycles
    * - Relock after a second upset within 1024 cycles (tt)
-     - 3.01 us
+     - 3.01 us, trim kept
    * - Relock after a 126.25 MHz step (tt)
-     - 2.78 us
+     - 1.84 us, trim kept; the flag's run ends the lock before a second latch
+       event does
+   * - Relock after a 125.25 MHz step (tt)
+     - 2.83 us, trim kept
+   * - Latch event on the qualifying cycle (tt)
+     - step 5 73 reference cycles later; an upset 143 cycles after the event
+       returns to step 3, relock 7.68 us after the upset
    * - ref_fail after a stop in lock, and with no reference
-     - 6.61 us and 8.53 us
+     - 5.01 us and 8.43 us
    * - Step 3 with the flag held set 100 cycles, logic against model
-     - 138.1 against 132 reference cycles, ending 6.0 after the model's
+     - 140.0 against 132 reference cycles, ending 7.0 after the model's
        end, on the logic's rule
-   * - Planted fault (``lock_qualifier_not_cleared``)
-     - 1 failure, ``latch_events.lock_low_32_cycles``: lock low for 2
-       reference cycles
+   * - Planted fault (``lock_qualifier_not_cleared``), run on a patched copy
+     - 2 failures, ``latch_events.lock_low_32_cycles`` (lock low for 10
+       reference cycles) and ``qualifying_event.qualification_waits`` (step 5
+       9 reference cycles after the event)
 
-Yosys (``read_slang``, then ``synth``) gives 1453 generic cells, 318 of them
-flops, and no latch. The front end gives no warning, and the one note from
-ABC (a network it was handed is combinational) is usual for ``synth``. The
-OpenROAD flow has not been run.
+Yosys (``read_slang``, then ``synth``, on the same RTL) gives 1579 generic
+cells, 342 of them flops, and no latch. The front end gives no warning, and
+the one note from ABC (a network it was handed is combinational) is usual
+for ``synth``. The OpenROAD flow has not been run.
