@@ -822,3 +822,57 @@ with the pfet threshold, and the model bench moves its curves by its own
 whole-cell probe: the five points lock within 1.74 us (1.50 us at the cold
 crossing; model bench runs of 2026-12-21). The same change closes item 2
 of the review of the step-4 return.
+
+Review of the I/Q trim and the sequencer
+----------------------------------------
+
+A review of main at e0b6572 read the ``iq`` bench's eighteen runs in CI,
+ran one other mismatch draw, and read the sequencer against Start-up
+sequencer. Its I/Q findings are below with the runs of the seven-bit trim;
+its three logic findings were fixed with a logic-bench case each, which
+failed on the sequencer before the fix (logic bench on a copy of the tree
+with that sequencer, ``/tmp/runs/logic/before_base``) and passes after it
+(``signoff sim signoff/cobquad.toml logic --corner tt -j 1``, 2026-12-22,
+205 checks, 0 failures, 4 listed misses).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 4
+     - ``lock`` rose when step 4 qualified, before the trim's trials, each
+       of which moves I/Q by a step; STATUS showed step 5 throughout, and a
+       return to step 3 reset the trim to its centre.
+     - Lock pin
+     - Fixed: ``lock`` rises in a step of its own (6) once the trim is done,
+       and a return to step 3 keeps the trim and relocks without a second
+       search. Before: lock high in step 5, and the trim went from 53 back
+       through a new search after a return. After: lock first high in step
+       6 after a 384-cycle step 5, and trim 53 kept.
+     - ``logic``: ``lock_low_in_trim``, ``lock_in_step6``, ``trim_length``,
+       ``trim_kept``, ``no_second_trim``
+   * - 5
+     - After a 0.2% reference step in lock the sampling loop slipped with no
+       latch event, the flag set on most cycles, and ``lock`` stayed high.
+     - Lock pin
+     - Fixed: a flag set for 8 logic cycles in a row in step 5 or 6 fails
+       like a requalification. Before: no return, flag high 96% of the time
+       to the case's end. After: back to step 3 within 1.38 us, relock in
+       2.83 us, trim kept. The 1% step now returns in 0.40 us through the
+       same rule (1.34 us before, through the second latch event).
+     - ``logic``: ``reference_step_small``
+   * - 6
+     - A latch event on the cycle that qualified step 4 was cleared unseen,
+       and the next slip counted as a first event.
+     - Lock pin
+     - Fixed: step 4 qualifies, and lock requalifies, only with the latch
+       clear on that cycle; an event there opens the event window. Before:
+       step 5 seven reference cycles after the event, and the second event
+       did not return. After: step 5 73 reference cycles after the event,
+       and the second event returns to step 3.
+     - ``logic``: ``qualifying_event``
