@@ -68,9 +68,12 @@ FIRST_STAGE_POLE = 20e-9
 SWITCH_MARGIN = 20e-3
 MIRROR_MARGIN = 100e-3
 # a level still unresolved this long after the averages settle sits within a
-# hair of the trip point: take it from the first stage's heading, and count it
-COMPARATOR_LIMIT = 20e-9
-DECISION_CHECKS = 60
+# hair of the trip point: take it from the first stage's heading, and count it.
+# Wait 100 ns, not 20: at a quarter-unit step a trial lands within 0.4 mV of
+# the trip, where the first stage still drifts after 20 ns; its heading then
+# called one level wrong (tt, sample 4), which the wait resolves
+COMPARATOR_LIMIT = 100e-9
+DECISION_CHECKS = 200
 # comparator level read as a clean logic level within 10% of a rail
 RAIL_SHARE = 0.1
 # series resistance in each line of port A per ps of delay: 275 ohm gave
@@ -83,6 +86,13 @@ OUTPUTS = ["v(clk_i_p)", "v(clk_i_n)", "v(clk_q_p)", "v(clk_q_n)"]
 SKEW_NODES = ["v(xqed.a_p)", "v(xqed.a_n)", "v(xqed.a_skew_p)", "v(xqed.a_skew_n)"]
 MARK = "iq_bench_ready"
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no such")
+
+
+def trim_levels(code):
+    """Levels of t0 up for a trim code; a code out of range raises."""
+    if not 0 <= code <= iq_search.TOP_CODE:
+        raise iq_search.SearchError(f"trim code {code} is out of range")
+    return [code >> k & 1 for k in range(iq_search.BITS)]
 
 
 def skewed_detector(cells, ohms):
@@ -123,7 +133,8 @@ def deck(setting, band, port_skew_ps, detector_off):
     vdd = setting.vdd
     common = vdd / 2
     bits = "\n".join(f"Vb{k} b{k} 0 {vdd if band >> k & 1 else 0}" for k in range(4))
-    trims = "\n".join(f"Vt{k} t{k} 0 {vdd if k == 4 else 0}" for k in range(5))
+    trims = "\n".join(f"Vt{k} t{k} 0 {vdd if level else 0}"
+                      for k, level in enumerate(trim_levels(iq_search.CODE_BEFORE_TRIM)))
     setting.cells = forced_detector(setting.cells)
     if port_skew_ps > 0:
         setting.cells = skewed_detector(setting.cells, OHMS_PER_PS * port_skew_ps)
@@ -154,7 +165,7 @@ Xreceiver_fll ib_fll 0 iq_receiver
 {bits}
 {trims}
 Vswap swap 0 0
-Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_vco_i ib_vco_q ip in qp qn qvco
+Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 ib_vco_i ib_vco_q ip in qp qn qvco
 Xphase_i vdd 0 ip in clk_i_p clk_i_n ib_phase_i vswing phase_buf
 Xphase_q vdd 0 qp qn clk_q_p clk_q_n ib_phase_q vswing phase_buf
 Xtap_i vdd 0 ip in tap_i_p tap_i_n ib_tap_i vswing tap_buf
@@ -260,7 +271,8 @@ class Bench:
         self.saved = saved
         self.now = 0.0
         self.started = False
-        self.sources = {f"vt{k}": vdd if k == 4 else 0.0 for k in range(5)}
+        self.sources = {f"vt{k}": vdd if level else 0.0
+                        for k, level in enumerate(trim_levels(iq_search.CODE_BEFORE_TRIM))}
         self.sources["vswap"] = 0.0
         self.period = None
         self.switch_read = None
@@ -271,7 +283,11 @@ class Bench:
         run = "resume" if self.started else f"tran {TIME_STEP:.4e} {TRANSIENT_STOP:.4e} 0 {TIME_STEP:.4e}"
         if time >= TRANSIENT_STOP:
             raise decks.SimulationError("the run outgrew its transient")
-        found = self.session.values("delete all", f"stop when time > {time:.6e}", run,
+        # compare against the stop time as sent: rounded to fewer digits, it
+        # let ngspice stop a few fs short of the unrounded time
+        stop = f"{time:.9e}"
+        time = float(stop)
+        found = self.session.values("delete all", f"stop when time > {stop}", run,
                                     "let last = length(time) - 1", "let now = time[last]",
                                     "print now")
         self.started = True
@@ -284,7 +300,8 @@ class Bench:
 
     def hold(self, code, swapped):
         """Set the trim code and swap; True when anything changed."""
-        wanted = {f"vt{k}": self.vdd if code >> k & 1 else 0.0 for k in range(5)}
+        wanted = {f"vt{k}": self.vdd if level else 0.0
+                  for k, level in enumerate(trim_levels(code))}
         wanted["vswap"] = self.vdd if swapped else 0.0
         changes = [f"alter {name} dc = {level}" for name, level in wanted.items()
                    if self.sources[name] != level]
@@ -503,7 +520,7 @@ def main():
     session.send("set num_threads=1", "set numdgt=10", f"save {saved}")
     bench = Bench(session, setting.vdd, saved)
 
-    # before trim: code 16, swap low
+    # before trim: code 64, swap low
     bench.run_to(START_UP)
     raw = bench.settle_phase("start-up")
     bench.period = raw.period_s
@@ -554,6 +571,7 @@ def main():
         print(f"{name}_comparator_v = {entry['comparator_v']:.3f}")
         print(f"{name}_first_mv_per_ns = {entry['first_mv_per_ns']:.3f}")
         print(f"{name}_ns = {entry['trial_ns']:.1f}")
+        print(f"{name}_resolved = {int(entry['resolved'])}")
         unresolved += not entry["resolved"]
     # one comparator decides every trial, so its trip lies between the levels
     if lows and highs:

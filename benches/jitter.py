@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cobquad import decks, jitter, spur_bench, waveform  # noqa: E402
+from cobquad import decks, iq_search, jitter, spur_bench, waveform  # noqa: E402
 from cobquad.loop_model import LinearLoop, ModelError  # noqa: E402
 from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels  # noqa: E402
 
@@ -187,16 +187,17 @@ def bias_block(prefix, used):
 # oscillator with its loads
 
 def oscillator_block(prefix, band, vtune_net, vdd, start=True):
-    """qvco at one band, trim at its centre, bias, buffers and loads; nets carry the prefix."""
+    """qvco at one band, trim at the code before trim, bias, buffers and loads; nets carry the prefix."""
     p = prefix
     used = {port: f"{p}{port}" for port in
             ("ib_vco_i", "ib_vco_q", "ib_phase_i", "ib_phase_q", "ib_tap_i", "ib_tap_q", "vswing")}
     lines = [bias_block(p, used)]
     lines += [f"V{p}b{k} {p}b{k} 0 {level((band >> k) & 1, vdd)}" for k in range(4)]
-    lines += [f"V{p}t{k} {p}t{k} 0 {level(k == 4, vdd)}" for k in range(5)]
+    lines += [f"V{p}t{k} {p}t{k} 0 {level(iq_search.CODE_BEFORE_TRIM >> k & 1, vdd)}"
+              for k in range(iq_search.BITS)]
     lines += [
         f"X{p}vco vdd 0 {vtune_net} {' '.join(f'{p}b{k}' for k in range(4))} "
-        f"{' '.join(f'{p}t{k}' for k in range(5))} {p}ib_vco_i {p}ib_vco_q {p}ip {p}in {p}qp {p}qn qvco",
+        f"{' '.join(f'{p}t{k}' for k in range(iq_search.BITS))} {p}ib_vco_i {p}ib_vco_q {p}ip {p}in {p}qp {p}qn qvco",
         f"X{p}phase_i vdd 0 {p}ip {p}in {p}clk_i_p {p}clk_i_n {p}ib_phase_i {p}vswing phase_buf",
         f"X{p}phase_q vdd 0 {p}qp {p}qn {p}clk_q_p {p}clk_q_n {p}ib_phase_q {p}vswing phase_buf",
         f"X{p}load_i {p}clk_i_p {p}clk_i_n vload 0 serializer_load",

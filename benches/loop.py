@@ -14,8 +14,8 @@ from cobquad import block_measure, decks, lock, waveform  # noqa: E402
 from cobquad.acquisition import voltage_for  # noqa: E402
 from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels  # noqa: E402
 from cobquad.whole_cell import (  # noqa: E402
-    PROBE_EDGE, REFERENCE_PERIOD, START, TARGET_HZ, TIME_STEP, band_bits, levels, output_rises,
-    probe_state, run_loop, run_probe,
+    PROBE_EDGE, REFERENCE_PERIOD, START, TARGET_HZ, TIME_STEP, TRIM_NAMES, band_bits, levels,
+    output_rises, probe_state, run_loop, run_probe, trim_bits,
 )
 from cobquad.step_compare import (  # noqa: E402
     StepError, fitted_run_response, judged_record, model_error_pct, phase_from_lock_rad,
@@ -51,10 +51,10 @@ Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 Vtune vtune 0 {vtune}
 {levels(band_bits(band), ["b0", "b1", "b2", "b3"], vdd)}
-{levels([0, 0, 0, 0, 1], ["t0", "t1", "t2", "t3", "t4"], vdd)}
+{levels(trim_bits(), TRIM_NAMES, vdd)}
 Xbias vdd 0 ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q
 + ib_div ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid vpre_high bias
-Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 ib_vco_i ib_vco_q ip in qp qn qvco
+Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 ib_vco_i ib_vco_q ip in qp qn qvco
 Xphase_i vdd 0 ip in clk_i_p clk_i_n ib_phase_i vswing phase_buf
 Xphase_q vdd 0 qp qn clk_q_p clk_q_n ib_phase_q vswing phase_buf
 Xtap_i vdd 0 ip in tap_i_p tap_i_n ib_tap_i vswing tap_buf

@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cobquad import decks, spur_bench, waveform  # noqa: E402
+from cobquad import decks, iq_search, spur_bench, waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSCILLATOR_HZ = 4.0e9
@@ -145,7 +145,7 @@ Xsspd vdd 0 tap_p tap_n sample sample_b pump_en gain0 gain1 en ib_sspd out sspd
 
 
 def oscillator_block(setting, prefix, vtune):
-    """qvco at the band, trim at the centre, with its buffers and their loads."""
+    """qvco at the band, trim at the code before trim, with its buffers and their loads."""
     vdd = setting.vdd
     phase_buffers = setting.has_cell("phase_buf")
     used = {"ib_vco_i": f"{prefix}_ib_i", "ib_vco_q": f"{prefix}_ib_q",
@@ -156,13 +156,14 @@ def oscillator_block(setting, prefix, vtune):
             used[f"ib_phase_{tank}"] = f"{prefix}_ib_phase_{tank}"
     lines = [bias_block(f"{prefix}_bias", used)]
     codes = " ".join(f"{prefix}_b{k}" for k in range(4))
-    trims = " ".join(f"{prefix}_t{k}" for k in range(5))
+    trims = " ".join(f"{prefix}_t{k}" for k in range(iq_search.BITS))
     lines.append(f"X{prefix} vdd 0 {vtune} {codes} {trims} {prefix}_ib_i {prefix}_ib_q "
                  f"{prefix}_ip {prefix}_in {prefix}_qp {prefix}_qn qvco")
     for k in range(4):
         lines.append(f"V{prefix}_b{k} {prefix}_b{k} 0 {vdd if (BAND >> k) & 1 else 0}")
-    for k in range(5):
-        lines.append(f"V{prefix}_t{k} {prefix}_t{k} 0 {vdd if k == 4 else 0}")
+    for k in range(iq_search.BITS):
+        level = vdd if iq_search.CODE_BEFORE_TRIM >> k & 1 else 0
+        lines.append(f"V{prefix}_t{k} {prefix}_t{k} 0 {level}")
     for tank in ("i", "q"):
         p, n = f"{prefix}_{tank}p", f"{prefix}_{tank}n"
         tap = f"{prefix}_tap_{tank}"

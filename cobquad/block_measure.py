@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cobquad import decks, pfd_bench, waveform
+from cobquad import decks, iq_search, pfd_bench, waveform
 from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels
 
 REFERENCE_HZ = 125e6
@@ -117,8 +117,8 @@ OSCILLATOR = """* oscillator {p}
 {sources}
 {bias}
 {trim}
-X{p}vco vdd 0 {p}vtune {p}b0 {p}b1 {p}b2 {p}b3 {p}t0 {p}t1 {p}t2 {p}t3 {p}t4 {p}ib_vco_i {p}ib_vco_q
-+ {p}ip {p}in {p}qp {p}qn qvco
+X{p}vco vdd 0 {p}vtune {p}b0 {p}b1 {p}b2 {p}b3 {p}t0 {p}t1 {p}t2 {p}t3 {p}t4 {p}t5 {p}t6
++ {p}ib_vco_i {p}ib_vco_q {p}ip {p}in {p}qp {p}qn qvco
 * phase buffers into their serializer inputs
 X{p}phase_i vdd 0 {p}ip {p}in {p}clk_i_p {p}clk_i_n {p}ib_phase_i {p}vswing phase_buf
 X{p}phase_q vdd 0 {p}qp {p}qn {p}clk_q_p {p}clk_q_n {p}ib_phase_q {p}vswing phase_buf
@@ -167,7 +167,8 @@ def oscillator_deck(setting, schedules, data):
         used = {port: f"{p}{port}" for port in ("ib_vco_i", "ib_vco_q", "ib_phase_i",
                                                   "ib_phase_q", "ib_tap_i", "ib_tap_q", "ib_div",
                                                   "ib_sspd", "vswing")}
-        trim = logic_levels({f"{p}t{k}": int(k == 4) for k in range(5)}, vdd)
+        trim = logic_levels({f"{p}t{k}": iq_search.CODE_BEFORE_TRIM >> k & 1
+                             for k in range(iq_search.BITS)}, vdd)
         blocks.append(OSCILLATOR.format(p=p, sources=sources, bias=bias_block(f"{p}bias", used),
                                         trim=trim))
         gates = [f"v(x{p}vco.{node})" for node in GATES]

@@ -3,7 +3,7 @@ run that reads the loaded oscillator with the sampler switching and its pump off
 
 import numpy as np
 
-from cobquad import decks, waveform
+from cobquad import decks, iq_search, waveform
 
 REFERENCE_PERIOD = 8e-9
 DIVISION = 32
@@ -30,6 +30,14 @@ def levels(bits, names, vdd):
 
 def band_bits(code):
     return [(code >> index) & 1 for index in range(4)]
+
+
+TRIM_NAMES = [f"t{index}" for index in range(iq_search.BITS)]
+
+
+def trim_bits(code=iq_search.CODE_BEFORE_TRIM):
+    """Trim pins t0 up, at the code before trim unless given."""
+    return [(code >> index) & 1 for index in range(iq_search.BITS)]
 
 
 # whole loop
@@ -61,8 +69,9 @@ def loop_deck(setting, tune_result, edges, release, stop, data, sampling=True,
     vtune = tune_result["vtune"]
     logic = levels(
         band_bits(tune_result["band"])
-        + [0, 0, 0, 0, 1, gain & 1, gain >> 1, 0, 0, 0, 1, int(sampling), 0, 1, 0, 0],
-        ["b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "gain0", "gain1",
+        + trim_bits()
+        + [gain & 1, gain >> 1, 0, 0, 0, 1, int(sampling), 0, 1, 0, 0],
+        ["b0", "b1", "b2", "b3"] + TRIM_NAMES + ["gain0", "gain1",
          "hold_low", "hold_mid", "hold_high", "fll_en", "sample_en", "bypass", "guard",
          "clear", "swap"],
         vdd,
@@ -79,7 +88,7 @@ Cpad ref 0 0.5p
 {logic}
 * divider held in reset until just before the first reference edge
 Vreset div_reset 0 pulse({vdd} 0 {release} 0.1n 0.1n 1 2)
-Xdut vdd 0 ref clk_i_p clk_i_n clk_q_p clk_q_n b0 b1 b2 b3 t0 t1 t2 t3 t4
+Xdut vdd 0 ref clk_i_p clk_i_n clk_q_p clk_q_n b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6
 + gain0 gain1 hold_low hold_mid hold_high fll_en sample_en bypass guard clear swap
 + div_reset ref_ck div64 flag activity qed_out cobquad
 Xload_i clk_i_p clk_i_n vload 0 serializer_load

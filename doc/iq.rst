@@ -14,7 +14,39 @@ oscillator with its banks, trim and coils, both phase buffers with a
 serializer input pair on each output pair, both tap buffers with the
 sampler's and divider's input capacitance, and the quadrature detector on the
 phase buffers' outputs, as in the top level. The logic's outputs are ideal
-sources: the band, the trim code, and swap.
+sources: the band, the seven trim bits t6..t0, and swap.
+
+The trim switches gate capacitance on both tanks: the code on the I tank,
+its inverse on Q, so a higher code raises I's resonance and lowers Q's.
+Bits 2 to 6 are 1, 2, 4, 8 and 16 units of 0.8 by 0.3 um; bit 1 is half a
+unit and bit 0 a quarter. The range is the five-bit trim's, in quarter-unit
+steps, and at code 64 bits 2 to 6 stand as that trim's code 16 did; the
+fractional bits add three quarters of a unit to I. The vco bench at tt gives
+bands from 3.587 to 4.472 GHz, against 3.588 to 4.474 on the five-bit trim
+in the fifth CI run (``signoff sim signoff/cobquad.toml vco --corner tt -j
+1`` on 2026-12-22, schematic; overlap 76.0%, swing 964 mVppd, both as
+before).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Gate, um
+     - Switched capacitance, units at tt, ss, ff
+   * - t6..t2
+     - 0.8 x 0.3, m = 16, 8, 4, 2, 1
+     - 1 (1.27 fF at tt)
+   * - t1
+     - 0.42 x 0.28
+     - 0.50, 0.49, 0.51
+   * - t0
+     - 0.42 x 0.165
+     - 0.25, 0.24, 0.26
+
+The switched capacitance is a device's fundamental gate current with the
+tank's swing on its gate at 4 GHz (1.10 V common, 0.54 V peak at tt), its
+channel at vss less at vdd, in an ngspice run of the bare devices at each
+corner on 2026-12-22 (the kit's models, outside signoff).
 
 .. list-table::
    :header-rows: 1
@@ -59,11 +91,15 @@ when Q lags by more than 90 deg, and a pass keeps a trial bit on a low level.
 Trim search
 -----------
 
-The search is the sequencer's (``cobquad/iq_search.py``): from code 0, five
-trials from the MSB, each the code so far with the next bit set, kept when
-the comparator gives the pass's keep level (low with swap low, high with swap
-high). The second pass runs with swap high. The trimmed code is
-(first + second + 1) >> 1. A test drives ``rtl/sequencer.sv`` through to its
+The search is the sequencer's (``cobquad/iq_search.py``). Each pass searches
+the six upper bits with t0 held low: from code 0, six trials from the MSB,
+each the code so far with the next bit set, kept when the comparator gives
+the pass's keep level (low with swap low, high with swap high). The first
+trial is code 64, and a pass ends at an even code. The second pass runs with
+swap high. A pass that ends at c has its crossing between c and c + 2, so the
+trim in use is (first + second) / 2 + 1, midway between the two crossings'
+centres; t0 carries the half step when the sum is odd. The code before the
+trim is 64. A test drives ``rtl/sequencer.sv`` through to its
 trim state under Icarus and the bench's search with the same comparator
 levels (thresholds in both orders, at the ends, and random tables) and
 compares every trial and code.
@@ -95,14 +131,18 @@ tens of ns. The bench shortens the wait and checks each step:
    20 ns with 20 mV to spare. The switching level is the first stage's
    voltage at the output's toggles during the search, or before the first
    toggle the mirror's diode node with 100 mV to spare.
-4. A level still unresolved 20 ns after the averages have settled belongs to
+4. A level still unresolved 100 ns after the averages have settled belongs to
    a trial within a hair of the trip point. The bench takes it from where the
    first stage heads and counts it in ``unresolved_decisions``; such a
-   decision can move its pass by one code. The same holds for an average
+   decision can move its pass by one code. The wait was 20 ns on the
+   five-bit trim; at a quarter-unit step a trial can land within 0.4 mV of
+   the trip point, where the first stage still drifts after 20 ns, and its
+   heading there called one level low that 100 ns later read high (tt,
+   sample 4, code 44 of the second pass). The same holds for an average
    still creeping toward the trip point after its six settings: sample 5 at
-   ss crept by 0.34 mV against the 0.25 mV allowed for 60 checks, 5 mV from
-   the trip point, and stopped the run with no decision until this rule
-   took it.
+   ss on the five-bit trim crept by 0.34 mV against the 0.25 mV allowed, 5
+   mV from the trip point, and stopped the run with no decision until this
+   rule took it.
 
 Since one comparator takes every decision, its trip point lies between the
 greatest settled difference of a low decision and the least of a high one;
@@ -120,17 +160,20 @@ Figures
    * - ``frequency_ghz``
      - oscillator frequency after the trim
    * - ``iq_raw_deg``
-     - error at code 16 with swap low, before the trim
+     - error at code 64 with swap low, before the trim
    * - ``trim_first``, ``trim_second``, ``trim_code``, ``trim_limit``
-     - codes of both passes, the trimmed code, and whether a pass ended at 0 or 31
+     - the passes' end codes, the trimmed code, and whether a pass ended at
+       0 or 126
    * - ``iq_trimmed_deg``, ``iq_err_deg``
      - error after the trim, signed and its magnitude
    * - ``duty_i_pct``, ``duty_q_pct``, ``duty_min_pct``, ``duty_max_pct``
      - duty of I and Q, and the least and greatest of the four phases
    * - ``first_trialN_*``, ``second_trialN_*``
-     - each decision, N = 0 for the MSB: code, level, settled difference
+     - each decision, N = 0 (t6) to 5 (t1): code, level, settled difference
        (``settled_mv``), ``left_mv``, ``margin_mv``, settings of the averages,
-       comparator output and first-stage rate, length of the trial
+       comparator output and first-stage rate, length of the trial, and
+       whether the level was read (``resolved`` 1) or taken from the first
+       stage's heading
    * - ``trip_above_mv``, ``trip_below_mv``, ``unresolved_decisions``
      - the comparator's trip point lies between the two; decisions taken from
        the first stage's heading
@@ -140,14 +183,12 @@ Figures
 Results
 -------
 
-The trim in use has units of 0.8 by 0.3 um on both tanks, driven by the code
-on I and by its inverse on Q (attempt 2 below). Runs of ``signoff sim
-signoff/cobquad.toml iq --corner tt,ss,ff -j 5`` on 2026-12-21, schematic,
-six mismatch samples at each corner (sample N has seed N), five runs at once
-beside three loop runs. Sample 5 at ss is a rerun of the same deck and seed
-after the fix of the creeping average below; its first run stopped without
-a decision. The error is signed, positive when Q lags by more than 90 deg;
-``iq_error`` judges its magnitude.
+The trim in use has seven bits on both tanks, driven by the code on I and by
+its inverse on Q (attempt 4 below). Runs of ``signoff sim
+signoff/cobquad.toml iq --corner tt,ss,ff -j 2 --out /tmp/runs/trim/iq2`` on
+2026-12-22, schematic, six mismatch samples at each corner (sample N has
+seed N), two runs at once beside one vco run. The error is signed, positive
+when Q lags by more than 90 deg; ``iq_error`` judges its magnitude.
 
 .. list-table::
    :header-rows: 1
@@ -163,186 +204,201 @@ a decision. The error is signed, positive when Q lags by more than 90 deg;
      - CPU, min
    * - tt
      - 1
-     - 3.976
-     - -6.71
-     - 22, 17, 20
-     - -1.02
-     - 49.88, 50.12
+     - 3.975
+     - -7.59
+     - 88, 76, 83
+     - -0.83
+     - 49.62, 50.38
      - 0
-     - 2.72
+     - 1.02
    * - tt
      - 2
-     - 3.968
-     - +9.14
-     - 12, 6, 9
-     - -0.47
-     - 49.88, 50.12
+     - 3.966
+     - +9.16
+     - 48, 28, 39
+     - +0.45
+     - 49.86, 50.14
      - 0
-     - 2.98
+     - 1.27
    * - tt
      - 3
-     - 3.961
-     - -2.74
-     - 22, 13, 18
-     - -0.33
-     - 49.80, 50.20
+     - 3.960
+     - -2.10
+     - 94, 48, 72
+     - +0.28
+     - 49.88, 50.12
      - 0
-     - 3.03
+     - 1.15
    * - tt
      - 4
-     - 3.981
-     - +2.48
-     - 17, 10, 14
-     - -0.46
+     - 3.980
+     - +3.16
+     - 68, 44, 57
+     - +0.70
      - 49.72, 50.28
-     - 2
-     - 3.98
+     - 0
+     - 1.40
    * - tt
      - 5
-     - 3.972
-     - +17.80
-     - 6, 2, 4
-     - -0.23
-     - 49.96, 50.04
+     - 3.970
+     - +16.79
+     - 36, 2, 20
+     - +0.44
+     - 49.79, 50.21
      - 0
-     - 3.11
+     - 1.17
    * - tt
      - 6
-     - 3.974
-     - -9.80
-     - 25, 19, 22
-     - -0.90
-     - 49.92, 50.08
-     - 0
-     - 3.46
-   * - ss
-     - 1
-     - 4.003
-     - -7.55
-     - 22, 17, 20
-     - -0.51
-     - 49.88, 50.12
-     - 0
-     - 2.99
-   * - ss
-     - 2
-     - 3.995
-     - +8.77
-     - 13, 8, 11
-     - +0.23
-     - 49.89, 50.11
-     - 0
-     - 2.93
-   * - ss
-     - 3
-     - 3.991
-     - -2.37
-     - 20, 13, 17
-     - -0.80
-     - 49.79, 50.21
-     - 0
-     - 3.03
-   * - ss
-     - 4
-     - 4.007
-     - +2.60
-     - 17, 11, 14
-     - -1.05
-     - 49.73, 50.27
-     - 0
-     - 2.85
-   * - ss
-     - 5
-     - 4.000
-     - +19.06
-     - 7, 4, 6
-     - +0.65
-     - 49.96, 50.04
-     - 2
-     - 4.29
-   * - ss
-     - 6
-     - 4.001
-     - -9.18
-     - 23, 17, 20
-     - -1.88
-     - 49.92, 50.08
-     - 0
-     - 2.94
-   * - ff
-     - 1
-     - 3.981
-     - -6.08
-     - 23, 17, 20
-     - -0.99
-     - 49.89, 50.11
-     - 0
-     - 2.01
-   * - ff
-     - 2
-     - 3.972
-     - +9.62
-     - 11, 4, 8
-     - -0.11
-     - 49.88, 50.12
-     - 0
-     - 2.22
-   * - ff
-     - 3
-     - 3.964
-     - -2.60
-     - 22, 13, 18
-     - -0.57
-     - 49.79, 50.21
-     - 0
-     - 2.12
-   * - ff
-     - 4
-     - 3.986
-     - +2.62
-     - 16, 10, 13
-     - -1.34
+     - 3.973
+     - -9.39
+     - 108, 74, 92
+     - +0.99
      - 49.71, 50.29
      - 0
-     - 1.85
+     - 1.16
+   * - ss
+     - 1
+     - 4.002
+     - -8.65
+     - 86, 76, 82
+     - -0.75
+     - 49.63, 50.37
+     - 0
+     - 1.18
+   * - ss
+     - 2
+     - 3.994
+     - +8.69
+     - 54, 36, 46
+     - +0.78
+     - 49.85, 50.15
+     - 0
+     - 1.15
+   * - ss
+     - 3
+     - 3.989
+     - -1.96
+     - 88, 46, 68
+     - -0.38
+     - 49.87, 50.13
+     - 0
+     - 1.18
+   * - ss
+     - 4
+     - 4.006
+     - +3.14
+     - 68, 46, 58
+     - +0.55
+     - 49.73, 50.27
+     - 0
+     - 1.47
+   * - ss
+     - 5
+     - 3.999
+     - +17.92
+     - 40, 10, 26
+     - +0.60
+     - 49.80, 50.20
+     - 0
+     - 1.27
+   * - ss
+     - 6
+     - 4.000
+     - -8.95
+     - 98, 70, 85
+     - +0.51
+     - 49.71, 50.29
+     - 0
+     - 1.25
+   * - ff
+     - 1
+     - 3.980
+     - -6.86
+     - 90, 76, 84
+     - -0.47
+     - 49.61, 50.39
+     - 0
+     - 1.00
+   * - ff
+     - 2
+     - 3.970
+     - +9.63
+     - 44, 22, 34
+     - +0.41
+     - 49.87, 50.13
+     - 0
+     - 0.92
+   * - ff
+     - 3
+     - 3.963
+     - -1.91
+     - 96, 48, 73
+     - +0.39
+     - 49.88, 50.12
+     - 0
+     - 1.18
+   * - ff
+     - 4
+     - 3.985
+     - +3.39
+     - 66, 44, 56
+     - +0.81
+     - 49.71, 50.29
+     - 0
+     - 1.09
    * - ff
      - 5
-     - 3.975
-     - +17.42
-     - 6, 1, 4
-     - +1.10
-     - 49.96, 50.04
+     - 3.973
+     - +16.46
+     - 32, 0, 17
+     - +0.63
+     - 49.78, 50.22
      - 0
-     - 2.03
+     - 1.09
    * - ff
      - 6
-     - 3.978
-     - -10.09
-     - 26, 20, 23
-     - -0.71
-     - 49.92, 50.08
+     - 3.977
+     - -9.60
+     - 112, 80, 97
+     - +1.46
+     - 49.70, 50.30
      - 0
-     - 1.54
+     - 0.81
 
-The duty of every phase lies within 49.71 to 50.29%, so ``duty_low`` and
-``duty_high`` are met. ``iq_error`` holds at 17 of the 18 runs and is missed
-at sample 6 at ss, -1.88 deg; no pass ends at code 0 or 31. The errors
-after the trim sit at -0.52 deg on average (-1.88 to +1.10): the search's
-two passes each end up to one code below their crossing, so the mean code
-lies up to one step below the one that would null the error.
+``iq_error`` holds at all 18 runs: the worst error after the trim is +1.46
+deg (ff, sample 6), and the errors lie between -0.83 and +1.46 deg, +0.36
+on average. The duty of every phase lies within 49.61 to 50.39%, so
+``duty_low`` and ``duty_high`` are met. One pass ends at a limit: the second
+pass of sample 5 at ff ends at code 0, and the trim there still gives +0.63
+deg. No decision was taken from the comparator's heading.
 
-The error before the trim spans -10.1 to +19.1 deg, and it comes from the
-oscillator itself: in a 14 ns run of the same deck at code 16 (tt, samples 5
-and 6, first trim) the error between the tanks was +18.0 and -11.0 deg and
-at the phase buffers +17.05 and -10.52 deg, so the buffers add less than
-1 deg. The same seed gives nearly the same error at every corner.
+The step near code 64 is 0.33 deg a code at tt: in a sweep of codes 56 to
+72 with swap low (tt, no mismatch, schematic, the bench's deck run outside
+signoff on 2026-12-22) each code moved the error by 0.30 to 0.35 deg, the
+least at the step from 63 to 64. Over the runs above, the error after the
+trim against the error before gives 0.36 deg a code at tt, 0.45 at ss and
+0.33 at ff, a least-squares fit over codes 17 to 97.
+
+What remains after the trim is the detector's: with each pass's crossing
+interpolated between its trials at the comparator's trip point, and the true
+null on the line through the errors before and after the trim, the mean of
+the two crossings lies between -0.77 and +1.41 deg from the null, +0.32 on
+average. At sample 6 at ff that residual is +1.41 of the +1.46 deg; the
+trimmed code's own rounding adds +0.05 deg.
+
+The seeds are those of the five-bit runs, but the samples differ. Without
+mismatch, code 64 loads I by three quarters of a unit more than code 16 did,
+which moves the error before the trim by -0.52 deg (+0.07 against +0.59,
+review cases below); over the six samples at tt it moved by -1.01 to +0.68
+deg, so the draw itself changed, the detector's with it.
 
 Attempts
 --------
 
 The first trim had units of 0.65 by 0.3 um on the I tank against a fixed
 load at code 16 on Q, about 0.5 deg a step and 16 deg in all. Each attempt
-below ran all eighteen samples (runs of 2026-12-21, schematic).
+below ran all eighteen samples (runs of 2026-12-21, schematic; attempt 4 on
+2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +422,7 @@ below ran all eighteen samples (runs of 2026-12-21, schematic).
      - 2.28 (ss, sample 6)
      - 5 of 18
      - 0
-   * - 2 (in use)
+   * - 2
      - as 1, 0.8 um units, about 1.4 deg a step
      - -10.1 to +19.1
      - 1.88 (ss, sample 6)
@@ -378,6 +434,14 @@ below ran all eighteen samples (runs of 2026-12-21, schematic).
      - 1.79 (tt, sample 1)
      - 2 of 18
      - 2 (tt and ff, sample 5)
+   * - 4: seven bits, two fractional units, six-bit passes and the midpoint
+       code (in use)
+     - as 2 on bits 2 to 6, with half and quarter units as bits 1 and 0,
+       about 0.36 deg a step at tt
+     - -9.6 to +17.9
+     - 1.46 (ff, sample 6)
+     - 0 of 18
+     - 1 (ff, sample 5)
 
 The differential drive doubles the range for the same capacitance and keeps
 the tanks' total load the same at every code. The residual after the trim is
@@ -389,13 +453,19 @@ finer step helps some samples and puts two passes at a limit; attempt 2
 stays in use, as it reaches every sample with codes to spare. A sixth trim
 bit, or a tank pair less sensitive to mismatch, is what would meet the limit.
 
+Attempt 4 keeps attempt 2's range and cuts its step by four. Its passes
+search the six upper bits and the trim sits midway between their crossings,
+so the passes' truncation no longer biases the code; what remains is the
+detector's residual, up to 1.41 deg (Results). One pass ends at code 0
+(ff, sample 5), with the trim there at +0.63 deg.
+
 Review cases
 ------------
 
-Both cases ran on the trim in use at tt with no mismatch on 2026-12-21,
+Both cases ran on the trim in use at tt with no mismatch on 2026-12-22,
 schematic, beside the same run without them (``signoff sim
-signoff/cobquad.toml iq --corner tt --samples 0``, adding ``--at
-port_skew_ps=5`` or ``--at detector_off=1``).
+signoff/cobquad.toml iq --corner tt --samples 0 -j 1``, adding ``--at
+port_skew_ps=5`` or ``--at detector_off=1``, each into its own folder).
 
 .. list-table::
    :header-rows: 1
@@ -407,42 +477,44 @@ port_skew_ps=5`` or ``--at detector_off=1``).
      - Move, deg
      - Bar
    * - none
-     - +0.59
-     - 18, 12, 15
-     - -0.81
+     - +0.07
+     - 76, 50, 64
+     - +0.04
      -
      -
    * - port A delayed by 4.97 ps (``port_skew_ps=5``, 328 ohm a line)
-     - +0.75
-     - 21, 9, 15
-     - -0.66
-     - +0.15
+     - +0.23
+     - 88, 38, 64
+     - +0.20
+     - +0.16
      - must not move
    * - detector off after the trim (``detector_off=1``)
-     - +0.59
-     - 18, 12, 15
-     - -0.76
+     - +0.07
+     - 76, 50, 64
+     - +0.09
      - +0.05
      - at most 0.2
 
 The delay sits in series with port A's coupling capacitors, after the port
 exchange, so it skews the Gilbert cell's ports and not the lines; the bench
-measures it at the port. It moves the two passes apart by six codes and
-leaves their mean at 15: the skew cancels. The error after the trim moves by
-+0.15 deg, as the error before the trim does (+0.16 deg at code 16): the
-added resistance isolates part of port A's load from the I line. On the first
-trim the same case gave codes 31, 0 and 16 and the same +0.15 deg move.
+measures it at the port. It moves the two passes apart by 24 codes and
+leaves their mean at 64: the skew cancels. The error after the trim moves by
++0.16 deg, as the error before the trim does (+0.16 deg at code 64): the
+added resistance isolates part of port A's load from the I line. On the
+five-bit trim (attempt 2) the same case gave codes 21, 9 and 15 and a +0.15
+deg move, and on the first trim 31, 0 and 16 and +0.15 deg.
 
 With ``detector_off=1`` the bench shorts the detector's bias input to ground
 after the trim, which turns off its tails and comparator, and measures again:
-the error moves by +0.05 deg.
+the error moves by +0.05 deg, as on the five-bit trim.
 
 Cost
 ----
 
-A run simulates 100 to 180 ns: about 10 ns of start-up, 7 to 40 ns a
-trial (the longest when the comparator sits near its trip point), and 8 to
-10 ns after the trim. In the fifth whole CI run of 2026-12-21 the eighteen
-runs took 63.5 CPU minutes, 2.75 to 4.72 a run (every run is one ngspice
-thread, beside the other benches). The bench entry allows 10 minutes a run,
-twice the slowest run seen. That run's figures equal the results above.
+A run simulates 127 to 242 ns: 10 to 20 ns of start-up, 2 to 65 ns a trial
+for twelve trials (the longest when the comparator sits near its trip
+point), and the windows after the trim. The eighteen runs of the results
+above took 20.8 CPU minutes, 0.81 to 1.47 a run, two at once beside one vco
+run. On the five-bit trim, in the fifth whole CI run of 2026-12-21 beside
+the other benches, they took 63.5 CPU minutes, 2.75 to 4.72 a run. The bench
+entry allows 10 minutes a run, twice the slowest run seen.

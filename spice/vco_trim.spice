@@ -1,6 +1,6 @@
-* Five-bit I/Q trim: switched gate capacitance on the I tank against the inverse code on Q
+* Seven-bit I/Q trim: switched gate capacitance on the I tank against the inverse code on Q
 
-.subckt vco_trim ip in qp qn t0 t1 t2 t3 t4 vdd vss
+.subckt vco_trim ip in qp qn t0 t1 t2 t3 t4 t5 t6 vdd vss
 
 * A gate over a channel held at vss adds its oxide capacitance to the tank;
 * with the channel at vdd it adds almost none. On the I tank the code bits
@@ -9,64 +9,89 @@
 * the same code adds that capacitance to Q. Each step thus moves both tanks,
 * and the range is twice that of one tank's units against a fixed load,
 * with the tanks' total load the same at every code. The tanks match
-* between codes 15 and 16.
+* between codes 63 and 64.
 
-* bit 0, 1 unit
+* bit 0, a quarter unit
+* 0.42 x 0.165 um, minimum width: 0.25, 0.24 and 0.26 of a unit's
+* switched capacitance at tt, ss and ff, with the tank's swing at 4 GHz on
+* the gate. The gate's overlap does not switch and is a larger share of a
+* short gate, so l is above the 0.14 um that the drawn area would give
+XMip0 t0 ip t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 m=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMin0 t0 in t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 m=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMqp0 t0_b qp t0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 m=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMqn0 t0_b qn t0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 m=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 1, half a unit
+* 0.42 x 0.28 um: 0.50, 0.49 and 0.51 of a unit's at tt, ss and ff
+XMip1 t1 ip t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 m=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMin1 t1 in t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 m=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMqp1 t1_b qp t1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 m=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMqn1 t1_b qn t1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 m=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 2, 1 unit
 * 0.8 x 0.3 um gate, about 2 fF a side: mismatch of the tanks alone spreads
 * their error from -10 to +19 deg over the iq bench's samples, and each pass
 * adds the detector's offset of about 3 deg, so the range is about +/-21 deg
-* at near 1.4 deg a step; finer steps would not reach those samples
-XMip0 t0 ip t0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
+* at near 1.4 deg a unit; the two fractional bits below give the step
+XMip2 t2 ip t2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMin0 t0 in t0 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
+XMin2 t2 in t2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqp0 t0_b qp t0_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
+XMqp2 t2_b qp t2_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqn0 t0_b qn t0_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18
-
-* bit 1, 2 units
-* as bit 0
-XMip1 t1 ip t1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMin1 t1 in t1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqp1 t1_b qp t1_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqn1 t1_b qn t1_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
+XMqn2 t2_b qn t2_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* bit 2, 4 units
-* as bit 0
-XMip2 t2 ip t2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
+* bit 3, 2 units
+* as bit 2
+XMip3 t3 ip t3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMin2 t2 in t2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
+XMin3 t3 in t3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqp2 t2_b qp t2_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
+XMqp3 t3_b qp t3_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqn2 t2_b qn t2_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18
-
-* bit 3, 8 units
-* as bit 0
-XMip3 t3 ip t3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMin3 t3 in t3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqp3 t3_b qp t3_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqn3 t3_b qn t3_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
+XMqn3 t3_b qn t3_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=2
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* bit 4, 16 units
-* as bit 0
-XMip4 t4 ip t4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
+* bit 4, 4 units
+* as bit 2
+XMip4 t4 ip t4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMin4 t4 in t4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
+XMin4 t4 in t4 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqp4 t4_b qp t4_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
+XMqp4 t4_b qp t4_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMqn4 t4_b qn t4_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
+XMqn4 t4_b qn t4_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=4
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* bit 5, 8 units
+* as bit 2
+XMip5 t5 ip t5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMin5 t5 in t5 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqp5 t5_b qp t5_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqn5 t5_b qn t5_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=8
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* bit 6, 16 units
+* as bit 2
+XMip6 t6 ip t6 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMin6 t6 in t6 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqp6 t6_b qp t6_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqn6 t6_b qn t6_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * inverse bits for the Q tank; minimum inverters, as they only hold a level
@@ -90,6 +115,14 @@ XPinv4 t4_b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNinv4 t4_b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPinv5 t5_b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNinv5 t5_b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPinv6 t6_b t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNinv6 t6_b t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
 Cwt0 t0 vss 3f
@@ -97,10 +130,14 @@ Cwt1 t1 vss 3f
 Cwt2 t2 vss 3f
 Cwt3 t3 vss 3f
 Cwt4 t4 vss 3f
+Cwt5 t5 vss 3f
+Cwt6 t6 vss 3f
 Cwtb0 t0_b vss 3f
 Cwtb1 t1_b vss 3f
 Cwtb2 t2_b vss 3f
 Cwtb3 t3_b vss 3f
 Cwtb4 t4_b vss 3f
+Cwtb5 t5_b vss 3f
+Cwtb6 t6_b vss 3f
 
 .ends vco_trim

@@ -323,6 +323,10 @@ def test_oscillator_deck_gives_each_schedule_its_own_oscillator():
     text = bm.oscillator_deck(Deck(), [[bm.Segment(8, 0.9, 12e-9)],
                                       bm.end_segments(3, 0.8, (0.6, 0.9, 1.2))], "x.txt")
     assert text.count(" qvco\n") == 2
+    # seven trim pins at the code before trim, 64
+    assert "Vo1_t6 o1_t6 0 1.8" in text and "Vo1_t5 o1_t5 0 0" in text
+    assert "Vo0_t0 o0_t0 0 0" in text and "Vo0_t7" not in text
+    assert "o0_t4 o0_t5 o0_t6\n+ o0_ib_vco_i" in text
     assert "Vo0_tune o0_vtune 0 pwl(" in text and "Vo1_tune o1_vtune 0 pwl(" in text
     assert "wrdata x.txt o0_tank o0_common o0_gate o0_itune o1_tank o1_common o1_gate o1_itune" in text
     # the longer schedule sets the run's length
