@@ -69,9 +69,9 @@ SWITCH_MARGIN = 20e-3
 MIRROR_MARGIN = 100e-3
 # a level still unresolved this long after the averages settle sits within a
 # hair of the trip point: take it from the first stage's heading, and count it.
-# Wait 100 ns, not 20: at a quarter-unit step a trial lands within 0.4 mV of
-# the trip, where the first stage still drifts after 20 ns; its heading then
-# called one level wrong (tt, sample 4), which the wait resolves
+# Wait 100 ns, not 20: at about 3.5 mV a code a trial can settle within a
+# mV of the trip, where the first stage still drifts after 20 ns; its heading
+# then called one level wrong (tt, sample 4), which the wait resolves
 COMPARATOR_LIMIT = 100e-9
 DECISION_CHECKS = 200
 # comparator level read as a clean logic level within 10% of a rail

@@ -656,6 +656,11 @@ Error after trim still over 1.5 deg at one sample
    1.79 deg (the finer step put two passes at a limit). Five bits cannot
    give the +/-22 deg these samples need with a step under 1 deg; the row
    stays open, with a sixth bit or a less sensitive tank pair as the fix.
+   The trim now has seven bits, half and quarter units below the same five,
+   and each pass searches the six upper bits with the trim midway between
+   the passes' crossings: all 18 runs end within 1.5 deg, the worst +1.46
+   deg at sample 6 at ff, of which the detector's uncancelled offset is
+   +1.41 (iq runs of 2026-12-22, schematic).
 
 Bench stopped with no decision on a creeping average
    At sample 5 at ss the detector's average still moved 0.34 mV toward the
@@ -664,3 +669,18 @@ Bench stopped with no decision on a creeping average
    value. An average that still creeps after its settings now starts the
    same 20 ns limit as a settled one, after which the level is taken from
    where the comparator's first stage heads and counted as unresolved.
+
+Near-trip level taken wrong from the comparator's heading
+   On the seven-bit trim, about 3.5 mV a code at the detector's averages, a
+   trial can settle within a mV of the comparator's trip point. At sample 4
+   at tt the second pass's code 44 settled at +0.43 mV with the comparator
+   high; after the 20 ns limit the first stage still
+   drifted down at 0.8 mV/ns, the bench took the level as low, and its own
+   check stopped the run: a low decision's average lay 1.25 mV above a high
+   one's. With the limit at 100 ns the same trial read high after 50 ns.
+
+Stop time sent with fewer digits than compared
+   At sample 1 at ss the bench asked ngspice to stop 2 ns on, sent the time
+   rounded to seven digits, and ngspice stopped 5 fs short of the unrounded
+   time, which the bench reported as a transient stopped short. The bench
+   now sends ten digits and compares against the time as sent.

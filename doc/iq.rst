@@ -135,10 +135,11 @@ tens of ns. The bench shortens the wait and checks each step:
    a trial within a hair of the trip point. The bench takes it from where the
    first stage heads and counts it in ``unresolved_decisions``; such a
    decision can move its pass by one code. The wait was 20 ns on the
-   five-bit trim; at a quarter-unit step a trial can land within 0.4 mV of
-   the trip point, where the first stage still drifts after 20 ns, and its
-   heading there called one level low that 100 ns later read high (tt,
-   sample 4, code 44 of the second pass). The same holds for an average
+   five-bit trim; at a quarter-unit step, about 3.5 mV a code at the
+   averages, a trial can settle within a mV of the trip point, where the
+   first stage still drifts after 20 ns, and its heading there called one
+   level low that read high 50 ns into the trial (tt, sample 4, code 44 of
+   the second pass). The same holds for an average
    still creeping toward the trip point after its six settings: sample 5 at
    ss on the five-bit trim crept by 0.34 mV against the 0.25 mV allowed, 5
    mV from the trip point, and stopped the run with no decision until this
