@@ -216,7 +216,7 @@ def oscillator_block(prefix, band, vtune_net, vdd, start=True):
 
 
 OSCILLATOR_SOURCES = ({"vdd", "vload", "vtune"} | {f"b{k}" for k in range(4)}
-                      | {f"t{k}" for k in range(5)})
+                      | {f"t{k}" for k in range(iq_search.BITS)})
 
 
 def oscillator_deck(setting, band, vtune_source, stop, data, saved, start=0.0):
