@@ -21,11 +21,12 @@ its inverse on Q, so a higher code raises I's resonance and lowers Q's.
 Bits 2 to 6 are 1, 2, 4, 8 and 16 units of 0.8 by 0.3 um; bit 1 is half a
 unit and bit 0 a quarter. The range is the five-bit trim's, in quarter-unit
 steps, and at code 64 bits 2 to 6 stand as that trim's code 16 did; the
-fractional bits add three quarters of a unit to I. The vco bench at tt gives
-bands from 3.587 to 4.472 GHz, against 3.588 to 4.474 on the five-bit trim
-in the fifth CI run (``signoff sim signoff/cobquad.toml vco --corner tt -j
-1`` on 2026-12-22, schematic; overlap 76.0%, swing 964 mVppd, both as
-before).
+fractional bits add three quarters of a unit to I. The vco bench gives the
+bands from 3.587 to 4.472 GHz at tt, 3.407 to 4.266 at ss and 3.776 to 4.651
+at ff, against 3.588 to 4.474, 3.408 to 4.268 and 3.777 to 4.653 on the
+five-bit trim in the whole CI runs of 2026-12-21 (``signoff sim
+signoff/cobquad.toml vco --corner tt -j 1``, and at ss and ff, on 2026-12-22,
+schematic); overlap and swing are as before within 0.1%.
 
 .. list-table::
    :header-rows: 1
