@@ -68,9 +68,12 @@ FIRST_STAGE_POLE = 20e-9
 SWITCH_MARGIN = 20e-3
 MIRROR_MARGIN = 100e-3
 # a level still unresolved this long after the averages settle sits within a
-# hair of the trip point: take it from the first stage's heading, and count it
-COMPARATOR_LIMIT = 20e-9
-DECISION_CHECKS = 60
+# hair of the trip point: take it from the first stage's heading, and count it.
+# Wait 100 ns, not 20: at about 3.5 mV a code a trial can settle within a
+# mV of the trip, where the first stage still drifts after 20 ns; its heading
+# then called one level wrong (tt, sample 4), which the wait resolves
+COMPARATOR_LIMIT = 100e-9
+DECISION_CHECKS = 200
 # comparator level read as a clean logic level within 10% of a rail
 RAIL_SHARE = 0.1
 # series resistance in each line of port A per ps of delay: 275 ohm gave
