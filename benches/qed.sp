@@ -20,10 +20,14 @@ XR_ib_sspd ib_sspd ib_sspd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 p
 XR_ib_pulser ib_pulser ib_pulser 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XR_ib_fll ib_fll ib_fll 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* CML lines: 1.6 V, 0.15 V a side at 4 GHz, through 200 ohm, with wire
+* CML lines as the phase buffers drive them (iq bench, ss): 1.48 V, 0.275 V a side
+* at 4 GHz and the clipped halves' second harmonic, 0.064 V, through 220 ohm.
+* Keep the harmonic: it is common mode on each pair, and sine lines without it
+* put each pass several degrees from where the buffers' lines do
 .subckt line out phase=0
-Vs source 0 sin(1.6 0.15 4G 0 0 {phase})
-Rs source out 200
+Vs fundamental 0 sin(1.48 0.275 4G 0 0 {phase})
+Vh source fundamental sin(0 0.064 8G 0 0 {2*phase+139})
+Rs source out 220
 Cw out 0 20f
 .ends line
 Xip ip line phase=0
@@ -80,16 +84,16 @@ set decision_90_swap0 = 0
 if vo[last] > supply[last]/2
   set decision_90_swap0 = 1
 end
-meas tran crossing when v(ip)=1.6 rise=200
+meas tran crossing when v(ip)=1.48 rise=200
 let crossing_ps = 1e12*crossing - 49000
 set cross_ip_swap0 = $&crossing_ps
-meas tran crossing when v(in)=1.6 rise=200
+meas tran crossing when v(in)=1.48 rise=200
 let crossing_ps = 1e12*crossing - 49000
 set cross_in_swap0 = $&crossing_ps
-meas tran crossing when v(qp)=1.6 rise=200
+meas tran crossing when v(qp)=1.48 rise=200
 let crossing_ps = 1e12*crossing - 49000
 set cross_qp_swap0 = $&crossing_ps
-meas tran crossing when v(qn)=1.6 rise=200
+meas tran crossing when v(qn)=1.48 rise=200
 let crossing_ps = 1e12*crossing - 49000
 set cross_qn_swap0 = $&crossing_ps
 meas tran idd_a avg i(Vdd_qed) from=60n to=80n
@@ -145,16 +149,16 @@ set decision_90_swap1 = 0
 if vo[last] > supply[last]/2
   set decision_90_swap1 = 1
 end
-meas tran crossing when v(ip)=1.6 rise=200
+meas tran crossing when v(ip)=1.48 rise=200
 let crossing_ps = 1e12*crossing - 49000
 set cross_ip_swap1 = $&crossing_ps
-meas tran crossing when v(in)=1.6 rise=200
+meas tran crossing when v(in)=1.48 rise=200
 let crossing_ps = 1e12*crossing - 49000
 set cross_in_swap1 = $&crossing_ps
-meas tran crossing when v(qp)=1.6 rise=200
+meas tran crossing when v(qp)=1.48 rise=200
 let crossing_ps = 1e12*crossing - 49000
 set cross_qp_swap1 = $&crossing_ps
-meas tran crossing when v(qn)=1.6 rise=200
+meas tran crossing when v(qn)=1.48 rise=200
 let crossing_ps = 1e12*crossing - 49000
 set cross_qn_swap1 = $&crossing_ps
 destroy all

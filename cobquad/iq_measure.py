@@ -2,8 +2,11 @@
 
 I and Q are the differential outputs of the two phase buffers. The error is
 Q's delay behind I, in degrees of the period, less 90: positive when Q lags
-by more than a quarter period. Each phase's duty is the share of its period
-that it spends high; the inverted phases have the complements.
+by more than a quarter period. It is taken at the rising crossings and again
+at the falling ones, which differ by the duty difference of I and Q; a
+quarter-rate serializer times on both, so the worst of the two is the one
+that counts. Each phase's duty is the share of its period that it spends
+high; the inverted phases have the complements.
 """
 
 from dataclasses import dataclass
@@ -27,6 +30,7 @@ class Quadrature:
     lag_deg: float
     duty_i_pct: float
     duty_q_pct: float
+    falling_lag_deg: float
 
     @property
     def frequency_hz(self):
@@ -34,7 +38,17 @@ class Quadrature:
 
     @property
     def error_deg(self):
+        """Error at the rising crossings."""
         return self.lag_deg - 90.0
+
+    @property
+    def falling_error_deg(self):
+        return self.falling_lag_deg - 90.0
+
+    @property
+    def worst_error_deg(self):
+        """The rising or falling crossings' error, whichever is larger in magnitude."""
+        return max(self.error_deg, self.falling_error_deg, key=abs)
 
     @property
     def duties_pct(self):
@@ -102,9 +116,16 @@ def quadrature(t, i, q, start, stop):
     periods = np.diff(i_rises)
     delays = _one_in_each(q_rises, i_rises, "Q rises") - i_rises[:-1]
     lag = 360.0 * float(np.mean(delays / periods))
+    # falling crossings: I's whole cycles from fall to fall
+    fall_periods = np.diff(i_falls)
+    if fall_periods.size < MINIMUM_CYCLES:
+        raise WaveformError(f"I: {i_falls.size} falls in the window, needs "
+                            f"{MINIMUM_CYCLES + 1} for {MINIMUM_CYCLES} cycles")
+    fall_delays = _one_in_each(q_falls, i_falls, "Q falls") - i_falls[:-1]
+    falling_lag = 360.0 * float(np.mean(fall_delays / fall_periods))
     return Quadrature(cycles=int(periods.size), period_s=float(periods.mean()), lag_deg=lag,
                       duty_i_pct=_duty(i_rises, i_falls, "I"),
-                      duty_q_pct=_duty(q_rises, q_falls, "Q"))
+                      duty_q_pct=_duty(q_rises, q_falls, "Q"), falling_lag_deg=falling_lag)
 
 
 def delay(t, first, second, start, stop):

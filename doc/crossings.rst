@@ -459,6 +459,51 @@ and 0.487 V (ff, high passives).
    signoff sim signoff/cobquad.toml pfd --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/floor2/pfd_cold
    signoff sim signoff/cobquad.toml model --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/floor3/model_cold
 
+Seven-bit I/Q trim
+------------------
+
+The trim, ``vco_trim``, has seven bits, and the sequencer searches it in two
+six-bit passes (I/Q bench). Its bench, ``iq``, ran on the cells of commit bbe1534
+at both crossings with CI's six mismatch samples (``signoff sim`` of
+2026-12-22, one ngspice thread a run, schematic). The errors after the trim
+are the larger of the rising and falling crossings' errors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Before trim (deg)
+     - After trim, worst (deg)
+     - After trim, rising / falling (deg)
+     - Duty, least and greatest (%)
+     - Passes at a limit
+   * - tt, ss, ff (Results of the I/Q bench)
+     - -9.60 to +17.92
+     - 1.46 (ff, sample 6)
+     - -0.83 to +1.46 / -1.30 to +0.74
+     - 49.61, 50.39
+     - 1
+   * - slow and cold
+     - -12.99 to +8.02
+     - 1.48 (sample 6)
+     - -0.75 to +1.48 / -1.35 to +0.38
+     - 49.45, 50.55
+     - 0
+   * - fast, hot and low
+     - -5.83 to +10.76
+     - 1.24 (sample 6)
+     - -0.73 to +0.44 / -1.24 to +0.32
+     - 49.66, 50.34
+     - 0
+
+``iq_error`` holds at both crossings, by 0.02 deg at the slow, cold one. The
+duty rows hold with margin. The six runs took 9.2 and 7.2 CPU minutes.
+
+::
+
+   signoff sim signoff/cobquad.toml iq --corner ss --at temp=-40 -j 2 --out /tmp/runs/me/iq-cold
+   signoff sim signoff/cobquad.toml iq --corner ff --at temp=125 --at vdd=1.71 -j 2 --out /tmp/runs/me/iq-hot
+
 Passives against transistors
 ----------------------------
 

@@ -828,8 +828,9 @@ Review of the I/Q trim and the sequencer
 
 A review of main at e0b6572 read the ``iq`` bench's eighteen runs in CI,
 ran one other mismatch draw, and read the sequencer against Start-up
-sequencer. Its I/Q findings are below with the runs of the seven-bit trim;
-its three logic findings were fixed with a logic-bench case each, which
+sequencer. Its I/Q findings (1 to 3) are below with the runs of the
+seven-bit trim (2026-12-22, schematic). Its three logic findings (4 to 6)
+were fixed with a logic-bench case each, which
 failed on the sequencer before the fix (logic bench on a copy of the tree
 with that sequencer, ``/tmp/runs/logic/before_base``) and passes after it
 (``signoff sim signoff/cobquad.toml logic --corner tt -j 1``, 2026-12-22,
@@ -844,6 +845,38 @@ with that sequencer, ``/tmp/runs/logic/before_base``) and passes after it
      - Severity
      - Status
      - Run that covers it
+   * - 1
+     - ``iq_error`` missed at one of CI's 18 runs (1.88 deg, ss, sample 6),
+       and three of ten samples of another draw (up to 2.33 deg). Each pass
+       of the five-bit search ends up to a code below its crossing, and the
+       mean of the two was rounded down on a tie: the errors after trim
+       averaged -0.52 deg.
+     - ``iq_error``
+     - Fixed: seven trim bits, the two new ones half and a quarter of the
+       old unit; each pass searches the six upper bits and the trim is the
+       code midway between the passes' crossings, which needs no rounding.
+       All 18 runs meet the row, worst 1.46 deg (ff, sample 6); another
+       draw of ten at ss, 1.10 deg at the rising crossings and 1.30 at the
+       falling ones. The aim of 1.0 deg is not reached: most of what is
+       left is the I/Q duty difference, which the detector cannot see
+       (I/Q bench, Results and Attempts).
+     - ``iq`` at tt, ss, ff and both crossings; ``--samples 10 --seed 101``
+       at ss
+   * - 2
+     - The step near the trimmed code was about 1.95 deg at ss, not the
+       1.4 quoted, and the passes ended 3 to 11 codes apart.
+     - ``iq_error``
+     - The step is now 0.33 to 0.45 deg a code (tt, ff, ss). The passes'
+       distance is the detector's offset, about 4 deg a pass without
+       mismatch on lines like the phase buffers'; three detector attempts
+       did not cut the residual with the new trim and were not kept.
+     - ``iq``; ``qed``
+   * - 3
+     - CI's 18 runs are six mismatch draws, each at three corners.
+     - Coverage
+     - Kept as CI runs them; the other draw above and the two crossings
+       (six samples each, 1.48 and 1.24 deg) ran outside CI.
+     - ``iq`` outside CI
    * - 4
      - ``lock`` rose when step 4 qualified, before the trim's trials, each
        of which moves I/Q by a step; STATUS showed step 5 throughout, and a

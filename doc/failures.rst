@@ -662,6 +662,27 @@ Error after trim still over 1.5 deg at one sample
    deg at sample 6 at ff, of which the detector's uncancelled offset is
    +1.41 (iq runs of 2026-12-22, schematic).
 
+Two-pass trim missed the null by up to 1.4 deg
+   With the trim's step taken out, the mean of the two passes' crossings
+   missed the code of zero error by -0.35 deg on average and by up to -1.26
+   deg on the five-bit trim, and by +0.32 on average and up to +1.41 on the
+   seven-bit one (iq runs at tt, ss and ff, samples 1 to 6). The detector
+   alone, driven without mismatch by each ss run's own four line waveforms,
+   misses by the same amounts within 0.2 deg: the lines cause most of it,
+   not the detector's mismatch. Two parts were found. A multiplier nulls the
+   midpoint of the rising and falling crossings, so the error at the rising
+   crossings keeps half of the duty difference between I and Q, and the
+   error at the falling ones the other half with the opposite sign: at
+   sample 6 at ss, +0.51 and -1.30 deg. And the exchange's 4 um pfet
+   switches, about 1 k each, give each line a delay into its port that
+   follows its common mode, which the exchange does not flip: about 0.02 deg
+   per mV between I and Q. Exchange switches of 16 um with gateless dummies
+   cut the second part on the five-bit trim (worst -1.02 deg), but with the
+   seven-bit trim the worst error after trim rose from 1.46 to 1.70 deg
+   (sample 6 at ff), and each line's load rose from 27 to 65 fF; the change
+   was not kept (I/Q bench, Attempts). The first part needs phase buffers
+   whose duties match better, or a detector that times single crossings.
+
 Bench stopped with no decision on a creeping average
    At sample 5 at ss the detector's average still moved 0.34 mV toward the
    comparator's trip point after six settings, against 0.25 mV allowed,

@@ -80,9 +80,12 @@ Measurement
 
 The error is Q's delay behind I at the differential zero crossings of the two
 phase buffers' outputs, in degrees of the period, less 90: positive when Q
-lags by more than a quarter period. Each phase's duty is the share of its
-period that the differential output spends high; the inverted phases have the
-complements. Both are averaged over the whole cycles of an 8-cycle window, and
+lags by more than a quarter period. It is taken at the rising crossings and
+again at the falling ones; the two differ by the duty difference of I and Q,
+3.6 deg for each percent, and a quarter-rate serializer times on both, so
+``iq_err_deg`` is the larger of the two in magnitude. Each phase's duty is the
+share of its period that the differential output spends high; the inverted
+phases have the complements. Both are averaged over the whole cycles of an 8-cycle window, and
 a window counts once two windows in a row agree within 0.02 deg
 (``cobquad/iq_measure.py``).
 
@@ -161,13 +164,15 @@ Figures
      - Meaning
    * - ``frequency_ghz``
      - oscillator frequency after the trim
-   * - ``iq_raw_deg``
-     - error at code 64 with swap low, before the trim
+   * - ``iq_raw_deg``, ``iq_raw_falling_deg``
+     - error at code 64 with swap low, before the trim, at the rising and
+       the falling crossings
    * - ``trim_first``, ``trim_second``, ``trim_code``, ``trim_limit``
      - the passes' end codes, the trimmed code, and whether a pass ended at
        0 or 126
-   * - ``iq_trimmed_deg``, ``iq_err_deg``
-     - error after the trim, signed and its magnitude
+   * - ``iq_trimmed_deg``, ``iq_trimmed_falling_deg``, ``iq_err_deg``
+     - error after the trim at the rising and the falling crossings, signed,
+       and the larger magnitude of the two
    * - ``duty_i_pct``, ``duty_q_pct``, ``duty_min_pct``, ``duty_max_pct``
      - duty of I and Q, and the least and greatest of the four phases
    * - ``first_trialN_*``, ``second_trialN_*``
@@ -186,11 +191,12 @@ Results
 -------
 
 The trim in use has seven bits on both tanks, driven by the code on I and by
-its inverse on Q (attempt 4 below). Runs of ``signoff sim
-signoff/cobquad.toml iq --corner tt,ss,ff -j 2 --out /tmp/runs/trim/iq2`` on
-2026-12-22, schematic, six mismatch samples at each corner (sample N has
-seed N), two runs at once beside one vco run. The error is signed, positive
-when Q lags by more than 90 deg; ``iq_error`` judges its magnitude.
+its inverse on Q (attempt 4 below), with the detector of attempt 2. Runs of
+``signoff sim signoff/cobquad.toml iq --corner tt,ss,ff -j 4 --out
+/tmp/runs/me/final-iq`` on 2026-12-22, schematic, six mismatch samples at
+each corner (sample N has seed N), four runs at once beside four runs at the
+crossings. The errors are signed, positive when Q lags by more than 90 deg;
+``iq_error`` judges the larger magnitude of the rising and falling errors.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +206,8 @@ when Q lags by more than 90 deg; ``iq_error`` judges its magnitude.
      - GHz
      - Before trim, deg
      - Codes: first, second, trimmed
-     - After trim, deg
+     - After trim, rising, deg
+     - After trim, falling, deg
      - Duty, least and greatest, %
      - Unresolved
      - CPU, min
@@ -210,169 +217,194 @@ when Q lags by more than 90 deg; ``iq_error`` judges its magnitude.
      - -7.59
      - 88, 76, 83
      - -0.83
+     - -0.01
      - 49.62, 50.38
      - 0
-     - 1.02
+     - 1.15
    * - tt
      - 2
      - 3.966
      - +9.16
      - 48, 28, 39
      - +0.45
+     - +0.13
      - 49.86, 50.14
      - 0
-     - 1.27
+     - 1.41
    * - tt
      - 3
      - 3.960
      - -2.10
      - 94, 48, 72
      - +0.28
+     - -0.33
      - 49.88, 50.12
      - 0
-     - 1.15
+     - 1.28
    * - tt
      - 4
      - 3.980
      - +3.16
      - 68, 44, 57
      - +0.70
+     - -0.43
      - 49.72, 50.28
      - 0
-     - 1.40
+     - 1.60
    * - tt
      - 5
      - 3.970
      - +16.79
      - 36, 2, 20
      - +0.44
+     - +0.47
      - 49.79, 50.21
      - 0
-     - 1.17
+     - 1.31
    * - tt
      - 6
      - 3.973
      - -9.39
      - 108, 74, 92
      - +0.99
+     - -0.88
      - 49.71, 50.29
      - 0
-     - 1.16
+     - 1.30
    * - ss
      - 1
      - 4.002
      - -8.65
      - 86, 76, 82
      - -0.75
+     - +0.10
      - 49.63, 50.37
      - 0
-     - 1.18
+     - 1.28
    * - ss
      - 2
      - 3.994
      - +8.69
      - 54, 36, 46
      - +0.78
+     - +0.44
      - 49.85, 50.15
      - 0
-     - 1.15
+     - 1.25
    * - ss
      - 3
      - 3.989
      - -1.96
      - 88, 46, 68
      - -0.38
+     - -0.98
      - 49.87, 50.13
      - 0
-     - 1.18
+     - 1.29
    * - ss
      - 4
      - 4.006
      - +3.14
      - 68, 46, 58
      - +0.55
+     - -0.57
      - 49.73, 50.27
      - 0
-     - 1.47
+     - 1.58
    * - ss
      - 5
      - 3.999
      - +17.92
      - 40, 10, 26
      - +0.60
+     - +0.59
      - 49.80, 50.20
      - 0
-     - 1.27
+     - 1.33
    * - ss
      - 6
      - 4.000
      - -8.95
      - 98, 70, 85
      - +0.51
+     - -1.30
      - 49.71, 50.29
      - 0
-     - 1.25
+     - 1.34
    * - ff
      - 1
      - 3.980
      - -6.86
      - 90, 76, 84
      - -0.47
+     - +0.31
      - 49.61, 50.39
      - 0
-     - 1.00
+     - 1.04
    * - ff
      - 2
      - 3.970
      - +9.63
      - 44, 22, 34
      - +0.41
+     - +0.11
      - 49.87, 50.13
      - 0
-     - 0.92
+     - 0.91
    * - ff
      - 3
      - 3.963
      - -1.91
      - 96, 48, 73
      - +0.39
+     - -0.23
      - 49.88, 50.12
      - 0
-     - 1.18
+     - 1.14
    * - ff
      - 4
      - 3.985
      - +3.39
      - 66, 44, 56
      - +0.81
+     - -0.36
      - 49.71, 50.29
      - 0
-     - 1.09
+     - 1.10
    * - ff
      - 5
      - 3.973
      - +16.46
      - 32, 0, 17
      - +0.63
+     - +0.74
      - 49.78, 50.22
      - 0
-     - 1.09
+     - 1.11
    * - ff
      - 6
      - 3.977
      - -9.60
      - 112, 80, 97
      - +1.46
+     - -0.43
      - 49.70, 50.30
      - 0
-     - 0.81
+     - 0.84
 
 ``iq_error`` holds at all 18 runs: the worst error after the trim is +1.46
-deg (ff, sample 6), and the errors lie between -0.83 and +1.46 deg, +0.36
-on average. The duty of every phase lies within 49.61 to 50.39%, so
-``duty_low`` and ``duty_high`` are met. One pass ends at a limit: the second
-pass of sample 5 at ff ends at code 0, and the trim there still gives +0.63
-deg. No decision was taken from the comparator's heading.
+deg (ff, sample 6, at the rising crossings). The rising errors lie between
+-0.83 and +1.46 deg and the falling ones between -1.30 and +0.74. The duty of
+every phase lies within 49.61 to 50.39%, so ``duty_low`` and ``duty_high``
+are met. One pass ends at a limit: the second pass of sample 5 at ff ends at
+code 0, and the trim there still gives +0.63 deg. No decision was taken from
+the comparator's heading. The eighteen runs took 22.3 CPU minutes, 0.84 to
+1.60 a run. The rising errors and the codes equal those of the trim's own
+runs before the falling error was printed (``/tmp/runs/trim/iq2``).
+
+Another draw of ten samples at ss (``--samples 10 --seed 101``, same day,
+rising error only) gave a worst of 1.10 deg; from its waveforms the falling
+errors reach -1.30 deg (sample 7), all within 1.5 deg.
 
 The step near code 64 is 0.33 deg a code at tt: in a sweep of codes 56 to
 72 with swap low (tt, no mismatch, schematic, the bench's deck run outside
@@ -387,6 +419,16 @@ null on the line through the errors before and after the trim, the mean of
 the two crossings lies between -0.77 and +1.41 deg from the null, +0.32 on
 average. At sample 6 at ff that residual is +1.41 of the +1.46 deg; the
 trimmed code's own rounding adds +0.05 deg.
+
+Most of that residual is the duty difference between I and Q. The Gilbert
+cell nulls the midpoint of the rising and falling crossings, so the rising
+and falling errors after the trim split about their mean by half the duty
+difference, 1.8 deg for each percent: at sample 6 at ff, +1.46 and -0.43
+deg about a mean of +0.52, and at sample 6 at ss +0.51 and -1.30 about
+-0.39. The means of the two errors lie within -0.68 and +0.69 deg over the
+eighteen runs. The detector cannot see the split, so only phase buffers
+whose I and Q duties match better, or a detector that times single
+crossings, would take it out.
 
 The seeds are those of the five-bit runs, but the samples differ. Without
 mismatch, code 64 loads I by three quarters of a unit more than code 16 did,
@@ -459,7 +501,44 @@ Attempt 4 keeps attempt 2's range and cuts its step by four. Its passes
 search the six upper bits and the trim sits midway between their crossings,
 so the passes' truncation no longer biases the code; what remains is the
 detector's residual, up to 1.41 deg (Results). One pass ends at code 0
-(ff, sample 5), with the trim there at +0.63 deg.
+(ff, sample 5), with the trim there at +0.63 deg. Attempts 1 to 4 judged the
+rising error only; on attempt 4's runs the falling error reaches -1.30 deg
+and the worst of the two is still the rising +1.46.
+
+The detector was tried beside the trim, aiming at a residual of 0.5 deg
+(runs of 2026-12-22, schematic, CI's samples). Its attempts, each on the
+detector alone first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector attempt
+     - Change
+     - Result
+   * - 1
+     - a 600 uA CML limiter on each port after the exchange
+     - no gain: driven by the ss runs' own line waveforms without mismatch
+       it missed by -0.49, -1.02 and -1.67 deg at samples 1, 3 and 6,
+       against -0.51, -1.06 and -1.47 for the detector in use; 1.52 mA, and
+       the lines' load moved 0.71 ps between the swap states; dropped
+   * - 2
+     - exchange switches of 16 um instead of 4, the dummies as before
+     - the real error moved by -0.74 to -1.17 deg between the swap states
+       (port B with its dummy now loaded more than port A); stopped after
+       nine runs
+   * - 3
+     - as 2, with gateless dummies of 3.5 to 3.8 um
+     - on the five-bit trim the residual fell from -1.26 to -1.02 deg at
+       worst and from 0.54 to 0.45 rms; each line's load rose from 27 to 65
+       fF, and the error moved by up to 0.39 deg between the states at ff.
+       With attempt 4's trim (``/tmp/runs/me/combo-iq``) the worst error
+       after trim rose to 1.70 deg (ff, sample 6), over the limit; not kept
+
+The detector in use is the one before these attempts. Its ``qed`` bench now
+drives it with lines like the phase buffers' (1.48 V, 0.275 V a side, the
+clipped halves' second harmonic, through 220 ohm), on which it shows 3.4 deg
+of offset a pass at tt and 4.4 at ss without mismatch, as the iq runs do; the
+sine lines used before showed about 0.3.
 
 Review cases
 ------------
@@ -516,7 +595,7 @@ Cost
 A run simulates 127 to 242 ns: 10 to 20 ns of start-up, 2 to 65 ns a trial
 for twelve trials (the longest when the comparator sits near its trip
 point), and the windows after the trim. The eighteen runs of the results
-above took 20.8 CPU minutes, 0.81 to 1.47 a run, two at once beside one vco
-run. On the five-bit trim, in the fifth whole CI run of 2026-12-21 beside
+above took 22.3 CPU minutes, 0.84 to 1.60 a run, four at once beside four
+runs at the crossings. On the five-bit trim, in the fifth whole CI run of 2026-12-21 beside
 the other benches, they took 63.5 CPU minutes, 2.75 to 4.72 a run. The bench
 entry allows 10 minutes a run, twice the slowest run seen.

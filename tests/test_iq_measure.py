@@ -43,6 +43,29 @@ def test_known_pair_92_deg_40_60_duty():
     assert found.duty_q_pct == pytest.approx(60.0, abs=0.01)
     assert found.duties_pct == pytest.approx((40.0, 60.0, 60.0, 40.0), abs=0.01)
     assert (found.duty_min_pct, found.duty_max_pct) == pytest.approx((40.0, 60.0), abs=0.01)
+    # Q falls at 92 + 216 deg, I at 144: 164 deg behind
+    assert found.falling_lag_deg == pytest.approx(164.0, abs=0.01)
+    assert found.falling_error_deg == pytest.approx(74.0, abs=0.01)
+    assert found.worst_error_deg == pytest.approx(74.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lag, duty_i, duty_q, rising, falling, worst", [
+    # falling worse, either sign
+    (90.5, 50.0, 50.4, 0.5, 1.94, 1.94),
+    (89.5, 50.4, 50.0, -0.5, -1.94, -1.94),
+    # rising worse, either sign
+    (91.2, 50.2, 50.0, 1.2, 0.48, 1.2),
+    (88.8, 50.0, 50.2, -1.2, -0.48, -1.2),
+    # opposite signs, the larger magnitude in both orders
+    (90.4, 50.3, 50.0, 0.4, -0.68, -0.68),
+    (89.6, 50.0, 50.3, -0.4, 0.68, 0.68),
+])
+def test_worst_of_rising_and_falling_error(lag, duty_i, duty_q, rising, falling, worst):
+    t, i, q = pair(lag, duty_i, duty_q)
+    found = quadrature(t, i, q, *WINDOW)
+    assert found.error_deg == pytest.approx(rising, abs=0.01)
+    assert found.falling_error_deg == pytest.approx(falling, abs=0.01)
+    assert found.worst_error_deg == pytest.approx(worst, abs=0.01)
 
 
 def test_q_leading_quadrature_gives_negative_error():
