@@ -34,7 +34,7 @@ every bench that holds them simulates their extraction.
 ## Results
 
 Figures from the whole `signoff run` of `.ci/run` on a clean clone of
-commit 93dcb21 on 2026-12-21, every corner in one run. "Schematic" figures
+commit 9371399 on 2026-12-22, every corner in one run. "Schematic" figures
 are transistor simulations of the hand-written cells; in every bench that
 holds the sampling detector (spur, loop, model, jitter) the detector is its
 extraction ("detector extracted"). "Model" figures are the loop model on
@@ -45,8 +45,8 @@ figures are RTL simulations. The run leaves them in
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.90 | 3.588 | 3.408 | 3.777 | schematic, `vco` |
-| Highest frequency (GHz) | at least 4.10 | 4.474 | 4.268 | 4.653 | schematic, `vco` |
+| Lowest frequency (GHz) | at most 3.90 | 3.587 | 3.407 | 3.776 | schematic, `vco` |
+| Highest frequency (GHz) | at least 4.10 | 4.472 | 4.266 | 4.651 | schematic, `vco` |
 | Band overlap (%) | at least 10 | 76.0 | 71.8 | 77.9 | schematic, `vco` |
 | Output swing (mVppd) | at least 600 | 964 | 980 | 985 | schematic, `vco` |
 | Wrong divided periods | 0 | 0 | 0 | 0 | schematic, `divider` |
@@ -56,21 +56,21 @@ figures are RTL simulations. The run leaves them in
 | Reference spur (dBc) | at most -40 | -79.2 | -79.3 | -83.5 | schematic, detector extracted, `spur` |
 | Reference spur, drawn detector (dBc) | at most -40 | -79.1 | -79.2 | -83.0 | detector extracted, `spur` of `signoff/sspd.toml` |
 | Loop's own spur from its output crossings (dBc) | | -57.9 | -59.2 | -58.3 | schematic, detector extracted, `loop` |
-| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.521 | 0.498 | 0.446 | schematic noise, detector extracted, into the model, `jitter` |
-| Phase-loop bandwidth (MHz) | 3 to 6 | 4.37 | 4.97 | 4.68 | model, `model` |
-| Bandwidth at 121.875 / 128.125 MHz (MHz) | | 3.95 / 4.66 | 4.40 / 5.47 | 3.60 / 4.05 | model, `model` |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.513 | 0.492 | 0.434 | schematic noise, detector extracted, into the model, `jitter` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.36 | 5.00 | 4.65 | model, `model` |
+| Bandwidth at 121.875 / 128.125 MHz (MHz) | | 3.95 / 4.66 | 4.41 / 5.46 | 3.48 / 4.02 | model, `model` |
 | Phase margin (deg) | at least 45 | 60.0 | 61.3 | 57.8 | model, `model` |
-| Lock time (us) | at most 2 | 1.74 | 1.54 | 1.43 | model, `model` |
+| Lock time (us) | at most 2 | 1.61 | 1.54 | 1.42 | model, `model` |
 | Relock after a PFD upset (us, stretch) | at most 1 | 0.59 | 0.74 | 0.30 | model, `model` |
 | Gain code chosen at 125 MHz | | 0 | 1 | 0 | schematic counts, `model` |
 | Loop locked on transistors | 1 | 1 | 1 | 1 | schematic, detector extracted, `loop` |
-| Worst phase error over the last 10 cycles (deg) | at most 5 | 0.59 | 0.93 | 1.52 | schematic, detector extracted, `loop` |
+| Worst phase error over the last 10 cycles (deg) | at most 5 | 0.55 | 0.96 | 1.20 | schematic, detector extracted, `loop` |
 | Frequency-pump pulses while locked | 0 | 0 | 0 | 0 | schematic, detector extracted, `loop` |
-| Model against transistors, 60 deg step (%) | at most 20 | 4.1 | 2.3 | 8.6 | schematic and model, `loop` |
+| Model against transistors, 60 deg step (%) | at most 20 | 4.0 | 2.3 | 7.4 | schematic and model, `loop` |
 | Analog power (mW) | | 26.5 | 25.0 | 30.1 | schematic, detector extracted, `loop` |
-| I/Q error before trim, six samples (deg, printed) | | -9.8 to +17.8 | -9.2 to +19.1 | -10.1 to +17.4 | schematic, `iq` |
-| I/Q error after trim, worst of six samples (deg) | at most 1.5 | 1.03 | **1.88** | 1.34 | schematic, `iq` |
-| Least / greatest duty of the four phases (%) | 48 / 52 | 49.72 / 50.28 | 49.73 / 50.27 | 49.71 / 50.29 | schematic, `iq` |
+| I/Q error before trim, six samples (deg, printed) | | -9.4 to +16.8 | -9.0 to +17.9 | -9.6 to +16.5 | schematic, `iq` |
+| I/Q error after trim, worst of six samples, rising or falling crossings (deg) | at most 1.5 | 0.99 | 1.30 | 1.46 | schematic, `iq` |
+| Least / greatest duty of the four phases (%) | 48 / 52 | 49.62 / 50.38 | 49.63 / 50.37 | 49.61 / 50.39 | schematic, `iq` |
 | Logic bench failures | 0 | 0 | | | RTL, `logic` |
 | Unknown outputs after reset | 0 | 0 | | | RTL and Yosys gates, `logic` |
 | Detector area (um²) | | 3583.8 | | | layout, `signoff/sspd.toml` |
@@ -80,34 +80,39 @@ supply and temperature range that the corners leave out, from the same run:
 
 | Row | Limit | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | Source, bench |
 |---|---|---|---|---|
-| Phase-loop bandwidth (MHz) | 3 to 6 | 4.39 | 5.39 | model, `model` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.35 | 5.41 | model, `model` |
 | Phase margin (deg) | at least 45 | 63.4 | 58.0 | model, `model` |
-| Lock time (us) | at most 2 | 1.50 | 1.38 | model, `model` |
+| Lock time (us) | at most 2 | 1.74 | 1.38 | model, `model` |
 
-Every row built so far is met at tt, ss and ff and at both crossings but
-the I/Q error after trim, which is 1.88 deg at sample 6 at ss and within
-1.5 deg at the other 17 runs. At the slow, cold crossing the oscillator's
+Every row built so far is met at tt, ss and ff and at both crossings. The
+I/Q error after trim is met at all 18 runs, by 0.04 deg at sample 6 at ff,
+and at both crossings outside CI (1.48 and 1.24 deg; Range crossings). At the slow, cold crossing the oscillator's
 band folds 0.27 V under its lock point, and the frequency pump's kick
 through R1 once wound C1 onto the fold (10.62 us); the frequency pump now
 has a floor on vc that rises at cold with the varactors' pfet threshold
-(0.34 to 0.49 V over the range), and the cold crossing locks in 1.50 us
+(0.34 to 0.49 V over the range), and the cold crossing locks in 1.74 us
 (Loop design, sections Floor on vc and At the slow, cold crossing). The
 model bench moves its tuning curves by a probe of the whole cell, which runs
-1856 to 1998 ppm slower than the oscillator block at the same vtune. The
+1863 to 1990 ppm slower than the oscillator block at the same vtune. The
 pump pulse is an RC time (1020, 1175 and 902 ps at tt, ss and ff, 1116 and
 1082 ps at the cold and hot crossings, `pulser` bench), so the bandwidth
-holds at 4.37 to 5.39 MHz at all five points; the bias-timed pulse gave
+holds at 4.35 to 5.41 MHz at all five points; the bias-timed pulse gave
 2.25 MHz at the hot crossing. With the kit's passives against the
 transistors (`make passives`) the model meets every loop row: 5.18 and
 5.72 MHz (Range crossings, section Passives against transistors).
 
 The oscillator's own mismatch spreads its error before trim from -10 to
-+19 deg, so the trim drives both tanks over about +/-21 deg at 1.4 deg a
-step, and with five bits the residual after the two passes reaches one and a
-half steps; three recorded attempts on the trim's units gave 2.28, 1.88 and
-1.79 deg (I/Q bench, section Attempts). The band search leaves the lock point
++18 deg. The trim drives both tanks over about +/-22 deg with seven bits,
+0.33 to 0.45 deg a code; the sequencer searches the six upper bits twice,
+with the detector's inputs exchanged for the second pass, and keeps the code
+midway between the two passes' crossings. The error is judged at the rising
+and the falling crossings, as a quarter-rate serializer times on both. The
+detector nulls the midpoint of the two, so half the duty difference of I and
+Q stays in each (I/Q bench, section Results). `lock` rises once the trim is
+done, in a step of its own, and a return to the frequency loop keeps the
+trim (Start-up sequencer). The band search leaves the lock point
 on the steep part of each band's curve and the gain code reads the band's
-gain across it. The logic bench's recorded parameters predate the trim, the
+gain across it. The logic bench's recorded parameters predate both trims, the
 drawn detector, the RC pulse and the floor, listed. The power row waits for
 the logic's power and the flow rows for the flow. These, and the open
 findings (the transistor loop's start away from its lock point, the model's
@@ -131,7 +136,7 @@ judged over the last 10.
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
 layout`, then `signoff run` on both configurations at once with their
 planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the eighth. Their costs on this 8-core machine:
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the tenth. Their costs on this 8-core machine:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
 |---|---|---|---|---|---|---|---|
@@ -144,23 +149,26 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the eighth. Their
 | seventh (9ea4915), this design, no other run beside it | 35.6 min | 176.3 min | 13.0, 12.6, 12.9 min | 4.2 to 6.2, five runs | 3.4 to 3.8, and 4.5 to 4.8 in the detector's run | 4.7 to 4.8 | 26.9 |
 | eighth (93dcb21), this design, no other run beside it | 27.1 min | 150.8 min | 10.4, 10.3, 10.2 min | 6.0 to 7.9, five runs, each with a whole-cell probe | 2.5 to 2.7, and 10.7 in all in the detector's run | 3.6 to 3.8 | 22.0 |
 | ninth (ca4ae7a), the same design, no other run beside it | 30.6 min | 153.8 min | 12.4, 12.3, 13.0 min | 7.4 to 9.2, five runs | 2.4 to 2.7, and 7.3 in all in the detector's run | 2.5 to 2.7 | 16.6 |
+| tenth, on 2026-12-22 (9371399), seven-bit trim, no other run beside it | 24.9 min | 138.1 min | 10.2, 10.1, 9.9 min | 6.1 to 8.1, five runs | 2.5 to 2.6, and 6.8 in all in the detector's run | 2.4 to 2.5 | 21.6 |
 
-The eighth run is on the design this page describes: the floor on vc, the
-model bench's whole-cell probe and the loop bench aimed at the detector's
-lock phase. The ninth, on a commit that only drops an unused import and
-rewords a comment, gave the same figures in 30.6 min and 153.8 CPU min. Its IP spec stage took 21.5 minutes and its faults 4.8 (the
+The tenth run is on the design this page describes: the seven-bit I/Q trim,
+the sequencer that raises `lock` after it, and the error judged at both
+crossings. Its IP spec stage took 19.6 minutes and its faults 4.7 (the
 pulser fault reruns the model at the hot crossing alone); the detector's run
-took 5.2 minutes beside it. CPU time is `time` around `.ci/run`. The sixth
+took 3.3 minutes beside it. CPU time is `time` around `.ci/run`. The sixth
 run, on an earlier design, was about 1.5 times slower in every bench, whose
-cause was not found. In both runs, by each bench's own count, the model,
-loop, spur, jitter, iq and logic benches stayed at least 3.8 times inside
-their `minutes` (a model run at most 9.2 CPU minutes against 35, a loop run
-13.0 against 80, an iq sample 1.8 against 10). The vco, divider and pfd
-decks print no count; the span of each one's files in the ninth run was at
-most 3.6, 2.0 and 2.9 minutes against 25, 20 and 25.
-150.8 and 153.8 CPU minutes are still just over the 150 that keep a 2-core
-machine inside CI's 120-minute limit; cutting it is listed in `signoff/pending`
-(`ci-cost`).
+cause was not found. In the tenth run, by each bench's own count, the
+model, loop, spur, jitter, iq and logic benches stayed at least 4.3 times
+inside their `minutes` (a model run at most 8.1 CPU minutes against 35, a
+loop run 10.2 against 80, an iq sample 1.5 against 10, the logic bench 0.8
+against 6). The vco, divider and pfd decks print no count; the span of each
+one's files was at most 3.4, 1.8 and 2.5 minutes against 25, 20 and 25.
+At 138.1 CPU minutes the whole run is inside the 150 that keep a 2-core
+machine within CI's 120-minute limit, where the eighth and ninth runs took
+150.8 and 153.8. The iq bench did not give the cut (21.6 CPU minutes against
+22.0 and 16.6); the loop and model runs' own counts fell by about a fifth
+with their decks unchanged, for a cause not found, so the margin is not yet
+shown and `ci-cost` stays listed in `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; the IP's run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
