@@ -3,8 +3,10 @@
 
 Runs five decks at the corner signoff gives: the oscillator at two tuning
 voltages, a phase sweep of the detector, the detector around its lock point,
-the pump's offset against the tuning voltage with equal inputs, and the
-detector, pump and filter held at lock with the oscillator on vtune.
+the pump's offset against the tuning voltage with equal inputs, and every
+pump held at lock (the detector and its pump, the dead-zone PFD and the
+frequency pump, idle behind the dead zone) with the filter and the
+oscillator on vtune, which feeds the divider.
 """
 
 import math
@@ -55,7 +57,21 @@ RELEASE_CYCLES = 1
 # over more than a cycle
 OFFSET_LEVELS = [0.7, 0.95, 0.3, 0.35, 0.8, 1.35, 1.5]
 NEIGHBOURS = ("ref_buf", "pulser", "sspd", "lpf", "bias", "coil", "vco_tank", "vco_bank",
-              "vco_trim", "tap_buf", "phase_buf")
+              "vco_trim", "tap_buf", "phase_buf", "cml_div2", "cml2cmos", "tspc_div2",
+              "pfd_dz", "fll_cp")
+# divider release before the first reference edge it meets (cycle 0 of the
+# lock-point run, cycle RELEASE_CYCLES of the ripple run): div32 first rises
+# some 0.7 ns later. Keep that rise after the buffered edge: a rise before
+# it leaves UP high for a whole cycle, which the dead zone passes.
+DIVIDER_LEAD = 0.4e-9
+# buffered reference's load besides the pulser (PFD clock, window counter and
+# wire), and the PFD's share of it, its clock pin (1.8 fF in the kit's
+# liberty) and its own 3 fF of wire: where the PFD itself is in the deck,
+# only the rest stands as a capacitor
+REFERENCE_LOAD = 15e-15
+PFD_REFERENCE_LOAD = 4.8e-15
+# divided clock against the buffered reference: beyond this the run is not at lock
+DIVIDED_PHASE_LIMIT = 45.0
 BIAS_PORTS = ("ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q ib_div "
               "ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid vpre_high")
 
@@ -79,6 +95,12 @@ class Setting:
         # a configuration of the detector alone gives only its netlist
         self.neighbours = [name for name in NEIGHBOURS
                            if f".subckt {name} " not in self.cells.lower()]
+        # the dead-zone PFD's logic cells, when the netlist does not carry them
+        self.logic_cells = None
+        if ".subckt sky130_fd_sc_hd__dfrtp_1 " not in self.cells.lower():
+            self.logic_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / decks.KIT_CELLS
+            if not self.logic_cells.is_file():
+                raise decks.SimulationError(f"{self.logic_cells}: no such file")
 
     def has_cell(self, name):
         return f".subckt {name} " in self.cells.lower() or name in self.neighbours
@@ -89,7 +111,9 @@ class Setting:
             f".include {self.header}",
             f".include {self.netlist}",
             *(f".include {ROOT / 'spice' / f'{name}.spice'}" for name in self.neighbours),
+            *([f".include {self.logic_cells}"] if self.logic_cells else []),
             f".include {ROOT / 'spice' / 'qvco.spice'}",
+            f".include {ROOT / 'spice' / 'divider.spice'}",
             ".options method=trap",
             "* receiving diode of an unused bias output",
             ".subckt spur_receiver pin vss",
@@ -118,22 +142,61 @@ def common_subcircuits(setting):
         detector_subcircuit(setting, "spur_detector", TAP_PEAK),
         "* the same with the tap held at its common mode, for the pump's offset",
         detector_subcircuit(setting, "spur_detector_flat", 0.0),
+        "* the same with the PFD's share of the reference's load left to the PFD itself",
+        detector_subcircuit(setting, "spur_detector_pfd", TAP_PEAK,
+                            REFERENCE_LOAD - PFD_REFERENCE_LOAD),
+        frequency_subcircuit(setting),
     ])
 
 
-def detector_subcircuit(setting, name, peak):
+def frequency_subcircuit(setting):
+    """Divider on the Q tap's sine, dead-zone PFD and frequency pump, for the lock-point run.
+
+    The Q tap reaches the divider as the I tap reaches the sampler, through the
+    tap buffer's output resistance.
+    """
+    vdd = setting.vdd
+    common = vdd - TAP_BELOW_VDD
+    tap = (f"{common:.4f} + {{sign}}{TAP_PEAK}*cos(2*pi*{OSCILLATOR_HZ}*(time - {SOURCE_MIDPOINT})"
+           " + v(phase))")
+    return f"""
+.subckt spur_frequency vdd ref phase divider_reset ib_div ib_fll en out
+Btap_p tap_source_p 0 V = {tap.format(sign="")}
+Btap_n tap_source_n 0 V = {tap.format(sign="-")}
+Rtap_p tap_source_p tap_p {TAP_RESISTANCE}
+Rtap_n tap_source_n tap_n {TAP_RESISTANCE}
+Xdivider vdd 0 tap_p tap_n ib_div divider_reset div8 div16 div32 div64 divider
+* wire to the PFD and the window counter
+Cdiv16 div16 0 8f
+Cdiv32 div32 0 10f
+Cdiv64 div64 0 25f
+Vbypass bypass 0 0
+Vguard guard 0 {vdd}
+Vclear clear 0 0
+Xpfd vdd 0 ref div32 div16 bypass guard clear up dn flag activity pfd_dz
+* wire, and the sequencer's inputs
+Cup up 0 5f
+Cdn dn 0 5f
+Cflag flag 0 5f
+Cactivity activity 0 5f
+Xfll vdd 0 dn up en ib_fll out fll_cp
+.ends spur_frequency
+"""
+
+
+def detector_subcircuit(setting, name, peak, reference_load=REFERENCE_LOAD):
     vdd = setting.vdd
     common = vdd - TAP_BELOW_VDD
     tap = (f"{common:.4f} + {{sign}}{peak}*sin(2*pi*{OSCILLATOR_HZ}*(time - {SOURCE_MIDPOINT})"
            " + v(phase))")
     return f"""
-.subckt {name} vdd out gain0 gain1 en ib_pulser ib_sspd phase
+.subckt {name} vdd out gain0 gain1 en ib_pulser ib_sspd phase ref
 Vsource source 0 pulse(0 1.8 {SOURCE_DELAY} 0.3n 0.3n 3.7n 8n)
 Rsource source pad 50
 Cpad pad 0 0.5p
 Xref_buf vdd 0 pad ref ref_buf
 * PFD flip-flop clock, window counter and wire
-Cref_load ref 0 15f
+Cref_load ref 0 {reference_load * 1e15:.4g}f
 Xpulser vdd 0 ref ib_pulser sample sample_b pump_en pulser
 Btap_p tap_source_p 0 V = {tap.format(sign="")}
 Btap_n tap_source_n 0 V = {tap.format(sign="-")}
@@ -144,8 +207,13 @@ Xsspd vdd 0 tap_p tap_n sample sample_b pump_en gain0 gain1 en ib_sspd out sspd
 """
 
 
-def oscillator_block(setting, prefix, vtune):
-    """qvco at the band, trim at the code before trim, with its buffers and their loads."""
+def oscillator_block(setting, prefix, vtune, divider=None):
+    """qvco at the band, trim at the code before trim, with its buffers and their loads.
+
+    With `divider` the Q tap feeds the divider, held in reset by that net,
+    and its outputs are PREFIX_div16, PREFIX_div32; otherwise a capacitor stands
+    for the divider's input.
+    """
     vdd = setting.vdd
     phase_buffers = setting.has_cell("phase_buf")
     used = {"ib_vco_i": f"{prefix}_ib_i", "ib_vco_q": f"{prefix}_ib_q",
@@ -154,6 +222,8 @@ def oscillator_block(setting, prefix, vtune):
         used[f"ib_tap_{tank}"] = f"{prefix}_ib_tap_{tank}"
         if phase_buffers:
             used[f"ib_phase_{tank}"] = f"{prefix}_ib_phase_{tank}"
+    if divider:
+        used["ib_div"] = f"{prefix}_ib_div"
     lines = [bias_block(f"{prefix}_bias", used)]
     codes = " ".join(f"{prefix}_b{k}" for k in range(4))
     trims = " ".join(f"{prefix}_t{k}" for k in range(iq_search.BITS))
@@ -169,7 +239,16 @@ def oscillator_block(setting, prefix, vtune):
         tap = f"{prefix}_tap_{tank}"
         lines.append(f"X{tap} vdd 0 {p} {n} {tap}_p {tap}_n {prefix}_ib_tap_{tank} "
                      f"{prefix}_vswing tap_buf")
-        lines.append(f"* sampler or divider input\nC{tap}_p {tap}_p 0 40f\nC{tap}_n {tap}_n 0 40f")
+        if divider and tank == "q":
+            lines.append(f"X{prefix}_divider vdd 0 {tap}_p {tap}_n {prefix}_ib_div {divider} "
+                         f"{prefix}_div8 {prefix}_div16 {prefix}_div32 {prefix}_div64 divider")
+            lines.append(f"* wire to the PFD and the window counter\n"
+                         f"C{prefix}_div16 {prefix}_div16 0 8f\nC{prefix}_div32 {prefix}_div32 0 10f\n"
+                         f"C{prefix}_div64 {prefix}_div64 0 25f")
+            lines.append(f"* wire from the tap\nC{tap}_p {tap}_p 0 10f\nC{tap}_n {tap}_n 0 10f")
+        else:
+            lines.append(f"* sampler or divider input\nC{tap}_p {tap}_p 0 40f\n"
+                         f"C{tap}_n {tap}_n 0 40f")
         phase = f"{prefix}_phase_{tank}"
         if phase_buffers:
             lines.append(f"X{phase} vdd 0 {p} {n} {phase}_p {phase}_n {prefix}_ib_phase_{tank} "
@@ -236,13 +315,15 @@ def stepped(values, name, lead=3.5e-9):
     return f"V{name} {name} 0 pwl({' '.join(points)})"
 
 
-def detector_deck(setting, cases, title, step=TIME_STEP):
+def detector_deck(setting, cases, title, step=TIME_STEP, frequency=False):
     """One detector through the cases (phase, code), one reference cycle each.
 
     Cycles run case 0 OPENING_CYCLES times, then case 0, case 1, ...,
     case N-1, and case 0 again: the opening cycles let the bias and the pump
     settle, and the last repeats the first counted case to show that no
-    cycle carries charge into the next.
+    cycle carries charge into the next. With `frequency` the dead-zone PFD
+    and the frequency pump run as in lock beside the detector, on its
+    buffered reference, and pump into the same node.
     """
     vdd = setting.vdd
     schedule = [cases[0]] * OPENING_CYCLES + list(cases) + [cases[0]]
@@ -266,11 +347,28 @@ def detector_deck(setting, cases, title, step=TIME_STEP):
                          ("feed_pulser", "Vfeed_pulser")):
         measures.append(f"meas tran {name} avg i({source}) from={start:.4e} to={start + 8e-9:.4e}")
     used = {"ib_sspd": "ib_sspd", "ib_pulser": "ib_pulser"}
+    detector = "spur_detector"
+    lines = []
+    if frequency:
+        used.update({"ib_div": "ib_div", "ib_fll": "ib_fll"})
+        detector = "spur_detector_pfd"
+        release = SOURCE_MIDPOINT - DIVIDER_LEAD
+        lines = ["* divider held in reset until just before the first reference edge",
+                 f"Vdivider divider_reset 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 0.1e-9:.4e} 0)",
+                 "Xfrequency vdd ref phase divider_reset ib_div ib_fll en out spur_frequency"]
+        # the dead zone holds both pump inputs low from the first counted cycle
+        for name in ("up", "dn"):
+            measures.append(f"meas tran frequency_{name}_peak max v(xfrequency.{name}) "
+                            f"from={first - 1e-9:.4e} to={stop:.4e}")
+        for name, node in (("clock_edge", "ref"), ("divided_edge", "xfrequency.div32")):
+            measures.append(f"meas tran {name} when v({node})={vdd / 2:.4f} rise=1 "
+                            f"from={first - 2e-9:.4e}")
     return f"""{setting.preamble(f"spur: {title}")}
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 {common_subcircuits(setting)}
 {bias_block("bias", used)}
+{chr(10).join(lines)}
 {stepped(phases, "phase")}
 {stepped(gain0, "gain0")}
 {stepped(gain1, "gain1")}
@@ -278,7 +376,7 @@ Ven en 0 {vdd}
 Vsupply vdd vdd_det 0
 Vfeed_sspd ib_sspd ib_sspd_det 0
 Vfeed_pulser ib_pulser ib_pulser_det 0
-Xdet vdd_det out gain0 gain1 en ib_pulser_det ib_sspd_det phase spur_detector
+Xdet vdd_det out gain0 gain1 en ib_pulser_det ib_sspd_det phase ref {detector}
 * pump into the locked tuning voltage
 Vout out 0 {VTUNE_LOCK}
 .control
@@ -290,8 +388,17 @@ tran {step} {stop:.4e} 0 {step}
 """
 
 
-def run_detectors(setting, cases, tag, title, step=TIME_STEP):
-    log = decks.run(detector_deck(setting, cases, title, step), tag, setting.folder)
+def run_detectors(setting, cases, tag, title, step=TIME_STEP, frequency=False):
+    log = decks.run(detector_deck(setting, cases, title, step, frequency), tag, setting.folder)
+    if frequency:
+        for name in ("up", "dn"):
+            if decks.read_measure(log, f"frequency_{name}_peak") > setting.vdd / 2:
+                raise spur_bench.SpurError(f"the dead-zone PFD passed {name.upper()} at lock")
+        lead = decks.read_measure(log, "clock_edge") - decks.read_measure(log, "divided_edge")
+        divided = waveform.wrap_degrees(360.0 * lead / 8e-9)
+        if abs(divided) > DIVIDED_PHASE_LIMIT:
+            raise spur_bench.SpurError(f"divided clock {divided:.1f} deg from the reference: "
+                                       "not at lock")
     charges = spur_bench.sequence_charges(log, len(cases), OPENING_CYCLES)
     timing = {name: decks.read_measure(log, name)
               for name in ("reference_edge", "sample_edge", "pump_rise", "pump_fall",
@@ -335,7 +442,7 @@ Vgain1 gain1 0 {g1}
 Vphase phase 0 0
 {common_subcircuits(setting)}
 {bias_block("bias", used)}
-Xdet vdd out gain0 gain1 en ib_pulser ib_sspd phase spur_detector_flat
+Xdet vdd out gain0 gain1 en ib_pulser ib_sspd phase ref spur_detector_flat
 * the tuning voltage steps after the pump pulse of the cycle that is left out
 {stepped(values, "out", lead=3e-9)}
 .control
@@ -357,25 +464,62 @@ def measure_offsets(setting):
 
 # ripple at lock
 
+def frequency_block(setting, suffix, release):
+    """Divider released at `release`, dead-zone PFD on the buffered reference and
+    div32, and the frequency pump into vc.
+
+    Dead zone and guard on, as in lock; the pump's terminals cross as in the
+    top cell, since the oscillator's gain is negative. A 0 V source senses
+    what the pump delivers into vc.
+    """
+    vdd = setting.vdd
+    x = suffix
+    return f"""* divider held in reset until just before reference cycle {RELEASE_CYCLES}
+Vdivider_{x} divider_reset_{x} 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 0.1e-9:.4e} 0)
+Vbypass_{x} bypass_{x} 0 0
+Vguard_{x} guard_{x} 0 {vdd}
+Vclear_{x} clear_{x} 0 0
+Xpfd_{x} vdd 0 ref_{x} osc_{x}_div32 osc_{x}_div16 bypass_{x} guard_{x} clear_{x} up_{x} dn_{x}
++ flag_{x} activity_{x} pfd_dz
+* wire, and the sequencer's inputs
+Cup_{x} up_{x} 0 5f
+Cdn_{x} dn_{x} 0 5f
+Cflag_{x} flag_{x} 0 5f
+Cactivity_{x} activity_{x} 0 5f
+Xfll_{x} vdd 0 dn_{x} up_{x} en_{x} ib_fll_{x} fll_out_{x} fll_cp
+Vfll_{x} vc_{x} fll_out_{x} 0
+"""
+
+
 def filter_block(setting, suffix, phase, enable):
-    """Bias, detector at the phase, filter and oscillator on vtune, all named by suffix."""
+    """Bias, detector at the phase, filter and oscillator on vtune, all named by suffix.
+
+    With `enable` the detector's pump and the frequency pump run as in lock;
+    without, neither is in the copy, nor the divider, and a capacitor stands
+    for the divider's input.
+    """
     vdd = setting.vdd
     g0, g1 = gain_levels(GAIN_CODE, vdd)
     release = SOURCE_DELAY + RELEASE_CYCLES * 8e-9 - 2e-9
+    divider_release = SOURCE_MIDPOINT + RELEASE_CYCLES * 8e-9 - DIVIDER_LEAD
     x = suffix
     used = {"ib_sspd": f"ib_sspd_{x}", "ib_pulser": f"ib_pulser_{x}", "vpre_low": f"vpre_low_{x}",
             "vpre_mid": f"vpre_mid_{x}", "vpre_high": f"vpre_high_{x}"}
+    detector = "spur_detector"
+    if enable:
+        used["ib_fll"] = f"ib_fll_{x}"
+        detector = "spur_detector_pfd"
     return f"""{bias_block(f"bias_{x}", used)}
 Ven_{x} en_{x} 0 {vdd if enable else 0}
 Vg0_{x} g0_{x} 0 {g0}
 Vg1_{x} g1_{x} 0 {g1}
 Vphase_{x} phase_{x} 0 {math.radians(phase):.6f}
-Xdet_{x} vdd vc_{x} g0_{x} g1_{x} en_{x} ib_pulser_{x} ib_sspd_{x} phase_{x} spur_detector
-* presets released
+Xdet_{x} vdd vc_{x} g0_{x} g1_{x} en_{x} ib_pulser_{x} ib_sspd_{x} phase_{x} ref_{x} {detector}
+{frequency_block(setting, x, divider_release) if enable else ""}* presets released
 Vhold_{x} hold_{x} 0 0
 Xlpf_{x} vdd 0 vc_{x} vtune_{x} hold_{x} hold_{x} hold_{x} vpre_low_{x} vpre_mid_{x} vpre_high_{x} lpf
 * oscillator on vtune: its varactors are the filter's last capacitor
-{oscillator_block(setting, f"osc_{x}", f"vtune_{x}")}
+{oscillator_block(setting, f"osc_{x}", f"vtune_{x}", f"divider_reset_{x}" if enable else None)}
 * start-up hold, a fixture: keeps vc at the locked voltage while the bias and
 * the oscillator start, and opens 2 ns before reference cycle {RELEASE_CYCLES}
 Vlock_{x} vlock_{x} 0 {VTUNE_LOCK}
@@ -385,15 +529,20 @@ Shold_{x} vc_{x} vlock_{x} release_{x} 0 start_hold
 """
 
 
+RIPPLE_SAVED = ["v(vtune_on)", "v(vtune_off)", "v(vc_on)", "v(vc_off)", "v(ref_on)",
+                "v(osc_on_div32)", "v(up_on)", "v(dn_on)"]
+
+
 def ripple_deck(setting, phase):
-    """Two copies from the same start, the pump on in one and off in the other.
+    """Two copies from the same start, the pumps on in one and left out of the other.
 
     The oscillator's gate bias settles over some 70 ns after start-up and
     moves vtune by several mV meanwhile; the difference of the copies keeps
-    only what the pump does.
+    only what the pumps do.
     """
     stop = SOURCE_DELAY + RIPPLE_CYCLES * 8e-9
-    return f"""{setting.preamble("spur: detector, pump and filter held at lock")}
+    start = stop - RIPPLE_WINDOW * 8e-9
+    return f"""{setting.preamble("spur: every pump and the filter held at lock")}
 Vdd vdd 0 {setting.vdd}
 {common_subcircuits(setting)}
 .model start_hold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
@@ -405,9 +554,10 @@ Vdd vdd 0 {setting.vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vtune_on) v(vtune_off) v(vc_on) v(vc_off)
+save {" ".join(RIPPLE_SAVED)} i(Vfll_on)
 tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}
-wrdata ripple.txt v(vtune_on) v(vtune_off) v(vc_on) v(vc_off)
+meas tran frequency_pump_charge integ i(Vfll_on) from={start:.4e} to={stop:.4e}
+wrdata ripple.txt {" ".join(RIPPLE_SAVED)}
 .endc
 .end
 """
@@ -431,7 +581,8 @@ def main():
 
     # lock point and gain at every code
     cases = [(coarse - GAIN_STEP, GAIN_CODE), (coarse, GAIN_CODE), (coarse + GAIN_STEP, GAIN_CODE)]
-    charges, timing = run_detectors(setting, cases, "gain", "lock point and gain")
+    charges, timing = run_detectors(setting, cases, "gain", "lock point and gain, every pump on",
+                                    frequency=True)
     fit = np.polyfit([-GAIN_STEP, 0.0, GAIN_STEP], charges, 1)
     if fit[0] * slope <= 0.0:
         raise spur_bench.SpurError("the detector's slope at the lock point has the wrong sign")
@@ -456,11 +607,24 @@ def main():
     for level, offset in sorted(zip(OFFSET_LEVELS, offsets)):
         print(f"offset_ua_at_{level:.2f}".replace(".", "v") + f" = {offset * 1e6:.2f}")
 
-    # ripple at lock
-    decks.run(ripple_deck(setting, lock), "ripple", setting.folder)
-    names = ["v(vtune_on)", "v(vtune_off)"]
-    table = waveform.read_wrdata(setting.folder / "ripple.txt", names)
+    # ripple at lock, every pump on
+    log = decks.run(ripple_deck(setting, lock), "ripple", setting.folder)
+    table = waveform.read_wrdata(setting.folder / "ripple.txt", RIPPLE_SAVED)
     stop = SOURCE_DELAY + RIPPLE_CYCLES * 8e-9
+    start = stop - RIPPLE_WINDOW * 8e-9
+    divided = spur_bench.divided_phase(
+        table["time"], table["v(ref_on)"], table["v(osc_on_div32)"], setting.vdd / 2, start, stop)
+    if abs(divided) > DIVIDED_PHASE_LIMIT:
+        raise spur_bench.SpurError(f"divided clock {divided:.1f} deg from the reference: not at lock")
+    pulses = sum(waveform.count_pulses(table["time"], table[name], setting.vdd / 2, start, stop)
+                 for name in ("v(up_on)", "v(dn_on)"))
+    if pulses:
+        raise spur_bench.SpurError(f"the dead-zone PFD passed {pulses} pulses at lock")
+    # the sensor's current flows from vc into the pump
+    delivered = -decks.read_measure(log, "frequency_pump_charge") / RIPPLE_WINDOW
+    print(f"divided_phase_deg = {divided:.2f}")
+    print(f"frequency_pump_fc_per_cycle = {delivered * 1e15:.4f}")
+    names = ["v(vtune_on)", "v(vtune_off)"]
     ripple, drift = spur_bench.periodic_ripple(
         table["time"], table[names[0]] - table[names[1]], spur_bench.REFERENCE_HZ, stop,
         RIPPLE_WINDOW)

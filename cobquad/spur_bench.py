@@ -222,6 +222,30 @@ def crossing_delay(reference_edge, sample_edge, source_time, lock_deg, slope_sig
     return first + turns * period - reference_edge
 
 
+def divided_phase(t, reference, divided, level, t_start, t_stop, period=REFERENCE_PERIOD):
+    """Mean phase in degrees of the reference's rising edges after div32's nearest rise.
+
+    Takes the reference's rises in [t_start, t_stop); positive when div32
+    leads, as in the loop bench. A reference rise with no div32 rise within
+    half a period raises, as does a window without a reference rise.
+    """
+    period = waveform.require_number(period, "period")
+    if period <= 0.0:
+        raise SpurError("period must be positive")
+    references = waveform.crossings(t, reference, level, "rise")
+    references = references[(references >= t_start) & (references < t_stop)]
+    dividers = waveform.crossings(t, divided, level, "rise")
+    if references.size == 0 or dividers.size == 0:
+        raise SpurError(f"{references.size} reference and {dividers.size} divided rises in the window")
+    phases = []
+    for edge in references:
+        nearest = dividers[np.argmin(np.abs(dividers - edge))]
+        if abs(edge - nearest) > period / 2:
+            raise SpurError(f"no divided rise within half a period of the reference edge at {edge:.4g} s")
+        phases.append(360.0 * (edge - nearest) / period)
+    return float(np.mean(phases))
+
+
 def spur_dbc(kvco_hz_per_v, ripple_v, frequency=REFERENCE_HZ):
     """Reference spur of narrowband FM from the ripple on vtune."""
     return waveform.fm_spur_dbc(kvco_hz_per_v, ripple_v, frequency)

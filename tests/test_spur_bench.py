@@ -243,3 +243,35 @@ def test_pulse_current_rejects_a_bad_width_or_charge():
         spur_bench.pulse_current("x", 1e-9)
     with pytest.raises(spur_bench.waveform.WaveformError):
         spur_bench.pulse_current(float("nan"), 1e-9)
+
+
+# divided clock against the reference
+
+def square(t, first_rise, period=8e-9, high=1.8):
+    """Logic square wave of 50% duty rising at first_rise + k period."""
+    return np.where(np.mod(t - first_rise, period) < period / 2, high, 0.0)
+
+
+def test_divided_phase_of_a_lagging_and_a_leading_div32():
+    t = np.arange(0.0, 26e-9, 5e-12)
+    reference = square(t, 2.15e-9)
+    # div32 0.2 ns after the reference: -9 deg of 8 ns, within the 5 ps grid
+    late = spur_bench.divided_phase(t, reference, square(t, 2.35e-9), 0.9, 10e-9, 26e-9)
+    assert late == pytest.approx(-9.0, abs=0.3)
+    # the other order: div32 0.4 ns before, +18 deg
+    early = spur_bench.divided_phase(t, reference, square(t, 1.75e-9), 0.9, 10e-9, 26e-9)
+    assert early == pytest.approx(18.0, abs=0.3)
+
+
+def test_divided_phase_without_edges_or_with_a_dead_divider_raises():
+    t = np.arange(0.0, 26e-9, 5e-12)
+    reference = square(t, 2.15e-9)
+    with pytest.raises(SpurError):
+        spur_bench.divided_phase(t, reference, np.zeros_like(t), 0.9, 10e-9, 26e-9)
+    # div32 running at half the rate: one reference edge finds none within half a period
+    with pytest.raises(SpurError):
+        spur_bench.divided_phase(t, reference, square(t, 2.15e-9, 16e-9), 0.9, 10e-9, 26e-9)
+    with pytest.raises(SpurError):
+        spur_bench.divided_phase(t, reference, square(t, 2.2e-9), 0.9, 30e-9, 40e-9)
+    with pytest.raises(spur_bench.waveform.WaveformError):
+        spur_bench.divided_phase(t, reference[:-1], square(t, 2.2e-9), 0.9, 10e-9, 26e-9)

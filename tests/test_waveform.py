@@ -445,6 +445,18 @@ def test_edge_spur_ignores_harmonic_and_drift():
     assert spur == pytest.approx(clean, abs=0.3)
 
 
+def test_edge_spur_under_a_settling_tail():
+    # the loop bench's window: 60 deg of 4 GHz (41.7 ps) decaying with the
+    # filter zero's 196 ns, from 256 ns after the step; an 8 fs ripple reads
+    # -80 dBc with it, and the tail alone lies far below
+    edges = modulated_edges(8e-15)
+    tail = 41.7e-12 * np.exp(-(edges + 256e-9) / 196e-9)
+    ripple, _ = edge_spur(edges + tail, 125e6)
+    assert ripple == pytest.approx(20 * np.log10(np.pi * 4e9 * 8e-15), abs=1.0)
+    alone, _ = edge_spur(modulated_edges(0.0) + tail, 125e6)
+    assert alone < ripple - 15.0
+
+
 def test_edge_spur_no_modulation():
     with pytest.raises(WaveformError, match="no time error"):
         edge_spur(modulated_edges(0.0), 125e6)
