@@ -6,7 +6,8 @@ voltages, a phase sweep of the detector, the detector around its lock point,
 the pump's offset against the tuning voltage with equal inputs, and every
 pump held at lock (the detector and its pump, the dead-zone PFD and the
 frequency pump, idle behind the dead zone) with the filter and the
-oscillator on vtune, which feeds the divider.
+oscillator on vtune. The divider takes the Q tap's sine as the sampler
+takes the I tap's.
 """
 
 import math
@@ -59,10 +60,9 @@ OFFSET_LEVELS = [0.7, 0.95, 0.3, 0.35, 0.8, 1.35, 1.5]
 NEIGHBOURS = ("ref_buf", "pulser", "sspd", "lpf", "bias", "coil", "vco_tank", "vco_bank",
               "vco_trim", "tap_buf", "phase_buf", "cml_div2", "cml2cmos", "tspc_div2",
               "pfd_dz", "fll_cp")
-# divider release before the first reference edge it meets (cycle 0 of the
-# lock-point run, cycle RELEASE_CYCLES of the ripple run): div32 first rises
-# some 0.7 ns later. Keep that rise after the buffered edge: a rise before
-# it leaves UP high for a whole cycle, which the dead zone passes.
+# divider release before the first reference edge: div32 first rises some
+# 0.7 ns later. Keep that rise after the buffered edge: a rise before it
+# leaves UP high for a whole cycle, which the dead zone passes.
 DIVIDER_LEAD = 0.4e-9
 # buffered reference's load besides the pulser (PFD clock, window counter and
 # wire), and the PFD's share of it, its clock pin (1.8 fF in the kit's
@@ -150,10 +150,12 @@ def common_subcircuits(setting):
 
 
 def frequency_subcircuit(setting):
-    """Divider on the Q tap's sine, dead-zone PFD and frequency pump, for the lock-point run.
+    """Divider on the Q tap's sine, dead-zone PFD and frequency pump, as in lock.
 
     The Q tap reaches the divider as the I tap reaches the sampler, through the
-    tap buffer's output resistance.
+    tap buffer's output resistance, so div32 holds its phase to the reference
+    as in lock; the ripple run's free-running oscillator lies up to 7% off
+    4 GHz at band 8.
     """
     vdd = setting.vdd
     common = vdd - TAP_BELOW_VDD
@@ -207,13 +209,8 @@ Xsspd vdd 0 tap_p tap_n sample sample_b pump_en gain0 gain1 en ib_sspd out sspd
 """
 
 
-def oscillator_block(setting, prefix, vtune, divider=None):
-    """qvco at the band, trim at the code before trim, with its buffers and their loads.
-
-    With `divider` the Q tap feeds the divider, held in reset by that net,
-    and its outputs are PREFIX_div16, PREFIX_div32; otherwise a capacitor stands
-    for the divider's input.
-    """
+def oscillator_block(setting, prefix, vtune):
+    """qvco at the band, trim at the code before trim, with its buffers and their loads."""
     vdd = setting.vdd
     phase_buffers = setting.has_cell("phase_buf")
     used = {"ib_vco_i": f"{prefix}_ib_i", "ib_vco_q": f"{prefix}_ib_q",
@@ -222,8 +219,6 @@ def oscillator_block(setting, prefix, vtune, divider=None):
         used[f"ib_tap_{tank}"] = f"{prefix}_ib_tap_{tank}"
         if phase_buffers:
             used[f"ib_phase_{tank}"] = f"{prefix}_ib_phase_{tank}"
-    if divider:
-        used["ib_div"] = f"{prefix}_ib_div"
     lines = [bias_block(f"{prefix}_bias", used)]
     codes = " ".join(f"{prefix}_b{k}" for k in range(4))
     trims = " ".join(f"{prefix}_t{k}" for k in range(iq_search.BITS))
@@ -239,16 +234,7 @@ def oscillator_block(setting, prefix, vtune, divider=None):
         tap = f"{prefix}_tap_{tank}"
         lines.append(f"X{tap} vdd 0 {p} {n} {tap}_p {tap}_n {prefix}_ib_tap_{tank} "
                      f"{prefix}_vswing tap_buf")
-        if divider and tank == "q":
-            lines.append(f"X{prefix}_divider vdd 0 {tap}_p {tap}_n {prefix}_ib_div {divider} "
-                         f"{prefix}_div8 {prefix}_div16 {prefix}_div32 {prefix}_div64 divider")
-            lines.append(f"* wire to the PFD and the window counter\n"
-                         f"C{prefix}_div16 {prefix}_div16 0 8f\nC{prefix}_div32 {prefix}_div32 0 10f\n"
-                         f"C{prefix}_div64 {prefix}_div64 0 25f")
-            lines.append(f"* wire from the tap\nC{tap}_p {tap}_p 0 10f\nC{tap}_n {tap}_n 0 10f")
-        else:
-            lines.append(f"* sampler or divider input\nC{tap}_p {tap}_p 0 40f\n"
-                         f"C{tap}_n {tap}_n 0 40f")
+        lines.append(f"* sampler or divider input\nC{tap}_p {tap}_p 0 40f\nC{tap}_n {tap}_n 0 40f")
         phase = f"{prefix}_phase_{tank}"
         if phase_buffers:
             lines.append(f"X{phase} vdd 0 {p} {n} {phase}_p {phase}_n {prefix}_ib_phase_{tank} "
@@ -464,29 +450,16 @@ def measure_offsets(setting):
 
 # ripple at lock
 
-def frequency_block(setting, suffix, release):
-    """Divider released at `release`, dead-zone PFD on the buffered reference and
-    div32, and the frequency pump into vc.
-
-    Dead zone and guard on, as in lock; the pump's terminals cross as in the
-    top cell, since the oscillator's gain is negative. A 0 V source senses
-    what the pump delivers into vc.
-    """
+def frequency_block(setting, suffix):
+    """Divider, dead-zone PFD and frequency pump as in the lock-point run, pumping into vc
+    through a 0 V sensor."""
     vdd = setting.vdd
     x = suffix
-    return f"""* divider held in reset until just before reference cycle {RELEASE_CYCLES}
+    release = SOURCE_MIDPOINT - DIVIDER_LEAD
+    return f"""* divider held in reset until just before the first reference edge
 Vdivider_{x} divider_reset_{x} 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 0.1e-9:.4e} 0)
-Vbypass_{x} bypass_{x} 0 0
-Vguard_{x} guard_{x} 0 {vdd}
-Vclear_{x} clear_{x} 0 0
-Xpfd_{x} vdd 0 ref_{x} osc_{x}_div32 osc_{x}_div16 bypass_{x} guard_{x} clear_{x} up_{x} dn_{x}
-+ flag_{x} activity_{x} pfd_dz
-* wire, and the sequencer's inputs
-Cup_{x} up_{x} 0 5f
-Cdn_{x} dn_{x} 0 5f
-Cflag_{x} flag_{x} 0 5f
-Cactivity_{x} activity_{x} 0 5f
-Xfll_{x} vdd 0 dn_{x} up_{x} en_{x} ib_fll_{x} fll_out_{x} fll_cp
+Xfrequency_{x} vdd ref_{x} phase_{x} divider_reset_{x} ib_div_{x} ib_fll_{x} en_{x} fll_out_{x}
++ spur_frequency
 Vfll_{x} vc_{x} fll_out_{x} 0
 """
 
@@ -495,19 +468,17 @@ def filter_block(setting, suffix, phase, enable):
     """Bias, detector at the phase, filter and oscillator on vtune, all named by suffix.
 
     With `enable` the detector's pump and the frequency pump run as in lock;
-    without, neither is in the copy, nor the divider, and a capacitor stands
-    for the divider's input.
+    without, neither is in the copy, nor the divider.
     """
     vdd = setting.vdd
     g0, g1 = gain_levels(GAIN_CODE, vdd)
     release = SOURCE_DELAY + RELEASE_CYCLES * 8e-9 - 2e-9
-    divider_release = SOURCE_MIDPOINT + RELEASE_CYCLES * 8e-9 - DIVIDER_LEAD
     x = suffix
     used = {"ib_sspd": f"ib_sspd_{x}", "ib_pulser": f"ib_pulser_{x}", "vpre_low": f"vpre_low_{x}",
             "vpre_mid": f"vpre_mid_{x}", "vpre_high": f"vpre_high_{x}"}
     detector = "spur_detector"
     if enable:
-        used["ib_fll"] = f"ib_fll_{x}"
+        used.update({"ib_div": f"ib_div_{x}", "ib_fll": f"ib_fll_{x}"})
         detector = "spur_detector_pfd"
     return f"""{bias_block(f"bias_{x}", used)}
 Ven_{x} en_{x} 0 {vdd if enable else 0}
@@ -515,11 +486,11 @@ Vg0_{x} g0_{x} 0 {g0}
 Vg1_{x} g1_{x} 0 {g1}
 Vphase_{x} phase_{x} 0 {math.radians(phase):.6f}
 Xdet_{x} vdd vc_{x} g0_{x} g1_{x} en_{x} ib_pulser_{x} ib_sspd_{x} phase_{x} ref_{x} {detector}
-{frequency_block(setting, x, divider_release) if enable else ""}* presets released
+{frequency_block(setting, x) if enable else ""}* presets released
 Vhold_{x} hold_{x} 0 0
 Xlpf_{x} vdd 0 vc_{x} vtune_{x} hold_{x} hold_{x} hold_{x} vpre_low_{x} vpre_mid_{x} vpre_high_{x} lpf
 * oscillator on vtune: its varactors are the filter's last capacitor
-{oscillator_block(setting, f"osc_{x}", f"vtune_{x}", f"divider_reset_{x}" if enable else None)}
+{oscillator_block(setting, f"osc_{x}", f"vtune_{x}")}
 * start-up hold, a fixture: keeps vc at the locked voltage while the bias and
 * the oscillator start, and opens 2 ns before reference cycle {RELEASE_CYCLES}
 Vlock_{x} vlock_{x} 0 {VTUNE_LOCK}
@@ -530,7 +501,7 @@ Shold_{x} vc_{x} vlock_{x} release_{x} 0 start_hold
 
 
 RIPPLE_SAVED = ["v(vtune_on)", "v(vtune_off)", "v(vc_on)", "v(vc_off)", "v(ref_on)",
-                "v(osc_on_div32)", "v(up_on)", "v(dn_on)"]
+                "v(xfrequency_on.div32)", "v(xfrequency_on.up)", "v(xfrequency_on.dn)"]
 
 
 def ripple_deck(setting, phase):
@@ -613,11 +584,12 @@ def main():
     stop = SOURCE_DELAY + RIPPLE_CYCLES * 8e-9
     start = stop - RIPPLE_WINDOW * 8e-9
     divided = spur_bench.divided_phase(
-        table["time"], table["v(ref_on)"], table["v(osc_on_div32)"], setting.vdd / 2, start, stop)
+        table["time"], table["v(ref_on)"], table["v(xfrequency_on.div32)"], setting.vdd / 2,
+        start, stop)
     if abs(divided) > DIVIDED_PHASE_LIMIT:
         raise spur_bench.SpurError(f"divided clock {divided:.1f} deg from the reference: not at lock")
     pulses = sum(waveform.count_pulses(table["time"], table[name], setting.vdd / 2, start, stop)
-                 for name in ("v(up_on)", "v(dn_on)"))
+                 for name in ("v(xfrequency_on.up)", "v(xfrequency_on.dn)"))
     if pulses:
         raise spur_bench.SpurError(f"the dead-zone PFD passed {pulses} pulses at lock")
     # the sensor's current flows from vc into the pump
