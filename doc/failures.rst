@@ -151,6 +151,26 @@ Ripple run off lock at a 10 ps step
    charges by at most 0.16 fC. The ripple run stays at 5 ps; only the sweep,
    which just brackets the lock point, runs at 10 ps.
 
+Spur bench off lock once the PFD loaded the reference
+   The dead-zone PFD clocks on the buffered reference. Added to the ripple
+   run alone, beside the 15 fF that stood for its clock pin, the window
+   counter and the wire, it moved the sampling edge: the pump-on copy's
+   vtune ramped 717 uV a cycle and the spur read -62.6 dBc at tt. With its
+   4.8 fF share (clock pin and own wire) taken out of that capacitor in the
+   ripple run alone, vtune ramped -112 uV a cycle and the spur read -84.9
+   dBc. The lock point moves by about 1 deg with the reference's load, and
+   the ripple at lock by a factor of two with 0.5 fF of it. The lock-point
+   run now holds the same divider, PFD and frequency pump as the ripple run:
+   -24 uV a cycle and -79.6 dBc (spur runs of 2026-12-22).
+
+Divided clock walked off the reference at ss
+   Fed from the ripple run's own oscillator, which runs free at band 8 and
+   0.8 V, 3.74 GHz at ss, div32 lay 41 deg behind the reference over the
+   window and gained 25 deg a cycle, toward the dead zone's edge. Both runs
+   now drive the divider from the Q tap's sine, through the tap buffer's
+   output resistance as the sampler's I tap, so div32 holds its phase as in
+   lock: -20.7, -9.8 and -0.6 deg at tt, ss and ff.
+
 Detector gain followed the corner, not R1
    gain x R1 was 15.2, 20.1 and 23.6 V/rad at ss, tt and ff. Slow sampling
    edges lost 18 to 28% of the sampled slope, the 1/1 pair did not track the

@@ -670,3 +670,123 @@ schematic, detector extracted). Three tries have not found the rest:
 The model's fitted start takes up the difference, so ``model_error_pct``
 does not carry it; it stays listed (``loop-start-offset``).
 
+
+Reference spur
+--------------
+
+The specification's reference-spur row comes from the spur bench
+(``benches/spur.py``): the ripple on vtune at lock, read as narrowband FM
+through the oscillator's measured gain. The bench holds every pump as it
+stands in lock. Its lock-point run and its ripple run carry the same
+frequency path beside the detector: the divider on the Q tap's sine (through
+the tap buffer's 200 ohm, as the sampler takes the I tap), the dead-zone PFD
+on the buffered reference and div32 with the dead zone and the guard on, and
+the frequency pump on vc with its enable high. The lock point is then where
+the detector's charge cancels what the idle frequency pump delivers, and the
+PFD's clock pin loads the reference in both runs alike. The ripple run fails
+if div32 lies more than 45 deg from the buffered reference or if the dead
+zone passes a pulse. It prints two figures for the frequency path:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``divided_phase_deg``
+     - div32's lead on the buffered reference edge, mean over the ripple window
+   * - ``frequency_pump_fc_per_cycle``
+     - charge the frequency pump delivers into vc a cycle, over the same window
+
+Spur runs of 2026-12-22 (``signoff sim signoff/cobquad.toml spur``, one
+corner a run, schematic with the detector extracted; ``signoff/sspd.toml``
+gives the same figures at each corner). Without the frequency path, tt is a
+run of the same day and ss and ff are the row's figures before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spur without the frequency path (dBc)
+     - Spur (dBc)
+     - Ripple (uV)
+     - Frequency pump (fC a cycle)
+     - div32 (deg)
+     - CPU (min)
+   * - tt
+     - -79.2
+     - -79.6
+     - 91.1
+     - -0.035
+     - -20.7
+     - 4.6
+   * - ss
+     - -79.3
+     - -79.8
+     - 113.7
+     - -0.067
+     - -9.8
+     - 4.6
+   * - ff
+     - -83.5
+     - -83.8
+     - 54.2
+     - 0.003
+     - -0.6
+     - 4.9
+
+The idle frequency pump delivers a few hundredths of a fC a cycle. With the
+PFD's load on the reference, which moves the lock point by 1.1 deg at tt,
+the row moves by 0.3 to 0.5 dB. The bench's CPU doubled (2.0 min at tt
+without the frequency path, with fewer runs beside it on the same machine):
+the PFD's logic cells and the divider run in both decks at the 5 ps step.
+
+Against the loop's own spur
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench reads -57.9, -59.2 and -58.2 dBc at tt, ss and ff
+(``loop_spur_dbc``, loop runs of 2026-12-22 at c8ab521), some 20 dB above
+the row. Two causes make that difference, and the measure is not one: on
+synthetic edge trains ``edge_spur`` reads an 8 fs ripple (-80.0 dBc) at
+-79.7 dBc under the loop's 60 deg tail decaying with the filter zero's
+196 ns, and the tail alone far below it (``tests/test_waveform.py``).
+
+First, the sampler reaches the tank through the I tap buffer and moves the
+oscillator's phase directly. Its switch holds from 0.23 ns after the
+buffered reference edge and tracks from 4.25 ns; while it holds the
+oscillator runs about 80 ppm slower, and the output's time error steps by
+110 to 140 fs at each switching edge (open-loop run at tt below, 250 to
+270 fs peak to peak over a cycle). The spur bench reads vtune alone and
+cannot see it. Diagnostic runs of the loop bench's deck,
+outside CI, with both pumps' enables low and the sampler still switching,
+read over the last 10 reference periods of 200 ns and over the 10 before the
+last 40 ns; the table gives the higher:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Open-loop run
+     - Spur from the output's crossings (dBc)
+   * - reference on, tt, ss, ff
+     - -61.6, -62.6, -61.0
+   * - the same at a 5 ps step, tt
+     - -61.6
+   * - sampler's inputs on a quiet level, the tap loaded by 50 fF instead, tt, ss, ff
+     - -100.5, -82.8, -88.8
+   * - PFD's clock input grounded, tt
+     - -61.6
+   * - reference held low, divider running, tt
+     - -105.7
+
+Second, the loop is still settling over its judged cycles. C1 drifts with a
+net charge of -3.7, -4.5 and -2.8 fC a cycle at tt, ss and ff, and the vtune
+ripple that this leaves, 481, 373 and 487 uV, reads -64.9, -68.7 and
+-65.6 dBc as FM. Earlier in the same runs, where the net charge crosses zero
+(10-cycle windows ending 28 to 30 cycles after the first edge), vtune's
+ripple falls to 80, 141 and 67 uV: -80.5, -77.1 and -82.8 dBc, within 3 dB
+of the spur bench. The output's own figure stays at -58 to -62 dBc in every
+window, the sampler's floor.
+
+So the row covers the vtune path only. At lock the chip's reference spur is
+set by the sampler's pull on the tank, about -62 dBc at every corner, well inside the
+specification's -40 dBc; a closed loop at lock would add the vtune path's
+-80 dBc to it.
