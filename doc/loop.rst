@@ -756,10 +756,10 @@ buffered reference edge and tracks from 4.25 ns; while it holds the
 oscillator runs about 80 ppm slower, and the output's time error steps by
 110 to 140 fs at each switching edge (open-loop run at tt below, 250 to
 270 fs peak to peak over a cycle). The spur bench reads vtune alone and
-cannot see it. Diagnostic runs of the loop bench's deck,
-outside CI, with both pumps' enables low and the sampler still switching,
-read over the last 10 reference periods of 200 ns and over the 10 before the
-last 40 ns; the table gives the higher:
+cannot see it. Diagnostic runs of the loop bench's deck at 10 ps, outside CI,
+with both pumps' enables low and the sampler still switching, read over the
+last 10 reference periods of 200 ns and over the 10 before the last 40 ns;
+the table gives the higher:
 
 .. list-table::
    :header-rows: 1
@@ -783,10 +783,10 @@ ripple that this leaves, 481, 373 and 487 uV, reads -64.9, -68.7 and
 -65.6 dBc as FM. Earlier in the same runs, where the net charge crosses zero
 (10-cycle windows ending 28 to 30 cycles after the first edge), vtune's
 ripple falls to 80, 141 and 67 uV: -80.5, -77.1 and -82.8 dBc, within 3 dB
-of the spur bench. The output's own figure stays at -58 to -62 dBc in every
-window, the sampler's floor.
+of the spur bench. The output's own figure does not follow: over those
+windows it reads -60.8, -61.3 and -60.4 dBc, the sampler's floor.
 
 So the row covers the vtune path only. At lock the chip's reference spur is
-set by the sampler's pull on the tank, about -62 dBc at every corner, well inside the
-specification's -40 dBc; a closed loop at lock would add the vtune path's
--80 dBc to it.
+set by the sampler's pull on the tank, about -62 dBc at every corner, well
+inside the specification's -40 dBc; the vtune path's -80 dBc adds little to
+it.
