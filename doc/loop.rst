@@ -739,6 +739,9 @@ PFD's load on the reference, which moves the lock point by 1.1 deg at tt,
 the row moves by 0.3 to 0.5 dB. The bench's CPU doubled (2.0 min at tt
 without the frequency path, with fewer runs beside it on the same machine):
 the PFD's logic cells and the divider run in both decks at the 5 ps step.
+Of the lock-point run's 58 s at tt, the PFD takes about 31, the divider 15
+and the frequency pump 5 (that deck run again with each left out, outside
+CI).
 
 Against the loop's own spur
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
