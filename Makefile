@@ -40,20 +40,36 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
+# one bench at one corner through signoff, printed as it runs, then its plot and a
+# plain verdict: a missed row is a result, and the target fails only when the run
+# broke (no table for the plot, a bench that exited with an error, a row with no
+# value that signoff/pending does not list). $(1) bench, $(2) corner, $(3) plot
+# kind, $(4) table in the run's folder, $(5) figure. SIM_OPTIONS passes signoff sim's
+# own options, such as -j 1 on a shared machine.
+SIM_OPTIONS ?=
+define bench_with_plot
+	@mkdir -p build
+	{ $(SIGNOFF) sim signoff/cobquad.toml $(1) --corner $(2) $(SIM_OPTIONS); echo $$? > build/$(1)-$(2).status; } \
+	  2>&1 | tee build/$(1)-$(2).log
+	@if test -f $(BUILD)/cobquad.sim.$(1)/spec/$(1)/$(2)/$(4); then \
+	  $(PYTHON) -m cobquad.plots $(3) $(BUILD)/cobquad.sim.$(1)/spec/$(1)/$(2)/$(4) $(PLOTS)/$(5) \
+	  && echo "== $(1) $(2): plot $(PLOTS)/$(5)"; fi
+	@$(PYTHON) -m cobquad.run_verdict "$(1) $(2)" --design cobquad --pending signoff/pending \
+	  --log build/$(1)-$(2).log --status build/$(1)-$(2).status \
+	  --require $(BUILD)/cobquad.sim.$(1)/spec/$(1)/$(2)/$(4)
+endef
+
 # transistor loop at typical, with its lock plot
 loop: setup layout
-	$(SIGNOFF) sim signoff/cobquad.toml loop --corner tt
-	$(PYTHON) -m cobquad.plots lock $(BUILD)/cobquad.sim.loop/spec/loop/tt/lock.csv $(PLOTS)/lock.png
+	$(call bench_with_plot,loop,tt,lock,lock.csv,lock.png)
 
 # tuning curves at typical, with their plot
 vco: setup layout
-	$(SIGNOFF) sim signoff/cobquad.toml vco --corner tt
-	$(PYTHON) -m cobquad.plots tuning $(BUILD)/cobquad.sim.vco/spec/vco/tt/tuning.csv $(PLOTS)/tuning.png
+	$(call bench_with_plot,vco,tt,tuning,tuning.csv,tuning.png)
 
 # random jitter estimate at the slow corner, with its phase noise plot
 jitter: setup layout
-	$(SIGNOFF) sim signoff/cobquad.toml jitter --corner ss
-	$(PYTHON) -m cobquad.plots phase-noise $(BUILD)/cobquad.sim.jitter/spec/jitter/ss/phase_noise.csv $(PLOTS)/phase_noise.png
+	$(call bench_with_plot,jitter,ss,phase-noise,phase_noise.csv,phase_noise.png)
 
 # loop parameters of each corner for the logic bench: the model bench's run with every
 # band's settled curve merged in, written to cobquad/parameters/CORNER.json. A missed row
