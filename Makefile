@@ -72,13 +72,14 @@ jitter: setup layout
 	$(call bench_with_plot,jitter,ss,phase-noise,phase_noise.csv,phase_noise.png)
 
 # loop parameters of each corner for the logic bench: the model bench's run with every
-# band's settled curve merged in, written to cobquad/parameters/CORNER.json. A missed row
-# still leaves the run's parameters, so the run is judged by its file.
+# band's settled curve merged in, moved by the whole cell's load, and the corner's I/Q
+# step, written to cobquad/parameters/CORNER.json. A missed row still leaves the run's
+# parameters, so the run is judged by its file.
 model-parameters: setup layout
 	@for corner in tt ss ff; do \
 	  run=$(BUILD)/cobquad.sim.model/spec/model/$$corner; \
 	  curves=build/model-parameters/curves_$$corner.json; \
-	  $(SIGNOFF) sim signoff/cobquad.toml model --corner $$corner; \
+	  $(SIGNOFF) sim signoff/cobquad.toml model --corner $$corner $(SIM_OPTIONS); \
 	  test -f $$run/loop_parameters.json || exit 1; \
 	  $(PYTHON) -m cobquad.block_measure curves --corner $$corner --run $$run --curves $$curves || exit 1; \
 	  $(PYTHON) -m cobquad.block_measure record --corner $$corner --run $$run --curves $$curves \

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cobquad import decks, iq_search, pfd_bench, waveform
+from cobquad import decks, iq_search, pfd_bench, waveform, whole_cell
 from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels
 
 REFERENCE_HZ = 125e6
@@ -1712,8 +1712,18 @@ def measure_all_curves(setting, levels=TUNING_LEVELS):
     return curves
 
 
+# seven-bit trim's step a code by corner, which the model bench does not measure:
+# the error after the trim against the error before, a least-squares fit over
+# codes 17 to 97 of the iq runs of 2026-12-22 (I/Q bench, section Results)
+IQ_TRIM_STEP_DEG = {"tt": 0.36, "ss": 0.45, "ff": 0.33}
+
+
 def record(run_file, curves, corner, command, date):
-    """A model bench's parameters with every band's curve merged in, as JSON text."""
+    """A model bench's parameters with every band's curve and the corner's I/Q step, as JSON text.
+
+    The curves come from the oscillator block; each is moved by the whole cell's
+    load that the model bench found (loaded_shift_ppm), as the bench moves its own.
+    """
     if not Path(run_file).is_file():
         raise failure(f"{run_file}: no such file; run the model bench first")
     parameters = LoopParameters.from_json(Path(run_file).read_text())
@@ -1722,10 +1732,21 @@ def record(run_file, curves, corner, command, date):
     missing = sorted(set(range(BANDS)) - set(curves))
     if missing:
         raise failure(f"no curve for bands {missing}")
+    if corner not in IQ_TRIM_STEP_DEG:
+        raise failure(f"no I/Q trim step recorded for corner {corner}")
+    shift_ppm = parameters.extra.get("loaded_shift_ppm")
+    if not isinstance(shift_ppm, (int, float)) or not math.isfinite(shift_ppm):
+        raise failure(f"{run_file} holds no whole-cell load (loaded_shift_ppm)")
     parameters.extra = dict(parameters.extra)
     parameters.extra["bench_tuning_curves"] = {str(b): c for b, c in parameters.tuning_curves.items()}
-    parameters.tuning_curves = {int(band): [[float(v), float(f)] for v, f in curve]
-                                for band, curve in sorted(curves.items())}
+    block = {int(band): [[float(v), float(f)] for v, f in curve]
+             for band, curve in sorted(curves.items())}
+    parameters.tuning_curves = whole_cell.shifted_curves(block, 1.0 + shift_ppm * 1e-6)
+    parameters.iq_trim_step_deg = IQ_TRIM_STEP_DEG[corner]
+    parameters.extra["recorded"] = (
+        "every band's curve from the oscillator block, moved by loaded_shift_ppm; "
+        "iq_trim_step_deg from the iq runs of 2026-12-22 (I/Q bench, section Results); "
+        "iq_raw_deg and iq_detector_offset_deg are the defaults")
     parameters.source = "schematic"
     parameters.run = f"{command}, {date}"
     return parameters.to_json() + "\n"

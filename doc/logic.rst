@@ -291,9 +291,7 @@ recorded parameters of a corner through the pins of ``cobquad.pins``. Every
 16 ns it reads the logic's pins, advances the model, drives ref_ck and div64
 at the edge times that the model returns, and sets flag, activity and qed_out
 to the model's levels at the end of the step. The recorded parameters give
-the I/Q step of the five-bit trim; the bench gives the model a quarter of it
-for each code of the seven-bit trim, whose two added bits lie below the old
-LSB. The bench top records when the
+the seven-bit trim's I/Q step of their corner. The bench top records when the
 logic's pins last changed, so step lengths are timed on div64's own edges.
 Whenever the logic enters step 3 the bench copies the model as it stands and
 runs the model's own step 3 on the copy. The bench also records each level it

@@ -819,7 +819,7 @@ def parameters_json(corner="tt"):
                   dead_zone_up_deg=193.0, dead_zone_dn_deg=191.0, passed_charge_up_c=0.8e-12,
                   passed_charge_dn_c=0.1e-12, flag_up_deg=106.0, flag_dn_deg=90.0, r1_ohm=6.8e3,
                   c1_f=40e-12, c2_f=0.52e-12, r3_ohm=1e3, c3_f=0.21e-12, preset_v=(0.6, 0.9, 1.2),
-                  window_v=(0.3, 1.5), run="bench run")
+                  window_v=(0.3, 1.5), run="bench run", extra={"loaded_shift_ppm": -2000.0})
     return LoopParameters(**values).to_json()
 
 
@@ -832,11 +832,48 @@ def test_record_merges_every_band_and_names_its_run(tmp_path):
     text = bm.record(run, curves, "tt", "make model-parameters", "2026-12-20")
     recorded = LoopParameters.from_json(text)
     assert sorted(recorded.tuning_curves) == list(range(16))
-    assert recorded.tuning_curves[5] == [[0.3, 4.15e9], [1.5, 3.85e9]]
+    # block curves moved by the whole cell's -2000 ppm
+    (low, low_hz), (high, high_hz) = recorded.tuning_curves[5]
+    assert (low, high) == (0.3, 1.5)
+    assert (low_hz, high_hz) == pytest.approx((4.15e9 * 0.998, 3.85e9 * 0.998), rel=1e-12)
     assert recorded.extra["bench_tuning_curves"] == {"7": [[0.6, 4.1e9], [1.2, 3.95e9]]}
     assert recorded.run == "make model-parameters, 2026-12-20"
     assert recorded.source == "schematic"
     assert recorded.detector_gain_a_per_rad == 2.7e-6
+
+
+def test_record_takes_the_corners_seven_bit_trim_step(tmp_path):
+    from cobquad.loop_parameters import LoopParameters
+
+    curves = {band: [[0.3, 4.3e9], [1.5, 4.0e9]] for band in range(16)}
+    steps = {}
+    for corner in ("ss", "tt", "ff"):
+        run = tmp_path / f"{corner}.json"
+        run.write_text(parameters_json(corner))
+        text = bm.record(run, curves, corner, "make model-parameters", "2026-12-22")
+        steps[corner] = LoopParameters.from_json(text).iq_trim_step_deg
+    assert steps == {"tt": 0.36, "ss": 0.45, "ff": 0.33}
+
+
+def test_record_rejects_a_run_without_the_whole_cell_load(tmp_path):
+    from cobquad.loop_parameters import LoopParameters
+
+    curves = {band: [[0.3, 4.3e9], [1.5, 4.0e9]] for band in range(16)}
+    run = tmp_path / "loop_parameters.json"
+    for extra in ({}, {"loaded_shift_ppm": "garbled"}, {"loaded_shift_ppm": float("nan")}):
+        parameters = LoopParameters.from_json(parameters_json())
+        parameters.extra = extra
+        run.write_text(parameters.to_json())
+        with pytest.raises(SimulationError):
+            bm.record(run, curves, "tt", "make model-parameters", "2026-12-22")
+
+
+def test_record_rejects_a_corner_without_a_trim_step(tmp_path):
+    run = tmp_path / "loop_parameters.json"
+    run.write_text(parameters_json("hot"))
+    curves = {band: [[0.3, 4.3e9], [1.5, 4.0e9]] for band in range(16)}
+    with pytest.raises(SimulationError):
+        bm.record(run, curves, "hot", "make model-parameters", "2026-12-22")
 
 
 def test_record_rejects_a_missing_band_and_another_corner(tmp_path):

@@ -16,24 +16,12 @@ STEP_S = 16e-9
 REG_CLOCK_NS = 20
 
 
-# codes of the seven-bit trim to one of the five-bit trim that the parameters were
-# recorded with: the two bits added lie below its LSB
-TRIM_CODES_A_RECORDED_STEP = 4
-
-
 def make_loop(corner, reference_hz, **changes):
-    """The acquisition model at one corner's recorded parameters, with any changes named.
-
-    The recorded I/Q step is a five-bit code's; the model takes a seven-bit
-    code's, a quarter of it.
-    """
+    """The acquisition model at one corner's recorded parameters, with any changes named."""
     from cobquad.acquisition import AcquisitionModel
     from cobquad.loop_parameters import LoopParameters
 
-    recorded = LoopParameters.for_corner(corner)
-    parameters = dataclasses.replace(
-        recorded, iq_trim_step_deg=recorded.iq_trim_step_deg / TRIM_CODES_A_RECORDED_STEP,
-        **changes)
+    parameters = dataclasses.replace(LoopParameters.for_corner(corner), **changes)
     return AcquisitionModel(parameters, reference_hz=reference_hz, seed=1), parameters
 
 
