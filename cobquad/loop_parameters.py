@@ -1,8 +1,9 @@
 """Block figures that the loop model runs on, measured at one corner.
 
 The model bench measures them on transistors at its corner and writes them
-as JSON beside its run; the files under cobquad/parameters/ are copies of
-such runs for the logic bench, which has no corner of its own.
+as JSON beside its run. The files under cobquad/parameters/ are generated
+from such runs by `make model-parameters` (cobquad.block_measure record) for
+the logic bench, which has no corner of its own.
 """
 
 import json

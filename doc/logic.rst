@@ -318,7 +318,7 @@ cannot go stale.
        against the detector's figures, a trim search of 384 logic cycles
        with lock low throughout, lock first high in step 6, no lol or
        ref_fail, lock held. ``startup_tt`` runs with a raw I/Q error of
-       1.3 deg in place of the recorded 0, so that its trim, 53, lies off
+       1.3 deg in place of the recorded 0, so that its trim, 61, lies off
        the centre code
    * - ``reference_121_875``, ``_128_125``
      - the same at the ends of the reference range (tt)
@@ -337,15 +337,16 @@ cannot go stale.
        ref_fail, ends in step 2 with the pumps off; when it returns the loop
        relocks and ref_fail clears
    * - ``reference_step_small``
-     - continues: the same as ``reference_step`` for a 0.2% step, to
-       125.25 MHz, after which the loop slips with the flag set and no latch
-       event
+     - continues: the same as ``reference_step`` for a 0.3% step, to
+       125.375 MHz, after which the loop slips with the flag set and no latch
+       event; on the tt parameters recorded on 2026-12-22 a 0.2% step holds
+       lock
    * - ``reference_135`` (ss), ``_145`` (tt)
      - from reset, a reference that the corner's curves put above band 0 at
        the mid preset (checked first): ref_fail set, no lock, the search
        repeats
    * - ``reference_135_tt``
-     - the same at tt, where band 0 reaches 137.6 MHz: the loop locks and no
+     - the same at tt, where band 0 reaches 136.9 MHz: the loop locks and no
        ref_fail is raised. Four checks fail and are listed misses: with no
        time base but the bands' reach, a reference between 128.125 MHz and
        the top band's reach is not flagged
@@ -353,9 +354,12 @@ cannot go stale.
      - the same below band 15 at tt: the search ends at band 15 with the count
        above 256 at both presets
    * - ``reference_121_875_ff``
-     - start-up at ff with 121.875 MHz, where band 15 is still fast at the mid
-       preset and in reach at the high one: the search counts it again, keeps
-       it and the loop locks with no ref_fail
+     - start-up at ff with 121.875 MHz, where band 15 counts 255.9 at the mid
+       preset, so the search may keep band 14 or 15
+   * - ``reference_121_125_ff``
+     - start-up at ff with 121.125 MHz, below the reference range, where band
+       15 is still fast at the mid preset and in reach at the high one: the
+       search counts it again, keeps it and the loop locks with no ref_fail
    * - ``reference_absent``
      - no reference from reset: ref_fail within 12 us, step 2 reached, pumps
        off, preset held
@@ -418,11 +422,15 @@ as soon as the latch reads clear, a few logic cycles after the upset.
 Results
 -------
 
-The run of 2026-12-22 at 01:26 UTC, ``signoff sim signoff/cobquad.toml logic
---corner tt -j 1``, ran every case of the cocotb bench and the reset test on
-the RTL and on Yosys's gates in 0.83 CPU minutes (50 s wall), on the recorded
-corner parameters (``cobquad/parameters``) with the bench's seven-bit I/Q
-step. The figures come from the model.
+The run of 2026-12-22 at 04:05 UTC, ``signoff sim signoff/cobquad.toml logic
+--corner tt -j 1 --out /tmp/runs/plant/logic_tt_recount``, ran every case of
+the cocotb bench and the reset test on the RTL and on Yosys's gates in 0.86 CPU
+minutes (51 s wall). Its plant is the parameter set recorded on 2026-12-22
+(``cobquad/parameters``): the model bench at tt, ss and ff on the current
+schematics with the detector extracted, every band's curve moved by the whole
+cell's load (-1943, -1990 and -1863 ppm), and the seven-bit trim's step of
+each corner from the iq runs of 2026-12-22 (0.36, 0.45 and 0.33 deg a code).
+The figures come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -430,39 +438,56 @@ step. The figures come from the model.
    * - Figure
      - Value
    * - Checks
-     - 205
+     - 221
    * - Failures
      - 0
    * - Listed misses
-     - 4, all of ``reference_135_tt``
+     - 4, all of ``reference_135_tt``: band 0 reaches 136.9 MHz at the mid
+       preset at tt
    * - Unknown outputs after reset, RTL and gates
      - 0 and 0
-   * - Lock at tt, from reset, after the trim search
-     - 163.1 us
+   * - Lock from reset, after the trim search, at tt, ss and ff
+     - 163.4, 167.5 and 163.1 us
+   * - Band search at ff, 121.875 and 121.125 MHz
+     - band 15 both, the second after a count at the high preset; lock at
+       162.9 and 169.4 us
    * - Trim search
-     - 384 logic cycles, lock low throughout; trim 53 at tt with 1.3 deg of
-       raw I/Q error, 64 with the recorded 0
+     - 384 logic cycles, lock low throughout; trim 61 at tt with 1.3 deg of
+       raw I/Q error, 64 at ss and ff with the recorded 0
    * - Requalification after an upset (tt)
      - 0.42 us, lock low for 42 reference cycles
    * - Relock after a second upset within 1024 cycles (tt)
      - 3.01 us, trim kept
    * - Relock after a 126.25 MHz step (tt)
-     - 1.84 us, trim kept; the flag's run ends the lock before a second latch
-       event does
-   * - Relock after a 125.25 MHz step (tt)
-     - 2.83 us, trim kept
+     - 1.84 us, trim kept; back in step 3 0.40 us after the step
+   * - Relock after a 125.375 MHz step (tt)
+     - 2.40 us, trim kept; back in step 3 0.94 us after the step, with the
+       flag high for 19% of that time
    * - Latch event on the qualifying cycle (tt)
-     - step 5 73 reference cycles later; an upset 143 cycles after the event
+     - step 5 74 reference cycles later; an upset 143 cycles after the event
        returns to step 3, relock 7.68 us after the upset
    * - ref_fail after a stop in lock, and with no reference
-     - 5.01 us and 8.43 us
+     - 5.04 us and 8.46 us
    * - Step 3 with the flag held set 100 cycles, logic against model
-     - 140.0 against 132 reference cycles, ending 7.0 after the model's
+     - 141.9 against 132 reference cycles, ending 8.0 after the model's
        end, on the logic's rule
    * - Planted fault (``lock_qualifier_not_cleared``), run on a patched copy
+       (``/tmp/runs/plant/logic_fault_final``, same day)
      - 2 failures, ``latch_events.lock_low_32_cycles`` (lock low for 10
        reference cycles) and ``qualifying_event.qualification_waits`` (step 5
-       9 reference cycles after the event)
+       10 reference cycles after the event)
+
+The first run on this plant (``/tmp/runs/plant/logic_tt``) failed the seven
+checks of ``reference_step_small``: at 125.25 MHz the loop held lock, the flag
+never rose and the logic stayed in step 6, so the case no longer reached the
+flag's run that it exists for. Its step is now 0.3%, which slips as the 0.2%
+step did on the earlier plant. On this plant band 15 counts 255.9 at ff's mid
+preset at 121.875 MHz, no longer fast, so ``reference_121_875_ff`` no longer
+reaches the count at the high preset; ``reference_121_125_ff`` now does. The
+other figures equal those of the run before the new case
+(``/tmp/runs/plant/logic_tt_final``). Against the earlier plant the trim at tt
+moved from 53 to 61, as the step a code rose from 0.125 to 0.36 deg, and lock
+from reset moved by 0.05 to 3.2 us.
 
 Yosys (``read_slang``, then ``synth``, on the same RTL) gives 1579 generic
 cells, 342 of them flops, and no latch. The front end gives no warning, and

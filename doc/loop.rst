@@ -60,7 +60,7 @@ reference range, on the steep part of every band's S-shaped curve (a count
 read one high can keep a band up to 0.4% slow, whose lock falls below the
 preset). The gain code reads the band's gain between the mid and high
 presets. On each corner's recorded parameters (``cobquad/parameters/``, model
-bench runs of 2026-12-21 on the schematic) the linear loop, with the
+bench runs of 2026-12-22 on the schematic, detector extracted) the linear loop, with the
 reference in 125 kHz steps from 121.875 to 128.125 MHz, every band the search
 may keep with each count read as the integer below or above, and every gain
 code within two counts, gives (model; ``tests/test_logic_checks.py`` keeps
@@ -76,19 +76,19 @@ it):
      - Phase margin (deg)
    * - tt
      - 0, 1
-     - 0.695 to 0.913
-     - 3.38 to 4.67
-     - 58.6 to 60.0
+     - 0.694 to 0.907
+     - 3.51 to 4.74
+     - 59.0 to 60.2
    * - ss
      - 1, 2
-     - 0.662 to 0.919
-     - 3.13 to 5.01
-     - 59.9 to 60.8
+     - 0.659 to 0.912
+     - 3.69 to 5.82
+     - 60.4 to 61.9
    * - ff
      - 0
-     - 0.733 to 0.922
-     - 3.15 to 5.12
-     - 53.9 to 58.3
+     - 0.730 to 0.928
+     - 3.21 to 5.35
+     - 54.1 to 58.4
 
 A mean gain from 0.6 to 1.2 V, the first rule, read 1.2 times too little at
 ff (8.2 MHz there), and a secant from 0.9 to 1.2 V with the search at 0.9 V

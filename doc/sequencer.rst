@@ -84,8 +84,8 @@ for 64 clean cycles and the event window runs from it.
 
 The sampling loop can also slip cycles with no latch event, with the divided
 clock parked outside the dead zone and the flag set. In the logic bench's
-``reference_step_small`` case (model, recorded tt parameters), a 0.2%
-reference step in lock left the flag high for 96% of the next 30 us, with no
+``reference_step_small`` case (model, the tt parameters recorded on
+2026-12-21), a 0.2% reference step in lock left the flag high for 96% of the next 30 us, with no
 latch event and ``lock`` high throughout, when the flag was not watched in
 lock. A flag set for 16 reference cycles in a row in step 5 or
 6 therefore counts as a failed requalification and returns to step 3. Three
@@ -105,8 +105,8 @@ the mid preset and again at the high one.
 
 The oscillator is the chip's only time base, so ``ref_fail`` marks a
 reference beyond the bands' reach, not one outside the specification's range
-of 121.875 to 128.125 MHz. The recorded tuning curves reach the references
-below: band 15 at the high preset, where the search counts it again when it
+of 121.875 to 128.125 MHz. The tuning curves recorded on 2026-12-22 reach
+the references below: band 15 at the high preset, where the search counts it again when it
 is still fast at the mid one, and band 0 at the mid preset. A reference
 outside the specification's range but inside these ends is searched like any
 other and raises no ``ref_fail``.
@@ -118,11 +118,11 @@ other and raises no ``ref_fail``.
      - Band 15 (slowest)
      - Band 0 (fastest)
    * - tt
-     - 113.5 MHz
-     - 137.6 MHz
+     - 113.0 MHz
+     - 136.9 MHz
    * - ss
-     - 107.5 MHz
-     - 130.6 MHz
+     - 107.1 MHz
+     - 130.0 MHz
    * - ff
-     - 119.6 MHz
-     - 144.1 MHz
+     - 119.1 MHz
+     - 143.3 MHz

@@ -392,11 +392,15 @@ def test_expected_bands_on_the_recorded_ff_curves():
 
     parameters = LoopParameters.for_corner("ff")
     curves, presets = parameters.tuning_curves, parameters.preset_v
-    # band 15 counts 257 at the 0.7875 V mid preset and is kept at the high one
-    assert expected_bands(curves, 121.875e6, presets) == {15}
+    # band 15 counts 255.9 at the 0.7875 V mid preset: read as 255 it is slow and band 14
+    # is kept, read as 256 band 15 is kept
+    assert expected_bands(curves, 121.875e6, presets) == {14, 15}
     assert beyond_reach(curves, 121.875e6, presets) is None
-    # band 13 counts 255.5 at the mid preset and is kept only when it reads 256
-    assert expected_bands(curves, 125e6, presets) == {12, 13}
+    # band 15 counts 257.5 at the mid preset and is kept at the high one
+    assert expected_bands(curves, 121.125e6, presets) == {15}
+    assert beyond_reach(curves, 121.125e6, presets) is None
+    # band 13 counts 254.3 at the mid preset, slow at either reading
+    assert expected_bands(curves, 125e6, presets) == {12}
 
 
 def linear_curves(kvco):

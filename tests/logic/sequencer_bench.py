@@ -180,10 +180,11 @@ async def startup_tt(dut):
     await bench.run(10e-6)
     bench.switch("reference_stopped")
     await reference_stopped(bench)
-    # 0.2%: the sampling loop slips with the flag set and no latch event
+    # 0.3%: the sampling loop slips with the flag set and no latch event. The plant
+    # recorded on 2026-12-22 holds lock through a 0.2% step at tt, so the step is larger.
     await bench.run(10e-6)
     bench.switch("reference_step_small")
-    await reference_step(bench, 125.25e6)
+    await reference_step(bench, 125.375e6)
 
 
 @cocotb.test()
@@ -208,8 +209,16 @@ async def reference_128_125(dut):
 
 @cocotb.test()
 async def reference_121_875_ff(dut):
-    """At ff band 15 is still fast at the mid preset; the search counts it at the high one."""
+    """At ff band 15 counts 255.9 at the mid preset, so the search may keep band 14 or 15."""
     await startup(dut, "reference_121_875_ff", "ff", 121.875e6)
+
+
+@cocotb.test()
+async def reference_121_125_ff(dut):
+    """At ff band 15 is still fast at the mid preset; the search counts it at the high one."""
+    # below the reference range: at 121.875 MHz band 15 no longer reads fast on the
+    # plant recorded on 2026-12-22, so only this case reaches the recount at the high preset
+    await startup(dut, "reference_121_125_ff", "ff", 121.125e6)
 
 
 async def out_of_reach(dut, case, corner, reference_hz, side):
