@@ -55,6 +55,10 @@ CASES = {
         "lock", "lol", "returned_to_step3", "no_band_search", "relock", "locked_frequency",
         "trim_kept", "no_second_trim", "step3_opening", "step3_length",
     ),
+    "reference_step_three_tenths": (
+        "lock", "lol", "returned_to_step3", "no_band_search", "relock", "locked_frequency",
+        "trim_kept", "no_second_trim", "step3_opening", "step3_length",
+    ),
     "qualifying_event": (
         "event_on_qualifying_cycle", "qualification_waits", "second_event_returns",
         "no_band_search", "relock",

@@ -180,10 +180,15 @@ async def startup_tt(dut):
     await bench.run(10e-6)
     bench.switch("reference_stopped")
     await reference_stopped(bench)
-    # 0.3%: the sampling loop slips with the flag set and no latch event. The plant
-    # recorded on 2026-12-22 holds lock through a 0.2% step at tt, so the step is larger.
+    # 0.2%, the review's step: on the plant recorded on 2026-12-22 the loop holds lock
+    # through it at tt, and its return checks are listed misses
     await bench.run(10e-6)
     bench.switch("reference_step_small")
+    await reference_step(bench, 125.25e6)
+    # 0.3%: the sampling loop slips with the flag set and no latch event
+    bench.set_reference(125e6)
+    await bench.run(10e-6)
+    bench.switch("reference_step_three_tenths")
     await reference_step(bench, 125.375e6)
 
 
