@@ -394,8 +394,9 @@ schematic unless marked.
    * - 7
      - The spur bench leaves out the frequency pump's idle leak into vc.
      - Spur margin
-     - Open. The loop bench's own spur, which has every block in it, reads
-       about -62 dBc; the row's bench, without the frequency pump, -86 dBc.
+     - Fixed later: the spur bench holds every pump as in lock (Review of
+       the spur, the cost and the first command, item 1), and moves by 0.3
+       to 0.5 dB; what sets the loop's own spur is listed.
      - ``loop``, ``spur``
 
 Review of the presets and the band-15 rule
@@ -897,8 +898,11 @@ with that sequencer, ``/tmp/runs/logic/before_base``) and passes after it
        like a requalification. Before: no return, flag high 96% of the time
        to the case's end. After: back to step 3 within 1.38 us, relock in
        2.83 us, trim kept. The 1% step now returns in 0.40 us through the
-       same rule (1.34 us before, through the second latch event).
-     - ``logic``: ``reference_step_small``
+       same rule (1.34 us before, through the second latch event). On the
+       plant recorded again on 2026-12-22 the loop holds lock through the
+       0.2% step, whose return checks are listed; a 0.3% step returns in
+       0.94 us and relocks in 2.40 us.
+     - ``logic``: ``reference_step_small``, ``reference_step_three_tenths``
    * - 6
      - A latch event on the cycle that qualified step 4 was cleared unseen,
        and the next slip counted as a first event.
@@ -909,3 +913,72 @@ with that sequencer, ``/tmp/runs/logic/before_base``) and passes after it
        did not return. After: step 5 73 reference cycles after the event,
        and the second event returns to step 3.
      - ``logic``: ``qualifying_event``
+
+Review of the spur, the cost and the first command
+--------------------------------------------------
+
+A review of main at e0b6572 ran a whole ``.ci/run`` on a clean clone, read
+the loop's output at every corner and tried ``make loop`` as a new user. Its
+findings, with the runs of 2026-12-22 (schematic, detector extracted where
+the bench holds it):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 1
+     - The spur row reads -79 to -83 dBc and the locked loop's own output
+       -58 to -60; the spur bench left out the frequency pump idle behind
+       its dead zone.
+     - Spur row
+     - The spur bench now holds the divider, the dead-zone PFD and the
+       frequency pump as in lock: -79.6, -79.8 and -83.8 dBc, the pump
+       delivering -0.035 to +0.003 fC a cycle. Open-loop runs of the loop's
+       deck show where the rest comes from: the sampler pulls the tank
+       through the I tap buffer (-61.6 dBc at tt with both pumps off,
+       -100.5 with the sampler moved off the tap), and the judged window is
+       still settling. Listed as ``spur-sampler-pull``; both figures lie
+       inside the specification's -40 dBc (Loop design, section Reference
+       spur).
+     - ``spur`` at tt, ss, ff in both configurations; open-loop decks of
+       ``loop``
+   * - 2
+     - A whole run took 169 CPU minutes on 8 cores, over what keeps a
+       2-core machine inside CI's 120 minutes.
+     - CI
+     - Met: the tenth and eleventh whole runs on clean clones, quiet
+       machine, took 24.9 and 23.2 minutes and 138.1 and 134.8 CPU minutes;
+       every bench stayed at least 4.3 times inside its ``minutes``.
+       ``ci-cost`` left the list. The same decks' counts vary by 10 to 25%
+       from run to run here, for a cause not found (README).
+     - whole ``.ci/run``
+   * - 3
+     - The logic's plant was recorded before the trim, the drawn detector,
+       the RC pulse and the floor.
+     - Logic bench
+     - Fixed: recorded again with every band moved by the whole cell's load
+       (the generator had dropped it) and each corner's seven-bit I/Q step.
+       ``recorded-parameters-stale`` left the list.
+     - ``make model-parameters`` steps at tt, ss, ff; ``logic``
+   * - 4
+     - The logic's Results quoted 125 us from reset, older than the RTL.
+     - Docs
+     - Fixed: Logic, section Results, quotes the run on the current RTL and
+       plant (163.4 us at tt, 231 checks, 0 failures, 11 listed misses).
+     - ``logic``
+   * - 5
+     - ``make loop`` on a fresh clone stopped with ``Error 1`` before its
+       plot, because the power row has no figure yet.
+     - First command
+     - Fixed: ``make loop``, ``vco`` and ``jitter`` draw their plot and end
+       with a plain verdict naming the rows met and missed; an unmeasured
+       row is accepted only when the open items list it, and a broken run
+       still fails. On a fresh clone with an empty HOME ``make loop`` ended
+       with its plot, four rows met and exit 0.
+     - ``make loop``, ``make vco``, ``make jitter`` on a fresh clone
+

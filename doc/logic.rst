@@ -337,10 +337,13 @@ cannot go stale.
        ref_fail, ends in step 2 with the pumps off; when it returns the loop
        relocks and ref_fail clears
    * - ``reference_step_small``
-     - continues: the same as ``reference_step`` for a 0.3% step, to
+     - continues: the same as ``reference_step`` for the review's 0.2% step,
+       to 125.25 MHz; on the tt parameters recorded on 2026-12-22 the loop
+       holds lock through it, and its seven return checks are listed misses
+   * - ``reference_step_three_tenths``
+     - continues: back at 125 MHz, then the same for a 0.3% step, to
        125.375 MHz, after which the loop slips with the flag set and no latch
-       event; on the tt parameters recorded on 2026-12-22 a 0.2% step holds
-       lock
+       event
    * - ``reference_135`` (ss), ``_145`` (tt)
      - from reset, a reference that the corner's curves put above band 0 at
        the mid preset (checked first): ref_fail set, no lock, the search
@@ -422,10 +425,9 @@ as soon as the latch reads clear, a few logic cycles after the upset.
 Results
 -------
 
-The run of 2026-12-22 at 04:05 UTC, ``signoff sim signoff/cobquad.toml logic
---corner tt -j 1 --out /tmp/runs/plant/logic_tt_recount``, ran every case of
-the cocotb bench and the reset test on the RTL and on Yosys's gates in 0.86 CPU
-minutes (51 s wall). Its plant is the parameter set recorded on 2026-12-22
+The run of 2026-12-22 at 04:21 UTC, ``signoff sim signoff/cobquad.toml logic
+--corner tt -j 1 --out /tmp/runs/me/logic3``, ran every case of the cocotb
+bench and the reset test on the RTL and on Yosys's gates in 0.87 CPU minutes. Its plant is the parameter set recorded on 2026-12-22
 (``cobquad/parameters``): the model bench at tt, ss and ff on the current
 schematics with the detector extracted, every band's curve moved by the whole
 cell's load (-1943, -1990 and -1863 ppm), and the seven-bit trim's step of
@@ -438,12 +440,13 @@ The figures come from the model.
    * - Figure
      - Value
    * - Checks
-     - 221
+     - 231
    * - Failures
      - 0
    * - Listed misses
-     - 4, all of ``reference_135_tt``: band 0 reaches 136.9 MHz at the mid
-       preset at tt
+     - 11: 4 of ``reference_135_tt`` (band 0 reaches 136.9 MHz at the mid
+       preset at tt) and 7 of ``reference_step_small`` (the loop holds lock
+       through a 0.2% step)
    * - Unknown outputs after reset, RTL and gates
      - 0 and 0
    * - Lock from reset, after the trim search, at tt, ss and ff
@@ -478,10 +481,11 @@ The figures come from the model.
        10 reference cycles after the event)
 
 The first run on this plant (``/tmp/runs/plant/logic_tt``) failed the seven
-checks of ``reference_step_small``: at 125.25 MHz the loop held lock, the flag
-never rose and the logic stayed in step 6, so the case no longer reached the
-flag's run that it exists for. Its step is now 0.3%, which slips as the 0.2%
-step did on the earlier plant. On this plant band 15 counts 255.9 at ff's mid
+return checks of ``reference_step_small``: at 125.25 MHz the loop held lock,
+the flag never rose and the logic stayed in step 6, so the case no longer
+reached the flag's run that it was written for. It stays, with those checks
+listed, and ``reference_step_three_tenths`` takes the flag's run at 0.3%,
+which slips as the 0.2% step did on the earlier plant. On this plant band 15 counts 255.9 at ff's mid
 preset at 121.875 MHz, no longer fast, so ``reference_121_875_ff`` no longer
 reaches the count at the high preset; ``reference_121_125_ff`` now does. The
 other figures equal those of the run before the new case

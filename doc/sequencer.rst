@@ -84,10 +84,12 @@ for 64 clean cycles and the event window runs from it.
 
 The sampling loop can also slip cycles with no latch event, with the divided
 clock parked outside the dead zone and the flag set. In the logic bench's
-``reference_step_small`` case (model, the tt parameters recorded on
-2026-12-21), a 0.2% reference step in lock left the flag high for 96% of the next 30 us, with no
-latch event and ``lock`` high throughout, when the flag was not watched in
-lock. A flag set for 16 reference cycles in a row in step 5 or
+``reference_step_small`` case (model, the tt parameters recorded before
+2026-12-22), a 0.2% reference step in lock left the flag high for 96% of the
+next 30 us, with no latch event and ``lock`` high throughout, when the flag
+was not watched in lock. On the parameters recorded on 2026-12-22 the loop
+holds lock through that step, and a 0.3% step (``reference_step_three_tenths``)
+slips the same way. A flag set for 16 reference cycles in a row in step 5 or
 6 therefore counts as a failed requalification and returns to step 3. Three
 failed returns restart the band search.
 

@@ -34,7 +34,7 @@ every bench that holds them simulates their extraction.
 ## Results
 
 Figures from the whole `signoff run` of `.ci/run` on a clean clone of
-commit 9371399 on 2026-12-22, every corner in one run. "Schematic" figures
+commit 2fd36e5 on 2026-12-22, every corner in one run. "Schematic" figures
 are transistor simulations of the hand-written cells; in every bench that
 holds the sampling detector (spur, loop, model, jitter) the detector is its
 extraction ("detector extracted"). "Model" figures are the loop model on
@@ -53,8 +53,8 @@ figures are RTL simulations. The run leaves them in
 | Dead zone (deg) | at least 180 | 192.9 | 198.6 | 191.0 | schematic, `pfd` |
 | 90-degree flag, reference leading / lagging (deg) | 70 to 110 | 89.7 / 90.2 | 89.6 / 90.4 | 90.0 / 89.9 | schematic, `pfd` |
 | Filter zero (MHz, the project's row) | 0.55 to 1.2 | 0.820 | 0.632 | 1.072 | schematic, `lpf` |
-| Reference spur (dBc) | at most -40 | -79.2 | -79.3 | -83.5 | schematic, detector extracted, `spur` |
-| Reference spur, drawn detector (dBc) | at most -40 | -79.1 | -79.2 | -83.0 | detector extracted, `spur` of `signoff/sspd.toml` |
+| Reference spur, every pump held as in lock (dBc) | at most -40 | -79.6 | -79.8 | -83.8 | schematic, detector extracted, `spur` |
+| Reference spur, drawn detector (dBc) | at most -40 | -79.6 | -79.8 | -83.8 | detector extracted, `spur` of `signoff/sspd.toml` |
 | Loop's own spur from its output crossings (dBc) | | -57.9 | -59.2 | -58.3 | schematic, detector extracted, `loop` |
 | Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.513 | 0.492 | 0.434 | schematic noise, detector extracted, into the model, `jitter` |
 | Phase-loop bandwidth (MHz) | 3 to 6 | 4.36 | 5.00 | 4.65 | model, `model` |
@@ -112,8 +112,12 @@ Q stays in each (I/Q bench, section Results). `lock` rises once the trim is
 done, in a step of its own, and a return to the frequency loop keeps the
 trim (Start-up sequencer). The band search leaves the lock point
 on the steep part of each band's curve and the gain code reads the band's
-gain across it. The logic bench's recorded parameters predate both trims, the
-drawn detector, the RC pulse and the floor, listed. The power row waits for
+gain across it. The logic bench's plant was recorded again on 2026-12-22,
+every band moved by the whole cell's load and each corner's seven-bit I/Q
+step with it. The spur row reads the vtune path with every pump held as in
+lock; the locked loop's own output reads about 20 dB higher, from the
+sampler pulling the tank through its tap buffer (Loop design, section
+Reference spur), both well inside -40 dBc. The power row waits for
 the logic's power and the flow rows for the flow. These, and the open
 findings (the transistor loop's start away from its lock point, the model's
 detector shape, lock over the reference range, where at the cold crossing a
@@ -136,7 +140,7 @@ judged over the last 10.
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
 layout`, then `signoff run` on both configurations at once with their
 planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the tenth. Their costs on this 8-core machine:
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the eleventh. Their costs on this 8-core machine:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
 |---|---|---|---|---|---|---|---|
@@ -150,25 +154,24 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the tenth. Their 
 | eighth (93dcb21), this design, no other run beside it | 27.1 min | 150.8 min | 10.4, 10.3, 10.2 min | 6.0 to 7.9, five runs, each with a whole-cell probe | 2.5 to 2.7, and 10.7 in all in the detector's run | 3.6 to 3.8 | 22.0 |
 | ninth (ca4ae7a), the same design, no other run beside it | 30.6 min | 153.8 min | 12.4, 12.3, 13.0 min | 7.4 to 9.2, five runs | 2.4 to 2.7, and 7.3 in all in the detector's run | 2.5 to 2.7 | 16.6 |
 | tenth, on 2026-12-22 (9371399), seven-bit trim, no other run beside it | 24.9 min | 138.1 min | 10.2, 10.1, 9.9 min | 6.1 to 8.1, five runs | 2.5 to 2.6, and 6.8 in all in the detector's run | 2.4 to 2.5 | 21.6 |
+| eleventh, on 2026-12-22 (2fd36e5), spur bench with every pump, plant recorded again, no other run beside it | 23.2 min | 134.8 min | 7.9, 7.3, 7.7 min | 5.1 to 7.1, five runs | 3.8 to 4.1, and 12.5 in all in the detector's run | 2.4 to 2.5 | 21.2 |
 
-The tenth run is on the design this page describes: the seven-bit I/Q trim,
-the sequencer that raises `lock` after it, and the error judged at both
-crossings. Its IP spec stage took 19.6 minutes and its faults 4.7 (the
-pulser fault reruns the model at the hot crossing alone); the detector's run
-took 3.3 minutes beside it. CPU time is `time` around `.ci/run`. The sixth
-run, on an earlier design, was about 1.5 times slower in every bench, whose
-cause was not found. In the tenth run, by each bench's own count, the
-model, loop, spur, jitter, iq and logic benches stayed at least 4.3 times
-inside their `minutes` (a model run at most 8.1 CPU minutes against 35, a
-loop run 10.2 against 80, an iq sample 1.5 against 10, the logic bench 0.8
-against 6). The vco, divider and pfd decks print no count; the span of each
-one's files was at most 3.4, 1.8 and 2.5 minutes against 25, 20 and 25.
-At 138.1 CPU minutes the whole run is inside the 150 that keep a 2-core
-machine within CI's 120-minute limit, where the eighth and ninth runs took
-150.8 and 153.8. The iq bench did not give the cut (21.6 CPU minutes against
-22.0 and 16.6); the loop and model runs' own counts fell by about a fifth
-with their decks unchanged, for a cause not found, so the margin is not yet
-shown and `ci-cost` stays listed in `signoff/pending`.
+The eleventh run is on the design this page describes: the seven-bit I/Q
+trim, the sequencer that raises `lock` after it, the error judged at both
+crossings, the spur bench with every pump held as in lock, and the logic's
+plant recorded again. Its IP spec stage took 18.1 minutes and its faults 4.5
+(the pulser fault reruns the model at the hot crossing alone); the
+detector's run took 5.9 minutes beside it. CPU time is `time` around
+`.ci/run`. By each bench's own count the model, loop, spur, jitter, iq and
+logic benches stayed at least 4.9 times inside their `minutes` (a model run
+at most 7.1 CPU minutes against 35, a loop run 7.9 against 80, a spur run
+4.1 against 30, an iq sample 1.5 against 10, the logic bench 0.9 against
+6). The tenth and eleventh runs took 138.1 and 134.8 CPU minutes, inside the
+150 that keep a 2-core machine within CI's 120-minute limit; the eighth and
+ninth took 150.8 and 153.8. The same loop and model decks counted 10 to 25%
+less CPU in the eleventh run than in the tenth, and the tenth less than the
+ninth, for a cause not found, so a run's cost varies by that much on this
+machine; the spur bench's added pumps cost about 1.5 CPU minutes a run.
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; the IP's run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
@@ -196,7 +199,7 @@ two commands below does its own set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make loop` | the whole transistor loop at typical, and its lock plot in `doc/plots/lock.png` |
+| `make loop` | the whole transistor loop at typical, its lock plot in `doc/plots/lock.png`, and a verdict naming the rows met and missed |
 | `make test` | the unit tests, `signoff run` on every configuration in `signoff/`, then the open items |
 
 `make test` is what CI runs (`.ci/run` installs what it needs first). Both
