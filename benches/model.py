@@ -11,7 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cobquad import acquisition, block_measure, decks, loop_model, waveform, whole_cell  # noqa: E402
+from cobquad import (acquisition, block_measure, decks, loop_model, preset_settling,  # noqa: E402
+                     waveform, whole_cell)
 from cobquad.loop_parameters import LoopParameters  # noqa: E402
 
 PARAMETER_FILE = "loop_parameters.json"
@@ -46,9 +47,16 @@ def plain(value):
 
 
 def measure(setting):
-    """Every block at the setting's corner; returns the parameters and the figures behind them."""
+    """Every block at the setting's corner; returns the parameters and the figures behind them.
+
+    Each reference's gain code is the one counted while the preset settles,
+    as the sequencer reads it.
+    """
     filters = block_measure.measure_filter(setting)
     tuning = block_measure.measure_tuning(setting)
+    counts, _ = preset_settling.measure(setting, tuning)
+    tuning.choices = [dataclasses.replace(choice, gain_code=counts[choice.reference_hz].code)
+                      for choice in tuning.choices]
     main = tuning.choices[0]
     detector = block_measure.measure_detector(
         setting, tuning.tank_peak_v, tuning.tank_common_v, main.vtune,
@@ -113,7 +121,7 @@ def measure(setting):
                             "quadrature figures are the defaults",
         }),
     )
-    return loaded(setting, parameters, tuning), tuning, detector, pump, pfd, filters
+    return loaded(setting, parameters, tuning), tuning, counts, detector, pump, pfd, filters
 
 
 def loaded(setting, parameters, tuning):
@@ -211,7 +219,7 @@ def main():
     arguments = parser.parse_args()
     setting = decks.Setting(arguments.corner, arguments.folder)
 
-    parameters, tuning, detector, pump, pfd, filters = measure(setting)
+    parameters, tuning, counts, detector, pump, pfd, filters = measure(setting)
     (setting.folder / PARAMETER_FILE).write_text(parameters.to_json() + "\n")
     main_choice = tuning.choices[0]
 
@@ -242,6 +250,11 @@ def main():
     print(f"kvco_mhz_per_v = {loop.kvco_hz_per_v / 1e6:.1f}")
     print(f"preset_kvco_mhz_per_v = {main_choice.preset_kvco_hz_per_v / 1e6:.1f}")
     print(f"gain_code = {main_choice.gain_code}")
+    main_counts = counts[main_choice.reference_hz]
+    print(f"gain_code_settled = {main_counts.settled_code}")
+    print(f"gain_count_difference = {main_counts.difference:.3f}")
+    print(f"gain_count_difference_settled = {main_counts.settled_difference:.3f}")
+    print(f"preset_high_short_mv = {main_counts.high_short_v * 1e3:.3f}")
     print(f"loaded_shift_ppm = {parameters.extra['loaded_shift_ppm']:.1f}")
     print(f"gain_scale_measured = {detector['gain_scales'][main_choice.gain_code]:.4f}")
     print(f"tuning_delay_ps = {parameters.tuning_time_constant_s * 1e12:.1f}")
@@ -283,6 +296,7 @@ def main():
         print(f"vtune_{tag}_v = {end.vtune:.4f}")
         print(f"kvco_{tag}_mhz_per_v = {end.kvco_hz_per_v / 1e6:.1f}")
         print(f"gain_code_{tag} = {choice.gain_code}")
+        print(f"gain_code_{tag}_settled = {counts[choice.reference_hz].settled_code}")
         print(f"bw_{tag}_mhz = {end.bandwidth_hz() / 1e6:.4f}")
         print(f"pm_{tag}_deg = {end.phase_margin_deg():.3f}")
     for reference, reason in tuning.misses.items():
@@ -290,6 +304,9 @@ def main():
     for reference in tuning.searches:
         print(f"ref_fail_{reference_tag(reference)} = {int(tuning.reference_fail(reference))}")
     print(f"reference_misses = {len(tuning.misses)}")
+    # references whose code, counted as the preset settles, is not the settled counts' code
+    misread = [item for item in counts.values() if item.code != item.settled_code]
+    print(f"gain_code_misread = {len(misread)}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 

@@ -1,0 +1,182 @@
+"""Gain counts on a settling preset, on waveforms with known answers."""
+
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from cobquad import preset_settling as ps
+from cobquad.block_measure import Choice
+from cobquad.decks import SimulationError
+from cobquad.loop_parameters import GAIN_WINDOW, gain_code_for
+from cobquad.waveform import WaveformError
+
+REFERENCE = 125e6
+PERIOD = 1.0 / REFERENCE
+VDD = 1.8
+LEVELS = (0.6, 0.75, 1.05)
+# a straight band: -300 MHz/V through 4.0 GHz at the mid preset
+KVCO = -300e6
+CURVE = [[v, 4.0e9 + KVCO * (v - 0.75)] for v in (0.3, 0.6, 0.75, 0.9, 1.05, 1.5)]
+# 0.3 V at 300 MHz/V over 4096 reference cycles, 64 f / f_ref counts a window
+SETTLED_COUNTS = GAIN_WINDOW / 64 * 90e6 / REFERENCE
+
+
+def sequencer_constant(name):
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv").read_text()
+    match = re.search(rf"localparam\s+logic\s+\[[^]]+\]\s+{name}\s*=\s*\d+'d(\d+);", text)
+    assert match, f"{name} not found in the sequencer"
+    return int(match.group(1))
+
+
+def test_waits_follow_the_sequencer():
+    assert ps.SETTLE_CYCLES == sequencer_constant("SettleCycles")
+
+
+def test_schedule_waits_as_the_sequencer():
+    stages = ps.gain_schedule(REFERENCE)
+    assert [(s.name, s.level) for s in stages] == [
+        ("gain_mid", "mid"), ("gain_high", "high"), ("release", "mid")]
+    logic = 2 * PERIOD
+    assert [s.wait_s for s in stages] == pytest.approx([ps.SETTLE_CYCLES * logic] * 3)
+    assert stages[0].window_s == pytest.approx(32.768e-6)
+    assert stages[2].window_s == 0.0
+
+
+def test_schedule_with_band_15_counted_again_at_the_high_preset():
+    stages = ps.gain_schedule(REFERENCE, recount_high=True)
+    assert [(s.name, s.level) for s in stages][:2] == [("recount", "high"), ("gain_mid", "mid")]
+    assert stages[0].window_s == pytest.approx(512 * PERIOD)
+
+
+def test_schedule_refuses_a_reference_that_is_not_positive():
+    with pytest.raises(ValueError):
+        ps.gain_schedule(0.0)
+
+
+def pwl_values(line):
+    return [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+
+
+def test_hold_pins_swap_together_at_each_change():
+    stages = ps.gain_schedule(REFERENCE)
+    text, times, stop = ps.hold_sources(stages, 1e-6, VDD)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    mid, high = pwl_values(lines["Vhold_mid"]), pwl_values(lines["Vhold_high"])
+    # mid held until the gain's high stage, then again for the release
+    assert mid[1::2] == [VDD, VDD, 0.0, 0.0, VDD, VDD]
+    assert high[1::2] == [0.0, 0.0, VDD, VDD, 0.0, 0.0]
+    assert mid[2] == high[2] == pytest.approx(times[1][0])
+    assert mid[6] == high[6] == pytest.approx(times[2][0])
+    assert mid[-2] == high[-2] == pytest.approx(stop)
+    # the high window opens its wait after the pins' change and lasts 4096 reference cycles
+    begin, opens, closes = times[1]
+    assert opens - begin == pytest.approx(ps.SETTLE_CYCLES * 2 * PERIOD)
+    assert closes - opens == pytest.approx(GAIN_WINDOW * PERIOD)
+
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0.0, 10.0, 11)
+    assert ps.window_mean(t, 2.0 * t, 2.5, 7.5) == pytest.approx(10.0)
+    with pytest.raises(WaveformError):
+        ps.window_mean(t, t, 5.0, 11.0)
+    with pytest.raises(WaveformError):
+        ps.window_mean(t, t, 6.0, 5.0)
+
+
+def run_table(stages, tau, start=1e-6):
+    """vtune settling with time constant tau from each hold change, presets ideal."""
+    times, stop = ps.stage_times(stages, start)
+    t = np.linspace(0.0, stop, 200001)
+    target = {"mid": LEVELS[1], "high": LEVELS[2]}
+    v = np.full_like(t, LEVELS[1])
+    level = LEVELS[1]
+    for stage, (begin, _, _) in zip(stages, times):
+        after = t >= begin
+        from_level = np.interp(begin, t, v)
+        goal = target[stage.level]
+        v[after] = goal + (from_level - goal) * np.exp(-(t[after] - begin) / tau)
+        level = goal
+    return {"time": t, "v(vtune)": v, "v(vpre_mid)": np.full_like(t, LEVELS[1]),
+            "v(vpre_high)": np.full_like(t, LEVELS[2])}, times, level
+
+
+def test_settled_vtune_counts_as_the_settled_curve():
+    stages = ps.gain_schedule(REFERENCE)
+    table, times, _ = run_table(stages, tau=10e-9)
+    result = ps.counted(table, times, stages, CURVE, 5, REFERENCE, LEVELS)
+    assert result.settled_difference == pytest.approx(SETTLED_COUNTS, rel=1e-6)
+    assert result.difference == pytest.approx(SETTLED_COUNTS, rel=1e-3)
+    assert result.code == result.settled_code == gain_code_for(SETTLED_COUNTS) == 0
+    assert abs(result.high_short_v) < 1e-4
+
+
+def test_a_slow_preset_reads_short_by_its_mean_shortfall():
+    stages = ps.gain_schedule(REFERENCE)
+    tau = 8e-6
+    table, times, _ = run_table(stages, tau)
+    result = ps.counted(table, times, stages, CURVE, 5, REFERENCE, LEVELS)
+    begin, opens, closes = times[1]
+    # mean of 0.3 V e^(-t/tau) over the window
+    short = 0.3 * tau * (np.exp(-(opens - begin) / tau) - np.exp(-(closes - begin) / tau)) \
+        / (closes - opens)
+    assert result.high_short_v == pytest.approx(short, rel=2e-3)
+    assert result.difference == pytest.approx(SETTLED_COUNTS * (1 - short / 0.3), rel=2e-3)
+    assert result.difference < result.settled_difference
+
+
+def test_vtune_beyond_the_curve_is_refused():
+    stages = ps.gain_schedule(REFERENCE)
+    table, times, _ = run_table(stages, tau=10e-9)
+    short_curve = [point for point in CURVE if point[0] <= 0.9]
+    with pytest.raises(WaveformError):
+        ps.counted(table, times, stages, short_curve, 5, REFERENCE, LEVELS)
+
+
+def test_only_a_fast_band_15_is_counted_again():
+    tuning = SimpleNamespace(band_frequencies={15: 4.01e9, 14: 4.2e9})
+    assert ps.recounts_high(tuning, REFERENCE, 15)
+    assert not ps.recounts_high(tuning, 126e6, 15)
+    assert not ps.recounts_high(tuning, REFERENCE, 14)
+
+
+def test_a_missing_or_garbled_run_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        ps.read_run(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(vtune) v(vpre_mid)\n0 0.75 0.75\n1e-9 0.75 0.75\n")
+    with pytest.raises(SimulationError):
+        ps.read_run(garbled)
+
+
+def test_measure_runs_a_deck_for_each_reference(tmp_path, monkeypatch):
+    """Each reference's code follows its own band's curve and its own reference."""
+    stages = ps.gain_schedule(REFERENCE)
+    table, times, _ = run_table(stages, tau=10e-9)
+    ran = []
+
+    def fake_run(text, tag, folder):
+        ran.append(tag)
+        assert "Xlpf vdd 0 vc vtune hold_low hold_mid hold_high" in text
+        assert "Xfll vdd 0 0 0 0 ib_fll vc fll_cp" in text
+
+    monkeypatch.setattr(ps.decks, "run", fake_run)
+    monkeypatch.setattr(ps, "read_run", lambda path: table)
+    monkeypatch.setattr(ps, "stage_times", lambda stages, start: (times, times[-1][2]))
+    setting = SimpleNamespace(vdd=VDD, folder=tmp_path, preamble=lambda parents=(): "* models")
+    steep = [[v, 4.1e9 + 2 * KVCO * (v - 0.75)] for v, _ in CURVE]
+    high_reference = 128.125e6
+    choices = [Choice(REFERENCE, 5, [], CURVE, 0.75, KVCO, KVCO, 0),
+               Choice(high_reference, 4, [], steep, 0.75, 2 * KVCO, 2 * KVCO, 0)]
+    tuning = SimpleNamespace(choices=choices, levels=LEVELS, band_frequencies={5: 4e9, 4: 4.1e9})
+    results, first = ps.measure(setting, tuning)
+    assert first[0] is table
+    assert ran == ["preset_125000", "preset_128125"]
+    assert results[REFERENCE].band == 5
+    assert results[REFERENCE].settled_difference == pytest.approx(SETTLED_COUNTS, rel=1e-6)
+    assert results[high_reference].band == 4
+    assert results[high_reference].settled_difference == pytest.approx(
+        2 * SETTLED_COUNTS * REFERENCE / high_reference, rel=1e-6)
+
