@@ -18,8 +18,10 @@ from cobquad.block_measure import (BANDS, DIVISION, EDGE_OFFSET, RECEIVER, bias_
                                    failure, frequency_at, pwl)
 from cobquad.loop_parameters import GAIN_WINDOW, gain_code_for, gain_counts
 
-# sequencer's wait in logic cycles before every count, as in rtl/sequencer.sv
+# sequencer waits in logic cycles, as in rtl/sequencer.sv: SettleCycles after a
+# band change at the same preset, PresetSettleCycles after a change of preset
 SETTLE_CYCLES = 64
+PRESET_SETTLE_CYCLES = 512
 # a logic cycle is two reference cycles at lock
 LOGIC_REFERENCE_CYCLES = 2
 # band 15 counted again at the high preset, in reference cycles
@@ -57,7 +59,7 @@ class Counted:
 
 def settle_cycles(previous, level):
     """The sequencer's wait in logic cycles before a count at level after previous."""
-    return SETTLE_CYCLES
+    return SETTLE_CYCLES if level == previous else PRESET_SETTLE_CYCLES
 
 
 def gain_schedule(reference_hz, recount_high=False):

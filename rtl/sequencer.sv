@@ -55,6 +55,10 @@ module sequencer (
   // to 1.5%.
   localparam logic [12:0] BiasCycles        = 13'd4096;
   localparam logic [12:0] SettleCycles      = 13'd64;
+  // a count starts only once its preset has been held this long: the ladder
+  // charges C1 through R1 with about 2 us, and 8 us leaves the gain's counts
+  // under a tenth of a count from settled ones
+  localparam logic [9:0]  PresetSettleCycles = 10'd512;
   localparam logic [12:0] Step3Opening      = 13'd2;
   localparam logic [12:0] Step3Minimum      = 13'd58;
   localparam logic [4:0]  FlagClearCycles   = 5'd16;
@@ -122,6 +126,7 @@ module sequencer (
   logic        trim_at_limit;
   logic        trimmed;
   logic [7:0]  count_last;
+  logic [9:0]  preset_age;
 
   // search signals
   logic [3:0]  band_bit;
@@ -189,6 +194,15 @@ module sequencer (
   assign in_lock_steps  = state == Sampling || state == Trim || state == Locked;
   assign loop_closed    = state == Frequency || in_lock_steps;
   assign activity_event = in_lock_steps && activity && blank == '0;
+
+  // preset pins, and the cycles since they last changed
+  logic hold_mid_d;
+  logic hold_high_d;
+  logic settled;
+
+  assign hold_mid_d  = !loop_closed && !(searching && high_preset);
+  assign hold_high_d = !loop_closed && searching && high_preset;
+  assign settled     = timer == SettleCycles && preset_age == PresetSettleCycles;
 
   // step 3: the flag's clear run includes this cycle's sample and may begin
   // before the least length
@@ -292,7 +306,7 @@ module sequencer (
           if (manual && stage != StageMid) begin
             stage <= StageMid;
             timer <= '0;
-          end else if (timer == SettleCycles) begin
+          end else if (settled) begin
             if (stage == StageMid) begin
               state <= Frequency;
               timer <= '0;
@@ -492,6 +506,13 @@ module sequencer (
     end
   end
 
+  // preset age, restarted on the edge that moves the hold pins
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) preset_age <= '0;
+    else if (hold_mid_d != hold_mid || hold_high_d != hold_high) preset_age <= '0;
+    else if (preset_age != PresetSettleCycles) preset_age <= preset_age + 10'd1;
+  end
+
   // lock pin: qualified, and the trim done
   logic lock_d;
 
@@ -510,7 +531,7 @@ module sequencer (
   end
 
   // window engine
-  assign window_start   = state == BandSettle && timer == SettleCycles && stage != StageMid
+  assign window_start   = state == BandSettle && settled && stage != StageMid
                           && !manual && !window_busy;
   assign window_long    = stage == StageGainMid || stage == StageGainHigh;
   assign window_monitor = !(state == BandSettle || state == BandCount);
@@ -568,8 +589,8 @@ module sequencer (
       // the low preset is left off: the gain is counted at the two presets that
       // hold every lock point between them
       hold_low   <= 1'b0;
-      hold_mid   <= !loop_closed && !(searching && high_preset);
-      hold_high  <= !loop_closed && searching && high_preset;
+      hold_mid   <= hold_mid_d;
+      hold_high  <= hold_high_d;
       fll_en     <= loop_closed;
       sample_en  <= in_lock_steps;
       bypass     <= !in_lock_steps && !opening;

@@ -48,19 +48,24 @@ XMph hold_high_b hold_high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * preset transmission gates
 * L = 0.5 um cuts the off-state leakage at ss, 125 C, which the pump would
 * have to cancel with a charge packet every cycle (a reference spur)
+* Low-threshold pfets: at the high preset, 7/12 of vdd, the nfet has 0.71 V
+* of gate drive at 1.71 V and a standard pfet sits at 0.7 V of back bias, so
+* at ss, -40 C such a gate is 1.5 M near the preset. Off, the three gates
+* leak under 0.1 nA into vc below 1.2 V at 125 C.
 XMnsl vc hold_low vpre_low vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpsl vc hold_low_b vpre_low vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XMpsl vc hold_low_b vpre_low vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnsm vc hold_mid vpre_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpsm vc hold_mid_b vpre_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XMpsm vc hold_mid_b vpre_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnsh vc hold_high vpre_high vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpsh vc hold_high_b vpre_high vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XMpsh vc hold_high_b vpre_high vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* each gate is about 1.5 k on, small beside R1 and the 50 k ladder
+* each gate is 2 to 8 k near its preset at the corners and crossings, beside
+* the ladder's 35 k
 
 * wire loads
 Cwvc vc vss 10f

@@ -33,14 +33,17 @@ def sequencer_constant(name):
 
 def test_waits_follow_the_sequencer():
     assert ps.SETTLE_CYCLES == sequencer_constant("SettleCycles")
+    assert ps.PRESET_SETTLE_CYCLES == sequencer_constant("PresetSettleCycles")
 
 
-def test_schedule_waits_as_the_sequencer():
+def test_schedule_waits_long_only_after_a_change_of_preset():
     stages = ps.gain_schedule(REFERENCE)
     assert [(s.name, s.level) for s in stages] == [
         ("gain_mid", "mid"), ("gain_high", "high"), ("release", "mid")]
     logic = 2 * PERIOD
-    assert [s.wait_s for s in stages] == pytest.approx([ps.SETTLE_CYCLES * logic] * 3)
+    assert stages[0].wait_s == pytest.approx(ps.SETTLE_CYCLES * logic)
+    assert stages[1].wait_s == pytest.approx(ps.PRESET_SETTLE_CYCLES * logic)
+    assert stages[2].wait_s == pytest.approx(ps.PRESET_SETTLE_CYCLES * logic)
     assert stages[0].window_s == pytest.approx(32.768e-6)
     assert stages[2].window_s == 0.0
 
@@ -49,6 +52,8 @@ def test_schedule_with_band_15_counted_again_at_the_high_preset():
     stages = ps.gain_schedule(REFERENCE, recount_high=True)
     assert [(s.name, s.level) for s in stages][:2] == [("recount", "high"), ("gain_mid", "mid")]
     assert stages[0].window_s == pytest.approx(512 * PERIOD)
+    # the mid count now follows a change of preset too
+    assert stages[1].wait_s == pytest.approx(ps.PRESET_SETTLE_CYCLES * 2 * PERIOD)
 
 
 def test_schedule_refuses_a_reference_that_is_not_positive():
@@ -73,7 +78,7 @@ def test_hold_pins_swap_together_at_each_change():
     assert mid[-2] == high[-2] == pytest.approx(stop)
     # the high window opens its wait after the pins' change and lasts 4096 reference cycles
     begin, opens, closes = times[1]
-    assert opens - begin == pytest.approx(ps.SETTLE_CYCLES * 2 * PERIOD)
+    assert opens - begin == pytest.approx(ps.PRESET_SETTLE_CYCLES * 2 * PERIOD)
     assert closes - opens == pytest.approx(GAIN_WINDOW * PERIOD)
 
 
