@@ -54,7 +54,8 @@ def measure(setting):
     """
     filters = block_measure.measure_filter(setting)
     tuning = block_measure.measure_tuning(setting)
-    counts, _ = preset_settling.measure(setting, tuning)
+    counts, run = preset_settling.measure(setting, tuning)
+    source = preset_settling.source_resistance(*run, filters, tuning.varactor_capacitance_f)
     tuning.choices = [dataclasses.replace(choice, gain_code=counts[choice.reference_hz].code)
                       for choice in tuning.choices]
     main = tuning.choices[0]
@@ -100,6 +101,7 @@ def measure(setting):
                               for code, scale in detector["gain_scales"].items()},
         measured_offsets_a={int(code): float(value)
                             for code, value in detector["offsets_a"].items()},
+        preset_source_ohm=float(source),
         source="schematic",
         run=f"python3 benches/model.py at {setting.corner}, {datetime.date.today().isoformat()}",
         extra=plain({
@@ -255,6 +257,7 @@ def main():
     print(f"gain_count_difference = {main_counts.difference:.3f}")
     print(f"gain_count_difference_settled = {main_counts.settled_difference:.3f}")
     print(f"preset_high_short_mv = {main_counts.high_short_v * 1e3:.3f}")
+    print(f"preset_source_kohm = {parameters.preset_source_ohm / 1e3:.2f}")
     print(f"loaded_shift_ppm = {parameters.extra['loaded_shift_ppm']:.1f}")
     print(f"gain_scale_measured = {detector['gain_scales'][main_choice.gain_code]:.4f}")
     print(f"tuning_delay_ps = {parameters.tuning_time_constant_s * 1e12:.1f}")

@@ -219,6 +219,11 @@ class AcquisitionModel:
             value = getattr(parameters, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
                 raise AcquisitionError(f"{name} must be positive, got {value!r}")
+        if (not isinstance(parameters.preset_source_ohm, (int, float))
+                or not math.isfinite(parameters.preset_source_ohm)
+                or parameters.preset_source_ohm < 0.0):
+            raise AcquisitionError(f"preset_source_ohm must be 0 or more, "
+                                   f"got {parameters.preset_source_ohm!r}")
         for name in ("detector_offset_a", "sample_delay_s", "pump_delay_s", "c3_f", "iq_raw_deg",
                      "iq_trim_step_deg", "iq_detector_offset_deg"):
             value = getattr(parameters, name)
@@ -272,11 +277,20 @@ class AcquisitionModel:
             [0.0, 0.0, 1.0 / tau, -1.0 / tau],
         ])
         drive = np.array([0.0, 1.0 / c2, 0.0, 0.0])
-        # a preset holds vc: its row is still, and the pumps' current goes to the preset
-        held = free.copy()
-        held[1, :] = 0.0
         self.free = _Modes(free, drive, 3)
-        self.held = _Modes(held, np.zeros(4), 3)
+        # a pump at its compliance holds vc: its row is still
+        clamped = free.copy()
+        clamped[1, :] = 0.0
+        self.clamped = _Modes(clamped, np.zeros(4), 3)
+        # a preset holds vc through its source resistance, whose current is the drive,
+        # or at once when it has none. The pumps' current goes to the preset either way.
+        self.source_siemens = 1.0 / p.preset_source_ohm if p.preset_source_ohm > 0.0 else None
+        if self.source_siemens is None:
+            self.held = self.clamped
+        else:
+            held = free.copy()
+            held[1, 1] -= self.source_siemens / c2
+            self.held = _Modes(held, drive, 3)
 
     def _curve(self, band):
         if band not in self.curves:
@@ -433,18 +447,26 @@ class AcquisitionModel:
     # event loop
 
     def _network(self, level):
-        """Hold vc at level, or free it when level is None, keeping every capacitor's voltage."""
+        """Hold vc with a preset at level, or free it when level is None, keeping every
+        capacitor's voltage."""
         x = self.modes.physical(self.z)
-        if level is not None:
+        if level is not None and self.source_siemens is None:
             x[1] = level
         self.modes = self.held if level is not None else self.free
+        self.z = self.modes.modal(x)
+
+    def _clamp(self, limit):
+        """Hold vc at a pump's compliance limit."""
+        x = self.modes.physical(self.z)
+        x[1] = limit
+        self.modes = self.clamped
         self.z = self.modes.modal(x)
 
     def _drive(self):
         """Current into vc now; a pump at the end of its compliance delivers none."""
         if self.hold_level is not None:
             self.sink_on = False
-            return 0.0
+            return 0.0 if self.source_siemens is None else self.source_siemens * self.hold_level
         current = self._current()
         if self.clamp_level is not None:
             if (current < 0.0) == (self.clamp_level == self.compliance[0]) and current != 0.0:
@@ -547,7 +569,7 @@ class AcquisitionModel:
                 self.z, self.theta = self._propagate(h, u)
                 self.time += h
                 self.clamp_level = limit
-                self._network(limit)
+                self._clamp(limit)
                 continue
             self.z, self.theta = z, theta
             self.time = self.time + h if phase_first else t_next

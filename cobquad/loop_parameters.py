@@ -93,6 +93,9 @@ class LoopParameters:
     pfd_reset_delay_s: float = 0.5e-9
     # vc beyond which the pumps deliver no current, low and high
     pump_compliance_v: tuple = (0.2, 1.6)
+    # a preset's ladder tap and gate as one resistance into vc, fitted to the filter's
+    # settling on transistors; 0 holds vc at the preset at once
+    preset_source_ohm: float = 0.0
     # frequency pump's sink against vc as (vc, share of its current at 0.9 V),
     # as measured; below the floor the share turns negative. Empty: a flat sink.
     fll_sink_curve: tuple = ()

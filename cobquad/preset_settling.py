@@ -9,6 +9,7 @@ over its window, so the code that the logic reads can be set against the
 code of settled counts.
 """
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -206,6 +207,58 @@ def read_run(path):
 def recounts_high(tuning, reference_hz, band):
     """The search ended on band 15 still fast at the mid preset."""
     return band == BANDS - 1 and tuning.band_frequencies[band] > DIVISION * reference_hz
+
+
+def network_response(times, filters, varactor_f, source_ohm, start_v, level_v):
+    """vtune of the filter after vc's preset moves from start_v to level_v through source_ohm.
+
+    filters holds r1_ohm, c1_f, c2_f, r3_ohm and c3_f; the varactors sit
+    beside C3. times count from the move.
+    """
+    g1, g3, gs = 1.0 / filters["r1_ohm"], 1.0 / filters["r3_ohm"], 1.0 / source_ohm
+    c1, c2, ct = filters["c1_f"], filters["c2_f"], filters["c3_f"] + varactor_f
+    matrix = np.array([[-g1 / c1, g1 / c1, 0.0],
+                       [g1 / c2, -(g1 + g3 + gs) / c2, g3 / c2],
+                       [0.0, g3 / ct, -g3 / ct]])
+    rates, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, np.full(3, start_v - level_v))
+    decay = np.exp(np.outer(np.asarray(times, dtype=float), rates.real))
+    return level_v + decay @ (vectors[2].real * weights.real)
+
+
+def source_resistance(table, times, stages, filters, varactor_f, lowest=1e3, highest=1e7):
+    """Resistance from the high preset to vc that gives the filter the run's settling.
+
+    Fitted by least squares to vtune over the gain's high stage, its wait
+    and window, from vtune just before the move to the preset's own level.
+    The gates' resistance rises near the preset, so this is an effective
+    figure for the stage. A best fit at either end of the range raises.
+    """
+    names = [stage.name for stage in stages]
+    begin, _, closes = times[names.index("gain_high")]
+    t, vtune = table["time"], table["v(vtune)"]
+    start = float(vtune[t <= begin][-1])
+    level = float(np.interp(closes, t, table["v(vpre_high)"]))
+    inside = (t >= begin) & (t <= closes)
+    seen = vtune[inside]
+
+    def miss(log_ohm):
+        model = network_response(t[inside] - begin, filters, varactor_f, math.exp(log_ohm),
+                                 start, level)
+        return float(np.mean((model - seen) ** 2))
+
+    low, high = math.log(lowest), math.log(highest)
+    for _ in range(80):
+        a, b = low + 0.382 * (high - low), low + 0.618 * (high - low)
+        if miss(a) < miss(b):
+            high = b
+        else:
+            low = a
+    best = 0.5 * (low + high)
+    if best < math.log(lowest) + 0.01 or best > math.log(highest) - 0.01:
+        raise waveform.WaveformError(f"the preset's settling fits no resistance between "
+                                     f"{lowest:.0f} and {highest:.0f} ohm")
+    return math.exp(best)
 
 
 def measure(setting, tuning):

@@ -19,6 +19,7 @@ from cobquad.acquisition import (
     _Sequencer,
 )
 from cobquad.loop_parameters import LoopParameters
+from cobquad.preset_settling import network_response
 from cobquad.loop_model import ModelError, oscillator_frequency_hz
 from cobquad.pins import AnalogOutputs, Loop, LogicOutputs
 
@@ -489,3 +490,37 @@ def test_floor_keeps_the_cold_frequency_loop_off_the_fold():
     assert abs(model.curve.frequency(v1) - 4e9) < 5e6
     assert min(lowest) > 0.5
     assert lock_time(parameters, -0.02, 180.0, band=5, gain_code=0).settled_s < 2e-6
+
+
+# presets through their source resistance
+
+def test_a_preset_settles_through_its_source_as_the_filter_does():
+    parameters = case(preset_source_ohm=40e3)
+    model = AcquisitionModel(parameters)
+    mid, high = parameters.preset_v[1], parameters.preset_v[2]
+    pins = LogicOutputs(hold_mid=False, hold_high=True)
+    filters = {name: getattr(parameters, name) for name in ("r1_ohm", "c1_f", "c2_f", "r3_ohm",
+                                                             "c3_f")}
+    start = model.time
+    shorts = []
+    for stop in (1e-6, 4e-6):
+        while model.time < start + stop - 1e-12:
+            model.advance(pins, min(16e-9, start + stop - model.time))
+        expected = network_response([stop], filters, parameters.varactor_capacitance_f, 40e3,
+                                    mid, high)[0]
+        assert model.tuning_voltages()[2] == pytest.approx(expected, abs=1e-6)
+        shorts.append(high - model.tuning_voltages()[2])
+    # a microsecond leaves most of the step, four leave a tenth of it
+    assert shorts[0] > 0.5 * (high - mid) and 0.05 * (high - mid) < shorts[1] < 0.2 * (high - mid)
+
+
+def test_a_preset_with_no_source_holds_vc_at_once():
+    parameters = case()
+    model = AcquisitionModel(parameters)
+    model.advance(LogicOutputs(hold_mid=False, hold_high=True), 16e-9)
+    assert model.tuning_voltages()[1] == pytest.approx(parameters.preset_v[2], abs=1e-12)
+
+
+def test_a_negative_source_resistance_is_refused():
+    with pytest.raises(AcquisitionError):
+        AcquisitionModel(case(preset_source_ohm=-1.0))

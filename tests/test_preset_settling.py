@@ -1,5 +1,6 @@
 """Gain counts on a settling preset, on waveforms with known answers."""
 
+import math
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -185,3 +186,43 @@ def test_measure_runs_a_deck_for_each_reference(tmp_path, monkeypatch):
     assert results[high_reference].settled_difference == pytest.approx(
         2 * SETTLED_COUNTS * REFERENCE / high_reference, rel=1e-6)
 
+
+FILTERS = {"r1_ohm": 4.08e3, "c1_f": 48e-12, "c2_f": 0.25e-12, "r3_ohm": 1e3, "c3_f": 0.1e-12}
+VARACTORS = 1.8e-12
+
+
+def test_network_settles_with_the_slow_time_constant():
+    t = np.array([0.0, 10e-6, 20e-6, 200e-6])
+    v = ps.network_response(t, FILTERS, VARACTORS, 35e3, 0.75, 1.05)
+    assert v[0] == pytest.approx(0.75, abs=1e-9)
+    assert v[-1] == pytest.approx(1.05, abs=1e-6)
+    # one pole dominates, between (35 k + 4.08 k) C1 and the same with every capacitor
+    tau = 10e-6 / math.log((1.05 - v[1]) / (1.05 - v[2]))
+    ohms = 35e3 + 4.08e3
+    assert ohms * 48e-12 < tau < ohms * (48e-12 + 0.35e-12 + VARACTORS)
+
+
+def test_source_resistance_found_again_from_its_own_response():
+    stages = ps.gain_schedule(REFERENCE)
+    times, stop = ps.stage_times(stages, 1e-6)
+    t = np.linspace(0.0, stop, 40001)
+    v = np.full_like(t, 0.75)
+    begin, _, _ = times[1]
+    after = t >= begin
+    v[after] = ps.network_response(t[after] - begin, FILTERS, VARACTORS, 60e3, 0.75, 1.05)
+    table = {"time": t, "v(vtune)": v, "v(vpre_high)": np.full_like(t, 1.05)}
+    assert ps.source_resistance(table, times, stages, FILTERS, VARACTORS) == pytest.approx(
+        60e3, rel=1e-3)
+    # a 6 k source is a tenth as slow, and is told apart
+    v[after] = ps.network_response(t[after] - begin, FILTERS, VARACTORS, 6e3, 0.75, 1.05)
+    assert ps.source_resistance(table, times, stages, FILTERS, VARACTORS) == pytest.approx(
+        6e3, rel=1e-3)
+
+
+def test_a_preset_that_never_moves_fits_no_resistance():
+    stages = ps.gain_schedule(REFERENCE)
+    times, stop = ps.stage_times(stages, 1e-6)
+    t = np.linspace(0.0, stop, 4001)
+    table = {"time": t, "v(vtune)": np.full_like(t, 0.75), "v(vpre_high)": np.full_like(t, 1.05)}
+    with pytest.raises(WaveformError):
+        ps.source_resistance(table, times, stages, FILTERS, VARACTORS)
