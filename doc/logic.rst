@@ -132,7 +132,7 @@ logic cycle.
      - Band search
      - trial band, hold_mid (hold_low and hold_high for the gain counts),
        bypass, clear
-     - gain code chosen and the mid preset settled
+     - gain code chosen and the mid preset held 512 logic cycles
    * - 3
      - Frequency loop
      - band and gain chosen, fll_en, guard and clear for the first 4 cycles,
@@ -202,6 +202,17 @@ read as the integer below or above its exact value: the vco bench's window
 check runs it on the curves it measures, at the presets of its corner's
 supply, and the logic bench's expected bands, gain codes and out-of-reach
 cases run it on the recorded curves at their recorded presets.
+
+A count at another preset than the one held before it waits longer: the
+sequencer starts it, and step 3, only once the hold pins have stood for 512
+logic cycles (8.2 us). The ladder's tap (35 k) charges C1 through R1 with
+about 2 us, through preset gates of 2 to 8 k, so this applies to the gain's
+count at the high preset, to band 15's count there, to the mid count after
+it, and to the mid preset before step 3. The model bench runs the ladder,
+the filter with its gates and the varactors on transistors through these
+waits and counts each reference's band along the settling vtune; its
+``gain_code_counted`` rows hold that code to the code of settled counts at
+the corners and both crossings.
 
 The low preset (``hold_low``) is left low by the sequencer. The presets track
 the supply, so at ss (1.71 V) the counts span 0.285 V and read the gain 5% low,

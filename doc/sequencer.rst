@@ -29,7 +29,9 @@ presets are taps of a resistor ladder at 4/12, 5/12 and 7/12 of the supply,
        count). The chosen band is then counted at the mid and high presets
        over 4096 reference cycles each, either side of every lock point.
        The 2-bit pump gain takes the scale (0.64, 0.82, 1.0 or 1.18) that
-       brings the band's gain measured this way nearest 195 MHz/V.
+       brings the band's gain measured this way nearest 195 MHz/V. A count
+       at another preset than the one held before it, and the start of step
+       3, wait until the hold pins have stood for 512 logic cycles (8.2 us).
    * - 3
      - Frequency loop
      - Releases the preset. For the first 4 reference cycles the dead zone,
