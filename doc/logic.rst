@@ -103,7 +103,8 @@ Registers
 Written values reach the sequencer about 100 ns after the write, and the
 status seen by a read is at most about 200 ns old. With run set at reset, the
 sequencer starts on its own. Clearing run returns it to step 0 with the reset
-levels on the pins, and setting it again restarts from step 1.
+levels on the pins, except the gain, which keeps its last code until the next
+count, and setting it again restarts from step 1.
 
 Steps
 -----
@@ -122,7 +123,8 @@ logic cycle.
      - Ends
    * - 0
      - Stopped
-     - band 8, trim 64, gain 2, hold_mid, bypass, clear
+     - band 8, trim 64, gain 2 after reset (the last code after run is
+       cleared), hold_mid, bypass, clear
      - run set
    * - 1
      - Bias
