@@ -16,7 +16,7 @@ import numpy as np
 
 from cobquad import decks, waveform
 from cobquad.block_measure import (BANDS, DIVISION, EDGE_OFFSET, RECEIVER, bias_block, curve_arrays,
-                                   failure, frequency_at, pwl)
+                                   extended_frequency, failure, frequency_at, pwl)
 from cobquad.loop_parameters import GAIN_WINDOW, gain_code_for, gain_counts
 
 # sequencer waits in logic cycles, as in rtl/sequencer.sv: SettleCycles after a
@@ -32,6 +32,7 @@ TIME_STEP = 20e-9
 EDGE = 0.1e-9
 # vtune grid on which each band's curve is read
 GRID_STEP_V = 1e-3
+BEYOND_V = 5e-3
 DATA = ("v(vtune)", "v(vpre_mid)", "v(vpre_high)")
 
 
@@ -156,15 +157,19 @@ wrdata {data} {" ".join(DATA)}
 
 
 def band_frequency(curve, volts):
-    """A band's frequency along a vtune waveform, from its settled curve."""
+    """A band's frequency along a vtune waveform, from its settled curve.
+
+    A curve measured at the presets' nominal shares of the supply ends where
+    the ladder's own tap may lie a few mV beyond; up to BEYOND_V past an end
+    the curve goes on straight from its end slope.
+    """
     levels, _ = curve_arrays(curve)
     low, high = float(np.min(volts)), float(np.max(volts))
-    if low < levels[0] or high > levels[-1]:
+    if low < levels[0] - BEYOND_V or high > levels[-1] + BEYOND_V:
         raise waveform.WaveformError(f"vtune runs {low:.4f} to {high:.4f} V, outside the curve's "
                                      f"{levels[0]:.4f} to {levels[-1]:.4f} V")
-    grid = np.arange(low, high + GRID_STEP_V, GRID_STEP_V)
-    grid[-1] = min(grid[-1], levels[-1])
-    table = np.array([frequency_at(curve, float(v)) for v in grid])
+    grid = np.append(np.arange(low, high, GRID_STEP_V), high)
+    table = np.array([extended_frequency(curve, float(v)) for v in grid])
     return np.interp(volts, grid, table)
 
 

@@ -141,6 +141,15 @@ def test_vtune_beyond_the_curve_is_refused():
         ps.counted(table, times, stages, short_curve, 5, REFERENCE, LEVELS)
 
 
+def test_a_few_mv_past_the_curve_go_on_along_its_end_slope():
+    curve = [point for point in CURVE if point[0] <= 1.05]
+    volts = np.array([1.0, 1.05, 1.053])
+    frequency = ps.band_frequency(curve, volts)
+    assert frequency == pytest.approx([4.0e9 + KVCO * (v - 0.75) for v in volts], rel=1e-9)
+    with pytest.raises(WaveformError):
+        ps.band_frequency(curve, np.array([1.0, 1.06]))
+
+
 def test_only_a_fast_band_15_is_counted_again():
     tuning = SimpleNamespace(band_frequencies={15: 4.01e9, 14: 4.2e9})
     assert ps.recounts_high(tuning, REFERENCE, 15)
