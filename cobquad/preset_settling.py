@@ -32,7 +32,7 @@ TIME_STEP = 20e-9
 EDGE = 0.1e-9
 # vtune grid on which each band's curve is read
 GRID_STEP_V = 1e-3
-BEYOND_V = 5e-3
+BEYOND_V = 10e-3
 DATA = ("v(vtune)", "v(vpre_mid)", "v(vpre_high)")
 
 

@@ -143,11 +143,11 @@ def test_vtune_beyond_the_curve_is_refused():
 
 def test_a_few_mv_past_the_curve_go_on_along_its_end_slope():
     curve = [point for point in CURVE if point[0] <= 1.05]
-    volts = np.array([1.0, 1.05, 1.053])
+    volts = np.array([1.0, 1.05, 1.058])
     frequency = ps.band_frequency(curve, volts)
     assert frequency == pytest.approx([4.0e9 + KVCO * (v - 0.75) for v in volts], rel=1e-9)
     with pytest.raises(WaveformError):
-        ps.band_frequency(curve, np.array([1.0, 1.06]))
+        ps.band_frequency(curve, np.array([1.0, 1.065]))
 
 
 def test_only_a_fast_band_15_is_counted_again():
