@@ -438,14 +438,17 @@ as soon as the latch reads clear, a few logic cycles after the upset.
 Results
 -------
 
-The run of 2026-12-22 at 04:21 UTC, ``signoff sim signoff/cobquad.toml logic
---corner tt -j 1 --out /tmp/runs/me/logic3``, ran every case of the cocotb
-bench and the reset test on the RTL and on Yosys's gates in 0.87 CPU minutes. Its plant is the parameter set recorded on 2026-12-22
+The run of 2026-12-22 at 23:45 UTC, ``signoff sim signoff/cobquad.toml logic
+--out /work/runs/C/logic``, ran every case of the cocotb bench and the reset
+test on the RTL and on Yosys's gates in 2.73 CPU minutes (2.28 with no other
+run beside it), on a slower machine than the earlier runs', which took 0.87
+minutes on the same bench before the preset wait. Its plant is the parameter set recorded on 2026-12-22
 (``cobquad/parameters``): the model bench at tt, ss and ff on the current
 schematics with the detector extracted, every band's curve moved by the whole
-cell's load (-1943, -1990 and -1863 ppm), and the seven-bit trim's step of
-each corner from the iq runs of 2026-12-22 (0.36, 0.45 and 0.33 deg a code).
-The figures come from the model.
+cell's load (-1943, -1990 and -1863 ppm), each preset's source resistance
+fitted to the model bench's preset run (40.3, 47.7 and 33.8 k), and the
+seven-bit trim's step of each corner from the iq runs of 2026-12-22 (0.36,
+0.45 and 0.33 deg a code). The figures come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -463,10 +466,10 @@ The figures come from the model.
    * - Unknown outputs after reset, RTL and gates
      - 0 and 0
    * - Lock from reset, after the trim search, at tt, ss and ff
-     - 163.4, 167.5 and 163.1 us
+     - 177.9, 182.0 and 177.6 us
    * - Band search at ff, 121.875 and 121.125 MHz
      - band 15 both, the second after a count at the high preset; lock at
-       162.9 and 169.4 us
+       177.8 and 199.2 us
    * - Trim search
      - 384 logic cycles, lock low throughout; trim 61 at tt with 1.3 deg of
        raw I/Q error, 64 at ss and ff with the recorded 0
@@ -483,9 +486,9 @@ The figures come from the model.
      - step 5 74 reference cycles later; an upset 143 cycles after the event
        returns to step 3, relock 7.68 us after the upset
    * - ref_fail after a stop in lock, and with no reference
-     - 5.04 us and 8.46 us
+     - 5.02 us and 8.46 us
    * - Step 3 with the flag held set 100 cycles, logic against model
-     - 141.9 against 132 reference cycles, ending 8.0 after the model's
+     - 138.5 against 132 reference cycles, ending 6.0 after the model's
        end, on the logic's rule
    * - Planted fault (``lock_qualifier_not_cleared``), run on a patched copy
        (``/tmp/runs/plant/logic_fault_final``, same day)
@@ -506,7 +509,7 @@ other figures equal those of the run before the new case
 moved from 53 to 61, as the step a code rose from 0.125 to 0.36 deg, and lock
 from reset moved by 0.05 to 3.2 us.
 
-Yosys (``read_slang``, then ``synth``, on the same RTL) gives 1579 generic
-cells, 342 of them flops, and no latch. The front end gives no warning, and
+Yosys (``read_slang``, then ``synth``, on the same RTL) gives 1595 generic
+cells, 352 of them flops, and no latch. The front end gives no warning, and
 the one note from ABC (a network it was handed is combinational) is usual
 for ``synth``. The OpenROAD flow has not been run.
