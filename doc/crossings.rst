@@ -690,3 +690,102 @@ Fast transistors, high passives
    cold. The varactor gates return to 0 V through poly resistors onto their
    MIM coupling capacitors, and both sit at their high corner here; the
    cause is not isolated beyond that.
+
+Preset settling
+---------------
+
+The model bench counts each reference's band at the mid and high presets
+along vtune as it settles on transistors: the bias cell's ladder, the filter
+with its preset gates, the disabled frequency pump and the varactors,
+switched as the sequencer switches the hold pins. The rows
+``gain_code_counted`` (corners), ``_cold`` and ``_hot`` hold the code so
+counted to the code of settled counts. The table gives the 125 MHz count
+difference, counted and settled, the mean of the high preset less vtune over
+the high window, and the counted and settled codes at 125, 121.875 and
+128.125 MHz, first on commit 00456b1 (standard-threshold gates, 64 logic
+cycles before every count) and then on the cells of 8b4374a (low-threshold
+pfets, 512 cycles after a change of preset). Every run is ``signoff sim``
+of the model bench, schematic with the detector extracted, on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Design
+     - Counts at 125 MHz, counted / settled
+     - Mean short (mV)
+     - Codes, counted / settled
+   * - tt
+     - 00456b1
+     - 42.02 / 44.92
+     - 11.0
+     - 0/0, 1/0, 0/0
+   * - tt
+     - 8b4374a
+     - 44.86 / 44.92
+     - 0.05
+     - 0/0, 0/0, 0/0
+   * - ss
+     - 00456b1
+     - 32.74 / 35.25
+     - 8.8
+     - 1/1, 2/1, 1/1
+   * - ss
+     - 8b4374a
+     - 35.10 / 35.25
+     - 0.14
+     - 1/1, 1/1, 1/1
+   * - ff
+     - 00456b1
+     - 46.11 / 48.57
+     - 10.0
+     - 0/0, 0/0, 0/0
+   * - ff
+     - 8b4374a
+     - 48.55 / 48.57
+     - 0.01
+     - 0/0, 0/0, 0/0
+   * - ss, -40 C, 1.71 V
+     - 00456b1
+     - 33.29 / 52.52
+     - 72.2
+     - 1/0, 2/0, 2/0
+   * - ss, -40 C, 1.71 V
+     - 8b4374a
+     - 52.20 / 52.52
+     - 0.26
+     - 0/0, 0/0, 0/0
+   * - ff, 125 C, 1.71 V
+     - 00456b1
+     - 26.75 / 27.99
+     - 2.0
+     - 3/2, 3/3, 2/2
+   * - ff, 125 C, 1.71 V
+     - 8b4374a
+     - 27.60 / 27.99
+     - -0.37
+     - 2/2, 3/3, 2/2
+
+On 00456b1 the model's bandwidth at 125 MHz with the counted code was 5.79
+MHz at the cold crossing and 6.97 MHz at the hot one; on 8b4374a it is 4.35
+and 5.41 MHz, as with settled counts. The settled column reads the band at
+the presets' nominal shares of the supply; at the hot crossing the ladder's
+own taps stand 3 to 5 mV above them and 1.9 mV closer together, so even settled
+the count reads 27.60, 0.10 count above the edge of code 3, where one count
+less gives 6.97 MHz (listed as ``gain-code-edge-hot``). The fitted source
+resistance of the high preset, ladder and gate together, is 40.3, 47.7,
+33.8, 51.3 and 37.5 k at tt, ss, ff and the cold and hot crossings.
+
+``make passives`` on 8b4374a (``PASSIVES_OUT=/work/runs/passives``, same
+day) gives 28.66 / 28.68 counts and codes 2/2 at every reference with slow
+transistors and low passives, and 62.18 / 62.38 and 0/0 with fast
+transistors and high passives, with every loop row met (5.16 and 5.71 MHz).
+At 128.125 MHz with fast transistors and high passives the bandwidth is
+6.77 MHz, which no row of that configuration reads (listed as
+``reference-end-passives``).
+
+The filter's own bench (``lpf``) on 8b4374a gives a zero of 0.684 and 0.990
+MHz at the cold and hot crossings, and 0.820, 0.632 and 1.072 MHz at tt, ss
+and ff, as before. The spur bench gives -79.58 and -79.77 dBc at tt and ss;
+at the hot crossing it still gives no figure (-2.05 fC opening, -1.51 fC
+closing), as listed in ``spur-settling-margin``.

@@ -982,3 +982,26 @@ the bench holds it):
        with its plot, four rows met and exit 0.
      - ``make loop``, ``make vco``, ``make jitter`` on a fresh clone
 
+
+Findings after landing
+----------------------
+
+Faults reported against the landed design after its reviews, each with the
+run that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 1
+     - At the slow, cold crossing the gain's high count began 1 us after
+       hold_high, vtune 72 mV short: code 1, 0 settled.
+     - Bandwidth rows
+     - Fixed: low-threshold preset pfets; counts wait 512 cycles after a
+       preset change.
+     - ``model`` rows ``gain_code_counted*``

@@ -637,6 +637,28 @@ First floor on vc missing when step 3 began
    search ends and rises at cold with the varactors' threshold, and the
    follower's drain is switched with DN.
 
+The gain code was counted before the high preset had settled
+   The gain's count at the high preset began 64 logic cycles (1.02 us)
+   after hold_high rose, while vc reached the preset only through the
+   ladder's tap (35 k) and a transmission gate that was nearly off there: at
+   7/12 of 1.71 V its nfet had 0.71 V of gate drive and its pfet 0.71 V of
+   back bias, so at ss, -40 C the gate was 1.3 M near the preset (100 nA
+   into vc). The model bench, counting each band along the preset's settling
+   vtune on transistors, read vtune 72 mV short on average over the window
+   at the cold crossing: 33.3 counts against 52.5 settled, code 1 against 0
+   (5.79 MHz), and code 2 against 0 at both reference ends. At tt the count
+   read 2.9 counts low, and 121.875 MHz took code 1 against 0 at tt and 2
+   against 1 at ss (runs of 2026-12-22 on commit 00456b1, schematic, detector
+   extracted). The logic bench missed it because its plant held vc at the
+   preset at once. The preset gates' pfets are now low-threshold, 2 to 8 k
+   near their presets at the corners and crossings, and a count, and step 3,
+   wait until the hold pins have stood for 512 logic cycles (8.2 us), since
+   the ladder charges C1 through R1 with about 2 us even through a perfect
+   gate. The high window now reads 0.01 to 0.37 mV from the preset on
+   average and every code equals the settled one at tt, ss, ff and both
+   crossings. The plant charges the filter through a source resistance
+   fitted to the same run (34 to 51 k).
+
 Drawn detector and I/Q trim
 ---------------------------
 
