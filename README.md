@@ -34,7 +34,7 @@ every bench that holds them simulates their extraction.
 ## Results
 
 Figures from the whole `signoff run` of `.ci/run` on a clean clone of
-commit 2fd36e5 on 2026-12-22, every corner in one run. "Schematic" figures
+commit e09399d on 2026-12-23, every corner in one run. "Schematic" figures
 are transistor simulations of the hand-written cells; in every bench that
 holds the sampling detector (spur, loop, model, jitter) the detector is its
 extraction ("detector extracted"). "Model" figures are the loop model on
@@ -62,7 +62,8 @@ figures are RTL simulations. The run leaves them in
 | Phase margin (deg) | at least 45 | 60.0 | 61.3 | 57.8 | model, `model` |
 | Lock time (us) | at most 2 | 1.61 | 1.54 | 1.42 | model, `model` |
 | Relock after a PFD upset (us, stretch) | at most 1 | 0.59 | 0.74 | 0.30 | model, `model` |
-| Gain code chosen at 125 MHz | | 0 | 1 | 0 | schematic counts, `model` |
+| Gain code chosen at 125 MHz | | 0 | 1 | 0 | schematic counts on the settling preset, `model` |
+| References whose counted gain code is not the settled counts' | 0 | 0 | 0 | 0 | schematic counts on the settling preset, `model` |
 | Loop locked on transistors | 1 | 1 | 1 | 1 | schematic, detector extracted, `loop` |
 | Worst phase error over the last 10 cycles (deg) | at most 5 | 0.55 | 0.96 | 1.20 | schematic, detector extracted, `loop` |
 | Frequency-pump pulses while locked | 0 | 0 | 0 | 0 | schematic, detector extracted, `loop` |
@@ -83,9 +84,14 @@ supply and temperature range that the corners leave out, from the same run:
 | Phase-loop bandwidth (MHz) | 3 to 6 | 4.35 | 5.41 | model, `model` |
 | Phase margin (deg) | at least 45 | 63.4 | 58.0 | model, `model` |
 | Lock time (us) | at most 2 | 1.74 | 1.38 | model, `model` |
+| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.21 / **1.77** | 5.27 / 5.35 | model, `model` |
+| References whose counted gain code is not the settled counts' | 0 | 0 | 0 | schematic counts on the settling preset, `model` |
 
-Every row built so far is met at tt, ss and ff and at both crossings. The
-I/Q error after trim is met at all 18 runs, by 0.04 deg at sample 6 at ff,
+Every row built so far is met at tt, ss and ff and at both crossings but
+one: at the cold crossing the bandwidth at 128.125 MHz is 1.77 MHz. It
+belongs to the nine rows of the reference range that the locked file now
+holds, with the lock time over the range, which the model bench does not
+print yet; all four are listed. The I/Q error after trim is met at all 18 runs, by 0.04 deg at sample 6 at ff,
 and at both crossings outside CI (1.48 and 1.24 deg; Range crossings). At the slow, cold crossing the oscillator's
 band folds 0.27 V under its lock point, and the frequency pump's kick
 through R1 once wound C1 onto the fold (10.62 us); the frequency pump now
@@ -112,9 +118,14 @@ Q stays in each (I/Q bench, section Results). `lock` rises once the trim is
 done, in a step of its own, and a return to the frequency loop keeps the
 trim (Start-up sequencer). The band search leaves the lock point
 on the steep part of each band's curve and the gain code reads the band's
-gain across it. The logic bench's plant was recorded again on 2026-12-22,
-every band moved by the whole cell's load and each corner's seven-bit I/Q
-step with it. The spur row reads the vtune path with every pump held as in
+gain across it. A count at another preset than the one before it waits
+until the hold pins have stood for 8.2 us, since the ladder charges C1
+through R1 with about 2 us, and the model bench counts each band along the
+preset's settling on transistors, so the code it uses is the code the
+logic reads (Start-up sequencer; Range crossings, section Preset
+settling). The logic bench's plant was recorded again on 2026-12-22,
+every band moved by the whole cell's load, with each corner's seven-bit I/Q
+step and each preset's source resistance. The spur row reads the vtune path with every pump held as in
 lock; the locked loop's own output reads about 20 dB higher, from the
 sampler pulling the tank through its tap buffer (Loop design, section
 Reference spur), both well inside -40 dBc. The power row waits for
@@ -140,7 +151,7 @@ judged over the last 10.
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
 layout`, then `signoff run` on both configurations at once with their
 planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the eleventh. Their costs on this 8-core machine:
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the twelfth. Their costs on 8 cores, the first eleven on one machine and the twelfth on a slower one:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
 |---|---|---|---|---|---|---|---|
@@ -155,23 +166,30 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the eleventh. The
 | ninth (ca4ae7a), the same design, no other run beside it | 30.6 min | 153.8 min | 12.4, 12.3, 13.0 min | 7.4 to 9.2, five runs | 2.4 to 2.7, and 7.3 in all in the detector's run | 2.5 to 2.7 | 16.6 |
 | tenth, on 2026-12-22 (9371399), seven-bit trim, no other run beside it | 24.9 min | 138.1 min | 10.2, 10.1, 9.9 min | 6.1 to 8.1, five runs | 2.5 to 2.6, and 6.8 in all in the detector's run | 2.4 to 2.5 | 21.6 |
 | eleventh, on 2026-12-22 (2fd36e5), spur bench with every pump, plant recorded again, no other run beside it | 23.2 min | 134.8 min | 7.9, 7.3, 7.7 min | 5.1 to 7.1, five runs | 3.8 to 4.1, and 12.5 in all in the detector's run | 2.4 to 2.5 | 21.2 |
+| twelfth, on 2026-12-23 (e09399d), preset wait and counted gain code, on a 2.0 GHz virtual EPYC, no other run beside it | 64.5 min | 402.9 min | 20.1, 19.5, 20.0 min | 14.8 to 21.3, five runs | 12.1 to 13.5, and 37.4 in all in the detector's run | 7.6 to 8.0 | 69.4 |
 
-The eleventh run is on the design this page describes: the seven-bit I/Q
-trim, the sequencer that raises `lock` after it, the error judged at both
-crossings, the spur bench with every pump held as in lock, and the logic's
-plant recorded again. Its IP spec stage took 18.1 minutes and its faults 4.5
-(the pulser fault reruns the model at the hot crossing alone); the
-detector's run took 5.9 minutes beside it. CPU time is `time` around
-`.ci/run`. By each bench's own count the model, loop, spur, jitter, iq and
-logic benches stayed at least 4.9 times inside their `minutes` (a model run
-at most 7.1 CPU minutes against 35, a loop run 7.9 against 80, a spur run
-4.1 against 30, an iq sample 1.5 against 10, the logic bench 0.9 against
-6). The tenth and eleventh runs took 138.1 and 134.8 CPU minutes, inside the
-150 that keep a 2-core machine within CI's 120-minute limit; the eighth and
-ninth took 150.8 and 153.8. The same loop and model decks counted 10 to 25%
-less CPU in the eleventh run than in the tenth, and the tenth less than the
-ninth, for a cause not found, so a run's cost varies by that much on this
-machine; the spur bench's added pumps cost about 1.5 CPU minutes a run.
+The twelfth run is on the design this page describes: the eleventh's, with
+the preset gates' low-threshold pfets, the sequencer's wait of 512 logic
+cycles at a change of preset, the model bench's counted gain code and the
+plant recorded again. Its IP spec stage took 53.1 minutes and its faults
+10.4 (the pulser fault reruns the model at the hot crossing alone); the
+detector's run took 18.8 minutes beside it. CPU time is `time` around
+`.ci/run`. It ran on a slower machine than the eleven before it: there the
+same logic bench took 0.87 CPU minutes, here 2.28 alone and 2.70 in the
+run, and the model, loop, spur and jitter benches counted 2.5 to 3.3 times
+their eleventh-run figures, on blocks that are the same but for the filter's
+gates (the preset runs add about 15 CPU seconds to a model run). By each
+bench's own count every bench that counts stayed at least 1.6 times inside its
+`minutes` (a model run at most 21.3 CPU minutes against 35, a loop run 20.1
+against 80, a spur run 13.5 against 30, a jitter run 8.0 against 25, an iq
+sample 5.1 against 10, the logic bench 2.7 against 6). The whole run's
+402.9 CPU minutes are far over the 150 that keep a 2-core machine within
+CI's 120-minute limit, and its 64.5 minutes over the specification's 30 on
+8 cores; on a 2-core machine of this speed CI would not finish in 120
+minutes. This is listed as `ci-cost-slow-machine`. On the earlier machine
+the tenth and eleventh runs took 138.1 and 134.8 CPU minutes, and the same
+decks' counts varied by 10 to 25% from run to run there, for a cause not
+found.
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; the IP's run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
