@@ -56,8 +56,8 @@ module sequencer (
   localparam logic [12:0] BiasCycles        = 13'd4096;
   localparam logic [12:0] SettleCycles      = 13'd64;
   // a count starts only once its preset has been held this long: the ladder
-  // charges C1 through R1 with about 2 us, and 8 us leaves the gain's counts
-  // under a tenth of a count from settled ones
+  // charges C1 through R1 with about 2 us, and 8 us leaves vtune within 0.4 mV
+  // of the high preset on average over its count
   localparam logic [9:0]  PresetSettleCycles = 10'd512;
   localparam logic [12:0] Step3Opening      = 13'd2;
   localparam logic [12:0] Step3Minimum      = 13'd58;
