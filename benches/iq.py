@@ -586,6 +586,7 @@ def main():
     print(f"trim_second = {result.second}")
     print(f"trim_code = {result.code}")
     print(f"trim_limit = {int(result.at_limit)}")
+    print(f"trim_passes_at_limit = {result.passes_at_limit}")
     print(f"iq_trimmed_deg = {trimmed.error_deg:.3f}")
     print(f"iq_trimmed_falling_deg = {trimmed.falling_error_deg:.3f}")
     print(f"iq_err_deg = {abs(trimmed.worst_error_deg):.3f}")

@@ -44,6 +44,7 @@ class TrimResult:
     second: int
     code: int
     at_limit: bool
+    passes_at_limit: int
     trials: list = field(default_factory=list)
 
 
@@ -75,8 +76,9 @@ def two_pass_search(decide):
     first, first_trials = search_pass(decide, False)
     second, second_trials = search_pass(decide, True)
     code = (first + second) // 2 + 1
-    at_limit = first in (0, TOP_PASS_CODE) or second in (0, TOP_PASS_CODE)
-    return TrimResult(first, second, code, at_limit, first_trials + second_trials)
+    passes_at_limit = sum(end in (0, TOP_PASS_CODE) for end in (first, second))
+    return TrimResult(first, second, code, passes_at_limit > 0, passes_at_limit,
+                      first_trials + second_trials)
 
 
 def decision_settled(high, average, target, tolerance):

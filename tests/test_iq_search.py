@@ -138,6 +138,14 @@ def test_search_flags_a_limit():
     assert not two_pass_search(decide_from(threshold_tables(3, 125))).at_limit
 
 
+def test_search_counts_the_passes_at_a_limit():
+    assert two_pass_search(decide_from(threshold_tables(128, 64))).passes_at_limit == 1
+    assert two_pass_search(decide_from(threshold_tables(64, 0))).passes_at_limit == 1
+    assert two_pass_search(decide_from(threshold_tables(0, 128))).passes_at_limit == 2
+    assert two_pass_search(decide_from(threshold_tables(128, 128))).passes_at_limit == 2
+    assert two_pass_search(decide_from(threshold_tables(80, 48))).passes_at_limit == 0
+
+
 @pytest.mark.parametrize("level", [2, -1, None, 0.5, "1"])
 def test_search_refuses_a_level_that_is_not_a_bit(level):
     with pytest.raises(SearchError):
