@@ -7,7 +7,7 @@ BUILD := build/signoff
 PLOTS := doc/plots
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters layout layout-gds layout-plot passives
+.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters layout layout-gds layout-plot passives iq-draws
 
 # python packages the benches and tests import
 setup:
@@ -104,6 +104,23 @@ passives: setup layout
 	  echo "== $$corner"; grep -E '^(model |row )' $(PASSIVES_OUT)/$$corner.log || tail -5 $(PASSIVES_OUT)/$$corner.log; \
 	  test "$$(cat $(PASSIVES_OUT)/$$corner.status)" = 0 || status=1; \
 	done; exit $$status
+
+# I/Q bench on another mismatch draw than CI's (crossings/iq_draws.toml, which CI
+# does not run): 20 samples at tt, ss and ff from IQ_DRAWS_SEED, one ngspice thread
+# a run. Seed 3005 holds the largest error before trim of a 240-sample screen at tt.
+# The log ends with signoff's own line for every row; the target fails when a
+# sample misses a row or a run breaks. Give it the cores alone: a run's time limit
+# counts wall time.
+IQ_DRAWS_CONFIG := crossings/iq_draws.toml
+IQ_DRAWS_SEED ?= 3005
+IQ_DRAWS_CORES ?= 8
+IQ_DRAWS_OUT ?= build/iq_draws
+iq-draws: setup
+	@mkdir -p $(IQ_DRAWS_OUT)
+	$(SIGNOFF) sim $(IQ_DRAWS_CONFIG) iq --corner tt,ss,ff --seed $(IQ_DRAWS_SEED) \
+	  -j $(IQ_DRAWS_CORES) --out $(IQ_DRAWS_OUT)/runs > $(IQ_DRAWS_OUT)/iq.log 2>&1; \
+	  status=$$?; grep -E '^row |runs failed' $(IQ_DRAWS_OUT)/iq.log || tail -5 $(IQ_DRAWS_OUT)/iq.log; \
+	  exit $$status
 
 # drawn detector, from its script (GDS stays out of git), and its extraction
 # with parallel fingers merged, which the benches simulate

@@ -34,7 +34,7 @@ TIME_STEP = 5e-12
 TRANSIENT_STOP = 2e-6
 # the band that puts 4.0 GHz nearest the middle of the tuning window at each
 # corner on the oscillator's tuning curves, at the window's middle
-BANDS = {"tt": 7, "ss": 2, "ff": 12}
+BANDS = {"tt": 6, "ss": 1, "ff": 11}
 VTUNE = 0.9
 # phase windows of 8 cycles; a phase is settled when two windows in a row agree
 PHASE_WINDOW = 2e-9
@@ -165,7 +165,7 @@ Xreceiver_fll ib_fll 0 iq_receiver
 {bits}
 {trims}
 Vswap swap 0 0
-Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 ib_vco_i ib_vco_q ip in qp qn qvco
+Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 ib_vco_i ib_vco_q ip in qp qn qvco
 Xphase_i vdd 0 ip in clk_i_p clk_i_n ib_phase_i vswing phase_buf
 Xphase_q vdd 0 qp qn clk_q_p clk_q_n ib_phase_q vswing phase_buf
 Xtap_i vdd 0 ip in tap_i_p tap_i_n ib_tap_i vswing tap_buf
@@ -520,7 +520,7 @@ def main():
     session.send("set num_threads=1", "set numdgt=10", f"save {saved}")
     bench = Bench(session, setting.vdd, saved)
 
-    # before trim: code 64, swap low
+    # before trim: code 128, swap low
     bench.run_to(START_UP)
     raw = bench.settle_phase("start-up")
     bench.period = raw.period_s

@@ -54,7 +54,7 @@ Vtune vtune 0 {vtune}
 {levels(trim_bits(), TRIM_NAMES, vdd)}
 Xbias vdd 0 ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q
 + ib_div ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid vpre_high bias
-Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 ib_vco_i ib_vco_q ip in qp qn qvco
+Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 ib_vco_i ib_vco_q ip in qp qn qvco
 Xphase_i vdd 0 ip in clk_i_p clk_i_n ib_phase_i vswing phase_buf
 Xphase_q vdd 0 qp qn clk_q_p clk_q_n ib_phase_q vswing phase_buf
 Xtap_i vdd 0 ip in tap_i_p tap_i_n ib_tap_i vswing tap_buf

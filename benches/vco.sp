@@ -42,8 +42,8 @@ Xr_pulser ib_pulser 0 receiver
 Xr_fll ib_fll 0 receiver
 Xr_qed ib_qed 0 receiver
 
-* oscillator, trim at code 64
-Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 ib_i ib_q ip in qp qn qvco
+* oscillator, trim at code 128
+Xvco vdd 0 vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 ib_i ib_q ip in qp qn qvco
 Vb1 b1 0 {vdd*bit1}
 Vb2 b2 0 {vdd*bit2}
 Vb3 b3 0 {vdd*bit3}
@@ -53,7 +53,8 @@ Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
-Vt6 t6 0 {vdd}
+Vt6 t6 0 0
+Vt7 t7 0 {vdd}
 
 * Each run tunes an even band up the staircase 0.3, 0.6, 0.9, 1.0, 1.2,
 * 1.5 V, then switches bit 0 on and tunes the next band back down. A bank

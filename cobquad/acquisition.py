@@ -14,6 +14,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from cobquad import iq_search
 from cobquad.loop_model import DETECTOR_PERIOD_S, DIVISION, REFERENCE_HZ, ModelError, tuning_curve
 from cobquad.loop_parameters import gain_code_for, gain_counts
 from cobquad.pins import AnalogOutputs, LogicOutputs
@@ -410,7 +411,7 @@ class AcquisitionModel:
         and nulls on the other side of the true error, as the qed cell does.
         """
         p = self.parameters
-        error = p.iq_raw_deg + (pins.trim - 64) * p.iq_trim_step_deg
+        error = p.iq_raw_deg + (pins.trim - iq_search.CODE_BEFORE_TRIM) * p.iq_trim_step_deg
         if pins.swap:
             error = -error
         return error + p.iq_detector_offset_deg > 0.0
@@ -420,7 +421,8 @@ class AcquisitionModel:
                                             (pins.hold_low, pins.hold_mid, pins.hold_high)) if on]
         if len(holds) > 1:
             raise AcquisitionError("more than one preset holds vc")
-        if not 0 <= pins.band < 16 or not 0 <= pins.trim < 128 or not 0 <= pins.gain < 4:
+        if (not 0 <= pins.band < 16 or not 0 <= pins.trim <= iq_search.TOP_CODE
+                or not 0 <= pins.gain < 4):
             raise AcquisitionError(f"band, trim or gain out of range: {pins}")
         if pins.band != self.pins.band:
             self.curve = self._curve(pins.band)

@@ -117,7 +117,7 @@ OSCILLATOR = """* oscillator {p}
 {sources}
 {bias}
 {trim}
-X{p}vco vdd 0 {p}vtune {p}b0 {p}b1 {p}b2 {p}b3 {p}t0 {p}t1 {p}t2 {p}t3 {p}t4 {p}t5 {p}t6
+X{p}vco vdd 0 {p}vtune {p}b0 {p}b1 {p}b2 {p}b3 {p}t0 {p}t1 {p}t2 {p}t3 {p}t4 {p}t5 {p}t6 {p}t7
 + {p}ib_vco_i {p}ib_vco_q {p}ip {p}in {p}qp {p}qn qvco
 * phase buffers into their serializer inputs
 X{p}phase_i vdd 0 {p}ip {p}in {p}clk_i_p {p}clk_i_n {p}ib_phase_i {p}vswing phase_buf
@@ -1712,10 +1712,10 @@ def measure_all_curves(setting, levels=TUNING_LEVELS):
     return curves
 
 
-# seven-bit trim's step a code by corner, which the model bench does not measure:
-# the error after the trim against the error before, a least-squares fit over
-# codes 17 to 97 of the iq runs of 2026-12-22 (I/Q bench, section Results)
-IQ_TRIM_STEP_DEG = {"tt": 0.36, "ss": 0.45, "ff": 0.33}
+# trim's step a code by corner, which the model bench does not measure: the error
+# after the trim against the error before, a least-squares fit over trimmed codes
+# 48 to 175 of make iq-draws on 2026-12-23 (I/Q bench, section Results)
+IQ_TRIM_STEP_DEG = {"tt": 0.33, "ss": 0.42, "ff": 0.28}
 
 
 def record(run_file, curves, corner, command, date):
@@ -1745,7 +1745,7 @@ def record(run_file, curves, corner, command, date):
     parameters.iq_trim_step_deg = IQ_TRIM_STEP_DEG[corner]
     parameters.extra["recorded"] = (
         "every band's curve from the oscillator block, moved by loaded_shift_ppm; "
-        "iq_trim_step_deg from the iq runs of 2026-12-22 (I/Q bench, section Results); "
+        "iq_trim_step_deg from make iq-draws of 2026-12-23 (I/Q bench, section Results); "
         "iq_raw_deg and iq_detector_offset_deg are the defaults")
     parameters.source = "schematic"
     parameters.run = f"{command}, {date}"

@@ -1,18 +1,18 @@
 """The sequencer's two-pass I/Q trim search, and the rule that takes a settled decision.
 
-The search is the one in the sequencer's Trim state. The trim has seven
-bits; each pass searches the six upper bits from the MSB, the code's LSB
+The search is the one in the sequencer's Trim state. The trim has eight
+bits; each pass searches the seven upper bits from the MSB, the code's LSB
 held low, each trial the code so far with the next bit set, kept when the
 comparator gives the pass's keep level. The first pass runs with swap low,
 the second with swap high, both from code 0. A pass that ends at even code
 c has its crossing between c and c + 2, so the trim in use, midway between
 the two crossings' centres, is (first + second) / 2 + 1: an odd sum of the
-passes' six-bit codes lands on the LSB, and no rounding biases the result.
+passes' seven-bit codes lands on the LSB, and no rounding biases the result.
 """
 
 from dataclasses import dataclass, field
 
-BITS = 7
+BITS = 8
 PASS_BITS = BITS - 1
 CODE_BEFORE_TRIM = 1 << (BITS - 1)
 # comparator level that keeps a trial bit: high means Q lags I by more than
@@ -55,7 +55,7 @@ def _level(value):
 
 
 def search_pass(decide, swapped):
-    """One pass over the six upper bits; decide(code, swapped) returns the comparator level.
+    """One pass over the seven upper bits; decide(code, swapped) returns the comparator level.
 
     Returns the pass's code, always even, and its trials in order.
     """

@@ -81,10 +81,10 @@ class LoopParameters:
     preset_v: tuple                 # low, mid, high
     window_v: tuple                 # usable tuning window, low and high
 
-    # quadrature: error at the centre trim code, 64, and the step a code of the
-    # seven-bit trim (tt's figure; the recorded files carry each corner's)
+    # quadrature: error at the centre trim code, 128, and the step a code of the
+    # trim (tt's figure; the recorded files carry each corner's)
     iq_raw_deg: float = 0.0
-    iq_trim_step_deg: float = 0.36
+    iq_trim_step_deg: float = 0.33
     iq_detector_offset_deg: float = 0.0
 
     # sampling instant to the start of the pump pulse, and the PFD's reset

@@ -18,7 +18,7 @@ class LogicOutputs:
     """
 
     band: int = 8               # b3..b0, higher code lower frequency
-    trim: int = 64              # t6..t0
+    trim: int = 128             # t7..t0
     gain: int = 2               # gain1..gain0, sampling-pump scale 0.64, 0.82, 1.0, 1.18
     hold_low: bool = False      # vc tied to the low preset, 0.6 V at 1.8 V
     hold_mid: bool = True       # vc tied to the mid preset, 0.75 V at 1.8 V

@@ -88,7 +88,7 @@ Cpad ref 0 0.5p
 {logic}
 * divider held in reset until just before the first reference edge
 Vreset div_reset 0 pulse({vdd} 0 {release} 0.1n 0.1n 1 2)
-Xdut vdd 0 ref clk_i_p clk_i_n clk_q_p clk_q_n b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6
+Xdut vdd 0 ref clk_i_p clk_i_n clk_q_p clk_q_n b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7
 + gain0 gain1 hold_low hold_mid hold_high fll_en sample_en bypass guard clear swap
 + div_reset ref_ck div64 flag activity qed_out cobquad
 Xload_i clk_i_p clk_i_n vload 0 serializer_load

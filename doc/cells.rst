@@ -23,12 +23,12 @@ diode-connected nfet of its own, so its ``ib`` pin sits between 0.4 and 1.3 V.
      - ``p n b0 b1 b2 b3 vdd vss``
      - band code, b3 the most significant bit, higher code lower frequency
    * - ``vco_trim``
-     - ``ip in qp qn t0 t1 t2 t3 t4 t5 t6 vdd vss``
+     - ``ip in qp qn t0 t1 t2 t3 t4 t5 t6 t7 vdd vss``
      - I/Q trim code on both tanks, the inverse bits on Q; a higher code
-       delays Q, about 0.33 deg a step at tt, the tanks matched between 63
-       and 64
+       delays Q, about 0.33 deg a step at tt, the tanks matched between 127
+       and 128
    * - ``qvco``
-     - ``vdd vss vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 ib_i ib_q ip in qp qn``
+     - ``vdd vss vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 ib_i ib_q ip in qp qn``
      - parent; the sign of the oscillator gain is the vco bench's to report
    * - ``phase_buf``
      - ``vdd vss inp inn outp outn ib vswing``

@@ -459,13 +459,13 @@ and 0.487 V (ff, high passives).
    signoff sim signoff/cobquad.toml pfd --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/floor2/pfd_cold
    signoff sim signoff/cobquad.toml model --corner ss --at temp=-40 --at vdd=1.71 -j 1 --out /tmp/runs/floor3/model_cold
 
-Seven-bit I/Q trim
+Eight-bit I/Q trim
 ------------------
 
-The trim, ``vco_trim``, has seven bits, and the sequencer searches it in two
-six-bit passes (I/Q bench). Its bench, ``iq``, ran on the cells of commit bbe1534
+The trim, ``vco_trim``, has eight bits, and the sequencer searches it in two
+seven-bit passes (I/Q bench). Its bench, ``iq``, ran on the eight-bit trim
 at both crossings with CI's six mismatch samples (``signoff sim`` of
-2026-12-22, one ngspice thread a run, schematic). The errors after the trim
+2026-12-23, one ngspice thread a run, schematic). The errors after the trim
 are the larger of the rising and falling crossings' errors:
 
 .. list-table::
@@ -477,32 +477,27 @@ are the larger of the rising and falling crossings' errors:
      - After trim, rising / falling (deg)
      - Duty, least and greatest (%)
      - Passes at a limit
-   * - tt, ss, ff (Results of the I/Q bench)
-     - -9.60 to +17.92
-     - 1.46 (ff, sample 6)
-     - -0.83 to +1.46 / -1.30 to +0.74
-     - 49.61, 50.39
-     - 1
    * - slow and cold
-     - -12.99 to +8.02
-     - 1.48 (sample 6)
-     - -0.75 to +1.48 / -1.35 to +0.38
-     - 49.45, 50.55
+     - -11.34 to +7.73
+     - 1.37 (sample 6)
+     - -1.05 to +1.37 / -0.67 to +0.91
+     - 49.61, 50.39
      - 0
    * - fast, hot and low
-     - -5.83 to +10.76
-     - 1.24 (sample 6)
-     - -0.73 to +0.44 / -1.24 to +0.32
-     - 49.66, 50.34
+     - -6.09 to +10.82
+     - 1.10 (sample 2)
+     - -0.42 to +0.90 / -0.73 to +1.10
+     - 49.73, 50.27
      - 0
 
-``iq_error`` holds at both crossings, by 0.02 deg at the slow, cold one. The
-duty rows hold with margin. The six runs took 9.2 and 7.2 CPU minutes.
+``iq_error`` holds at both crossings, by 0.13 deg at the slow, cold one. The
+duty rows hold with margin. The six runs took 39.1 and 24.6 CPU minutes, up
+to 8.3 a run with other runs beside them.
 
 ::
 
-   signoff sim signoff/cobquad.toml iq --corner ss --at temp=-40 -j 2 --out /tmp/runs/me/iq-cold
-   signoff sim signoff/cobquad.toml iq --corner ff --at temp=125 --at vdd=1.71 -j 2 --out /tmp/runs/me/iq-hot
+   signoff sim signoff/cobquad.toml iq --corner ss --at temp=-40 -j 2 --out /work/scratch/wt-iq-cold
+   signoff sim signoff/cobquad.toml iq --corner ff --at temp=125 --at vdd=1.71 -j 2 --out /work/scratch/wt-iq-hot
 
 Passives against transistors
 ----------------------------
@@ -781,7 +776,11 @@ day) gives 28.66 / 28.68 counts and codes 2/2 at every reference with slow
 transistors and low passives, and 62.18 / 62.38 and 0/0 with fast
 transistors and high passives, with every loop row met (5.16 and 5.71 MHz).
 At 128.125 MHz with fast transistors and high passives the bandwidth is
-6.77 MHz, which no row of that configuration reads (listed as
+6.77 MHz, which no row of that configuration reads. On the eight-bit trim
+(``make passives PASSIVES_OUT=/work/scratch/wt-passives``, 2026-12-23) every
+loop row is met (5.16 and 5.69 MHz at 125 MHz), and the reference ends read
+5.85 MHz at 121.875 MHz with slow transistors and low passives and 4.25 MHz
+at 128.125 MHz with fast transistors and high passives (listed as
 ``reference-end-passives``).
 
 The filter's own bench (``lpf``) on 8b4374a gives a zero of 0.684 and 0.990

@@ -1005,3 +1005,9 @@ run that covers it:
      - Fixed: low-threshold preset pfets; counts wait 512 cycles after a
        preset change.
      - ``model`` rows ``gain_code_counted*``
+   * - 2
+     - At +19.6 deg before trim a pass flipped below code 0: 2.71 deg after
+       trim (tt, seed 3005).
+     - I/Q row
+     - Fixed: an eighth trim bit doubles the range; no pass at a limit.
+     - ``make iq-draws``

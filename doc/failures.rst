@@ -704,6 +704,25 @@ Error after trim still over 1.5 deg at one sample
    deg at sample 6 at ff, of which the detector's uncancelled offset is
    +1.41 (iq runs of 2026-12-22, schematic).
 
+Trim pass beyond the trim's reach
+   On a draw of 20 mismatch samples from seed 3005 (``make iq-draws``), the
+   seven-bit trim put sample 13 at +19.6 deg before trim at tt and +21.8 at
+   ff. The detector's offset puts the two passes' flips up to 58 codes
+   apart at tt (about 19 deg), so the second pass's flip at tt and both
+   flips at ff lay below code 0; those passes ended at their limit and the
+   midpoint landed high: 2.71 deg after trim at tt, 5.39 at ff, and three
+   passes of the draw at a limit. CI's six samples reach +17.9 deg, where
+   every pass still flipped inside the codes, and no row counted the passes
+   at a limit. The error before trim has 6.5 deg rms over 240 samples at tt
+   (seeds 2000 and 3001 to 3008, the bench stopped after its first window),
+   and 3 of them lie beyond 17 deg. The trim now has an eighth bit of 32
+   units: twice the range at the same step, about +/-42 deg at tt and +/-36
+   at ff. On the same draw no pass ends at a limit, and sample 13 ends at
+   0.83, 0.70 and 0.94 deg at tt, ss and ff. The added units put about one
+   band step of capacitance on each tank, so band N now runs within -0.26
+   to +0.33% of where band N + 1 ran, with its gain within 1% (vco bench at
+   tt, ss and ff).
+
 Two-pass trim missed the null by up to 1.4 deg
    With the trim's step taken out, the mean of the two passes' crossings
    missed the code of zero error by -0.35 deg on average and by up to -1.26

@@ -14,19 +14,17 @@ oscillator with its banks, trim and coils, both phase buffers with a
 serializer input pair on each output pair, both tap buffers with the
 sampler's and divider's input capacitance, and the quadrature detector on the
 phase buffers' outputs, as in the top level. The logic's outputs are ideal
-sources: the band, the seven trim bits t6..t0, and swap.
+sources: the band, the eight trim bits t7..t0, and swap.
 
 The trim switches gate capacitance on both tanks: the code on the I tank,
 its inverse on Q, so a higher code raises I's resonance and lowers Q's.
-Bits 2 to 6 are 1, 2, 4, 8 and 16 units of 0.8 by 0.3 um; bit 1 is half a
-unit and bit 0 a quarter. The range is the five-bit trim's, in quarter-unit
-steps, and at code 64 bits 2 to 6 stand as that trim's code 16 did; the
-fractional bits add three quarters of a unit to I. The vco bench gives the
-bands from 3.587 to 4.472 GHz at tt, 3.407 to 4.266 at ss and 3.776 to 4.651
-at ff, against 3.588 to 4.474, 3.408 to 4.268 and 3.777 to 4.653 on the
-five-bit trim in the whole CI runs of 2026-12-21 (``signoff sim
-signoff/cobquad.toml vco --corner tt -j 1``, and at ss and ff, on 2026-12-22,
-schematic); overlap and swing are as before within 0.1%.
+Bits 2 to 7 are 1, 2, 4, 8, 16 and 32 units of 0.8 by 0.3 um; bit 1 is half a
+unit and bit 0 a quarter, so the code runs in quarter-unit steps from 0 to
+255 and the tanks match between codes 127 and 128. At code 128 each tank
+carries about one band step of trim capacitance. The vco bench gives the
+bands from 3.555 to 4.412 GHz at tt, 3.380 to 4.215 at ss and 3.737 to 4.581
+at ff (``signoff sim signoff/cobquad.toml vco --corner tt -j 1``, and at ss
+and ff, on 2026-12-23, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +32,8 @@ schematic); overlap and swing are as before within 0.1%.
    * - Bit
      - Gate, um
      - Switched capacitance, units at tt, ss, ff
-   * - t6..t2
-     - 0.8 x 0.3, m = 16, 8, 4, 2, 1
+   * - t7..t2
+     - 0.8 x 0.3, m = 32, 16, 8, 4, 2, 1
      - 1 (1.27 fF at tt)
    * - t1
      - 0.42 x 0.28
@@ -57,16 +55,16 @@ corner on 2026-12-22 (the kit's models, outside signoff).
      - vtune
      - Why
    * - tt
-     - 7
+     - 6
      - 0.9 V
      - the band whose tuning curve passes nearest 4.0 GHz at the middle of the
        tuning window; the bench prints the frequency it ran at
    * - ss
-     - 2
+     - 1
      - 0.9 V
      - as at tt
    * - ff
-     - 12
+     - 11
      - 0.9 V
      - as at tt
 
@@ -96,14 +94,14 @@ Trim search
 -----------
 
 The search is the sequencer's (``cobquad/iq_search.py``). Each pass searches
-the six upper bits with t0 held low: from code 0, six trials from the MSB,
+the seven upper bits with t0 held low: from code 0, seven trials from the MSB,
 each the code so far with the next bit set, kept when the comparator gives
 the pass's keep level (low with swap low, high with swap high). The first
-trial is code 64, and a pass ends at an even code. The second pass runs with
+trial is code 128, and a pass ends at an even code. The second pass runs with
 swap high. A pass that ends at c has its crossing between c and c + 2, so the
 trim in use is (first + second) / 2 + 1, midway between the two crossings'
 centres; t0 carries the half step when the sum is odd. The code before the
-trim is 64. A test drives ``rtl/sequencer.sv`` through to its
+trim is 128. A test drives ``rtl/sequencer.sv`` through to its
 trim state under Icarus and the bench's search with the same comparator
 levels (thresholds in both orders, at the ends, and random tables) and
 compares every trial and code.
@@ -165,11 +163,12 @@ Figures
    * - ``frequency_ghz``
      - oscillator frequency after the trim
    * - ``iq_raw_deg``, ``iq_raw_falling_deg``
-     - error at code 64 with swap low, before the trim, at the rising and
+     - error at code 128 with swap low, before the trim, at the rising and
        the falling crossings
-   * - ``trim_first``, ``trim_second``, ``trim_code``, ``trim_limit``
-     - the passes' end codes, the trimmed code, and whether a pass ended at
-       0 or 126
+   * - ``trim_first``, ``trim_second``, ``trim_code``, ``trim_limit``,
+       ``trim_passes_at_limit``
+     - the passes' end codes, the trimmed code, whether a pass ended at 0 or
+       254, and how many did
    * - ``iq_trimmed_deg``, ``iq_trimmed_falling_deg``, ``iq_err_deg``
      - error after the trim at the rising and the falling crossings, signed,
        and the larger magnitude of the two
@@ -190,251 +189,94 @@ Figures
 Results
 -------
 
-The trim in use has seven bits on both tanks, driven by the code on I and by
-its inverse on Q (attempt 4 below), with the detector of attempt 2. Runs of
-``signoff sim signoff/cobquad.toml iq --corner tt,ss,ff -j 4 --out
-/tmp/runs/me/final-iq`` on 2026-12-22, schematic, six mismatch samples at
-each corner (sample N has seed N), four runs at once beside four runs at the
-crossings. The errors are signed, positive when Q lags by more than 90 deg;
-``iq_error`` judges the larger magnitude of the rising and falling errors.
+The trim in use has eight bits on both tanks, driven by the code on I and
+by its inverse on Q (attempt 5 below). CI runs six mismatch samples at each
+corner (sample N has seed N). ``make iq-draws`` runs the same bench on
+another draw, 20 samples a corner from seed 3005, through
+``crossings/iq_draws.toml``, which CI does not run; its rows hold the
+specification's limit after trim on every sample and count the passes that
+end at code 0 or 254. The draw was chosen from a screen of the error before
+trim at tt over 240 samples (seeds 2000 and 3001 to 3008, the bench stopped
+after its first window): seed 3005 holds its largest error, sample 13 at
++19.6 deg on the seven-bit trim.
+
+The draw on 2026-12-23 (``signoff sim crossings/iq_draws.toml iq --corner
+tt,ss,ff --seed 3005 -j 8``, schematic; tt samples 1 and 2 and ss sample 12
+ran again with ``--samples 2`` at tt and ``--samples 12`` at ss, as their
+first runs stopped at the time limit with more jobs than cores). The errors
+are signed, positive when Q lags by more than 90 deg; the worst is the
+larger magnitude of the rising and falling errors.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Sample
-     - GHz
      - Before trim, deg
-     - Codes: first, second, trimmed
-     - After trim, rising, deg
-     - After trim, falling, deg
+     - Trimmed codes
+     - Passes apart, codes
+     - After trim, rising / falling, deg
+     - Worst after trim, deg
+     - Runs over 1.5 deg
+     - Passes at a limit
      - Duty, least and greatest, %
-     - Unresolved
-     - CPU, min
    * - tt
-     - 1
-     - 3.975
-     - -7.59
-     - 88, 76, 83
-     - -0.83
-     - -0.01
-     - 49.62, 50.38
+     - -14.17 to +18.31
+     - 68 to 165
+     - 6 to 40
+     - -1.57 to +0.61 / -1.07 to +1.01
+     - 1.57 (sample 20)
+     - 1 of 20
      - 0
-     - 1.15
-   * - tt
-     - 2
-     - 3.966
-     - +9.16
-     - 48, 28, 39
-     - +0.45
-     - +0.13
-     - 49.86, 50.14
-     - 0
-     - 1.41
-   * - tt
-     - 3
-     - 3.960
-     - -2.10
-     - 94, 48, 72
-     - +0.28
-     - -0.33
-     - 49.88, 50.12
-     - 0
-     - 1.28
-   * - tt
-     - 4
-     - 3.980
-     - +3.16
-     - 68, 44, 57
-     - +0.70
-     - -0.43
-     - 49.72, 50.28
-     - 0
-     - 1.60
-   * - tt
-     - 5
-     - 3.970
-     - +16.79
-     - 36, 2, 20
-     - +0.44
-     - +0.47
-     - 49.79, 50.21
-     - 0
-     - 1.31
-   * - tt
-     - 6
-     - 3.973
-     - -9.39
-     - 108, 74, 92
-     - +0.99
-     - -0.88
-     - 49.71, 50.29
-     - 0
-     - 1.30
+     - 49.57, 50.43
    * - ss
-     - 1
-     - 4.002
-     - -8.65
-     - 86, 76, 82
-     - -0.75
-     - +0.10
-     - 49.63, 50.37
+     - -13.01 to +15.62
+     - 89 to 155
+     - 8 to 38
+     - -1.49 to +0.76 / -1.30 to +1.20
+     - 1.49 (sample 15)
+     - 0 of 20
      - 0
-     - 1.28
-   * - ss
-     - 2
-     - 3.994
-     - +8.69
-     - 54, 36, 46
-     - +0.78
-     - +0.44
-     - 49.85, 50.15
-     - 0
-     - 1.25
-   * - ss
-     - 3
-     - 3.989
-     - -1.96
-     - 88, 46, 68
-     - -0.38
-     - -0.98
-     - 49.87, 50.13
-     - 0
-     - 1.29
-   * - ss
-     - 4
-     - 4.006
-     - +3.14
-     - 68, 46, 58
-     - +0.55
-     - -0.57
-     - 49.73, 50.27
-     - 0
-     - 1.58
-   * - ss
-     - 5
-     - 3.999
-     - +17.92
-     - 40, 10, 26
-     - +0.60
-     - +0.59
-     - 49.80, 50.20
-     - 0
-     - 1.33
-   * - ss
-     - 6
-     - 4.000
-     - -8.95
-     - 98, 70, 85
-     - +0.51
-     - -1.30
-     - 49.71, 50.29
-     - 0
-     - 1.34
+     - 49.57, 50.43
    * - ff
-     - 1
-     - 3.980
-     - -6.86
-     - 90, 76, 84
-     - -0.47
-     - +0.31
-     - 49.61, 50.39
+     - -15.14 to +20.75
+     - 48 to 175
+     - 4 to 40
+     - -1.14 to +1.11 / -0.79 to +1.35
+     - 1.35 (sample 15)
+     - 0 of 20
      - 0
-     - 1.04
-   * - ff
-     - 2
-     - 3.970
-     - +9.63
-     - 44, 22, 34
-     - +0.41
-     - +0.11
-     - 49.87, 50.13
-     - 0
-     - 0.91
-   * - ff
-     - 3
-     - 3.963
-     - -1.91
-     - 96, 48, 73
-     - +0.39
-     - -0.23
-     - 49.88, 50.12
-     - 0
-     - 1.14
-   * - ff
-     - 4
-     - 3.985
-     - +3.39
-     - 66, 44, 56
-     - +0.81
-     - -0.36
-     - 49.71, 50.29
-     - 0
-     - 1.10
-   * - ff
-     - 5
-     - 3.973
-     - +16.46
-     - 32, 0, 17
-     - +0.63
-     - +0.74
-     - 49.78, 50.22
-     - 0
-     - 1.11
-   * - ff
-     - 6
-     - 3.977
-     - -9.60
-     - 112, 80, 97
-     - +1.46
-     - -0.43
-     - 49.70, 50.30
-     - 0
-     - 0.84
+     - 49.55, 50.45
 
-``iq_error`` holds at all 18 runs: the worst error after the trim is +1.46
-deg (ff, sample 6, at the rising crossings). The rising errors lie between
--0.83 and +1.46 deg and the falling ones between -1.30 and +0.74. The duty of
-every phase lies within 49.61 to 50.39%, so ``duty_low`` and ``duty_high``
-are met. One pass ends at a limit: the second pass of sample 5 at ff ends at
-code 0, and the trim there still gives +0.63 deg. No decision was taken from
-the comparator's heading. The eighteen runs took 22.3 CPU minutes, 0.84 to
-1.60 a run. The rising errors and the codes equal those of the trim's own
-runs before the falling error was printed (``/tmp/runs/trim/iq2``).
+No pass of the sixty ends at a limit. Sample 13, the largest error before
+trim (+18.3, +15.6 and +20.8 deg at tt, ss and ff), ends at 0.83, 0.70 and
+0.94 deg. One run misses the specification's 1.5 deg: sample 20 at tt,
+-1.57 deg at the rising crossings and +0.25 at the falling ones (listed in
+``signoff/pending``). Its passes end at 170 and 158; their crossings,
+interpolated between the last trials at the comparator's trip point, lie
+near 170.9 and 159.4, so the trimmed code 165 sits on their midpoint and
+rounding adds nothing. The miss is the detector's residual, -0.66 deg at
+the mean of the rising and falling errors, plus half the I/Q duty split,
+0.91 deg. One decision of the sixty was taken from the comparator's heading
+(ss, sample 20). CI's six samples a corner on the eight-bit trim run in the
+whole CI run; their figures are not recorded here yet.
 
-Another draw of ten samples at ss (``--samples 10 --seed 101``, same day,
-rising error only) gave a worst of 1.10 deg; from its waveforms the falling
-errors reach -1.30 deg (sample 7), all within 1.5 deg.
+Over the draw, the error after the trim against the error before gives
+0.33 deg a code at tt, 0.42 at ss and 0.28 at ff, a least-squares fit over
+trimmed codes 48 to 175. The tanks' own mismatch spreads the error before
+trim by 6.5 deg rms at tt (the screen above), and the detector's offset
+moves each pass's flip up to 20 codes from the null on the draw, about 6.6
+deg at tt, so a sample at three sigma needs about +/-26 deg at tt; the
+eight bits reach about +/-42 deg at tt, +/-54 at ss and +/-36 at ff.
 
-The step near code 64 is 0.33 deg a code at tt: in a sweep of codes 56 to
-72 with swap low (tt, no mismatch, schematic, the bench's deck run outside
-signoff on 2026-12-22) each code moved the error by 0.30 to 0.35 deg, the
-least at the step from 63 to 64. Over the runs above, the error after the
-trim against the error before gives 0.36 deg a code at tt, 0.45 at ss and
-0.33 at ff, a least-squares fit over codes 17 to 97.
-
-What remains after the trim is the detector's: with each pass's crossing
-interpolated between its trials at the comparator's trip point, and the true
-null on the line through the errors before and after the trim, the mean of
-the two crossings lies between -0.77 and +1.41 deg from the null, +0.32 on
-average. At sample 6 at ff that residual is +1.41 of the +1.46 deg; the
-trimmed code's own rounding adds +0.05 deg.
-
-Most of that residual is the duty difference between I and Q. The Gilbert
-cell nulls the midpoint of the rising and falling crossings, so the rising
-and falling errors after the trim split about their mean by half the duty
-difference, 1.8 deg for each percent: at sample 6 at ff, +1.46 and -0.43
-deg about a mean of +0.52, and at sample 6 at ss +0.51 and -1.30 about
--0.39. The means of the two errors lie within -0.68 and +0.69 deg over the
-eighteen runs. The detector cannot see the split, so only phase buffers
-whose I and Q duties match better, or a detector that times single
+What remains after the trim is the detector's. The Gilbert cell nulls the
+midpoint of the rising and falling crossings, so the rising and falling
+errors after the trim split about their mean by half the duty difference
+between I and Q, 1.8 deg for each percent, up to 1.04 deg on the draw (ss).
+The means of the two errors, the detector's residual with the trimmed
+code's rounding, lie within -0.67 and +0.49 deg at tt, -1.29 and +0.92 at ss
+and -0.39 and +0.56 at ff. The detector cannot see the split, so only phase
+buffers whose I and Q duties match better, or a detector that times single
 crossings, would take it out.
-
-The seeds are those of the five-bit runs, but the samples differ. Without
-mismatch, code 64 loads I by three quarters of a unit more than code 16 did,
-which moves the error before the trim by -0.52 deg (+0.07 against +0.59,
-review cases below); over the six samples at tt it moved by -1.01 to +0.68
-deg, so the draw itself changed, the detector's with it.
 
 Attempts
 --------
@@ -479,13 +321,19 @@ below ran all eighteen samples (runs of 2026-12-21, schematic; attempt 4 on
      - 2 of 18
      - 2 (tt and ff, sample 5)
    * - 4: seven bits, two fractional units, six-bit passes and the midpoint
-       code (in use)
+       code
      - as 2 on bits 2 to 6, with half and quarter units as bits 1 and 0,
        about 0.36 deg a step at tt
      - -9.6 to +17.9
      - 1.46 (ff, sample 6)
      - 0 of 18
      - 1 (ff, sample 5)
+   * - 5: eight bits, seven-bit passes (in use)
+     - as 4, with a bit 7 of 32 units
+     - not yet run on CI's samples
+     - not yet run on CI's samples
+     - not yet run on CI's samples
+     - not yet run on CI's samples
 
 The differential drive doubles the range for the same capacitance and keeps
 the tanks' total load the same at every code. The residual after the trim is
@@ -504,6 +352,38 @@ detector's residual, up to 1.41 deg (Results). One pass ends at code 0
 (ff, sample 5), with the trim there at +0.63 deg. Attempts 1 to 4 judged the
 rising error only; on attempt 4's runs the falling error reaches -1.30 deg
 and the worst of the two is still the rising +1.46.
+
+Attempt 4 met the limit on CI's samples, but not on the draw from seed 3005
+(``make iq-draws``, runs of 2026-12-23, schematic), where the passes of its
+largest errors before trim flipped beyond the codes. Attempt 5 doubles the
+range at the same step with an eighth bit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt, draw of seed 3005
+     - Error before trim, deg
+     - Worst error after trim, deg
+     - Runs over 1.5 deg
+     - Passes at a limit
+   * - 4
+     - -13.6 to +21.8 (58 runs)
+     - 5.39 (ff, sample 13)
+     - 4 of 58
+     - 3 (tt and ff, sample 13; ff, sample 20)
+   * - 5 (in use)
+     - -15.1 to +20.8 (60 runs)
+     - 1.57 (tt, sample 20)
+     - 1 of 60
+     - 0
+
+On attempt 4, ss samples 9 and 10 stopped at the time limit with more jobs
+than cores and gave no figure; its four runs over 1.5 deg are sample 13 at
+tt (2.71 deg) and ff (5.39), both with passes at a limit, and samples 7 and
+20 at ss (1.71 and 1.56), with none. On attempt 5 the draw itself moves a
+little, as the trim's own devices draw their mismatch: sample 13 reads +18.3
+deg before trim at tt against +19.6. Its one miss, sample 20 at tt, is the
+detector's residual and the duty split (Results).
 
 The detector was tried beside the trim, aiming at a residual of 0.5 deg
 (runs of 2026-12-22, schematic, CI's samples). Its attempts, each on the
@@ -543,7 +423,7 @@ sine lines used before showed about 0.3.
 Review cases
 ------------
 
-Both cases ran on the trim in use at tt with no mismatch on 2026-12-22,
+Both cases ran on the trim in use at tt with no mismatch on 2026-12-23,
 schematic, beside the same run without them (``signoff sim
 signoff/cobquad.toml iq --corner tt --samples 0 -j 1``, adding ``--at
 port_skew_ps=5`` or ``--at detector_off=1``, each into its own folder).
@@ -558,44 +438,42 @@ port_skew_ps=5`` or ``--at detector_off=1``, each into its own folder).
      - Move, deg
      - Bar
    * - none
-     - +0.07
-     - 76, 50, 64
-     - +0.04
+     - -0.05
+     - 140, 114, 128
+     - -0.08
      -
      -
    * - port A delayed by 4.97 ps (``port_skew_ps=5``, 328 ohm a line)
-     - +0.23
-     - 88, 38, 64
-     - +0.20
+     - +0.09
+     - 152, 102, 128
+     - +0.09
      - +0.16
      - must not move
    * - detector off after the trim (``detector_off=1``)
-     - +0.07
-     - 76, 50, 64
-     - +0.09
+     - -0.05
+     - 140, 114, 128
+     - -0.03
      - +0.05
      - at most 0.2
 
 The delay sits in series with port A's coupling capacitors, after the port
 exchange, so it skews the Gilbert cell's ports and not the lines; the bench
 measures it at the port. It moves the two passes apart by 24 codes and
-leaves their mean at 64: the skew cancels. The error after the trim moves by
-+0.16 deg, as the error before the trim does (+0.16 deg at code 64): the
-added resistance isolates part of port A's load from the I line. On the
-five-bit trim (attempt 2) the same case gave codes 21, 9 and 15 and a +0.15
-deg move, and on the first trim 31, 0 and 16 and +0.15 deg.
+leaves their mean at 128: the skew cancels. The error after the trim moves
+by +0.16 deg, as the error before the trim does (+0.15 deg at code 128): the
+added resistance isolates part of port A's load from the I line.
 
 With ``detector_off=1`` the bench shorts the detector's bias input to ground
 after the trim, which turns off its tails and comparator, and measures again:
-the error moves by +0.05 deg, as on the five-bit trim.
+the error moves by +0.05 deg.
 
 Cost
 ----
 
-A run simulates 127 to 242 ns: 10 to 20 ns of start-up, 2 to 65 ns a trial
-for twelve trials (the longest when the comparator sits near its trip
-point), and the windows after the trim. The eighteen runs of the results
-above took 22.3 CPU minutes, 0.84 to 1.60 a run, four at once beside four
-runs at the crossings. On the five-bit trim, in the fifth whole CI run of 2026-12-21 beside
-the other benches, they took 63.5 CPU minutes, 2.75 to 4.72 a run. The bench
-entry allows 10 minutes a run, twice the slowest run seen.
+A run simulates about 130 to 250 ns: 10 to 20 ns of start-up, 2 to 65 ns a
+trial for fourteen trials (the longest when the comparator sits near its
+trip point), and the windows after the trim. The sixty runs of the draw
+from seed 3005 took 2.88 to 6.38 CPU minutes a run, eight at once on this
+machine (a 2.0 GHz virtual EPYC). The bench entry allows 13 minutes a run,
+twice the slowest run seen; the limit counts wall time, so more jobs than
+cores can stop a run.

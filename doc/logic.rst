@@ -42,9 +42,9 @@ Ports
    * - ``reg_rdata[7:0]``
      - out
      - read data, combinational on reg_addr
-   * - ``band[3:0]``, ``trim[6:0]``, ``gain[1:0]``
+   * - ``band[3:0]``, ``trim[7:0]``, ``gain[1:0]``
      - out
-     - b3..b0, t6..t0 and gain1..gain0 of the cobquad cell
+     - b3..b0, t7..t0 and gain1..gain0 of the cobquad cell
    * - ``hold_low``, ``hold_mid``, ``hold_high``
      - out
      - vc held at the low, mid or high preset (0.6, 0.75 or 1.05 V at 1.8 V)
@@ -83,8 +83,8 @@ Registers
      - 3:0 band, read as the band in use
    * - 2
      - TRIM
-     - 64
-     - 6:0 trim, read as the trim in use
+     - 128
+     - 7:0 trim, read as the trim in use
    * - 3
      - STATUS
      - 0x00
@@ -123,7 +123,7 @@ logic cycle.
      - Ends
    * - 0
      - Stopped
-     - band 8, trim 64, gain 2 after reset (the last code after run is
+     - band 8, trim 128, gain 2 after reset (the last code after run is
        cleared), hold_mid, bypass, clear
      - run set
    * - 1
@@ -142,14 +142,14 @@ logic cycle.
      - at least 116 cycles, on the first with the flag clear for the last 32
    * - 4
      - Sampling loop
-     - band and gain chosen, trim 64 or the trim kept, fll_en, sample_en,
+     - band and gain chosen, trim 128 or the trim kept, fll_en, sample_en,
        guard
      - qualified, after 64 cycles with the latch and the flag clear and the
        latch clear on the qualifying cycle; to step 6 with a trim kept
    * - 5
      - I/Q trim
      - as step 4, trim searched, swap in the second pass; lock low
-     - after twelve trials, 768 cycles
+     - after fourteen trials, 896 cycles
    * - 6
      - Lock
      - as step 4, trim found; lock
@@ -167,7 +167,7 @@ rather than the least length ends the step, the logic ends it two logic cycles
 
 In step 4 the pins are exactly those that the transistor loop bench holds:
 every hold, bypass, clear, swap and div_reset low, fll_en, sample_en and guard
-high, trim 64 before the first trim search.
+high, trim 128 before the first trim search.
 
 The band search is a binary search from band 8 with the tuning voltage held at
 the mid preset (0.75 V at 1.8 V). Each trial waits 64 logic cycles and then
@@ -220,22 +220,22 @@ The low preset (``hold_low``) is left low by the sequencer. The presets track
 the supply, so at ss (1.71 V) the counts span 0.285 V and read the gain 5% low,
 and at ff (1.89 V) 5% high; both move the code the way that corner needs.
 
-Step 5 searches the seven-bit trim code in two passes, 32 logic cycles a
-trial. Each pass searches the six upper bits from the MSB with the LSB low,
-so its first trial is 64 and its code is even. With swap low the comparator
+Step 5 searches the eight-bit trim code in two passes, 32 logic cycles a
+trial. Each pass searches the seven upper bits from the MSB with the LSB low,
+so its first trial is 128 and its code is even. With swap low the comparator
 reads high when Q lags I by more than 90 deg, and with swap high it reads
 the other way, so the first pass keeps a bit on a low reading and the second
 on a high one. A pass that ends at code c flips between c and c + 2, and the
 trim in use, midway between the two flips, is (first + second) / 2 + 1: the
-sum of the passes' six-bit codes plus one, so an odd sum lands on the LSB.
-When either pass ends at 0 or 126 the trim is kept all the same and STATUS
+sum of the passes' seven-bit codes plus one, so an odd sum lands on the LSB.
+When either pass ends at 0 or 254 the trim is kept all the same and STATUS
 bit 3 is set. ``lock`` stays low through the search and rises with step 6
 after the last trial. ``cobquad/iq_search.py`` holds the same rule in Python,
 and its test runs the RTL's search against it on threshold tables and random
 levels.
 
 A return to step 3 keeps the trim code and the limit bit, and step 4 then
-goes straight to step 6 without a second search. The trim goes back to 64
+goes straight to step 6 without a second search. The trim goes back to 128
 when the band search runs again (the third failure, a late reference, manual
 released) or run is cleared.
 
@@ -304,7 +304,7 @@ recorded parameters of a corner through the pins of ``cobquad.pins``. Every
 16 ns it reads the logic's pins, advances the model, drives ref_ck and div64
 at the edge times that the model returns, and sets flag, activity and qed_out
 to the model's levels at the end of the step. The recorded parameters give
-the seven-bit trim's I/Q step of their corner. The bench top records when the
+the trim's I/Q step a code at their corner. The bench top records when the
 logic's pins last changed, so step lengths are timed on div64's own edges.
 Whenever the logic enters step 3 the bench copies the model as it stands and
 runs the model's own step 3 on the copy. The bench also records each level it
@@ -328,10 +328,10 @@ cannot go stale.
        that the corner's tuning curves give, step 3's pins and its opening of
        4 reference cycles, step 3's length (below), step 4 pins exact, step
        4 qualified over at least 64 cycles, div64 at half the reference, trim
-       against the detector's figures, a trim search of 384 logic cycles
+       against the detector's figures, a trim search of 448 logic cycles
        with lock low throughout, lock first high in step 6, no lol or
        ref_fail, lock held. ``startup_tt`` runs with a raw I/Q error of
-       1.3 deg in place of the recorded 0, so that its trim, 61, lies off
+       1.3 deg in place of the recorded 0, so that its trim, 125, lies off
        the centre code
    * - ``reference_121_875``, ``_128_125``
      - the same at the ends of the reference range (tt)
@@ -351,8 +351,7 @@ cannot go stale.
        relocks and ref_fail clears
    * - ``reference_step_small``
      - continues: the same as ``reference_step`` for the review's 0.2% step,
-       to 125.25 MHz; on the tt parameters recorded on 2026-12-22 the loop
-       holds lock through it, and its seven return checks are listed misses
+       to 125.25 MHz
    * - ``reference_step_three_tenths``
      - continues: back at 125 MHz, then the same for a 0.3% step, to
        125.375 MHz, after which the loop slips with the flag set and no latch
@@ -370,10 +369,10 @@ cannot go stale.
      - the same below band 15 at tt: the search ends at band 15 with the count
        above 256 at both presets
    * - ``reference_121_875_ff``
-     - start-up at ff with 121.875 MHz, where band 15 counts 255.9 at the mid
-       preset, so the search may keep band 14 or 15
-   * - ``reference_121_125_ff``
-     - start-up at ff with 121.125 MHz, below the reference range, where band
+     - start-up at ff with 121.875 MHz, where band 14 counts 255.5 at the mid
+       preset, so the search may keep band 13 or 14
+   * - ``reference_119_875_ff``
+     - start-up at ff with 119.875 MHz, below the reference range, where band
        15 is still fast at the mid preset and in reach at the high one: the
        search counts it again, keeps it and the loop locks with no ref_fail
    * - ``reference_absent``
@@ -387,7 +386,7 @@ cannot go stale.
      - flag held set over 100 reference cycles from the first step 4 on (tt):
        the logic returns to step 3 after 16 to 28 reference cycles of step 4
        (16 flagged cycles, behind the bench step that sees step 4, the two
-       flops and the pin register; 26 in the run), without a band search, and
+       flops and the pin register; 28 in the run), without a band search, and
        locks
    * - ``qualifying_event``
      - from reset (tt), the activity pin driven high for one bench step so
@@ -399,7 +398,7 @@ cannot go stale.
    * - ``calibration_fails``
      - comparator stuck high and flag held clear: step 3 lasts 58 logic
        cycles, within one of 116 reference cycles, the trim search ends with
-       its passes at 0 and 126, trim 64 and the limit bit, and the loop stays
+       its passes at 0 and 254, trim 128 and the limit bit, and the loop stays
        locked in step 6
    * - ``registers``
      - reset values, writes during the search reach no pin, reads return the
@@ -438,17 +437,16 @@ as soon as the latch reads clear, a few logic cycles after the upset.
 Results
 -------
 
-The run of 2026-12-22 at 23:45 UTC, ``signoff sim signoff/cobquad.toml logic
---out /work/runs/C/logic``, ran every case of the cocotb bench and the reset
-test on the RTL and on Yosys's gates in 2.73 CPU minutes (2.28 with no other
-run beside it), on a slower machine than the earlier runs', which took 0.87
-minutes on the same bench before the preset wait. Its plant is the parameter set recorded on 2026-12-22
-(``cobquad/parameters``): the model bench at tt, ss and ff on the current
-schematics with the detector extracted, every band's curve moved by the whole
-cell's load (-1943, -1990 and -1863 ppm), each preset's source resistance
-fitted to the model bench's preset run (40.3, 47.7 and 33.8 k), and the
-seven-bit trim's step of each corner from the iq runs of 2026-12-22 (0.36,
-0.45 and 0.33 deg a code). The figures come from the model.
+The logic bench run of 2026-12-23, ``signoff sim signoff/cobquad.toml logic
+--corner tt -j 1 --out /work/scratch/wt-logic3`` (logic bench, recorded
+plant), ran every case of the cocotb bench and the reset test on the RTL and
+on Yosys's gates in 2.59 CPU minutes, with other runs beside it. Its
+plant is the parameter set recorded on 2026-12-23 (``cobquad/parameters``):
+the model bench at tt, ss and ff on the current schematics with the detector
+extracted, every band's curve moved by the whole cell's load, each preset's
+source resistance fitted to the model bench's preset run, and each corner's
+trim step from ``make iq-draws`` (0.33, 0.42 and 0.28 deg a code). The
+figures come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -460,19 +458,18 @@ seven-bit trim's step of each corner from the iq runs of 2026-12-22 (0.36,
    * - Failures
      - 0
    * - Listed misses
-     - 11: 4 of ``reference_135_tt`` (band 0 reaches 136.9 MHz at the mid
-       preset at tt) and 7 of ``reference_step_small`` (the loop holds lock
-       through a 0.2% step)
+     - 4, all of ``reference_135_tt`` (band 0 reaches 136.9 MHz at the mid
+       preset at tt)
    * - Unknown outputs after reset, RTL and gates
      - 0 and 0
    * - Lock from reset, after the trim search, at tt, ss and ff
-     - 177.9, 182.0 and 177.6 us
-   * - Band search at ff, 121.875 and 121.125 MHz
-     - band 15 both, the second after a count at the high preset; lock at
-       177.8 and 199.2 us
+     - 182.8, 183.6 and 178.7 us
+   * - Band search at ff, 121.875 and 119.875 MHz
+     - band 13, and band 15 after a count at the high preset; lock at
+       179.2 and 202.3 us
    * - Trim search
-     - 384 logic cycles, lock low throughout; trim 61 at tt with 1.3 deg of
-       raw I/Q error, 64 at ss and ff with the recorded 0
+     - 448 logic cycles, lock low throughout; trim 125 at tt with 1.3 deg of
+       raw I/Q error, 128 at ss and ff with the recorded 0
    * - Requalification after an upset (tt)
      - 0.42 us, lock low for 42 reference cycles
    * - Relock after a second upset within 1024 cycles (tt)
@@ -480,36 +477,34 @@ seven-bit trim's step of each corner from the iq runs of 2026-12-22 (0.36,
    * - Relock after a 126.25 MHz step (tt)
      - 1.84 us, trim kept; back in step 3 0.40 us after the step
    * - Relock after a 125.375 MHz step (tt)
-     - 2.40 us, trim kept; back in step 3 0.94 us after the step, with the
-       flag high for 19% of that time
+     - 2.35 us, trim kept; back in step 3 0.90 us after the step, with the
+       flag high for 20% of that time
+   * - Relock after a 125.25 MHz step (tt)
+     - 3.04 us, trim kept; back in step 3 1.58 us after the step, with the
+       flag high for 11% of that time
    * - Latch event on the qualifying cycle (tt)
-     - step 5 74 reference cycles later; an upset 143 cycles after the event
-       returns to step 3, relock 7.68 us after the upset
+     - step 5 73 reference cycles later; an upset 143 cycles after the event
+       returns to step 3, relock with a whole trim search 8.70 us after the
+       upset
    * - ref_fail after a stop in lock, and with no reference
-     - 5.02 us and 8.46 us
+     - 8.26 us and 8.56 us
    * - Step 3 with the flag held set 100 cycles, logic against model
-     - 138.5 against 132 reference cycles, ending 6.0 after the model's
+     - 140.5 against 132 reference cycles, ending 7.0 after the model's
        end, on the logic's rule
    * - Planted fault (``lock_qualifier_not_cleared``), run on a patched copy
-       (``/tmp/runs/plant/logic_fault_final``, same day)
+       (``--out /work/scratch/wt-logic-fault2``, same day and command)
      - 2 failures, ``latch_events.lock_low_32_cycles`` (lock low for 10
        reference cycles) and ``qualifying_event.qualification_waits`` (step 5
-       10 reference cycles after the event)
+       9 reference cycles after the event)
 
-The first run on this plant (``/tmp/runs/plant/logic_tt``) failed the seven
-return checks of ``reference_step_small``: at 125.25 MHz the loop held lock,
-the flag never rose and the logic stayed in step 6, so the case no longer
-reached the flag's run that it was written for. It stays, with those checks
-listed, and ``reference_step_three_tenths`` takes the flag's run at 0.3%,
-which slips as the 0.2% step did on the earlier plant. On this plant band 15 counts 255.9 at ff's mid
-preset at 121.875 MHz, no longer fast, so ``reference_121_875_ff`` no longer
-reaches the count at the high preset; ``reference_121_125_ff`` now does. The
-other figures equal those of the run before the new case
-(``/tmp/runs/plant/logic_tt_final``). Against the earlier plant the trim at tt
-moved from 53 to 61, as the step a code rose from 0.125 to 0.36 deg, and lock
-from reset moved by 0.05 to 3.2 us.
+On this plant the 0.2% step of ``reference_step_small`` raises the flag and
+returns the logic to step 3, as the 0.3% step of
+``reference_step_three_tenths`` does. Band 14 counts 255.5 at ff's mid
+preset at 121.875 MHz; read as 255 it is slow, so ``reference_121_875_ff``
+keeps band 13 without a count at the high preset, and
+``reference_119_875_ff`` takes that count.
 
-Yosys (``read_slang``, then ``synth``, on the same RTL) gives 1595 generic
-cells, 352 of them flops, and no latch. The front end gives no warning, and
+Yosys (``read_slang``, then ``synth``, on the same RTL) gives 1631 generic
+cells, 361 of them flops, and no latch. The front end gives no warning, and
 the one note from ABC (a network it was handed is combinational) is usual
 for ``synth``. The OpenROAD flow has not been run.

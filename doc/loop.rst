@@ -118,8 +118,8 @@ of 2026-12-21, on b0369c7, on block figures measured on the schematic). A larger
 step 3 only (2 to 10 pF) made the lock slower, as did a weaker pump.
 
 These lock times end where the loop qualifies, at the end of step 4. The
-``lock`` pin rises after the I/Q trim, twelve trials of 64 reference cycles
-(6.1 us) later on a first lock; a relock after a return to step 3 keeps the
+``lock`` pin rises after the I/Q trim, fourteen trials of 64 reference cycles
+(7.2 us) later on a first lock; a relock after a return to step 3 keeps the
 trim and raises ``lock`` as the loop qualifies (Start-up sequencer). The
 model runs steps 3 and 4 only.
 

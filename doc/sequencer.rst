@@ -55,20 +55,20 @@ presets are taps of a resistor ladder at 4/12, 5/12 and 7/12 of the supply,
        kept, the step goes straight to step 6.
    * - 5
      - I/Q trim
-     - Two binary searches of the seven-bit trim code to the detector's flip,
+     - Two binary searches of the eight-bit trim code to the detector's flip,
        the second with I and Q exchanged at the Gilbert cell and one
-       inverted; the code midway between the two flips is kept. Twelve trials
-       of 64 reference cycles, 6.1 us. ``lock`` stays low. The detector stays
-       on.
+       inverted; the code midway between the two flips is kept. Fourteen
+       trials of 64 reference cycles, 7.2 us. ``lock`` stays low. The detector
+       stays on.
    * - 6
      - Lock
      - Raises ``lock``. Stays until a failure below.
 
-The trim search takes each pass over the six upper bits from the MSB, with
-the LSB low, so the first trial is 64 and every trial code is even. A pass
+The trim search takes each pass over the seven upper bits from the MSB, with
+the LSB low, so the first trial is 128 and every trial code is even. A pass
 that ends at code c has its flip between c and c + 2, and the trim in use is
-(first + second) / 2 + 1, the sum of the passes' six-bit codes plus one. The
-code is 64 from reset until the first search ends.
+(first + second) / 2 + 1, the sum of the passes' seven-bit codes plus one. The
+code is 128 from reset until the first search ends.
 
 Loss of lock
 ------------
@@ -96,8 +96,8 @@ slips the same way. A flag set for 16 reference cycles in a row in step 5 or
 failed returns restart the band search.
 
 A return to step 3 keeps the trim code. Step 4 then goes straight to step 6
-when it qualifies, without a second search, which would add 6 us to every
-relock. The trim goes back to 64 only when the band search runs again (the
+when it qualifies, without a second search, which would add 7 us to every
+relock. The trim goes back to 128 only when the band search runs again (the
 third failure, a late reference, manual mode released, run cleared) and at
 reset.
 

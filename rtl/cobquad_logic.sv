@@ -16,7 +16,7 @@ module cobquad_logic (
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   output logic [3:0] band,
-  output logic [6:0] trim,
+  output logic [7:0] trim,
   output logic [1:0] gain,
   output logic       hold_low,
   output logic       hold_mid,
@@ -90,7 +90,7 @@ module cobquad_logic (
   logic       run;
   logic       manual;
   logic [3:0] manual_band;
-  logic [6:0] manual_trim;
+  logic [7:0] manual_trim;
   logic [1:0] manual_gain;
   logic       lol_clear;
   logic       trim_limit;

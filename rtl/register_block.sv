@@ -13,7 +13,7 @@ module register_block (
   output logic       run,
   output logic       manual,
   output logic [3:0] manual_band,
-  output logic [6:0] manual_trim,
+  output logic [7:0] manual_trim,
   output logic [1:0] manual_gain,
   output logic       lol_clear,
   input  logic       lock,
@@ -22,7 +22,7 @@ module register_block (
   input  logic       trim_limit,
   input  logic [2:0] step,
   input  logic [3:0] band,
-  input  logic [6:0] trim,
+  input  logic [7:0] trim,
   input  logic [1:0] gain,
   input  logic [7:0] count
 );
@@ -35,19 +35,19 @@ module register_block (
   localparam logic [2:0] AddressGain    = 3'd5;
 
   // control word: run, manual, lol_clear, band, trim, gain
-  localparam int ControlWidth = 16;
-  localparam logic [ControlWidth-1:0] ControlReset = {1'b1, 1'b0, 1'b0, 4'd8, 7'd64, 2'd2};
+  localparam int ControlWidth = 17;
+  localparam logic [ControlWidth-1:0] ControlReset = {1'b1, 1'b0, 1'b0, 4'd8, 8'd128, 2'd2};
 
   // status word: lock, lol, ref_fail, trim_limit, step, band, trim, gain, count
-  localparam int StatusWidth = 28;
-  localparam logic [StatusWidth-1:0] StatusReset = {4'b0000, 3'd0, 4'd8, 7'd64, 2'd2, 8'd0};
+  localparam int StatusWidth = 29;
+  localparam logic [StatusWidth-1:0] StatusReset = {4'b0000, 3'd0, 4'd8, 8'd128, 2'd2, 8'd0};
 
   // shadow registers
   logic       shadow_run;
   logic       shadow_manual;
   logic       shadow_lol_clear;
   logic [3:0] shadow_band;
-  logic [6:0] shadow_trim;
+  logic [7:0] shadow_trim;
   logic [1:0] shadow_gain;
   logic       dirty;
   logic       control_busy;
@@ -58,7 +58,7 @@ module register_block (
       shadow_manual    <= 1'b0;
       shadow_lol_clear <= 1'b0;
       shadow_band      <= 4'd8;
-      shadow_trim      <= 7'd64;
+      shadow_trim      <= 8'd128;
       shadow_gain      <= 2'd2;
       dirty            <= 1'b0;
     end else begin
@@ -76,7 +76,7 @@ module register_block (
             shadow_lol_clear <= reg_wdata[2] || shadow_lol_clear && control_busy;
           end
           AddressBand: shadow_band <= reg_wdata[3:0];
-          AddressTrim: shadow_trim <= reg_wdata[6:0];
+          AddressTrim: shadow_trim <= reg_wdata;
           AddressGain: shadow_gain <= reg_wdata[1:0];
           default: ;
         endcase
@@ -95,11 +95,11 @@ module register_block (
     .target_data(control_word), .target_load(control_load)
   );
 
-  assign {run, manual} = control_word[15:14];
-  assign manual_band   = control_word[12:9];
-  assign manual_trim   = control_word[8:2];
+  assign {run, manual} = control_word[16:15];
+  assign manual_band   = control_word[13:10];
+  assign manual_trim   = control_word[9:2];
   assign manual_gain   = control_word[1:0];
-  assign lol_clear     = control_load && control_word[13];
+  assign lol_clear     = control_load && control_word[14];
 
   // status back to the host, resent whenever the handshake is free
   logic [StatusWidth-1:0] status_word;
@@ -118,7 +118,7 @@ module register_block (
   logic       read_trim_limit;
   logic [2:0] read_step;
   logic [3:0] read_band;
-  logic [6:0] read_trim;
+  logic [7:0] read_trim;
   logic [1:0] read_gain;
   logic [7:0] read_count;
 
@@ -130,7 +130,7 @@ module register_block (
     case (reg_addr)
       AddressControl: reg_rdata = {6'd0, shadow_manual, shadow_run};
       AddressBand:    reg_rdata = {4'd0, read_band};
-      AddressTrim:    reg_rdata = {1'b0, read_trim};
+      AddressTrim:    reg_rdata = read_trim;
       AddressStatus:  reg_rdata = {1'b0, read_step, read_trim_limit, read_ref_fail, read_lol, read_lock};
       AddressCount:   reg_rdata = read_count;
       AddressGain:    reg_rdata = {6'd0, read_gain};

@@ -15,7 +15,7 @@ module sequencer (
   input  logic        run,
   input  logic        manual,
   input  logic [3:0]  manual_band,
-  input  logic [6:0]  manual_trim,
+  input  logic [7:0]  manual_trim,
   input  logic [1:0]  manual_gain,
   input  logic        lol_clear,
   input  logic        flag,
@@ -29,7 +29,7 @@ module sequencer (
   input  logic [11:0] window_count,
   input  logic        window_late,
   output logic [3:0]  band,
-  output logic [6:0]  trim,
+  output logic [7:0]  trim,
   output logic [1:0]  gain,
   output logic        hold_low,
   output logic        hold_mid,
@@ -76,10 +76,10 @@ module sequencer (
   localparam logic [1:0]  ClearCycles       = 2'd2;
   localparam logic [2:0]  BlankCycles       = 3'd6;
   localparam logic [11:0] TargetCount       = 12'd256;
-  localparam logic [6:0]  TrimCentre        = 7'd64;
+  localparam logic [7:0]  TrimCentre        = 8'd128;
   // highest code a trim pass can end at: its LSB stays low
-  localparam logic [6:0]  TrimTop           = 7'd126;
-  localparam logic [2:0]  TrimLastStage     = 3'd5;
+  localparam logic [7:0]  TrimTop           = 8'd254;
+  localparam logic [2:0]  TrimLastStage     = 3'd6;
 
   // comparator level that keeps a trial bit: high means Q lags I by more
   // than 90 deg with swap low, and by less with swap high
@@ -120,9 +120,9 @@ module sequencer (
   logic        lol_state;
   logic        trim_pass;
   logic [2:0]  trim_stage;
-  logic [6:0]  trim_code;
-  logic [6:0]  trim_first;
-  logic [6:0]  trim_value;
+  logic [7:0]  trim_code;
+  logic [7:0]  trim_first;
+  logic [7:0]  trim_value;
   logic        trim_at_limit;
   logic        trimmed;
   logic [7:0]  count_last;
@@ -134,11 +134,11 @@ module sequencer (
   logic [3:0]  band_next;
   logic        count_reached;
   logic        high_preset;
-  logic [6:0]  trim_bit;
-  logic [6:0]  trim_trial;
-  logic [6:0]  trim_next;
+  logic [7:0]  trim_bit;
+  logic [7:0]  trim_trial;
+  logic [7:0]  trim_next;
   logic        trim_keep;
-  logic [6:0]  trim_sum;
+  logic [7:0]  trim_sum;
 
   assign band_bit   = stage < StageZero ? (4'b1000 >> stage[1:0]) : 4'b0000;
   assign band_trial = band_code | band_bit;
@@ -148,14 +148,14 @@ module sequencer (
   assign high_preset = stage == StageGainHigh || (stage == StageZero && band_code == 4'd15);
   assign band_next  = count_reached ? band_trial : band_code;
 
-  // each pass searches the six upper bits with the LSB low. A pass that ends
+  // each pass searches the seven upper bits with the LSB low. A pass that ends
   // at even code c crosses between c and c + 2, so the trim midway between the
-  // two crossings is the sum of the passes' six-bit codes plus one
-  assign trim_bit   = 7'b1000000 >> trim_stage;
+  // two crossings is the sum of the passes' seven-bit codes plus one
+  assign trim_bit   = 8'b10000000 >> trim_stage;
   assign trim_trial = trim_code | trim_bit;
   assign trim_keep  = trim_pass ? (qed == KeepSecondPass) : (qed == KeepFirstPass);
   assign trim_next  = trim_keep ? trim_trial : trim_code;
-  assign trim_sum   = {1'b0, trim_first[6:1]} + {1'b0, trim_next[6:1]} + 7'd1;
+  assign trim_sum   = {1'b0, trim_first[7:1]} + {1'b0, trim_next[7:1]} + 8'd1;
 
   // gain code whose scale brings |Kvco| x scale nearest 195 MHz/V. Counts over
   // 4096 reference cycles are 64 f / f_ref, so 195 MHz/V across the 0.3 V
@@ -382,7 +382,7 @@ module sequencer (
             timer          <= '0;
             requalify      <= '0;
             calm           <= '0;
-            // a kept trim goes straight to lock: a search would add 6 us to a relock
+            // a kept trim goes straight to lock: a search would add 7 us to a relock
             if (trimmed) begin
               state <= Locked;
             end else begin
@@ -538,7 +538,7 @@ module sequencer (
 
   // registered pins, decoded from the state so that they change together
   logic [3:0] band_d;
-  logic [6:0] trim_d;
+  logic [7:0] trim_d;
   logic [2:0] step_d;
 
   always_comb begin

@@ -1,7 +1,7 @@
 * cobquad top: quadrature oscillator, buffers, divider, sampling and frequency loops
 
 .subckt cobquad vdd vss ref clk_i_p clk_i_n clk_q_p clk_q_n
-+ b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 gain0 gain1 hold_low hold_mid hold_high
++ b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 gain0 gain1 hold_low hold_mid hold_high
 + fll_en sample_en bypass guard clear swap div_reset
 + ref_ck div64 flag activity qed_out
 
@@ -10,7 +10,7 @@ Xbias vdd vss ib_vco_i ib_vco_q ib_phase_i ib_phase_q ib_tap_i ib_tap_q
 + ib_div ib_sspd ib_pulser ib_fll ib_qed vswing vpre_low vpre_mid vpre_high bias
 
 * oscillator
-Xvco vdd vss vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 ib_vco_i ib_vco_q ip in qp qn qvco
+Xvco vdd vss vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 ib_vco_i ib_vco_q ip in qp qn qvco
 
 * output and tap buffers
 Xphase_i vdd vss ip in clk_i_p clk_i_n ib_phase_i vswing phase_buf

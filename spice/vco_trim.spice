@@ -1,6 +1,6 @@
-* Seven-bit I/Q trim: switched gate capacitance on the I tank against the inverse code on Q
+* Eight-bit I/Q trim: switched gate capacitance on the I tank against the inverse code on Q
 
-.subckt vco_trim ip in qp qn t0 t1 t2 t3 t4 t5 t6 vdd vss
+.subckt vco_trim ip in qp qn t0 t1 t2 t3 t4 t5 t6 t7 vdd vss
 
 * A gate over a channel held at vss adds its oxide capacitance to the tank;
 * with the channel at vdd it adds almost none. On the I tank the code bits
@@ -9,7 +9,7 @@
 * the same code adds that capacitance to Q. Each step thus moves both tanks,
 * and the range is twice that of one tank's units against a fixed load,
 * with the tanks' total load the same at every code. The tanks match
-* between codes 63 and 64.
+* between codes 127 and 128.
 
 * bit 0, a quarter unit
 * 0.42 x 0.165 um, minimum width: 0.25, 0.24 and 0.26 of a unit's
@@ -37,10 +37,10 @@ XMqn1 t1_b qn t1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 m=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 2, 1 unit
-* 0.8 x 0.3 um gate, about 2 fF a side: mismatch of the tanks alone spreads
-* their error from -10 to +19 deg over the iq bench's samples, and each pass
-* adds the detector's offset of about 3 deg, so the range is about +/-21 deg
-* at near 1.4 deg a unit; the two fractional bits below give the step
+* 0.8 x 0.3 um gate, about 2 fF a side, near 1.3 deg a unit at tt: mismatch
+* of the tanks alone spreads their error by 6.5 deg rms, and each pass adds
+* the detector's offset of up to about 7 deg, so bits 2 to 7 reach about
+* +/-42 deg at tt; the two fractional bits below give the step
 XMip2 t2 ip t2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMin2 t2 in t2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=1
@@ -94,6 +94,17 @@ XMqp6 t6_b qp t6_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
 XMqn6 t6_b qn t6_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=16
 + ad=0.232 as=0.232 pd=2.18 ps=2.18
 
+* bit 7, 32 units
+* as bit 2; at code 128 it adds about one band step to each tank
+XMip7 t7 ip t7 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=32
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMin7 t7 in t7 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=32
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqp7 t7_b qp t7_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=32
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMqn7 t7_b qn t7_b vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 m=32
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
+
 * inverse bits for the Q tank; minimum inverters, as they only hold a level
 XPinv0 t0_b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -123,6 +134,10 @@ XPinv6 t6_b t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNinv6 t6_b t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPinv7 t7_b t7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNinv7 t7_b t7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
 Cwt0 t0 vss 3f
@@ -132,6 +147,7 @@ Cwt3 t3 vss 3f
 Cwt4 t4 vss 3f
 Cwt5 t5 vss 3f
 Cwt6 t6 vss 3f
+Cwt7 t7 vss 3f
 Cwtb0 t0_b vss 3f
 Cwtb1 t1_b vss 3f
 Cwtb2 t2_b vss 3f
@@ -139,5 +155,6 @@ Cwtb3 t3_b vss 3f
 Cwtb4 t4_b vss 3f
 Cwtb5 t5_b vss 3f
 Cwtb6 t6_b vss 3f
+Cwtb7 t7_b vss 3f
 
 .ends vco_trim

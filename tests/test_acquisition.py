@@ -123,17 +123,17 @@ def test_reference_step_and_absence():
 def test_quadrature_comparator():
     parameters = case(iq_raw_deg=3.0, iq_trim_step_deg=0.125, iq_detector_offset_deg=2.0)
     model = AcquisitionModel(parameters)
-    # error 3 + (trim - 64) 0.125 and offset +2; exchanging the ports reverses the
+    # error 3 + (trim - 128) 0.125 and offset +2; exchanging the ports reverses the
     # error's reading and with it the comparator's polarity, as the qed bench shows
-    assert model.advance(LogicOutputs(trim=23), 8e-9).qed_out is False              # -0.125
-    assert model.advance(LogicOutputs(trim=25), 8e-9).qed_out is True               # +0.125
-    assert model.advance(LogicOutputs(trim=55, swap=True), 8e-9).qed_out is True    # +0.125
-    assert model.advance(LogicOutputs(trim=57, swap=True), 8e-9).qed_out is False   # -0.125
-    # the passes flip at 24 and 56, and midway, 40, the error is zero
-    assert 3.0 + (40 - 64) * 0.125 == 0.0
+    assert model.advance(LogicOutputs(trim=87), 8e-9).qed_out is False              # -0.125
+    assert model.advance(LogicOutputs(trim=89), 8e-9).qed_out is True               # +0.125
+    assert model.advance(LogicOutputs(trim=119, swap=True), 8e-9).qed_out is True   # +0.125
+    assert model.advance(LogicOutputs(trim=121, swap=True), 8e-9).qed_out is False  # -0.125
+    # the passes flip at 88 and 120, and midway, 104, the error is zero
+    assert 3.0 + (104 - 128) * 0.125 == 0.0
 
 
-@pytest.mark.parametrize("trim", [-1, 128])
+@pytest.mark.parametrize("trim", [-1, 256])
 def test_trim_out_of_range_is_refused(trim):
     model = AcquisitionModel(case())
     with pytest.raises(AcquisitionError):
@@ -142,7 +142,7 @@ def test_trim_out_of_range_is_refused(trim):
 
 def test_trim_top_code_is_taken():
     model = AcquisitionModel(case())
-    model.advance(LogicOutputs(trim=127), 8e-9)
+    model.advance(LogicOutputs(trim=255), 8e-9)
 
 
 # dead zone, flag and guard

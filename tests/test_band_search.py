@@ -263,46 +263,48 @@ def test_window_fails_when_the_search_ends_out_of_reach():
     assert figures["window_ok"] == 0
 
 
-def test_recorded_ff_curves_reach_121_875_on_band_15():
-    # at ff band 15 runs 3.899 GHz at the 0.7875 V mid preset, 255.9 counts: read as 256
-    # it is not fast, so the search keeps it there without a count at the high preset
+def test_recorded_ff_curves_keep_band_13_or_14_at_121_875():
+    # at ff band 14 runs 3.893 GHz at the 0.7875 V mid preset, 255.5 counts: read as 255
+    # it is slow and the search keeps band 13, whose 257.9 counts are fast; read as 256
+    # it keeps band 14
     curves, presets = recorded("ff")
     assert presets == pytest.approx(band_search.supply_presets(1.89))
-    locks = [lock for lock in band_search.lock_points(curves, 1.89) if lock.reference == 121.875e6]
-    assert [(lock.band, lock.out_of_reach) for lock in locks] == [(15, False)]
-    assert locks[0].usable
-    assert locks[0].vtune == pytest.approx(0.788, abs=0.005)
+    locks = band_search.lock_points(curves, 1.89, references=[121.875e6])
+    assert [(lock.band, lock.nominal, lock.out_of_reach) for lock in locks] == \
+        [(13, True, False), (14, False, False)]
+    assert all(lock.usable for lock in locks)
+    assert locks[0].vtune == pytest.approx(0.894, abs=0.005)
     found = nominal(band_search.outcomes(
         lambda band, level: band_search.Curve(*curves[band]).at(level)[0], 121.875e6, presets))
-    assert [(band, level, count) for band, level, window, count in found.counts
-            if window == 512 and band == 15] == [(15, presets[1], 256)]
+    assert [(band, count) for band, level, window, count in found.counts
+            if window == 512 and band in (13, 14)] == [(14, 255), (13, 257)]
 
 
-def test_recorded_ff_curves_recount_band_15_at_121_125():
-    # at 121.125 MHz band 15 counts 257.5 at the mid preset, still fast, and 251.9 at
+def test_recorded_ff_curves_recount_band_15_at_119_875():
+    # at 119.875 MHz band 15 counts 257.4 at the mid preset, still fast, and 251.7 at
     # the 1.1025 V high preset, where the search keeps it. A search held at the mid
     # preset without that count would report it out of reach.
     curves, presets = recorded("ff")
-    locks = band_search.lock_points(curves, 1.89, references=[121.125e6])
+    locks = band_search.lock_points(curves, 1.89, references=[119.875e6])
     assert [(lock.band, lock.out_of_reach, lock.usable) for lock in locks] == [(15, False, True)]
-    assert locks[0].vtune == pytest.approx(0.876, abs=0.005)
+    assert locks[0].vtune == pytest.approx(0.869, abs=0.005)
     found = nominal(band_search.outcomes(
-        lambda band, level: band_search.Curve(*curves[band]).at(level)[0], 121.125e6, presets))
+        lambda band, level: band_search.Curve(*curves[band]).at(level)[0], 119.875e6, presets))
     assert [(band, level, count > 256) for band, level, window, count in found.counts
             if window == 512 and band == 15] == [(15, presets[1], True), (15, presets[2], False)]
 
 
-def test_recorded_ff_curves_choose_band_12_at_125():
-    # band 12 runs 4.011 GHz at the 0.7875 V mid preset, 256.7 counts, and band 13 runs
-    # 3.973 GHz there, 254.3 counts: band 12 is the only band the search keeps
+def test_recorded_ff_curves_choose_band_11_at_125():
+    # band 11 runs 4.007 GHz at the 0.7875 V mid preset, 256.5 counts, and band 12 runs
+    # 3.966 GHz there, 253.9 counts: band 11 is the only band the search keeps
     curves, _ = recorded("ff")
     locks = [lock for lock in band_search.lock_points(curves, 1.89) if lock.reference == 125e6]
-    assert [lock.band for lock in locks if lock.nominal] == [12]
-    assert {lock.band for lock in locks} == {12}
-    assert band_search.window_figures(band_search.lock_points(curves, 1.89))["search_band_ref_mid"] == 12
-    # held at 1.8 V the mid preset is 0.75 V, where band 12 runs 4.022 GHz, still band 12
+    assert [lock.band for lock in locks if lock.nominal] == [11]
+    assert {lock.band for lock in locks} == {11}
+    assert band_search.window_figures(band_search.lock_points(curves, 1.89))["search_band_ref_mid"] == 11
+    # held at 1.8 V the mid preset is 0.75 V, where band 11 runs 4.017 GHz, still band 11
     at_18 = band_search.lock_points(curves, 1.8, references=[125e6])
-    assert [lock.band for lock in at_18 if lock.nominal] == [12]
+    assert [lock.band for lock in at_18 if lock.nominal] == [11]
 
 
 def test_recorded_curves_leave_a_usable_window_at_every_corner():

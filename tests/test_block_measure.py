@@ -323,10 +323,10 @@ def test_oscillator_deck_gives_each_schedule_its_own_oscillator():
     text = bm.oscillator_deck(Deck(), [[bm.Segment(8, 0.9, 12e-9)],
                                       bm.end_segments(3, 0.8, (0.6, 0.9, 1.2))], "x.txt")
     assert text.count(" qvco\n") == 2
-    # seven trim pins at the code before trim, 64
-    assert "Vo1_t6 o1_t6 0 1.8" in text and "Vo1_t5 o1_t5 0 0" in text
-    assert "Vo0_t0 o0_t0 0 0" in text and "Vo0_t7" not in text
-    assert "o0_t4 o0_t5 o0_t6\n+ o0_ib_vco_i" in text
+    # eight trim pins at the code before trim, 128
+    assert "Vo1_t7 o1_t7 0 1.8" in text and "Vo1_t6 o1_t6 0 0" in text
+    assert "Vo0_t0 o0_t0 0 0" in text and "Vo0_t8" not in text
+    assert "o0_t5 o0_t6 o0_t7\n+ o0_ib_vco_i" in text
     assert "Vo0_tune o0_vtune 0 pwl(" in text and "Vo1_tune o1_vtune 0 pwl(" in text
     assert "wrdata x.txt o0_tank o0_common o0_gate o0_itune o1_tank o1_common o1_gate o1_itune" in text
     # the longer schedule sets the run's length
@@ -842,7 +842,7 @@ def test_record_merges_every_band_and_names_its_run(tmp_path):
     assert recorded.detector_gain_a_per_rad == 2.7e-6
 
 
-def test_record_takes_the_corners_seven_bit_trim_step(tmp_path):
+def test_record_takes_the_corners_trim_step(tmp_path):
     from cobquad.loop_parameters import LoopParameters
 
     curves = {band: [[0.3, 4.3e9], [1.5, 4.0e9]] for band in range(16)}
@@ -852,7 +852,7 @@ def test_record_takes_the_corners_seven_bit_trim_step(tmp_path):
         run.write_text(parameters_json(corner))
         text = bm.record(run, curves, corner, "make model-parameters", "2026-12-22")
         steps[corner] = LoopParameters.from_json(text).iq_trim_step_deg
-    assert steps == {"tt": 0.36, "ss": 0.45, "ff": 0.33}
+    assert steps == {"tt": 0.33, "ss": 0.42, "ff": 0.28}
 
 
 def test_record_rejects_a_run_without_the_whole_cell_load(tmp_path):

@@ -42,19 +42,19 @@ def test_skewed_detector_needs_port_a():
         iq.skewed_detector(CELL.replace("XC_a_n a_n", "XC_a_n a_x"), 275.0)
 
 
-def test_trim_levels_put_code_64_on_t6_alone():
-    assert iq.trim_levels(64) == [0, 0, 0, 0, 0, 0, 1]
-    assert iq.trim_levels(5) == [1, 0, 1, 0, 0, 0, 0]
-    assert iq.trim_levels(127) == [1] * 7
+def test_trim_levels_put_code_128_on_t7_alone():
+    assert iq.trim_levels(128) == [0, 0, 0, 0, 0, 0, 0, 1]
+    assert iq.trim_levels(5) == [1, 0, 1, 0, 0, 0, 0, 0]
+    assert iq.trim_levels(255) == [1] * 8
 
 
-@pytest.mark.parametrize("code", [-1, 128])
+@pytest.mark.parametrize("code", [-1, 256])
 def test_trim_levels_reject_a_code_out_of_range(code):
     with pytest.raises(iq.iq_search.SearchError):
         iq.trim_levels(code)
 
 
-def test_deck_holds_the_code_before_trim_on_seven_pins():
+def test_deck_holds_the_code_before_trim_on_eight_pins():
     class Setting:
         vdd = 1.8
         cells = CELL
@@ -66,6 +66,6 @@ def test_deck_holds_the_code_before_trim_on_seven_pins():
     sources = [line.split() for line in text.splitlines() if line.startswith("Vt")]
     trims = {words[0]: words[3] for words in sources if words[0][2:].isdigit()}
     assert trims == {"Vt0": "0", "Vt1": "0", "Vt2": "0", "Vt3": "0", "Vt4": "0", "Vt5": "0",
-                     "Vt6": "1.8"}
+                     "Vt6": "0", "Vt7": "1.8"}
     oscillator = [line.split() for line in text.splitlines() if line.startswith("Xvco ")][0]
     assert oscillator[8:15] == ["t0", "t1", "t2", "t3", "t4", "t5", "t6"]

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from cobquad.iq_search import (
-    BITS, CODE_BEFORE_TRIM, SearchError, decision_settled, search_pass, two_pass_search,
+    BITS, CODE_BEFORE_TRIM, TOP_PASS_CODE, SearchError, decision_settled, search_pass,
+    two_pass_search,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,17 +30,21 @@ def threshold_tables(first_null, second_null):
 
 
 def table_cases():
+    centre = CODE_BEFORE_TRIM
     cases = []
     for first_null, second_null in [
             # centred, and an offset in both orders
-            (64, 64), (80, 48), (48, 80),
+            (centre, centre), (centre + 16, centre - 16), (centre - 16, centre + 16),
             # odd nulls: the flip lies between the two codes of a pass step
-            (45, 77), (77, 45), (65, 63), (63, 65),
+            (centre - 19, centre + 13), (centre + 13, centre - 19),
+            (centre + 1, centre - 1), (centre - 1, centre + 1),
             # nulls right at an even code's edge
-            (46, 78), (78, 46), (64, 66), (66, 64),
-            # a crossing at 0, at 127 and beyond both ends, in both orders
-            (0, 128), (128, 0), (1, 127), (127, 1), (2, 126), (126, 2), (0, 0), (128, 128),
-            (127, 127), (1, 1), (0, 64), (64, 128)]:
+            (centre - 18, centre + 14), (centre + 14, centre - 18),
+            (centre, centre + 2), (centre + 2, centre),
+            # a crossing at 0, at the top code and beyond both ends, in both orders
+            (0, CODES), (CODES, 0), (1, CODES - 1), (CODES - 1, 1),
+            (2, TOP_PASS_CODE), (TOP_PASS_CODE, 2), (0, 0), (CODES, CODES),
+            (CODES - 1, CODES - 1), (1, 1), (0, centre), (centre, CODES)]:
         cases.append(threshold_tables(first_null, second_null))
     # levels with no order at all
     generator = random.Random(7)
@@ -60,7 +65,9 @@ def rtl_results(tmp_path, cases):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     listing = tmp_path / "cases.txt"
-    listing.write_text("".join(f"{first:032x} {second:032x}\n" for first, second in cases))
+    digits = CODES // 4
+    listing.write_text("".join(f"{first:0{digits}x} {second:0{digits}x}\n"
+                               for first, second in cases))
     binary = tmp_path / "trim.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary),
                     str(ROOT / "tests" / "cases" / "iq_trim_sequencer.sv"),
@@ -87,63 +94,63 @@ def test_search_equals_the_rtl(tmp_path):
     for tables, ((first, second, code, limit), trials) in zip(cases, results):
         found = two_pass_search(decide_from(tables))
         assert (found.first, found.second, found.code, int(found.at_limit)) == \
-            (first, second, code, limit), f"tables {tables[0]:032x} {tables[1]:032x}"
+            (first, second, code, limit), f"tables {tables[0]:x} {tables[1]:x}"
         assert [(int(t.swapped), t.code, t.level) for t in found.trials] == trials
 
 
 def test_search_trials_from_the_centre_with_the_lsb_low():
-    found = two_pass_search(decide_from(threshold_tables(45, 77)))
-    assert len(found.trials) == 12
-    assert [t.code for t in found.trials[:6]] == [64, 32, 48, 40, 44, 46]
-    assert [t.code for t in found.trials[6:]] == [64, 96, 80, 72, 76, 78]
-    assert [t.swapped for t in found.trials] == [False] * 6 + [True] * 6
+    found = two_pass_search(decide_from(threshold_tables(109, 141)))
+    assert len(found.trials) == 14
+    assert [t.code for t in found.trials[:7]] == [128, 64, 96, 112, 104, 108, 110]
+    assert [t.code for t in found.trials[7:]] == [128, 192, 160, 144, 136, 140, 142]
+    assert [t.swapped for t in found.trials] == [False] * 7 + [True] * 7
     assert found.trials[0].code == CODE_BEFORE_TRIM
 
 
 def test_search_centred_detector_ends_next_to_its_null():
-    # both passes flip between 63 and 64 and end at 62
-    found = two_pass_search(decide_from(threshold_tables(64, 64)))
-    assert (found.first, found.second, found.code) == (62, 62, 63)
+    # both passes flip between 127 and 128 and end at 126
+    found = two_pass_search(decide_from(threshold_tables(128, 128)))
+    assert (found.first, found.second, found.code) == (126, 126, 127)
 
 
 def test_search_odd_crossing_sets_the_lsb():
-    # flips between 44 and 45, and between 76 and 77: midway 60.5
-    found = two_pass_search(decide_from(threshold_tables(45, 77)))
-    assert (found.first, found.second, found.code) == (44, 76, 61)
-    # one code up moves each crossing to the even code's edge: midway 61.5
-    found = two_pass_search(decide_from(threshold_tables(46, 78)))
-    assert (found.first, found.second, found.code) == (44, 76, 61)
-    found = two_pass_search(decide_from(threshold_tables(47, 79)))
-    assert (found.first, found.second, found.code) == (46, 78, 63)
+    # flips between 108 and 109, and between 140 and 141: midway 124.5
+    found = two_pass_search(decide_from(threshold_tables(109, 141)))
+    assert (found.first, found.second, found.code) == (108, 140, 125)
+    # one code up moves each crossing to the even code's edge: midway 125.5
+    found = two_pass_search(decide_from(threshold_tables(110, 142)))
+    assert (found.first, found.second, found.code) == (108, 140, 125)
+    found = two_pass_search(decide_from(threshold_tables(111, 143)))
+    assert (found.first, found.second, found.code) == (110, 142, 127)
 
 
 def test_search_midway_cancels_an_offset():
     # a detector offset of +16 codes with swap low is -16 with swap high
-    found = two_pass_search(decide_from(threshold_tables(80, 48)))
-    assert (found.first, found.second, found.code) == (78, 46, 63)
-    found = two_pass_search(decide_from(threshold_tables(48, 80)))
-    assert (found.first, found.second, found.code) == (46, 78, 63)
+    found = two_pass_search(decide_from(threshold_tables(144, 112)))
+    assert (found.first, found.second, found.code) == (142, 110, 127)
+    found = two_pass_search(decide_from(threshold_tables(112, 144)))
+    assert (found.first, found.second, found.code) == (110, 142, 127)
 
 
 def test_search_flags_a_limit():
-    found = two_pass_search(decide_from(threshold_tables(128, 64)))
-    assert (found.first, found.at_limit) == (126, True)
-    found = two_pass_search(decide_from(threshold_tables(0, 128)))
-    assert (found.first, found.second, found.code, found.at_limit) == (0, 126, 64, True)
-    found = two_pass_search(decide_from(threshold_tables(128, 128)))
-    assert (found.code, found.at_limit) == (127, True)
+    found = two_pass_search(decide_from(threshold_tables(CODES, 128)))
+    assert (found.first, found.at_limit) == (TOP_PASS_CODE, True)
+    found = two_pass_search(decide_from(threshold_tables(0, CODES)))
+    assert (found.first, found.second, found.code, found.at_limit) == (0, TOP_PASS_CODE, 128, True)
+    found = two_pass_search(decide_from(threshold_tables(CODES, CODES)))
+    assert (found.code, found.at_limit) == (255, True)
     found = two_pass_search(decide_from(threshold_tables(0, 0)))
     assert (found.code, found.at_limit) == (1, True)
-    assert not two_pass_search(decide_from(threshold_tables(80, 48))).at_limit
-    assert not two_pass_search(decide_from(threshold_tables(3, 125))).at_limit
+    assert not two_pass_search(decide_from(threshold_tables(144, 112))).at_limit
+    assert not two_pass_search(decide_from(threshold_tables(3, 253))).at_limit
 
 
 def test_search_counts_the_passes_at_a_limit():
-    assert two_pass_search(decide_from(threshold_tables(128, 64))).passes_at_limit == 1
-    assert two_pass_search(decide_from(threshold_tables(64, 0))).passes_at_limit == 1
-    assert two_pass_search(decide_from(threshold_tables(0, 128))).passes_at_limit == 2
-    assert two_pass_search(decide_from(threshold_tables(128, 128))).passes_at_limit == 2
-    assert two_pass_search(decide_from(threshold_tables(80, 48))).passes_at_limit == 0
+    assert two_pass_search(decide_from(threshold_tables(CODES, 128))).passes_at_limit == 1
+    assert two_pass_search(decide_from(threshold_tables(128, 0))).passes_at_limit == 1
+    assert two_pass_search(decide_from(threshold_tables(0, CODES))).passes_at_limit == 2
+    assert two_pass_search(decide_from(threshold_tables(CODES, CODES))).passes_at_limit == 2
+    assert two_pass_search(decide_from(threshold_tables(144, 112))).passes_at_limit == 0
 
 
 @pytest.mark.parametrize("level", [2, -1, None, 0.5, "1"])

@@ -19,7 +19,7 @@ from checks import (  # noqa: E402
     mean_frequency, model_step3_cycles, rate_ratio, reset_unknowns, sequence, spans,
     step3_levels, step3_timing, tally,
 )
-from cobquad.iq_search import two_pass_search  # noqa: E402
+from cobquad.iq_search import CODE_BEFORE_TRIM, two_pass_search  # noqa: E402
 from cobquad.pins import AnalogOutputs, LogicOutputs  # noqa: E402
 
 
@@ -38,12 +38,12 @@ def test_decode_reads_each_end_of_the_word():
 
 
 def test_decode_fields():
-    # band 6, trim 97 (both ends of its seven bits), gain 1, guard, sample_en, fll_en,
+    # band 6, trim 193 (both ends of its eight bits), gain 1, guard, sample_en, fll_en,
     # step 4, ref_fail
-    word = (6 << 19) | (97 << 12) | (1 << 10) | (1 << 6) | (1 << 5) | (1 << 3)
-    word |= (4 << 23) | (1 << 27)
+    word = (6 << 20) | (193 << 12) | (1 << 10) | (1 << 6) | (1 << 5) | (1 << 3)
+    word |= (4 << 24) | (1 << 28)
     result = decode(1e-6, word)
-    assert (result.pins.band, result.pins.trim, result.pins.gain) == (6, 97, 1)
+    assert (result.pins.band, result.pins.trim, result.pins.gain) == (6, 193, 1)
     assert result.pins.fll_en and result.pins.sample_en and result.pins.guard
     assert not result.pins.bypass and not result.pins.hold_mid
     assert result.step == 4 and result.ref_fail and not result.trim_limit
@@ -119,7 +119,7 @@ def test_rate_ratio_from_start():
         rate_ratio(halved, reference, 2e-6)
 
 
-LOCKED = LogicOutputs(band=6, trim=64, gain=1, hold_mid=False, fll_en=True, sample_en=True,
+LOCKED = LogicOutputs(band=6, trim=CODE_BEFORE_TRIM, gain=1, hold_mid=False, fll_en=True, sample_en=True,
                       bypass=False, guard=True, clear=False)
 
 
@@ -130,7 +130,7 @@ def test_locked_levels_exact():
 
 
 @pytest.mark.parametrize("change", [
-    {"trim": 63}, {"trim": 65}, {"hold_low": True}, {"hold_mid": True}, {"hold_high": True}, {"fll_en": False},
+    {"trim": CODE_BEFORE_TRIM - 1}, {"trim": CODE_BEFORE_TRIM + 1}, {"hold_low": True}, {"hold_mid": True}, {"hold_high": True}, {"fll_en": False},
     {"sample_en": False}, {"bypass": True}, {"guard": False}, {"clear": True}, {"swap": True},
     {"div_reset": True},
 ])
@@ -392,15 +392,15 @@ def test_expected_bands_on_the_recorded_ff_curves():
 
     parameters = LoopParameters.for_corner("ff")
     curves, presets = parameters.tuning_curves, parameters.preset_v
-    # band 15 counts 255.9 at the 0.7875 V mid preset: read as 255 it is slow and band 14
-    # is kept, read as 256 band 15 is kept
-    assert expected_bands(curves, 121.875e6, presets) == {14, 15}
+    # band 14 counts 255.5 at the 0.7875 V mid preset: read as 255 it is slow and band 13
+    # is kept, read as 256 band 14 is kept
+    assert expected_bands(curves, 121.875e6, presets) == {13, 14}
     assert beyond_reach(curves, 121.875e6, presets) is None
-    # band 15 counts 257.5 at the mid preset and is kept at the high one
-    assert expected_bands(curves, 121.125e6, presets) == {15}
-    assert beyond_reach(curves, 121.125e6, presets) is None
-    # band 13 counts 254.3 at the mid preset, slow at either reading
-    assert expected_bands(curves, 125e6, presets) == {12}
+    # band 15 counts 257.4 at the mid preset and is kept at the high one
+    assert expected_bands(curves, 119.875e6, presets) == {15}
+    assert beyond_reach(curves, 119.875e6, presets) is None
+    # band 12 counts 253.9 at the mid preset, slow at either reading
+    assert expected_bands(curves, 125e6, presets) == {11}
 
 
 def linear_curves(kvco):
@@ -439,41 +439,41 @@ def test_expected_gains_halved_gain_moves_the_code():
 
 
 def test_expected_trims_centred():
-    # both nulls on code 64: each pass ends at 64, or at 62 with the null read just below
-    assert expected_trims(0.0, 0.125, 0.0) == {(63, False), (64, False), (65, False)}
+    # both nulls on code 128: each pass ends at 128, or at 126 with the null read just below
+    assert expected_trims(0.0, 0.125, 0.0) == {(127, False), (128, False), (129, False)}
 
 
 def test_expected_trims_odd_crossing_sets_the_lsb():
-    # error 0.375 deg, offset 2: the passes null at 45 and 77 and end at 44 and 76; the
-    # error is zero at 61
-    assert expected_trims(0.375, 0.125, 2.0) == {(61, False)}
+    # error 0.375 deg, offset 2: the passes null at 109 and 141 and end at 108 and 140;
+    # the error is zero at 125
+    assert expected_trims(0.375, 0.125, 2.0) == {(125, False)}
     # the error's sign moves it the other way, twice the step half as far
-    assert expected_trims(-0.375, 0.125, 2.0) == {(67, False)}
-    assert expected_trims(0.375, 0.25, 2.0) == {(63, False)}
+    assert expected_trims(-0.375, 0.125, 2.0) == {(131, False)}
+    assert expected_trims(0.375, 0.25, 2.0) == {(127, False)}
 
 
 def test_expected_trims_offset_cancels():
-    # nulls on even codes 48 and 80: 63 to 65 as for a centred detector
-    assert {trim for trim, _ in expected_trims(0.0, 0.125, 2.0)} == {63, 64, 65}
+    # nulls on even codes 112 and 144: 127 to 129 as for a centred detector
+    assert {trim for trim, _ in expected_trims(0.0, 0.125, 2.0)} == {127, 128, 129}
 
 
 def test_expected_trims_flags_a_pass_at_a_limit():
-    # one pass at each end: the trim is 0 + 63 + 1
-    assert expected_trims(0.0, 0.125, 10.0) == {(64, True)}
+    # one pass at each end: the trim is 0 + 127 + 1
+    assert expected_trims(0.0, 0.125, 20.0) == {(128, True)}
     # both passes at the top or at the bottom
-    assert expected_trims(-10.0, 0.125, 0.0) == {(127, True)}
-    assert expected_trims(10.0, 0.125, 0.0) == {(1, True)}
+    assert expected_trims(-20.0, 0.125, 0.0) == {(255, True)}
+    assert expected_trims(20.0, 0.125, 0.0) == {(1, True)}
     with pytest.raises(BenchError):
         expected_trims(0.0, 0.0, 0.0)
 
 
 @pytest.mark.parametrize("raw, step, offset", [
     (0.375, 0.125, 2.0), (-1.3, 0.125, 0.7), (2.2, 0.4, -1.1), (0.0, 0.125, 0.0),
-    (-6.0, 0.125, 3.0), (9.0, 0.1, 0.0),
+    (-6.0, 0.125, 3.0), (9.0, 0.1, 0.0), (-12.0, 0.125, 6.0), (18.0, 0.1, 0.0),
 ])
 def test_expected_trims_hold_the_search_on_the_model_comparator(raw, step, offset):
     def decide(code, swapped):
-        error = raw + (code - 64) * step
+        error = raw + (code - CODE_BEFORE_TRIM) * step
         return int((-error if swapped else error) + offset > 0.0)
 
     found = two_pass_search(decide)
@@ -616,7 +616,7 @@ def test_reset_test_counts_known_unknowns(tmp_path):
                     str(ROOT / "tests" / "logic" / "reset_test.sv")], check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
                             text=True).stdout
-    assert reset_unknowns(output) == 1143
+    assert reset_unknowns(output) == 1197
 
 
 # listed misses from the open items

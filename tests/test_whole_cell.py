@@ -18,7 +18,7 @@ def test_shifted_curves_reject_a_bad_ratio(ratio):
         whole_cell.shifted_curves({5: [[0.5, 4.0e9]]}, ratio)
 
 
-def test_trim_bits_hold_code_64_by_default():
-    assert whole_cell.trim_bits() == [0, 0, 0, 0, 0, 0, 1]
-    assert whole_cell.trim_bits(3) == [1, 1, 0, 0, 0, 0, 0]
-    assert whole_cell.TRIM_NAMES == ["t0", "t1", "t2", "t3", "t4", "t5", "t6"]
+def test_trim_bits_hold_code_128_by_default():
+    assert whole_cell.trim_bits() == [0, 0, 0, 0, 0, 0, 0, 1]
+    assert whole_cell.trim_bits(3) == [1, 1, 0, 0, 0, 0, 0, 0]
+    assert whole_cell.TRIM_NAMES == ["t0", "t1", "t2", "t3", "t4", "t5", "t6", "t7"]

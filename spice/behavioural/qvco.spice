@@ -1,6 +1,6 @@
 * Behavioural quadrature oscillator, same ports as the transistor qvco
 
-.subckt qvco vdd vss vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 ib_i ib_q ip in qp qn
+.subckt qvco vdd vss vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 t6 t7 ib_i ib_q ip in qp qn
 + params: fcentre=4.0g kvco=220meg bandstep=50meg vcentre=0.9 amplitude=0.35 common=0.9 rout=100
 
 * band code from the logic levels

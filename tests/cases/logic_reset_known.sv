@@ -1,8 +1,8 @@
 // Stand-in for cobquad_logic with known unknowns, for the reset test's own test.
-// In every case band is X, trim is Z and reg_rdata is X at address 5 (19 bits).
+// In every case band is X, trim is Z and reg_rdata is X at address 5 (20 bits).
 // lock comes from a flop on div64 without reset, so it stays X while div64 is
 // stopped (36 cases); lol is X while the other inputs are high (27 cases);
-// ref_fail is X after the reset's release (54 cases). The total is 1143.
+// ref_fail is X after the reset's release (54 cases). The total is 1197.
 module cobquad_logic (
   input  logic       rst_n,
   input  logic       ref_ck,
@@ -16,7 +16,7 @@ module cobquad_logic (
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   output logic [3:0] band,
-  output logic [6:0] trim,
+  output logic [7:0] trim,
   output logic [1:0] gain,
   output logic       hold_low,
   output logic       hold_mid,
@@ -39,7 +39,7 @@ module cobquad_logic (
 
   assign reg_rdata = reg_addr == 3'd5 ? 8'bx : 8'd0;
   assign band      = 4'bx;
-  assign trim      = 7'bz;
+  assign trim      = 8'bz;
   assign gain      = 2'd2;
   assign {hold_low, hold_mid, hold_high, fll_en, sample_en, bypass, guard, clear, swap} = 9'b010001010;
   assign div_reset = !rst_n;

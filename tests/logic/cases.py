@@ -15,7 +15,7 @@ OUT_OF_REACH = (
 # small reference-step cases
 TESTS = (
     "startup_tt", "startup_ss", "startup_ff", "reference_121_875", "reference_128_125",
-    "reference_121_875_ff", "reference_121_125_ff",
+    "reference_121_875_ff", "reference_119_875_ff",
     "reference_135", "reference_135_tt", "reference_145", "reference_110", "reference_absent",
     "step3_flag_binds", "step4_flag_run", "qualifying_event",
     "calibration_fails", "registers",
@@ -28,7 +28,7 @@ CASES = {
     "reference_121_875": STARTUP,
     "reference_128_125": STARTUP,
     "reference_121_875_ff": STARTUP,
-    "reference_121_125_ff": STARTUP,
+    "reference_119_875_ff": STARTUP,
     "reference_135": OUT_OF_REACH,
     "reference_135_tt": OUT_OF_REACH,
     "reference_145": OUT_OF_REACH,

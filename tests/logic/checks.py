@@ -398,9 +398,9 @@ def pass_ends(null):
 def expected_trims(iq_raw_deg, step_deg, offset_deg):
     """(trim, at a limit) pairs that the two-pass search may end with.
 
-    step_deg is the step a code of the seven-bit trim. The first pass nulls
-    the error plus the detector's offset, the second the error less it. The
-    trim is midway between the passes' crossings, (first + second) / 2 + 1.
+    step_deg is the trim's step a code. The first pass nulls the error plus
+    the detector's offset, the second the error less it. The trim is midway
+    between the passes' crossings, (first + second) / 2 + 1.
     """
     if step_deg <= 0:
         raise BenchError("trim step must be positive")

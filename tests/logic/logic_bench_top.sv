@@ -14,7 +14,7 @@ module logic_bench_top (
   input  logic [2:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
   output logic [7:0]  reg_rdata,
-  output logic [29:0] observed
+  output logic [30:0] observed
 );
 
   // each toggle is one reference rise; the fall follows half a period later
@@ -26,7 +26,7 @@ module logic_bench_top (
   end
 
   logic [3:0] band;
-  logic [6:0] trim;
+  logic [7:0] trim;
   logic [1:0] gain;
   logic hold_low, hold_mid, hold_high, fll_en, sample_en, bypass, guard, clear, swap, div_reset;
   logic lock, lol, ref_fail;

@@ -37,12 +37,12 @@ module reset_case #(
   logic [2:0] reg_addr;
   logic [7:0] reg_rdata;
   logic [3:0] band;
-  logic [6:0] trim;
+  logic [7:0] trim;
   logic [1:0] gain;
   logic hold_low, hold_mid, hold_high, fll_en, sample_en, bypass, guard, clear, swap, div_reset;
   logic lock, lol, ref_fail;
-  logic [25:0] pins;
-  logic [25:0] seen_unknown = '0;
+  logic [26:0] pins;
+  logic [26:0] seen_unknown = '0;
   logic [7:0] rdata_unknown = '0;
   integer unknowns;
 
@@ -77,7 +77,7 @@ module reset_case #(
         end
       end
       reg_addr = {3{level}};
-      for (int bit_index = 0; bit_index < 26; bit_index++) begin
+      for (int bit_index = 0; bit_index < 27; bit_index++) begin
         if (pins[bit_index] !== 1'b0 && pins[bit_index] !== 1'b1) seen_unknown[bit_index] = 1'b1;
       end
       if ($realtime >= 100.0 && rst_n === 1'b0) rst_n = 1'b1;

@@ -17,8 +17,8 @@ from harness import Bench, Forced
 
 LOCK_LIMIT_S = 300e-6
 TRIM_SEARCH_S = 12e-6
-# twelve trials of 32 logic cycles
-TRIM_CYCLES = 384
+# fourteen trials of 32 logic cycles
+TRIM_CYCLES = 448
 # one logic cycle, in reference cycles
 STEP3_TOLERANCE = 2
 # a flag fall reaches the logic's pins after at most one bench step, one sample, two
@@ -27,7 +27,7 @@ FLAG_DELAY = 10
 FLAG_HELD = 100
 CONTROL, BAND, TRIM, STATUS, COUNT, GAIN = range(6)
 # raw I/Q error of the tt start-up that the latch and reference cases continue: at the
-# recorded 0 deg the trim ends at the centre code, where a trim dropped to 64 would not show
+# recorded 0 deg the trim ends at the centre code, where a trim dropped to 128 would not show
 STARTUP_TT_IQ_DEG = 1.3
 
 
@@ -180,8 +180,7 @@ async def startup_tt(dut):
     await bench.run(10e-6)
     bench.switch("reference_stopped")
     await reference_stopped(bench)
-    # 0.2%, the review's step: on the plant recorded on 2026-12-22 the loop holds lock
-    # through it at tt, and its return checks are listed misses
+    # 0.2%, the review's step
     await bench.run(10e-6)
     bench.switch("reference_step_small")
     await reference_step(bench, 125.25e6)
@@ -214,16 +213,16 @@ async def reference_128_125(dut):
 
 @cocotb.test()
 async def reference_121_875_ff(dut):
-    """At ff band 15 counts 255.9 at the mid preset, so the search may keep band 14 or 15."""
+    """At ff the search may keep either of two neighbouring bands at the range's low end."""
     await startup(dut, "reference_121_875_ff", "ff", 121.875e6)
 
 
 @cocotb.test()
-async def reference_121_125_ff(dut):
+async def reference_119_875_ff(dut):
     """At ff band 15 is still fast at the mid preset; the search counts it at the high one."""
-    # below the reference range: at 121.875 MHz band 15 no longer reads fast on the
-    # plant recorded on 2026-12-22, so only this case reaches the recount at the high preset
-    await startup(dut, "reference_121_125_ff", "ff", 121.125e6)
+    # below the reference range: on the plant recorded on 2026-12-23 band 15 reads 257
+    # at the mid preset and 251 at the high one here, the only case of that recount
+    await startup(dut, "reference_119_875_ff", "ff", 119.875e6)
 
 
 async def out_of_reach(dut, case, corner, reference_hz, side):
@@ -548,8 +547,8 @@ async def calibration_fails(dut):
                 f"{cycles:.2f} reference cycles, {logic} logic cycles")
     last = bench.last
     bench.check("trim_at_limit", last.trim_limit)
-    # first pass at 0, second at 126: 0 + 63 + 1
-    bench.check("trim_mean", last.pins.trim == 64, f"trim {last.pins.trim}")
+    # first pass at 0, second at 254: 0 + 127 + 1
+    bench.check("trim_mean", last.pins.trim == 128, f"trim {last.pins.trim}")
     bench.check("no_hang", locked and last.step == 6 and last.lock and not last.pins.swap,
                 f"step {last.step}, lock {last.lock}")
     status = await bench.access(bench.read, STATUS)
@@ -563,7 +562,7 @@ async def registers(dut):
     await bench.start()
     await bench.run(1e-6)
     values = [await bench.access(bench.read, address) for address in (CONTROL, BAND, TRIM, GAIN)]
-    bench.check("reset_values", values == [0x01, 8, 64, 2], f"CTRL, BAND, TRIM, GAIN {values}")
+    bench.check("reset_values", values == [0x01, 8, 128, 2], f"CTRL, BAND, TRIM, GAIN {values}")
 
     # writes during the search reach no pin
     await bench.run_until(lambda sample: sample.step == 2, 80e-6)
@@ -575,7 +574,7 @@ async def registers(dut):
     await bench.run(1e-6)
     now = bench.last.pins
     bench.check("writes_ignored_in_search",
-                now.trim == 64 and now.gain == before.gain and now.band == before.band,
+                now.trim == 128 and now.gain == before.gain and now.band == before.band,
                 f"band {before.band} to {now.band}, trim {now.trim}, gain {now.gain}")
     values = [await bench.access(bench.read, address) for address in (BAND, TRIM, GAIN)]
     pins = bench.last.pins
@@ -597,8 +596,10 @@ async def registers(dut):
     # manual mode: the written codes, no search
     band = min(expected_bands(parameters.tuning_curves, 125e6, parameters.preset_v))
     gain = min(expected_gains(parameters.tuning_curves, band, 125e6, parameters.preset_v))
+    # both ends of the trim's byte set
+    trim = 0x95
     await bench.access(bench.write, BAND, band)
-    await bench.access(bench.write, TRIM, 20)
+    await bench.access(bench.write, TRIM, trim)
     await bench.access(bench.write, GAIN, gain)
     manual = bench.now
     await bench.access(bench.write, CONTROL, 0x03)
@@ -609,11 +610,11 @@ async def registers(dut):
     bench.check("manual_lock", locked is not None)
     await bench.run(TRIM_SEARCH_S)
     pins = bench.last.pins
-    bench.check("manual_codes", (pins.band, pins.trim, pins.gain) == (band, 20, gain),
+    bench.check("manual_codes", (pins.band, pins.trim, pins.gain) == (band, trim, gain),
                 f"band, trim, gain {(pins.band, pins.trim, pins.gain)}")
     after = [sample for sample in bench.samples if sample.time > manual]
     bench.check("no_trim_search", not any(sample.pins.swap for sample in after)
-                and all(sample.pins.trim == 20 for sample in after if sample.step >= 3))
+                and all(sample.pins.trim == trim for sample in after if sample.step >= 3))
     status = await bench.access(bench.read, STATUS)
     bench.check("status_register", status == 0x61, f"STATUS {status:#04x}")
 

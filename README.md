@@ -92,7 +92,7 @@ one: at the cold crossing the bandwidth at 128.125 MHz is 1.77 MHz. It
 belongs to the nine rows of the reference range that the locked file now
 holds, with the lock time over the range, which the model bench does not
 print yet; all four are listed. The I/Q error after trim is met at all 18 runs, by 0.04 deg at sample 6 at ff,
-and at both crossings outside CI (1.48 and 1.24 deg; Range crossings). At the slow, cold crossing the oscillator's
+and at both crossings outside CI (1.37 and 1.10 deg; Range crossings). At the slow, cold crossing the oscillator's
 band folds 0.27 V under its lock point, and the frequency pump's kick
 through R1 once wound C1 onto the fold (10.62 us); the frequency pump now
 has a floor on vc that rises at cold with the varactors' pfet threshold
@@ -104,12 +104,13 @@ pump pulse is an RC time (1020, 1175 and 902 ps at tt, ss and ff, 1116 and
 1082 ps at the cold and hot crossings, `pulser` bench), so the bandwidth
 holds at 4.35 to 5.41 MHz at all five points; the bias-timed pulse gave
 2.25 MHz at the hot crossing. With the kit's passives against the
-transistors (`make passives`) the model meets every loop row: 5.18 and
-5.72 MHz (Range crossings, section Passives against transistors).
+transistors (`make passives`) the model meets every loop row: 5.16 and
+5.69 MHz (Range crossings, section Preset settling).
 
-The oscillator's own mismatch spreads its error before trim from -10 to
-+18 deg. The trim drives both tanks over about +/-22 deg with seven bits,
-0.33 to 0.45 deg a code; the sequencer searches the six upper bits twice,
+The oscillator's own mismatch spreads its error before trim by 6.5 deg rms
+at tt (-19.0 to +19.6 deg over 240 samples). The trim drives both tanks over
+about +/-36 to +/-54 deg with eight bits, 0.28 to 0.42 deg a code (I/Q bench,
+section Results); the sequencer searches the seven upper bits twice,
 with the detector's inputs exchanged for the second pass, and keeps the code
 midway between the two passes' crossings. The error is judged at the rising
 and the falling crossings, as a quarter-rate serializer times on both. The
@@ -124,7 +125,7 @@ through R1 with about 2 us, and the model bench counts each band along the
 preset's settling on transistors, so the code it uses is the code the
 logic reads (Start-up sequencer; Range crossings, section Preset
 settling). The logic bench's plant was recorded again on 2026-12-22,
-every band moved by the whole cell's load, with each corner's seven-bit I/Q
+every band moved by the whole cell's load, with each corner's I/Q trim
 step and each preset's source resistance. The spur row reads the vtune path with every pump held as in
 lock; the locked loop's own output reads about 20 dB higher, from the
 sampler pulling the tank through its tap buffer (Loop design, section
@@ -230,7 +231,10 @@ bench, which has no corner of its own), `make loop-behavioural` (the same loop
 with behavioural oscillator, divider, pulser, detector and PFD from
 `spice/behavioural/`), `make passives` (the model bench with the kit's passives
 against the transistors, slow with low and fast with high, from
-`crossings/passives.toml`, which CI does not run). While designing, run one bench at one corner:
+`crossings/passives.toml`, which CI does not run), `make iq-draws` (the I/Q
+bench on 20 mismatch samples a corner from seed 3005, another draw than CI's,
+from `crossings/iq_draws.toml`, which CI does not run; about 45 minutes on 8
+cores). While designing, run one bench at one corner:
 `signoff sim signoff/cobquad.toml BENCH --corner tt`.
 
 ## Layout of the repository
