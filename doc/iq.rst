@@ -257,8 +257,13 @@ near 170.9 and 159.4, so the trimmed code 165 sits on their midpoint and
 rounding adds nothing. The miss is the detector's residual, -0.66 deg at
 the mean of the rising and falling errors, plus half the I/Q duty split,
 0.91 deg. One decision of the sixty was taken from the comparator's heading
-(ss, sample 20). CI's six samples a corner on the eight-bit trim run in the
-whole CI run; their figures are not recorded here yet.
+(ss, sample 20).
+
+CI's six samples a corner, in the thirteenth whole CI run (2026-12-23, on
+6df76ef, schematic), give -10.34 to +18.11 deg before trim, trimmed codes 79
+to 161, no pass at a limit, a worst of 1.31 deg after trim (ss, sample 2),
+and duties within 49.70 and 50.30%; the eighteen runs took 77.5 CPU minutes,
+3.16 to 5.34 a run.
 
 Over the draw, the error after the trim against the error before gives
 0.33 deg a code at tt, 0.42 at ss and 0.28 at ff, a least-squares fit over
@@ -284,7 +289,7 @@ Attempts
 The first trim had units of 0.65 by 0.3 um on the I tank against a fixed
 load at code 16 on Q, about 0.5 deg a step and 16 deg in all. Each attempt
 below ran all eighteen samples (runs of 2026-12-21, schematic; attempt 4 on
-2026-12-22).
+2026-12-22; attempt 5 in the thirteenth whole CI run, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -330,10 +335,10 @@ below ran all eighteen samples (runs of 2026-12-21, schematic; attempt 4 on
      - 1 (ff, sample 5)
    * - 5: eight bits, seven-bit passes (in use)
      - as 4, with a bit 7 of 32 units
-     - not yet run on CI's samples
-     - not yet run on CI's samples
-     - not yet run on CI's samples
-     - not yet run on CI's samples
+     - -10.3 to +18.1
+     - 1.31 (ss, sample 2)
+     - 0 of 18
+     - 0
 
 The differential drive doubles the range for the same capacitance and keeps
 the tanks' total load the same at every code. The residual after the trim is

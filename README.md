@@ -45,33 +45,33 @@ figures are RTL simulations. The run leaves them in
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 3.90 | 3.587 | 3.407 | 3.776 | schematic, `vco` |
-| Highest frequency (GHz) | at least 4.10 | 4.472 | 4.266 | 4.651 | schematic, `vco` |
-| Band overlap (%) | at least 10 | 76.0 | 71.8 | 77.9 | schematic, `vco` |
-| Output swing (mVppd) | at least 600 | 964 | 980 | 985 | schematic, `vco` |
+| Lowest frequency (GHz) | at most 3.90 | 3.555 | 3.380 | 3.737 | schematic, `vco` |
+| Highest frequency (GHz) | at least 4.10 | 4.412 | 4.215 | 4.581 | schematic, `vco` |
+| Band overlap (%) | at least 10 | 75.8 | 71.7 | 77.8 | schematic, `vco` |
+| Output swing (mVppd) | at least 600 | 962 | 978 | 982 | schematic, `vco` |
 | Wrong divided periods | 0 | 0 | 0 | 0 | schematic, `divider` |
 | Dead zone (deg) | at least 180 | 192.9 | 198.6 | 191.0 | schematic, `pfd` |
 | 90-degree flag, reference leading / lagging (deg) | 70 to 110 | 89.7 / 90.2 | 89.6 / 90.4 | 90.0 / 89.9 | schematic, `pfd` |
 | Filter zero (MHz, the project's row) | 0.55 to 1.2 | 0.820 | 0.632 | 1.072 | schematic, `lpf` |
-| Reference spur, every pump held as in lock (dBc) | at most -40 | -79.6 | -79.8 | -83.8 | schematic, detector extracted, `spur` |
-| Reference spur, drawn detector (dBc) | at most -40 | -79.6 | -79.8 | -83.8 | detector extracted, `spur` of `signoff/sspd.toml` |
-| Loop's own spur from its output crossings (dBc) | | -57.9 | -59.2 | -58.3 | schematic, detector extracted, `loop` |
-| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.513 | 0.492 | 0.434 | schematic noise, detector extracted, into the model, `jitter` |
-| Phase-loop bandwidth (MHz) | 3 to 6 | 4.36 | 5.00 | 4.65 | model, `model` |
-| Bandwidth at 121.875 / 128.125 MHz (MHz) | | 3.95 / 4.66 | 4.41 / 5.46 | 3.48 / 4.02 | model, `model` |
-| Phase margin (deg) | at least 45 | 60.0 | 61.3 | 57.8 | model, `model` |
-| Lock time (us) | at most 2 | 1.61 | 1.54 | 1.42 | model, `model` |
-| Relock after a PFD upset (us, stretch) | at most 1 | 0.59 | 0.74 | 0.30 | model, `model` |
+| Reference spur, every pump held as in lock (dBc) | at most -40 | -79.8 | -80.0 | -84.0 | schematic, detector extracted, `spur` |
+| Reference spur, drawn detector (dBc) | at most -40 | -79.8 | -80.0 | -84.0 | detector extracted, `spur` of `signoff/sspd.toml` |
+| Loop's own spur from its output crossings (dBc) | | -58.0 | -59.5 | -57.9 | schematic, detector extracted, `loop` |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | at most 1.5 | 0.518 | 0.488 | 0.464 | schematic noise, detector extracted, into the model, `jitter` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.34 | 4.79 | 4.46 | model, `model` |
+| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.94 / 4.64 | 4.53 / 5.35 | 4.44 / 5.29 | model, `model` |
+| Phase margin (deg) | at least 45 | 60.0 | 60.2 | 57.8 | model, `model` |
+| Lock time (us) | at most 2 | 1.58 | 1.54 | 1.42 | model, `model` |
+| Relock after a PFD upset (us, stretch) | at most 1 | 0.59 | 0.78 | 0.33 | model, `model` |
 | Gain code chosen at 125 MHz | | 0 | 1 | 0 | schematic counts on the settling preset, `model` |
 | References whose counted gain code is not the settled counts' | 0 | 0 | 0 | 0 | schematic counts on the settling preset, `model` |
 | Loop locked on transistors | 1 | 1 | 1 | 1 | schematic, detector extracted, `loop` |
-| Worst phase error over the last 10 cycles (deg) | at most 5 | 0.55 | 0.96 | 1.20 | schematic, detector extracted, `loop` |
+| Worst phase error over the last 10 cycles (deg) | at most 5 | 0.52 | 0.47 | 0.80 | schematic, detector extracted, `loop` |
 | Frequency-pump pulses while locked | 0 | 0 | 0 | 0 | schematic, detector extracted, `loop` |
-| Model against transistors, 60 deg step (%) | at most 20 | 4.0 | 2.3 | 7.4 | schematic and model, `loop` |
+| Model against transistors, 60 deg step (%) | at most 20 | 4.3 | 2.9 | 11.6 | schematic and model, `loop` |
 | Analog power (mW) | | 26.5 | 25.0 | 30.1 | schematic, detector extracted, `loop` |
-| I/Q error before trim, six samples (deg, printed) | | -9.4 to +16.8 | -9.0 to +17.9 | -9.6 to +16.5 | schematic, `iq` |
-| I/Q error after trim, worst of six samples, rising or falling crossings (deg) | at most 1.5 | 0.99 | 1.30 | 1.46 | schematic, `iq` |
-| Least / greatest duty of the four phases (%) | 48 / 52 | 49.62 / 50.38 | 49.63 / 50.37 | 49.61 / 50.39 | schematic, `iq` |
+| I/Q error before trim, six samples (deg, printed) | | -10.1 to +17.0 | -9.6 to +18.1 | -10.3 to +17.2 | schematic, `iq` |
+| I/Q error after trim, worst of six samples, rising or falling crossings (deg) | at most 1.5 | 0.85 | 1.31 | 0.74 | schematic, `iq` |
+| Least / greatest duty of the four phases (%) | 48 / 52 | 49.70 / 50.30 | 49.71 / 50.29 | 49.70 / 50.30 | schematic, `iq` |
 | Logic bench failures | 0 | 0 | | | RTL, `logic` |
 | Unknown outputs after reset | 0 | 0 | | | RTL and Yosys gates, `logic` |
 | Detector area (um²) | | 3583.8 | | | layout, `signoff/sspd.toml` |
@@ -81,28 +81,31 @@ supply and temperature range that the corners leave out, from the same run:
 
 | Row | Limit | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | Source, bench |
 |---|---|---|---|---|
-| Phase-loop bandwidth (MHz) | 3 to 6 | 4.35 | 5.41 | model, `model` |
-| Phase margin (deg) | at least 45 | 63.4 | 58.0 | model, `model` |
-| Lock time (us) | at most 2 | 1.74 | 1.38 | model, `model` |
-| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.21 / **1.77** | 5.27 / 5.35 | model, `model` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.46 | 5.41 | model, `model` |
+| Phase margin (deg) | at least 45 | 63.3 | 58.0 | model, `model` |
+| Lock time (us) | at most 2 | 1.51 | 1.39 | model, `model` |
+| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.53 / 3.42 | 5.58 / 5.76 | model, `model` |
 | References whose counted gain code is not the settled counts' | 0 | 0 | 0 | schematic counts on the settling preset, `model` |
 
-Every row built so far is met at tt, ss and ff and at both crossings but
-one: at the cold crossing the bandwidth at 128.125 MHz is 1.77 MHz. It
-belongs to the nine rows of the reference range that the locked file now
-holds, with the lock time over the range, which the model bench does not
-print yet; all four are listed. The I/Q error after trim is met at all 18 runs, by 0.04 deg at sample 6 at ff,
-and at both crossings outside CI (1.37 and 1.10 deg; Range crossings). At the slow, cold crossing the oscillator's
+Every row built so far is met at tt, ss and ff and at both crossings. The
+lock time over the reference range, which the locked file holds at tt and
+both crossings, is not printed by the model bench yet; those three rows are
+listed. At the cold crossing the bandwidth at 128.125 MHz reads 3.42 MHz,
+14% inside the limit, where the seven-bit trim's curves gave 1.77 (listed as
+`reference-end-cold`). The I/Q error after trim is met at all 18 runs, by
+0.19 deg at sample 2 at ss, at both crossings outside CI (1.37 and 1.10 deg;
+Range crossings), and on 59 of the 60 runs of `make iq-draws` (1.57 deg at
+sample 20 at tt, listed as `iq-draws-residual`). At the slow, cold crossing the oscillator's
 band folds 0.27 V under its lock point, and the frequency pump's kick
 through R1 once wound C1 onto the fold (10.62 us); the frequency pump now
 has a floor on vc that rises at cold with the varactors' pfet threshold
-(0.34 to 0.49 V over the range), and the cold crossing locks in 1.74 us
+(0.34 to 0.49 V over the range), and the cold crossing locks in 1.51 us
 (Loop design, sections Floor on vc and At the slow, cold crossing). The
 model bench moves its tuning curves by a probe of the whole cell, which runs
 1863 to 1990 ppm slower than the oscillator block at the same vtune. The
 pump pulse is an RC time (1020, 1175 and 902 ps at tt, ss and ff, 1116 and
 1082 ps at the cold and hot crossings, `pulser` bench), so the bandwidth
-holds at 4.35 to 5.41 MHz at all five points; the bias-timed pulse gave
+holds at 4.34 to 5.41 MHz at all five points; the bias-timed pulse gave
 2.25 MHz at the hot crossing. With the kit's passives against the
 transistors (`make passives`) the model meets every loop row: 5.16 and
 5.69 MHz (Range crossings, section Preset settling).
@@ -152,7 +155,7 @@ judged over the last 10.
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
 layout`, then `signoff run` on both configurations at once with their
 planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the twelfth. Their costs on 8 cores, the first eleven on one machine and the twelfth on a slower one:
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth. Their costs on 8 cores, the first eleven on one machine and the twelfth and thirteenth on a slower one:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
 |---|---|---|---|---|---|---|---|
@@ -168,29 +171,29 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the twelfth. Thei
 | tenth, on 2026-12-22 (9371399), seven-bit trim, no other run beside it | 24.9 min | 138.1 min | 10.2, 10.1, 9.9 min | 6.1 to 8.1, five runs | 2.5 to 2.6, and 6.8 in all in the detector's run | 2.4 to 2.5 | 21.6 |
 | eleventh, on 2026-12-22 (2fd36e5), spur bench with every pump, plant recorded again, no other run beside it | 23.2 min | 134.8 min | 7.9, 7.3, 7.7 min | 5.1 to 7.1, five runs | 3.8 to 4.1, and 12.5 in all in the detector's run | 2.4 to 2.5 | 21.2 |
 | twelfth, on 2026-12-23 (e09399d), preset wait and counted gain code, on a 2.0 GHz virtual EPYC, no other run beside it | 64.5 min | 402.9 min | 20.1, 19.5, 20.0 min | 14.8 to 21.3, five runs | 12.1 to 13.5, and 37.4 in all in the detector's run | 7.6 to 8.0 | 69.4 |
+| thirteenth, on 2026-12-23 (6df76ef), eight-bit trim, plant recorded again, same machine, no other run beside it | 68.6 min | 426.3 min | 21.8, 20.7, 22.1 min | 17.0 to 25.0, five runs | 12.4 to 14.1, and 36.5 in all in the detector's run | 7.3 to 7.7 | 77.5 |
 
-The twelfth run is on the design this page describes: the eleventh's, with
-the preset gates' low-threshold pfets, the sequencer's wait of 512 logic
-cycles at a change of preset, the model bench's counted gain code and the
-plant recorded again. Its IP spec stage took 53.1 minutes and its faults
-10.4 (the pulser fault reruns the model at the hot crossing alone); the
-detector's run took 18.8 minutes beside it. CPU time is `time` around
-`.ci/run`. It ran on a slower machine than the eleven before it: there the
-same logic bench took 0.87 CPU minutes, here 2.28 alone and 2.70 in the
-run, and the model, loop, spur and jitter benches counted 2.5 to 3.3 times
-their eleventh-run figures, on blocks that are the same but for the filter's
-gates (the preset runs add about 15 CPU seconds to a model run). By each
-bench's own count every bench that counts stayed at least 1.6 times inside its
-`minutes` (a model run at most 21.3 CPU minutes against 35, a loop run 20.1
-against 80, a spur run 13.5 against 30, a jitter run 8.0 against 25, an iq
-sample 5.1 against 10, the logic bench 2.7 against 6). The whole run's
-402.9 CPU minutes are far over the 150 that keep a 2-core machine within
-CI's 120-minute limit, and its 64.5 minutes over the specification's 30 on
-8 cores; on a 2-core machine of this speed CI would not finish in 120
-minutes. This is listed as `ci-cost-slow-machine`. On the earlier machine
-the tenth and eleventh runs took 138.1 and 134.8 CPU minutes, and the same
-decks' counts varied by 10 to 25% from run to run there, for a cause not
-found.
+The thirteenth run is on the design this page describes: the twelfth's,
+with the eight-bit I/Q trim, its seven-bit passes in the sequencer and the
+plant recorded again. Its IP spec stage took 56.1 minutes and its faults
+11.5 (the pulser fault reruns the model at the hot crossing alone); the
+detector's run took 17.3 minutes beside it. CPU time is `time` around
+`.ci/run`. It ran on the twelfth's machine, slower than the eleven before
+it: there the same logic bench took 0.87 CPU minutes, here 3.26 in the run,
+and the model, loop, spur and jitter benches counted 2.5 to 3.3 times their
+eleventh-run figures. By each bench's own count every bench that counts
+stayed at least 1.4 times inside its `minutes` (a model run at most 25.0 CPU
+minutes against 35, a loop run 22.1 against 80, a spur run 14.1 against 30,
+a jitter run 7.7 against 25, an iq sample 5.3 against 13, the logic bench
+3.3 against 6). The iq bench's fourteen trials a sample took 77.5 CPU
+minutes for the eighteen samples, against 69.4 on the seven-bit trim. The
+whole run's 426.3 CPU minutes are far over the 150 that keep a 2-core
+machine within CI's 120-minute limit, and its 68.6 minutes over the
+specification's 30 on 8 cores; on a 2-core machine of this speed CI would
+not finish in 120 minutes. This is listed as `ci-cost-slow-machine`. On the
+earlier machine the tenth and eleventh runs took 138.1 and 134.8 CPU
+minutes, and the same decks' counts varied by 10 to 25% from run to run
+there, for a cause not found.
 
 Only `SIGNOFF PASS` from `signoff run` counts as signed off; the IP's run ends in
 `SIGNOFF OPEN`, with every row that is not met yet, and every part of the
