@@ -494,8 +494,17 @@ are the larger of the rising and falling crossings' errors:
 duty rows hold with margin. The six runs took 39.1 and 24.6 CPU minutes, up
 to 8.3 a run with other runs beside them.
 
+The oscillator bench on the eight-bit trim at the same crossings (same day,
+one thread a run) meets every row: 3.375 to 4.341 GHz, 72.7% least overlap
+and 800 mVppd least output swing at the slow, cold one, and 3.654 to 4.394
+GHz, 75.2% and 906 mVppd at the fast, hot one. At the slow, cold crossing
+the least tank swing is 675 mVppd and the tap peaks at 410 mV (listed as
+``crossing-cold-swing``).
+
 ::
 
+   signoff sim signoff/cobquad.toml vco --corner ss --at temp=-40 -j 1 --out /work/scratch/wt-vco-cold
+   signoff sim signoff/cobquad.toml vco --corner ff --at temp=125 --at vdd=1.71 -j 1 --out /work/scratch/wt-vco-hot
    signoff sim signoff/cobquad.toml iq --corner ss --at temp=-40 -j 2 --out /work/scratch/wt-iq-cold
    signoff sim signoff/cobquad.toml iq --corner ff --at temp=125 --at vdd=1.71 -j 2 --out /work/scratch/wt-iq-hot
 
