@@ -983,6 +983,75 @@ the bench holds it):
      - ``make loop``, ``make vco``, ``make jitter`` on a fresh clone
 
 
+Review of the loop over the reference range, and of I/Q on new draws
+--------------------------------------------------------------------
+
+The review read the design at 15f3340, ran the whole CI, the transistor loop
+at both crossings and reference ends, and the I/Q bench at ss on a new draw
+of 10 samples. Its findings and where each stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Run that covers it
+   * - 1
+     - Band 5 at ss, -40 C, 1.71 V folds: the varactors pass towards flat
+       band, and the gain changes sign inside the window.
+     - Lock over the range
+     - Open: the well is not moved; listed with ``reference-end-cold``.
+     - vco bench, not yet printing the fold
+   * - 2
+     - The floor on vc lies under band 5's peak at the cold crossing; lock
+       at 125.44 MHz takes 4.42 us.
+     - Lock row over the range
+     - Open: ``model-lock-over-reference`` and the three ``lock_time_range``
+       rows.
+     - locked ``lock_time_range*`` rows
+   * - 3
+     - At 128.125 MHz at the cold crossing the code reads the gain between
+       the presets, not at the lock point: 1.77 MHz.
+     - Bandwidth row at a reference end
+     - Met since the eighth trim bit moved the bands (3.42 MHz), not by the
+       asked fix; listed as ``reference-end-cold``.
+     - locked ``bandwidth_ref_*`` rows
+   * - 4
+     - A part locked cold in band 5 needs a frequency that band 5 no longer
+       reaches at 125 C.
+     - Drops its clock while warming
+     - Open: no drift table yet; listed as ``review-drift-after-lock``.
+     - none yet
+   * - 5
+     - On a new draw 2 of 10 samples end over 1.5 deg: the midpoint's offset
+       and the I/Q duty split.
+     - I/Q row on draws that CI does not make
+     - Open: the split is the phase buffers' pairs and loads, and the
+       detector reads the lines' swing difference; three buffer attempts
+       left out; ``iq-draws-residual``.
+     - ``make iq-draws``
+   * - 6
+     - At ff, CI's sample 5, a trim pass ends at code 0.
+     - Trim out of reach
+     - Fixed: the eighth trim bit; no pass at a limit on CI's 18 runs or the
+       draw's 60.
+     - ``iq`` rows, ``make iq-draws``
+   * - 7
+     - No run draws mismatch on the pulser's minimum-length trip inverters,
+       which set the loop gain.
+     - May pass 6 MHz on a draw
+     - Open: listed as ``review-pulser-mismatch``.
+     - none yet
+   * - 8
+     - ``make setup`` installs into the first ``python3`` on PATH, which a
+       stock Debian Python refuses.
+     - README's commands fail there
+     - Open: listed as ``review-setup-venv``.
+     - none yet
+
 Findings after landing
 ----------------------
 
@@ -1009,5 +1078,7 @@ run that covers it:
      - At +19.6 deg before trim a pass flipped below code 0: 2.71 deg after
        trim (tt, seed 3005).
      - I/Q row
-     - Fixed: an eighth trim bit doubles the range; no pass at a limit.
+     - Fixed: an eighth trim bit doubles the range; no pass at a limit. One
+       run still ends at 1.57 deg from the phase buffers' duty and swing
+       mismatch, listed.
      - ``make iq-draws``

@@ -766,3 +766,23 @@ Stop time sent with fewer digits than compared
    rounded to seven digits, and ngspice stopped 5 fs short of the unrounded
    time, which the bench reported as a transient stopped short. The bench
    now sends ten digits and compares against the time as sent.
+
+I/Q residual from the phase buffers' swings
+   After the eighth trim bit, one run of the draw from seed 3005 still ended
+   over 1.5 deg (tt, sample 20, -1.57 deg) with no pass at a limit. Taking
+   the kit's mismatch off one group at a time showed that the I/Q duty split
+   is the phase buffers' alone (two thirds their input pairs, a third their
+   loads), and that the detector reads a difference between the I and Q
+   lines' swings as phase: at ss sample 15 of a changed buffer, removing the
+   mismatch of the buffers' tail mirrors moved both passes by two codes, 0.8
+   deg, and left the code of zero error in place. The swings differ because
+   the replica's 0.5 um input device puts its source at 0.11 to 0.18 V, so
+   the replica's tail works in triode and each buffer's current spreads from
+   2.29 to 3.08 mA at ss (a lone buffer on 12 draws). A regular-threshold
+   pair with loads of five times the area, then a 4 um replica device (1.77
+   to 1.94 mA), then the lvt pair with both, each left one or two runs of
+   about 80 over the limit (I/Q bench, Attempts), so none was kept. The
+   residual stays listed as ``iq-draws-residual``; its fix is a detector that
+   does not read the swing difference, or buffers whose swings and duties
+   both match better. The tap buffers use the same replica; their currents
+   were not run.
