@@ -155,7 +155,7 @@ judged over the last 10.
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
 layout`, then `signoff run` on both configurations at once with their
 planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth. Their costs on 8 cores, the first eleven on one machine and the twelfth and thirteenth on a slower one:
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; the fourteenth and fifteenth ran on the same circuits and gave the same I/Q figures. Their costs on 8 cores, the first eleven on one machine, the twelfth and thirteenth on a slower one (a 2.0 GHz virtual EPYC), the fourteenth and fifteenth on an 8-core virtual EPYC whose clock was not read:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
 |---|---|---|---|---|---|---|---|
@@ -172,6 +172,15 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth. T
 | eleventh, on 2026-12-22 (2fd36e5), spur bench with every pump, plant recorded again, no other run beside it | 23.2 min | 134.8 min | 7.9, 7.3, 7.7 min | 5.1 to 7.1, five runs | 3.8 to 4.1, and 12.5 in all in the detector's run | 2.4 to 2.5 | 21.2 |
 | twelfth, on 2026-12-23 (e09399d), preset wait and counted gain code, on a 2.0 GHz virtual EPYC, no other run beside it | 64.5 min | 402.9 min | 20.1, 19.5, 20.0 min | 14.8 to 21.3, five runs | 12.1 to 13.5, and 37.4 in all in the detector's run | 7.6 to 8.0 | 69.4 |
 | thirteenth, on 2026-12-23 (6df76ef), eight-bit trim, plant recorded again, same machine, no other run beside it | 68.6 min | 426.3 min | 21.8, 20.7, 22.1 min | 17.0 to 25.0, five runs | 12.4 to 14.1, and 36.5 in all in the detector's run | 7.3 to 7.7 | 77.5 |
+| fourteenth, on 2026-12-23 (d1096fd), the same design | 69.0 min | not recorded | | | | | |
+| fifteenth, on 2026-12-23 (b2f4f77), the same design, no other run beside it | 32.8 min | 181.1 min | 10.9, 10.9, 11.2 min | 6.7 to 9.1, five runs | 5.2 to 5.9, and 5.1 to 5.7 in the detector's run | 2.8 to 2.9 | 29.0 |
+
+The fifteenth run, on the same circuits as the thirteenth, took 32.8 minutes and 181.1 CPU minutes: every bench counted 0.37 to 0.50
+times its thirteenth-run CPU (the iq bench's eighteen samples 29.0 against
+77.5), for a cause not found; its wall time is just over the
+specification's 30 minutes on 8 cores, and its CPU time over the 150 that
+keep a 2-core machine within CI's limit. The fourteenth's wall time is the
+one that the issue tracker recorded (4138 s); its CPU time was not read.
 
 The thirteenth run is on the design this page describes: the twelfth's,
 with the eight-bit I/Q trim, its seven-bit passes in the sequencer and the
