@@ -770,19 +770,24 @@ Stop time sent with fewer digits than compared
 I/Q residual from the phase buffers' swings
    After the eighth trim bit, one run of the draw from seed 3005 still ended
    over 1.5 deg (tt, sample 20, -1.57 deg) with no pass at a limit. Taking
-   the kit's mismatch off one group at a time showed that the I/Q duty split
-   is the phase buffers' alone (two thirds their input pairs, a third their
-   loads), and that the detector reads a difference between the I and Q
-   lines' swings as phase: at ss sample 15 of a changed buffer, removing the
-   mismatch of the buffers' tail mirrors moved both passes by two codes, 0.8
-   deg, and left the code of zero error in place. The swings differ because
-   the replica's 0.5 um input device puts its source at 0.11 to 0.18 V, so
-   the replica's tail works in triode and each buffer's current spreads from
-   2.29 to 3.08 mA at ss (a lone buffer on 12 draws). A regular-threshold
-   pair with loads of five times the area, then a 4 um replica device (1.77
-   to 1.94 mA), then the lvt pair with both, each left one or two runs of
-   about 80 over the limit (I/Q bench, Attempts), so none was kept. The
-   residual stays listed as ``iq-draws-residual``; its fix is a detector that
-   does not read the swing difference, or buffers whose swings and duties
-   both match better. The tap buffers use the same replica; their currents
-   were not run.
+   the kit's mismatch off one group at a time traced it to the phase
+   buffers' duty split and to the detector reading the I and Q lines' swing
+   difference as phase, fed by the buffers' replica in triode (I/Q bench,
+   Results). Three buffers were tried on the draw (60 runs) and on CI's
+   samples, schematic, 2026-12-23. A regular-threshold pair and replica
+   device with gates at 0.78 vdd and loads of two 6.5 um strips (five times
+   the area) gave 2.73 deg at ss sample 4, where the I lines swung 1.21 Vppd
+   against Q's 0.87, with 3 of 58 runs over and two stopped by the bench's
+   trip check (opposite decisions 0.19 and 0.04 mV inverted). The same with a
+   4 um replica device (tail current 1.77 to 1.94 mA on the lone buffer's 12
+   draws) gave 1.73 deg on the draw (ss, sample 15) and 1.55 on CI's ss
+   sample 5 (tt and ss run). The lvt pair at 0.7 vdd with those loads and
+   replica gave 1.501 on the draw (ss, sample 19) and 1.78 on CI's tt sample
+   6, 2 of 18 over, against 1.31 for the design in use. The kit draws each
+   device's mismatch in netlist order, so a changed device redraws every
+   later one on the same seed and only the spreads compare: the half split
+   spread by 0.35 to 0.43 deg rms a corner and the means by 0.30 to 0.78,
+   the design in use not run for these. None was kept. The fix is a detector
+   that does not read the swing difference, or buffers whose swings and
+   duties both match better. The tap buffers use the same replica; their
+   currents were not run.

@@ -326,12 +326,17 @@ The duty split is the phase buffers' alone, about two thirds from their input
 pairs and a third from their loads. The mean moves by one code when any part
 of the detector loses its mismatch, so the detector's own mismatch gives
 about half of the -0.66 deg. At ss sample 15 of the same draw on a changed
-buffer (attempt 7 below), taking the mismatch off the buffers' tail mirrors
-or off their loads moves both passes by two codes and leaves the code of zero
-error where it was: the detector reads an imbalance of the I and Q lines'
-swings as phase, about 0.8 deg there. On attempts 6 to 8 the samples with
-errors of +16 to +21 deg before trim end with means of +0.42 to +1.21 deg,
-all positive, so the reading grows with the trim's distance from code 128.
+buffer (a failed attempt, Failures), taking the mismatch off the buffers'
+tail mirrors or off their loads moves both passes by two codes and leaves the
+code of zero error where it was: the detector reads an imbalance of the I and
+Q lines' swings as phase, about 0.8 deg there.
+
+The swings differ because the replica's 0.5 um input device runs at 100
+uA/um with its gate at the input's common mode: its source sits at 0.11 to
+0.18 V and the replica's tail device works in triode, so over 12 draws of a
+lone buffer at ss (a deck of its own outside signoff, 25 uA into ib, vswing
+ideal, a 4 GHz sine of 0.54 V a side) the tail current spreads from 2.29 to
+3.08 mA.
 
 Attempts
 --------
@@ -474,48 +479,6 @@ drives it with lines like the phase buffers' (1.48 V, 0.275 V a side, the
 clipped halves' second harmonic, through 220 ohm), on which it shows 3.4 deg
 of offset a pass at tt and 4.4 at ss without mismatch, as the iq runs do; the
 sine lines used before showed about 0.3.
-
-The phase buffers were then tried against the residual (runs of 2026-12-23,
-schematic, eight-bit trim). The kit draws each device's mismatch in netlist
-order, so a changed or added device redraws every later device on the same
-seed: each attempt's draw is a new set of samples, and only its spread
-compares with the design in use.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Buffer attempt
-     - Change
-     - Draw of seed 3005, worst after trim, deg
-     - CI's samples, worst after trim, deg
-   * - 6
-     - input pair and replica device of regular threshold (0.6 times the lvt's
-       offset at the same area), gates at 0.78 vdd for its headroom; loads of
-       two 6.5 um strips, five times the area
-     - 2.73 (ss, sample 4); 3 of 58 over 1.5 deg, and two runs stopped by the
-       bench's trip check (opposite decisions 0.19 and 0.04 mV inverted)
-     - not run
-   * - 7
-     - as 6, with a 4 um replica device
-     - 1.73 (ss, sample 15); 1 of 60 over
-     - 1.55 (ss, sample 5); tt and ss only
-   * - 8
-     - lvt pair at 0.7 vdd, loads and 4 um replica device as 7
-     - 1.501 (ss, sample 19); 1 of 60 over
-     - 1.78 (tt, sample 6); 2 of 18 over
-
-The replica's input device of 0.5 um runs at 100 uA/um with its gate at the
-input's common mode, so its source sits at 0.11 to 0.18 V and the replica's
-tail device works in triode: over 12 draws of a lone buffer at ss, the tail
-current spreads from 2.29 to 3.08 mA (1.77 to 1.94 with the 4 um device). At
-ss sample 4 of attempt 6 the I lines swung 1.21 Vppd against Q's 0.87, and
-the trim ended at 2.73 deg with equal duties; without the buffers' mismatch
-the same sample ends at 0.06 deg. (The lone buffer ran in a deck of its own
-outside signoff, 25 uA into ib, vswing ideal, a 4 GHz sine of 0.54 V a side.)
-On attempts 6 to 8 the half split spreads by 0.35 to 0.43 deg rms a corner
-and the means by 0.30 to 0.78 deg rms, so each leaves one or two runs of
-about 80 over the limit, as the design in use does; the design in use was
-not run for these rms figures. None was kept; the phase buffer is as before.
 
 Review cases
 ------------
