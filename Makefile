@@ -7,7 +7,7 @@ BUILD := build/signoff
 PLOTS := doc/plots
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters layout layout-gds layout-plot passives iq-draws
+.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters layout layout-gds layout-plot passives hot-high-supply iq-draws
 
 # python packages the benches and tests import
 setup:
@@ -104,6 +104,18 @@ passives: setup layout
 	  echo "== $$corner"; grep -E '^(model |row )' $(PASSIVES_OUT)/$$corner.log || tail -5 $(PASSIVES_OUT)/$$corner.log; \
 	  test "$$(cat $(PASSIVES_OUT)/$$corner.status)" = 0 || status=1; \
 	done; exit $$status
+
+# loop model with fast transistors at 125 C and 1.89 V (crossings/hot_high_supply.toml,
+# which CI does not run), one ngspice thread. The log ends with signoff's own line
+# for every row; the target fails when a row is missed or the run breaks.
+HOT_HIGH_CONFIG := crossings/hot_high_supply.toml
+HOT_HIGH_OUT ?= build/hot_high_supply
+hot-high-supply: setup layout
+	@mkdir -p $(HOT_HIGH_OUT)
+	@$(SIGNOFF) sim $(HOT_HIGH_CONFIG) model --corner ff_hot_high -j 1 --out $(HOT_HIGH_OUT)/runs \
+	  > $(HOT_HIGH_OUT)/model.log 2>&1; status=$$?; \
+	  grep -E '^(model |row )' $(HOT_HIGH_OUT)/model.log || tail -5 $(HOT_HIGH_OUT)/model.log; \
+	  exit $$status
 
 # I/Q bench on another mismatch draw than CI's (crossings/iq_draws.toml, which CI
 # does not run): 20 samples at tt, ss and ff from IQ_DRAWS_SEED, one ngspice thread

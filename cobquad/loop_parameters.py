@@ -20,9 +20,11 @@ PRESET_SHARES = (4 / 12, 5 / 12, 7 / 12)
 GAIN_WINDOW = 4096
 # the code brings the gain times its scale nearest 195 MHz/V over the 0.3 V
 # between the presets at 1.8 V: 29.95 counts at 125 MHz. The nearest scale
-# changes at 27.5, 32.9 and 41.0 counts; the logic compares whole counts.
+# changes at 32.9 and 41.0 counts; the logic compares whole counts. It stops
+# at code 2: differences under 28 come from a hot tank at full swing, where
+# the detector's gain is high too and code 3 passes 6 MHz.
 GAIN_TARGET_HZ_PER_V = 195e6
-GAIN_COUNT_EDGES = (27.5, 32.5, 41.5)
+GAIN_COUNT_EDGES = (32.5, 41.5)
 
 
 def preset_levels(vdd):
@@ -37,7 +39,7 @@ def gain_counts(frequency_mid_hz, frequency_high_hz, reference_hz):
 
 def gain_code_for(counts):
     """The sampling pump's gain code that the sequencer chooses for a count difference."""
-    for code, edge in zip((3, 2, 1), GAIN_COUNT_EDGES):
+    for code, edge in zip((2, 1), GAIN_COUNT_EDGES):
         if counts < edge:
             return code
     return 0

@@ -775,8 +775,9 @@ MHz at the cold crossing and 6.97 MHz at the hot one; on 8b4374a it is 4.35
 and 5.41 MHz, as with settled counts. The settled column reads the band at
 the presets' nominal shares of the supply; at the hot crossing the ladder's
 own taps stand 3 to 5 mV above them and 1.9 mV closer together, so even settled
-the count reads 27.60, 0.10 count above the edge of code 3, where one count
-less gives 6.97 MHz (listed as ``gain-code-edge-hot``). The fitted source
+the count reads 27.60, 0.10 count above what was then the edge of code 3,
+where one count less gave 6.97 MHz; the sequencer now stops at code 2
+(section Fast, hot and high supply). The fitted source
 resistance of the high preset, ladder and gate together, is 40.3, 47.7,
 33.8, 51.3 and 37.5 k at tt, ss, ff and the cold and hot crossings.
 
@@ -787,13 +788,110 @@ transistors and high passives, with every loop row met (5.16 and 5.71 MHz).
 At 128.125 MHz with fast transistors and high passives the bandwidth is
 6.77 MHz, which no row of that configuration reads. On the eight-bit trim
 (``make passives PASSIVES_OUT=/work/scratch/wt-passives``, 2026-12-23) every
-loop row is met (5.16 and 5.69 MHz at 125 MHz), and the reference ends read
-5.85 MHz at 121.875 MHz with slow transistors and low passives and 4.25 MHz
-at 128.125 MHz with fast transistors and high passives (listed as
-``reference-end-passives``).
+loop row is met (5.16 and 5.69 MHz at 125 MHz). With the sequencer stopping
+at code 2 (``make passives PASSIVES_OUT=/work/runs/passives_fix``,
+2026-12-23) the rows read the same, and the reference ends read 4.74 and
+5.15 MHz with slow transistors and low passives, on code 2 (121.875 MHz had
+taken code 3 and read 5.85 MHz), and 5.29 and 4.25 MHz with fast transistors
+and high passives (listed as ``reference-end-passives``).
 
 The filter's own bench (``lpf``) on 8b4374a gives a zero of 0.684 and 0.990
 MHz at the cold and hot crossings, and 0.820, 0.632 and 1.072 MHz at tt, ss
 and ff, as before. The spur bench gives -79.58 and -79.77 dBc at tt and ss;
 at the hot crossing it still gives no figure (-2.05 fC opening, -1.51 fC
 closing), as listed in ``spur-settling-margin``.
+
+Fast, hot and high supply
+-------------------------
+
+Fast transistors at 125 C and 1.89 V, with the passives low, is the point of
+the range where the loop's gain runs highest: the tank peaks at 1.29 V
+against 1.06 to 1.08 V at the corners, its curve flattens above the lock
+point (160 MHz/V between the presets against 216 MHz/V at lock), and the
+detector's gain at code 2 is 4.42 uA/rad against 3.33 at tt. The counts
+there read 25.4, and the sequencer takes code 2, its highest (Sequencer
+logic, section Steps). ``crossings/hot_high_supply.toml`` holds
+the model bench's bandwidth and margin rows at that point, at 125 MHz and at
+both reference ends; ``make hot-high-supply`` runs it, and CI does not.
+
+The table gives that run and the other points run at 1.89 V or with a hot
+tank (``signoff sim`` of the model bench, 2026-12-23, one ngspice thread a
+run, model on block figures measured on the schematic with the detector
+extracted). The runs marked "before" ran before the sequencer stopped at
+code 2; none of their counts took code 3, so the codes and figures are the
+same under the rule in use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Tank peak (V)
+     - Detector gain (uA/rad)
+     - Counts at 125 MHz
+     - Codes at 121.875, 125, 128.125 MHz
+     - Bandwidth at 121.875, 125, 128.125 MHz (MHz)
+     - Least margin (deg)
+   * - ff, 125 C, 1.89 V
+     - 1.291
+     - 4.42
+     - 25.40
+     - 2, 2, 2
+     - 4.15, 5.94, 5.07
+     - 55.9
+   * - ff, 125 C, 1.71 V
+     - 1.193
+     - 3.70
+     - 27.53
+     - 2, 2, 2
+     - 4.38, 5.41, 5.76
+     - 57.3
+   * - ss, low passives (125 C, 1.71 V)
+     - 1.334
+     - 4.11
+     - 28.58
+     - 2, 2, 2
+     - 4.74, 5.16, 5.15
+     - 56.1
+   * - tt, 125 C, 1.89 V (before)
+     - 1.233
+     - 3.55
+     - 30.10
+     - 2, 2, 2
+     - 5.44, 4.90, 5.77
+     - 56.9
+   * - ss, 125 C, 1.89 V (before)
+     - 1.185
+     - 3.14
+     - 33.90
+     - 2, 1, 1
+     - 4.64, 4.07, 5.38
+     - 58.2
+   * - tt, 27 C, 1.89 V (before)
+     - 1.107
+     - 3.61
+     - 44.27
+     - 0, 0, 0
+     - 4.26, 4.49, 4.50
+     - 59.5
+
+The highest bandwidth is 5.94 MHz, 1% inside the limit, at the first point.
+Code 3 there measures 1.23 times code 2 and would give 5.12, 7.44 and 6.32
+MHz; at the other hot points it would give up to 7.4 MHz (model, on each
+run's parameters). The lock and relock cases at the first point settle in
+1.42 and 0.18 us.
+
+The transistor loop at the first point (``loop`` bench, same day, two
+ngspice threads, 13.8 CPU min) tunes band 5 on code 2 and locks with vtune
+at 0.909 V. After the 60 deg step its phase stays within 1.02 deg over the
+last 10 cycles, the model follows the step within 6.9%, and the frequency
+pump stays silent. The bench's analog power reads 38.7 mW.
+
+::
+
+   make hot-high-supply HOT_HIGH_OUT=/work/runs/hh1
+   signoff sim signoff/cobquad.toml model --corner ff --at temp=125 --at vdd=1.71 -j 1 --out /work/runs/hot171_fix
+   make passives PASSIVES_OUT=/work/runs/passives_fix
+   signoff sim signoff/cobquad.toml loop --corner ff --at temp=125 --at vdd=1.89 -j 2 --out /work/runs/loop_hh
+   signoff sim signoff/cobquad.toml model --corner tt --at temp=125 --at vdd=1.89 -j 1 --out /work/runs/model_tt_hot_hi
+   signoff sim signoff/cobquad.toml model --corner ss --at temp=125 --at vdd=1.89 -j 1 --out /work/runs/model_ss_hot_hi
+   signoff sim signoff/cobquad.toml model --corner tt --at temp=27 --at vdd=1.89 -j 1 --out /work/runs/model_tt_hi

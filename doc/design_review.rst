@@ -1082,3 +1082,9 @@ run that covers it:
        run still ends at 1.57 deg from the phase buffers' duty and swing
        mismatch, listed.
      - ``make iq-draws``
+   * - 3
+     - Fast, 125 C, 1.89 V: 25.4 counts took code 3 while the detector's
+       gain ran high; 7.44 MHz.
+     - Bandwidth row
+     - Fixed: the sequencer stops at code 2; 4.15 to 5.94 MHz there.
+     - ``make hot-high-supply``

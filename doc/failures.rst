@@ -659,6 +659,22 @@ The gain code was counted before the high preset had settled
    crossings. The plant charges the filter through a source resistance
    fitted to the same run (34 to 51 k).
 
+Gain code 3 with fast transistors at 125 C and 1.89 V
+   No row held fast transistors hot at the high supply. There the tank
+   peaks at 1.29 V against 1.06 to 1.08 V at the corners, the band's curve
+   flattens above the lock point (160 MHz/V between the presets, 216 at the
+   lock point of band 6, 0.79 V) and the detector's gain at code 2 is
+   4.42 uA/rad against 3.33 at tt. The counts read 25.4, code 3, which the
+   detector measures at 1.23 times code 2: 7.44 MHz at 125 MHz and 6.32 at
+   128.125 MHz (model bench, 2026-12-23). The same rule took code 3 at
+   121.875 MHz at the hot crossing (5.58 MHz) and with slow transistors and
+   low passives (5.85 MHz), and at the hot crossing's 125 MHz the count sat
+   0.03 above code 3's edge. Every count under 28 came from such a hot tank,
+   where code 2 holds 4.15 to 5.94 MHz. The sequencer now stops at code 2
+   and leaves code 3 to manual mode; the loop at that point reads 4.15,
+   5.94 and 5.07 MHz at 121.875, 125 and 128.125 MHz (Range crossings,
+   section Fast, hot and high supply).
+
 Drawn detector and I/Q trim
 ---------------------------
 

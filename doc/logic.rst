@@ -182,22 +182,27 @@ band is then counted over 4096 reference cycles at the mid and at the high
 preset (1.05 V), either side of every lock point. The difference of the two
 counts is 64 times the frequency change over the reference frequency, so at
 125 MHz a gain of 195 MHz/V over the 0.3 V between the presets gives 29.95
-counts. The gain code is the one whose scale (0.64, 0.82, 1.0, 1.18) brings
-the measured gain nearest 195 MHz/V:
+counts. The gain code is the one whose scale (0.64, 0.82, 1.0) brings the
+measured gain nearest 195 MHz/V:
 
 .. list-table::
    :header-rows: 1
 
    * - Count difference
-     - 0 to 27
-     - 28 to 32
+     - 0 to 32
      - 33 to 41
      - 42 and more
    * - Gain code
-     - 3
      - 2
      - 1
      - 0
+
+The sequencer never chooses code 3 (1.18), which only manual mode sets.
+Differences under 28 come from a hot tank at full swing (fast transistors or
+low passives at 125 C), whose curve flattens above the lock point while the
+detector's gain is high; there code 2 holds the bandwidth at 4.15 to 5.94 MHz
+and code 3 would give up to 7.44 MHz (Range crossings, section Fast, hot and
+high supply).
 
 ``cobquad/band_search.py`` holds this rule once in Python, with each count
 read as the integer below or above its exact value: the vco bench's window

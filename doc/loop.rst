@@ -51,8 +51,8 @@ sits near 2.4 MHz for a bandwidth near 4.2 MHz.
      - 2.1 uA/rad
      - centres the bandwidth over corners and references
    * - Gain code
-     - scale nearest 195 MHz/V over the band's measured gain
-     - the gain is counted at the mid and high presets, 0.75 and 1.05 V at 1.8 V, either side of every lock point
+     - scale nearest 195 MHz/V over the band's measured gain, 0.64 to 1.0
+     - the gain is counted at the mid and high presets, 0.75 and 1.05 V at 1.8 V, either side of every lock point; 1.18 is left out, as the counts fall under its edge only on a hot tank at full swing, where the detector's gain is high too
 
 The band search holds vtune at the mid preset and the lock point then lies
 within about one band step of it, 0.66 to 0.92 V over the corners and the

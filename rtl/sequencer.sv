@@ -160,11 +160,14 @@ module sequencer (
   // gain code whose scale brings |Kvco| x scale nearest 195 MHz/V. Counts over
   // 4096 reference cycles are 64 f / f_ref, so 195 MHz/V across the 0.3 V
   // between the mid and high presets is 29.95 counts at 125 MHz. The nearest
-  // scale changes at a difference of 27.5, 32.9 and 41.0 counts.
+  // scale changes at a difference of 32.9 and 41.0 counts.
+  // Stop at code 2: differences under 28 come from a hot tank at full swing,
+  // whose curve flattens above the lock point while the detector's gain is
+  // high, and 1.18 takes the loop past 6 MHz there. Code 3 is left to manual
+  // mode.
   function automatic logic [1:0] gain_for(input logic [11:0] mid, input logic [11:0] high);
     logic [11:0] delta;
     delta = mid >= high ? mid - high : high - mid;
-    if (delta <= 12'd27) return 2'd3;
     if (delta <= 12'd32) return 2'd2;
     if (delta <= 12'd41) return 2'd1;
     return 2'd0;

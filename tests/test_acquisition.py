@@ -415,11 +415,11 @@ def test_search_and_gain_code_follow_the_counts():
     assert searched_band(parameters, 121.5e6) == 10
     assert voltage_for(parameters, 10, 32 * 121.5e6) == pytest.approx(0.798, abs=2e-3)
     assert chosen_gain_code(parameters, 10, 121.5e6) == 1
-    # a gain half as steep reads half the counts and takes code 3
+    # a gain half as steep reads half the counts and takes code 2, the highest chosen
     gentle = dataclasses.replace(parameters, tuning_curves={
         band: [[0.3, 4.3e9 - 40e6 * band + 125e6 * 0.45], [1.5, 4.3e9 - 40e6 * band - 125e6 * 0.75]]
         for band in range(16)})
-    assert chosen_gain_code(gentle, 7, 125e6) == 3
+    assert chosen_gain_code(gentle, 7, 125e6) == 2
 
 
 def test_each_gain_code_locks_on_its_own_offset():

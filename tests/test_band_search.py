@@ -1,4 +1,7 @@
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -151,6 +154,31 @@ def test_trials_and_gain_counts_at_the_supply_presets():
     # 250 MHz/V over 0.285 V is 36.5 counts at 125 MHz: code 1
     assert count_mid - count_high == pytest.approx(36.5, abs=1)
     assert found.gain == gain_code_for(count_mid - count_high) == 1
+
+
+def test_gain_code_edges_and_its_highest_code():
+    # whole differences: 42 and more take 0, 33 to 41 take 1, anything less takes 2
+    differences = (0, 20, 27, 28, 32, 33, 41, 42, 80)
+    assert [gain_code_for(count) for count in differences] == [2, 2, 2, 2, 2, 1, 1, 0, 0]
+    assert gain_code_for(32.4) == 2 and gain_code_for(32.6) == 1
+    assert gain_code_for(41.4) == 1 and gain_code_for(41.6) == 0
+
+
+def test_gain_rule_equals_the_rtl(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    binary = tmp_path / "gain.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
+                    str(root / "tests" / "cases" / "gain_rule_sequencer.sv"),
+                    str(root / "rtl" / "sequencer.sv")], check=True)
+    lines = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
+                           text=True).stdout.splitlines()
+    assert "done" in lines
+    rows = [[int(word) for word in line.split()[1:]] for line in lines if line.startswith("gain ")]
+    assert [row[0] for row in rows] == list(range(81))
+    for difference, mid_above, mid_below in rows:
+        assert mid_above == mid_below == gain_code_for(difference), difference
 
 
 def test_gain_codes_from_the_readings_and_a_slack():

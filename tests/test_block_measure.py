@@ -293,8 +293,8 @@ def test_choose_reads_lock_point_and_gain_code_from_the_curve():
     assert choice.gain_code == gain_code_for(50.688) == 0
     shallow = bm.choose(125e6, [[v, 0.4 * f + 2.4e9] for v, f in curve], 6, [], (0.6, 0.9, 1.2))
     assert shallow.preset_kvco_hz_per_v == pytest.approx(-132e6, rel=1e-9)
-    # 39.6 MHz is 20.3 counts: code 3
-    assert shallow.gain_code == 3
+    # 39.6 MHz is 20.3 counts: code 2, the highest chosen
+    assert shallow.gain_code == 2
 
 
 def test_end_estimate_keeps_clear_of_the_presets():

@@ -407,9 +407,9 @@ def linear_curves(kvco):
     return {band: [[0.6, 4.0e9 - kvco * 0.3], [1.2, 4.0e9 + kvco * 0.3]] for band in range(16)}
 
 
-# 195 MHz/V over 0.3 V is 29.95 counts at 125 MHz; the code changes at 27.5, 32.5 and 41.5
-# counts, that is 179, 212 and 270 MHz/V
-@pytest.mark.parametrize("kvco, code", [(-320e6, 0), (-240e6, 1), (-195e6, 2), (-150e6, 3)])
+# 195 MHz/V over 0.3 V is 29.95 counts at 125 MHz; the code changes at 32.5 and 41.5
+# counts, that is 212 and 270 MHz/V, and stops at 2
+@pytest.mark.parametrize("kvco, code", [(-320e6, 0), (-240e6, 1), (-195e6, 2), (-150e6, 2)])
 def test_expected_gains_from_the_counts_at_the_presets(kvco, code):
     for curves in (linear_curves(kvco), linear_curves(-kvco)):
         gains = expected_gains(curves, 4, 125e6)
@@ -429,8 +429,8 @@ def test_expected_gains_counts_between_the_mid_and_high_presets():
     presets = (0.6, 0.9, 1.2)
     curves = {band: [[0.6, 4.05e9], [0.9, 4.05e9], [1.2, 4.05e9 - 300e6 * 0.3]] for band in range(16)}
     assert expected_gains(curves, 4, 125e6, presets) == {0}
-    # presets half as far apart read half the counts, 23: code 3
-    assert expected_gains(curves, 4, 125e6, (0.6, 0.9, 1.05)) == {3}
+    # presets half as far apart read half the counts, 23: code 2, the highest chosen
+    assert expected_gains(curves, 4, 125e6, (0.6, 0.9, 1.05)) == {2}
 
 
 def test_expected_gains_halved_gain_moves_the_code():

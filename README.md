@@ -108,7 +108,12 @@ pump pulse is an RC time (1020, 1175 and 902 ps at tt, ss and ff, 1116 and
 holds at 4.34 to 5.41 MHz at all five points; the bias-timed pulse gave
 2.25 MHz at the hot crossing. With the kit's passives against the
 transistors (`make passives`) the model meets every loop row: 5.16 and
-5.69 MHz (Range crossings, section Preset settling).
+5.69 MHz (Range crossings, section Preset settling). With fast transistors
+at 125 C and 1.89 V, where the loop's gain runs highest, `make
+hot-high-supply` reads 4.15, 5.94 and 5.07 MHz at 121.875, 125 and 128.125
+MHz, 125 MHz 1% inside the limit; the sequencer's gain code stops at
+2 there and wherever a hot tank at full swing reads the band's gain low
+(Range crossings, section Fast, hot and high supply).
 
 The oscillator's own mismatch spreads its error before trim by 6.5 deg rms
 at tt (-19.0 to +19.6 deg over 240 samples). The trim drives both tanks over
@@ -243,7 +248,10 @@ bench, which has no corner of its own), `make loop-behavioural` (the same loop
 with behavioural oscillator, divider, pulser, detector and PFD from
 `spice/behavioural/`), `make passives` (the model bench with the kit's passives
 against the transistors, slow with low and fast with high, from
-`crossings/passives.toml`, which CI does not run), `make iq-draws` (the I/Q
+`crossings/passives.toml`, which CI does not run), `make hot-high-supply` (the
+model bench with fast transistors at 125 C and 1.89 V, its bandwidth and margin
+at 125 MHz and both reference ends, from `crossings/hot_high_supply.toml`,
+which CI does not run), `make iq-draws` (the I/Q
 bench on 20 mismatch samples a corner from seed 3005, another draw than CI's,
 from `crossings/iq_draws.toml`, which CI does not run; about 45 minutes on 8
 cores). While designing, run one bench at one corner:
