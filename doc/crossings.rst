@@ -880,6 +880,45 @@ MHz; at the other hot points it would give up to 7.4 MHz (model, on each
 run's parameters). The lock and relock cases at the first point settle in
 1.42 and 0.18 us.
 
+Over the reference range the rows' three references are not the worst. With
+every band's settled curve at the first point and at the hot crossing
+(``measure_all_curves`` of ``cobquad/block_measure.py`` on each model run's
+header and cells, moved by its whole-cell load; the hot crossing's through a
+script outside the repository, since the command's ``ff`` sets 1.89 V), the
+reference in 125 kHz steps from 121.875 to 128.125 MHz, every band the search
+may keep and every code the counts may give, swept by a script outside the
+repository as ``tests/test_logic_checks.py`` sweeps the recorded corners
+(model, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Cases
+     - Codes
+     - Lock points (V)
+     - Bandwidth (MHz)
+     - Least margin (deg)
+   * - ff, 125 C, 1.89 V
+     - 71
+     - 2
+     - 0.718 to 1.017
+     - 3.45 to 6.67; 15 cases over 6
+     - 54.5
+   * - ff, 125 C, 1.71 V
+     - 71
+     - 2
+     - 0.653 to 0.914
+     - 3.76 to 5.85
+     - 56.4
+
+At the first point the lock point's place on its band's curve, not the
+band's gain, sets the spread: 6.67 MHz at 127.875 MHz (band 4, 0.731 V,
+below the mid preset) and 3.45 MHz at 122.625 MHz (band 7, 1.017 V). Code 1
+would give 2.89 to 5.47 MHz, so no single code holds the whole range there,
+and the counts of the mid and high presets give the same code to both ends.
+This is listed as ``hot-high-supply-range``.
+
 The transistor loop at the first point (``loop`` bench, same day, two
 ngspice threads, 13.8 CPU min) tunes band 5 on code 2 and locks with vtune
 at 0.909 V. After the 60 deg step its phase stays within 1.02 deg over the
@@ -891,6 +930,7 @@ pump stays silent. The bench's analog power reads 38.7 mW.
    make hot-high-supply HOT_HIGH_OUT=/work/runs/hh1
    signoff sim signoff/cobquad.toml model --corner ff --at temp=125 --at vdd=1.71 -j 1 --out /work/runs/hot171_fix
    make passives PASSIVES_OUT=/work/runs/passives_fix
+   python3 -m cobquad.block_measure curves --corner ff --run /work/runs/hh2/runs/spec/model/ff_hot_high --curves /work/runs/curves/ff_hot_high.json
    signoff sim signoff/cobquad.toml loop --corner ff --at temp=125 --at vdd=1.89 -j 2 --out /work/runs/loop_hh
    signoff sim signoff/cobquad.toml model --corner tt --at temp=125 --at vdd=1.89 -j 1 --out /work/runs/model_tt_hot_hi
    signoff sim signoff/cobquad.toml model --corner ss --at temp=125 --at vdd=1.89 -j 1 --out /work/runs/model_ss_hot_hi

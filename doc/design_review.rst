@@ -1086,5 +1086,6 @@ run that covers it:
      - Fast, 125 C, 1.89 V: 25.4 counts took code 3 while the detector's
        gain ran high; 7.44 MHz.
      - Bandwidth row
-     - Fixed: the sequencer stops at code 2; 4.15 to 5.94 MHz there.
+     - The sequencer stops at code 2: 4.15 to 5.94 MHz at the three
+       references; up to 6.67 MHz between them, listed.
      - ``make hot-high-supply``

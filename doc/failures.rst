@@ -669,11 +669,14 @@ Gain code 3 with fast transistors at 125 C and 1.89 V
    128.125 MHz (model bench, 2026-12-23). The same rule took code 3 at
    121.875 MHz at the hot crossing (5.58 MHz) and with slow transistors and
    low passives (5.85 MHz), and at the hot crossing's 125 MHz the count sat
-   0.03 above code 3's edge. Every count under 28 came from such a hot tank,
-   where code 2 holds 4.15 to 5.94 MHz. The sequencer now stops at code 2
-   and leaves code 3 to manual mode; the loop at that point reads 4.15,
-   5.94 and 5.07 MHz at 121.875, 125 and 128.125 MHz (Range crossings,
-   section Fast, hot and high supply).
+   0.03 above code 3's edge. Every count under 28 came from such a hot tank.
+   The sequencer now stops at code 2 and leaves code 3 to manual mode; the
+   loop at that point reads 4.15, 5.94 and 5.07 MHz at 121.875, 125 and
+   128.125 MHz, and the hot crossing holds 3.76 to 5.85 MHz over the whole
+   reference range. At 1.89 V the range between those references still
+   reaches 6.67 MHz where a lock point falls below the mid preset, and no
+   single code holds it (Range crossings, section Fast, hot and high
+   supply; listed).
 
 Drawn detector and I/Q trim
 ---------------------------

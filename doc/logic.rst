@@ -200,9 +200,10 @@ measured gain nearest 195 MHz/V:
 The sequencer never chooses code 3 (1.18), which only manual mode sets.
 Differences under 28 come from a hot tank at full swing (fast transistors or
 low passives at 125 C), whose curve flattens above the lock point while the
-detector's gain is high; there code 2 holds the bandwidth at 4.15 to 5.94 MHz
-and code 3 would give up to 7.44 MHz (Range crossings, section Fast, hot and
-high supply).
+detector's gain is high. At the worst such point code 2 gives 4.15 to
+5.94 MHz at 121.875, 125 and 128.125 MHz, where code 3 gave up to 7.44 MHz;
+between those references it still reaches 6.67 MHz, listed (Range crossings,
+section Fast, hot and high supply).
 
 ``cobquad/band_search.py`` holds this rule once in Python, with each count
 read as the integer below or above its exact value: the vco bench's window

@@ -112,8 +112,10 @@ transistors (`make passives`) the model meets every loop row: 5.16 and
 at 125 C and 1.89 V, where the loop's gain runs highest, `make
 hot-high-supply` reads 4.15, 5.94 and 5.07 MHz at 121.875, 125 and 128.125
 MHz, 125 MHz 1% inside the limit; the sequencer's gain code stops at
-2 there and wherever a hot tank at full swing reads the band's gain low
-(Range crossings, section Fast, hot and high supply).
+2 there and wherever a hot tank at full swing reads the band's gain low.
+Between those references the bandwidth there still reaches 6.67 MHz where a
+lock point falls below the mid preset (listed as `hot-high-supply-range`;
+Range crossings, section Fast, hot and high supply).
 
 The oscillator's own mismatch spreads its error before trim by 6.5 deg rms
 at tt (-19.0 to +19.6 deg over 240 samples). The trim drives both tanks over
