@@ -917,7 +917,13 @@ band's gain, sets the spread: 6.67 MHz at 127.875 MHz (band 4, 0.731 V,
 below the mid preset) and 3.45 MHz at 122.625 MHz (band 7, 1.017 V). Code 1
 would give 2.89 to 5.47 MHz, so no single code holds the whole range there,
 and the counts of the mid and high presets give the same code to both ends.
-This is listed as ``hot-high-supply-range``.
+This is listed as ``hot-high-supply-range``. The mid count's excess over the
+target, as a share x of the difference, tells where the lock point lies
+between the presets. Lowering the code by one when x is under a share x0
+holds every case of this sweep and of the recorded tt, ss and ff sweeps at
+3.18 to 5.79 MHz for x0 from 0.22 to 0.6 (model, the same script, on exact
+counts); it is not built, as it moves ss's code at 125 MHz (4.79 to 3.60 MHz)
+and needs the counted-code rows run again.
 
 The transistor loop at the first point (``loop`` bench, same day, two
 ngspice threads, 13.8 CPU min) tunes band 5 on code 2 and locks with vtune

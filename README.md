@@ -162,7 +162,7 @@ judged over the last 10.
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
 layout`, then `signoff run` on both configurations at once with their
 planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; the fourteenth and fifteenth ran on the same circuits and gave the same I/Q figures, and the sixteenth, whose sequencer stops at gain code 2, gave the same figures but one: at the hot crossing the bandwidth at 121.875 MHz reads 4.38 MHz on code 2 (5.58 on code 3 before). Their costs on 8 cores, the first eleven on one machine, the twelfth and thirteenth on a slower one (a 2.0 GHz virtual EPYC), the fourteenth to sixteenth on an 8-core virtual EPYC whose clock was not read:
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; the fourteenth and fifteenth ran on the same circuits and gave the same I/Q figures, and the sixteenth and seventeenth, whose sequencer stops at gain code 2, gave the same figures but one: at the hot crossing the bandwidth at 121.875 MHz reads 4.38 MHz on code 2 (5.58 on code 3 before). Their costs on 8 cores, the first eleven on one machine, the twelfth and thirteenth on a slower one (a 2.0 GHz virtual EPYC), the fourteenth to seventeenth on an 8-core virtual EPYC whose clock was not read:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
 |---|---|---|---|---|---|---|---|
@@ -182,6 +182,7 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; t
 | fourteenth, on 2026-12-23 (d1096fd), the same design | 69.0 min | not recorded | | | | | |
 | fifteenth, on 2026-12-23 (b2f4f77), the same design, no other run beside it | 32.8 min | 181.1 min | 10.9, 10.9, 11.2 min | 6.7 to 9.1, five runs | 5.2 to 5.9, and 5.1 to 5.7 in the detector's run | 2.8 to 2.9 | 29.0 |
 | sixteenth, on 2026-12-23 (57403a4), gain code stopping at 2, no other run beside it | 42.0 min | 242.2 min | 14.7, 13.7, 13.9 min | 7.8 to 11.9, five runs | 7.3 to 7.5, and 7.8 to 8.3 in the detector's run | 4.4 to 4.8 | 40.7 |
+| seventeenth, on 2026-12-24 (c226116), the same circuits and logic, no other run beside it | 45.4 min | 258.7 min | 16.6, 15.7, 16.8 min | 10.0 to 13.6, five runs | 7.2 to 7.6, and 7.7 to 8.3 in the detector's run | 4.3 to 4.6 | 41.3 |
 
 The fifteenth run, on the same circuits as the thirteenth, took 32.8 minutes and 181.1 CPU minutes: every bench counted 0.37 to 0.50
 times its thirteenth-run CPU (the iq bench's eighteen samples 29.0 against
@@ -193,7 +194,9 @@ The sixteenth took 42.0 minutes and 242.2 CPU minutes, 1.3 times the
 fifteenth's on nearly the same benches (the logic bench 1.81 CPU minutes
 against 1.61 in the run of 403f089), for a cause not found; the tightest
 bench stayed 2.9 times inside its `minutes` (a model run at 11.9 CPU minutes
-against 35).
+against 35). The seventeenth, on the same circuits and logic, took 45.4
+minutes and 258.7 CPU minutes, its tightest bench 2.6 times inside (a model
+run at 13.6 against 35).
 
 The thirteenth run is on the design this page describes: the twelfth's,
 with the eight-bit I/Q trim, its seven-bit passes in the sequencer and the
