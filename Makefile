@@ -7,7 +7,7 @@ BUILD := build/signoff
 PLOTS := doc/plots
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters layout layout-gds layout-plot passives hot-high-supply iq-draws
+.PHONY: setup test signoff pending loop loop-behavioural vco plots clean jitter model-parameters crossing-parameters layout layout-gds layout-plot passives hot-high-supply iq-draws
 
 # python packages the benches and tests import
 setup:
@@ -85,6 +85,38 @@ model-parameters: setup layout
 	  $(PYTHON) -m cobquad.block_measure record --corner $$corner --run $$run --curves $$curves \
 	    --output cobquad/parameters/$$corner.json || exit 1; \
 	done
+
+# the same for the points beyond the three corners that the range test reads: each
+# point is its name, configuration, signoff sim options (commas for spaces), the
+# run's folder, its corner as the run names it, process and supply. All run at
+# once, one ngspice thread each; a point's log holds its run and both steps after.
+CROSSING_OUT ?= build/crossing-parameters
+CROSSING_POINTS := \
+  ff_hot_high:crossings/hot_high_supply.toml:--corner,ff_hot_high:ff_hot_high:ff_hot_high:ff:1.89 \
+  ff_hot:signoff/cobquad.toml:--corner,ff,--at,temp=125,--at,vdd=1.71:ff_temp_125.0_vdd_1.71:ff:ff:1.71 \
+  ss_cold:signoff/cobquad.toml:--corner,ss,--at,temp=-40:ss_temp_-40.0:ss:ss:1.71 \
+  ss_low_passives:crossings/passives.toml:--corner,ss_low_passives:ss_low_passives:ss_low_passives:ss:1.71 \
+  ff_high_passives:crossings/passives.toml:--corner,ff_high_passives:ff_high_passives:ff_high_passives:ff:1.89
+crossing-parameters: setup layout
+	@mkdir -p $(CROSSING_OUT)
+	@for point in $(CROSSING_POINTS); do \
+	  set -- $$(echo $$point | tr ':' ' '); \
+	  name=$$1; options=$$(echo $$3 | tr ',' ' '); run=$(CROSSING_OUT)/$$1/spec/model/$$4; \
+	  curves=$(CROSSING_OUT)/curves_$$1.json; \
+	  ( $(SIGNOFF) sim $$2 model $$options -j 1 --out $(CROSSING_OUT)/$$name; \
+	    test -f $$run/loop_parameters.json \
+	    && $(PYTHON) -m cobquad.block_measure curves --corner $$5 --process $$6 --vdd $$7 \
+	         --run $$run --curves $$curves \
+	    && $(PYTHON) -m cobquad.block_measure record --corner $$5 --process $$6 --run $$run \
+	         --curves $$curves --output cobquad/parameters/$$name.json \
+	         --command "make crossing-parameters: signoff sim $$2 model $$options, then python3 -m cobquad.block_measure curves and record"; \
+	    echo $$? > $(CROSSING_OUT)/$$name.status ) > $(CROSSING_OUT)/$$name.log 2>&1 & \
+	done; wait
+	@status=0; for point in $(CROSSING_POINTS); do \
+	  name=$${point%%:*}; \
+	  echo "== $$name: $$(tail -n 1 $(CROSSING_OUT)/$$name.log)"; \
+	  test "$$(cat $(CROSSING_OUT)/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 # loop model with the passives against the transistors (crossings/passives.toml, which
 # CI does not run): both corners at once, one ngspice thread each. Each log ends with

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cobquad import decks, iq_search, jitter, spur_bench, waveform  # noqa: E402
 from cobquad.loop_model import LinearLoop, ModelError  # noqa: E402
-from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels  # noqa: E402
+from cobquad.loop_parameters import LoopParameters, gain_code_at, preset_levels  # noqa: E402
 
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 REFERENCE_HZ = 125e6
@@ -304,7 +304,7 @@ def tune(setting):
         raise decks.SimulationError(
             f"band {code} does not reach 4 GHz from {low_level:.3f} to {high_level:.3f} V")
     kvco = (high - low) / (high_level - low_level)
-    gain_code = gain_code_for(gain_counts(curve[code], high, TARGET_HZ / 32))
+    gain_code = gain_code_at(curve[code], high, TARGET_HZ / 32)
     return {"band": code, "vtune": float(roots[0]), "kvco": kvco, "gain_code": gain_code,
             "curve": {low_level: low, mid: curve[code], high_level: high}, "lag": lag}
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cobquad import block_measure, decks, lock, waveform  # noqa: E402
 from cobquad.acquisition import voltage_for  # noqa: E402
-from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels  # noqa: E402
+from cobquad.loop_parameters import LoopParameters, gain_code_at, preset_levels  # noqa: E402
 from cobquad.whole_cell import (  # noqa: E402
     PROBE_EDGE, REFERENCE_PERIOD, START, TARGET_HZ, TIME_STEP, TRIM_NAMES, band_bits, levels,
     output_rises, probe_state, run_loop, run_probe, trim_bits,
@@ -114,7 +114,7 @@ def tune(setting, time_step=TIME_STEP):
     low, common = runs[code]
     high_frequency, _ = oscillator_frequency(setting, code, high, "gain_high", time_step)
     kvco = (high_frequency - low) / (high - mid)
-    gain_code = gain_code_for(gain_counts(low, high_frequency, 1.0 / REFERENCE_PERIOD))
+    gain_code = gain_code_at(low, high_frequency, 1.0 / REFERENCE_PERIOD)
 
     # secant on vtune, limited to the window
     points = [(mid, low), (high, high_frequency)]

@@ -5,6 +5,7 @@ import argparse
 import dataclasses
 import datetime
 import math
+import os
 import resource
 import sys
 from pathlib import Path
@@ -46,6 +47,21 @@ def plain(value):
     return float(value)
 
 
+def extra_edge_references():
+    """References that a corner asks to be searched with every window reading one div64
+    edge more (its parameter extra_edge_reference_khz), beside the usual three."""
+    text = os.environ.get("SIGNOFF_EXTRA_EDGE_REFERENCE_KHZ", "").strip()
+    if not text:
+        return ()
+    try:
+        reference = float(text) * 1e3
+    except ValueError:
+        raise decks.SimulationError(f"extra_edge_reference_khz {text!r} is not a number") from None
+    if not 100e6 <= reference <= 150e6 or reference in block_measure.REFERENCES:
+        raise decks.SimulationError(f"extra_edge_reference_khz {text!r} is no reference to add")
+    return (reference,)
+
+
 def measure(setting):
     """Every block at the setting's corner; returns the parameters and the figures behind them.
 
@@ -53,7 +69,8 @@ def measure(setting):
     as the sequencer reads it.
     """
     filters = block_measure.measure_filter(setting)
-    tuning = block_measure.measure_tuning(setting)
+    extra = extra_edge_references()
+    tuning = block_measure.measure_tuning(setting, block_measure.REFERENCES + extra, extra)
     counts, run = preset_settling.measure(setting, tuning)
     source = preset_settling.source_resistance(*run, filters, tuning.varactor_capacitance_f)
     tuning.choices = [dataclasses.replace(choice, gain_code=counts[choice.reference_hz].code)
@@ -291,11 +308,13 @@ def main():
     for name, level in zip(("low", "mid", "high"), parameters.preset_v):
         print(f"preset_{name}_v = {level:.4f}")
 
-    # the reference's ends, with the band, vtune and gain code that the search reaches there
+    # the reference's ends and any searched with an edge more, with the band, vtune and
+    # gain code that the search reaches there
     for choice in tuning.choices[1:]:
         tag = reference_tag(choice.reference_hz)
         end = linear_loop(parameters, choice)
         print(f"band_{tag} = {choice.band}")
+        print(f"extra_edge_{tag} = {int(choice.reference_hz in tuning.extra_edge)}")
         print(f"vtune_{tag}_v = {end.vtune:.4f}")
         print(f"kvco_{tag}_mhz_per_v = {end.kvco_hz_per_v / 1e6:.1f}")
         print(f"gain_code_{tag} = {choice.gain_code}")

@@ -16,7 +16,7 @@ from scipy.interpolate import PchipInterpolator
 
 from cobquad import iq_search
 from cobquad.loop_model import DETECTOR_PERIOD_S, DIVISION, REFERENCE_HZ, ModelError, tuning_curve
-from cobquad.loop_parameters import gain_code_for, gain_counts
+from cobquad.loop_parameters import gain_code_at
 from cobquad.pins import AnalogOutputs, LogicOutputs
 
 TABLE_STEP_V = 1e-3
@@ -762,7 +762,7 @@ def chosen_gain_code(parameters, band, reference_hz=REFERENCE_HZ):
     chooses it."""
     curve = _Curve(parameters, band)
     _, mid, high = parameters.preset_v
-    return gain_code_for(gain_counts(curve.frequency(mid), curve.frequency(high), reference_hz))
+    return gain_code_at(curve.frequency(mid), curve.frequency(high), reference_hz)
 
 
 def voltage_for(parameters, band, frequency_hz):

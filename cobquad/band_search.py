@@ -10,7 +10,7 @@ over 256, band 15 is counted again at the high preset and must count 256 or
 less there; when it ends on band 0, band 0 is counted at the mid preset and
 must reach 256. Either miss is the logic's ref_fail. Then the chosen band is
 counted over 4096 reference cycles at the mid and the high preset, and the gain
-code comes from the difference of the two counts. The presets are the
+code comes from the two counts. The presets are the
 ladder's taps of the supply.
 
 A window catches one div64 edge more or fewer depending on where the edges
@@ -224,7 +224,7 @@ def _sequence(read, presets):
             return code, None, True
     at_mid = read(code, mid, GAIN_WINDOW)
     at_high = read(code, high, GAIN_WINDOW)
-    return code, gain_code_for(abs(at_mid - at_high)), False
+    return code, gain_code_for(at_mid, at_high), False
 
 
 def outcomes(frequency, reference, presets):
@@ -277,14 +277,15 @@ def outcomes(frequency, reference, presets):
 
 def gain_codes(frequency, band, reference, presets, slack=0):
     """Gain codes that a band's two long counts may give, each read as the integer below
-    or above, and those of every whole difference within `slack` counts of the exact one."""
+    or above, or as any whole count within `slack` counts of its exact value."""
     _, mid, high = check_presets(presets)
-    exact_mid = exact_count(frequency(band, mid), reference, GAIN_WINDOW)
-    exact_high = exact_count(frequency(band, high), reference, GAIN_WINDOW)
-    differences = {abs(a - b) for a in readings(exact_mid) for b in readings(exact_high)}
-    exact = abs(exact_mid - exact_high)
-    differences |= set(range(max(math.ceil(exact - slack), 0), math.floor(exact + slack) + 1))
-    return {gain_code_for(counts) for counts in differences}
+
+    def counts(level):
+        exact = exact_count(frequency(band, level), reference, GAIN_WINDOW)
+        near = range(math.ceil(exact - slack), math.floor(exact + slack) + 1)
+        return set(readings(exact)) | set(near)
+
+    return {gain_code_for(a, b) for a in counts(mid) for b in counts(high)}
 
 
 @dataclass(frozen=True)

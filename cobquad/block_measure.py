@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from cobquad import decks, iq_search, pfd_bench, waveform, whole_cell
-from cobquad.loop_parameters import LoopParameters, gain_code_for, gain_counts, preset_levels
+from cobquad.loop_parameters import LoopParameters, gain_code_at, preset_levels
 
 REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
@@ -658,6 +658,18 @@ def tuning_run(setting, segments, levels, tag="curve"):
 
 RESET_BAND = 8
 REFERENCES = (125e6, 121.875e6, 128.125e6)
+# the band search's window: 512 reference cycles, kept at 256 counts
+SEARCH_COUNT = 256
+
+
+def search_target(reference, extra_edge=False):
+    """Frequency above which the band search keeps a band at the mid preset.
+
+    With extra_edge each window catches one div64 edge more, so a band up to
+    one count slow still reaches the count that keeps it.
+    """
+    target = DIVISION * reference
+    return target * (SEARCH_COUNT - 1) / SEARCH_COUNT if extra_edge else target
 
 
 @dataclass
@@ -688,12 +700,13 @@ class Tuning:
     misses: dict            # reference: why no lock point was found there
     searches: dict          # reference: (band, trials) of its search
     levels: tuple = ()      # the presets, low, mid and high
+    extra_edge: tuple = ()  # references searched with one div64 edge more a window
 
     def reference_fail(self, reference):
         """The logic's ref_fail: the search ends on an outer band still on the wrong side,
         band 0 at the mid preset or band 15 at the high one."""
         band, _ = self.searches[reference]
-        target = DIVISION * reference
+        target = search_target(reference, reference in self.extra_edge)
         if band == 0:
             return self.band_frequencies[band] < target
         if band == BANDS - 1 and self.band_frequencies[band] > target:
@@ -710,7 +723,7 @@ def choose(reference, curve, band, trials, levels):
     at_mid, at_high = frequency_at(curve, mid), frequency_at(curve, high)
     preset_kvco = (at_high - at_mid) / (high - mid)
     return Choice(reference, band, trials, curve, vtune, slope_at(curve, vtune), preset_kvco,
-                  gain_code_for(gain_counts(at_mid, at_high, reference)))
+                  gain_code_at(at_mid, at_high, reference))
 
 
 # places the point near an outer band's lock; its curve comes from the points measured
@@ -728,10 +741,10 @@ def end_estimate(band_frequency, target, levels):
     return round(guess, 4)
 
 
-def end_segments(band, estimate, levels):
-    """An outer band from a cold start at the low preset, then up through its estimate and
+def end_segments(band, estimates, levels):
+    """An outer band from a cold start at the low preset, then up through its estimates and
     the other presets."""
-    return staircase(band, sorted({estimate, *levels}))
+    return staircase(band, sorted({*estimates, *levels}))
 
 
 def cold_frequencies(setting, bands, level):
@@ -771,7 +784,7 @@ def search_steps(targets, measure):
     return list(zip(codes, trials)), frequencies
 
 
-def measure_tuning(setting, references=REFERENCES):
+def measure_tuning(setting, references=REFERENCES, extra_edge=()):
     """Band search for each reference, then the chosen bands' settled curves.
 
     Every band runs from its own cold start at its level: a bank bit that
@@ -781,13 +794,15 @@ def measure_tuning(setting, references=REFERENCES):
     A band chosen only at another reference gets the three presets and one
     point near its lock point, the reset band the three presets, and the
     first band's neighbours the mid preset. The presets are the ladder's
-    taps at the setting's supply.
+    taps at the setting's supply. References in extra_edge are searched with
+    every window reading one div64 edge more, which keeps a band up to a count
+    slow.
     """
     levels = preset_levels(setting.vdd)
     mid = levels[1]
     try:
         searches, frequencies = search_steps(
-            [DIVISION * r for r in references],
+            [search_target(r, r in extra_edge) for r in references],
             lambda bands: cold_frequencies(setting, bands, mid))
     except waveform.WaveformError as error:
         raise failure(f"search: {error}") from None
@@ -804,13 +819,15 @@ def measure_tuning(setting, references=REFERENCES):
         setting, sorted({band for band, _ in searches} - set(frequencies)), mid))
     curves = {band: [[mid, frequency]] for band, frequency in frequencies.items()}
     curves[main] = measured[main]
-    ends = []
+    estimates = {}
     for reference, (band, _) in zip(references[1:], searches[1:]):
-        if band != main and band not in [end for end, _ in ends]:
+        if band != main:
             estimate = end_estimate(frequencies[band], DIVISION * reference, levels)
-            ends.append((band, end_segments(band, estimate, levels)))
+            estimates.setdefault(band, set()).add(estimate)
+    ends = [(band, end_segments(band, sorted(points), levels))
+            for band, points in estimates.items()]
     # the model starts in the reset band, which needs a curve of its own
-    if RESET_BAND != main and RESET_BAND not in [end for end, _ in ends]:
+    if RESET_BAND != main and RESET_BAND not in estimates:
         ends.append((RESET_BAND, staircase(RESET_BAND, levels)))
     for band, segments in ends:
         tag = f"band_{band}_curve"
@@ -842,7 +859,7 @@ def measure_tuning(setting, references=REFERENCES):
         except waveform.WaveformError as error:
             misses[reference] = f"band {band}: {error}"
     return Tuning(frequencies, choices, curves, time_constant, capacitance, peak, common, misses,
-                  dict(zip(references, searches)), levels)
+                  dict(zip(references, searches)), levels, tuple(extra_edge))
 
 
 # sampling detector
@@ -1718,12 +1735,14 @@ def measure_all_curves(setting, levels=TUNING_LEVELS):
 IQ_TRIM_STEP_DEG = {"tt": 0.33, "ss": 0.42, "ff": 0.28}
 
 
-def record(run_file, curves, corner, command, date):
+def record(run_file, curves, corner, command, date, process=None):
     """A model bench's parameters with every band's curve and the corner's I/Q step, as JSON text.
 
     The curves come from the oscillator block; each is moved by the whole cell's
     load that the model bench found (loaded_shift_ppm), as the bench moves its own.
+    A point beyond the three corners names its process for the I/Q step.
     """
+    process = process or corner
     if not Path(run_file).is_file():
         raise failure(f"{run_file}: no such file; run the model bench first")
     parameters = LoopParameters.from_json(Path(run_file).read_text())
@@ -1732,8 +1751,8 @@ def record(run_file, curves, corner, command, date):
     missing = sorted(set(range(BANDS)) - set(curves))
     if missing:
         raise failure(f"no curve for bands {missing}")
-    if corner not in IQ_TRIM_STEP_DEG:
-        raise failure(f"no I/Q trim step recorded for corner {corner}")
+    if process not in IQ_TRIM_STEP_DEG:
+        raise failure(f"no I/Q trim step recorded for process {process}")
     shift_ppm = parameters.extra.get("loaded_shift_ppm")
     if not isinstance(shift_ppm, (int, float)) or not math.isfinite(shift_ppm):
         raise failure(f"{run_file} holds no whole-cell load (loaded_shift_ppm)")
@@ -1742,7 +1761,7 @@ def record(run_file, curves, corner, command, date):
     block = {int(band): [[float(v), float(f)] for v, f in curve]
              for band, curve in sorted(curves.items())}
     parameters.tuning_curves = whole_cell.shifted_curves(block, 1.0 + shift_ppm * 1e-6)
-    parameters.iq_trim_step_deg = IQ_TRIM_STEP_DEG[corner]
+    parameters.iq_trim_step_deg = IQ_TRIM_STEP_DEG[process]
     parameters.extra["recorded"] = (
         "every band's curve from the oscillator block, moved by loaded_shift_ppm; "
         "iq_trim_step_deg from make iq-draws of 2026-12-23 (I/Q bench, section Results); "
@@ -1761,7 +1780,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="every band's settled curve, and the recorded "
                                      "parameter sets")
     parser.add_argument("action", choices=("curves", "record"))
-    parser.add_argument("--corner", required=True, choices=sorted(decks.CORNERS))
+    parser.add_argument("--corner", required=True,
+                        help="the run's corner: tt, ss, ff or a crossing's own name")
+    parser.add_argument("--process", help="transistor corner of a crossing (record's I/Q step, "
+                        "curves' models); default the corner")
+    parser.add_argument("--vdd", type=float, help="supply of a crossing (curves); default the "
+                        "corner's")
     parser.add_argument("--run", required=True,
                         help="signoff's folder of the corner's model run (header, cells, "
                         "loop_parameters.json)")
@@ -1770,7 +1794,11 @@ def main(argv=None):
     parser.add_argument("--command", help="command named in the record's run")
     arguments = parser.parse_args(argv)
     run = Path(arguments.run)
+    process = arguments.process or arguments.corner
     if arguments.action == "curves":
+        if arguments.vdd is None and arguments.corner not in decks.CORNERS:
+            parser.error(f"curves at corner {arguments.corner} needs --vdd")
+        vdd = arguments.vdd if arguments.vdd is not None else decks.CORNERS[arguments.corner]["vdd"]
         # the corner's models and cells exactly as signoff gave them to the model bench
         # signoff's ngspice settings for the run, beside its spec folder
         init = run.resolve().parents[2] / "spice"
@@ -1783,8 +1811,8 @@ def main(argv=None):
             "SIGNOFF_HEADER": str(run / "header.spice"),
             "SIGNOFF_NETLIST": str(run / "cells.spice"),
             "SIGNOFF_DIR": str(folder),
-            "SIGNOFF_VDD": str(decks.CORNERS[arguments.corner]["vdd"]),
-            "SIGNOFF_CORNER": arguments.corner,
+            "SIGNOFF_VDD": str(vdd),
+            "SIGNOFF_CORNER": process,
             "SPICE_USERINIT_DIR": str(init),
         })
         curves = measure_all_curves(decks.Setting())
@@ -1800,7 +1828,7 @@ def main(argv=None):
         f"make model-parameters: signoff sim signoff/cobquad.toml model --corner "
         f"{arguments.corner}, then python3 -m cobquad.block_measure curves and record")
     text = record(run / "loop_parameters.json", curves, arguments.corner, command,
-                  datetime.date.today().isoformat())
+                  datetime.date.today().isoformat(), process)
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.output).write_text(text)
     return 0

@@ -3,7 +3,9 @@
 The model bench measures them on transistors at its corner and writes them
 as JSON beside its run. The files under cobquad/parameters/ are generated
 from such runs by `make model-parameters` (cobquad.block_measure record) for
-the logic bench, which has no corner of its own.
+the logic bench, which has no corner of its own, and by `make
+crossing-parameters` for the points beyond the corners that the reference-range
+test reads.
 """
 
 import json
@@ -16,8 +18,9 @@ GAIN_SCALES = (0.64, 0.82, 1.0, 1.18)
 # and high; 0.6, 0.75 and 1.05 V at 1.8 V
 PRESET_SHARES = (4 / 12, 5 / 12, 7 / 12)
 # the band's gain is counted at the mid and high presets, 4096 reference
-# cycles each, 64 f / f_ref counts a window
+# cycles each, 64 f / f_ref counts a window: 2048 at lock
 GAIN_WINDOW = 4096
+GAIN_TARGET_COUNT = GAIN_WINDOW * 32 // 64
 # the code brings the gain times its scale nearest 195 MHz/V over the 0.3 V
 # between the presets at 1.8 V: 29.95 counts at 125 MHz. The nearest scale
 # changes at 32.9 and 41.0 counts; the logic compares whole counts. It stops
@@ -25,6 +28,10 @@ GAIN_WINDOW = 4096
 # the detector's gain is high too and code 3 passes 6 MHz.
 GAIN_TARGET_HZ_PER_V = 195e6
 GAIN_COUNT_EDGES = (32.5, 41.5)
+# code 2 drops to 1 when the lock point lies under this share of the way from
+# the mid preset to the high one: the curve runs steeper there than the
+# counts between the presets read, most at a hot tank
+LOW_LOCK_SHARE = 0.5
 
 
 def preset_levels(vdd):
@@ -32,17 +39,37 @@ def preset_levels(vdd):
     return tuple(share * vdd for share in PRESET_SHARES)
 
 
+def window_count(frequency_hz, reference_hz):
+    """The logic's count of a band running at frequency_hz over one gain window."""
+    return GAIN_WINDOW / 64.0 * frequency_hz / reference_hz
+
+
 def gain_counts(frequency_mid_hz, frequency_high_hz, reference_hz):
     """Difference of the logic's counts of a band at the mid and high presets."""
-    return GAIN_WINDOW / 64.0 * abs(frequency_high_hz - frequency_mid_hz) / reference_hz
+    return abs(window_count(frequency_high_hz, reference_hz)
+               - window_count(frequency_mid_hz, reference_hz))
 
 
-def gain_code_for(counts):
-    """The sampling pump's gain code that the sequencer chooses for a count difference."""
-    for code, edge in zip((2, 1), GAIN_COUNT_EDGES):
-        if counts < edge:
-            return code
-    return 0
+def gain_code_for(count_mid, count_high):
+    """The sampling pump's gain code that the sequencer chooses from a band's counts
+    at the mid and high presets."""
+    difference = abs(count_mid - count_high)
+    code = 0
+    for step, edge in zip((2, 1), GAIN_COUNT_EDGES):
+        if difference < edge:
+            code = step
+            break
+    # the bands fall as vtune rises, so the mid count's excess over the target
+    # is the lock point's distance towards the high preset
+    if code == 2 and count_mid - GAIN_TARGET_COUNT < LOW_LOCK_SHARE * difference:
+        code = 1
+    return code
+
+
+def gain_code_at(frequency_mid_hz, frequency_high_hz, reference_hz):
+    """The gain code of a band's frequencies at the mid and high presets, counted exactly."""
+    return gain_code_for(window_count(frequency_mid_hz, reference_hz),
+                         window_count(frequency_high_hz, reference_hz))
 
 
 @dataclass

@@ -17,7 +17,7 @@ import numpy as np
 from cobquad import decks, waveform
 from cobquad.block_measure import (BANDS, DIVISION, EDGE_OFFSET, RECEIVER, bias_block, curve_arrays,
                                    extended_frequency, failure, frequency_at, pwl)
-from cobquad.loop_parameters import GAIN_WINDOW, gain_code_for, gain_counts
+from cobquad.loop_parameters import GAIN_WINDOW, gain_code_for, window_count
 
 # sequencer waits in logic cycles, as in rtl/sequencer.sv: SettleCycles after a
 # band change at the same preset, PresetSettleCycles after a change of preset
@@ -54,6 +54,8 @@ class Counted:
     band: int
     difference: float           # counts, high window against mid window
     settled_difference: float
+    count_mid: float            # mid window's count, 2048 at lock
+    settled_count_mid: float
     code: int
     settled_code: int
     high_short_v: float         # mean of the high preset less vtune over the high window
@@ -190,15 +192,15 @@ def counted(table, times, stages, curve, band, reference_hz, levels):
     t, vtune = table["time"], table["v(vtune)"]
     windows = {stage.name: (opens, closes) for stage, (_, opens, closes) in zip(stages, times)}
     frequency = band_frequency(curve, vtune)
-    mid = window_mean(t, frequency, *windows["gain_mid"])
-    high = window_mean(t, frequency, *windows["gain_high"])
-    difference = gain_counts(mid, high, reference_hz)
+    mid = window_count(window_mean(t, frequency, *windows["gain_mid"]), reference_hz)
+    high = window_count(window_mean(t, frequency, *windows["gain_high"]), reference_hz)
     _, mid_level, high_level = levels
-    settled = gain_counts(frequency_at(curve, mid_level), frequency_at(curve, high_level),
-                          reference_hz)
+    settled_mid = window_count(frequency_at(curve, mid_level), reference_hz)
+    settled_high = window_count(frequency_at(curve, high_level), reference_hz)
     short = window_mean(t, table["v(vpre_high)"] - vtune, *windows["gain_high"])
-    return Counted(reference_hz, band, difference, settled, gain_code_for(difference),
-                   gain_code_for(settled), short)
+    return Counted(reference_hz, band, abs(mid - high), abs(settled_mid - settled_high),
+                   mid, settled_mid, gain_code_for(mid, high),
+                   gain_code_for(settled_mid, settled_high), short)
 
 
 def read_run(path):

@@ -806,20 +806,22 @@ Fast, hot and high supply
 
 Fast transistors at 125 C and 1.89 V, with the passives low, is the point of
 the range where the loop's gain runs highest: the tank peaks at 1.29 V
-against 1.06 to 1.08 V at the corners, its curve flattens above the lock
-point (160 MHz/V between the presets against 216 MHz/V at lock), and the
-detector's gain at code 2 is 4.42 uA/rad against 3.33 at tt. The counts
-there read 25.4, and the sequencer takes code 2, its highest (Sequencer
-logic, section Steps). ``crossings/hot_high_supply.toml`` holds
-the model bench's bandwidth and margin rows at that point, at 125 MHz and at
-both reference ends; ``make hot-high-supply`` runs it, and CI does not.
+against 1.06 to 1.08 V at the corners, its curves flatten above the mid
+preset (160 MHz/V between the presets against 216 MHz/V at 125 MHz's lock
+point) and run steepest below it, and the detector's gain at code 2 is
+4.54 uA/rad against 3.33 at tt. The counts there read 25.4, which takes
+code 2 where the lock point lies in the upper half of the span between the
+presets and code 1 where it lies lower (Sequencer logic, section Steps).
+``crossings/hot_high_supply.toml`` holds the model bench's bandwidth and
+margin rows at that point at 125 MHz and both reference ends, and at
+127.875 MHz searched with one div64 edge more in every window, which keeps
+band 4 a count slow and puts its lock point at 0.731 V, below the mid
+preset; ``make hot-high-supply`` runs it, and CI does not.
 
 The table gives that run and the other points run at 1.89 V or with a hot
-tank (``signoff sim`` of the model bench, 2026-12-23, one ngspice thread a
-run, model on block figures measured on the schematic with the detector
-extracted). The runs marked "before" ran before the sequencer stopped at
-code 2; none of their counts took code 3, so the codes and figures are the
-same under the rule in use.
+tank (``signoff sim`` of the model bench, 2026-12-26 unless marked, one
+ngspice thread a run, model on block figures measured on the schematic with
+the detector extracted).
 
 .. list-table::
    :header-rows: 1
@@ -833,40 +835,40 @@ same under the rule in use.
      - Least margin (deg)
    * - ff, 125 C, 1.89 V
      - 1.291
-     - 4.42
+     - 4.54
      - 25.40
-     - 2, 2, 2
-     - 4.15, 5.94, 5.07
-     - 55.9
+     - 2, 1, 2
+     - 4.26, 5.15, 5.21
+     - 56.0
    * - ff, 125 C, 1.71 V
      - 1.193
-     - 3.70
+     - 3.86
      - 27.53
-     - 2, 2, 2
-     - 4.38, 5.41, 5.76
-     - 57.3
+     - 1, 1, 1
+     - 3.94, 4.83, 5.13
+     - 56.7
    * - ss, low passives (125 C, 1.71 V)
      - 1.334
-     - 4.11
+     - 4.16
      - 28.58
-     - 2, 2, 2
-     - 4.74, 5.16, 5.15
-     - 56.1
-   * - tt, 125 C, 1.89 V (before)
+     - 1, 1, 2
+     - 4.12, 4.47, 5.23
+     - 55.4
+   * - tt, 125 C, 1.89 V
      - 1.233
-     - 3.55
+     - 3.64
      - 30.10
-     - 2, 2, 2
-     - 5.44, 4.90, 5.77
-     - 56.9
-   * - ss, 125 C, 1.89 V (before)
+     - 1, 2, 1
+     - 4.37, 5.02, 4.63
+     - 57.5
+   * - ss, 125 C, 1.89 V
      - 1.185
      - 3.14
      - 33.90
      - 2, 1, 1
      - 4.64, 4.07, 5.38
      - 58.2
-   * - tt, 27 C, 1.89 V (before)
+   * - tt, 27 C, 1.89 V (2026-12-23)
      - 1.107
      - 3.61
      - 44.27
@@ -874,70 +876,36 @@ same under the rule in use.
      - 4.26, 4.49, 4.50
      - 59.5
 
-The highest bandwidth is 5.94 MHz, 1% inside the limit, at the first point.
-Code 3 there measures 1.23 times code 2 and would give 5.12, 7.44 and 6.32
-MHz; at the other hot points it would give up to 7.4 MHz (model, on each
-run's parameters). The lock and relock cases at the first point settle in
-1.42 and 0.18 us.
+At the first point 127.875 MHz with band 4 a count slow reads 5.99 MHz and
+56.6 deg on code 1, 0.1% inside the limit, and the highest of that
+configuration's rows. Lock and relock at 125 MHz settle in 1.44 and 0.33 us.
+The last point's counts take code 0, which the lock point's place does not
+move. The detector's gain at code 2 reads 2.5 to 4.3% higher in a run that
+measures code 1 beside it (4.54 against 4.42 uA/rad at the first point on
+the same lock point), which is listed as ``detector-gain-case-order``.
 
-Over the reference range the rows' three references are not the worst. With
-every band's settled curve at the first point and at the hot crossing
-(``measure_all_curves`` of ``cobquad/block_measure.py`` on each model run's
-header and cells, moved by its whole-cell load; the hot crossing's through a
-script outside the repository, since the command's ``ff`` sets 1.89 V), the
-reference in 125 kHz steps from 121.875 to 128.125 MHz, every band the search
-may keep and every code the counts may give, swept by a script outside the
-repository as ``tests/test_logic_checks.py`` sweeps the recorded corners
-(model, 2026-12-23):
+Over the reference range, on every band's settled curve at each point
+(``make crossing-parameters``, which records them in ``cobquad/parameters/``),
+``tests/test_logic_checks.py`` holds the first three points inside 3 to
+6 MHz with every band the search may keep and every code the counts may
+give; the figures are in Loop design, section Sampling loop. The bench's
+127.875 MHz row reads band 4's curve through a point at 0.7125 V and gives
+5.99 MHz where the sweep, on the curve measured every 0.15 V, gives 5.77.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Point
-     - Cases
-     - Codes
-     - Lock points (V)
-     - Bandwidth (MHz)
-     - Least margin (deg)
-   * - ff, 125 C, 1.89 V
-     - 71
-     - 2
-     - 0.718 to 1.017
-     - 3.45 to 6.67; 15 cases over 6
-     - 54.5
-   * - ff, 125 C, 1.71 V
-     - 71
-     - 2
-     - 0.653 to 0.914
-     - 3.76 to 5.85
-     - 56.4
-
-At the first point the lock point's place on its band's curve, not the
-band's gain, sets the spread: 6.67 MHz at 127.875 MHz (band 4, 0.731 V,
-below the mid preset) and 3.45 MHz at 122.625 MHz (band 7, 1.017 V). Code 1
-would give 2.89 to 5.47 MHz, so no single code holds the whole range there,
-and the counts of the mid and high presets give the same code to both ends.
-This is listed as ``hot-high-supply-range``. The mid count's excess over the
-target, as a share x of the difference, tells where the lock point lies
-between the presets. Lowering the code by one when x is under a share x0
-holds every case of this sweep and of the recorded tt, ss and ff sweeps at
-3.18 to 5.79 MHz for x0 from 0.22 to 0.6 (model, the same script, on exact
-counts); it is not built, as it moves ss's code at 125 MHz (4.79 to 3.60 MHz)
-and needs the counted-code rows run again.
-
-The transistor loop at the first point (``loop`` bench, same day, two
-ngspice threads, 13.8 CPU min) tunes band 5 on code 2 and locks with vtune
-at 0.909 V. After the 60 deg step its phase stays within 1.02 deg over the
-last 10 cycles, the model follows the step within 6.9%, and the frequency
-pump stays silent. The bench's analog power reads 38.7 mW.
+The transistor loop (``loop`` bench, 2026-12-26, two ngspice threads) at the
+first point searches band 5 and keeps code 2 there, its lock point 0.909 V
+lying in the upper half of the span: it locks, the model follows its step
+within 6.9%, and the frequency pump stays silent. At the hot crossing it
+searches band 6, takes code 1 for its lock point at 0.780 V, locks, and the
+model follows within 6.1%; the bench's analog power reads 38.7 and 32.1 mW.
 
 ::
 
-   make hot-high-supply HOT_HIGH_OUT=/work/runs/hh1
-   signoff sim signoff/cobquad.toml model --corner ff --at temp=125 --at vdd=1.71 -j 1 --out /work/runs/hot171_fix
-   make passives PASSIVES_OUT=/work/runs/passives_fix
-   python3 -m cobquad.block_measure curves --corner ff --run /work/runs/hh2/runs/spec/model/ff_hot_high --curves /work/runs/curves/ff_hot_high.json
-   signoff sim signoff/cobquad.toml loop --corner ff --at temp=125 --at vdd=1.89 -j 2 --out /work/runs/loop_hh
-   signoff sim signoff/cobquad.toml model --corner tt --at temp=125 --at vdd=1.89 -j 1 --out /work/runs/model_tt_hot_hi
-   signoff sim signoff/cobquad.toml model --corner ss --at temp=125 --at vdd=1.89 -j 1 --out /work/runs/model_ss_hot_hi
-   signoff sim signoff/cobquad.toml model --corner tt --at temp=27 --at vdd=1.89 -j 1 --out /work/runs/model_tt_hi
+   signoff sim crossings/hot_high_supply.toml model --corner ff_hot_high -j 1 --out /work/runs/new_hothigh
+   signoff sim signoff/cobquad.toml model --corner ff --at temp=125 --at vdd=1.71 -j 1 --out /work/runs/new_hot
+   signoff sim crossings/passives.toml model --corner ss_low_passives -j 1 --out /work/runs/new_sslow
+   signoff sim signoff/cobquad.toml model --corner tt --at temp=125 --at vdd=1.89 -j 1 --out /work/runs/tt_hot_hi
+   signoff sim signoff/cobquad.toml model --corner ss --at temp=125 --at vdd=1.89 -j 1 --out /work/runs/ss_hot_hi
+   signoff sim signoff/cobquad.toml loop --corner ff --at temp=125 -j 2 --out /work/runs/loop_hothigh
+   signoff sim signoff/cobquad.toml loop --corner ff --at temp=125 --at vdd=1.71 -j 2 --out /work/runs/loop_hot
+

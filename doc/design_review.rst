@@ -1086,6 +1086,7 @@ run that covers it:
      - Fast, 125 C, 1.89 V: 25.4 counts took code 3 while the detector's
        gain ran high; 7.44 MHz.
      - Bandwidth row
-     - The sequencer stops at code 2: 4.15 to 5.94 MHz at the three
-       references; up to 6.67 MHz between them, listed.
-     - ``make hot-high-supply``
+     - Code 2 is the highest and drops to 1 for a lock point in the lower
+       half of the span between the presets: 3.54 to 5.99 MHz over the
+       reference range.
+     - ``make hot-high-supply``; ``tests/test_logic_checks.py``

@@ -675,8 +675,28 @@ Gain code 3 with fast transistors at 125 C and 1.89 V
    128.125 MHz, and the hot crossing holds 3.76 to 5.85 MHz over the whole
    reference range. At 1.89 V the range between those references still
    reaches 6.67 MHz where a lock point falls below the mid preset, and no
-   single code holds it (Range crossings, section Fast, hot and high
-   supply; listed).
+   single code holds it; the next note mends it.
+
+Gain code 2 for a lock point below the mid preset
+   After code 2 became the highest, the rows' three references held with
+   fast transistors at 125 C and 1.89 V, but between them a band kept a
+   count slow locks below the mid preset, where its curve runs steepest:
+   band 4 at 127.875 MHz locks at 0.731 V with 244 MHz/V against 160 MHz/V
+   between the presets. The model bench, with that reference searched with
+   one div64 edge more, read 6.93 MHz on code 2 (run of 2026-12-26 on the
+   earlier rule, in a copy of the tree), and over the range every band's
+   curve gave up to 6.86 MHz, 22 of 71 cases over 6 (model). The two counts
+   read the mean slope between the presets, not the slope at the lock
+   point, but the mid count's excess over 2048 tells where the lock point
+   lies. Code 2 now drops to 1 when the two counts add up to under 4096, a
+   lock point in the lower half of the span: 5.99 MHz at that case and 3.54
+   to 5.77 MHz over the range there, and every recorded corner and crossing
+   but the two listed ones holds 3.19 to 5.77 MHz. Shares from 0.4 to 0.7
+   of the span hold every recorded set; half is the logic's plainest test
+   and sits near the middle. Lowering codes 1 and 0 too took ss to code 0
+   at 125 MHz and its least bandwidth to 3.34 MHz for nothing; dropping
+   code 2 to 0 below the mid preset gave 5.56 MHz at most but 3.23 MHz at
+   least with low passives (model, on the same curves).
 
 Drawn detector and I/Q trim
 ---------------------------

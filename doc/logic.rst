@@ -179,7 +179,8 @@ preset and must reach 256, and when every trial keeps it and band 15 still
 counts over 256, band 15 is counted once more at the high preset and must
 count 256 or less there; a miss at either end is ``ref_fail``. The chosen
 band is then counted over 4096 reference cycles at the mid and at the high
-preset (1.05 V), either side of every lock point. The difference of the two
+preset (1.05 V), around the lock point (a band kept a count slow locks a
+little below the mid preset). The difference of the two
 counts is 64 times the frequency change over the reference frequency, so at
 125 MHz a gain of 195 MHz/V over the 0.3 V between the presets gives 29.95
 counts. The gain code is the one whose scale (0.64, 0.82, 1.0) brings the
@@ -193,17 +194,25 @@ measured gain nearest 195 MHz/V:
      - 33 to 41
      - 42 and more
    * - Gain code
-     - 2
+     - 2, or 1 when the lock point lies low
      - 1
      - 0
 
-The sequencer never chooses code 3 (1.18), which only manual mode sets.
-Differences under 28 come from a hot tank at full swing (fast transistors or
-low passives at 125 C), whose curve flattens above the lock point while the
-detector's gain is high. At the worst such point code 2 gives 4.15 to
-5.94 MHz at 121.875, 125 and 128.125 MHz, where code 3 gave up to 7.44 MHz;
-between those references it still reaches 6.67 MHz, listed (Range crossings,
-section Fast, hot and high supply).
+The bands fall as vtune rises, so the mid count's excess over 2048 is the
+lock point's distance above the mid preset, in counts. Code 2 drops to 1 when
+that excess is under half the difference, that is when the two counts add up
+to under 4096: the lock point then lies in the lower half of the span between
+the presets or below the mid preset, where a band's curve runs steeper than
+the mean slope the two counts read. The difference under 33 that takes code
+2 comes from a hot tank at full swing, where the detector's gain is also at
+its highest, and there the lower lock points run up to 1.5 times the mean
+slope (band 4 at 0.731 V with fast transistors at 125 C and 1.89 V: 244 MHz/V
+against 160 MHz/V between the presets). Codes 1 and 0 keep wherever the lock
+point lies.
+
+The sequencer never chooses code 3 (1.18), which only manual mode sets:
+differences under 28 come from a hot tank, whose curve flattens above the
+lock point while the detector's gain is high.
 
 ``cobquad/band_search.py`` holds this rule once in Python, with each count
 read as the integer below or above its exact value: the vco bench's window

@@ -52,43 +52,76 @@ sits near 2.4 MHz for a bandwidth near 4.2 MHz.
      - centres the bandwidth over corners and references
    * - Gain code
      - scale nearest 195 MHz/V over the band's measured gain, 0.64 to 1.0
-     - the gain is counted at the mid and high presets, 0.75 and 1.05 V at 1.8 V, either side of every lock point; 1.18 is left out, as the counts fall under its edge only on a hot tank at full swing, where the detector's gain is high too
+     - the gain is counted at the mid and high presets, 0.75 and 1.05 V at 1.8 V, around the lock point; 1.0 becomes 0.82 for a lock point in the lower half of the span, where the curve runs steeper than the counts read; 1.18 is left out, as the counts fall under its edge only on a hot tank at full swing, where the detector's gain is high too
 
 The band search holds vtune at the mid preset and the lock point then lies
-within about one band step of it, 0.66 to 0.92 V over the corners and the
-reference range, on the steep part of every band's S-shaped curve (a count
-read one high can keep a band up to 0.4% slow, whose lock falls below the
-preset). The gain code reads the band's gain between the mid and high
-presets. On each corner's recorded parameters (``cobquad/parameters/``, model
-bench runs of 2026-12-22 on the schematic, detector extracted) the linear loop, with the
-reference in 125 kHz steps from 121.875 to 128.125 MHz, every band the search
-may keep with each count read as the integer below or above, and every gain
-code within two counts, gives (model; ``tests/test_logic_checks.py`` keeps
-it):
+within about one band step of it, 0.65 to 1.02 V over the corners, the
+crossings and the reference range, on the steep part of every band's S-shaped
+curve (a count read one high can keep a band up to 0.4% slow, whose lock falls
+below the preset). The gain code reads the band's gain between the mid and
+high presets, and where it would take code 2 it takes 1 for a lock point in
+the lower half of that span (Sequencer logic, section Steps). On each point's
+recorded parameters (``cobquad/parameters/``; the corners from model bench
+runs of 2026-12-23, the crossings from runs of 2026-12-26, each with every
+band's settled curve; schematic, detector extracted) the linear loop, with
+the reference in 125 kHz steps from 121.875 to 128.125 MHz, every band the
+search may keep with each count read as the integer below or above, and every
+gain code of counts within two counts of their exact values, gives (model;
+``tests/test_logic_checks.py`` keeps it, 2026-12-26):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Point
      - Gain codes
      - Lock point (V)
      - Bandwidth (MHz)
      - Phase margin (deg)
    * - tt
      - 0, 1
-     - 0.694 to 0.907
-     - 3.51 to 4.74
+     - 0.695 to 0.909
+     - 3.50 to 5.56
      - 59.0 to 60.2
    * - ss
      - 1, 2
-     - 0.659 to 0.912
-     - 3.69 to 5.82
-     - 60.4 to 61.9
+     - 0.664 to 0.905
+     - 3.59 to 5.51
+     - 59.4 to 60.7
    * - ff
      - 0
-     - 0.730 to 0.928
-     - 3.21 to 5.35
-     - 54.1 to 58.4
+     - 0.729 to 0.921
+     - 3.19 to 5.28
+     - 54.2 to 58.7
+   * - ff, 125 C, 1.89 V
+     - 1, 2
+     - 0.716 to 1.017
+     - 3.54 to 5.77
+     - 54.7 to 56.7
+   * - ff, 125 C, 1.71 V (hot crossing)
+     - 1, 2
+     - 0.653 to 0.914
+     - 3.91 to 5.50
+     - 56.7 to 58.1
+   * - ss, low passives
+     - 1, 2
+     - 0.645 to 0.907
+     - 4.00 to 5.53
+     - 55.2 to 56.7
+   * - ff, high passives
+     - 0
+     - 0.739 to 0.948
+     - 3.12 to 6.72, 11 of 65 cases over 6 (listed)
+     - 61.0 to 63.1
+   * - ss, -40 C (cold crossing)
+     - 0
+     - 0.761 to 0.914 where placed
+     - 2.62 to 4.80 (listed)
+     - 60.8 to 63.3
+
+At the cold crossing bands 4 to 6 meet the target twice inside the tuning
+window at 19 of the 51 references, where their curves fold, and the sweep
+places no lock point there; both listed points are expected failures of the
+test (``reference-range-cold``, ``reference-range-high-passives``).
 
 A mean gain from 0.6 to 1.2 V, the first rule, read 1.2 times too little at
 ff (8.2 MHz there), and a secant from 0.9 to 1.2 V with the search at 0.9 V

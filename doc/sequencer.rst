@@ -27,10 +27,11 @@ presets are taps of a resistor ladder at 4/12, 5/12 and 7/12 of the supply,
      - Binary search over 16 bands at the mid preset, counting logic cycles
        in a window of 512 reference cycles (256 counts at 4 GHz, 0.4% a
        count). The chosen band is then counted at the mid and high presets
-       over 4096 reference cycles each, either side of every lock point.
+       over 4096 reference cycles each, around the lock point.
        The 2-bit pump gain takes the scale (0.64, 0.82 or 1.0) that brings
-       the band's gain measured this way nearest 195 MHz/V; 1.18 is left to
-       manual mode. A count
+       the band's gain measured this way nearest 195 MHz/V, and 0.82 in place
+       of 1.0 when the two counts add up to under 4096 (the lock point in the
+       lower half of the span); 1.18 is left to manual mode. A count
        at another preset than the one held before it, and the start of step
        3, wait until the hold pins have stood for 512 logic cycles (8.2 us).
    * - 3

@@ -158,17 +158,23 @@ module sequencer (
   assign trim_sum   = {1'b0, trim_first[7:1]} + {1'b0, trim_next[7:1]} + 8'd1;
 
   // gain code whose scale brings |Kvco| x scale nearest 195 MHz/V. Counts over
-  // 4096 reference cycles are 64 f / f_ref, so 195 MHz/V across the 0.3 V
-  // between the mid and high presets is 29.95 counts at 125 MHz. The nearest
-  // scale changes at a difference of 32.9 and 41.0 counts.
+  // 4096 reference cycles are 64 f / f_ref, 2048 at lock, so 195 MHz/V across
+  // the 0.3 V between the mid and high presets is 29.95 counts at 125 MHz. The
+  // nearest scale changes at a difference of 32.9 and 41.0 counts.
   // Stop at code 2: differences under 28 come from a hot tank at full swing,
   // whose curve flattens above the lock point while the detector's gain is
   // high, and 1.18 takes the loop past 6 MHz there. Code 3 is left to manual
   // mode.
+  // Drop code 2 to 1 when the lock point lies under halfway from the mid preset
+  // to the high one: the curve runs steeper there than the two counts read. The
+  // bands fall as vtune rises, so the mid count's excess over the target is the
+  // lock point's distance towards the high preset.
   function automatic logic [1:0] gain_for(input logic [11:0] mid, input logic [11:0] high);
-    logic [11:0] delta;
-    delta = mid >= high ? mid - high : high - mid;
-    if (delta <= 12'd32) return 2'd2;
+    logic [11:0]        delta;
+    logic signed [13:0] excess;
+    delta  = mid >= high ? mid - high : high - mid;
+    excess = $signed({2'b00, mid}) - 14'sd2048;
+    if (delta <= 12'd32) return 2 * excess < $signed({2'b00, delta}) ? 2'd1 : 2'd2;
     if (delta <= 12'd41) return 2'd1;
     return 2'd0;
   endfunction

@@ -153,15 +153,35 @@ def test_trials_and_gain_counts_at_the_supply_presets():
     assert (at_a, at_b) == pytest.approx((mid, high))
     # 250 MHz/V over 0.285 V is 36.5 counts at 125 MHz: code 1
     assert count_mid - count_high == pytest.approx(36.5, abs=1)
-    assert found.gain == gain_code_for(count_mid - count_high) == 1
+    assert found.gain == gain_code_for(count_mid, count_high) == 1
 
 
 def test_gain_code_edges_and_its_highest_code():
-    # whole differences: 42 and more take 0, 33 to 41 take 1, anything less takes 2
+    # lock three quarters of the way to the high preset: whole differences of 42 and
+    # more take 0, 33 to 41 take 1, anything less takes 2
+    def code(difference):
+        mid = 2048 + 0.75 * difference
+        return gain_code_for(mid, mid - difference)
+
     differences = (0, 20, 27, 28, 32, 33, 41, 42, 80)
-    assert [gain_code_for(count) for count in differences] == [2, 2, 2, 2, 2, 1, 1, 0, 0]
-    assert gain_code_for(32.4) == 2 and gain_code_for(32.6) == 1
-    assert gain_code_for(41.4) == 1 and gain_code_for(41.6) == 0
+    assert [code(count) for count in differences] == [2, 2, 2, 2, 2, 1, 1, 0, 0]
+    assert code(32.4) == 2 and code(32.6) == 1
+    assert code(41.4) == 1 and code(41.6) == 0
+
+
+def test_gain_code_two_drops_to_one_when_the_lock_lies_low():
+    # 30 counts between the presets, halfway 15 counts past the mid preset
+    assert gain_code_for(2048 + 16, 2048 + 16 - 30) == 2
+    assert gain_code_for(2048 + 15, 2048 + 15 - 30) == 2
+    assert gain_code_for(2048 + 14, 2048 + 14 - 30) == 1
+    # a lock point below the mid preset
+    assert gain_code_for(2048 - 3, 2048 - 33 + 3) == 1
+    # the excess over the target alone places the lock point, whichever count is higher
+    assert gain_code_for(2048 + 16, 2048 + 16 + 30) == 2
+    assert gain_code_for(2048 + 14, 2048 + 14 + 30) == 1
+    # codes 1 and 0 stay wherever the lock point lies
+    assert gain_code_for(2048 - 5, 2048 - 5 - 36) == 1
+    assert gain_code_for(2048 - 5, 2048 - 5 - 45) == 0
 
 
 def test_gain_rule_equals_the_rtl(tmp_path):
@@ -176,9 +196,14 @@ def test_gain_rule_equals_the_rtl(tmp_path):
                            text=True).stdout.splitlines()
     assert "done" in lines
     rows = [[int(word) for word in line.split()[1:]] for line in lines if line.startswith("gain ")]
-    assert [row[0] for row in rows] == list(range(81))
-    for difference, mid_above, mid_below in rows:
-        assert mid_above == mid_below == gain_code_for(difference), difference
+    assert [(row[0], row[1]) for row in rows] == [
+        (difference, excess) for difference in range(81) for excess in range(-24, 57)]
+    for difference, excess, below, above in rows:
+        mid = 2048 + excess
+        assert below == gain_code_for(mid, mid - difference), (difference, excess)
+        assert above == gain_code_for(mid, mid + difference), (difference, excess)
+    # both halves of the rule are reached: code 2 kept and code 2 dropped to 1
+    assert {row[2] for row in rows if row[0] <= 32} == {1, 2}
 
 
 def test_gain_codes_from_the_readings_and_a_slack():
@@ -219,8 +244,9 @@ def test_search_ends_at_band_0_out_of_reach():
 def test_end_bands_in_reach():
     at_search = [4.3e9 - 40e6 * band for band in range(16)]
     # band 0 runs 4.30 GHz: a hair fast counts 256, 0.2% slow counts 255
+    # (a band that does not tune leaves the gain code to how its counts read)
     found = band_search.outcomes(flat(at_search), 4.299e9 / 32, PRESETS)
-    assert [(outcome.band, outcome.ref_fail) for outcome in found] == [(0, False)]
+    assert {(outcome.band, outcome.ref_fail) for outcome in found} == {(0, False)}
     assert band_search.outcomes(flat(at_search), 4.31e9 / 32, PRESETS)[0].ref_fail
     # band 15 runs 3.70 GHz, here at every level: exactly 32 times the reference counts 256
     found = band_search.outcomes(flat(at_search), 3.7e9 / 32, PRESETS)

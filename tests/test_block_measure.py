@@ -238,6 +238,20 @@ def test_search_steps_try_each_step_once_for_every_search():
     assert set(frequencies) == set(flat)
 
 
+def test_search_with_an_extra_edge_keeps_a_band_a_count_slow():
+    # band 7 runs 3.998 GHz, 255.9 counts at 125 MHz: kept only when each window
+    # catches one edge more
+    assert bm.search_target(125e6) == 4.0e9
+    assert bm.search_target(125e6, extra_edge=True) == pytest.approx(4.0e9 * 255 / 256)
+    [(code, _)], _ = bm.search_steps([bm.search_target(125e6)], table_measure())
+    assert code == 6
+    [(code, _)], _ = bm.search_steps([bm.search_target(125e6, extra_edge=True)], table_measure())
+    assert code == 7
+    # at 125.5 MHz band 7 reads 254.9 counts: the edge more does not reach 256
+    [(code, _)], _ = bm.search_steps([bm.search_target(125.5e6, extra_edge=True)], table_measure())
+    assert code == 6
+
+
 def test_search_steps_fail_on_a_band_left_out():
     with pytest.raises(WaveformError):
         bm.search_steps([4.0e9], lambda bands: {})
@@ -290,7 +304,7 @@ def test_choose_reads_lock_point_and_gain_code_from_the_curve():
     # 0.9 to 1.2 V: -300 MHz/V less 100 MHz/V^2 x 0.3 V
     assert choice.preset_kvco_hz_per_v == pytest.approx(-330e6, rel=1e-9)
     # 99 MHz over the two presets is 50.7 counts at 125 MHz: code 0
-    assert choice.gain_code == gain_code_for(50.688) == 0
+    assert choice.gain_code == 0
     shallow = bm.choose(125e6, [[v, 0.4 * f + 2.4e9] for v, f in curve], 6, [], (0.6, 0.9, 1.2))
     assert shallow.preset_kvco_hz_per_v == pytest.approx(-132e6, rel=1e-9)
     # 39.6 MHz is 20.3 counts: code 2, the highest chosen
@@ -307,7 +321,7 @@ def test_end_estimate_keeps_clear_of_the_presets():
 
 
 def test_end_segments_climb_from_a_cold_start():
-    segments = bm.end_segments(10, 0.975, (0.6, 0.9, 1.2))
+    segments = bm.end_segments(10, (0.975,), (0.6, 0.9, 1.2))
     assert [(s.band, s.vtune) for s in segments] == [(10, 0.6), (10, 0.9), (10, 0.975), (10, 1.2)]
     assert segments[0].hold == bm.COLD_START
     assert all(s.hold == bm.LEVEL_HOLD for s in segments[1:])
@@ -321,7 +335,7 @@ def test_oscillator_deck_gives_each_schedule_its_own_oscillator():
             return "* preamble"
 
     text = bm.oscillator_deck(Deck(), [[bm.Segment(8, 0.9, 12e-9)],
-                                      bm.end_segments(3, 0.8, (0.6, 0.9, 1.2))], "x.txt")
+                                      bm.end_segments(3, (0.8,), (0.6, 0.9, 1.2))], "x.txt")
     assert text.count(" qvco\n") == 2
     # eight trim pins at the code before trim, 128
     assert "Vo1_t7 o1_t7 0 1.8" in text and "Vo1_t6 o1_t6 0 0" in text
@@ -330,7 +344,7 @@ def test_oscillator_deck_gives_each_schedule_its_own_oscillator():
     assert "Vo0_tune o0_vtune 0 pwl(" in text and "Vo1_tune o1_vtune 0 pwl(" in text
     assert "wrdata x.txt o0_tank o0_common o0_gate o0_itune o1_tank o1_common o1_gate o1_itune" in text
     # the longer schedule sets the run's length
-    _, stop = bm.segment_starts(bm.end_segments(3, 0.8, (0.6, 0.9, 1.2)))
+    _, stop = bm.segment_starts(bm.end_segments(3, (0.8,), (0.6, 0.9, 1.2)))
     assert f"tran {bm.TIME_STEP} {stop:.7e} 0 {bm.TIME_STEP}" in text
 
 
@@ -874,6 +888,23 @@ def test_record_rejects_a_corner_without_a_trim_step(tmp_path):
     curves = {band: [[0.3, 4.3e9], [1.5, 4.0e9]] for band in range(16)}
     with pytest.raises(SimulationError):
         bm.record(run, curves, "hot", "make model-parameters", "2026-12-22")
+    with pytest.raises(SimulationError):
+        bm.record(run, curves, "hot", "make model-parameters", "2026-12-22", process="sf")
+
+
+def test_record_takes_a_crossings_trim_step_from_its_process(tmp_path):
+    from cobquad.loop_parameters import LoopParameters
+
+    curves = {band: [[0.3, 4.3e9], [1.5, 4.0e9]] for band in range(16)}
+    steps = {}
+    for process in ("ss", "ff"):
+        run = tmp_path / f"{process}_hot.json"
+        run.write_text(parameters_json("hot"))
+        text = bm.record(run, curves, "hot", "make crossing-parameters", "2026-12-26", process)
+        recorded = LoopParameters.from_json(text)
+        assert recorded.corner == "hot"
+        steps[process] = recorded.iq_trim_step_deg
+    assert steps == {"ss": 0.42, "ff": 0.28}
 
 
 def test_record_rejects_a_missing_band_and_another_corner(tmp_path):
@@ -889,12 +920,12 @@ def test_record_rejects_a_missing_band_and_another_corner(tmp_path):
         bm.record(tmp_path / "missing.json", curves, "tt", "make model-parameters", "2026-12-20")
 
 
-def tuning_with(band, frequency, high=None):
+def tuning_with(band, frequency, high=None, extra_edge=()):
     # a curve falling 40 MHz from the mid preset to the high one, unless given
     high = frequency - 40e6 if high is None else high
     curves = {band: [[0.6, frequency + 20e6], [0.75, frequency], [1.05, high]]}
     return bm.Tuning({band: frequency}, [], curves, 0.2e-9, 1.9e-12, 1.1, 1.1, {},
-                     {125e6: (band, [])}, (0.6, 0.75, 1.05))
+                     {125e6: (band, [])}, (0.6, 0.75, 1.05), extra_edge)
 
 
 @pytest.mark.parametrize("band, frequency, failed", [
@@ -903,6 +934,13 @@ def tuning_with(band, frequency, high=None):
 ])
 def test_reference_fail_only_on_an_outer_band_on_the_wrong_side(band, frequency, failed):
     assert tuning_with(band, frequency).reference_fail(125e6) == failed
+
+
+def test_reference_fail_with_an_extra_edge_passes_band_0_a_count_slow():
+    # band 0 at 3.998 GHz reads 255.9 counts at 125 MHz, 256 with the edge more
+    assert tuning_with(0, 3.998e9).reference_fail(125e6)
+    assert not tuning_with(0, 3.998e9, extra_edge=(125e6,)).reference_fail(125e6)
+    assert tuning_with(0, 3.98e9, extra_edge=(125e6,)).reference_fail(125e6)
 
 
 def test_reference_fail_counts_band_15_again_at_the_high_preset():
@@ -945,6 +983,19 @@ def test_worst_times_takes_the_worst_in_either_order_and_counts_a_miss_as_the_ru
     settled, flag, failures = bench.worst_times(run, ["a", "c", "b"], 65e-6)
     assert (settled, flag) == (65e-6, 65e-6)
     assert failures == {"c": "phase not settled"}
+
+
+def test_extra_edge_reference_from_the_corner(monkeypatch):
+    bench = model_bench()
+    monkeypatch.delenv("SIGNOFF_EXTRA_EDGE_REFERENCE_KHZ", raising=False)
+    assert bench.extra_edge_references() == ()
+    monkeypatch.setenv("SIGNOFF_EXTRA_EDGE_REFERENCE_KHZ", "127875")
+    assert bench.extra_edge_references() == (127.875e6,)
+    # garbled, one of the three references already searched, or no reference at all
+    for text in ("127.875 MHz", "125000", "12787.5", "1278750"):
+        monkeypatch.setenv("SIGNOFF_EXTRA_EDGE_REFERENCE_KHZ", text)
+        with pytest.raises(SimulationError):
+            bench.extra_edge_references()
 
 
 def test_lock_errors_keep_inside_the_band_reach():

@@ -16,7 +16,8 @@ from checks import (  # noqa: E402
     expected_trims, first_span, first_time, flag_level, judge, level_share, listed_misses,
     locked_levels, trim_then_lock,
     logic_step3_end,
-    mean_frequency, model_step3_cycles, rate_ratio, reset_unknowns, sequence, spans,
+    mean_frequency, model_step3_cycles, rate_ratio, reference_range_cases, reset_unknowns,
+    sequence, spans,
     step3_levels, step3_timing, tally,
 )
 from cobquad.iq_search import CODE_BEFORE_TRIM, two_pass_search  # noqa: E402
@@ -403,18 +404,31 @@ def test_expected_bands_on_the_recorded_ff_curves():
     assert expected_bands(curves, 125e6, presets) == {11}
 
 
-def linear_curves(kvco):
-    return {band: [[0.6, 4.0e9 - kvco * 0.3], [1.2, 4.0e9 + kvco * 0.3]] for band in range(16)}
+def linear_curves(kvco, lock=0.975):
+    """Every band straight through 4 GHz at lock, by default three quarters of the way
+    from the mid preset to the high one."""
+    return {band: [[0.6, 4.0e9 + kvco * (0.6 - lock)], [1.2, 4.0e9 + kvco * (1.2 - lock)]]
+            for band in range(16)}
 
 
 # 195 MHz/V over 0.3 V is 29.95 counts at 125 MHz; the code changes at 32.5 and 41.5
 # counts, that is 212 and 270 MHz/V, and stops at 2
 @pytest.mark.parametrize("kvco, code", [(-320e6, 0), (-240e6, 1), (-195e6, 2), (-150e6, 2)])
 def test_expected_gains_from_the_counts_at_the_presets(kvco, code):
-    for curves in (linear_curves(kvco), linear_curves(-kvco)):
-        gains = expected_gains(curves, 4, 125e6)
-        assert code in gains
-        assert len(gains) <= 2
+    gains = expected_gains(linear_curves(kvco), 4, 125e6)
+    assert code in gains
+    assert len(gains) <= 2
+
+
+def test_expected_gains_drop_code_2_for_a_lock_point_low_between_the_presets():
+    # 195 MHz/V, 29.95 counts: the lock point 0.12 V past the mid preset (12 counts over
+    # the target) takes code 1, 0.18 V past it (18 counts) code 2, two counts of slack
+    # either way
+    assert expected_gains(linear_curves(-195e6, lock=0.87), 4, 125e6) == {1}
+    assert expected_gains(linear_curves(-195e6, lock=0.93), 4, 125e6) == {2}
+    assert expected_gains(linear_curves(-195e6, lock=0.7), 4, 125e6) == {1}
+    # codes 1 and 0 keep wherever the lock point lies
+    assert expected_gains(linear_curves(-240e6, lock=0.7), 4, 125e6) == {1}
 
 
 def test_expected_gains_aim_at_195_not_265():
@@ -662,30 +676,37 @@ def test_judge_refuses_a_listed_check_no_case_names():
         judge([], [], [], {"z.nine": "known"}, ["a.one"])
 
 
-# the recorded corners over the reference range, every band and code the logic may reach
+# the recorded corners and crossings over the reference range, every band and code the
+# logic may reach; a point that misses is a listed miss in signoff/pending
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+RANGE_MISSES = {
+    "ss_cold": "reference-range-cold",
+    "ff_high_passives": "reference-range-high-passives",
+}
+
+
+def test_range_misses_are_listed_in_pending():
+    pending = (ROOT / "signoff" / "pending").read_text()
+    keys = {line.split()[0] for line in pending.splitlines() if line.strip()}
+    assert set(RANGE_MISSES.values()) <= keys
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(name, marks=pytest.mark.xfail(
+        name in RANGE_MISSES, strict=True, reason=f"listed miss: {RANGE_MISSES.get(name)}"))
+    for name in ("tt", "ss", "ff", "ff_hot_high", "ff_hot", "ss_cold", "ss_low_passives",
+                 "ff_high_passives")])
 def test_recorded_corners_hold_the_bandwidth_over_the_reference_range(corner):
-    """Each corner's recorded parameters, the reference in 125 kHz steps, every band the
+    """Each point's recorded parameters, the reference in 125 kHz steps, every band the
     search may keep (each count read as the integer below or above) and every gain code
     within two counts: the linear loop stays inside 3 to 6 MHz with 45 deg of margin."""
-    from cobquad.acquisition import voltage_for
-    from cobquad.loop_model import LinearLoop
     from cobquad.loop_parameters import LoopParameters
 
-    parameters = LoopParameters.for_corner(corner)
-    curves, presets = parameters.tuning_curves, parameters.preset_v
-    cases = []
-    for step in range(51):
-        reference = 121.875e6 + 125e3 * step
-        for band in expected_bands(curves, reference, presets):
-            vtune = voltage_for(parameters, band, 32 * reference)
-            for code in expected_gains(curves, band, reference, presets):
-                loop = LinearLoop(parameters, band, vtune, code, reference_hz=reference)
-                cases.append((loop.bandwidth_hz(), loop.phase_margin_deg(), reference, band, code))
-    assert len(cases) >= 51
-    low, high = min(cases), max(cases)
-    assert low[0] >= 3e6, low
-    assert high[0] <= 6e6, high
-    assert min(case[1] for case in cases) >= 45.0
+    cases = reference_range_cases(LoopParameters.for_corner(corner))
+    assert len({case.reference_hz for case in cases}) == 51
+    low = min(cases, key=lambda case: case.bandwidth_hz)
+    high = max(cases, key=lambda case: case.bandwidth_hz)
+    assert low.bandwidth_hz >= 3e6, low
+    assert high.bandwidth_hz <= 6e6, high
+    assert min(case.margin_deg for case in cases) >= 45.0
 

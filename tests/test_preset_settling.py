@@ -11,7 +11,7 @@ import pytest
 from cobquad import preset_settling as ps
 from cobquad.block_measure import Choice
 from cobquad.decks import SimulationError
-from cobquad.loop_parameters import GAIN_WINDOW, gain_code_for
+from cobquad.loop_parameters import GAIN_TARGET_COUNT, GAIN_WINDOW, gain_code_for
 from cobquad.waveform import WaveformError
 
 REFERENCE = 125e6
@@ -115,8 +115,26 @@ def test_settled_vtune_counts_as_the_settled_curve():
     result = ps.counted(table, times, stages, CURVE, 5, REFERENCE, LEVELS)
     assert result.settled_difference == pytest.approx(SETTLED_COUNTS, rel=1e-6)
     assert result.difference == pytest.approx(SETTLED_COUNTS, rel=1e-3)
-    assert result.code == result.settled_code == gain_code_for(SETTLED_COUNTS) == 0
+    # the lock point at the mid preset: 2048 counts there
+    assert result.settled_count_mid == pytest.approx(GAIN_TARGET_COUNT, rel=1e-9)
+    assert result.count_mid == pytest.approx(GAIN_TARGET_COUNT, abs=0.05)
+    assert result.code == result.settled_code == gain_code_for(
+        GAIN_TARGET_COUNT, GAIN_TARGET_COUNT - SETTLED_COUNTS) == 0
     assert abs(result.high_short_v) < 1e-4
+
+
+def test_a_gentle_band_locking_low_takes_code_1():
+    stages = ps.gain_schedule(REFERENCE)
+    table, times, _ = run_table(stages, tau=10e-9)
+    # -200 MHz/V: 60 MHz over the presets, 30.7 counts, code 2 from the difference alone
+    for lock, code in ((0.75, 1), (0.85, 1), (0.95, 2)):
+        curve = [[v, 4.0e9 - 200e6 * (v - lock)] for v, _ in CURVE]
+        result = ps.counted(table, times, stages, curve, 5, REFERENCE, LEVELS)
+        assert result.settled_difference == pytest.approx(30.72, abs=0.01)
+        # the mid count runs over 2048 by the lock point's distance above the mid preset
+        assert result.settled_count_mid - GAIN_TARGET_COUNT == pytest.approx(
+            GAIN_WINDOW / 64 * 200e6 * (lock - 0.75) / REFERENCE, abs=1e-6)
+        assert result.code == result.settled_code == code, lock
 
 
 def test_a_slow_preset_reads_short_by_its_mean_shortfall():

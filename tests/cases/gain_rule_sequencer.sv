@@ -1,6 +1,6 @@
 // Sequencer's gain rule alone: prints the code that gain_for gives for every
-// count difference from 0 to 80, with the mid count both above and below the
-// high one.
+// count difference from 0 to 80 and every mid count from 24 under the target
+// to 56 over it, with the high count below the mid one and above it.
 `timescale 1ns / 1ps
 
 module gain_rule_sequencer;
@@ -10,9 +10,11 @@ module gain_rule_sequencer;
 
   initial begin
     for (int difference = 0; difference <= 80; difference++) begin
-      $display("gain %0d %0d %0d", difference,
-               dut.gain_for(12'd2048, 12'd2048 - 12'(difference)),
-               dut.gain_for(12'd2048, 12'd2048 + 12'(difference)));
+      for (int excess = -24; excess <= 56; excess++) begin
+        $display("gain %0d %0d %0d %0d", difference, excess,
+                 dut.gain_for(12'(2048 + excess), 12'(2048 + excess - difference)),
+                 dut.gain_for(12'(2048 + excess), 12'(2048 + excess + difference)));
+      end
     end
     $display("done");
     $finish;

@@ -290,10 +290,10 @@ def band_count(curves, band, reference_hz, volts=PRESETS_V[1], window=512):
     return curve_frequency(curves[band], volts) / 64 * window / reference_hz
 
 
-# the gain's expectations take every whole count difference within two counts of the exact
-# one, as this bench always has: the readings alone reach less than two counts either way, and
-# the logic's plant reads the recorded curves as a PCHIP where these checks read them straight
-# between the recorded levels, up to 2 MHz apart at the ss and ff presets (one long count)
+# the gain's expectations take every whole count within two counts of each exact one: the
+# readings alone reach less than one count either way, and the logic's plant reads the
+# recorded curves as a PCHIP where these checks read them straight between the recorded
+# levels, up to 2 MHz apart at the ss and ff presets (one long count)
 GAIN_SLACK_COUNTS = 2
 
 
@@ -340,12 +340,46 @@ def beyond_reach(curves, reference_hz, presets=PRESETS_V):
 
 def expected_gains(curves, band, reference_hz, presets=PRESETS_V):
     """Gain codes that the band's counts at the mid and high presets may give, each read as
-    the integer below or above, and every difference within GAIN_SLACK_COUNTS of the exact one."""
+    the integer below or above, or as any whole count within GAIN_SLACK_COUNTS of its exact
+    value."""
     try:
         return band_search.gain_codes(curve_reader(curves), band, reference_hz, presets,
                                       GAIN_SLACK_COUNTS)
     except band_search.SearchError as error:
         raise BenchError(f"gain counts: {error}") from None
+
+
+@dataclass(frozen=True)
+class RangeCase:
+    """The linear loop at one reference, band and gain code that the logic may reach."""
+
+    bandwidth_hz: float
+    margin_deg: float
+    reference_hz: float
+    band: int
+    code: int
+    vtune: float
+
+
+def reference_range_cases(parameters, steps=51):
+    """The linear loop over the reference range in equal steps, from 121.875 to
+    128.125 MHz, at every band the search may keep and every gain code its counts may
+    give, on a parameter set's curves and presets. A band that meets the target more
+    than once inside the tuning window raises."""
+    from cobquad.acquisition import voltage_for
+    from cobquad.loop_model import LinearLoop
+
+    curves, presets = parameters.tuning_curves, parameters.preset_v
+    cases = []
+    for step in range(steps):
+        reference = 121.875e6 + 6.25e6 * step / (steps - 1)
+        for band in sorted(expected_bands(curves, reference, presets)):
+            vtune = voltage_for(parameters, band, 32 * reference)
+            for code in sorted(expected_gains(curves, band, reference, presets)):
+                loop = LinearLoop(parameters, band, vtune, code, reference_hz=reference)
+                cases.append(RangeCase(loop.bandwidth_hz(), loop.phase_margin_deg(), reference,
+                                       band, code, vtune))
+    return cases
 
 
 @dataclass(frozen=True)
