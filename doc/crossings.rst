@@ -908,4 +908,5 @@ model follows within 6.1%; the bench's analog power reads 38.7 and 32.1 mW.
    signoff sim signoff/cobquad.toml model --corner ss --at temp=125 --at vdd=1.89 -j 1 --out /work/runs/ss_hot_hi
    signoff sim signoff/cobquad.toml loop --corner ff --at temp=125 -j 2 --out /work/runs/loop_hothigh
    signoff sim signoff/cobquad.toml loop --corner ff --at temp=125 --at vdd=1.71 -j 2 --out /work/runs/loop_hot
+   make crossing-parameters
 

@@ -81,10 +81,10 @@ supply and temperature range that the corners leave out, from the same run:
 
 | Row | Limit | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | Source, bench |
 |---|---|---|---|---|
-| Phase-loop bandwidth (MHz) | 3 to 6 | 4.46 | 5.41 | model, `model` |
+| Phase-loop bandwidth (MHz) | 3 to 6 | 4.46 | 4.83 | model, `model` |
 | Phase margin (deg) | at least 45 | 63.3 | 58.0 | model, `model` |
 | Lock time (us) | at most 2 | 1.51 | 1.39 | model, `model` |
-| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.53 / 3.42 | 4.38 / 5.76 | model, `model` (hot crossing's 121.875 MHz from the sixteenth run) |
+| Bandwidth at 121.875 / 128.125 MHz (MHz) | 3 to 6 | 3.53 / 3.42 | 3.94 / 5.13 | model, `model` |
 | References whose counted gain code is not the settled counts' | 0 | 0 | 0 | schematic counts on the settling preset, `model` |
 
 Every row built so far is met at tt, ss and ff and at both crossings. The
@@ -105,7 +105,7 @@ model bench moves its tuning curves by a probe of the whole cell, which runs
 1863 to 1990 ppm slower than the oscillator block at the same vtune. The
 pump pulse is an RC time (1020, 1175 and 902 ps at tt, ss and ff, 1116 and
 1082 ps at the cold and hot crossings, `pulser` bench), so the bandwidth
-holds at 4.34 to 5.41 MHz at all five points; the bias-timed pulse gave
+holds at 4.34 to 4.83 MHz at all five points; the bias-timed pulse gave
 2.25 MHz at the hot crossing. With the kit's passives against the
 transistors (`make passives`) the model meets every loop row: 4.47 and
 5.69 MHz (Range crossings, section Preset settling). With fast transistors
@@ -167,7 +167,7 @@ judged over the last 10.
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
 layout`, then `signoff run` on both configurations at once with their
 planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; the fourteenth and fifteenth ran on the same circuits and gave the same I/Q figures, and the sixteenth and seventeenth, whose sequencer stops at gain code 2, gave the same figures but one: at the hot crossing the bandwidth at 121.875 MHz reads 4.38 MHz on code 2 (5.58 on code 3 before). Their costs on 8 cores, the first eleven on one machine, the twelfth and thirteenth on a slower one (a 2.0 GHz virtual EPYC), the fourteenth to seventeenth on an 8-core virtual EPYC whose clock was not read:
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; the fourteenth and fifteenth ran on the same circuits and gave the same I/Q figures, and the sixteenth to eighteenth gave the same figures at tt, ss, ff and the cold crossing; the hot crossing's column is the eighteenth's, where code 2 drops to 1 for a lock point low between the presets. Their costs on 8 cores, the first eleven on one machine, the twelfth and thirteenth on a slower one (a 2.0 GHz virtual EPYC), the fourteenth to eighteenth on an 8-core virtual EPYC whose clock was not read:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
 |---|---|---|---|---|---|---|---|
@@ -188,6 +188,7 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; t
 | fifteenth, on 2026-12-23 (b2f4f77), the same design, no other run beside it | 32.8 min | 181.1 min | 10.9, 10.9, 11.2 min | 6.7 to 9.1, five runs | 5.2 to 5.9, and 5.1 to 5.7 in the detector's run | 2.8 to 2.9 | 29.0 |
 | sixteenth, on 2026-12-23 (57403a4), gain code stopping at 2, no other run beside it | 42.0 min | 242.2 min | 14.7, 13.7, 13.9 min | 7.8 to 11.9, five runs | 7.3 to 7.5, and 7.8 to 8.3 in the detector's run | 4.4 to 4.8 | 40.7 |
 | seventeenth, on 2026-12-24 (c226116), the same circuits and logic, no other run beside it | 45.4 min | 258.7 min | 16.6, 15.7, 16.8 min | 10.0 to 13.6, five runs | 7.2 to 7.6, and 7.7 to 8.3 in the detector's run | 4.3 to 4.6 | 41.3 |
+| eighteenth, on 2026-12-26 (8c380fc), gain code 1 for a low lock point, no other run beside it | 28.0 min | 160.3 min | 8.5, 8.5, 9.7 min | 5.5 to 8.2, five runs | 5.0 to 5.1, and 5.0 to 5.3 in the detector's run | 2.8 to 3.2 | 25.6 |
 
 The fifteenth run, on the same circuits as the thirteenth, took 32.8 minutes and 181.1 CPU minutes: every bench counted 0.37 to 0.50
 times its thirteenth-run CPU (the iq bench's eighteen samples 29.0 against
@@ -201,7 +202,12 @@ against 1.61 in the run of 403f089), for a cause not found; the tightest
 bench stayed 2.9 times inside its `minutes` (a model run at 11.9 CPU minutes
 against 35). The seventeenth, on the same circuits and logic, took 45.4
 minutes and 258.7 CPU minutes, its tightest bench 2.6 times inside (a model
-run at 13.6 against 35).
+run at 13.6 against 35). The eighteenth took 28.0 minutes and 160.3 CPU
+minutes, inside the specification's 30 minutes on 8 cores and still over the
+150 CPU minutes; every bench counted 0.5 to 0.7 times its seventeenth-run
+CPU, for a cause not found, and the tightest stayed 4.1 times inside its
+`minutes` (the logic bench at 1.45 CPU minutes against 6; a model run at
+8.2 against 35).
 
 The thirteenth run is on the design this page describes: the twelfth's,
 with the eight-bit I/Q trim, its seven-bit passes in the sequencer and the
