@@ -276,16 +276,21 @@ def outcomes(frequency, reference, presets):
 
 
 def gain_codes(frequency, band, reference, presets, slack=0):
-    """Gain codes that a band's two long counts may give, each read as the integer below
-    or above, or as any whole count within `slack` counts of its exact value."""
+    """Gain codes that a band's two long counts may give: each read as the integer below
+    or above, or as any whole count within `slack` counts of its exact value whose
+    difference also lies within `slack` of the exact difference."""
     _, mid, high = check_presets(presets)
+    exact_mid = exact_count(frequency(band, mid), reference, GAIN_WINDOW)
+    exact_high = exact_count(frequency(band, high), reference, GAIN_WINDOW)
+    exact = exact_mid - exact_high
 
-    def counts(level):
-        exact = exact_count(frequency(band, level), reference, GAIN_WINDOW)
-        near = range(math.ceil(exact - slack), math.floor(exact + slack) + 1)
-        return set(readings(exact)) | set(near)
+    def near(value):
+        return set(range(math.ceil(value - slack), math.floor(value + slack) + 1))
 
-    return {gain_code_for(a, b) for a in counts(mid) for b in counts(high)}
+    pairs = {(a, b) for a in readings(exact_mid) for b in readings(exact_high)}
+    pairs |= {(a, b) for a in near(exact_mid) for b in near(exact_high)
+              if abs(a - b - exact) <= slack}
+    return {gain_code_for(a, b) for a, b in pairs}
 
 
 @dataclass(frozen=True)

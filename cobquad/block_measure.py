@@ -1782,8 +1782,9 @@ def main(argv=None):
     parser.add_argument("action", choices=("curves", "record"))
     parser.add_argument("--corner", required=True,
                         help="the run's corner: tt, ss, ff or a crossing's own name")
-    parser.add_argument("--process", help="transistor corner of a crossing (record's I/Q step, "
-                        "curves' models); default the corner")
+    parser.add_argument("--process", help="transistor corner of a crossing (record's I/Q step; "
+                        "the curves' runs are named by it, their models come from the run's "
+                        "header); default the corner")
     parser.add_argument("--vdd", type=float, help="supply of a crossing (curves); default the "
                         "corner's")
     parser.add_argument("--run", required=True,

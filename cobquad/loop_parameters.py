@@ -44,12 +44,6 @@ def window_count(frequency_hz, reference_hz):
     return GAIN_WINDOW / 64.0 * frequency_hz / reference_hz
 
 
-def gain_counts(frequency_mid_hz, frequency_high_hz, reference_hz):
-    """Difference of the logic's counts of a band at the mid and high presets."""
-    return abs(window_count(frequency_high_hz, reference_hz)
-               - window_count(frequency_mid_hz, reference_hz))
-
-
 def gain_code_for(count_mid, count_high):
     """The sampling pump's gain code that the sequencer chooses from a band's counts
     at the mid and high presets."""

@@ -880,7 +880,9 @@ At the first point 127.875 MHz with band 4 a count slow reads 5.99 MHz and
 56.6 deg on code 1, 0.1% inside the limit, and the highest of that
 configuration's rows. Lock and relock at 125 MHz settle in 1.44 and 0.33 us.
 The last point's counts take code 0, which the lock point's place does not
-move. The detector's gain at code 2 reads 2.5 to 4.3% higher in a run that
+move; so do the cold crossing's, which the eighteenth whole CI run (8c380fc)
+reads at 4.46, 3.53 and 3.42 MHz at 125, 121.875 and 128.125 MHz as before,
+beside 4.83, 3.94 and 5.13 MHz at the hot crossing. The detector's gain at code 2 reads 2.5 to 4.3% higher in a run that
 measures code 1 beside it (4.54 against 4.42 uA/rad at the first point on
 the same lock point), which is listed as ``detector-gain-case-order``.
 

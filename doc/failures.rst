@@ -691,12 +691,13 @@ Gain code 2 for a lock point below the mid preset
    lies. Code 2 now drops to 1 when the two counts add up to under 4096, a
    lock point in the lower half of the span: 5.99 MHz at that case and 3.54
    to 5.77 MHz over the range there, and every recorded corner and crossing
-   but the two listed ones holds 3.19 to 5.77 MHz. Shares from 0.4 to 0.7
-   of the span hold every recorded set; half is the logic's plainest test
-   and sits near the middle. Lowering codes 1 and 0 too took ss to code 0
-   at 125 MHz and its least bandwidth to 3.34 MHz for nothing; dropping
-   code 2 to 0 below the mid preset gave 5.56 MHz at most but 3.23 MHz at
-   least with low passives (model, on the same curves).
+   but the two listed ones holds 3.19 to 5.77 MHz. Shares from 0.375 to
+   0.75 of the span hold every recorded set; half is the logic's plainest
+   test and sits near the middle. Lowering codes 1 and 0 too took ss to
+   code 0 at 125 MHz and its least bandwidth to 3.28 MHz for nothing;
+   dropping code 2 to 0 below the mid preset gave 5.56 MHz at most but
+   3.23 MHz at least with low passives (model, on the same curves and
+   ``tests/test_logic_checks.py``'s expectations).
 
 Drawn detector and I/Q trim
 ---------------------------

@@ -66,7 +66,8 @@ runs of 2026-12-23, the crossings from runs of 2026-12-26, each with every
 band's settled curve; schematic, detector extracted) the linear loop, with
 the reference in 125 kHz steps from 121.875 to 128.125 MHz, every band the
 search may keep with each count read as the integer below or above, and every
-gain code of counts within two counts of their exact values, gives (model;
+gain code of counts within two counts of their exact values and of their
+exact difference, gives (model;
 ``tests/test_logic_checks.py`` keeps it, 2026-12-26):
 
 .. list-table::
@@ -80,13 +81,13 @@ gain code of counts within two counts of their exact values, gives (model;
    * - tt
      - 0, 1
      - 0.695 to 0.909
-     - 3.50 to 5.56
+     - 3.50 to 4.72
      - 59.0 to 60.2
    * - ss
-     - 1, 2
+     - 1
      - 0.664 to 0.905
-     - 3.59 to 5.51
-     - 59.4 to 60.7
+     - 3.59 to 5.24
+     - 59.8 to 60.7
    * - ff
      - 0
      - 0.729 to 0.921

@@ -290,10 +290,11 @@ def band_count(curves, band, reference_hz, volts=PRESETS_V[1], window=512):
     return curve_frequency(curves[band], volts) / 64 * window / reference_hz
 
 
-# the gain's expectations take every whole count within two counts of each exact one: the
-# readings alone reach less than one count either way, and the logic's plant reads the
-# recorded curves as a PCHIP where these checks read them straight between the recorded
-# levels, up to 2 MHz apart at the ss and ff presets (one long count)
+# the gain's expectations take every whole count within two counts of each exact one whose
+# difference lies within two counts of the exact difference: the readings alone reach
+# less than one count either way, and the logic's plant reads the recorded curves as a
+# PCHIP where these checks read them straight between the recorded levels, up to 2 MHz
+# apart at the ss and ff presets (one long count)
 GAIN_SLACK_COUNTS = 2
 
 
@@ -341,7 +342,7 @@ def beyond_reach(curves, reference_hz, presets=PRESETS_V):
 def expected_gains(curves, band, reference_hz, presets=PRESETS_V):
     """Gain codes that the band's counts at the mid and high presets may give, each read as
     the integer below or above, or as any whole count within GAIN_SLACK_COUNTS of its exact
-    value."""
+    value whose difference lies within GAIN_SLACK_COUNTS of the exact one."""
     try:
         return band_search.gain_codes(curve_reader(curves), band, reference_hz, presets,
                                       GAIN_SLACK_COUNTS)
