@@ -167,7 +167,7 @@ judged over the last 10.
 Whole runs of `.ci/run` on clean clones (install, the unit tests, `make
 layout`, then `signoff run` on both configurations at once with their
 planted faults, four in the IP's and one in the detector's) ended with exit 0: the IP's configuration in `SIGNOFF OPEN`,
-the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; the fourteenth and fifteenth ran on the same circuits and gave the same I/Q figures, and the sixteenth to eighteenth gave the same figures at tt, ss, ff and the cold crossing; the hot crossing's column is the eighteenth's, where code 2 drops to 1 for a lock point low between the presets. Their costs on 8 cores, the first eleven on one machine, the twelfth and thirteenth on a slower one (a 2.0 GHz virtual EPYC), the fourteenth to eighteenth on an 8-core virtual EPYC whose clock was not read:
+the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; the fourteenth and fifteenth ran on the same circuits and gave the same I/Q figures, and the sixteenth to nineteenth gave the same figures at tt, ss, ff and the cold crossing; the hot crossing's column is the eighteenth's and nineteenth's, where code 2 drops to 1 for a lock point low between the presets. Their costs on 8 cores, the first eleven on one machine, the twelfth and thirteenth on a slower one (a 2.0 GHz virtual EPYC), the fourteenth to nineteenth on an 8-core virtual EPYC whose clock was not read:
 
 | Run of 2026-12-21 | Wall time | CPU time | Loop CPU at tt, ss, ff | Model | Spur | Jitter | I/Q, 18 samples |
 |---|---|---|---|---|---|---|---|
@@ -189,6 +189,7 @@ the drawn detector's in `SIGNOFF PASS`. The table above quotes the thirteenth; t
 | sixteenth, on 2026-12-23 (57403a4), gain code stopping at 2, no other run beside it | 42.0 min | 242.2 min | 14.7, 13.7, 13.9 min | 7.8 to 11.9, five runs | 7.3 to 7.5, and 7.8 to 8.3 in the detector's run | 4.4 to 4.8 | 40.7 |
 | seventeenth, on 2026-12-24 (c226116), the same circuits and logic, no other run beside it | 45.4 min | 258.7 min | 16.6, 15.7, 16.8 min | 10.0 to 13.6, five runs | 7.2 to 7.6, and 7.7 to 8.3 in the detector's run | 4.3 to 4.6 | 41.3 |
 | eighteenth, on 2026-12-26 (8c380fc), gain code 1 for a low lock point, no other run beside it | 28.0 min | 160.3 min | 8.5, 8.5, 9.7 min | 5.5 to 8.2, five runs | 5.0 to 5.1, and 5.0 to 5.3 in the detector's run | 2.8 to 3.2 | 25.6 |
+| nineteenth, on 2026-12-26 (9b189f9), the same circuits and logic, no other run beside it | 30.3 min | 173.5 min | 11.0, 11.2, 10.7 min | 6.7 to 9.3, five runs | 4.9 to 5.4, and 5.0 to 5.3 in the detector's run | 2.6 to 2.8 | 27.2 |
 
 The fifteenth run, on the same circuits as the thirteenth, took 32.8 minutes and 181.1 CPU minutes: every bench counted 0.37 to 0.50
 times its thirteenth-run CPU (the iq bench's eighteen samples 29.0 against
@@ -207,7 +208,10 @@ minutes, inside the specification's 30 minutes on 8 cores and still over the
 150 CPU minutes; every bench counted 0.5 to 0.7 times its seventeenth-run
 CPU, for a cause not found, and the tightest stayed 4.1 times inside its
 `minutes` (the logic bench at 1.45 CPU minutes against 6; a model run at
-8.2 against 35).
+8.2 against 35). The nineteenth, on the same circuits and logic, took 30.3
+minutes and 173.5 CPU minutes, just over the specification's 30 minutes; its
+tightest bench stayed 3.8 times inside (a model run at 9.3 CPU minutes
+against 35).
 
 The thirteenth run is on the design this page describes: the twelfth's,
 with the eight-bit I/Q trim, its seven-bit passes in the sequencer and the
